@@ -1,0 +1,137 @@
+"""ngspice runs for the command benches."""
+
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+from measure import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+
+class SimulationError(Exception):
+    """ngspice failed, stopped early or wrote no usable data."""
+
+
+def workdir():
+    """The run folder that signoff gives this bench."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SimulationError("SIGNOFF_DIR is not set; run the bench through signoff")
+    path = pathlib.Path(folder)
+    path.mkdir(parents=True, exist_ok=True)
+    (path / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        f"osdi {OSDI}\n")
+    return path
+
+
+def corner_includes(*cells):
+    """Include lines for the corner header, the listed cells and extra cell files."""
+    lines = []
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(variable)
+        if not path or not pathlib.Path(path).is_file():
+            raise SimulationError(f"{variable} does not name a file")
+        lines.append(f".include {path}")
+    for cell in cells:
+        lines.append(f".include {ROOT / cell}")
+    return "\n".join(lines)
+
+
+def corner_value(name):
+    """A corner parameter that signoff passes in the environment."""
+    value = os.environ.get("SIGNOFF_" + name.upper())
+    if value is None:
+        raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def run(deck, folder, name, timeout=None):
+    """Run a deck in batch mode and return its log text.
+
+    The deck must end its control block with the line: echo RUN_COMPLETE.
+    ngspice can stop on ASAP7 with exit code 0, so the marker is required.
+    """
+    folder = pathlib.Path(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
+            text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice timed out") from error
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {result.returncode}, see {log_path}")
+    if "RUN_COMPLETE" not in result.stdout:
+        raise SimulationError(f"{name}: ngspice did not reach the end of its control block")
+    for marker in ("doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted",
+                   "Error: ", "error:"):
+        if marker in log:
+            raise SimulationError(f"{name}: '{marker.strip()}' in {log_path}")
+    return log
+
+
+def read_table(path, stop=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    With stop given, the data must reach that time.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    with path.open() as handle:
+        names = handle.readline().split()
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape} does not match {len(names)} columns")
+    table = {name: data[:, index] for index, name in enumerate(names)}
+    time = table[names[0]]
+    if stop is not None and time[-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{path}: run ended at {time[-1]:g} s, before {stop:g} s")
+    return table
+
+
+def read_figures(log, names):
+    """Values printed as 'name = number' in an ngspice log."""
+    figures = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            try:
+                figures[parts[0].strip()] = float(parts[1].split()[0])
+            except (ValueError, IndexError) as error:
+                raise MeasureError(f"unparsed figure line: {line!r}") from error
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"figures not printed: {', '.join(missing)}")
+    return figures
+
+
+def cpu_seconds():
+    """CPU time of this script and the simulators it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def report(name, value, digits=4):
+    """Print one figure in the form that signoff reads."""
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def progress(text):
+    """Progress line on standard error."""
+    print(text, file=sys.stderr, flush=True)

@@ -1,0 +1,2 @@
+* Wire load, doubled
+.param cwire=0.30f

@@ -1,0 +1,2 @@
+* Wire load, nominal
+.param cwire=0.15f
