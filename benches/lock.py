@@ -15,6 +15,8 @@ FREF = 250e6
 TREF = 1 / FREF
 TRIM_CONSTANT = 169
 WINDOW = (0.36, 0.64)
+# ASAP7 decks can stop on a NaN at steps of 5 ps and more
+MAX_STEP = 2e-12
 BLOCKS = ("ring_vco", "div2_cml", "cml2cmos", "divn", "cal_counter", "pfd", "cp",
           "loop_filter", "bias", "out_buffer")
 
@@ -142,7 +144,7 @@ cw7 fb 0 {{cwire}}
 cw8 clk_adc 0 {{cwire}}
 .ic v(outp)=0 v(outn)={self.vdd}
 .options method=trap
-.tran 1p {stop:.6g} 0 {period / 60:.4g}
+.tran 1p {stop:.6g} 0 {min(period / 60, MAX_STEP):.4g}
 .control
 set wr_singlescale
 set wr_vecnames

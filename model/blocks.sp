@@ -25,13 +25,16 @@ Bcode code vss V = (v(band0,vss) > v(vdd,vss)/2) + 2*(v(band1,vss) > v(vdd,vss)/
 + + 4*(v(band2,vss) > v(vdd,vss)/2) + 8*(v(band3,vss) > v(vdd,vss)/2)
 + + 16*(v(band4,vss) > v(vdd,vss)/2) + 32*(v(band5,vss) > v(vdd,vss)/2)
 + + 64*(v(band6,vss) > v(vdd,vss)/2)
-* phase in cycles on a 1 F integrator, held at zero through the operating point
-Bphase vss phase I = (time > 0 ? 1 : 0) * (1 + span*(v(vctrl,vss)/v(vdd,vss) - 0.5)/0.28)
+* phase in cycles on a 1 nF integrator, held at zero through the operating point
+Bphase vss phase I = (time > 0 ? 1n : 0) * (1 + span*(v(vctrl,vss)/v(vdd,vss) - 0.5)/0.28)
 + / (tzero + tunit*v(code,vss))
-Cphase phase vss 1
-Rphase phase vss 1e12
-Bp outp vss V = v(vdd,vss)/2*(1 + tanh(sharpness*sin(2*pi*v(phase,vss))))
-Bn outn vss V = v(vdd,vss)/2*(1 - tanh(sharpness*sin(2*pi*v(phase,vss))))
+Cphase phase vss 1n
+Rphase phase vss 1e15
+Bp drivep vss V = v(vdd,vss)/2*(1 + tanh(sharpness*sin(2*pi*v(phase,vss))))
+Bn driven vss V = v(vdd,vss)/2*(1 - tanh(sharpness*sin(2*pi*v(phase,vss))))
+* drive through the output resistance of an inverter
+Rp drivep outp 200
+Rn driven outn 200
 .ends ring_vco_model
 
 * Divide-by-2

@@ -1,0 +1,479 @@
+"""Divider and calibration counter bench."""
+
+import math
+import sys
+
+import numpy as np
+
+import spice
+from measure import MeasureError, crossings, finite
+
+RATIOS = (5, 6, 7, 8, 9, 10)
+NOMINAL_HZ = 2.5e9
+REFERENCE_PERIOD = 4e-9
+
+# sources and loads
+EDGE_SHARE = 0.15
+LOGIC_EDGE = 20e-12
+SOURCE_OHMS = 1000
+FB_LOAD = 1e-15
+STEPS_PER_PERIOD = 50
+LONGEST_STEP = 5e-12
+STEP_RETRIES = (1.0, 0.5, 0.25)
+
+# speed searches
+DIVIDER_SEARCH_HZ = (1.0e9, 12.0e9)
+DIVIDER_TOLERANCE_HZ = 0.5e9
+COUNTER_SEARCH_HZ = (1.0e9, 8.0e9)
+COUNTER_TOLERANCE_HZ = 0.5e9
+COUNTER_SEARCH_CYCLES = 24
+
+# counter reads
+COUNT_BITS = 12
+NOMINAL_GATE_PERIODS = 4
+TOP_GATE_PERIODS = 2
+COUNT_HOLD = 20e-9
+GATE_PHASE = 0.35
+
+
+class Schedule:
+    """Piecewise-constant logic levels, set at times counted in clock periods."""
+
+    def __init__(self, period, initial):
+        self.period = period
+        self.changes = {name: [(0.0, level)] for name, level in initial.items()}
+
+    def set(self, name, cycles, level):
+        self.changes[name].append((cycles * self.period, level))
+
+    def level(self, name, time):
+        value = self.changes[name][0][1]
+        for start, level in self.changes[name]:
+            if start <= time:
+                value = level
+        return value
+
+    def times(self, name):
+        """Times at which a signal changes."""
+        return [start for start, _ in self.changes[name][1:]]
+
+    def pwl(self, name, vdd, bit=None):
+        """PWL points of a signal, or of one bit of a numeric signal."""
+        points = []
+        previous = None
+        for start, level in self.changes[name]:
+            volts = vdd if ((level >> bit) & 1 if bit is not None else level) else 0.0
+            if previous is None:
+                points.append((0.0, volts))
+            elif volts != previous:
+                points += [(start, previous), (start + LOGIC_EDGE, volts)]
+            previous = volts
+        return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+
+
+def plan_divider(period, periods_each, full=False):
+    """Ratio sweep, and with full a set of ratio changes and a preset in mid-count.
+
+    Source edge n comes at n periods. A load edge starts each fb period, and
+    every m change falls between loads. Returns the schedule and its length
+    in periods.
+    """
+    schedule = Schedule(period, {"m": RATIOS[0], "preset": 1})
+    release = 4
+    schedule.set("preset", release + 0.5, 0)
+    load = release + RATIOS[0]
+    ratio = RATIOS[0]
+
+    # sweep the ratios, changing m in mid-period
+    for following in RATIOS[1:] + (None,):
+        load += ratio * (periods_each - 1)
+        if following is None:
+            break
+        schedule.set("m", load + ratio / 2, following)
+        load += ratio
+        ratio = following
+    load += ratio
+    if not full:
+        return schedule, load + 2
+
+    # change between 10 and 5 at several phases within a count
+    for new, phase in ((5, 1.5), (10, 4.5), (5, 9.5), (10, 0.5), (5, 5.5), (10, 2.5)):
+        schedule.set("m", load + phase, new)
+        load += ratio + new
+        ratio = new
+
+    # hold a preset in mid-count and release it in mid-cycle
+    schedule.set("preset", load + 3.3, 1)
+    release = load + 9
+    schedule.set("preset", release + 0.5, 0)
+    load = release + 2 * ratio
+    return schedule, load + 2
+
+
+# Waveform checks
+
+def clock_period(edges):
+    """Median spacing of clock edges."""
+    if len(edges) < 3:
+        raise MeasureError(f"only {len(edges)} clock edges")
+    return float(np.median(np.diff(edges)))
+
+
+def edges_between(edges, start, stop):
+    """Number of edges in (start, stop]."""
+    edges = np.asarray(edges)
+    return int(np.count_nonzero((edges > start) & (edges <= stop)))
+
+
+def period_checks(clock_edges, fb_rise, fb_fall, schedule, start):
+    """Each fb period that begins after start.
+
+    Gives (begin, end, ratio, cycles, high) a period: its two fb edges, the m
+    that the clock edge before the first one loaded, the clock edges counted
+    and the time fb stays high, in clock periods.
+    """
+    period = clock_period(clock_edges)
+    checks = []
+    for begin, end in zip(fb_rise[:-1], fb_rise[1:]):
+        if begin < start:
+            continue
+        launch = clock_edges[clock_edges < begin]
+        if launch.size == 0:
+            raise MeasureError("an fb edge before the first clock edge")
+        falls = fb_fall[(fb_fall > begin) & (fb_fall < end)]
+        high = (falls[0] - begin) / period if falls.size == 1 else 0.0
+        ratio = schedule.level("m", launch[-1])
+        checks.append((begin, end, ratio, edges_between(clock_edges, begin, end), high))
+    return checks
+
+
+def wrong(check):
+    """A period of the wrong length, or with fb high for less than a clock period."""
+    _, _, ratio, cycles, high = check
+    return cycles != ratio or high < 1.0
+
+
+def ratio_errors(checks, ratios, least):
+    """Ratios that divide wrongly, or with fewer than least periods seen."""
+    failed = set()
+    seen = dict.fromkeys(ratios, 0)
+    for check in checks:
+        ratio = check[2]
+        if ratio in seen:
+            seen[ratio] += 1
+            if wrong(check):
+                failed.add(ratio)
+    failed.update(ratio for ratio, count in seen.items() if count < least)
+    return len(failed)
+
+
+def change_errors(checks, change_times):
+    """Ratio changes with a period of another length than the old or new M.
+
+    A change is judged on the period that holds it and on those that follow,
+    up to the next change.
+    """
+    errors = 0
+    bounds = list(change_times) + [math.inf]
+    for change, following in zip(bounds[:-1], bounds[1:]):
+        before = [check for check in checks if check[0] < change]
+        after = [check for check in checks if change <= check[0] < following]
+        if not before or not after or any(wrong(check) for check in before[-1:] + after):
+            errors += 1
+    return errors
+
+
+def preset_errors(clock_edges, time, fb, presets, vdd, settle):
+    """Presets with fb high while held, or a first fb edge other than M cycles after release.
+
+    presets holds (rise, fall, ratio) a preset. fb is judged from settle clock
+    periods after the rise, because preset is asynchronous to the clock.
+    """
+    period = clock_period(clock_edges)
+    fb_rise = crossings(time, fb, vdd / 2, "rise")
+    errors = 0
+    for rise, fall, ratio in presets:
+        start = rise + settle * period
+        if start >= fall:
+            raise MeasureError("preset held for less than its settling time")
+        inside = (time > start) & (time < fall)
+        held = np.concatenate((np.interp([start, fall], time, fb), fb[inside]))
+        after = fb_rise[fb_rise > fall]
+        if (np.max(held) >= vdd / 2 or after.size == 0
+                or edges_between(clock_edges, fall, after[0]) != ratio):
+            errors += 1
+    return errors
+
+
+def average(time, value, start, stop):
+    """Time average of a sampled waveform over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window [{start:g}, {stop:g}] outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def read_count(bits, vdd):
+    """Count from bit voltages, LSB first, or None when a bit is not within 10% of a rail."""
+    value = 0
+    for index, volts in enumerate(bits):
+        if volts > 0.9 * vdd:
+            value |= 1 << index
+        elif volts >= 0.1 * vdd:
+            return None
+    return value
+
+
+def count_errors(reads, edges):
+    """Reads that are unclean or more than one count from the gated edges."""
+    return sum(1 for count in reads if count is None or abs(count - edges) > 1)
+
+
+def bisect_pass(passes, low, high, tolerance):
+    """Highest passing argument, to within tolerance, for a pass that holds below some point.
+
+    passes(low) must hold. Returns high itself when that passes too.
+    """
+    if not passes(low):
+        raise MeasureError(f"fails at the low end of the search, {low:g}")
+    if passes(high):
+        return high
+    while high - low > tolerance:
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+# Decks
+
+def clock_source(frequency):
+    """Pulse source with 15% edges through an inverter pair, onto node clk."""
+    period = 1 / frequency
+    edge = EDGE_SHARE * period
+    return "\n".join([
+        f"Vclk clk_src 0 pulse(0 {{vdd}} {period:.6g} {edge:.6g} {edge:.6g} "
+        f"{period / 2 - edge:.6g} {period:.6g})",
+        "Ndrv1_p clk_mid clk_src vdd vdd pmos_lvt nfin=2",
+        "Ndrv1_n clk_mid clk_src 0 0 nmos_lvt nfin=2",
+        "Ndrv2_p clk clk_mid vdd vdd pmos_lvt nfin=2",
+        "Ndrv2_n clk clk_mid 0 0 nmos_lvt nfin=2",
+        "Cw_clk_mid clk_mid 0 {cwire}",
+        "Cw_clk clk 0 {cwire}",
+    ])
+
+
+def logic_source(node, points):
+    return f"V{node} {node}_src 0 pwl({points})\nR{node} {node}_src {node} {SOURCE_OHMS}"
+
+
+def transient(step, stop, output, vectors):
+    return "\n".join([
+        ".options method=trap",
+        f".tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {output} {' '.join(vectors)}",
+        "echo RUN_COMPLETE",
+        ".endc",
+        ".end",
+    ])
+
+
+def divider_deck(frequency, schedule, stop, vdd, step, output):
+    lines = ["* Divider bench", spice.corner_includes(),
+             "Vdd vdd 0 {vdd}", "Vdut vdd_dut 0 {vdd}", clock_source(frequency)]
+    for bit in range(3, -1, -1):
+        lines.append(logic_source(f"m{bit}", schedule.pwl("m", vdd, bit)))
+    lines += [logic_source("preset", schedule.pwl("preset", vdd)),
+              "Xdut clk m3 m2 m1 m0 preset fb vdd_dut 0 divn",
+              f"Cfb fb 0 {FB_LOAD:g}",
+              "Cw_fb fb 0 {cwire}",
+              transient(step, stop, output, ["v(clk)", "v(fb)", "i(Vdut)"])]
+    return "\n".join(lines) + "\n"
+
+
+def counter_deck(frequency, enable, clear, stop, vdd, step, output):
+    """Counter deck; enable is the (on, off) times of cnt_en, clear the end of clear."""
+    bits = [f"count{bit}" for bit in range(COUNT_BITS - 1, -1, -1)]
+    on, off = enable
+    lines = ["* Counter bench", spice.corner_includes(),
+             "Vdd vdd 0 {vdd}", "Vdut vdd_dut 0 {vdd}", clock_source(frequency),
+             logic_source("cnt_en", f"0 0 {on:.6g} 0 {on + LOGIC_EDGE:.6g} {vdd} "
+                          f"{off:.6g} {vdd} {off + LOGIC_EDGE:.6g} 0"),
+             logic_source("clear", f"0 {vdd} {clear:.6g} {vdd} {clear + LOGIC_EDGE:.6g} 0"),
+             f"Xdut clk cnt_en clear {' '.join(bits)} vdd_dut 0 cal_counter"]
+    lines += [f"Cw_{bit} {bit} 0 {{cwire}}" for bit in bits]
+    vectors = ["v(clk)", "v(cnt_en)", "i(Vdut)"] + [f"v({bit})" for bit in bits]
+    lines.append(transient(step, stop, output, vectors))
+    return "\n".join(lines) + "\n"
+
+
+# Runs
+
+class Bench:
+    def __init__(self):
+        self.folder = spice.workdir()
+        self.vdd = spice.corner_value("vdd")
+        self.runs = 0
+
+    def simulate(self, build, name, frequency, stop):
+        """Run the deck that build(step, output) makes and read its waveforms.
+
+        The step is held to 5 ps at most, because with longer steps ngspice can meet
+        a NaN in the BSIM-CMG model and stop with 'Timestep too small'. A run that
+        still stops so is repeated with a shorter step.
+        """
+        self.runs += 1
+        for retry, share in enumerate(STEP_RETRIES):
+            run_name = f"{name}_{self.runs:02d}" + (f"_retry{retry}" if retry else "")
+            step = share * min(1 / frequency / STEPS_PER_PERIOD, LONGEST_STEP)
+            try:
+                spice.run(build(step, f"{run_name}.dat"), self.folder, run_name)
+            except spice.SimulationError:
+                log = self.folder / f"{run_name}.log"
+                if retry + 1 < len(STEP_RETRIES) and log.is_file() \
+                        and "Timestep too small" in log.read_text():
+                    spice.progress(f"{run_name}: timestep too small, repeating with a shorter step")
+                    continue
+                raise
+            return spice.read_table(self.folder / f"{run_name}.dat", stop)
+        raise spice.SimulationError(f"{name}: no run completed")
+
+    def divider(self, frequency, periods_each, full=False):
+        """One divider run; returns its figures."""
+        period = 1 / frequency
+        schedule, length = plan_divider(period, periods_each, full)
+        stop = length * period
+        spice.progress(f"divn at {frequency / 1e9:.3f} GHz, {length:.0f} cycles")
+        table = self.simulate(
+            lambda step, output: divider_deck(frequency, schedule, stop, self.vdd, step, output),
+            "divn", frequency, stop)
+        time = table["time"]
+        clock_edges = crossings(time, table["v(clk)"], self.vdd / 2, "rise")
+        if clock_edges.size < length / 2:
+            raise MeasureError(f"clock gave {clock_edges.size} edges in {length:.0f} cycles")
+        fb_rise = crossings(time, table["v(fb)"], self.vdd / 2, "rise")
+        fb_fall = crossings(time, table["v(fb)"], self.vdd / 2, "fall")
+        presets = schedule.times("preset")
+        checks = period_checks(clock_edges, fb_rise, fb_fall, schedule, presets[0])
+        if not full:
+            return {"ratio_errors": ratio_errors(checks, RATIOS, periods_each)}
+
+        # judge the sweep, then the ratio changes up to the second preset
+        changes = schedule.times("m")[len(RATIOS) - 1:]
+        sweep = [check for check in checks if check[0] < changes[0]]
+        figures = {"ratio_errors": ratio_errors(sweep, RATIOS, periods_each)}
+        figures["ratio_change_errors"] = change_errors(
+            [check for check in checks if check[1] < presets[1]], changes)
+        held = [(0.0, presets[0]), (presets[1], presets[2])]
+        figures["preset_errors"] = preset_errors(
+            clock_edges, time, table["v(fb)"],
+            [(rise, fall, schedule.level("m", fall)) for rise, fall in held], self.vdd, settle=3)
+
+        # average the power over the periods at ratio 10
+        tens = [check for check in sweep if check[2] == 10]
+        if not tens:
+            raise MeasureError("no period at ratio 10 for power")
+        current = average(time, table["i(Vdut)"], tens[0][0], tens[-1][1])
+        figures["power_mw"] = -current * self.vdd * 1e3
+        return figures
+
+    def counter(self, frequency, gate, hold):
+        """Clear, gate for gate seconds, read the count after the gate and hold later.
+
+        Returns (reads, gated clock edges, counting power, idle power); idle power
+        is nan without a hold.
+        """
+        period = 1 / frequency
+        clear = 4.5 * period
+        on = (8 + GATE_PHASE) * period
+        off = on + gate
+        reads = [off + 4 * period, off + 4 * period + hold]
+        stop = reads[-1] + period
+        spice.progress(f"cal_counter at {frequency / 1e9:.3f} GHz, gate {gate * 1e9:.2f} ns")
+        table = self.simulate(
+            lambda step, output: counter_deck(frequency, (on, off), clear, stop, self.vdd,
+                                              step, output),
+            "counter", frequency, stop)
+        time = table["time"]
+        clock_edges = crossings(time, table["v(clk)"], self.vdd / 2, "rise")
+        enable_rise = crossings(time, table["v(cnt_en)"], self.vdd / 2, "rise")
+        enable_fall = crossings(time, table["v(cnt_en)"], self.vdd / 2, "fall")
+        if enable_rise.size != 1 or enable_fall.size != 1:
+            raise MeasureError("cnt_en did not make exactly one pulse")
+        edges = edges_between(clock_edges, enable_rise[0], enable_fall[0])
+        counts = []
+        for when in reads if hold > 0 else reads[:1]:
+            bits = [np.interp(when, time, table[f"v(count{bit})"]) for bit in range(COUNT_BITS)]
+            counts.append(read_count(bits, self.vdd))
+        cycles = math.floor(gate / period) - 2
+        if cycles < 4:
+            raise MeasureError(f"gate of {gate:g} s holds too few clock periods")
+        counting = -average(time, table["i(Vdut)"], enable_rise[0] + period,
+                            enable_rise[0] + (1 + cycles) * period)
+        idle = -average(time, table["i(Vdut)"], *reads) if hold > 0 else math.nan
+        spice.progress(f"cal_counter read {counts} for {edges} gated edges")
+        return counts, edges, counting * self.vdd, idle * self.vdd
+
+
+def main():
+    bench = Bench()
+
+    # run the divider at the nominal rate, with ratio changes and presets
+    figures = bench.divider(NOMINAL_HZ, periods_each=2, full=True)
+
+    # search the divider's speed, with every ratio at each point
+    def divider_passes(frequency):
+        if frequency == NOMINAL_HZ:
+            return figures["ratio_errors"] == 0
+        return bench.divider(frequency, periods_each=1)["ratio_errors"] == 0
+
+    low = NOMINAL_HZ if figures["ratio_errors"] == 0 else DIVIDER_SEARCH_HZ[0]
+    figures["fmax_ghz"] = bisect_pass(
+        divider_passes, low, DIVIDER_SEARCH_HZ[1], DIVIDER_TOLERANCE_HZ) / 1e9
+
+    # count at the nominal rate, then hold
+    reads, edges, counting, idle = bench.counter(
+        NOMINAL_HZ, NOMINAL_GATE_PERIODS * REFERENCE_PERIOD, COUNT_HOLD)
+    errors = count_errors(reads, edges)
+    figures["counter_power_mw"] = counting * 1e3
+    figures["counter_idle_power_uw"] = idle * 1e6
+
+    # search the counter's speed
+    def counter_passes(frequency):
+        if frequency == NOMINAL_HZ:
+            return errors == 0
+        reads, edges, _, _ = bench.counter(frequency, COUNTER_SEARCH_CYCLES / frequency, 0)
+        return count_errors(reads, edges) == 0
+
+    low = NOMINAL_HZ if errors == 0 else COUNTER_SEARCH_HZ[0]
+    counter_fmax = bisect_pass(counter_passes, low, COUNTER_SEARCH_HZ[1], COUNTER_TOLERANCE_HZ)
+    figures["counter_fmax_ghz"] = counter_fmax / 1e9
+
+    # count at the top speed, then hold
+    reads, edges, _, _ = bench.counter(
+        counter_fmax, TOP_GATE_PERIODS * REFERENCE_PERIOD, COUNT_HOLD)
+    figures["counter_errors"] = errors + count_errors(reads, edges)
+
+    finite(**figures)
+    for name in ("ratio_errors", "fmax_ghz", "ratio_change_errors", "preset_errors",
+                 "counter_errors", "counter_fmax_ghz", "power_mw", "counter_power_mw",
+                 "counter_idle_power_uw"):
+        spice.report(name, figures[name])
+    spice.report("cpu_s", spice.cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, spice.SimulationError) as error:
+        print(f"divn bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,472 @@
+"""PFD and charge pump bench."""
+
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+import measure
+import spice
+from measure import MeasureError
+from spice import SimulationError
+
+PERIOD = 4e-9
+EDGE = 20e-12
+FIRST_EDGE = 1e-9
+WINDOW = (0.36, 0.50, 0.64)
+MATCH_CODES = (4, 11, 31)
+STATIC_CODES = (1, 11, 31)
+SPUR_CODES = (1, 11, 31)
+FILTER_R = 8e3
+SETTLE_TOLERANCE = 1e-3
+SETTLE_CYCLES = 60
+SPUR_SETTLE = 4
+SPUR_CYCLES = 4
+PUMP_STEP = 20e-12
+
+# Charge tolerance far below the default, because node charges here are near 1e-16 C
+# and the default stalls the time step just after the first clock edge.
+OPTIONS = ".options method=trap chgtol=1e-17"
+
+
+# Measurements
+
+def net_charge(time, current, start, stop):
+    """Charge carried by current between start and stop."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise MeasureError("time and current must be equal 1-D arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasureError("current holds a non-finite sample")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the data")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+def overlap(time, up, down, level):
+    """Time that up and down spend both above level, for one pulse each."""
+    up_rise = measure.crossings(time, up, level, "rise")
+    up_fall = measure.crossings(time, up, level, "fall")
+    down_rise = measure.crossings(time, down, level, "rise")
+    down_fall = measure.crossings(time, down, level, "fall")
+    for name, edges in (("up rise", up_rise), ("up fall", up_fall),
+                        ("dn rise", down_rise), ("dn fall", down_fall)):
+        if edges.size != 1:
+            raise MeasureError(f"{edges.size} {name} edges, one expected")
+    if up_fall[0] < up_rise[0] or down_fall[0] < down_rise[0]:
+        raise MeasureError("a pulse falls before it rises")
+    return float(min(up_fall[0], down_fall[0]) - max(up_rise[0], down_rise[0]))
+
+
+def fourier_amplitude(time, value, frequency, start, cycles):
+    """Amplitude of the component at frequency over whole cycles, trend removed."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("waveform holds a non-finite sample")
+    stop = start + cycles / frequency
+    if cycles < 1 or start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"{cycles} cycles from {start:g} s do not fit the data")
+    points = 400 * cycles
+    grid = start + (np.arange(points) + 0.5) * (stop - start) / points
+    samples = np.interp(grid, time, value)
+
+    # take the drift from the cycle means, which a periodic ripple leaves alone
+    if cycles > 1:
+        means = samples.reshape(cycles, -1).mean(axis=1)
+        slope = (means[-1] - means[0]) * frequency / (cycles - 1)
+        samples = samples - slope * (grid - start)
+    phasor = np.exp(-2j * np.pi * frequency * grid)
+    return float(2 * abs(np.mean(samples * phasor)))
+
+
+def spur_dbc(kvco, ripple, reference):
+    """Reference spur from the ripple amplitude on vctrl and the oscillator gain."""
+    if kvco <= 0 or ripple <= 0 or reference <= 0:
+        raise MeasureError("gain, ripple and reference must be positive")
+    return 20 * math.log10(kvco * ripple / (2 * reference))
+
+
+def mismatch_pct(up, down):
+    """Largest UP and DN difference as a share of their mean."""
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.shape != down.shape or up.size == 0:
+        raise MeasureError("UP and DN currents must pair up")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise MeasureError("a pump current is not positive")
+    return float(np.max(200 * np.abs(up - down) / (up + down)))
+
+
+def settle_cycles(time, traces, finals, tolerance, step_time, period):
+    """Whole periods after step_time until every trace stays within tolerance of its final."""
+    time = np.asarray(time, dtype=float)
+    last = step_time
+    for trace, final in zip(traces, finals):
+        trace = np.asarray(trace, dtype=float)
+        if trace.shape != time.shape:
+            raise MeasureError("trace and time differ in length")
+        outside = np.nonzero(np.abs(trace - final) > tolerance)[0]
+        if outside.size and outside[-1] == time.size - 1:
+            raise MeasureError("a trace has not settled by the end of the run")
+        if outside.size:
+            last = max(last, time[outside[-1] + 1])
+    return int(math.ceil((last - step_time) / period - 1e-9))
+
+
+def cell_has_devices(netlist, cell):
+    """True when the named subcircuit in a netlist holds a transistor or another instance."""
+    match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not match:
+        raise MeasureError(f"subcircuit {cell} is not in the netlist")
+    body = match.group(0).splitlines()[1:-1]
+    return any(line.strip()[:1].lower() in ("n", "x", "m") for line in body)
+
+
+# Decks
+
+def trim_sources(code, vdd):
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}"
+                     for bit in range(5))
+
+
+def pump_core(vdd, code, vsel_sources=None, preset=0):
+    """Bias, pump and filter with their wire loads and static controls."""
+    if vsel_sources is None:
+        vsel_sources = "vsel1 vsel1 0 0\nvsel0 vsel0 0 0"
+    return f"""vsupply vdd 0 {{vdd}}
+{vsel_sources}
+vpreset preset 0 {preset * vdd}
+{trim_sources(code, vdd)}
+xbias en vsel1 vsel0 nbias vset vdd 0 bias
+xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 nbias preset vset vc1 vctrl vdd 0 cp
+xfilter vctrl vc1 0 loop_filter
+cw1 nbias 0 {{cwire}}
+cw2 vset 0 {{cwire}}
+cw3 up 0 {{cwire}}
+cw4 upb 0 {{cwire}}
+cw5 dn 0 {{cwire}}
+cw6 dnb 0 {{cwire}}
+cw7 vc1 0 {{cwire}}
+cw8 vctrl 0 {{cwire}}
+"""
+
+
+def clock_drive(offset, cycles):
+    """ref and fb from pulse sources through a resistor, fb later by offset."""
+    width = PERIOD / 2 - EDGE
+    return f"""vrefsrc refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} {EDGE:g} {EDGE:g} {width:.6e} {PERIOD:g} {cycles})
+vfbsrc fbsrc 0 pulse(0 {{vdd}} {FIRST_EDGE + offset:.6e} {EDGE:g} {EDGE:g} {width:.6e} {PERIOD:g} {cycles})
+rref refsrc ref {{1k*rscale}}
+rfb fbsrc fb {{1k*rscale}}
+cw9 ref 0 {{cwire}}
+cw10 fb 0 {{cwire}}
+venable en 0 {{vdd}}
+* Raise the PFD's own enable before the first edge. With en high its latches have no unique DC point.
+vpfdenable pfden 0 pwl(0 0 0.3n 0 0.32n {{vdd}})
+xpfd ref fb pfden up upb dn dnb vdd 0 pfd
+"""
+
+
+def deck(title, body, control):
+    return f"""* {title}
+{spice.corner_includes()}
+{OPTIONS}
+{body}
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+{control}
+echo RUN_COMPLETE
+.endc
+.end
+"""
+
+
+# Pump currents and leakage
+
+def dc_currents(folder, vdd, rscale):
+    """UP and DN currents and idle leakage with vctrl held by a source."""
+    body = pump_core(vdd, 0) + """venable en 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vctrl vctrl 0 {0.5*vdd}
+"""
+    lines = []
+    names = []
+    codes = sorted(set(MATCH_CODES + STATIC_CODES))
+    states = {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}
+    for code in codes:
+        for bit in range(5):
+            lines.append(f"alter vtrim{bit} dc={vdd if code >> bit & 1 else 0}")
+        for index, fraction in enumerate(WINDOW):
+            lines.append(f"alter vctrl dc={fraction * vdd:.6g}")
+            for state, (up, down) in states.items():
+                name = f"i_{state}_{code}_{index}"
+                lines += [f"alter vup dc={up * vdd}", f"alter vupb dc={(1 - up) * vdd}",
+                          f"alter vdn dc={down * vdd}", f"alter vdnb dc={(1 - down) * vdd}",
+                          "op", f"let {name} = i(vctrl)", f"print {name}"]
+                names.append(name)
+    log = spice.run(deck("pump currents", body, "\n".join(lines)), folder, "currents")
+    values = spice.read_figures(log, names)
+
+    # current into vctrl is positive for UP
+    def current(state, code, index):
+        sign = 1 if state == "up" else -1
+        return sign * values[f"i_{state}_{code}_{index}"]
+
+    up = {(c, i): current("up", c, i) for c in codes for i in range(len(WINDOW))}
+    down = {(c, i): current("dn", c, i) for c in codes for i in range(len(WINDOW))}
+    ends = (0, len(WINDOW) - 1)
+    leakage = max(abs(values[f"i_idle_{c}_{i}"]) for c in codes for i in ends)
+    middle = WINDOW.index(0.50)
+    lsb = (up[(31, middle)] - up[(1, middle)]) / 30
+    code11 = 0.5 * (up[(11, middle)] + down[(11, middle)])
+    mismatch = mismatch_pct([up[(c, i)] for c in MATCH_CODES for i in range(len(WINDOW))],
+                            [down[(c, i)] for c in MATCH_CODES for i in range(len(WINDOW))])
+    measure.finite(lsb=lsb, code11=code11, mismatch=mismatch, leakage=leakage)
+    return {"lsb": lsb, "code11": code11, "icp_r_vdd": code11 * FILTER_R * rscale / vdd,
+            "mismatch": mismatch, "leakage": leakage, "up": up, "down": down}
+
+
+# Static phase and reset pulse
+
+def pump_event(folder, vdd, code, fraction, offset, name):
+    """Net charge into vctrl over one reference period, and the up and dn overlap."""
+    stop = FIRST_EDGE + PERIOD
+    body = pump_core(vdd, code) + clock_drive(offset, 1) + f"vctrl vctrl 0 {fraction * vdd:.6g}\n"
+    control = f"""tran 1p {stop + 0.5e-9:.6e} 0 {PUMP_STEP:g}
+wrdata {name}.dat i(vctrl) v(up) v(dn)"""
+    spice.run(deck("pump event", body, control), folder, name)
+    table = spice.read_table(folder / f"{name}.dat", stop + 0.5e-9)
+    time = table["time"]
+    charge = net_charge(time, table["i(vctrl)"], FIRST_EDGE - 0.5e-9, stop - 0.5e-9)
+    both = overlap(time, table["v(up)"], table["v(dn)"], vdd / 2)
+    return charge, both
+
+
+def static_offset(folder, vdd, code, fraction, current):
+    """ref to fb offset that gives zero net charge, by bisection."""
+    tag = f"static_{code}_{int(fraction * 100)}"
+    calls = {"count": 0}
+
+    def charge(offset):
+        calls["count"] += 1
+        return pump_event(folder, vdd, code, fraction, offset, f"{tag}_{calls['count']}")[0]
+
+    # centre the bracket on a linear estimate from the zero-offset charge
+    guess = -charge(0.0) / current
+    half = 1e-12
+    for _ in range(4):
+        try:
+            offset, _, _ = measure.bisect(charge, guess - half, guess + half, 0.0, 0.25e-12)
+            return offset
+        except MeasureError as error:
+            if "outside" not in str(error):
+                raise
+            half *= 4
+    raise MeasureError(f"no zero-charge offset near {guess * 1e12:.1f} ps at code {code}")
+
+
+# Spur
+
+def ripple(folder, vdd, code, offset):
+    """vctrl ripple amplitude at the reference frequency, filter free, and supply power."""
+    cycles = SPUR_SETTLE + SPUR_CYCLES
+    stop = FIRST_EDGE + cycles * PERIOD
+    body = (pump_core(vdd, code) + clock_drive(offset, cycles)
+            + f".ic v(vctrl)={0.5 * vdd:.6g} v(vc1)={0.5 * vdd:.6g}\n")
+    name = f"spur_{code}"
+    control = f"""tran 1p {stop:.6e} 0 {PUMP_STEP:g}
+wrdata {name}.dat v(vctrl) i(vsupply)"""
+    spice.run(deck("pump ripple", body, control), folder, name)
+    table = spice.read_table(folder / f"{name}.dat", stop)
+    start = FIRST_EDGE - 0.5e-9 + SPUR_SETTLE * PERIOD
+    amplitude = fourier_amplitude(table["time"], table["v(vctrl)"], 1 / PERIOD, start, SPUR_CYCLES)
+    window = SPUR_CYCLES * PERIOD
+    power = -vdd * net_charge(table["time"], table["i(vsupply)"], start, start + window) / window
+    return amplitude, power
+
+
+def ring_gain(folder, vdd, cscale):
+    """Oscillator gain of band 0 over the middle half of the control window."""
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if not cell_has_devices(netlist, "ring_vco"):
+        raise SimulationError("ring_vco holds no devices yet, so the spur has no oscillator gain")
+    low = WINDOW[0] + 0.25 * (WINDOW[-1] - WINDOW[0])
+    high = WINDOW[-1] - 0.25 * (WINDOW[-1] - WINDOW[0])
+    frequencies = []
+    for index, fraction in enumerate((low, high)):
+        name = f"ring_{index}"
+        stop = 3e-9
+        body = f"""vsupply vdd 0 {{vdd}}
+vctrl vctrl 0 {fraction * vdd:.6g}
+xring vctrl 0 0 0 0 0 0 0 outp outn vdd 0 ring_vco
+cloadp outp 0 {{3f*cscale}}
+cloadn outn 0 {{3f*cscale}}
+.ic v(outp)=0 v(outn)={vdd:.6g}
+"""
+        control = f"""tran 0.1p {stop:g} 0 1p uic
+wrdata {name}.dat v(outp)"""
+        spice.run(deck("ring gain", body, control), folder, name)
+        table = spice.read_table(folder / f"{name}.dat", stop)
+        frequencies.append(measure.frequency(table["time"], table["v(outp)"], vdd / 2, start=1e-9))
+    return (frequencies[1] - frequencies[0]) / ((high - low) * vdd)
+
+
+# Preset settling
+
+def preset_settle(folder, vdd):
+    """Reference cycles for vc1 and vctrl to settle after vset steps from 0.36 to 0.64 vdd."""
+    step = PERIOD
+    stop = step + SETTLE_CYCLES * PERIOD
+    # up stays high under preset, because ref runs and fb does not
+    final_body = pump_core(vdd, 11, f"vsel1 vsel1 0 {vdd}\nvsel0 vsel0 0 0", preset=1) + """venable en 0 {vdd}
+vup up 0 {vdd}
+vupb upb 0 0
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+"""
+    log = spice.run(deck("preset final", final_body,
+                         "op\nlet vc1_final = v(vc1)\nlet vctrl_final = v(vctrl)\n"
+                         "print vc1_final vctrl_final"), folder, "preset_final")
+    finals = spice.read_figures(log, ["vc1_final", "vctrl_final"])
+
+    # fb stays low under preset while ref runs, as in calibration
+    steps = (f"vsel1 vsel1 0 pwl(0 0 {step:g} 0 {step + EDGE:g} {{vdd}})\n"
+             f"vsel0 vsel0 0 pwl(0 {{vdd}} {step:g} {{vdd}} {step + EDGE:g} 0)")
+    body = pump_core(vdd, 11, steps, preset=1)
+
+    # preset rises after the start, because its DC point does not converge at ff_cold
+    body = body.replace(f"vpreset preset 0 {vdd}", "vpreset preset 0 pwl(0 0 0.5n 0 0.52n {vdd})")
+    if "pwl(0 0 0.5n" not in body:
+        raise SimulationError("the preset source was not replaced in the settling deck")
+    body += f".ic v(vc1)={0.36 * vdd:.6g} v(vctrl)={0.36 * vdd:.6g}\n"
+    body += f"""venable en 0 {{vdd}}
+vpfdenable pfden 0 pwl(0 0 0.3n 0 0.32n {{vdd}})
+vrefsrc refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
+rref refsrc ref {{1k*rscale}}
+vfb fb 0 0
+xpfd ref fb pfden up upb dn dnb vdd 0 pfd
+"""
+    control = f"""tran 1p {stop:g} 0 {PERIOD / 50:g}
+wrdata preset.dat v(vc1) v(vctrl)"""
+    spice.run(deck("preset settling", body, control), folder, "preset")
+    table = spice.read_table(folder / "preset.dat", stop)
+    return settle_cycles(table["time"], [table["v(vc1)"], table["v(vctrl)"]],
+                         [finals["vc1_final"], finals["vctrl_final"]],
+                         SETTLE_TOLERANCE, step + EDGE, PERIOD)
+
+
+# Bias start-up
+
+def bias_start(folder, vdd):
+    """1 when the bias reaches its operating point from a DC start and from a supply ramp."""
+    body = pump_core(vdd, 11) + """venable en 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vctrl vctrl 0 {0.5*vdd}
+"""
+    log = spice.run(deck("bias dc start", body,
+                         "op\nlet nbias_dc = v(nbias)\nlet sense_dc = v(xbias.sense)\n"
+                         "let tap_dc = v(xbias.tap64)\nprint nbias_dc sense_dc tap_dc"),
+                    folder, "bias_dc")
+    dc = spice.read_figures(log, ["nbias_dc", "sense_dc", "tap_dc"])
+    dc_ok = abs(dc["sense_dc"] - dc["tap_dc"]) < 0.01 * vdd and dc["nbias_dc"] > 0.2 * vdd
+
+    # every node starts at 0 V and the supplies and en ramp up together
+    ramp = 20e-9
+    stop = 100e-9
+    ramped = (body.replace("vsupply vdd 0 {vdd}", f"vsupply vdd 0 pwl(0 0 {ramp:g} {{vdd}})")
+              .replace("venable en 0 {vdd}", f"venable en 0 pwl(0 0 {ramp:g} {{vdd}})")
+              .replace("vupb upb 0 {vdd}", f"vupb upb 0 pwl(0 0 {ramp:g} {{vdd}})")
+              .replace("vdnb dnb 0 {vdd}", f"vdnb dnb 0 pwl(0 0 {ramp:g} {{vdd}})")
+              .replace("vctrl vctrl 0 {0.5*vdd}", f"vctrl vctrl 0 pwl(0 0 {ramp:g} {{0.5*vdd}})"))
+    ramped = re.sub(r"^(vtrim\d trim\d 0) ([0-9.]+)$",
+                    lambda m: f"{m.group(1)} pwl(0 0 {ramp:g} {m.group(2)})" if float(m.group(2)) else m.group(0),
+                    ramped, flags=re.M)
+    control = f"""tran 1p {stop:g} 0 {PERIOD / 50:g} uic
+wrdata bias_ramp.dat v(nbias)"""
+    spice.run(deck("bias ramp start", ramped, control), folder, "bias_ramp")
+    table = spice.read_table(folder / "bias_ramp.dat", stop)
+    ramp_ok = abs(table["v(nbias)"][-1] - dc["nbias_dc"]) < 2e-3
+    spice.progress(f"bias: nbias {dc['nbias_dc']:.4f} V from DC, "
+                   f"{table['v(nbias)'][-1]:.4f} V after the ramp")
+    return int(dc_ok and ramp_ok)
+
+
+def main():
+    folder = spice.workdir()
+    vdd = spice.corner_value("vdd")
+    rscale = spice.corner_value("rscale")
+    cscale = spice.corner_value("cscale")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    spice.progress(f"pfd_cp {corner}: pump currents")
+    currents = dc_currents(folder, vdd, rscale)
+    spice.report("icp_lsb_ua", currents["lsb"] * 1e6)
+    spice.report("icp_code11_ua", currents["code11"] * 1e6)
+    spice.report("mismatch_max_pct", currents["mismatch"])
+    spice.report("icp_r_vdd", currents["icp_r_vdd"])
+    spice.report("leakage_na", currents["leakage"] * 1e9)
+
+    spice.progress(f"pfd_cp {corner}: reset pulse")
+    middle = WINDOW.index(0.50)
+    _, pulse = pump_event(folder, vdd, 11, 0.50, 0.0, "reset_pulse")
+    spice.report("reset_pulse_ps", pulse * 1e12)
+
+    offsets = {}
+    for code in STATIC_CODES:
+        for index, fraction in enumerate(WINDOW):
+            current = 0.5 * (currents["up"][(code, index)] + currents["down"][(code, index)])
+            offsets[(code, index)] = static_offset(folder, vdd, code, fraction, current)
+            spice.progress(f"static phase: code {code}, vctrl {fraction:.2f} vdd: "
+                           f"{offsets[(code, index)] * 1e12:+.2f} ps")
+    static = max(abs(value) for value in offsets.values())
+    spice.report("static_phase_max_ps", static * 1e12)
+
+    spice.progress(f"pfd_cp {corner}: preset settling")
+    spice.report("preset_settle_cycles", preset_settle(folder, vdd))
+
+    spice.progress(f"pfd_cp {corner}: bias start-up")
+    spice.report("bias_start", bias_start(folder, vdd))
+
+    amplitudes = {}
+    power = None
+    for code in SPUR_CODES:
+        amplitudes[code], supply = ripple(folder, vdd, code, offsets[(code, middle)])
+        spice.progress(f"ripple: code {code}: {amplitudes[code] * 1e3:.4f} mV")
+        if code == 11:
+            power = supply
+    if power is None:
+        raise MeasureError("no run at code 11 for the power figure")
+    spice.report("power_mw", power * 1e3)
+
+    spice.progress(f"pfd_cp {corner}: ring gain")
+    kvco = ring_gain(folder, vdd, cscale)
+    spice.progress(f"Kvco {kvco / 1e9:.3f} GHz/V")
+    spur = max(spur_dbc(kvco, amplitude, 1 / PERIOD) for amplitude in amplitudes.values())
+    spice.report("spur_max_dbc", spur)
+    spice.report("cpu_s", spice.cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, SimulationError) as error:
+        print(f"pfd_cp: {error}", file=sys.stderr)
+        sys.exit(1)

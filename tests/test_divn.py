@@ -1,0 +1,187 @@
+"""Divider and counter bench measurements."""
+
+import numpy as np
+import pytest
+
+import divn
+from measure import MeasureError
+
+PERIOD = 400e-12
+DELAY = 30e-12
+
+
+def ideal_divider(schedule, length, extra=None):
+    """Clock and fb edges of a correct divider; extra adds cycles after a given fb edge."""
+    clock = np.arange(1, int(length) + 1) * PERIOD + DELAY
+    fb_rise, fb_fall = [], []
+    state, high = 15, False
+    for edge in clock:
+        source = edge - DELAY
+        last = state == 1
+        if last or schedule.level("preset", source):
+            state = schedule.level("m", source)
+        else:
+            state -= 1
+        if last and not high:
+            fb_rise.append(edge + 5e-12)
+        if high and not last:
+            fb_fall.append(edge + 9e-12)
+        high = last
+        if extra is not None and len(fb_rise) == extra[0] and last:
+            state += extra[1]
+    return clock, np.array(fb_rise), np.array(fb_fall)
+
+
+def waveform(rise, fall, stop, vdd=0.7):
+    """Piecewise-linear fb with 2 ps edges."""
+    points = [(0.0, 0.0)]
+    for time, level in sorted([(t, vdd) for t in rise] + [(t, 0.0) for t in fall]):
+        points += [(time - 1e-12, vdd - level), (time + 1e-12, level)]
+    points.append((stop, points[-1][1]))
+    time, value = zip(*points)
+    return np.array(time), np.array(value)
+
+
+@pytest.fixture(name="nominal")
+def fixture_nominal():
+    schedule, length = divn.plan_divider(PERIOD, 2, full=True)
+    return schedule, length, ideal_divider(schedule, length)
+
+
+def test_schedule_levels_and_pwl():
+    print("schedule levels")
+    schedule = divn.Schedule(1e-9, {"m": 5})
+    schedule.set("m", 3, 10)
+    assert schedule.level("m", 2.9e-9) == 5
+    assert schedule.level("m", 3.1e-9) == 10
+    assert schedule.times("m") == [pytest.approx(3e-9)]
+    assert schedule.pwl("m", 0.7, bit=0) == f"0 0.7 3e-09 0.7 {3e-9 + divn.LOGIC_EDGE:.6g} 0"
+    assert schedule.pwl("m", 0.7, bit=1).startswith("0 0 3e-09 0 ")
+
+
+def test_plan_changes_m_away_from_loads(nominal):
+    print("m changes fall between loads")
+    schedule, _, (clock, fb_rise, _) = nominal
+    for change in schedule.times("m"):
+        nearest = np.min(np.abs(fb_rise - change))
+        assert nearest > 0.4 * PERIOD
+
+
+def test_ideal_divider_passes(nominal):
+    print("ideal divider has no errors")
+    schedule, _, (clock, fb_rise, fb_fall) = nominal
+    presets = schedule.times("preset")
+    checks = divn.period_checks(clock, fb_rise, fb_fall, schedule, presets[0])
+    changes = schedule.times("m")[len(divn.RATIOS) - 1:]
+    sweep = [check for check in checks if check[0] < changes[0]]
+    assert divn.ratio_errors(sweep, divn.RATIOS, 2) == 0
+    assert {check[2] for check in sweep} == set(divn.RATIOS)
+    assert divn.change_errors([c for c in checks if c[1] < presets[1]], changes) == 0
+
+
+def test_extra_cycle_is_one_ratio_error():
+    print("one long period fails its ratio only")
+    schedule, length = divn.plan_divider(PERIOD, 2)
+    clock, fb_rise, fb_fall = ideal_divider(schedule, length, extra=(5, 1))
+    checks = divn.period_checks(clock, fb_rise, fb_fall, schedule, schedule.times("preset")[0])
+    failed = [check for check in checks if divn.wrong(check)]
+    assert len(failed) == 1
+    assert failed[0][2] == 7 and failed[0][3] == 8
+    assert divn.ratio_errors(checks, divn.RATIOS, 2) == 1
+
+
+def test_short_period_and_missing_ratio():
+    print("short periods and missing ratios count")
+    checks = [(0, 1, 5, 5, 1.1), (1, 2, 5, 4, 1.1), (2, 3, 6, 6, 1.1)]
+    assert divn.ratio_errors(checks, (5, 6), 1) == 1
+    assert divn.ratio_errors(checks, (5, 6, 7), 1) == 2
+    assert divn.ratio_errors(checks[2:], (5, 6), 1) == 1
+
+
+def test_short_fb_pulse_is_wrong():
+    print("fb high under one period fails")
+    assert divn.wrong((0, 1, 5, 5, 0.97))
+    assert not divn.wrong((0, 1, 5, 5, 1.01))
+
+
+def test_change_with_other_length_fails():
+    print("a period of a third length fails the change")
+    good = [(0, 10, 10, 10, 1.1), (10, 20, 10, 10, 1.1), (20, 25, 5, 5, 1.1), (25, 30, 5, 5, 1.1)]
+    assert divn.change_errors(good, [12]) == 0
+    bad = good[:2] + [(20, 27, 5, 7, 1.1)] + good[3:]
+    assert divn.change_errors(bad, [12]) == 1
+    assert divn.change_errors(good[:2], [12]) == 1
+
+
+def test_preset_checks(nominal):
+    print("preset holds fb low and releases after M cycles")
+    schedule, length, (clock, fb_rise, fb_fall) = nominal
+    presets = schedule.times("preset")
+    held = [(0.0, presets[0], 5), (presets[1], presets[2], 10)]
+    time, fb = waveform(fb_rise, fb_fall, length * PERIOD)
+    assert divn.preset_errors(clock, time, fb, held, 0.7, settle=3) == 0
+
+    # fb high while held
+    spike = [presets[1] + 5 * PERIOD]
+    time, fb = waveform(sorted(list(fb_rise) + spike), sorted(list(fb_fall) + [spike[0] + PERIOD]),
+                        length * PERIOD)
+    assert divn.preset_errors(clock, time, fb, held, 0.7, settle=3) == 1
+
+    # release one cycle early
+    early = [(0.0, presets[0], 5), (presets[1], presets[2] + PERIOD, 10)]
+    time, fb = waveform(fb_rise, fb_fall, length * PERIOD)
+    assert divn.preset_errors(clock, time, fb, early, 0.7, settle=3) == 1
+
+
+def test_average_of_known_signals():
+    print("time average")
+    time = np.linspace(0, 1e-9, 1001)
+    assert divn.average(time, 2 * time / 1e-9, 0, 1e-9) == pytest.approx(1.0)
+    assert divn.average(time, np.sin(2 * np.pi * time / 0.5e-9), 0, 1e-9) == pytest.approx(0, abs=1e-6)
+    assert divn.average(time, time / 1e-9, 0.5e-9, 1e-9) == pytest.approx(0.75)
+    with pytest.raises(MeasureError):
+        divn.average(time, time, 0.5e-9, 2e-9)
+
+
+def test_read_count_order_and_levels():
+    print("count bits are LSB first and must be clean")
+    vdd = 0.7
+    bits = [vdd, 0, vdd] + [0] * 9
+    assert divn.read_count(bits, vdd) == 5
+    assert divn.read_count(bits[::-1], vdd) == 5 << 9
+    assert divn.read_count([vdd, 0.35] + [0] * 10, vdd) is None
+
+
+def test_count_errors_allow_one():
+    print("counts within one pass")
+    assert divn.count_errors([40, 41, 39], 40) == 0
+    assert divn.count_errors([42, 40], 40) == 1
+    assert divn.count_errors([38, None], 40) == 2
+
+
+def test_bisect_pass_finds_edge():
+    print("pass/fail bisection")
+    assert divn.bisect_pass(lambda f: f < 7.3, 2.5, 12.0, 0.25) == pytest.approx(7.3, abs=0.25)
+    assert divn.bisect_pass(lambda f: f < 7.3, 2.5, 12.0, 0.25) <= 7.3
+    assert divn.bisect_pass(lambda f: f < 20, 2.5, 12.0, 0.25) == 12.0
+    with pytest.raises(MeasureError):
+        divn.bisect_pass(lambda f: f < 2, 2.5, 12.0, 0.25)
+
+
+def test_edges_between_and_period():
+    print("edge counts")
+    edges = np.array([1.0, 2.0, 3.0, 4.0])
+    assert divn.edges_between(edges, 1.0, 3.0) == 2
+    assert divn.edges_between(edges, 0.5, 4.0) == 4
+    assert divn.clock_period(edges) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        divn.clock_period(edges[:2])
+
+
+def test_garbled_fb_raises():
+    print("fb before any clock edge is refused")
+    schedule, _ = divn.plan_divider(PERIOD, 1)
+    clock = np.arange(10, 40) * PERIOD
+    with pytest.raises(MeasureError):
+        divn.period_checks(clock, np.array([PERIOD, 12 * PERIOD]), np.array([2 * PERIOD]),
+                           schedule, 0.0)

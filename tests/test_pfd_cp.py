@@ -1,0 +1,184 @@
+"""PFD and charge pump bench measurements."""
+
+import math
+
+import numpy as np
+import pytest
+
+import pfd_cp
+from measure import MeasureError
+
+
+# Net charge
+
+def test_net_charge_of_a_pulse():
+    time = np.linspace(0, 4e-9, 4001)
+    current = np.where((time >= 1e-9) & (time < 1.05e-9), 36e-6, 0.0)
+    charge = pfd_cp.net_charge(time, current, 0.5e-9, 3.5e-9)
+    assert charge == pytest.approx(36e-6 * 50e-12, rel=0.03)
+
+
+def test_net_charge_keeps_sign():
+    time = np.linspace(0, 4e-9, 4001)
+    current = np.where((time >= 1e-9) & (time < 1.05e-9), -36e-6, 0.0)
+    assert pfd_cp.net_charge(time, current, 0.5e-9, 3.5e-9) < 0
+
+
+def test_net_charge_interpolates_window_ends():
+    time = np.array([0.0, 1.0, 2.0])
+    current = np.array([1.0, 1.0, 1.0])
+    assert pfd_cp.net_charge(time, current, 0.25, 1.5) == pytest.approx(1.25)
+
+
+def test_net_charge_refuses_window_outside_data():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        pfd_cp.net_charge(time, np.zeros(11), 0.0, 2e-9)
+
+
+def test_net_charge_refuses_nan():
+    time = np.linspace(0, 1e-9, 11)
+    current = np.zeros(11)
+    current[4] = np.nan
+    with pytest.raises(MeasureError):
+        pfd_cp.net_charge(time, current, 0.0, 1e-9)
+
+
+# Overlap of up and dn
+
+def pulse(time, rise, fall, vdd=0.7):
+    return np.where((time >= rise) & (time < fall), vdd, 0.0)
+
+
+def test_overlap_of_offset_pulses():
+    time = np.linspace(0, 2e-9, 20001)
+    up = pulse(time, 1.000e-9, 1.060e-9)
+    down = pulse(time, 1.020e-9, 1.070e-9)
+    assert pfd_cp.overlap(time, up, down, 0.35) == pytest.approx(40e-12, abs=0.3e-12)
+    assert pfd_cp.overlap(time, down, up, 0.35) == pytest.approx(40e-12, abs=0.3e-12)
+
+
+def test_overlap_refuses_missing_pulse():
+    time = np.linspace(0, 2e-9, 2001)
+    up = pulse(time, 1.0e-9, 1.05e-9)
+    with pytest.raises(MeasureError):
+        pfd_cp.overlap(time, up, np.zeros_like(time), 0.35)
+
+
+def test_overlap_refuses_two_pulses():
+    time = np.linspace(0, 2e-9, 2001)
+    up = pulse(time, 0.5e-9, 0.6e-9) + pulse(time, 1.0e-9, 1.1e-9)
+    down = pulse(time, 1.0e-9, 1.1e-9)
+    with pytest.raises(MeasureError):
+        pfd_cp.overlap(time, up, down, 0.35)
+
+
+# Fourier amplitude
+
+def test_fourier_amplitude_of_a_sine():
+    frequency = 250e6
+    time = np.linspace(0, 40e-9, 40001)
+    value = 0.35 + 0.5e-3 * np.sin(2 * np.pi * frequency * time + 0.3)
+    amplitude = pfd_cp.fourier_amplitude(time, value, frequency, 4e-9, 4)
+    assert amplitude == pytest.approx(0.5e-3, rel=0.01)
+
+
+def test_fourier_amplitude_ignores_drift_and_harmonics():
+    frequency = 250e6
+    time = np.linspace(0, 40e-9, 40001)
+    value = (0.35 + 2e4 * time + 0.2e-3 * np.sin(2 * np.pi * frequency * time)
+             + 1e-3 * np.sin(4 * np.pi * frequency * time))
+    amplitude = pfd_cp.fourier_amplitude(time, value, frequency, 4e-9, 4)
+    assert amplitude == pytest.approx(0.2e-3, rel=0.05)
+
+
+def test_fourier_amplitude_refuses_short_data():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasureError):
+        pfd_cp.fourier_amplitude(time, np.zeros_like(time), 250e6, 4e-9, 4)
+
+
+# Spur
+
+def test_spur_from_ripple():
+    # 0.5 mV at 4.6 GHz/V and 250 MHz is about -46.8 dBc
+    spur = pfd_cp.spur_dbc(4.6e9, 0.5e-3, 250e6)
+    assert spur == pytest.approx(20 * math.log10(4.6e9 * 0.5e-3 / 5e8), abs=1e-9)
+    assert -47.5 < spur < -46
+
+
+def test_spur_grows_with_ripple():
+    assert pfd_cp.spur_dbc(4e9, 1e-3, 250e6) - pfd_cp.spur_dbc(4e9, 0.5e-3, 250e6) == \
+        pytest.approx(6.02, abs=0.01)
+
+
+def test_spur_refuses_zero_gain():
+    with pytest.raises(MeasureError):
+        pfd_cp.spur_dbc(0.0, 1e-3, 250e6)
+
+
+# Mismatch
+
+def test_mismatch_picks_worst_in_either_order():
+    up = [36e-6, 40e-6]
+    down = [36e-6, 38e-6]
+    assert pfd_cp.mismatch_pct(up, down) == pytest.approx(200 * 2 / 78, rel=1e-6)
+    assert pfd_cp.mismatch_pct(up[::-1], down[::-1]) == pytest.approx(200 * 2 / 78, rel=1e-6)
+    assert pfd_cp.mismatch_pct(down, up) == pytest.approx(200 * 2 / 78, rel=1e-6)
+
+
+def test_mismatch_refuses_wrong_sign():
+    with pytest.raises(MeasureError):
+        pfd_cp.mismatch_pct([36e-6], [-36e-6])
+
+
+def test_mismatch_refuses_unpaired():
+    with pytest.raises(MeasureError):
+        pfd_cp.mismatch_pct([36e-6, 37e-6], [36e-6])
+
+
+# Settling
+
+def test_settle_cycles_counts_whole_periods():
+    period = 4e-9
+    time = np.linspace(0, 200e-9, 20001)
+    tau = 20e-9
+    step = 4e-9
+    trace = np.where(time < step, 0.252, 0.448 - 0.196 * np.exp(-(time - step) / tau))
+    expected = math.ceil(tau * math.log(0.196 / 1e-3) / period)
+    cycles = pfd_cp.settle_cycles(time, [trace], [0.448], 1e-3, step, period)
+    assert cycles == expected
+
+
+def test_settle_cycles_takes_slowest_trace():
+    period = 4e-9
+    time = np.linspace(0, 200e-9, 20001)
+    fast = np.where(time < 4e-9, 0.0, 0.1 - 0.1 * np.exp(-(time - 4e-9) / 5e-9))
+    slow = np.where(time < 4e-9, 0.0, 0.1 - 0.1 * np.exp(-(time - 4e-9) / 20e-9))
+    one = pfd_cp.settle_cycles(time, [fast, slow], [0.1, 0.1], 1e-3, 4e-9, period)
+    two = pfd_cp.settle_cycles(time, [slow, fast], [0.1, 0.1], 1e-3, 4e-9, period)
+    assert one == two == math.ceil(20e-9 * math.log(100) / period)
+
+
+def test_settle_cycles_refuses_unsettled_trace():
+    time = np.linspace(0, 50e-9, 501)
+    trace = 1e-3 * time / 1e-9
+    with pytest.raises(MeasureError):
+        pfd_cp.settle_cycles(time, [trace], [0.0], 1e-3, 0.0, 4e-9)
+
+
+# Ring cell check
+
+def test_cell_with_devices():
+    netlist = ".subckt ring_vco a b\nN1 a b 0 0 nmos_lvt nfin=2\n.ends ring_vco\n"
+    assert pfd_cp.cell_has_devices(netlist, "ring_vco")
+
+
+def test_placeholder_cell():
+    netlist = ".subckt ring_vco a b\n.ends ring_vco\n.subckt cp a\nN1 a a 0 0 nmos_lvt\n.ends cp\n"
+    assert not pfd_cp.cell_has_devices(netlist, "ring_vco")
+
+
+def test_missing_cell():
+    with pytest.raises(MeasureError):
+        pfd_cp.cell_has_devices(".subckt cp a\n.ends cp\n", "ring_vco")
