@@ -1,0 +1,119 @@
+"""Divide-by-2 mismatch bench"""
+
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+import div2
+import measure
+import spice
+from measure import MeasureError
+
+SEEDS = tuple(range(1, 21))
+FREQUENCIES_GHZ = (2.5, 5.0)
+MISMATCH_CELLS = ("div2_cml", "cml2cmos")
+SETTLE_CYCLES = 24
+
+
+def with_mismatch(netlist, cells, sigma_1fin, seed):
+    """Netlist text with a Gaussian delvtrand on every transistor of the named cells.
+
+    Each device draws from sigma_1fin / sqrt(nfin), in the order the devices appear.
+    """
+    if sigma_1fin < 0:
+        raise MeasureError("negative threshold sigma")
+    generator = np.random.default_rng(seed)
+    lines = netlist.splitlines()
+    found = set()
+    inside = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise MeasureError(f"line {index + 1}: .subckt without a name")
+            inside = words[1] if words[1] in cells else None
+            if inside:
+                found.add(inside)
+            continue
+        if keyword == ".ends":
+            inside = None
+            continue
+        if inside is None or not keyword.startswith("n"):
+            continue
+        fins = re.search(r"\bnfin\s*=\s*(\d+)", line, re.IGNORECASE)
+        if not fins or int(fins.group(1)) < 1:
+            raise MeasureError(f"line {index + 1}: transistor of {inside} without nfin")
+        if re.search(r"\bdelvtrand\s*=", line, re.IGNORECASE):
+            raise MeasureError(f"line {index + 1}: transistor already has a delvtrand")
+        shift = generator.normal(0.0, sigma_1fin / math.sqrt(int(fins.group(1))))
+        lines[index] = f"{line} delvtrand={shift:.6g}"
+    missing = [cell for cell in cells if cell not in found]
+    if missing:
+        raise MeasureError(f"cells not in the netlist: {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def extremes(values):
+    """Least and greatest of a list of figures."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values")
+    return float(values.min()), float(values.max())
+
+
+def main():
+    folder = spice.workdir()
+    vdd = spice.corner_value("vdd")
+    sigma = spice.corner_value("vt_sigma_1fin")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    nominal_includes = spice.corner_includes()
+    netlist = pathlib.Path(netlist_path).read_text()
+    spice.progress(f"div2_mc: {len(SEEDS)} seeds, sigma {sigma * 1e3:g} mV for one fin")
+
+    # find the start level on the matched divider
+    log = spice.run(div2.balance_deck(nominal_includes, True), folder, "balance")
+    start_level = spice.read_figures(log, ["v_out"])["v_out"]
+
+    # run every seed at both frequencies
+    divider_duties = []
+    level_duties = []
+    for seed in SEEDS:
+        copy = folder / f"cells_seed{seed:02d}.spice"
+        copy.write_text(with_mismatch(netlist, MISMATCH_CELLS, sigma, seed))
+        includes = f".include {header}\n.include {copy}"
+        bench = div2.Bench(folder, includes, vdd, start_level, prefix=f"seed{seed:02d}_",
+                           long_settle=SETTLE_CYCLES)
+        for frequency in FREQUENCIES_GHZ:
+            result = bench.run(frequency, long=True)
+            if not result["toggles"]:
+                raise MeasureError(f"seed {seed}: no toggling at {frequency:g} GHz")
+            divider_duty, level_duty, _, _ = div2.duty_figures(result, vdd)
+            divider_duties.append(divider_duty)
+            level_duties.append(level_duty)
+            spice.progress(f"  seed {seed} at {frequency:g} GHz: duty {divider_duty:.2f}%, "
+                           f"after the converter {level_duty:.2f}%")
+
+    duty_min, duty_max = extremes(divider_duties)
+    level_min, level_max = extremes(level_duties)
+    figures = {"duty_min_pct": duty_min, "duty_max_pct": duty_max,
+               "level_duty_min_pct": level_min, "level_duty_max_pct": level_max}
+    measure.finite(**figures)
+    for name, value in figures.items():
+        spice.report(name, value)
+    spice.report("cpu_s", spice.cpu_seconds(), 3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, spice.SimulationError, OSError) as error:
+        print(f"div2_mc: {error}", file=sys.stderr)
+        sys.exit(1)
