@@ -26,6 +26,8 @@ KICK_V = 0.002
 
 # Frequency search, GHz
 ANCHORS_GHZ = (5.0, 2.5)
+# tried when neither anchor toggles
+PROBE_GHZ = (1.0, 10.0, 20.0)
 SWING_GHZ = (2.5, 5.0, 10.0)
 POWER_GHZ = 5.0
 SCAN_FACTOR = 2.0
@@ -343,9 +345,15 @@ def main():
     bench = Bench(folder, netlist_includes, vdd, levels[True])
 
     # search the toggle range
-    anchor = next((f for f in ANCHORS_GHZ if bench.check(f)), None)
+    anchor = next((f for f in ANCHORS_GHZ + PROBE_GHZ if bench.check(f)), None)
     if anchor is None:
-        raise MeasureError("the divider toggles at neither 5.0 nor 2.5 GHz")
+        # A divider that toggles nowhere has no range. Report an fmax of zero, which fails its
+        # row, and no fmin, so that its row gets no value.
+        spice.progress("div2: no toggling at any probe frequency; fmax reported as 0")
+        spice.report("fmax_ghz", 0.0)
+        spice.report("latch_gain", min(gains))
+        spice.report("cpu_s", spice.cpu_seconds(), 3)
+        return
     spice.progress("div2: upper end")
     good, bad = scan(bench.check, anchor, SCAN_FACTOR, HIGHEST_GHZ)
     if bad is None:
