@@ -51,6 +51,20 @@ def settle_time(times, errors, band):
     return times[index]
 
 
+def run_stepped(build, folder, name, step, tries=3):
+    """Run the deck that build(step) gives, halving the step after a NaN stop."""
+    for attempt in range(tries):
+        try:
+            return spice.run(build(step), folder, name), step
+        except spice.SimulationError:
+            log = (folder / f"{name}.log")
+            if attempt == tries - 1 or not log.is_file() or "Timestep too small" not in log.read_text():
+                raise
+            spice.progress(f"lock: {name} stopped on a NaN at a {step * 1e12:g} ps step, retrying")
+            step /= 2
+    raise spice.SimulationError(f"{name}: no step served")
+
+
 def core_netlist(folder, model_blocks):
     """pll_core with the named blocks taken from the behavioural models."""
     text = (spice.ROOT / "cells/pll_core.sp").read_text()
@@ -114,6 +128,14 @@ class Loop:
 
     def _ring_edges(self, name, band, vctrl, stop, period):
         """Rising edges of outp in one run of the loaded ring."""
+        run_stepped(lambda step: self._ring_deck(name, band, vctrl, stop, step), self.folder, name,
+                    min(period / 60, MAX_STEP))
+        table = spice.read_table(self.folder / f"{name}.dat", stop)
+        time = table[next(iter(table))]
+        return measure.crossings(time, table["v(outp)"], self.vdd / 2, "rise")
+
+    def _ring_deck(self, name, band, vctrl, stop, step):
+        """The ring with its loads from pll_core, vctrl held."""
         bits = "\n".join(f"v_band{6 - i} band{6 - i} 0 {bit * self.vdd}"
                          for i, bit in enumerate(band_bits(band)))
         mbits = "\n".join(f"v_m{3 - i} m{3 - i} 0 {bit * self.vdd}"
@@ -144,7 +166,7 @@ cw7 fb 0 {{cwire}}
 cw8 clk_adc 0 {{cwire}}
 .ic v(outp)=0 v(outn)={self.vdd}
 .options method=trap
-.tran 1p {stop:.6g} 0 {min(period / 60, MAX_STEP):.4g}
+.tran 1p {stop:.6g} 0 {step:.4g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -154,10 +176,7 @@ echo RUN_COMPLETE
 .endc
 .end
 """
-        spice.run(deck, self.folder, name)
-        table = spice.read_table(self.folder / f"{name}.dat", stop)
-        time = table[next(iter(table))]
-        return measure.crossings(time, table["v(outp)"], self.vdd / 2, "rise")
+        return deck
 
     def search_band(self, target):
         """Binary search at mid window, then the window check with up to two moves."""
@@ -231,8 +250,8 @@ echo RUN_COMPLETE
 
     def fb_edges(self, band, trim, vctrl, stop, step):
         """fb edges of the loop held open (PFD disabled, reference still)."""
-        deck = self.core_deck("open", band, trim, vctrl, stop, None, None, step)
-        spice.run(deck, self.folder, "open")
+        run_stepped(lambda trial: self.core_deck("open", band, trim, vctrl, stop, None, None, trial),
+                    self.folder, "open", step)
         table = spice.read_table(self.folder / "open.dat", stop)
         time = table[next(iter(table))]
         return measure.crossings(time, table["v(fb)"], self.vdd / 2, "rise")
@@ -243,7 +262,7 @@ def main():
     parser.add_argument("--ratio", type=int, default=20, help="division ratio N")
     parser.add_argument("--cycles", type=int, default=60, help="reference cycles after the step")
     parser.add_argument("--error", type=float, default=50e-12, help="initial phase error, s")
-    parser.add_argument("--step", type=float, default=2e-12, help="largest time step, s")
+    parser.add_argument("--step", type=float, default=3e-12, help="largest time step, s")
     parser.add_argument("--model", default="", help="blocks taken from model/blocks.sp, comma separated")
     args = parser.parse_args()
 
@@ -277,8 +296,9 @@ def main():
     spice.progress(f"lock: first fb edge {first_fb * 1e9:.4f} ns, run to {stop * 1e9:.1f} ns")
 
     # closed loop
-    deck = loop.core_deck("lock", band, trim, vctrl, stop, ref_start, enable_time, args.step)
-    spice.run(deck, folder, "lock")
+    _, step = run_stepped(
+        lambda trial: loop.core_deck("lock", band, trim, vctrl, stop, ref_start, enable_time, trial),
+        folder, "lock", args.step)
     table = spice.read_table(folder / "lock.dat", stop)
     time = table[next(iter(table))]
     half = loop.vdd / 2
@@ -309,6 +329,7 @@ def main():
     print(f"trim = {trim}")
     spice.report("vctrl_preset_mv", vctrl * 1e3, 6)
     spice.report("preset_offset_mv", abs(vctrl_final - vctrl) * 1e3)
+    spice.report("step_ps", step * 1e12)
     spice.report("cpu_s", spice.cpu_seconds())
 
 
