@@ -51,17 +51,18 @@ def settle_time(times, errors, band):
     return times[index]
 
 
-def run_stepped(build, folder, name, step, tries=3):
-    """Run the deck that build(step) gives, halving the step after a NaN stop."""
-    for attempt in range(tries):
+def run_stepped(build, folder, name, step, shares=(1.0, 0.8, 0.5)):
+    """Run the deck that build(step) gives, at a shorter step after each NaN stop."""
+    for attempt, share in enumerate(shares):
         try:
-            return spice.run(build(step), folder, name), step
+            return spice.run(build(step * share), folder, name), step * share
         except spice.SimulationError:
             log = (folder / f"{name}.log")
-            if attempt == tries - 1 or not log.is_file() or "Timestep too small" not in log.read_text():
+            if attempt == len(shares) - 1 or not log.is_file() \
+                    or "Timestep too small" not in log.read_text():
                 raise
-            spice.progress(f"lock: {name} stopped on a NaN at a {step * 1e12:g} ps step, retrying")
-            step /= 2
+            spice.progress(f"lock: {name} stopped on a NaN at a {step * share * 1e12:g} ps step, "
+                           "retrying")
     raise spice.SimulationError(f"{name}: no step served")
 
 
@@ -262,7 +263,7 @@ def main():
     parser.add_argument("--ratio", type=int, default=20, help="division ratio N")
     parser.add_argument("--cycles", type=int, default=60, help="reference cycles after the step")
     parser.add_argument("--error", type=float, default=50e-12, help="initial phase error, s")
-    parser.add_argument("--step", type=float, default=3e-12, help="largest time step, s")
+    parser.add_argument("--step", type=float, default=2.5e-12, help="largest time step, s")
     parser.add_argument("--model", default="", help="blocks taken from model/blocks.sp, comma separated")
     args = parser.parse_args()
 
