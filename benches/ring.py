@@ -18,7 +18,8 @@ MEASURE_CYCLES = 3
 # the ring and the divider start during the first level
 START_CYCLES = 4
 # ASAP7 decks can stop on a NaN at long steps
-MAX_STEP = 2.5e-12
+MAX_STEP = 2e-12
+STEP_SHARES = (1.0, 0.75, 0.5)
 GATE_PERIODS = 2
 FB_PERIODS = 4
 
@@ -131,8 +132,14 @@ cw6 half 0 {cwire}
 cw7 clk_adc 0 {cwire}"""
 
     def run(self, name, body, stop, step, vectors):
-        """Run a deck, halving the step after a NaN stop; return its table."""
-        for attempt in range(3):
+        """Run a deck and return its table.
+
+        A run whose operating point fails starts again from zero with uic, and one that stops
+        on a NaN runs again at a shorter step.
+        """
+        shares = list(STEP_SHARES)
+        start = ""
+        while True:
             deck = f"""* ring bench
 {self.header}
 vdd_ring vdd_ring 0 {{vdd}}
@@ -140,7 +147,7 @@ vdd_load vdd_load 0 {{vdd}}
 {body}
 .ic v(outp)=0 v(outn)={self.vdd}
 .options method=trap
-.tran 1p {stop:.6g} 0 {step:.4g}
+.tran 1p {stop:.6g} 0 {step * shares[0]:.4g}{start}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -155,11 +162,16 @@ echo RUN_COMPLETE
                 return spice.read_table(self.folder / f"{name}.dat", stop)
             except spice.SimulationError:
                 log = self.folder / f"{name}.log"
-                if attempt == 2 or not log.is_file() or "Timestep too small" not in log.read_text():
+                text = log.read_text() if log.is_file() else ""
+                if "operating point could not be simulated" in text and not start:
+                    spice.progress(f"ring: {name} has no operating point, starting from zero")
+                    start = " uic"
+                elif "Timestep too small" in text and len(shares) > 1:
+                    spice.progress(f"ring: {name} stopped on a NaN at "
+                                   f"{step * shares[0] * 1e12:g} ps, retrying")
+                    shares.pop(0)
+                else:
                     raise
-                spice.progress(f"ring: {name} stopped on a NaN at {step * 1e12:g} ps, retrying")
-                step /= 2
-        raise spice.SimulationError(f"{name}: no step served")
 
     def band(self, code, levels, guess):
         """Frequencies of one band at the given vctrl levels (shares of vdd)."""

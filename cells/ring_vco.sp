@@ -2,7 +2,7 @@
 .subckt ring_vco vctrl band6 band5 band4 band3 band2 band1 band0 outp outn vdd vss
 
 * two three-inverter rings, p side and n side
-* 12 fins: band 0 runs at 8.0 to 9.0 GHz over the window at tt
+* 12 fins: band 0 runs at 7.5 to 8.5 GHz over the window at tt
 Npa0 a1 outp vdd vdd pmos_lvt nfin=12
 Nna0 a1 outp vgnd vss nmos_lvt nfin=12
 Npa1 a2 a1 vdd vdd pmos_lvt nfin=12
@@ -34,78 +34,82 @@ Nxnb2 a2 b2 vss vss nmos_lvt nfin=18
 * latch supply, weakened as vctrl rises
 * 8 fins always on: the latch keeps a floor of strength at the window top
 Nhon vdl vss vdd vdd pmos_lvt nfin=8
-* 72 fins on vctrl: part of the span over the window
-Nhctl vdl vctrl vdd vdd pmos_lvt nfin=72
+* 60 fins on vctrl: under half the span, most of it in the upper half of the window
+Nhctl vdl vctrl vdd vdd pmos_lvt nfin=60
 * 200f: holds vdl still within a cycle
 Cdl vdl vss {200f*cscale}
 
 * ring foot, starved lightly by vctrl
 * 48 fins always on: sets the band's frequency at the window bottom
 Non vgnd vdd vss vss nmos_lvt nfin=48
-* 144 fins on vctrl: the rest of the span, 12% over the window in band 0 at tt
+* 144 fins on vctrl: the rest of the span, most of it in the lower half of the window
+* The foot's gain falls and the latch's gain rises across the window, so their sum holds
+* Kvco flat. Resize both together.
 Nctl vgnd vctrl vss vss nmos_lvt nfin=144
 * 200f: holds vgnd still within a cycle
 Cdec vgnd vss {200f*cscale}
 
 * band bank on the inner nodes, binary weighted
-* Units are trimmed from 2^k x 0.5 fF for the switches' own capacitance, which keeps the
-* band steps even. Switch fins grow with the bit above bit 2, so each bit's RC stays short.
-Ca1_0 a1 sa1_0 {0.5292f*cscale}
+* Each capacitor is sized up from 2^k x 0.65 fF so that its switched step stays binary against
+* the wire load and drain capacitance left on its switch node when off.
+* Switch fins double with the bit, which holds every bit's RC near 4 ps. A slower switch hides
+* part of its capacitor at the fast end of the window, so bands widen and can step backwards.
+Ca1_0 a1 sa1_0 {0.7906f*cscale}
 Nsa1_0 sa1_0 band0 vss vss nmos_lvt nfin=1
-Ca1_1 a1 sa1_1 {0.9448f*cscale}
-Nsa1_1 sa1_1 band1 vss vss nmos_lvt nfin=1
-Ca1_2 a1 sa1_2 {1.7558f*cscale}
-Nsa1_2 sa1_2 band2 vss vss nmos_lvt nfin=1
-Ca1_3 a1 sa1_3 {3.3727f*cscale}
-Nsa1_3 sa1_3 band3 vss vss nmos_lvt nfin=2
-Ca1_4 a1 sa1_4 {6.5979f*cscale}
-Nsa1_4 sa1_4 band4 vss vss nmos_lvt nfin=4
-Ca1_5 a1 sa1_5 {13.0434f*cscale}
-Nsa1_5 sa1_5 band5 vss vss nmos_lvt nfin=8
-Ca1_6 a1 sa1_6 {25.9317f*cscale}
-Nsa1_6 sa1_6 band6 vss vss nmos_lvt nfin=16
-Ca2_0 a2 sa2_0 {0.5292f*cscale}
+Ca1_1 a1 sa1_1 {1.4618f*cscale}
+Nsa1_1 sa1_1 band1 vss vss nmos_lvt nfin=2
+Ca1_2 a1 sa1_2 {2.7901f*cscale}
+Nsa1_2 sa1_2 band2 vss vss nmos_lvt nfin=4
+Ca1_3 a1 sa1_3 {5.4372f*cscale}
+Nsa1_3 sa1_3 band3 vss vss nmos_lvt nfin=8
+Ca1_4 a1 sa1_4 {10.7258f*cscale}
+Nsa1_4 sa1_4 band4 vss vss nmos_lvt nfin=16
+Ca1_5 a1 sa1_5 {21.3000f*cscale}
+Nsa1_5 sa1_5 band5 vss vss nmos_lvt nfin=32
+Ca1_6 a1 sa1_6 {42.4468f*cscale}
+Nsa1_6 sa1_6 band6 vss vss nmos_lvt nfin=64
+Ca2_0 a2 sa2_0 {0.7906f*cscale}
 Nsa2_0 sa2_0 band0 vss vss nmos_lvt nfin=1
-Ca2_1 a2 sa2_1 {0.9448f*cscale}
-Nsa2_1 sa2_1 band1 vss vss nmos_lvt nfin=1
-Ca2_2 a2 sa2_2 {1.7558f*cscale}
-Nsa2_2 sa2_2 band2 vss vss nmos_lvt nfin=1
-Ca2_3 a2 sa2_3 {3.3727f*cscale}
-Nsa2_3 sa2_3 band3 vss vss nmos_lvt nfin=2
-Ca2_4 a2 sa2_4 {6.5979f*cscale}
-Nsa2_4 sa2_4 band4 vss vss nmos_lvt nfin=4
-Ca2_5 a2 sa2_5 {13.0434f*cscale}
-Nsa2_5 sa2_5 band5 vss vss nmos_lvt nfin=8
-Ca2_6 a2 sa2_6 {25.9317f*cscale}
-Nsa2_6 sa2_6 band6 vss vss nmos_lvt nfin=16
-Cb1_0 b1 sb1_0 {0.5292f*cscale}
+Ca2_1 a2 sa2_1 {1.4618f*cscale}
+Nsa2_1 sa2_1 band1 vss vss nmos_lvt nfin=2
+Ca2_2 a2 sa2_2 {2.7901f*cscale}
+Nsa2_2 sa2_2 band2 vss vss nmos_lvt nfin=4
+Ca2_3 a2 sa2_3 {5.4372f*cscale}
+Nsa2_3 sa2_3 band3 vss vss nmos_lvt nfin=8
+Ca2_4 a2 sa2_4 {10.7258f*cscale}
+Nsa2_4 sa2_4 band4 vss vss nmos_lvt nfin=16
+Ca2_5 a2 sa2_5 {21.3000f*cscale}
+Nsa2_5 sa2_5 band5 vss vss nmos_lvt nfin=32
+Ca2_6 a2 sa2_6 {42.4468f*cscale}
+Nsa2_6 sa2_6 band6 vss vss nmos_lvt nfin=64
+Cb1_0 b1 sb1_0 {0.7906f*cscale}
 Nsb1_0 sb1_0 band0 vss vss nmos_lvt nfin=1
-Cb1_1 b1 sb1_1 {0.9448f*cscale}
-Nsb1_1 sb1_1 band1 vss vss nmos_lvt nfin=1
-Cb1_2 b1 sb1_2 {1.7558f*cscale}
-Nsb1_2 sb1_2 band2 vss vss nmos_lvt nfin=1
-Cb1_3 b1 sb1_3 {3.3727f*cscale}
-Nsb1_3 sb1_3 band3 vss vss nmos_lvt nfin=2
-Cb1_4 b1 sb1_4 {6.5979f*cscale}
-Nsb1_4 sb1_4 band4 vss vss nmos_lvt nfin=4
-Cb1_5 b1 sb1_5 {13.0434f*cscale}
-Nsb1_5 sb1_5 band5 vss vss nmos_lvt nfin=8
-Cb1_6 b1 sb1_6 {25.9317f*cscale}
-Nsb1_6 sb1_6 band6 vss vss nmos_lvt nfin=16
-Cb2_0 b2 sb2_0 {0.5292f*cscale}
+Cb1_1 b1 sb1_1 {1.4618f*cscale}
+Nsb1_1 sb1_1 band1 vss vss nmos_lvt nfin=2
+Cb1_2 b1 sb1_2 {2.7901f*cscale}
+Nsb1_2 sb1_2 band2 vss vss nmos_lvt nfin=4
+Cb1_3 b1 sb1_3 {5.4372f*cscale}
+Nsb1_3 sb1_3 band3 vss vss nmos_lvt nfin=8
+Cb1_4 b1 sb1_4 {10.7258f*cscale}
+Nsb1_4 sb1_4 band4 vss vss nmos_lvt nfin=16
+Cb1_5 b1 sb1_5 {21.3000f*cscale}
+Nsb1_5 sb1_5 band5 vss vss nmos_lvt nfin=32
+Cb1_6 b1 sb1_6 {42.4468f*cscale}
+Nsb1_6 sb1_6 band6 vss vss nmos_lvt nfin=64
+Cb2_0 b2 sb2_0 {0.7906f*cscale}
 Nsb2_0 sb2_0 band0 vss vss nmos_lvt nfin=1
-Cb2_1 b2 sb2_1 {0.9448f*cscale}
-Nsb2_1 sb2_1 band1 vss vss nmos_lvt nfin=1
-Cb2_2 b2 sb2_2 {1.7558f*cscale}
-Nsb2_2 sb2_2 band2 vss vss nmos_lvt nfin=1
-Cb2_3 b2 sb2_3 {3.3727f*cscale}
-Nsb2_3 sb2_3 band3 vss vss nmos_lvt nfin=2
-Cb2_4 b2 sb2_4 {6.5979f*cscale}
-Nsb2_4 sb2_4 band4 vss vss nmos_lvt nfin=4
-Cb2_5 b2 sb2_5 {13.0434f*cscale}
-Nsb2_5 sb2_5 band5 vss vss nmos_lvt nfin=8
-Cb2_6 b2 sb2_6 {25.9317f*cscale}
-Nsb2_6 sb2_6 band6 vss vss nmos_lvt nfin=16
+Cb2_1 b2 sb2_1 {1.4618f*cscale}
+Nsb2_1 sb2_1 band1 vss vss nmos_lvt nfin=2
+Cb2_2 b2 sb2_2 {2.7901f*cscale}
+Nsb2_2 sb2_2 band2 vss vss nmos_lvt nfin=4
+Cb2_3 b2 sb2_3 {5.4372f*cscale}
+Nsb2_3 sb2_3 band3 vss vss nmos_lvt nfin=8
+Cb2_4 b2 sb2_4 {10.7258f*cscale}
+Nsb2_4 sb2_4 band4 vss vss nmos_lvt nfin=16
+Cb2_5 b2 sb2_5 {21.3000f*cscale}
+Nsb2_5 sb2_5 band5 vss vss nmos_lvt nfin=32
+Cb2_6 b2 sb2_6 {42.4468f*cscale}
+Nsb2_6 sb2_6 band6 vss vss nmos_lvt nfin=64
 
 * fixed load on every ring node
 * 5f: sets the top band near 8.5 GHz at tt and matches the outputs' load to the inner nodes

@@ -1,0 +1,333 @@
+Sampling-clock PLL datasheet
+============================
+
+The PLL multiplies a 250 MHz reference by N = 10 to 20 in steps of 2 and delivers 2.5 to 5.0 GHz to
+the sampling clock of a 6-bit time-interleaved ADC. It is built on the ASAP7 low-threshold FinFETs at
+0.7 V. This is a pre-layout design on predictive device models. Every figure here is from schematic
+simulation in ngspice with estimated wire loads (0.15 fF a net) or from a model, as each table says,
+and none is from silicon or an extracted layout.
+
+Operation
+---------
+
+A tristate PFD drives a binary-weighted charge pump into a passive second-order filter. The filter
+voltage vctrl tunes a three-stage pseudo-differential ring oscillator inside one of 128 bands, which
+a switched-capacitor bank on each node selects. The ring clocks the ADC through a tapered inverter
+chain and clocks the first divide-by-2 directly. That stage is a tailless series-gated CML flip-flop
+with resistor loads, so its stack fits the 0.7 V supply. A converter brings its output to CMOS levels
+for the programmable divide-by-5 to 10 and for the calibration counter.
+
+Before the loop closes, the logic presets the filter's C1 node (vc1) to vset through the pump, picks
+the band and the pump trim from counts of the ring, and then releases the preset. The pump's current
+is trimmed so that the loop gain, and with it the bandwidth, holds across N and band.
+
+Analog top ports
+----------------
+
+The analog top is the subcircuit ``pll_core`` in cells/pll_core.sp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - in
+     - 250 MHz reference, CMOS levels
+   * - en
+     - in
+     - PFD enable; low holds both PFD flip-flops in reset and powers the bias amplifier down
+   * - band6 to band0
+     - in
+     - ring band code, 0 is the fastest
+   * - trim4 to trim0
+     - in
+     - pump current in steps of 3.3 uA, codes 1 to 31, nominal 11
+   * - m3 to m0
+     - in
+     - divn ratio M = 5 to 10, so N = 2M; loaded at terminal count
+   * - preset
+     - in
+     - switches vset onto vc1, stops the pump and holds divn
+   * - vsel1, vsel0
+     - in
+     - vset at 0.50, 0.36 or 0.64 vdd for codes 0, 1 and 2
+   * - cnt_en, clear
+     - in
+     - calibration counter gate and clear
+   * - count11 to count0
+     - out
+     - calibration count of half-rate ring cycles
+   * - fb
+     - out
+     - divided clock, also read by the logic's lock monitor
+   * - clk_adc
+     - out
+     - sampling clock into the 20 fF ADC clock load
+   * - vdd, vss
+     - supply
+     - 0.7 V +-5%
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Resistor and capacitor scale
+   * - tt
+     - tt
+     - 0.70 V
+     - 25 C
+     - 1.0
+   * - ss_hot
+     - ss
+     - 0.665 V
+     - 125 C
+     - 1.2
+   * - ff_cold
+     - ff
+     - 0.735 V
+     - -40 C
+     - 0.8
+
+Performance
+-----------
+
+The tables give the figures of the benches at each corner. Each is from schematic simulation unless it
+says model. The run that made a figure is named under its table. Rows of the specification that are
+not met yet, or not built yet, are listed in signoff/pending and in the last section.
+
+Loop
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Limit
+   * - Peak-to-peak phase error over the last ten reference cycles, N = 20, from a 50 ps error
+     - 0.77 ps
+     - at most 2 ps
+   * - Ring cycles counted wrong in those cycles
+     - 0
+     - 0
+   * - Settling to within 1 ps of the final phase error
+     - 192 ns
+     - before the last ten cycles (240 ns)
+   * - Static phase error in lock (fb against ref at the PFD inputs)
+     - 0.19 ps
+     -
+   * - Band and pump code chosen
+     - band 37, code 8
+     -
+   * - CPU time of the run
+     - 1080 s
+     - 20 minutes
+
+Run: ``signoff sim signoff/pll.toml lock_tt --corner tt`` (bench lock_tt, every block on transistors,
+2.5 ps largest step). The model's comparison with this run is not built yet.
+
+Ring oscillator
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Band 0 at the window top
+     - 9.02 GHz
+     - 5.90 GHz
+     - 13.40 GHz
+     -
+   * - Band 127 at the window bottom
+     - 2.09 GHz
+     - RING_SS_BOTTOM
+     - 3.53 GHz
+     -
+   * - Least overlap of adjacent bands
+     - 83.4%
+     - RING_SS_OVERLAP
+     - RING_FF_OVERLAP
+     - at least 10%
+   * - Least inset of any N in its best band
+     - 46.3%
+     - RING_SS_INSET
+     - RING_FF_INSET
+     - at least 25%
+   * - Span over the window, least and greatest band
+     - 11.9 to 15.9%
+     - RING_SS_SPAN
+     - RING_FF_SPAN
+     - 8 to 16% (budget)
+   * - Local gain against the window chord, middle half
+     - 2.9%
+     - RING_SS_KVCO
+     - RING_FF_KVCO
+     - 8% (budget)
+   * - Divider chain checks failed at the ring's extremes
+     - 0
+     - RING_SS_CHAIN
+     - RING_FF_CHAIN
+     - 0
+   * - Ring power nearest 5.0 GHz
+     - 0.51 mW
+     -
+     -
+     - 3.0 mW (budget)
+   * - Leakage into vctrl
+     - 11.7 nA
+     -
+     -
+     - 5 nA (budget)
+
+Runs: bench ring, ``signoff sim signoff/pll.toml ring --corner C``.
+
+Dividers
+~~~~~~~~
+
+The first divide-by-2 was run at every corner, each at rscale 0.8 and 1.2 and at -40 and 125 C
+(twelve runs). Its worst figures are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+     - Limit
+   * - Highest toggle frequency
+     - 45.9 GHz
+     - ff_cold, rscale 1.2, 125 C
+     - at least 5.5 GHz
+   * - Lowest toggle frequency (the search stops at 0.6 GHz)
+     - 0.625 GHz
+     - every run
+     - at most 2.0 GHz
+   * - Least differential swing at 2.5, 5.0 and 10 GHz
+     - 733 mV
+     - ss_hot, rscale 0.8, 125 C
+     - 250 mV (budget)
+   * - Least latch gain (gm R of the hold pair at balance)
+     - 2.15
+     - ss_hot, rscale 0.8, 125 C
+     - 1.3 (budget)
+   * - Power at 5 GHz input
+     - 0.148 mW
+     - ff_cold
+     - 0.7 mW (budget)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Divide-by-2 duty cycle under mismatch, 20 seeds, 2.5 and 5.0 GHz
+     - 49.93 to 50.04%
+     - 49.90 to 50.05%
+     - 49.94 to 50.03%
+     - 48 to 52%
+   * - Converter output duty under mismatch
+     - 49.32 to 50.39%
+     - 48.98 to 50.47%
+     - 49.54 to 50.33%
+     - within 1 point of 50% (budget)
+   * - divn, highest input frequency right at every ratio
+     - at least 12 GHz
+     - 9.92 GHz
+     - at least 12 GHz
+     - at least 2.5 GHz
+   * - divn, ratios wrong at 2.5 GHz
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Calibration counter errors at 2.5 GHz and 8 GHz
+     - 0
+     - 0
+     - 0
+     -
+
+Runs: benches div2, div2_mc and divn, ``signoff sim signoff/pll.toml BENCH --corner C``. A figure
+given as "at least" is the top of the bench's search range.
+
+PFD, pump and bias
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Pump current at code 11
+     - 36.5 uA
+     - 29.1 uA
+     - 48.1 uA
+     -
+   * - Icp R / vdd at code 11
+     - 0.417
+     - 0.420
+     - 0.419
+     - within 6% over corners (budget)
+   * - UP against DN, codes 4 to 31 over the window
+     - 0.46%
+     - 0.95%
+     - 0.29%
+     - 5% (budget)
+   * - PFD reset pulse
+     - 38.7 ps
+     - 47.0 ps
+     - 33.2 ps
+     - 30 to 50 ps (budget)
+   * - Static phase error, untrimmed, codes 1, 11, 31 over the window
+     - 5.9 ps
+     - 7.7 ps
+     - 6.3 ps
+     - at most 10 ps (stretch)
+   * - Reference spur, codes 1, 11 and 31, with the ring's measured gain
+     - -83.8 dBc
+     - -94.0 dBc
+     - -75.6 dBc
+     - at most -35 dBc
+   * - Preset settling of vc1 and vctrl after a vset step
+     - 19 cycles
+     - 27 cycles
+     - 12 cycles
+     - 32 cycles (budget)
+   * - Leakage into vctrl, pump off
+     - 0.24 nA
+     - 0.87 nA
+     - 0.40 nA
+     - 5 nA (budget)
+   * - PFD, pump and bias power at code 11
+     - 0.25 mW
+     - 0.19 mW
+     - 0.35 mW
+     -
+
+Runs: bench pfd_cp, ``signoff sim signoff/pll.toml pfd_cp --corner C``.
+
+Not yet characterised
+---------------------
+
+The loop's bandwidth, phase margin, cold-start lock time and jitter come from the model, which is not
+built yet. Power in lock at 5.0 GHz comes from the ten-cycle transistor run, which is not built yet.
+The whole transistor loop has been locked at tt alone. The sign-off with every wire load doubled has
+not been run, so this datasheet does not yet say how each margin moves with the wire load. signoff/pending
+lists each of these.

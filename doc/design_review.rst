@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
+who worked concrete cases by hand. A second reading of the plan added cases R1 to R3. Each row gives
+the failing case, its severity, the fix, and the test or run that covers it. The last column says
+whether that test or run exists in this tree now. Rows marked "not yet" are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 1
+     - Bandwidth after trim left 8 to 15 MHz: the trim corrected only the window chord while the
+       local Kvco could be 0.75 to 1.33 of it (16.7 MHz at tt, 7.5 MHz low).
+     - serious
+     - Nominal 10.7 MHz at code 11; a band is accepted only with the target in the middle half of its
+       window, where the local Kvco is held within 8% of the chord; Icp proportional to vdd/R.
+     - Rows bandwidth_low, bandwidth_high, phase_margin (model bench, every corner, N and trim code a
+       one-count error can give); unit test of the trim arithmetic.
+     - Trim arithmetic test yes (lock bench's own trim code); model rows not yet.
+   * - 2
+     - Trim counts too coarse: dcount = 10.2 at s = 8% gave codes 11 to 14% high, 22 MHz at ss_hot.
+     - serious
+     - cal_counter counts the half-rate clock, so dcount = 128 M s is at least 51; the code is rounded.
+     - Logic bench case with both gate phases; model bandwidth rows.
+     - Not yet.
+   * - 3
+     - Preset could not settle the filter: R C1 = 120 ns behind the resistor.
+     - serious
+     - The preset switch drives vc1 directly; ladder source resistance at most 1.3 kOhm; 32 cycles after
+       each vset change.
+     - Bench pfd_cp, figure preset_settle_cycles (vc1 and vctrl after a vset step), every corner.
+     - Yes.
+   * - 4
+     - Window check coarser than the band overlap: a target 0.9 count outside a band could pass at ss_hot.
+     - serious
+     - Counts of at least 51, acceptance in the middle half, row n_coverage at a 25% inset.
+     - Row n_coverage (bench ring); logic bench case with the target just outside a band.
+     - Ring row yes; logic case not yet.
+   * - 5
+     - Band plan missed the targets at the corners (FF oxide 0.75 nm, SS 1.25 nm).
+     - serious
+     - Band range budgeted at the corners (about 1.5 to 8.5 GHz at tt), 7-bit bank, largest step 3.7%.
+     - Rows n_coverage and band_overlap at every corner; row chain_follows_ring.
+     - Yes.
+   * - 6
+     - Tailless divider fails where resistance and transistor speed move apart (ss with R x0.8, ff with R x1.2).
+     - serious
+     - Rows div2_fmax and div2_fmin held at rscale 0.8 and 1.2 and at -40 and 125 C in every corner;
+       divider sized for 0.8 of the ring's lowest to 1.1 of its highest frequency.
+     - Bench div2 (four runs a corner); rows chain_follows_ring.
+     - Yes.
+   * - 7
+     - A stopped fb hung calibration and held a stale lock.
+     - serious
+     - Counts from cal_counter read after the gate falls; Gray-coded fb counter sampled on clk_ref; a zero
+       count fails calibration or flags loss of lock.
+     - Logic bench cases with fb flat from reset and fb stopping in lock; Icarus reset test with fb still.
+     - Not yet.
+   * - 8
+     - A DIV write during the window check mixed two ratios; m entered divn unsynchronised.
+     - serious
+     - M, BAND, TRIM, TRIMK shadowed at calibration start; a DIV write restarts calibration; divn loads M
+       only at terminal count.
+     - Logic bench cases; bench divn, figure ratio_change_errors.
+     - divn figure yes; logic cases not yet.
+   * - 9
+     - The lock detector could not see slow slips (32-cycle windows).
+     - serious
+     - fb count compared with the reference count since release; a difference of two flags loss of lock.
+     - Logic bench case with a ramped ring offset.
+     - Not yet.
+   * - 10
+     - Transistor runs from a preset failed the model comparison and the sign check (1 mV offset gave a
+       10.8 ps peak).
+     - serious
+     - Preset vctrl by bisection on the deck's own ring frequency to within 2 mV; the model runs from the
+       run's own initial state; the sign is judged cycle by cycle.
+     - Bench lock_tt (figure preset_offset_mv); rows model_agreement_typical, model_agreement, lock_sign;
+       runs with deliberate 1 and 3 mV presets outside CI.
+     - lock_tt yes; model rows and the deliberate-offset runs not yet.
+   * - 11
+     - The typical transistor run could not settle within its CPU budget from a preset 25 mV away.
+     - serious
+     - Preset within 2 mV, 250 ns run, 20-minute budget; the bench checks that its stop time exceeds the
+       settling time.
+     - Bench lock_tt figures cpu_s, settle_ns and stop_ns.
+     - Yes.
+   * - 12
+     - CI wall time missed the 30-minute aim.
+     - serious for the aim
+     - Tighter budgets, faults on short benches, every bench prints its CPU time.
+     - One whole sign-off run, times recorded in the README.
+     - Yes.
+   * - 13
+     - Static phase error over its stretch row: 10% pump mismatch over an 80 ps reset pulse.
+     - moderate
+     - UP and DN within 5%, reset pulse 30 to 50 ps, vctrl leakage at most 5 nA.
+     - Bench pfd_cp at codes 1, 11 and 31 at both window ends.
+     - Yes.
+   * - 14
+     - Thin spur margin at the top code (worst Kvco 5.7 GHz/V).
+     - moderate
+     - Ripple at most 0.5 mV at code 31; local Kvco bound keeps the worst gain near 4.6 GHz/V.
+     - Row reference_spur at every code.
+     - Yes.
+   * - 15
+     - Filter resistor noise above its budget line (0.96 to 1.0 ps at ss_hot).
+     - moderate
+     - Budget line 1.0 ps, total 2.0 ps.
+     - Model bench jitter by source.
+     - Not yet.
+   * - R1
+     - The stopped-divider rule of the band search sends the search the wrong way at ss_hot: band 64
+       runs near 2.1 GHz there, a 16-cycle count of about 67 against a target of 160 reads as a stopped
+       divider, and the search ends near band 127.
+     - serious
+     - The rule is dropped from the band search: any count below target moves the search to faster
+       bands. A stopped divider is caught by the zero-count rule, and the chain must count right over the
+       ring's whole range (row chain_follows_ring).
+     - Logic bench case at ss_hot band frequencies; bench ring at ss_hot gives the band table it needs.
+     - Ring bench yes; logic not yet.
+   * - R2
+     - The whole transistor loop is run to lock at tt alone; the other corners get the substitute pair,
+       which cannot show a settling failure due to real ring, divider or vctrl loading.
+     - serious
+     - The lock bench takes the corner from the sign-off and runs every block on transistors; it is to
+       run at ss_hot and ff_cold as well, with the behavioural substitute only where a measured run
+       exceeds 30 minutes.
+     - Bench lock at every corner (row lock_corners).
+     - Not yet.
+   * - R3
+     - The stated loop-gain window (0.70 to 1.20) is wrong: 0.70 gives 7.2 MHz, below 8 MHz.
+     - moderate
+     - The linear loop model (model/loop.py) puts 8 to 15 MHz at 0.772 to 1.342 of nominal gain, so the
+       1.27 stack holds with K centred on nominal (8.17 and 14.04 MHz at its ends). K stays centred on
+       code 11 at s = 12%.
+     - model/loop.py and its unit test; model bench rows at both ends of the stack.
+     - Linear model yes; model bench not yet.
