@@ -18,8 +18,10 @@ MEASURE_CYCLES = 3
 # the ring and the divider start during the first level
 START_CYCLES = 4
 # ASAP7 decks can stop on a NaN at long steps
-MAX_STEP = 2e-12
-STEP_SHARES = (1.0, 0.75, 0.5)
+MAX_STEP = 4e-12
+# each NaN stop shortens the step for this run and every later one
+STEP_CUT = 0.75
+LEAST_STEP = 1e-12
 GATE_PERIODS = 2
 FB_PERIODS = 4
 
@@ -37,8 +39,8 @@ def ratio_sources(ratio, vdd):
                      for bit in range(3, -1, -1))
 
 
-def level_frequencies(edges, boundaries, settle, cycles):
-    """Frequency in each vctrl level from the ring's rising edges.
+def measured_cycles(edges, boundaries, settle, cycles):
+    """First and last rising edge of the measured cycles in each vctrl level.
 
     boundaries are the start times of the levels and the run's end.
     """
@@ -48,9 +50,22 @@ def level_frequencies(edges, boundaries, settle, cycles):
         if inside.size < settle + cycles + 1:
             raise measure.MeasureError(
                 f"{inside.size} edges in a level, {settle + cycles + 1} needed")
-        used = inside[settle:settle + cycles + 1]
-        result.append(cycles / (used[-1] - used[0]))
-    return np.array(result)
+        result.append((inside[settle], inside[settle + cycles]))
+    return result
+
+
+def level_frequencies(edges, boundaries, settle, cycles):
+    """Frequency in each vctrl level from the ring's rising edges."""
+    return np.array([cycles / (last - first)
+                     for first, last in measured_cycles(edges, boundaries, settle, cycles)])
+
+
+def cycle_mean(time, value, first, last):
+    """Time average of a current over whole cycles, so that charging currents cancel."""
+    inside = (time >= first) & (time <= last)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("no samples inside the measured cycles")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def coverage(f_low, f_high):
@@ -81,7 +96,7 @@ def count_reading(levels, vdd):
     """Counter value from the levels of count11..count0."""
     value = 0
     for level in levels:
-        if not 0 <= level <= vdd * 1.1:
+        if not -0.1 * vdd <= level <= vdd * 1.1:
             raise measure.MeasureError(f"counter output at {level:g} V is outside the rails")
         if abs(level - vdd / 2) < 0.2 * vdd:
             raise measure.MeasureError(f"counter output at {level:g} V is not a logic level")
@@ -116,6 +131,7 @@ class Ring:
         self.vdd = spice.corner_value("vdd")
         self.header = spice.corner_includes()
         self.runs = 0
+        self.step = MAX_STEP
 
     def loads(self):
         return """xbuffer outp clk_adc vdd_load 0 out_buffer
@@ -137,9 +153,9 @@ cw7 clk_adc 0 {cwire}"""
         A run whose operating point fails starts again from zero with uic, and one that stops
         on a NaN runs again at a shorter step.
         """
-        shares = list(STEP_SHARES)
         start = ""
         while True:
+            trial = min(step, self.step)
             deck = f"""* ring bench
 {self.header}
 vdd_ring vdd_ring 0 {{vdd}}
@@ -147,7 +163,7 @@ vdd_load vdd_load 0 {{vdd}}
 {body}
 .ic v(outp)=0 v(outn)={self.vdd}
 .options method=trap
-.tran 1p {stop:.6g} 0 {step * shares[0]:.4g}{start}
+.tran 1p {stop:.6g} 0 {trial:.4g}{start}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -166,10 +182,10 @@ echo RUN_COMPLETE
                 if "operating point could not be simulated" in text and not start:
                     spice.progress(f"ring: {name} has no operating point, starting from zero")
                     start = " uic"
-                elif "Timestep too small" in text and len(shares) > 1:
-                    spice.progress(f"ring: {name} stopped on a NaN at "
-                                   f"{step * shares[0] * 1e12:g} ps, retrying")
-                    shares.pop(0)
+                elif "Timestep too small" in text and trial * STEP_CUT >= LEAST_STEP:
+                    spice.progress(f"ring: {name} stopped on a NaN at {trial * 1e12:.3g} ps, "
+                                   "shortening the step")
+                    self.step = trial * STEP_CUT
                 else:
                     raise
 
@@ -195,13 +211,10 @@ xring vctrl band6 band5 band4 band3 band2 band1 band0 outp outn vdd_ring 0 ring_
         time = table[next(iter(table))]
         edges = measure.crossings(time, table["v(outp)"], self.vdd / 2, "rise")
         starts = [boundaries[0] + first] + boundaries[1:-1]
-        frequencies = level_frequencies(edges, starts + [boundaries[-1]], SETTLE_CYCLES,
-                                        MEASURE_CYCLES)
-        power, leakage = [], []
-        for start, end in zip(boundaries[:-1], boundaries[1:]):
-            window = (time >= end - 0.5 * hold) & (time < end)
-            power.append(-self.vdd * np.mean(table["i(vdd_ring)"][window]))
-            leakage.append(abs(np.mean(table["i(vctrl)"][window])))
+        spans = measured_cycles(edges, starts + [boundaries[-1]], SETTLE_CYCLES, MEASURE_CYCLES)
+        frequencies = np.array([MEASURE_CYCLES / (last - start) for start, last in spans])
+        power = [-self.vdd * cycle_mean(time, table["i(vdd_ring)"], *span) for span in spans]
+        leakage = [abs(cycle_mean(time, table["i(vctrl)"], *span)) for span in spans]
         return frequencies, np.array(power), np.array(leakage)
 
     def chain(self, code, level, ratio, frequency, counter):

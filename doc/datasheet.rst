@@ -113,26 +113,26 @@ Loop
      - tt
      - Limit
    * - Peak-to-peak phase error over the last ten reference cycles, N = 20, from a 50 ps error
-     - 0.77 ps
+     - 0.75 ps
      - at most 2 ps
    * - Ring cycles counted wrong in those cycles
      - 0
      - 0
    * - Settling to within 1 ps of the final phase error
-     - 192 ns
+     - 196 ns
      - before the last ten cycles (240 ns)
    * - Static phase error in lock (fb against ref at the PFD inputs)
-     - 0.19 ps
+     - 0.42 ps
      -
    * - Band and pump code chosen
-     - band 37, code 8
+     - band 18, code 10
      -
    * - CPU time of the run
-     - 1080 s
+     - 1133 s
      - 20 minutes
 
-Run: ``signoff sim signoff/pll.toml lock_tt --corner tt`` (bench lock_tt, every block on transistors,
-2.5 ps largest step). The model's comparison with this run is not built yet.
+Run: bench lock_tt in the CI run of commit 816d982 (every block on transistors, 2.5 ps largest step).
+The model's comparison with this run is not built yet.
 
 Ring oscillator
 ~~~~~~~~~~~~~~~
@@ -146,52 +146,53 @@ Ring oscillator
      - ff_cold
      - Limit
    * - Band 0 at the window top
-     - 9.02 GHz
-     - 5.90 GHz
-     - 13.40 GHz
+     - 8.51 GHz
+     - 5.61 GHz
+     - 12.57 GHz
      -
    * - Band 127 at the window bottom
-     - 2.09 GHz
-     - RING_SS_BOTTOM
-     - 3.53 GHz
+     - 1.36 GHz
+     - 0.82 GHz
+     - 2.34 GHz
      -
    * - Least overlap of adjacent bands
-     - 83.4%
-     - RING_SS_OVERLAP
-     - RING_FF_OVERLAP
+     - 75.0%
+     - 61.4%
+     - 82.2%
      - at least 10%
    * - Least inset of any N in its best band
-     - 46.3%
-     - RING_SS_INSET
-     - RING_FF_INSET
+     - 44.9%
+     - 40.7%
+     - 40.7%
      - at least 25%
    * - Span over the window, least and greatest band
-     - 11.9 to 15.9%
-     - RING_SS_SPAN
-     - RING_FF_SPAN
+     - 11.6 to 12.8%
+     - 8.7 to 9.7%
+     - 14.1 to 15.4%
      - 8 to 16% (budget)
    * - Local gain against the window chord, middle half
-     - 2.9%
-     - RING_SS_KVCO
-     - RING_FF_KVCO
+     - 3.1%
+     -
+     -
      - 8% (budget)
    * - Divider chain checks failed at the ring's extremes
      - 0
-     - RING_SS_CHAIN
-     - RING_FF_CHAIN
+     - CHAIN_SS
+     - CHAIN_FF
      - 0
    * - Ring power nearest 5.0 GHz
-     - 0.51 mW
+     - 0.49 mW
      -
      -
      - 3.0 mW (budget)
-   * - Leakage into vctrl
-     - 11.7 nA
-     -
-     -
-     - 5 nA (budget)
 
-Runs: bench ring, ``signoff sim signoff/pll.toml ring --corner C``.
+Runs: bench ring in the CI run of commit 816d982. At tt the bench finished. At ss_hot it ran past its
+time limit and at ff_cold it stopped on a counter level of -10 nV that its check wrongly refused, so
+the ss_hot and ff_cold band figures above were computed with benches/measure.py from the band table
+(bands.csv) that each of those runs wrote before it stopped. The bench has since been made faster and
+its check mended; CHAIN_NOTE The leakage into vctrl that this run printed (15 nA at tt) averaged the
+current over part of a cycle and so included charging current. The bench now averages over whole
+cycles. Plain operating-point runs of the ring put the leakage at 0.07 nA or less at every corner.
 
 Dividers
 ~~~~~~~~
@@ -238,12 +239,12 @@ The first divide-by-2 was run at every corner, each at rscale 0.8 and 1.2 and at
    * - Divide-by-2 duty cycle under mismatch, 20 seeds, 2.5 and 5.0 GHz
      - 49.93 to 50.04%
      - 49.90 to 50.05%
-     - 49.94 to 50.03%
+     - 49.95 to 50.03%
      - 48 to 52%
    * - Converter output duty under mismatch
      - 49.32 to 50.39%
-     - 48.98 to 50.47%
-     - 49.54 to 50.33%
+     - 48.98 to 50.46%
+     - 49.52 to 50.33%
      - within 1 point of 50% (budget)
    * - divn, highest input frequency right at every ratio
      - at least 12 GHz
@@ -261,8 +262,8 @@ The first divide-by-2 was run at every corner, each at rscale 0.8 and 1.2 and at
      - 0
      -
 
-Runs: benches div2, div2_mc and divn, ``signoff sim signoff/pll.toml BENCH --corner C``. A figure
-given as "at least" is the top of the bench's search range.
+Runs: benches div2, div2_mc and divn in the CI run of commit 816d982. A figure given as "at least" is
+the top of the bench's search range.
 
 PFD, pump and bias
 ~~~~~~~~~~~~~~~~~~
@@ -301,9 +302,9 @@ PFD, pump and bias
      - 6.3 ps
      - at most 10 ps (stretch)
    * - Reference spur, codes 1, 11 and 31, with the ring's measured gain
-     - -83.8 dBc
-     - -94.0 dBc
-     - -75.6 dBc
+     - -84.4 dBc
+     - -94.5 dBc
+     - -76.4 dBc
      - at most -35 dBc
    * - Preset settling of vc1 and vctrl after a vset step
      - 19 cycles
@@ -321,7 +322,7 @@ PFD, pump and bias
      - 0.35 mW
      -
 
-Runs: bench pfd_cp, ``signoff sim signoff/pll.toml pfd_cp --corner C``.
+Runs: bench pfd_cp in the CI run of commit 816d982.
 
 Not yet characterised
 ---------------------

@@ -70,11 +70,12 @@ The lock run was sized from measured ngspice speed with the kit's BSIM-CMG model
      - 14.8
 
 The cost is close to 12 to 15 us of CPU for each device and time step, whatever the device count,
-so device evaluation dominates and the matrix solution does not. The whole loop has about 450 devices
-and runs at steps of 2 ps or less, so 250 ns of it takes about 15 CPU minutes. Every block was given a
-device budget from this figure, and the calibration counter and the programmable divider use compact
-hand-made flip-flops rather than the kit's cells, which bring 24 devices and their layout parasitics
-each.
+so device evaluation dominates and the matrix solution does not. Idle devices cost as much as busy
+ones (a ring with 400 idle devices beside it ran five times slower), and ngspice's bypass option did
+not change that. Every block was therefore given a device budget, and the calibration counter and
+the programmable divider use hand-made flip-flops rather than the kit's cells, which bring 24 devices
+and their layout parasitics each. The whole loop has 579 transistors, and its 250 ns lock run at tt
+took 1080 CPU seconds at a 2.5 ps largest step (bench lock_tt).
 
 Design failures
 ---------------
@@ -146,6 +147,19 @@ Lock run over its CPU budget
    so with the transistor ring it would have passed 19 minutes. At 3 ps (67 steps in a 5 GHz cycle)
    the same run took 737 s and its phase error stayed within 0.8 ps of the 2 ps run. The lock bench
    runs at 3 ps.
+
+Ring range too narrow at ff_cold
+   The first ring had a bank of 2^k x 0.5 fF on each inner node and ran from 2.09 to 9.02 GHz at tt.
+   At ff_cold it ran from 3.53 to 13.4 GHz (ring bench, ff_cold), 1.5 times faster, so N = 10 and 12
+   had no band at all there. The bank now starts from 2^k x 0.65 fF, with each capacitor sized up so
+   that its switched step stays binary against the wire and drain capacitance left on its switch node,
+   and the switch fins double with the bit to hold every bit's RC near 4 ps.
+
+Ring gain bending across the window
+   The foot device on vctrl gives most of its gain in the lower half of the window and the latch
+   supply device most of its gain in the upper half. Their sizes are set together (144 and 60 fins),
+   so that their sum holds the local gain in the middle half of the window near the chord
+   (figure kvco_local_dev_pct of the ring bench).
 
 Ring and chain benches stopping on NaN
    The ring bench first let the step grow to a fiftieth of the period, up to 5 ps. Almost every band

@@ -125,7 +125,8 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - The rule is dropped from the band search: any count below target moves the search to faster
        bands. A stopped divider is caught by the zero-count rule, and the chain must count right over the
        ring's whole range (row chain_follows_ring).
-     - Logic bench case at ss_hot band frequencies; bench ring at ss_hot gives the band table it needs.
+     - Logic bench case at ss_hot band frequencies. The ring bench's band table at ss_hot (CI run of
+       commit 816d982) puts band 64 at 1.40 to 1.55 GHz, so the case holds for this ring too.
      - Ring bench yes; logic not yet.
    * - R2
      - The whole transistor loop is run to lock at tt alone; the other corners get the substitute pair,

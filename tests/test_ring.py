@@ -47,7 +47,7 @@ def test_kvco_deviation_of_a_bent_curve():
 
 
 def test_count_reading_is_msb_first_and_refuses_mid_levels():
-    levels = [0.0] * 10 + [0.7, 0.0]
+    levels = [0.0] * 10 + [0.7, -1e-8]
     assert ring.count_reading(levels, 0.7) == 2
     assert ring.count_reading([0.7] + [0.0] * 11, 0.7) == 2048
     with pytest.raises(measure.MeasureError):
@@ -67,3 +67,13 @@ def test_chain_failures_counts_each_check():
     assert ring.chain_failures(ring_edges, fb_edges, half_edges, None, None, 10) == 1
     # too few fb edges fails too
     assert ring.chain_failures(ring_edges, fb_edges[:2], half_edges, None, None, 20) == 1
+
+
+def test_cycle_mean_cancels_charging_current():
+    time = np.linspace(0, 10e-9, 10001)
+    # 1 nA of leakage under a 1 mA charging current at 1 GHz
+    current = 1e-9 + 1e-3 * np.sin(2 * np.pi * 1e9 * time)
+    assert ring.cycle_mean(time, current, 2e-9, 7e-9) == pytest.approx(1e-9, rel=1e-2)
+    assert ring.cycle_mean(time, -current, 2e-9, 7e-9) == pytest.approx(-1e-9, rel=1e-2)
+    with pytest.raises(measure.MeasureError):
+        ring.cycle_mean(time, current, 20e-9, 30e-9)

@@ -21,7 +21,28 @@ tail source, clocked straight from the ring oscillator, so that the stack fits t
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from schematic simulation in ngspice, in the CI run of commit 816d982 (``make
+check`` on a clean clone), unless a row says otherwise. The model rows are not built yet.
+doc/datasheet.rst has the figures of every bench at every corner.
+
+| Figure | Result | Limit | Run | Source |
+|---|---|---|---|---|
+| Lock from a 50 ps phase error, N = 20: peak-to-peak phase error over the last ten reference cycles | 0.75 ps | at most 2 ps | lock_tt, tt | schematic, every block on transistors |
+| Ring cycles counted wrong in those cycles | 0 | 0 | lock_tt, tt | schematic |
+| Ring range, band 127 bottom to band 0 top | 1.36 to 8.51 GHz (tt) | | ring | schematic |
+| Least overlap of adjacent bands | 61.4% (ss_hot) | at least 10% | ring, band table | schematic |
+| Least inset of any N in its best band | 40.7% (ss_hot, ff_cold) | at least 25% | ring, band table | schematic |
+| First divide-by-2 toggle range, worst of twelve runs | 0.625 to 45.9 GHz | 2.0 to 5.5 GHz | div2, every corner | schematic |
+| Divide-by-2 duty cycle under mismatch, 20 seeds | 49.90 to 50.05% | 48 to 52% | div2_mc, every corner | schematic |
+| divn right at every ratio up to | 9.92 GHz (ss_hot) | at least 2.5 GHz | divn, every corner | schematic |
+| Reference spur, worst code | -76.4 dBc (ff_cold) | at most -35 dBc | pfd_cp, every corner | schematic, with the ring's measured gain |
+| Static phase error, untrimmed | 7.7 ps (ss_hot) | at most 10 ps (stretch) | pfd_cp, every corner | schematic |
+| Bandwidth, phase margin, lock time, jitter | not built yet | | | model |
+| Power at 5.0 GHz in lock | not built yet | at most 20 mW | | |
+
+In that run the ring bench finished at tt only: it ran past its time limit at ss_hot and stopped on a
+wrongly refused counter level at ff_cold. Its ss_hot and ff_cold band figures here were computed from
+the band tables that those runs wrote, and the bench has since been made faster and mended.
 
 ## Running it
 
@@ -44,7 +65,21 @@ While you work on one block, run its bench at one corner, for example:
 
 ## CI schedule
 
-SCHEDULE_TABLE
+The whole sign-off (``signoff run signoff/pll.toml``) took 1835 s of wall time on 8 cores in the CI
+run of commit 816d982. The CPU time that each bench printed in that run:
+
+| Bench | tt | ss_hot | ff_cold | Budget a corner |
+|---|---|---|---|---|
+| ring | 1210 s | over 1800 s, stopped | stopped early | 5 min |
+| div2 (four runs a corner) | 40 to 42 s a run | 40 to 42 s a run | 40 to 42 s a run | 1.5 min a run |
+| div2_mc | 137 s | 135 s | 205 s | 3 min |
+| divn | 104 s | 132 s | 129 s | 3 min |
+| pfd_cp | 103 s | 101 s | 175 s | 3 min |
+| lock_tt | 1133 s | | | 20 min |
+| fault div2_feedback_polarity | 35 s of wall time for all twelve runs | | | |
+
+The ring bench is over its budget: it sweeps 128 bands at three control voltages with the step held
+short, because the device model stops on a NaN at longer steps. signoff/pending lists it.
 
 ## Files
 
