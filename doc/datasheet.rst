@@ -134,6 +134,12 @@ Loop
 Run: bench lock_tt in the CI run of commit 816d982 (every block on transistors, 2.5 ps largest step).
 The model's comparison with this run is not built yet.
 
+.. figure:: img/lock_transient.png
+
+   Phase error per reference cycle and vctrl in that run. The sawtooth on vctrl is each cycle's
+   pump charge moving from C2 to C1 through R (4 ns). The plot is made by ``make plots``
+   (doc/plots.py) from the run's waveform.
+
 Ring oscillator
 ~~~~~~~~~~~~~~~
 
@@ -185,6 +191,11 @@ Ring oscillator
      -
      -
      - 3.0 mW (budget)
+
+.. figure:: img/tuning_curves.png
+
+   Band frequencies at the ends and middle of the control window at tt, from the band table of the
+   same run, made by ``make plots`` (doc/plots.py). The grey lines are the six output frequencies.
 
 Runs: bench ring in the CI run of commit 816d982. At tt the bench finished. At ss_hot it ran past its
 time limit and at ff_cold it stopped on a counter level of -10 nV that its check wrongly refused, so

@@ -176,3 +176,20 @@ Lock run stopped late
    The first whole-loop run at a 3 ps step stopped on a NaN at 190 ns of 248 ns, and its repeat at
    1.5 ps ran past the time allowed. The lock bench now starts at 2.5 ps and repeats a stopped run at
    2.0 and then 1.25 ps. At 2.5 ps the run at tt took 1080 CPU seconds.
+
+Ring bench past its time limit
+   In the CI run of commit 816d982 the ring bench took 1210 CPU s at tt and ran past its 30-minute
+   limit at ss_hot, where the bands are slowest, because every band was held to a 2 ps step. The
+   NaN stop depends on the corner: ss_hot ran every band at 4 ps without one, while ff_cold needs
+   about 2 ps. The bench now starts at 4 ps and shortens the step for the rest of the run after each
+   NaN stop, and its limit is 60 minutes.
+
+Counter check refusing a good level
+   The chain check read the counter's outputs as logic levels and refused any level below 0 V, so at
+   ff_cold it stopped on a bit that sat at -10 nV. Levels down to -0.1 vdd now read as a 0.
+
+Ring leakage read high
+   The bench averaged the vctrl current over samples in the second half of each level, not over whole
+   cycles, and so took in the charging current of the foot and latch-supply gates: it printed 15 nA
+   at tt. It now integrates over the measured whole cycles. Operating-point runs of the ring put the
+   leakage at 0.07 nA or less at every corner.
