@@ -178,13 +178,13 @@ Ring oscillator
      - 8 to 16% (budget)
    * - Local gain against the window chord, middle half
      - 3.1%
-     -
-     -
+     - 6.1%
+     - 8.4%
      - 8% (budget)
    * - Divider chain checks failed at the ring's extremes
      - 0
-     - CHAIN_SS
-     - CHAIN_FF
+     - 0
+     - 0
      - 0
    * - Ring power nearest 5.0 GHz
      - 0.49 mW
@@ -201,9 +201,12 @@ Runs: bench ring in the CI run of commit 816d982. At tt the bench finished. At s
 time limit and at ff_cold it stopped on a counter level of -10 nV that its check wrongly refused, so
 the ss_hot and ff_cold band figures above were computed with benches/measure.py from the band table
 (bands.csv) that each of those runs wrote before it stopped. The bench has since been made faster and
-its check mended; CHAIN_NOTE The leakage into vctrl that this run printed (15 nA at tt) averaged the
+its check mended. Run alone after the mend (``signoff sim signoff/pll.toml ring --corner C``), it
+finished at ss_hot in 1079 CPU s and at ff_cold in 1262 CPU s, met band_overlap, n_coverage and
+chain_follows_ring at both, and gave the chain and local-gain figures in the table (the ff_cold run
+still held every band to a 2 ps step). The leakage into vctrl that this run printed (15 nA at tt) averaged the
 current over part of a cycle and so included charging current. The bench now averages over whole
-cycles. Plain operating-point runs of the ring put the leakage at 0.07 nA or less at every corner.
+cycles, and its ss_hot run after the mend printed 2.4 nA.
 
 Dividers
 ~~~~~~~~

@@ -42,7 +42,9 @@ doc/datasheet.rst has the figures of every bench at every corner.
 
 In that run the ring bench finished at tt only: it ran past its time limit at ss_hot and stopped on a
 wrongly refused counter level at ff_cold. Its ss_hot and ff_cold band figures here were computed from
-the band tables that those runs wrote, and the bench has since been made faster and mended.
+the band tables that those runs wrote. The bench has since been made faster and mended, and run alone
+at ss_hot and ff_cold (``signoff sim``), it met band_overlap, n_coverage and chain_follows_ring at
+both. The whole CI has not been run again since that change.
 
 ## Running it
 
@@ -70,7 +72,7 @@ run of commit 816d982. The CPU time that each bench printed in that run:
 
 | Bench | tt | ss_hot | ff_cold | Budget a corner |
 |---|---|---|---|---|
-| ring | 1210 s | over 1800 s, stopped | stopped early | 5 min |
+| ring | 1210 s | over 1800 s, stopped (1079 s alone after the mend) | stopped early (1262 s alone after the mend) | 5 min |
 | div2 (four runs a corner) | 40 to 42 s a run | 40 to 42 s a run | 40 to 42 s a run | 1.5 min a run |
 | div2_mc | 137 s | 135 s | 205 s | 3 min |
 | divn | 104 s | 132 s | 129 s | 3 min |
