@@ -179,7 +179,7 @@ Ring oscillator
    * - Local gain against the window chord, middle half
      - 3.1%
      - 6.1%
-     - 8.4%
+     - 7.9%
      - 8% (budget)
    * - Divider chain checks failed at the ring's extremes
      - 0
@@ -202,11 +202,11 @@ time limit and at ff_cold it stopped on a counter level of -10 nV that its check
 the ss_hot and ff_cold band figures above were computed with benches/measure.py from the band table
 (bands.csv) that each of those runs wrote before it stopped. The bench has since been made faster and
 its check mended. Run alone after the mend (``signoff sim signoff/pll.toml ring --corner C``), it
-finished at ss_hot in 1079 CPU s and at ff_cold in 1262 CPU s, met band_overlap, n_coverage and
-chain_follows_ring at both, and gave the chain and local-gain figures in the table (the ff_cold run
-still held every band to a 2 ps step). The leakage into vctrl that this run printed (15 nA at tt) averaged the
+finished at ss_hot in 1079 CPU s and at ff_cold in 1008 CPU s, met band_overlap, n_coverage and
+chain_follows_ring at both, and gave the chain and local-gain figures in the table. An earlier ff_cold
+run that held every band to a 2 ps step gave 8.4% for the local gain. The leakage into vctrl that this run printed (15 nA at tt) averaged the
 current over part of a cycle and so included charging current. The bench now averages over whole
-cycles, and its ss_hot run after the mend printed 2.4 nA.
+cycles, and after the mend it printed 2.4 nA at ss_hot and 13 nA at ff_cold, against a 5 nA budget.
 
 Dividers
 ~~~~~~~~

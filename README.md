@@ -72,7 +72,7 @@ run of commit 816d982. The CPU time that each bench printed in that run:
 
 | Bench | tt | ss_hot | ff_cold | Budget a corner |
 |---|---|---|---|---|
-| ring | 1210 s | over 1800 s, stopped (1079 s alone after the mend) | stopped early (1262 s alone after the mend) | 5 min |
+| ring | 1210 s | over 1800 s, stopped (1079 s alone after the mend) | stopped early (1008 s alone after the mend) | 5 min |
 | div2 (four runs a corner) | 40 to 42 s a run | 40 to 42 s a run | 40 to 42 s a run | 1.5 min a run |
 | div2_mc | 137 s | 135 s | 205 s | 3 min |
 | divn | 104 s | 132 s | 129 s | 3 min |
