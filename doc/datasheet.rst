@@ -206,7 +206,7 @@ finished at ss_hot in 1079 CPU s and at ff_cold in 1008 CPU s, met band_overlap,
 chain_follows_ring at both, and gave the chain and local-gain figures in the table. An earlier ff_cold
 run that held every band to a 2 ps step gave 8.4% for the local gain. The leakage into vctrl that this run printed (15 nA at tt) averaged the
 current over part of a cycle and so included charging current. The bench now averages over whole
-cycles, and after the mend it printed 2.4 nA at ss_hot and 13 nA at ff_cold, against a 5 nA budget.
+cycles, and after the mend it printed 7.3 nA at tt, 2.4 nA at ss_hot and 13 nA at ff_cold, against a 5 nA budget.
 
 Dividers
 ~~~~~~~~
