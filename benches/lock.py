@@ -11,10 +11,9 @@ import numpy as np
 import measure
 import spice
 
-FREF = 250e6
+from plan import FREF, TRIM_CONSTANT, WINDOW
+
 TREF = 1 / FREF
-TRIM_CONSTANT = 169
-WINDOW = (0.36, 0.64)
 # ASAP7 decks can stop on a NaN at steps of 5 ps and more
 MAX_STEP = 2e-12
 BLOCKS = ("ring_vco", "div2_cml", "cml2cmos", "divn", "cal_counter", "pfd", "cp",
@@ -230,7 +229,9 @@ vvsel1 vsel1 0 0
 vvsel0 vsel0 0 0
 vcnt cnt_en 0 0
 vclear clear 0 0
-xcore ref en band6 band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0
+* bias on from the start, the loop closed by pfd_en
+vbias_en bias_en 0 {{vdd}}
+xcore ref bias_en en band6 band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0
 + m3 m2 m1 m0 preset vsel1 vsel0 cnt_en clear {counts} fb clk_adc vdd 0 pll_core
 cload clk_adc 0 {{20f*cscale}}
 cw1 ref 0 {{cwire}}

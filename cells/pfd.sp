@@ -1,5 +1,5 @@
 * Phase-frequency detector
-.subckt pfd ref fb en up upb dn dnb vdd vss
+.subckt pfd ref fb pfd_en up upb dn dnb vdd vss
 
 * input buffers
 * 1 fin: ref and fb each see one small gate, through matched paths
@@ -53,7 +53,7 @@ Nfbdonebp1 fbdoneb reset fbdoneb_0 vdd pmos_lvt nfin=2
 Nfbdonebn0 fbdoneb fbdone vss vss nmos_lvt nfin=1
 Nfbdonebn1 fbdoneb reset vss vss nmos_lvt nfin=1
 
-* reset when both have fired, or while en is low
+* reset when both have fired, or while pfd_en is low
 Nbothp0 both_0 refdone vdd vdd pmos_lvt nfin=4
 Nbothp1 both_1 refarm both_0 vdd pmos_lvt nfin=4
 Nbothp2 both_2 fbdone both_1 vdd pmos_lvt nfin=4
@@ -69,9 +69,9 @@ Rdelay both bothdelay {28k*rscale}
 Nbothinvp bothb bothdelay vdd vdd pmos_lvt nfin=6
 Nbothinvn bothb bothdelay vss vss nmos_lvt nfin=6
 Nresetn0 reset_0 bothb vss vss nmos_lvt nfin=3
-Nresetn1 reset en reset_0 vss nmos_lvt nfin=3
+Nresetn1 reset pfd_en reset_0 vss nmos_lvt nfin=3
 Nresetp0 reset bothb vdd vdd pmos_lvt nfin=4
-Nresetp1 reset en vdd vdd pmos_lvt nfin=4
+Nresetp1 reset pfd_en vdd vdd pmos_lvt nfin=4
 
 * complementary outputs
 * 3 fins drive the 8-fin pump switches. The 1-fin pass gate delays upb and dnb like the inverter before up and dn.

@@ -1,12 +1,12 @@
 * PLL analog core
-.subckt pll_core ref en band6 band5 band4 band3 band2 band1 band0
+.subckt pll_core ref en pfd_en band6 band5 band4 band3 band2 band1 band0
 + trim4 trim3 trim2 trim1 trim0 m3 m2 m1 m0 preset vsel1 vsel0
 + cnt_en clear count11 count10 count9 count8 count7 count6 count5 count4
 + count3 count2 count1 count0 fb clk_adc vdd vss
 
 * bias and pump
 xbias en vsel1 vsel0 nbias vset vdd vss bias
-xpfd ref fb en up upb dn dnb vdd vss pfd
+xpfd ref fb pfd_en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 nbias preset vset vc1 vctrl vdd vss cp
 xfilter vctrl vc1 vss loop_filter
 
