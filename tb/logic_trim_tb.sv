@@ -1,0 +1,73 @@
+// Trim arithmetic against integer rounding
+`timescale 1ps/1fs
+
+module logic_trim_tb;
+
+  logic        clk_ref = 1'b0;
+  logic        rst_n;
+  logic        start = 1'b0;
+  logic [7:0]  trim_constant;
+  logic [3:0]  m;
+  logic [11:0] dcount;
+  logic        done, failed;
+  logic [4:0]  code;
+
+  always #2000 clk_ref = ~clk_ref;
+
+  pll_trim dut (
+    .clk_ref, .rst_n, .start, .abort (1'b0), .trim_constant, .m, .dcount,
+    .done, .failed, .code
+  );
+
+  int constants [3] = '{169, 96, 255};
+  int tried = 0;
+  int mismatches = 0;
+
+  // one division, judged against round(K M / d) with halves rounded up
+  task automatic divide(input int k, input int ratio, input int d);
+    int quotient;
+    int waited;
+    @(negedge clk_ref);
+    trim_constant = 8'(k);
+    m = 4'(ratio);
+    dcount = 12'(d);
+    start = 1'b1;
+    @(negedge clk_ref);
+    start = 1'b0;
+    waited = 0;
+    while (done !== 1'b1 && waited < 64) begin
+      @(negedge clk_ref);
+      waited++;
+    end
+    quotient = d == 0 ? 0 : (2 * k * ratio + d) / (2 * d);
+    tried++;
+    if (done !== 1'b1
+        || failed !== (quotient < 1 || quotient > 31)
+        || (quotient >= 1 && quotient <= 31 && code !== 5'(quotient))) begin
+      mismatches++;
+      if (mismatches <= 10)
+        $display("mismatch: K %0d M %0d dcount %0d gives code %0d failed %b, expected %0d",
+                 k, ratio, d, code, failed, quotient);
+    end
+  endtask
+
+  initial begin
+    #1;
+    rst_n = 1'b0;
+    #5000;
+    rst_n = 1'b1;
+
+    // every M, the counts in use and both ends of the counter
+    foreach (constants[i])
+      for (int ratio = 5; ratio <= 10; ratio++) begin
+        for (int d = 0; d <= 600; d++) divide(constants[i], ratio, d);
+        divide(constants[i], ratio, 4095);
+      end
+
+    $display("trim_tried = %0d", tried);
+    $display("trim_mismatches = %0d", mismatches);
+    $display("CASE_END");
+    $finish;
+  end
+
+endmodule

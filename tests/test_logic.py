@@ -1,0 +1,179 @@
+"""Parsing and judging of the logic bench."""
+
+import pytest
+
+import logic
+
+GOOD_RUN = """\
+scenario = cold
+ratio = 20
+lock_cycles = 1210
+lock_time_ns = 4840.000
+band = 19
+trim = 11
+trimk = 169
+div = 10
+m = 10
+dcount = 154
+status_lock = 1
+status_lost = 0
+status_failed = 0
+state = 7
+cal_failed = 0
+lock_lost = 0
+cycles_run = 1300
+CASE_END
+tb/logic_tb.sv:279: $finish called at 3376000000 (1fs)
+"""
+
+TYPICAL = {"ring_tzero": 117.6e-12, "ring_tunit": 4.32e-12, "ring_span": 0.12,
+           "chain_fmax": 11e9}
+
+
+def typical_table():
+    return logic.band_table(TYPICAL, {})
+
+
+def test_good_run_parses():
+    figures = logic.parse_run(GOOD_RUN)
+    assert logic.integer(figures, "band") == 19
+    assert logic.number(figures, "lock_time_ns") == pytest.approx(4840.0)
+    assert figures["scenario"] == "cold"
+
+
+def test_run_without_end_fails():
+    with pytest.raises(logic.BenchError, match="CASE_END"):
+        logic.parse_run(GOOD_RUN.replace("CASE_END\n", ""))
+
+
+def test_garbled_line_fails():
+    with pytest.raises(logic.BenchError, match="unparsed"):
+        logic.parse_run(GOOD_RUN.replace("band = 19", "band = 1 9"))
+
+
+def test_model_failure_fails():
+    with pytest.raises(logic.BenchError, match="failure"):
+        logic.parse_run("RNM_FAIL ring: band out of range\n" + GOOD_RUN)
+
+
+def test_missing_figure_fails():
+    figures = logic.parse_run(GOOD_RUN.replace("trim = 11\n", ""))
+    with pytest.raises(logic.BenchError, match="trim"):
+        logic.judge_cold(figures, typical_table(), 20)
+
+
+def test_band_table_and_trim():
+    table = typical_table()
+    low, high = table[0]
+    assert (low + high) / 2 == pytest.approx(1 / 117.6e-12)
+    assert (high - low) / ((low + high) / 2) == pytest.approx(0.12)
+    # 128 M s = 153.6 counts at M = 10, so round(1690 / 153.6) = 11
+    assert logic.expected_trim(table, 19, 20, 169) == 11
+    assert logic.expected_trim(table, 19, 20, 338) == 22
+
+
+def test_right_bands_hold_target_in_middle_half():
+    table = typical_table()
+    codes = logic.right_bands(table, 20)
+    assert 19 in codes and 20 in codes
+    for code in codes:
+        low, high = table[code]
+        assert low + (high - low) / 4 <= 5e9 <= high - (high - low) / 4
+    assert 0 not in codes and 127 not in codes
+    assert logic.right_bands(table, 20, chain_fmax=5.1e9) < codes
+
+
+def test_band_line_overrides_fit():
+    table = logic.band_table(TYPICAL, {19: (5.004e9, 5.6e9)})
+    assert 19 not in logic.right_bands(table, 20)
+    assert table[19] == (5.004e9, 5.6e9)
+
+
+def test_cold_judge_counts_each_miss():
+    table = typical_table()
+    figures = logic.parse_run(GOOD_RUN)
+    assert logic.judge_cold(figures, table, 20) == []
+    slow = dict(figures, lock_time_ns="10400.0")
+    assert len(logic.judge_cold(slow, table, 20)) == 1
+    wrong_band = dict(figures, band="40")
+    assert "band 40" in logic.judge_cold(wrong_band, table, 20)[0]
+    wrong_trim = dict(figures, trim="13")
+    assert "trim 13" in logic.judge_cold(wrong_trim, table, 20)[0]
+    near_trim = dict(figures, trim="12")
+    assert logic.judge_cold(near_trim, table, 20) == []
+    no_lock = dict(figures, lock_cycles="-1")
+    assert logic.judge_cold(no_lock, table, 20) == ["no lock within the cycle limit"]
+
+
+def test_ramp_judge():
+    base = {"lock_cycles": "900", "largest_slip": "3", "lost_cycles": "120",
+            "slips_at_flag": "1"}
+    assert logic.judge_ramp(base, None, 20) == []
+    assert logic.judge_ramp(dict(base, slips_at_flag="3"), None, 20)
+    assert logic.judge_ramp(dict(base, largest_slip="0"), None, 20)
+    assert logic.judge_ramp(dict(base, lost_cycles="-1"), None, 20)
+
+
+def test_parameter_file(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("# ring\nring_tzero 117.6e-12\nring_tunit 4.32e-12  # per code\n"
+                    "ring_span 0.12\nchain_fmax 11e9\nband 3 7.0e9 7.9e9\n"
+                    "cp_code 11 36e-6 36e-6\n")
+    scalars, bands = logic.read_parameters(path)
+    assert scalars["ring_span"] == 0.12
+    assert bands == {3: (7.0e9, 7.9e9)}
+    path.write_text("ring_tzero 117.6e-12\nring_span 0.12\n")
+    with pytest.raises(logic.BenchError, match="ring_tunit"):
+        logic.read_parameters(path)
+    path.write_text("ring_tzero 1x\n")
+    with pytest.raises(logic.BenchError):
+        logic.read_parameters(path)
+    with pytest.raises(logic.BenchError, match="missing"):
+        logic.read_parameters(tmp_path / "absent.txt")
+
+
+RESET_RUN = """\
+fb = still
+outputs_checked = 13
+reset_unknowns = 0
+CASE_END
+"""
+
+
+def test_reset_counts():
+    assert logic.reset_unknowns(logic.parse_run(RESET_RUN)) == 0
+    two = RESET_RUN.replace("reset_unknowns = 0", "unknown output band\nreset_unknowns = 2")
+    assert logic.reset_unknowns(logic.parse_run(two)) == 2
+
+
+def test_reset_garbled_or_short_fails():
+    with pytest.raises(logic.BenchError, match="reset_unknowns"):
+        logic.reset_unknowns(logic.parse_run(RESET_RUN.replace("reset_unknowns = 0\n", "")))
+    with pytest.raises(logic.BenchError, match="12 outputs"):
+        logic.reset_unknowns(logic.parse_run(RESET_RUN.replace("= 13", "= 12")))
+    with pytest.raises(logic.BenchError, match="out of range"):
+        logic.reset_unknowns(logic.parse_run(RESET_RUN.replace("unknowns = 0", "unknowns = -1")))
+    with pytest.raises(logic.BenchError, match="unparsed"):
+        logic.parse_run(RESET_RUN.replace("reset_unknowns = 0", "reset_unknowns = x0"))
+
+
+def test_case_checks_counted(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("".join(f"{key} {value}\n" for key, value in TYPICAL.items()))
+    case = logic.Case("cold", path, "cold", 20,
+                      [("cold_a", logic.judge_cold), ("r1_a", logic.judge_r1)])
+    figures = logic.parse_run(GOOD_RUN)
+    assert logic.failed_checks(case, figures) == []
+    assert logic.failed_checks(case, dict(figures, band="127")) == ["cold_a", "r1_a"]
+    missing = logic.BenchError("no CASE_END")
+    assert logic.failed_checks(case, missing) == ["cold_a", "r1_a"]
+    case.params = tmp_path / "absent.txt"
+    assert logic.failed_checks(case, figures) == ["cold_a", "r1_a"]
+
+
+def test_trim_arithmetic_judge():
+    assert logic.judge_trim_arithmetic({"trim_tried": "10836", "trim_mismatches": "0"}) == []
+    assert logic.judge_trim_arithmetic({"trim_tried": "10836", "trim_mismatches": "3"})
+    assert logic.judge_trim_arithmetic({"trim_tried": "0", "trim_mismatches": "0"})
+    with pytest.raises(logic.BenchError):
+        logic.judge_trim_arithmetic({"trim_tried": "10836"})
