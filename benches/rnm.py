@@ -1,0 +1,216 @@
+"""Real-number loop runs in Icarus."""
+
+import math
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+import measure
+from plan import FREF
+from spice import ROOT, progress
+
+TREF = 1 / FREF
+
+# first reference edge of the phase-step testbench, s
+FIRST_REFERENCE = 4e-9
+
+SCALAR_KEYS = ("vdd", "ring_tzero", "ring_tunit", "ring_span", "cp_up_lsb", "cp_dn_lsb",
+               "pfd_reset", "pfd_delay", "div2_delay", "divn_delay", "chain_fmax", "r1", "c1",
+               "c2", "vset_r", "vctrl_leak", "bias_settle")
+
+MODEL_SOURCES = ("model/rnm_pkg.sv", "model/ring_model.sv", "model/div2_model.sv",
+                 "model/divn_model.sv", "model/cal_counter_model.sv", "model/pfd_model.sv",
+                 "model/cp_model.sv", "model/loop_filter_model.sv", "model/bias_model.sv",
+                 "model/pll_core_model.sv")
+
+LOGIC_SOURCES = ("rtl/pll_regs.sv", "rtl/pll_seq.sv", "rtl/pll_band.sv", "rtl/pll_trim.sv",
+                 "rtl/pll_lock.sv", "rtl/pll_ctrl.sv")
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class ModelError(Exception):
+    """A model run failed to compile, stopped on an assertion or wrote unusable output."""
+
+
+def _finite(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"parameter {name} is not a number: {value!r}") from error
+    if not math.isfinite(number):
+        raise ModelError(f"parameter {name} is not finite: {value!r}")
+    return number
+
+
+def write_params(path, values, bands=None, codes=None):
+    """Write a model parameter file.
+
+    values holds every scalar key, bands maps a band code to its (f_low, f_high) at 0.36 and
+    0.64 vdd, and codes maps a trim code to its measured (up, dn) currents.
+    """
+    missing = [key for key in SCALAR_KEYS if key not in values]
+    if missing:
+        raise ModelError(f"parameters missing: {', '.join(missing)}")
+    unknown = sorted(set(values) - set(SCALAR_KEYS))
+    if unknown:
+        raise ModelError(f"unknown parameters: {', '.join(unknown)}")
+    lines = [f"{key} {_finite(key, values[key]):.12g}" for key in SCALAR_KEYS]
+
+    for code, pair in sorted((bands or {}).items()):
+        if int(code) != code or not 0 <= code <= 127:
+            raise ModelError(f"band code {code!r} is not 0 to 127")
+        low, high = (_finite(f"band {code}", value) for value in pair)
+        lines.append(f"band {int(code)} {low:.12g} {high:.12g}")
+    for code, pair in sorted((codes or {}).items()):
+        if int(code) != code or not 1 <= code <= 31:
+            raise ModelError(f"trim code {code!r} is not 1 to 31")
+        up, dn = (_finite(f"cp_code {code}", value) for value in pair)
+        lines.append(f"cp_code {int(code)} {up:.12g} {dn:.12g}")
+
+    path = pathlib.Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def compile_bench(folder, top, sources):
+    """Compile a testbench and the sources named from the project root into folder."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = [ROOT / source for source in sources]
+    absent = [str(path) for path in paths if not path.is_file()]
+    if absent:
+        raise ModelError(f"sources missing: {', '.join(absent)}")
+    output = folder / f"{top}.vvp"
+    try:
+        result = subprocess.run(
+            ["iverilog", "-g2012", "-o", str(output), "-s", top] + [str(path) for path in paths],
+            capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise ModelError("iverilog is not on PATH") from error
+    (folder / f"{top}.compile.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not output.is_file():
+        raise ModelError(f"{top}: compile failed:\n{(result.stdout + result.stderr)[-2000:]}")
+    return output
+
+
+def run_bench(program, folder, name, plusargs):
+    """Run a compiled testbench and return its output lines; raise on any failure.
+
+    Every testbench ends itself after a set number of reference cycles.
+    """
+    folder = pathlib.Path(folder)
+    command = ["vvp", "-n", str(program)] + [f"+{key}={value}" for key, value in plusargs.items()]
+    # Stop at the first failure line, because Icarus can keep printing after a $fatal
+    # raised inside a package task.
+    output = []
+    failure = None
+    try:
+        process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError as error:
+        raise ModelError("vvp is not on PATH") from error
+    with process:
+        for line in process.stdout:
+            output.append(line)
+            if line.startswith("RNM_FAIL"):
+                failure = line.strip()
+                process.kill()
+                break
+        process.wait()
+    (folder / f"{name}.log").write_text("".join(output))
+    if failure:
+        raise ModelError(f"{name}: {failure[len('RNM_FAIL '):]}")
+    if process.returncode != 0:
+        raise ModelError(f"{name}: vvp exit code {process.returncode}, see {folder / (name + '.log')}")
+    lines = "".join(output).splitlines()
+    if "DONE" not in lines:
+        raise ModelError(f"{name}: the testbench did not reach its end")
+    return lines
+
+
+def _parse(lines, patterns, name):
+    """Split testbench lines by tag; a line that fits no pattern is garbled."""
+    records = {tag: [] for tag in patterns}
+    for line in lines:
+        if line == "DONE":
+            continue
+        tag = line.split(" ", 1)[0]
+        if tag not in patterns or not re.fullmatch(patterns[tag], line):
+            raise ModelError(f"{name}: garbled output line {line!r}")
+        records[tag].append([float(field) for field in line.split()[1:]])
+    return records
+
+
+def phase_step_trace(folder, params_path, ratio, band, trim, vctrl, vc1, error, cycles):
+    """Phase step of the model's analog loop: edges and filter state at each reference edge."""
+    folder = pathlib.Path(folder)
+    if ratio not in range(10, 21, 2):
+        raise ModelError(f"ratio {ratio} is not 10 to 20 in steps of 2")
+    if band not in range(128) or trim not in range(1, 32) or cycles < 1:
+        raise ModelError(f"band {band}, trim {trim} or cycles {cycles} out of range")
+    for name, value in (("vctrl", vctrl), ("vc1", vc1), ("error", error)):
+        _finite(name, value)
+    if not pathlib.Path(params_path).is_file():
+        raise ModelError(f"parameter file {params_path} does not exist")
+    progress(f"rnm: phase step N = {ratio}, band {band}, trim {trim}, {error * 1e12:.2f} ps, "
+             f"{cycles} cycles")
+    program = compile_bench(folder, "phase_step_tb", MODEL_SOURCES + ("tb/phase_step_tb.sv",))
+    lines = run_bench(program, folder, "phase_step", {
+        "params": pathlib.Path(params_path).resolve(), "ratio": int(ratio), "band": int(band),
+        "trim": int(trim), "vctrl": f"{vctrl:.12g}", "vc1": f"{vc1:.12g}",
+        "error": f"{error:.12g}", "cycles": int(cycles)})
+    records = _parse(lines, {"REF": rf"REF {NUMBER} {NUMBER} {NUMBER}", "FB": rf"FB {NUMBER}"},
+                     "phase_step")
+    reference = np.array(records["REF"]).reshape(-1, 3)
+    fb_edges = np.array(records["FB"]).reshape(-1) * 1e-12
+    if reference.shape[0] != cycles:
+        raise ModelError(f"phase_step: {reference.shape[0]} reference edges, {cycles} expected")
+    ref_edges = reference[:, 0] * 1e-12
+    if fb_edges.size == 0:
+        raise ModelError("phase_step: no fb edge")
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    if np.any(np.abs(errors) >= TREF / 2):
+        raise ModelError("phase_step: an fb edge lies half a reference period or more from its "
+                         "reference edge")
+    return {"ref": ref_edges, "fb": fb_edges, "errors": errors,
+            "vctrl": reference[:, 1], "vc1": reference[:, 2]}
+
+
+def phase_step(folder, params_path, ratio, band, trim, vctrl, vc1, error, cycles):
+    """Phase errors (fb edge less ref edge, s, positive when fb lags), one a reference cycle."""
+    return phase_step_trace(folder, params_path, ratio, band, trim, vctrl, vc1, error,
+                            cycles)["errors"]
+
+
+def cold_start(folder, params_path, ratio, cycles_limit=5000):
+    """Cold start of pll_ctrl around the model core: reset, DIV = M, CTRL = enable and
+    auto_relock, then lock. Lock time runs from the CTRL write to the rise of lock."""
+    folder = pathlib.Path(folder)
+    if ratio not in range(10, 21, 2):
+        raise ModelError(f"ratio {ratio} is not 10 to 20 in steps of 2")
+    if not pathlib.Path(params_path).is_file():
+        raise ModelError(f"parameter file {params_path} does not exist")
+    progress(f"rnm: cold start N = {ratio}, at most {cycles_limit} reference cycles")
+    program = compile_bench(folder, "cold_start_tb",
+                            MODEL_SOURCES + LOGIC_SOURCES + ("tb/cold_start_tb.sv",))
+    lines = run_bench(program, folder, "cold_start", {
+        "params": pathlib.Path(params_path).resolve(), "ratio": int(ratio),
+        "cycles_limit": int(cycles_limit)})
+    records = _parse(lines, {
+        "LOCK": rf"LOCK {NUMBER} \d+ \d+ [01] [01]",
+        "TIMEOUT": r"TIMEOUT \d+ \d+ \d+ [01]",
+        "CAL_FAILED": rf"CAL_FAILED {NUMBER}",
+        "LOCK_LOST": rf"LOCK_LOST {NUMBER}"}, "cold_start")
+    if records["TIMEOUT"]:
+        _, band, trim, failed = records["TIMEOUT"][0]
+        raise ModelError(f"cold_start: no lock within {cycles_limit} reference cycles "
+                         f"(band {int(band)}, trim {int(trim)}, calibration failed {int(failed)})")
+    if len(records["LOCK"]) != 1:
+        raise ModelError("cold_start: no lock line")
+    lock_time, band, trim, failed, lost = records["LOCK"][0]
+    return {"lock_time": lock_time * 1e-12, "band": int(band), "trim": int(trim),
+            "cal_failed": bool(failed), "lock_lost": bool(lost),
+            "failures": len(records["CAL_FAILED"]), "losses": len(records["LOCK_LOST"])}

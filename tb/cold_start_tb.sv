@@ -1,0 +1,90 @@
+// Cold start of the logic around the real-number core
+`timescale 1ps/1fs
+
+module cold_start_tb;
+
+  import rnm_pkg::*;
+
+  localparam real REFERENCE_PERIOD = 4000.0;  // ps
+
+  logic        clk_ref = 1'b0, rst_n = 1'b0;
+  logic        sel = 1'b0, we = 1'b0;
+  logic [3:0]  addr = 4'd0;
+  logic [7:0]  wdata = 8'd0;
+  logic [7:0]  rdata;
+  logic        en, pfd_en, preset, cnt_en, cnt_clear, fb, half, lock, lock_lost, cal_failed;
+  logic [1:0]  vsel;
+  logic [6:0]  band;
+  logic [4:0]  trim;
+  logic [3:0]  m;
+  logic [11:0] count;
+
+  int      ratio, cycles_limit, cycles = 0;
+  realtime started;
+  bit      counting = 1'b0;
+
+  pll_ctrl logic_block (.clk_ref, .rst_n, .sel, .we, .addr, .wdata, .rdata, .en, .pfd_en,
+                        .preset, .vsel, .band, .trim, .m, .cnt_en, .cnt_clear, .count, .fb,
+                        .lock, .lock_lost, .cal_failed);
+
+  pll_core_model dut (.ref_clk(clk_ref), .en, .pfd_en, .preset, .vsel, .band, .trim, .m,
+                      .cnt_en, .cnt_clear, .count, .fb, .half);
+
+  // run the reference
+  always #(REFERENCE_PERIOD / 2.0) clk_ref = ~clk_ref;
+
+  // Drive one register write between edges; it is taken on the next rising edge.
+  task automatic write_register(input logic [3:0] address, input logic [7:0] value);
+    @(negedge clk_ref);
+    sel = 1'b1;
+    we = 1'b1;
+    addr = address;
+    wdata = value;
+    @(posedge clk_ref);
+    #1;
+    sel = 1'b0;
+    we = 1'b0;
+  endtask
+
+  // reset, write DIV, then CTRL with enable and auto_relock
+  initial begin
+    load();
+    if (!$value$plusargs("ratio=%d", ratio)) fail("cold_start_tb: no +ratio=");
+    if (!$value$plusargs("cycles_limit=%d", cycles_limit)) fail("cold_start_tb: no +cycles_limit=");
+    if (ratio % 2 != 0 || ratio < 10 || ratio > 20) fail("cold_start_tb: ratio must be 10 to 20, even");
+    repeat (4) @(posedge clk_ref);
+    @(negedge clk_ref) rst_n = 1'b1;
+    write_register(4'd1, 8'(ratio / 2));
+    @(negedge clk_ref);
+    sel = 1'b1;
+    we = 1'b1;
+    addr = 4'd0;
+    wdata = 8'h03;
+    @(posedge clk_ref);
+    started = $realtime;
+    counting = 1'b1;
+    #1;
+    sel = 1'b0;
+    we = 1'b0;
+  end
+
+  // report events on the way to lock
+  always @(posedge cal_failed) $display("CAL_FAILED %.3f", $realtime);
+  always @(posedge lock_lost) $display("LOCK_LOST %.3f", $realtime);
+
+  always @(posedge lock) if (counting) begin
+    $display("LOCK %.3f %0d %0d %0d %0d", $realtime - started, band, trim, cal_failed, lock_lost);
+    $display("DONE");
+    $finish(0);
+  end
+
+  always @(posedge clk_ref) if (counting) begin
+    cycles++;
+    if (cycles > cycles_limit) begin
+      $display("TIMEOUT %0d %0d %0d %0d", cycles_limit, band, trim, cal_failed);
+      $display("DONE");
+      $finish(0);
+    end
+  end
+
+endmodule
