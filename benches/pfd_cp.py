@@ -18,14 +18,20 @@ EDGE = 20e-12
 FIRST_EDGE = 1e-9
 WINDOW = (0.36, 0.50, 0.64)
 MATCH_CODES = (4, 11, 31)
+MATCH_FLOOR = 4
+TRIM_CODES = (1, 4, 5, 8, 11, 16, 22, 31)
 STATIC_CODES = (1, 11, 31)
-SPUR_CODES = (1, 11, 31)
 FILTER_R = 8e3
 SETTLE_TOLERANCE = 1e-3
-SETTLE_CYCLES = 60
-SPUR_SETTLE = 4
+SETTLE_CYCLES = 40
 SPUR_CYCLES = 4
 PUMP_STEP = 20e-12
+SLOPE_CHARGE = 20e-18
+RELEASE_CODES = (1, 11, 31)
+RELEASE_ENDS = (0.36, 0.64)
+RELEASE_LEAD = 0.5e-9
+RELEASE_CYCLES = 8
+RELEASE_STEP = 100e-12
 
 # Charge tolerance far below the default, because node charges here are near 1e-16 C
 # and the default stalls the time step just after the first clock edge.
@@ -107,6 +113,37 @@ def mismatch_pct(up, down):
     return float(np.max(200 * np.abs(up - down) / (up + down)))
 
 
+def line_root(function, first, first_value, second, tolerance, limit=8):
+    """Root of a nearly linear, slightly noisy function, from a straight-line fit.
+
+    Each new argument is the root of a least-squares line through every call so far, and the
+    search stops once that root lies within tolerance of the last argument. first_value is
+    function(first), already known. Returns (root, calls, slope of the line).
+    """
+    arguments = [first]
+    values = [first_value]
+    argument = second
+    calls = 0
+    while True:
+        if calls >= limit:
+            raise MeasureError(f"no root within {tolerance:g} after {limit} calls")
+        value = function(argument)
+        calls += 1
+        arguments.append(argument)
+        values.append(value)
+        if not np.all(np.isfinite(values)):
+            raise MeasureError("the function gave a non-finite value")
+        if len(set(arguments)) < 2:
+            raise MeasureError("the fit needs two different arguments")
+        slope, intercept = np.polyfit(arguments, values, 1)
+        if slope == 0:
+            raise MeasureError("the fitted line is flat")
+        root = -intercept / slope
+        if abs(root - argument) <= tolerance:
+            return float(root), calls, float(slope)
+        argument = root
+
+
 def settle_cycles(time, traces, finals, tolerance, step_time, period):
     """Whole periods after step_time until every trace stays within tolerance of its final."""
     time = np.asarray(time, dtype=float)
@@ -121,6 +158,69 @@ def settle_cycles(time, traces, finals, tolerance, step_time, period):
         if outside.size:
             last = max(last, time[outside[-1] + 1])
     return int(math.ceil((last - step_time) / period - 1e-9))
+
+
+def release_kick(time, value, release, period, cycles):
+    """Largest movement of value from its level at release over the next whole cycles."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    stop = release + cycles * period
+    if cycles < 1 or period <= 0 or release <= time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"{cycles} cycles after {release:g} s do not fit the data")
+    level = np.interp(release, time, value)
+    inside = (time > release) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError("no samples after release")
+    return float(np.max(np.abs(value[inside] - level)))
+
+
+def raw_points(text):
+    """Every point of an ngspice ASCII raw file, as dictionaries from vector name to value."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError("raw file header is incomplete") from error
+    names = []
+    for line in lines[first:first + count]:
+        fields = line.split()
+        if len(fields) < 2 or not fields[0].isdigit() or int(fields[0]) != len(names):
+            raise MeasureError(f"unparsed variable line: {line!r}")
+        names.append(fields[1])
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) != points * (count + 1):
+        raise MeasureError(f"raw file holds {len(numbers)} numbers, {points * (count + 1)} expected")
+    table = []
+    for point in range(points):
+        chunk = numbers[point * (count + 1):(point + 1) * (count + 1)]
+        if int(chunk[0]) != point:
+            raise MeasureError(f"raw point {chunk[0]} out of order")
+        try:
+            values = [float(number) for number in chunk[1:]]
+        except ValueError as error:
+            raise MeasureError(f"unparsed value in raw point {point}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"raw point {point} holds a non-finite value")
+        table.append(dict(zip(names, values)))
+    return table
+
+
+def nodeset_lines(point):
+    """.nodeset lines from the node voltages of one raw point."""
+    lines = [f".nodeset {name}={value:.10g}" for name, value in point.items()
+             if name.startswith("v(") and name != "v(v-sweep)"]
+    if not lines:
+        raise MeasureError("no node voltages")
+    return "\n".join(lines) + "\n"
 
 
 def cell_has_devices(netlist, cell):
@@ -139,13 +239,24 @@ def trim_sources(code, vdd):
                      for bit in range(5))
 
 
-def pump_core(vdd, code, vsel_sources=None, preset=0):
+def vset_taps(fraction, vdd):
+    """Static vsel sources that put vset at a fraction of vdd."""
+    codes = {0.50: (0, 0), 0.36: (0, 1), 0.64: (1, 0)}
+    if fraction not in codes:
+        raise SimulationError(f"vset has no tap at {fraction} vdd")
+    high, low = codes[fraction]
+    return f"vsel1 vsel1 0 {high * vdd}\nvsel0 vsel0 0 {low * vdd}"
+
+
+def pump_core(vdd, code, vsel_sources=None, preset=0, preset_source=None):
     """Bias, pump and filter with their wire loads and static controls."""
     if vsel_sources is None:
         vsel_sources = "vsel1 vsel1 0 0\nvsel0 vsel0 0 0"
+    if preset_source is None:
+        preset_source = f"vpreset preset 0 {preset * vdd}"
     return f"""vsupply vdd 0 {{vdd}}
 {vsel_sources}
-vpreset preset 0 {preset * vdd}
+{preset_source}
 {trim_sources(code, vdd)}
 xbias en vsel1 vsel0 nbias vset vdd 0 bias
 xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 nbias preset vset vc1 vctrl vdd 0 cp
@@ -161,9 +272,12 @@ cw8 vctrl 0 {{cwire}}
 """
 
 
-def clock_drive(offset, cycles):
+def clock_drive(offset, cycles, enable=None):
     """ref and fb from pulse sources through a resistor, fb later by offset."""
     width = PERIOD / 2 - EDGE
+    if enable is None:
+        # Raise the PFD's own enable before the first edge. With pfd_en high its latches have no unique DC point.
+        enable = "vpfdenable pfden 0 pwl(0 0 0.3n 0 0.32n {vdd})"
     return f"""vrefsrc refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} {EDGE:g} {EDGE:g} {width:.6e} {PERIOD:g} {cycles})
 vfbsrc fbsrc 0 pulse(0 {{vdd}} {FIRST_EDGE + offset:.6e} {EDGE:g} {EDGE:g} {width:.6e} {PERIOD:g} {cycles})
 rref refsrc ref {{1k*rscale}}
@@ -171,8 +285,7 @@ rfb fbsrc fb {{1k*rscale}}
 cw9 ref 0 {{cwire}}
 cw10 fb 0 {{cwire}}
 venable en 0 {{vdd}}
-* Raise the PFD's own enable before the first edge. With en high its latches have no unique DC point.
-vpfdenable pfden 0 pwl(0 0 0.3n 0 0.32n {{vdd}})
+{enable}
 xpfd ref fb pfden up upb dn dnb vdd 0 pfd
 """
 
@@ -204,38 +317,52 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 vctrl vctrl 0 {0.5*vdd}
 """
+    states = {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}
+    codes = sorted(set(TRIM_CODES + MATCH_CODES + STATIC_CODES))
+    low = WINDOW[0] * vdd
+    step = (WINDOW[1] - WINDOW[0]) * vdd
+    if any(abs(fraction * vdd - low - index * step) > 1e-9 for index, fraction in enumerate(WINDOW)):
+        raise SimulationError("the window points are not evenly spaced for one sweep")
+
+    # Sweep vctrl over the window for each code and switch state. Each start falls back to
+    # gmin stepping, so one start serves the three window points.
     lines = []
     names = []
-    codes = sorted(set(MATCH_CODES + STATIC_CODES))
-    states = {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}
     for code in codes:
         for bit in range(5):
             lines.append(f"alter vtrim{bit} dc={vdd if code >> bit & 1 else 0}")
-        for index, fraction in enumerate(WINDOW):
-            lines.append(f"alter vctrl dc={fraction * vdd:.6g}")
-            for state, (up, down) in states.items():
+        for state, (up, down) in states.items():
+            lines += [f"alter vup dc={up * vdd}", f"alter vupb dc={(1 - up) * vdd}",
+                      f"alter vdn dc={down * vdd}", f"alter vdnb dc={(1 - down) * vdd}",
+                      f"dc vctrl {low:.6g} {low + (len(WINDOW) - 1 + 1e-3) * step:.6g} {step:.6g}"]
+            for index in range(len(WINDOW)):
                 name = f"i_{state}_{code}_{index}"
-                lines += [f"alter vup dc={up * vdd}", f"alter vupb dc={(1 - up) * vdd}",
-                          f"alter vdn dc={down * vdd}", f"alter vdnb dc={(1 - down) * vdd}",
-                          "op", f"let {name} = i(vctrl)", f"print {name}"]
-                names.append(name)
+                lines += [f"let {name} = i(vctrl)[{index}]", f"let v_{name} = v(vctrl)[{index}]",
+                          f"print {name} v_{name}"]
+                names += [name, f"v_{name}"]
     log = spice.run(deck("pump currents", body, "\n".join(lines)), folder, "currents")
     values = spice.read_figures(log, names)
+    for name in names:
+        if name.startswith("v_"):
+            index = int(name.rsplit("_", 1)[1])
+            if abs(values[name] - WINDOW[index] * vdd) > 1e-6:
+                raise MeasureError(f"{name} swept to {values[name]:g} V, not {WINDOW[index] * vdd:g} V")
 
     # current into vctrl is positive for UP
     def current(state, code, index):
         sign = 1 if state == "up" else -1
         return sign * values[f"i_{state}_{code}_{index}"]
 
-    up = {(c, i): current("up", c, i) for c in codes for i in range(len(WINDOW))}
-    down = {(c, i): current("dn", c, i) for c in codes for i in range(len(WINDOW))}
+    pairs = [(code, index) for code in codes for index in range(len(WINDOW))]
+    up = {pair: current("up", *pair) for pair in pairs}
+    down = {pair: current("dn", *pair) for pair in pairs}
     ends = (0, len(WINDOW) - 1)
     leakage = max(abs(values[f"i_idle_{c}_{i}"]) for c in codes for i in ends)
     middle = WINDOW.index(0.50)
     lsb = (up[(31, middle)] - up[(1, middle)]) / 30
     code11 = 0.5 * (up[(11, middle)] + down[(11, middle)])
-    mismatch = mismatch_pct([up[(c, i)] for c in MATCH_CODES for i in range(len(WINDOW))],
-                            [down[(c, i)] for c in MATCH_CODES for i in range(len(WINDOW))])
+    matched = [pair for pair in pairs if pair[0] >= MATCH_FLOOR]
+    mismatch = mismatch_pct([up[pair] for pair in matched], [down[pair] for pair in matched])
     measure.finite(lsb=lsb, code11=code11, mismatch=mismatch, leakage=leakage)
     return {"lsb": lsb, "code11": code11, "icp_r_vdd": code11 * FILTER_R * rscale / vdd,
             "mismatch": mismatch, "leakage": leakage, "up": up, "down": down}
@@ -243,10 +370,14 @@ vctrl vctrl 0 {0.5*vdd}
 
 # Static phase and reset pulse
 
-def pump_event(folder, vdd, code, fraction, offset, name):
+def pump_event_body(vdd, code, fraction, offset):
+    return pump_core(vdd, code) + clock_drive(offset, 1) + f"vctrl vctrl 0 {fraction * vdd:.6g}\n"
+
+
+def pump_event(folder, vdd, code, fraction, offset, name, nodes=""):
     """Net charge into vctrl over one reference period, and the up and dn overlap."""
     stop = FIRST_EDGE + PERIOD
-    body = pump_core(vdd, code) + clock_drive(offset, 1) + f"vctrl vctrl 0 {fraction * vdd:.6g}\n"
+    body = pump_event_body(vdd, code, fraction, offset) + nodes
     control = f"""tran 1p {stop + 0.5e-9:.6e} 0 {PUMP_STEP:g}
 wrdata {name}.dat i(vctrl) v(up) v(dn)"""
     spice.run(deck("pump event", body, control), folder, name)
@@ -257,48 +388,67 @@ wrdata {name}.dat i(vctrl) v(up) v(dn)"""
     return charge, both
 
 
-def static_offset(folder, vdd, code, fraction, current):
-    """ref to fb offset that gives zero net charge, by bisection."""
+def window_nodes(folder, vdd, code):
+    """.nodeset text for the pump event deck at each window point of one code.
+
+    A lone operating point of this deck falls back to gmin stepping, which costs as much as
+    the transient after it. A vctrl sweep over the window pays for that once, and the seeded
+    runs then start in a few iterations.
+    """
+    low = WINDOW[0] * vdd
+    step = (WINDOW[1] - WINDOW[0]) * vdd
+    name = f"static_{code}_op"
+    control = f"""set filetype=ascii
+dc vctrl {low:.6g} {low + (len(WINDOW) - 1 + 1e-3) * step:.6g} {step:.6g}
+write {name}.raw"""
+    spice.run(deck("pump event operating points", pump_event_body(vdd, code, 0.5, 0.0), control),
+              folder, name)
+    path = folder / f"{name}.raw"
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    points = raw_points(path.read_text())
+    if len(points) != len(WINDOW):
+        raise MeasureError(f"{name}: {len(points)} sweep points, {len(WINDOW)} expected")
+    for point, fraction in zip(points, WINDOW):
+        if abs(point.get("v(vctrl)", math.nan) - fraction * vdd) > 1e-6:
+            raise MeasureError(f"{name}: a sweep point is not at vctrl {fraction} vdd")
+    return [nodeset_lines(point) for point in points]
+
+
+def static_offset(folder, vdd, code, fraction, current, nodes, gain=1.0):
+    """ref to fb offset that gives zero net charge, and the up and dn overlap at zero offset.
+
+    gain is the expected ratio of the charge slope to the DC pump current, from an earlier
+    point at the same code. Returns the offset, the overlap and the measured ratio.
+    """
     tag = f"static_{code}_{int(fraction * 100)}"
     calls = {"count": 0}
 
-    def charge(offset):
+    def run(offset):
         calls["count"] += 1
-        return pump_event(folder, vdd, code, fraction, offset, f"{tag}_{calls['count']}")[0]
+        return pump_event(folder, vdd, code, fraction, offset, f"{tag}_{calls['count']}", nodes)
 
-    # centre the bracket on a linear estimate from the zero-offset charge
-    guess = -charge(0.0) / current
-    half = 1e-12
-    for _ in range(4):
-        try:
-            offset, _, _ = measure.bisect(charge, guess - half, guess + half, 0.0, 0.25e-12)
-            return offset
-        except MeasureError as error:
-            if "outside" not in str(error):
-                raise
-            half *= 4
-    raise MeasureError(f"no zero-charge offset near {guess * 1e12:.1f} ps at code {code}")
+    def charge(offset):
+        return run(offset)[0]
+
+    # step from the zero-offset charge, far enough that the slope stands above the charge noise
+    start, both = run(0.0)
+    guess = -start / (current * gain)
+    guess = math.copysign(max(abs(guess), SLOPE_CHARGE / current), guess)
+
+    def checked(offset):
+        value = charge(offset)
+        slope = (value - start) / offset
+        if abs(offset) > 0.5e-12 and not 0.5 * current < slope < 2 * current:
+            raise MeasureError(f"charge slope {slope * 1e6:.2f} uA at code {code} is not the "
+                               f"pump current {current * 1e6:.2f} uA")
+        return value
+
+    offset, _, slope = line_root(checked, 0.0, start, guess, 0.25e-12)
+    return offset, both, slope / current
 
 
 # Spur
-
-def ripple(folder, vdd, code, offset):
-    """vctrl ripple amplitude at the reference frequency, filter free, and supply power."""
-    cycles = SPUR_SETTLE + SPUR_CYCLES
-    stop = FIRST_EDGE + cycles * PERIOD
-    body = (pump_core(vdd, code) + clock_drive(offset, cycles)
-            + f".ic v(vctrl)={0.5 * vdd:.6g} v(vc1)={0.5 * vdd:.6g}\n")
-    name = f"spur_{code}"
-    control = f"""tran 1p {stop:.6e} 0 {PUMP_STEP:g}
-wrdata {name}.dat v(vctrl) i(vsupply)"""
-    spice.run(deck("pump ripple", body, control), folder, name)
-    table = spice.read_table(folder / f"{name}.dat", stop)
-    start = FIRST_EDGE - 0.5e-9 + SPUR_SETTLE * PERIOD
-    amplitude = fourier_amplitude(table["time"], table["v(vctrl)"], 1 / PERIOD, start, SPUR_CYCLES)
-    window = SPUR_CYCLES * PERIOD
-    power = -vdd * net_charge(table["time"], table["i(vsupply)"], start, start + window) / window
-    return amplitude, power
-
 
 def ring_gain(folder, vdd, cscale):
     """Oscillator gain of band 0 over the middle half of the control window."""
@@ -326,41 +476,67 @@ wrdata {name}.dat v(outp)"""
     return (frequencies[1] - frequencies[0]) / ((high - low) * vdd)
 
 
+# Release from preset
+
+def release_run(folder, vdd, code, fraction):
+    """vctrl after preset falls and pfd_en rises on one edge, with ref and fb aligned.
+
+    Returns the largest movement of vctrl over the next reference cycles, its net movement,
+    and the ripple and supply power over the last of those cycles.
+    """
+    release = FIRST_EDGE + PERIOD - RELEASE_LEAD
+    stop = release + RELEASE_CYCLES * PERIOD
+    cycles = RELEASE_CYCLES + 2
+
+    # Drive preset and pfd_en like logic outputs, through a resistor with one shared edge
+    preset = f"""vpresetsrc presetsrc 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)
+rpreset presetsrc preset {{1k*rscale}}
+cw11 preset 0 {{cwire}}"""
+    enable = f"""vpfdenable pfdensrc 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})
+rpfdenable pfdensrc pfden {{1k*rscale}}
+cw12 pfden 0 {{cwire}}"""
+    body = (pump_core(vdd, code, vset_taps(fraction, vdd), preset_source=preset)
+            + clock_drive(0.0, cycles, enable))
+    name = f"release_{code}_{int(fraction * 100)}"
+    control = f"""tran 1p {stop:.6e} 0 {RELEASE_STEP:g}
+wrdata {name}.dat v(vctrl) v(vc1) i(vsupply)"""
+    spice.run(deck("release from preset", body, control), folder, name)
+    table = spice.read_table(folder / f"{name}.dat", stop)
+    time = table["time"]
+    kick = release_kick(time, table["v(vctrl)"], release, PERIOD, RELEASE_CYCLES)
+    drift = np.interp(stop, time, table["v(vctrl)"]) - np.interp(release, time, table["v(vctrl)"])
+
+    # ripple and power over the last cycles
+    start = stop - SPUR_CYCLES * PERIOD
+    amplitude = fourier_amplitude(time, table["v(vctrl)"], 1 / PERIOD, start, SPUR_CYCLES)
+    power = -vdd * net_charge(time, table["i(vsupply)"], start, stop) / (stop - start)
+    return {"kick": kick, "drift": drift, "ripple": amplitude, "power": power}
+
+
 # Preset settling
 
 def preset_settle(folder, vdd):
     """Reference cycles for vc1 and vctrl to settle after vset steps from 0.36 to 0.64 vdd."""
     step = PERIOD
     stop = step + SETTLE_CYCLES * PERIOD
-    # up stays high under preset, because ref runs and fb does not
-    final_body = pump_core(vdd, 11, f"vsel1 vsel1 0 {vdd}\nvsel0 vsel0 0 0", preset=1) + """venable en 0 {vdd}
-vup up 0 {vdd}
-vupb upb 0 0
+
+    # pfd_en holds the PFD in reset under preset, so up and dn are held low here
+    idle = """venable en 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 """
+    final_body = pump_core(vdd, 11, vset_taps(0.64, vdd), preset=1) + idle
     log = spice.run(deck("preset final", final_body,
                          "op\nlet vc1_final = v(vc1)\nlet vctrl_final = v(vctrl)\n"
                          "print vc1_final vctrl_final"), folder, "preset_final")
     finals = spice.read_figures(log, ["vc1_final", "vctrl_final"])
 
-    # fb stays low under preset while ref runs, as in calibration
+    # start settled on the low tap, then step vsel
     steps = (f"vsel1 vsel1 0 pwl(0 0 {step:g} 0 {step + EDGE:g} {{vdd}})\n"
              f"vsel0 vsel0 0 pwl(0 {{vdd}} {step:g} {{vdd}} {step + EDGE:g} 0)")
-    body = pump_core(vdd, 11, steps, preset=1)
-
-    # preset rises after the start, because its DC point does not converge at ff_cold
-    body = body.replace(f"vpreset preset 0 {vdd}", "vpreset preset 0 pwl(0 0 0.5n 0 0.52n {vdd})")
-    if "pwl(0 0 0.5n" not in body:
-        raise SimulationError("the preset source was not replaced in the settling deck")
-    body += f".ic v(vc1)={0.36 * vdd:.6g} v(vctrl)={0.36 * vdd:.6g}\n"
-    body += f"""venable en 0 {{vdd}}
-vpfdenable pfden 0 pwl(0 0 0.3n 0 0.32n {{vdd}})
-vrefsrc refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
-rref refsrc ref {{1k*rscale}}
-vfb fb 0 0
-xpfd ref fb pfden up upb dn dnb vdd 0 pfd
-"""
+    body = pump_core(vdd, 11, steps, preset=1) + idle
     control = f"""tran 1p {stop:g} 0 {PERIOD / 50:g}
 wrdata preset.dat v(vc1) v(vctrl)"""
     spice.run(deck("preset settling", body, control), folder, "preset")
@@ -418,26 +594,45 @@ def main():
 
     spice.progress(f"pfd_cp {corner}: pump currents")
     currents = dc_currents(folder, vdd, rscale)
+    middle = WINDOW.index(0.50)
+    for code in TRIM_CODES:
+        spice.progress(f"pump current, code {code:2d}, vctrl 0.50 vdd: "
+                       f"UP {currents['up'][(code, middle)] * 1e6:7.3f} uA, "
+                       f"DN {currents['down'][(code, middle)] * 1e6:7.3f} uA")
     spice.report("icp_lsb_ua", currents["lsb"] * 1e6)
     spice.report("icp_code11_ua", currents["code11"] * 1e6)
     spice.report("mismatch_max_pct", currents["mismatch"])
     spice.report("icp_r_vdd", currents["icp_r_vdd"])
     spice.report("leakage_na", currents["leakage"] * 1e9)
 
-    spice.progress(f"pfd_cp {corner}: reset pulse")
-    middle = WINDOW.index(0.50)
-    _, pulse = pump_event(folder, vdd, 11, 0.50, 0.0, "reset_pulse")
-    spice.report("reset_pulse_ps", pulse * 1e12)
-
+    spice.progress(f"pfd_cp {corner}: static phase and reset pulse")
     offsets = {}
+    pulses = {}
     for code in STATIC_CODES:
+        gain = 1.0
+        seeds = window_nodes(folder, vdd, code)
         for index, fraction in enumerate(WINDOW):
             current = 0.5 * (currents["up"][(code, index)] + currents["down"][(code, index)])
-            offsets[(code, index)] = static_offset(folder, vdd, code, fraction, current)
+            offsets[(code, index)], pulses[(code, index)], gain = static_offset(
+                folder, vdd, code, fraction, current, seeds[index], gain)
             spice.progress(f"static phase: code {code}, vctrl {fraction:.2f} vdd: "
                            f"{offsets[(code, index)] * 1e12:+.2f} ps")
+    spice.report("reset_pulse_ps", pulses[(11, middle)] * 1e12)
     static = max(abs(value) for value in offsets.values())
     spice.report("static_phase_max_ps", static * 1e12)
+
+    spice.progress(f"pfd_cp {corner}: release from preset")
+    releases = {}
+    for code in RELEASE_CODES:
+        for fraction in RELEASE_ENDS:
+            result = release_run(folder, vdd, code, fraction)
+            releases[(code, fraction)] = result
+            spice.progress(f"release: code {code}, vset {fraction:.2f} vdd: largest movement "
+                           f"{result['kick'] * 1e3:.3f} mV, net {result['drift'] * 1e3:+.3f} mV, "
+                           f"ripple {result['ripple'] * 1e3:.4f} mV")
+    spice.report("release_kick_mv", max(result["kick"] for result in releases.values()) * 1e3)
+    power = max(releases[(11, fraction)]["power"] for fraction in RELEASE_ENDS)
+    spice.report("power_mw", power * 1e3)
 
     spice.progress(f"pfd_cp {corner}: preset settling")
     spice.report("preset_settle_cycles", preset_settle(folder, vdd))
@@ -445,21 +640,12 @@ def main():
     spice.progress(f"pfd_cp {corner}: bias start-up")
     spice.report("bias_start", bias_start(folder, vdd))
 
-    amplitudes = {}
-    power = None
-    for code in SPUR_CODES:
-        amplitudes[code], supply = ripple(folder, vdd, code, offsets[(code, middle)])
-        spice.progress(f"ripple: code {code}: {amplitudes[code] * 1e3:.4f} mV")
-        if code == 11:
-            power = supply
-    if power is None:
-        raise MeasureError("no run at code 11 for the power figure")
-    spice.report("power_mw", power * 1e3)
-
+    # Take the spur from the release runs. Their edges are aligned, not at the static offset,
+    # so each cycle also carries the offset's net charge and the ripple reads high.
     spice.progress(f"pfd_cp {corner}: ring gain")
     kvco = ring_gain(folder, vdd, cscale)
     spice.progress(f"Kvco {kvco / 1e9:.3f} GHz/V")
-    spur = max(spur_dbc(kvco, amplitude, 1 / PERIOD) for amplitude in amplitudes.values())
+    spur = max(spur_dbc(kvco, result["ripple"], 1 / PERIOD) for result in releases.values())
     spice.report("spur_max_dbc", spur)
     spice.report("cpu_s", spice.cpu_seconds())
 

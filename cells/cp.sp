@@ -28,13 +28,11 @@ Ndac4a pbias nbias dac4x vss nmos_lvt nfin=16
 Ndac4b dac4x nbias dac4 vss nmos_lvt nfin=16
 Ntrim4 dac4 trim4 vss vss nmos_lvt nfin=16
 
-* pump off under preset
-Noff nbias preset vss vss nmos_lvt nfin=2
-Npoff pbias presetb vdd vdd pmos_lvt nfin=2
-Ndnoff ndn preset vss vss nmos_lvt nfin=2
-* Hold the replica and dump nodes on vset under preset. vctrl sits at vset then, so the pump restarts balanced.
-Nrepoff rep preset vset vss nmos_lvt nfin=1
-Ndumpoff dump preset vset vss nmos_lvt nfin=1
+* dump node on vset under preset
+* The pump keeps running under preset with both currents in the dump node and the replica
+* loop settled, so the first cycles after release carry the right charge.
+* 1 fin: carries only the UP and DN difference
+Ndumphold dump preset vset vss nmos_lvt nfin=1
 
 * UP source
 * 48 fins a stack device: near threshold at code 31, leaving 0.2 V for the source at the window top

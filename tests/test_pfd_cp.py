@@ -182,3 +182,179 @@ def test_placeholder_cell():
 def test_missing_cell():
     with pytest.raises(MeasureError):
         pfd_cp.cell_has_devices(".subckt cp a\n.ends cp\n", "ring_vco")
+
+
+# Release from preset
+
+def release_trace(events, period=4e-9, release=4.5e-9, cycles=10):
+    """vctrl at 0.45 V with a list of (time, change) steps, each decaying over 1 ns."""
+    time = np.linspace(0, release + cycles * period, 20001)
+    value = np.full_like(time, 0.45)
+    for start, change in events:
+        after = time >= start
+        value[after] += change * np.exp(-(time[after] - start) / 1e-9)
+    return time, value
+
+
+def test_release_kick_of_a_known_spike():
+    time, value = release_trace([(6e-9, -0.7e-3)])
+    kick = pfd_cp.release_kick(time, value, 4.5e-9, 4e-9, 8)
+    assert kick == pytest.approx(0.7e-3, rel=0.01)
+
+
+def test_release_kick_takes_the_larger_of_two_signs_in_either_order():
+    first, value = release_trace([(6e-9, 0.3e-3), (20e-9, -0.6e-3)])
+    second, other = release_trace([(6e-9, -0.6e-3), (20e-9, 0.3e-3)])
+    assert pfd_cp.release_kick(first, value, 4.5e-9, 4e-9, 8) == pytest.approx(0.6e-3, rel=0.01)
+    assert pfd_cp.release_kick(second, other, 4.5e-9, 4e-9, 8) == pytest.approx(0.6e-3, rel=0.01)
+
+
+def test_release_kick_counts_from_the_level_at_release():
+    # a 5 mV step held since 1 ns moves the level at release, not the kick
+    time, value = release_trace([(10e-9, 0.2e-3)])
+    value[time >= 1e-9] += 5e-3
+    assert pfd_cp.release_kick(time, value, 4.5e-9, 4e-9, 8) == pytest.approx(0.2e-3, rel=0.01)
+
+
+def test_release_kick_ignores_movement_after_eight_cycles():
+    time, value = release_trace([(6e-9, 0.2e-3), (38e-9, 2e-3)])
+    assert pfd_cp.release_kick(time, value, 4.5e-9, 4e-9, 8) == pytest.approx(0.2e-3, rel=0.01)
+    assert pfd_cp.release_kick(time, value, 4.5e-9, 4e-9, 9) == pytest.approx(2e-3, rel=0.01)
+
+
+def test_release_kick_refuses_short_data():
+    time, value = release_trace([], cycles=6)
+    with pytest.raises(MeasureError):
+        pfd_cp.release_kick(time, value, 4.5e-9, 4e-9, 8)
+
+
+def test_release_kick_refuses_nan():
+    time, value = release_trace([(6e-9, 0.2e-3)])
+    value[5000] = np.nan
+    with pytest.raises(MeasureError):
+        pfd_cp.release_kick(time, value, 4.5e-9, 4e-9, 8)
+
+
+def test_release_kick_refuses_unordered_time():
+    time, value = release_trace([(6e-9, 0.2e-3)])
+    time[100], time[101] = time[101], time[100]
+    with pytest.raises(MeasureError):
+        pfd_cp.release_kick(time, value, 4.5e-9, 4e-9, 8)
+
+
+# Root of the charge against offset
+
+def test_line_root_of_a_line_in_one_call():
+    def charge(offset):
+        return 36e-6 * (offset - 1.4e-12)
+    root, calls, slope = pfd_cp.line_root(charge, 0.0, charge(0.0), 1.3e-12, 0.25e-12)
+    assert root == pytest.approx(1.4e-12, abs=1e-15)
+    assert calls == 1
+    assert slope == pytest.approx(36e-6, rel=1e-9)
+    root, calls, _ = pfd_cp.line_root(charge, 0.0, charge(0.0), 1.0e-12, 0.25e-12)
+    assert root == pytest.approx(1.4e-12, abs=1e-15)
+    assert calls == 2
+
+
+def test_line_root_of_a_negative_root_with_a_poor_first_step():
+    def charge(offset):
+        return 3.6e-6 * (offset + 6.3e-12)
+    root, calls, slope = pfd_cp.line_root(charge, 0.0, charge(0.0), -9.0e-12, 0.25e-12)
+    assert root == pytest.approx(-6.3e-12, abs=1e-15)
+    assert slope == pytest.approx(3.6e-6, rel=1e-9)
+
+
+def test_line_root_through_noise():
+    noise = iter([0.8e-18, -0.9e-18, 0.5e-18, -0.4e-18, 0.2e-18, 0.0, 0.0, 0.0])
+
+    def charge(offset):
+        return 3.6e-6 * (offset + 6.0e-12) + next(noise)
+    root, calls, _ = pfd_cp.line_root(charge, 0.0, 3.6e-6 * 6.0e-12, -8.0e-12, 0.25e-12)
+    assert root == pytest.approx(-6.0e-12, abs=0.4e-12)
+    assert calls <= 8
+
+
+def test_line_root_refuses_a_flat_function():
+    with pytest.raises(MeasureError):
+        pfd_cp.line_root(lambda offset: 1e-17, 0.0, 1e-17, 1e-12, 0.25e-12)
+
+
+def test_line_root_refuses_nan():
+    with pytest.raises(MeasureError):
+        pfd_cp.line_root(lambda offset: float("nan"), 0.0, 1e-17, 1e-12, 0.25e-12)
+
+
+def test_line_root_stops_at_its_call_limit():
+    # a step function never lets the fitted root settle
+    def charge(offset):
+        return 1e-17 if offset > 0.3e-12 else -1e-17
+    with pytest.raises(MeasureError):
+        pfd_cp.line_root(charge, 0.0, charge(0.0), 3e-12, 1e-15, limit=5)
+
+
+# Operating point seed
+
+RAW = """Title: * pump event operating points
+Date: Tue Dec 22 05:57:54  2026
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+	0	v(v-sweep)	voltage
+	1	v(xcp.ndn)	voltage
+	2	i(vsupply)	current
+Values:
+ 0	2.52e-01
+	2.10e-01
+	-2.5e-04
+ 1	4.48e-01
+	2.30e-01
+	-2.6e-04
+"""
+
+
+def test_raw_points_read_each_point():
+    points = pfd_cp.raw_points(RAW)
+    assert len(points) == 2
+    assert points[0] == {"v(v-sweep)": 0.252, "v(xcp.ndn)": 0.21, "i(vsupply)": -2.5e-4}
+    assert points[1]["v(xcp.ndn)"] == pytest.approx(0.23)
+
+
+def test_raw_points_refuse_a_short_file():
+    with pytest.raises(MeasureError):
+        pfd_cp.raw_points(RAW.rsplit("\n", 3)[0])
+
+
+def test_raw_points_refuse_garbled_values():
+    with pytest.raises(MeasureError):
+        pfd_cp.raw_points(RAW.replace("2.30e-01", "nonsense"))
+    with pytest.raises(MeasureError):
+        pfd_cp.raw_points(RAW.replace("No. Points: 2", ""))
+
+
+def test_nodeset_lines_keep_node_voltages_only():
+    lines = pfd_cp.nodeset_lines(pfd_cp.raw_points(RAW)[1]).splitlines()
+    assert lines == [".nodeset v(xcp.ndn)=0.23"]
+
+
+def test_nodeset_lines_refuse_a_point_without_nodes():
+    with pytest.raises(MeasureError):
+        pfd_cp.nodeset_lines({"v(v-sweep)": 0.25, "i(vsupply)": -2.5e-4})
+
+
+# vset taps
+
+def tap_levels(text):
+    return {line.split()[0]: float(line.split()[3]) for line in text.splitlines()}
+
+
+def test_vset_taps_pick_each_end():
+    assert tap_levels(pfd_cp.vset_taps(0.36, 0.7)) == {"vsel1": 0.0, "vsel0": 0.7}
+    assert tap_levels(pfd_cp.vset_taps(0.64, 0.7)) == {"vsel1": 0.7, "vsel0": 0.0}
+    assert tap_levels(pfd_cp.vset_taps(0.50, 0.7)) == {"vsel1": 0.0, "vsel0": 0.0}
+
+
+def test_vset_taps_refuse_a_missing_tap():
+    with pytest.raises(pfd_cp.SimulationError):
+        pfd_cp.vset_taps(0.40, 0.7)
