@@ -1,5 +1,9 @@
 """Divide-by-2 bench"""
 
+import math
+import os
+import pathlib
+import re
 import sys
 
 import numpy as np
@@ -8,32 +12,51 @@ import measure
 import spice
 from measure import MeasureError
 
-# Clock drive and run lengths
-EDGE_SHARE = 0.15
-SOURCE_OHMS = 1000
-STEPS_PER_CYCLE = 100
+# Ring run that gives the clock its shape
+# band 24 runs near 4.4 GHz at tt, inside the sweep
+RING_BAND = 24
+RING_CONTROL_SHARE = 0.5
+RING_STOP_S = 3e-9
+RING_STEP_S = 1e-12
+RING_CYCLES_CHECKED = 3
+RING_PERIOD_SPREAD = 0.02
+SHAPE_POINTS = 200
+# Keep a PWL point only where leaving it out moves the wave by more than this,
+# because every point is a breakpoint that costs the transient several steps.
+SHAPE_TOLERANCE_V = 0.005
+# fins of the ring's output inverter, whose resistance at half swing sets the clock's source
+RING_OUTPUT_FINS = 12
+
+# Clock sweep and run lengths
+SWEEP_GHZ = (2.0, 5.5)
+SWEEP_CYCLES = 96
+SWEEP_SETTLE_CYCLES = 8
+SWEEP_HOLD_CYCLES = 4
+STEPS_PER_CYCLE = 50
+# the sweep stopped on a NaN with a 4 ps cap at tt
 STEPS_TRIED_S = (2e-12, 1e-12, 0.5e-12)
 SETTLE_CYCLES = 8
-COUNT_CYCLES = 16
-LONG_SETTLE_CYCLES = 32
+COUNT_CYCLES = 12
+# Below the sweep each cycle costs many steps at the step cap, and the latches
+# settle well inside one cycle, so those runs are shorter.
+LOW_SETTLE_CYCLES = 4
+LOW_COUNT_CYCLES = 8
+LONG_SETTLE_CYCLES = 16
+LONG_COUNT_CYCLES = 16
 
 # Toggle detection
 HYSTERESIS_V = 0.05
-PERIOD_TOLERANCE = 0.1
 # Keep the kick small, because the converter's coupling capacitors charge to it and
 # a difference of tens of mV leaves a duty error that outlasts the settling cycles.
 KICK_V = 0.002
 
 # Frequency search, GHz
-ANCHORS_GHZ = (5.0, 2.5)
-# tried when neither anchor toggles
-PROBE_GHZ = (1.0, 10.0, 20.0)
-SWING_GHZ = (2.5, 5.0, 10.0)
 POWER_GHZ = 5.0
+DUTY_GHZ = (2.5, 5.0)
 SCAN_FACTOR = 2.0
 SEARCH_TOLERANCE = 0.02
 HIGHEST_GHZ = 250.0
-LOWEST_GHZ = 0.6
+LOWEST_GHZ = 0.5
 
 
 def rising_edges(time, value, threshold):
@@ -60,19 +83,76 @@ def rising_edges(time, value, threshold):
     return np.array(edges)
 
 
-def toggles(time, difference, period, start, cycles, threshold=HYSTERESIS_V):
-    """True where the output has one period every two input periods over the window."""
-    if cycles < 4 or cycles % 2:
-        raise MeasureError("the count window needs an even number of four or more cycles")
-    stop = start + cycles * period
-    if time[-1] < stop * (1 - 1e-6):
-        raise MeasureError(f"waveform ends at {time[-1]:g} s, before the window ends at {stop:g} s")
-    edges = rising_edges(time, difference, threshold)
-    edges = edges[(edges >= start) & (edges < stop)]
-    if edges.size != cycles // 2:
-        return False
-    spacing = np.diff(edges) / period
-    return bool(np.all(np.abs(spacing - 2.0) <= 2.0 * PERIOD_TOLERANCE))
+def wrong_periods(clock_edges, output_edges, start, stop):
+    """Times where an output period from start to stop fails to span exactly two input periods.
+
+    Each output edge is first moved back by the mean output delay, as a phase of
+    its input period, to the middle of the input period that launched it, so the
+    count does not depend on the delay. A stretch of more than two input periods
+    without an output edge at either end of the window counts as wrong, which
+    catches a missing period or a stopped output there too.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if stop <= start:
+        raise MeasureError("empty judging window")
+    inside = clock_edges[(clock_edges > start) & (clock_edges <= stop)]
+    if inside.size < 4:
+        raise MeasureError(f"only {inside.size} input edges in the judging window")
+    if clock_edges[-1] < stop - 2 * np.max(np.diff(inside)):
+        raise MeasureError("input edges end before the judging window does")
+
+    # place each output edge in the middle of its launching input period
+    index = np.searchsorted(clock_edges, output_edges, side="right") - 1
+    known = (index >= 0) & (index + 1 < clock_edges.size)
+    edges, index = output_edges[known], index[known]
+    period = clock_edges[index + 1] - clock_edges[index]
+    phase = (edges - clock_edges[index]) / period
+    delay = (np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)) % 1.0 \
+        if edges.size else 0.0
+    placed = edges - (delay - 0.5) * period
+    outputs = placed[(placed > start) & (placed <= stop)]
+    if outputs.size == 0:
+        return [start]
+
+    def between(first, second):
+        return int(np.count_nonzero((clock_edges > first) & (clock_edges <= second)))
+
+    wrong = []
+    if between(start, outputs[0]) > 2:
+        wrong.append(start)
+    wrong += [first for first, second in zip(outputs[:-1], outputs[1:])
+              if between(first, second) != 2]
+    if between(outputs[-1], stop) > 2:
+        wrong.append(outputs[-1])
+    return wrong
+
+
+def local_frequency(clock_edges, time):
+    """Input frequency over the first input period that ends after time."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if clock_edges.size < 2:
+        raise MeasureError("fewer than two input edges")
+    index = int(np.searchsorted(clock_edges, time, side="right"))
+    index = min(max(index, 1), clock_edges.size - 1)
+    return 1.0 / (clock_edges[index] - clock_edges[index - 1])
+
+
+def period_swings(time, difference, output_edges, start, stop):
+    """Peak-to-peak of the difference over each whole output period from start to stop."""
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    edges = np.asarray(output_edges, dtype=float)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    swings = []
+    for first, second in zip(edges[:-1], edges[1:]):
+        inside = difference[(time >= first) & (time <= second)]
+        if inside.size < 2:
+            raise MeasureError("an output period holds fewer than two samples")
+        swings.append(float(inside.max() - inside.min()))
+    if not swings:
+        raise MeasureError("no whole output period to take the swing of")
+    return np.array(swings)
 
 
 def window_mean(time, value, start, stop):
@@ -132,31 +212,200 @@ def edge_of_range(check, inside, outside, tolerance):
     return frequency
 
 
-def clock_sources(period, start_high):
-    """Complementary ring-like clocks through a source resistance."""
-    edge = EDGE_SHARE * period
-    width = period / 2 - edge
-    first, second = ("{vdd}", "0") if start_high else ("0", "{vdd}")
-    return (
-        f"vclkp sp 0 pulse({first} {second} {period / 4:.10g} {edge:.10g} {edge:.10g} "
-        f"{width:.10g} {period:.10g})\n"
-        f"vclkn sn 0 pulse({second} {first} {period / 4:.10g} {edge:.10g} {edge:.10g} "
-        f"{width:.10g} {period:.10g})\n"
-        f"rclkp sp clkp {SOURCE_OHMS}\n"
-        f"rclkn sn clkn {SOURCE_OHMS}\n")
+def ring_cell_includes(netlist_path):
+    """Include line for the ring cell when the bench's own netlist lacks it."""
+    text = pathlib.Path(netlist_path).read_text()
+    if re.search(r"(?im)^\s*\.subckt\s+ring_vco\b", text):
+        return ""
+    return f".include {spice.ROOT / 'cells' / 'ring_vco.sp'}"
+
+
+def ring_deck(netlist_includes, ring_include, vdd, output):
+    """The ring in one band at mid window, loaded as on the analog top."""
+    bits = "\n".join(f"vband{bit} band{bit} 0 {{{(RING_BAND >> bit) & 1}*vdd}}"
+                     for bit in range(6, -1, -1))
+    return f"""* Ring at band {RING_BAND}
+{netlist_includes}
+{ring_include}
+
+vdd vdd 0 {{vdd}}
+vctrl vctrl 0 {{{RING_CONTROL_SHARE}*vdd}}
+{bits}
+xring vctrl band6 band5 band4 band3 band2 band1 band0 outp outn vdd 0 ring_vco
+
+* output buffer with its load, and its dummy
+xbuffer outp clk_adc vdd 0 out_buffer
+xdummy outn clk_dummy vdd 0 out_buffer
+cload clk_adc 0 {{20f*cscale}}
+
+* divider and converter
+xdiv outp outn qp qn vdd 0 div2_cml
+xlevel qp qn half vdd 0 cml2cmos
+{next_stage("half", "vdd")}
+
+* wire load
+cw_outp outp 0 {{cwire}}
+cw_outn outn 0 {{cwire}}
+cw_adc clk_adc 0 {{cwire}}
+cw_dummy clk_dummy 0 {{cwire}}
+cw_qp qp 0 {{cwire}}
+cw_qn qn 0 {{cwire}}
+cw_half half 0 {{cwire}}
+
+.ic v(outp)=0 v(outn)={vdd:.6g}
+.options method=trap
+.tran {RING_STEP_S:.6g} {RING_STOP_S:.6g} 0 {RING_STEP_S:.6g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {output} v(outp) v(outn)
+echo RUN_COMPLETE
+.endc
+.end
+"""
+
+
+def ring_shape(time, plus, minus, vdd, points=SHAPE_POINTS):
+    """One cycle of both ring outputs, from the last whole cycle, on a uniform phase grid.
+
+    Phase 0 is the rising zero crossing of plus less minus. Returns the two shapes
+    and the ring frequency.
+    """
+    time = np.asarray(time, dtype=float)
+    plus = np.asarray(plus, dtype=float)
+    minus = np.asarray(minus, dtype=float)
+    rises = measure.crossings(time, plus - minus, 0.0, "rise")
+    if rises.size < RING_CYCLES_CHECKED + 1:
+        raise MeasureError(f"the ring made only {rises.size} rising edges")
+    periods = np.diff(rises[-RING_CYCLES_CHECKED - 1:])
+    if np.ptp(periods) > RING_PERIOD_SPREAD * np.mean(periods):
+        raise MeasureError("the ring period had not settled by the end of its run")
+    inside = (time >= rises[-2]) & (time <= rises[-1])
+    if np.ptp(plus[inside]) < 0.5 * vdd or np.ptp(minus[inside]) < 0.5 * vdd:
+        raise MeasureError("the ring swings less than half the supply")
+    phase = np.arange(points) / points
+    when = rises[-2] + phase * periods[-1]
+    return np.interp(when, time, plus), np.interp(when, time, minus), 1.0 / periods[-1]
+
+
+def sweep_periods(low, high, settle=SWEEP_SETTLE_CYCLES, sweep=SWEEP_CYCLES,
+                  hold=SWEEP_HOLD_CYCLES):
+    """Input periods in seconds: settle at low GHz, step geometrically to high GHz, hold there."""
+    if not 0 < low < high:
+        raise MeasureError("the sweep needs 0 < low < high")
+    steps = np.geomspace(1.0 / low, 1.0 / high, sweep)
+    return np.concatenate((np.full(settle, 1.0 / low), steps, np.full(hold, 1.0 / high))) * 1e-9
+
+
+def simplified(shape, tolerance=SHAPE_TOLERANCE_V):
+    """Phases and values of the points of a uniformly sampled cycle that a PWL needs.
+
+    Points are kept, by recursive division, where dropping them would move the
+    wave by more than tolerance. Phase 0 is always kept.
+    """
+    shape = np.asarray(shape, dtype=float)
+    if shape.ndim != 1 or shape.size < 8 or not np.all(np.isfinite(shape)):
+        raise MeasureError("a cycle shape needs eight or more finite samples")
+    phase = np.arange(shape.size + 1) / shape.size
+    closed = np.append(shape, shape[0])
+    keep = {0, shape.size}
+    spans = [(0, shape.size)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = np.arange(first + 1, last)
+        line = np.interp(phase[inner], phase[[first, last]], closed[[first, last]])
+        worst = int(np.argmax(np.abs(closed[inner] - line)))
+        if abs(closed[inner][worst] - line[worst]) > tolerance:
+            middle = int(inner[worst])
+            keep.add(middle)
+            spans += [(first, middle), (middle, last)]
+    kept = np.array(sorted(keep))[:-1]
+    return phase[kept], shape[kept]
+
+
+def shaped_pwl(periods, phases, values):
+    """PWL points that repeat one cycle in each period, phase 0 at each period's start."""
+    periods = np.asarray(periods, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    shape = np.asarray(values, dtype=float)
+    if periods.size == 0 or np.any(periods <= 0):
+        raise MeasureError("a shaped clock needs positive periods")
+    if (phases.shape != shape.shape or phases.size < 2 or phases[0] != 0.0
+            or np.any(np.diff(phases) <= 0) or phases[-1] >= 1.0):
+        raise MeasureError("a shaped clock needs rising phases from 0 to below 1")
+    starts = np.concatenate(([0.0], np.cumsum(periods)[:-1]))
+    times = (starts[:, None] + phases[None, :] * periods[:, None]).ravel()
+    values = np.tile(shape, periods.size)
+    times = np.append(times, starts[-1] + periods[-1])
+    values = np.append(values, shape[0])
+    pairs = [f"{t:.6e} {v:.5f}" for t, v in zip(times, values)]
+    lines = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return "\n+ ".join(lines)
+
+
+def clock_sources(periods, shapes, source_ohms):
+    """Both ring outputs replayed over the given periods, through the ring's source resistance."""
+    plus, minus = shapes
+    return (f"vclkp sp 0 pwl(\n+ {shaped_pwl(periods, *plus)})\n"
+            f"vclkn sn 0 pwl(\n+ {shaped_pwl(periods, *minus)})\n"
+            f"rclkp sp clkp {source_ohms:.6g}\n"
+            f"rclkn sn clkn {source_ohms:.6g}\n")
+
+
+def output_stage_deck(netlist_includes):
+    """Operating point of the ring's output inverter devices, each on and at half swing."""
+    return f"""* Ring output stage at half swing
+{netlist_includes}
+
+vdd vdd 0 {{vdd}}
+vhalfn dn 0 {{vdd/2}}
+vhalfp dp 0 {{vdd/2}}
+Nn dn vdd 0 0 nmos_lvt nfin={RING_OUTPUT_FINS}
+Np dp 0 vdd vdd pmos_lvt nfin={RING_OUTPUT_FINS}
+
+.control
+op
+let r_pull_down = v(dn) / (-i(vhalfn))
+let r_pull_up = (v(vdd) - v(dp)) / i(vhalfp)
+print r_pull_down r_pull_up
+echo RUN_COMPLETE
+.endc
+.end
+"""
+
+
+def source_resistance(values):
+    """Mean of the pull-down and pull-up resistances, both of which must be positive."""
+    down, up = values["r_pull_down"], values["r_pull_up"]
+    if not (down > 0 and up > 0 and math.isfinite(down) and math.isfinite(up)):
+        raise MeasureError(f"output stage resistances {down:g} and {up:g} ohm are not positive")
+    return 0.5 * (down + up)
+
+
+def next_stage(node, supply):
+    """Clock pins of divn and cal_counter on the converter output."""
+    return f"""Nloadp1 load1 {node} {supply} {supply} pmos_lvt nfin=4
+Nloadn1 load1 {node} 0 0 nmos_lvt nfin=4
+Nloadp2 load2 {node} {supply} {supply} pmos_lvt nfin=4
+Nloadn2 load2 {node} 0 0 nmos_lvt nfin=4
+cpins {node} 0 3f
+cload1 load1 0 1f
+cload2 load2 0 1f"""
 
 
 def bench_circuit(netlist_includes, clocks):
-    """Divider, converter and their loads, with one supply each."""
+    """Divider, converter and the converter's load, with one supply each.
+
+    The clock replays the ring's loaded outputs, so the ring's own output
+    buffers are left out here.
+    """
     return f"""{netlist_includes}
 
 * clock drive
 {clocks}
-* ring output buffer and its dummy on the clock
-vbuffer vbuffer 0 {{vdd}}
-xbufferp clkp adcp vbuffer 0 out_buffer
-xbuffern clkn adcn vbuffer 0 out_buffer
-
 * device under test
 vdiv vdiv 0 {{vdd}}
 xdiv clkp clkn qp qn vdiv 0 div2_cml
@@ -165,13 +414,7 @@ xlevel qp qn out vlevel 0 cml2cmos
 
 * divn and cal_counter clock pins
 vload vload 0 {{vdd}}
-Nloadp1 load1 out vload vload pmos_lvt nfin=4
-Nloadn1 load1 out 0 0 nmos_lvt nfin=4
-Nloadp2 load2 out vload vload pmos_lvt nfin=4
-Nloadn2 load2 out 0 0 nmos_lvt nfin=4
-cpins out 0 3f
-cload1 load1 0 1f
-cload2 load2 0 1f
+{next_stage("out", "vload")}
 
 * wire load
 cw_clkp clkp 0 {{cwire}}
@@ -235,13 +478,13 @@ def latch_gain(values):
     return values["gm_hold"] / conductance
 
 
-def clock_deck(netlist_includes, frequency, settle, output, start_level, longest_step):
-    """Transient at one input frequency from a DC start with a kick on qp and qn."""
-    period = 1e-9 / frequency
-    stop = (settle + COUNT_CYCLES) * period
-    step = min(period / STEPS_PER_CYCLE, longest_step)
-    return f"""* Divide-by-2 at {frequency:.4g} GHz
-{bench_circuit(netlist_includes, clock_sources(period, True))}
+def clock_deck(netlist_includes, periods, shapes, source_ohms, title, output, start_level,
+               longest_step):
+    """Transient over the given input periods from a DC start with a kick on qp and qn."""
+    stop = float(np.sum(periods))
+    step = min(float(np.min(periods)) / STEPS_PER_CYCLE, longest_step)
+    return f"""* Divide-by-2, {title}
+{bench_circuit(netlist_includes, clock_sources(periods, shapes, source_ohms))}
 * start the slave holding a small imbalance
 .ic v(qp)={start_level + KICK_V:.10g} v(qn)={start_level - KICK_V:.10g}
 .options method=trap
@@ -250,37 +493,50 @@ def clock_deck(netlist_includes, frequency, settle, output, start_level, longest
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {output} v(qp) v(qn) v(out) i(vdiv) i(vlevel)
+wrdata {output} v(clkp) v(clkn) v(qp) v(qn) v(out) i(vdiv) i(vlevel)
 echo RUN_COMPLETE
 .endc
 .end
 """
 
 
-class Bench:
-    """Runs of one corner, memoised by input frequency."""
+def measure_ring(folder, netlist_includes, ring_include, vdd):
+    """Ring shapes, frequency and output resistance at this corner."""
+    log = spice.run(output_stage_deck(netlist_includes), folder, "output_stage")
+    source_ohms = source_resistance(spice.read_figures(log, ["r_pull_down", "r_pull_up"]))
+    spice.run(ring_deck(netlist_includes, ring_include, vdd, "ring.txt"), folder, "ring")
+    table = spice.read_table(folder / "ring.txt", RING_STOP_S)
+    plus, minus, frequency = ring_shape(table["time"], table["v(outp)"], table["v(outn)"], vdd)
+    spice.progress(f"  ring band {RING_BAND}: {frequency / 1e9:.3f} GHz, outputs "
+                   f"{plus.min():.3f} to {plus.max():.3f} V and {minus.min():.3f} to "
+                   f"{minus.max():.3f} V, source {source_ohms:.0f} ohm")
+    shapes = (simplified(plus), simplified(minus))
+    spice.progress(f"  clock shape: {shapes[0][0].size} and {shapes[1][0].size} points a cycle")
+    return {"shapes": shapes, "frequency": frequency, "source_ohms": source_ohms}
 
-    def __init__(self, folder, netlist_includes, vdd, start_level, prefix="",
-                 long_settle=LONG_SETTLE_CYCLES):
+
+class Bench:
+    """Runs of one corner with the ring-shaped clock, memoised by input frequency."""
+
+    def __init__(self, folder, netlist_includes, ring, vdd, start_level, prefix="",
+                 long_settle=LONG_SETTLE_CYCLES, long_count=LONG_COUNT_CYCLES):
         self.folder = folder
         self.prefix = prefix
         self.long_settle = long_settle
+        self.long_count = long_count
         self.includes = netlist_includes
+        self.shapes = ring["shapes"]
+        self.source_ohms = ring["source_ohms"]
         self.vdd = vdd
         self.start_level = start_level
         self.results = {}
 
-    def run(self, frequency, long=False):
-        key = (round(frequency, 6), long)
-        if key in self.results:
-            return self.results[key]
-        settle = self.long_settle if long else SETTLE_CYCLES
-        name = f"{self.prefix}clock_{frequency:.4f}ghz" + ("_long" if long else "")
+    def simulate(self, periods, name, title):
+        """Run one deck over the given input periods and read its waveforms."""
         output = f"{name}.txt"
-        period = 1e-9 / frequency
         for attempt, longest_step in enumerate(STEPS_TRIED_S):
-            deck = clock_deck(self.includes, frequency, settle, output, self.start_level,
-                              longest_step)
+            deck = clock_deck(self.includes, periods, self.shapes, self.source_ohms, title,
+                              output, self.start_level, longest_step)
             try:
                 spice.run(deck, self.folder, name)
                 break
@@ -290,20 +546,39 @@ class Bench:
                 log = (self.folder / f"{name}.log").read_text()
                 if "Timestep too small" not in log or attempt + 1 == len(STEPS_TRIED_S):
                     raise
-                spice.progress(f"  {frequency:.4g} GHz: time step too small, run again "
+                spice.progress(f"  {title}: time step too small, run again "
                                f"with {STEPS_TRIED_S[attempt + 1] * 1e12:g} ps steps")
-        stop = (settle + COUNT_CYCLES) * period
+        stop = float(np.sum(periods))
         table = spice.read_table(self.folder / output, stop)
         time = table["time"]
         difference = table["v(qp)"] - table["v(qn)"]
-        start = settle * period
-        result = {
-            "toggles": toggles(time, difference, period, start, COUNT_CYCLES),
-            "swing": peak_to_peak(time, difference, start),
+        return {
             "time": time, "difference": difference, "out": table["v(out)"],
+            "clock_edges": measure.crossings(time, table["v(clkp)"] - table["v(clkn)"], 0.0,
+                                             "rise"),
+            "output_edges": rising_edges(time, difference, HYSTERESIS_V),
             "divider_current": table["i(vdiv)"], "level_current": table["i(vlevel)"],
-            "start": start, "stop": stop,
+            "stop": stop,
         }
+
+    def run(self, frequency, long=False):
+        key = (round(frequency, 6), long)
+        if key in self.results:
+            return self.results[key]
+        if long:
+            settle, count = self.long_settle, self.long_count
+        elif frequency < SWEEP_GHZ[0]:
+            settle, count = LOW_SETTLE_CYCLES, LOW_COUNT_CYCLES
+        else:
+            settle, count = SETTLE_CYCLES, COUNT_CYCLES
+        name = f"{self.prefix}clock_{frequency:.4f}ghz" + ("_long" if long else "")
+        periods = np.full(settle + count, 1e-9 / frequency)
+        result = self.simulate(periods, name, f"{frequency:.4g} GHz")
+        result["start"] = settle * periods[0]
+        wrong = wrong_periods(result["clock_edges"], result["output_edges"], result["start"],
+                              result["stop"])
+        result["toggles"] = not wrong
+        result["swing"] = peak_to_peak(result["time"], result["difference"], result["start"])
         verdict = "toggles" if result["toggles"] else "fails"
         spice.progress(f"  {frequency:.4g} GHz: {verdict}, swing {result['swing'] * 1e3:.0f} mV")
         self.results[key] = result
@@ -311,6 +586,22 @@ class Bench:
 
     def check(self, frequency):
         return self.run(frequency)["toggles"]
+
+    def sweep(self, low, high):
+        """One run from low to high GHz; returns the wrong periods' input frequencies in GHz
+        and the least swing of an output period."""
+        periods = sweep_periods(low, high)
+        result = self.simulate(periods, f"{self.prefix}sweep", f"sweep {low:g} to {high:g} GHz")
+        start = SWEEP_SETTLE_CYCLES * periods[0]
+        wrong = wrong_periods(result["clock_edges"], result["output_edges"], start,
+                              result["stop"])
+        frequencies = [local_frequency(result["clock_edges"], when) / 1e9 for when in wrong]
+        swings = period_swings(result["time"], result["difference"], result["output_edges"],
+                               start, result["stop"]) if not wrong else np.array([0.0])
+        judged = int(np.count_nonzero(result["clock_edges"] > start)) // 2
+        spice.progress(f"  sweep {low:g} to {high:g} GHz: {len(wrong)} wrong of about {judged} "
+                       f"output periods, least swing {swings.min() * 1e3:.0f} mV")
+        return frequencies, float(swings.min())
 
 
 def duty_figures(result, vdd):
@@ -342,61 +633,60 @@ def main():
         levels[clkp_high] = values["v_out"]
         spice.progress(f"  {name}: gm R {gains[-1]:.2f}")
 
-    bench = Bench(folder, netlist_includes, vdd, levels[True])
+    # take the clock's shape from the ring at this corner
+    ring_include = ring_cell_includes(os.environ["SIGNOFF_NETLIST"])
+    ring = measure_ring(folder, netlist_includes, ring_include, vdd)
+    bench = Bench(folder, netlist_includes, ring, vdd, levels[True])
 
-    # search the toggle range
-    anchor = next((f for f in ANCHORS_GHZ + PROBE_GHZ if bench.check(f)), None)
-    if anchor is None:
-        # A divider that toggles nowhere has no range. Report an fmax of zero, which fails its
-        # row, and no fmin, so that its row gets no value.
-        spice.progress("div2: no toggling at any probe frequency; fmax reported as 0")
-        spice.report("fmax_ghz", 0.0)
-        spice.report("latch_gain", min(gains))
-        spice.report("cpu_s", spice.cpu_seconds(), 3)
-        return
-    spice.progress("div2: upper end")
-    good, bad = scan(bench.check, anchor, SCAN_FACTOR, HIGHEST_GHZ)
-    if bad is None:
-        raise MeasureError(f"still toggling at {good:g} GHz; the search has no upper bracket")
-    fmax = edge_of_range(bench.check, good, bad, SEARCH_TOLERANCE)
-    spice.progress("div2: lower end")
-    good, bad = scan(bench.check, anchor, 1 / SCAN_FACTOR, LOWEST_GHZ)
-    if bad is None:
-        spice.progress(f"  toggles down to {good:g} GHz, the lowest searched; reported as fmin")
-        fmin = good
+    # sweep the required range in one run
+    low, high = SWEEP_GHZ
+    spice.progress(f"div2: sweep {low:g} to {high:g} GHz")
+    failures, swing = bench.sweep(low, high)
+    figures = {"sweep_errors": len(failures), "latch_gain": min(gains),
+               "ring_ghz": ring["frequency"] / 1e9, "source_ohms": ring["source_ohms"]}
+    if failures and failures[0] <= low * (1 + SEARCH_TOLERANCE):
+        # A divider that fails from the sweep's start has no range to search from.
+        # Report an fmax of zero, which fails its row, and no fmin, so that its row
+        # gets no value.
+        spice.progress("div2: fails from the start of the sweep; fmax reported as 0")
+        figures["fmax_ghz"] = 0.0
+    elif failures:
+        spice.progress(f"div2: first wrong period at {failures[0]:.3g} GHz; reported as fmax")
+        figures["fmax_ghz"] = failures[0]
     else:
-        fmin = edge_of_range(bench.check, good, bad, SEARCH_TOLERANCE)
-
-    # check swing inside the range
-    swings = []
-    for frequency in SWING_GHZ:
-        if fmin <= frequency <= fmax:
-            result = bench.run(frequency)
-            if not result["toggles"]:
-                raise MeasureError(f"no toggling at {frequency:g} GHz inside the range found")
-            swings.append(result["swing"])
-    if not swings:
-        raise MeasureError("no swing check lies inside the toggle range")
+        bench.results[(round(high, 6), False)] = {"toggles": True}
+        spice.progress("div2: upper end")
+        good, bad = scan(bench.check, high, SCAN_FACTOR, HIGHEST_GHZ)
+        if bad is None:
+            raise MeasureError(f"still toggling at {good:g} GHz; the search has no upper bracket")
+        figures["fmax_ghz"] = edge_of_range(bench.check, good, bad, SEARCH_TOLERANCE)
+        figures["swing_mv"] = 1e3 * swing
+    if figures["fmax_ghz"] > 0:
+        bench.results[(round(low, 6), False)] = {"toggles": True}
+        spice.progress("div2: lower end")
+        good, bad = scan(bench.check, low, 1 / SCAN_FACTOR, LOWEST_GHZ)
+        if bad is None:
+            spice.progress(f"  toggles down to {good:g} GHz, the floor of the search")
+            figures["fmin_ghz"], figures["fmin_at_floor"] = good, 1
+        else:
+            figures["fmin_ghz"] = edge_of_range(bench.check, good, bad, SEARCH_TOLERANCE)
+            figures["fmin_at_floor"] = 0
 
     # measure duty and power after settling
-    shifts = []
-    power = level_power = None
-    for frequency in (2.5, POWER_GHZ):
-        result = bench.run(frequency, long=True)
-        if not result["toggles"]:
-            raise MeasureError(f"no toggling at {frequency:g} GHz in the long run")
-        divider_duty, level_duty, divider_power, converter_power = duty_figures(result, vdd)
-        spice.progress(f"  {frequency:g} GHz: duty {divider_duty:.2f}% -> {level_duty:.2f}%, "
-                       f"{divider_power:.3f} mW + {converter_power:.3f} mW")
-        shifts.append(level_duty - divider_duty)
-        if frequency == POWER_GHZ:
-            power, level_power = divider_power, converter_power
+    if not failures:
+        shifts = []
+        for frequency in DUTY_GHZ:
+            result = bench.run(frequency, long=True)
+            if not result["toggles"]:
+                raise MeasureError(f"no toggling at {frequency:g} GHz in the long run")
+            divider_duty, level_duty, divider_power, converter_power = duty_figures(result, vdd)
+            spice.progress(f"  {frequency:g} GHz: duty {divider_duty:.2f}% -> {level_duty:.2f}%, "
+                           f"{divider_power:.3f} mW + {converter_power:.3f} mW")
+            shifts.append(level_duty - divider_duty)
+            if frequency == POWER_GHZ:
+                figures["power_mw"], figures["level_power_mw"] = divider_power, converter_power
+        figures["duty_shift_pct"] = largest_magnitude(shifts)
 
-    figures = {
-        "fmax_ghz": fmax, "fmin_ghz": fmin, "swing_mv": 1e3 * min(swings),
-        "latch_gain": min(gains), "power_mw": power, "level_power_mw": level_power,
-        "duty_shift_pct": largest_magnitude(shifts),
-    }
     measure.finite(**figures)
     for name, value in figures.items():
         spice.report(name, value)

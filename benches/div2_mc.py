@@ -16,7 +16,8 @@ from measure import MeasureError
 SEEDS = tuple(range(1, 21))
 FREQUENCIES_GHZ = (2.5, 5.0)
 MISMATCH_CELLS = ("div2_cml", "cml2cmos")
-SETTLE_CYCLES = 24
+SETTLE_CYCLES = 12
+COUNT_CYCLES = 8
 
 
 def with_mismatch(netlist, cells, sigma_1fin, seed):
@@ -82,6 +83,10 @@ def main():
     log = spice.run(div2.balance_deck(nominal_includes, True), folder, "balance")
     start_level = spice.read_figures(log, ["v_out"])["v_out"]
 
+    # take the clock's shape from the matched ring at this corner
+    ring = div2.measure_ring(folder, nominal_includes, div2.ring_cell_includes(netlist_path),
+                             vdd)
+
     # run every seed at both frequencies
     divider_duties = []
     level_duties = []
@@ -89,8 +94,8 @@ def main():
         copy = folder / f"cells_seed{seed:02d}.spice"
         copy.write_text(with_mismatch(netlist, MISMATCH_CELLS, sigma, seed))
         includes = f".include {header}\n.include {copy}"
-        bench = div2.Bench(folder, includes, vdd, start_level, prefix=f"seed{seed:02d}_",
-                           long_settle=SETTLE_CYCLES)
+        bench = div2.Bench(folder, includes, ring, vdd, start_level, prefix=f"seed{seed:02d}_",
+                           long_settle=SETTLE_CYCLES, long_count=COUNT_CYCLES)
         for frequency in FREQUENCIES_GHZ:
             result = bench.run(frequency, long=True)
             if not result["toggles"]:

@@ -28,6 +28,15 @@ COUNTER_SEARCH_HZ = (1.0e9, 8.0e9)
 COUNTER_TOLERANCE_HZ = 0.5e9
 COUNTER_SEARCH_CYCLES = 24
 
+# preset release sweep
+RELEASE_RATIO = 8
+RELEASE_PHASES = 8
+RELEASE_HOLD = 3
+RELEASE_PERIODS = 1
+# The retiming flip-flop samples behind the clock buffer, so a clock edge this
+# close to preset's fall, in clock periods, may count either way.
+RELEASE_WINDOW = 0.1
+
 # counter reads
 COUNT_BITS = 12
 NOMINAL_GATE_PERIODS = 4
@@ -68,6 +77,8 @@ class Schedule:
             elif volts != previous:
                 points += [(start, previous), (start + LOGIC_EDGE, volts)]
             previous = volts
+        if len(points) == 1:
+            points.append((self.period, points[0][1]))
         return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
 
 
@@ -106,8 +117,28 @@ def plan_divider(period, periods_each, full=False):
     schedule.set("preset", load + 3.3, 1)
     release = load + 9
     schedule.set("preset", release + 0.5, 0)
-    load = release + 2 * ratio
+    # the retiming flip-flop holds the load one edge past the release
+    load = release + 1 + 2 * ratio
     return schedule, load + 2
+
+
+def plan_release(period, ratio=RELEASE_RATIO, phases=RELEASE_PHASES, later=RELEASE_PERIODS):
+    """Preset pulses at one ratio, each released at the next phase of the clock period.
+
+    Returns the schedule, the (rise, fall) times of each pulse and the length in periods.
+    """
+    schedule = Schedule(period, {"m": ratio, "preset": 1})
+    pulses = []
+    rise = 0.0
+    for index in range(phases):
+        fall = math.floor(rise) + RELEASE_HOLD + index / phases
+        schedule.set("preset", fall, 0)
+        pulses.append((rise * period, fall * period))
+        # rise again once the first fb edge and the later periods are through
+        rise = math.ceil(fall) + (later + 1) * ratio + 2.5
+        if index + 1 < phases:
+            schedule.set("preset", rise, 1)
+    return schedule, pulses, math.ceil(rise)
 
 
 # Waveform checks
@@ -183,14 +214,30 @@ def change_errors(checks, change_times):
     return errors
 
 
-def preset_errors(clock_edges, time, fb, presets, vdd, settle):
-    """Presets with fb high while held, or a first fb edge other than M cycles after release.
+def late_release(clock_edges, fall, first_rise, ratio, window=RELEASE_WINDOW):
+    """True unless fb first rises ratio + 1 clock edges after preset's fall.
+
+    The retiming flip-flop adds one edge. An edge within window periods of the
+    fall may count either way.
+    """
+    period = clock_period(clock_edges)
+    most = edges_between(clock_edges, fall - window * period, first_rise)
+    least = edges_between(clock_edges, fall + window * period, first_rise)
+    return not least <= ratio + 1 <= most
+
+
+def preset_errors(clock_edges, time, fb, presets, vdd, settle, later=0):
+    """Presets with fb high while held, a wrong first fb edge or a wrong later period.
 
     presets holds (rise, fall, ratio) a preset. fb is judged from settle clock
-    periods after the rise, because preset is asynchronous to the clock.
+    periods after the rise, because preset is asynchronous to the clock. The
+    first fb edge must come ratio + 1 edges after the fall, and the later fb
+    periods that follow it must each be ratio edges long with fb high for a
+    clock period or more.
     """
     period = clock_period(clock_edges)
     fb_rise = crossings(time, fb, vdd / 2, "rise")
+    fb_fall = crossings(time, fb, vdd / 2, "fall")
     errors = 0
     for rise, fall, ratio in presets:
         start = rise + settle * period
@@ -199,9 +246,16 @@ def preset_errors(clock_edges, time, fb, presets, vdd, settle):
         inside = (time > start) & (time < fall)
         held = np.concatenate((np.interp([start, fall], time, fb), fb[inside]))
         after = fb_rise[fb_rise > fall]
-        if (np.max(held) >= vdd / 2 or after.size == 0
-                or edges_between(clock_edges, fall, after[0]) != ratio):
+        if (np.max(held) >= vdd / 2 or after.size < later + 1
+                or late_release(clock_edges, fall, after[0], ratio)):
             errors += 1
+            continue
+        for begin, end in zip(after[:later], after[1:later + 1]):
+            falls = fb_fall[(fb_fall > begin) & (fb_fall < end)]
+            high = (falls[0] - begin) / period if falls.size == 1 else 0.0
+            if wrong((begin, end, ratio, edges_between(clock_edges, begin, end), high)):
+                errors += 1
+                break
     return errors
 
 
@@ -386,6 +440,26 @@ class Bench:
         figures["power_mw"] = -current * self.vdd * 1e3
         return figures
 
+    def release(self, frequency):
+        """Preset released at each phase of the clock period; returns the wrong releases."""
+        period = 1 / frequency
+        schedule, pulses, length = plan_release(period)
+        stop = length * period
+        spice.progress(f"divn release sweep at {frequency / 1e9:.3f} GHz, M = {RELEASE_RATIO}, "
+                       f"{len(pulses)} phases, {length} cycles")
+        table = self.simulate(
+            lambda step, output: divider_deck(frequency, schedule, stop, self.vdd, step, output),
+            "release", frequency, stop)
+        time = table["time"]
+        clock_edges = crossings(time, table["v(clk)"], self.vdd / 2, "rise")
+        if clock_edges.size < length / 2:
+            raise MeasureError(f"clock gave {clock_edges.size} edges in {length} cycles")
+        presets = [(rise, fall, RELEASE_RATIO) for rise, fall in pulses]
+        errors = preset_errors(clock_edges, time, table["v(fb)"], presets, self.vdd, settle=2,
+                               later=RELEASE_PERIODS)
+        spice.progress(f"divn release sweep: {errors} wrong of {len(pulses)}")
+        return errors
+
     def counter(self, frequency, gate, hold):
         """Clear, gate for gate seconds, read the count after the gate and hold later.
 
@@ -440,6 +514,9 @@ def main():
     figures["fmax_ghz"] = bisect_pass(
         divider_passes, low, DIVIDER_SEARCH_HZ[1], DIVIDER_TOLERANCE_HZ) / 1e9
 
+    # sweep preset's release over a clock period
+    figures["release_errors"] = bench.release(NOMINAL_HZ)
+
     # count at the nominal rate, then hold
     reads, edges, counting, idle = bench.counter(
         NOMINAL_HZ, NOMINAL_GATE_PERIODS * REFERENCE_PERIOD, COUNT_HOLD)
@@ -465,6 +542,7 @@ def main():
 
     finite(**figures)
     for name in ("ratio_errors", "fmax_ghz", "ratio_change_errors", "preset_errors",
+                 "release_errors",
                  "counter_errors", "counter_fmax_ghz", "power_mw", "counter_power_mw",
                  "counter_idle_power_uw"):
         spice.report(name, figures[name])

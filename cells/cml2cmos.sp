@@ -33,11 +33,12 @@ Np6 bn bp vdd vdd pmos_lvt nfin=4
 Nn6 bn bp vss vss nmos_lvt nfin=4
 
 * output driver and its dummy
-* 7 and 6 fins: about 4 fF of divider and counter clock pins, with rise and fall
-* matched to 0.2% of duty
-Np7 out bn vdd vdd pmos_lvt nfin=7
+* 9 and 6 fins: about 4 fF of divider and counter clock pins. The pull-up is made
+* strong to centre the duty shift over the corners, because with 7 fins the output
+* already lost 0.36 points of duty at ss_hot before any mismatch.
+Np7 out bn vdd vdd pmos_lvt nfin=9
 Nn7 out bn vss vss nmos_lvt nfin=6
-Np8 dummy bp vdd vdd pmos_lvt nfin=7
+Np8 dummy bp vdd vdd pmos_lvt nfin=9
 Nn8 dummy bp vss vss nmos_lvt nfin=6
 
 * wire load

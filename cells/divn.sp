@@ -3,7 +3,7 @@
 
 * clock buffer
 * devices are 1 fin, the minimum, unless noted: the divider still counts at 9.9 GHz at ss_hot
-* 2 fins: drives the clock gates of five flip-flops with sharp edges
+* 2 fins: drives the clock gates of six flip-flops with sharp edges
 Nckb_p clkb clk vdd vdd pmos_lvt nfin=1
 Nckb_n clkb clk vss vss nmos_lvt nfin=1
 Nck_p ck clkb vdd vdd pmos_lvt nfin=2
@@ -98,8 +98,25 @@ Nx3b dec3 borrow3b qb3 vdd pmos_lvt nfin=1
 Nx3c dec3 borrow3b q3 vss nmos_lvt nfin=1
 Nx3d dec3 borrow3 q3 vdd pmos_lvt nfin=1
 
+* preset retiming
+* Preset is asynchronous to the clock, so its fall is sampled here before it
+* reaches the load, and the state flip-flops never see m change inside their
+* aperture. Its rise still loads at once through the load gate. The first fb
+* edge after the fall comes M + 1 clock edges later.
+Nra ar preset vdd vdd pmos_lvt nfin=1
+Nrb xr ck ar vdd pmos_lvt nfin=1
+Nrc xr preset vss vss nmos_lvt nfin=1
+Nrd yr ck vdd vdd pmos_lvt nfin=1
+Nre yr xr br vss nmos_lvt nfin=1
+Nrf br ck vss vss nmos_lvt nfin=1
+Nrg fr yr vdd vdd pmos_lvt nfin=1
+Nrh fr yr cr vss nmos_lvt nfin=1
+Nri cr ck vss vss nmos_lvt nfin=1
+Nheld_p held fr vdd vdd pmos_lvt nfin=1
+Nheld_n held fr vss vss nmos_lvt nfin=1
+
 * terminal count (state 1) and load
-* preset loads m on every edge, so the count waits at M with fb low
+* preset or its retimed copy loads m on every edge, so the count waits at M with fb low
 * four PMOS in series: 2 fins each to keep the rising edge of last fast
 Nt1 t1 qb0 vdd vdd pmos_lvt nfin=2
 Nt2 t2 q1 t1 vdd pmos_lvt nfin=2
@@ -109,9 +126,12 @@ Nt5 last qb0 vss vss nmos_lvt nfin=1
 Nt6 last q1 vss vss nmos_lvt nfin=1
 Nt7 last q2 vss vss nmos_lvt nfin=1
 Nt8 last q3 vss vss nmos_lvt nfin=1
+* last sits next to the output, so the release of a terminal-count load stays fast
 Nl1 l1 preset vdd vdd pmos_lvt nfin=2
-Nl2 loadb last l1 vdd pmos_lvt nfin=2
+Nl0 l0 held l1 vdd pmos_lvt nfin=2
+Nl2 loadb last l0 vdd pmos_lvt nfin=2
 Nl3 loadb preset vss vss nmos_lvt nfin=1
+Nl7 loadb held vss vss nmos_lvt nfin=1
 Nl4 loadb last vss vss nmos_lvt nfin=1
 Nl5 load loadb vdd vdd pmos_lvt nfin=2
 Nl6 load loadb vss vss nmos_lvt nfin=2
@@ -203,6 +223,14 @@ Cw_t2 t2 vss {cwire}
 Cw_t3 t3 vss {cwire}
 Cw_last last vss {cwire}
 Cw_l1 l1 vss {cwire}
+Cw_l0 l0 vss {cwire}
+Cw_ar ar vss {cwire}
+Cw_xr xr vss {cwire}
+Cw_yr yr vss {cwire}
+Cw_br br vss {cwire}
+Cw_fr fr vss {cwire}
+Cw_cr cr vss {cwire}
+Cw_held held vss {cwire}
 Cw_loadb loadb vss {cwire}
 Cw_load load vss {cwire}
 Cw_d0 d0 vss {cwire}

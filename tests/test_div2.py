@@ -58,37 +58,210 @@ def test_rising_edges_refuse_garbled_input():
         div2.rising_edges(np.arange(3.0), np.zeros(3), 0.0)
 
 
-# toggle test
+# period-by-period judge
 
-def test_toggles_at_half_the_input_rate():
-    time, value = output_wave(2.0)
-    assert div2.toggles(time, value, PERIOD, 8 * PERIOD, 16)
+def divided(clock_edges, ratio=2, skip=None, delay=10e-12, stop=None):
+    """Differential output that flips every ratio / 2 input edges, 3 ps edges.
 
-
-def test_no_toggle_at_the_input_rate_or_a_quarter_of_it():
-    for share in (1.0, 4.0):
-        time, value = output_wave(share)
-        assert not div2.toggles(time, value, PERIOD, 8 * PERIOD, 16)
-
-
-def test_no_toggle_when_the_output_sits_still():
-    time = np.linspace(0.0, 24 * PERIOD, 4801)
-    assert not div2.toggles(time, np.full(time.size, 0.2), PERIOD, 8 * PERIOD, 16)
-
-
-def test_no_toggle_when_one_period_slips():
-    time, value = output_wave(2.0)
-    late = time > 15 * PERIOD
-    value[late] = square(time[late], 2 * PERIOD, phase=0.3 * PERIOD + 0.7 * PERIOD)
-    assert not div2.toggles(time, value, PERIOD, 8 * PERIOD, 16)
+    skip names one output period, counted from the first, whose two flips are left out.
+    """
+    flips = list(clock_edges[::ratio // 2] + delay) if ratio > 1 else []
+    if skip is not None:
+        del flips[2 * skip:2 * skip + 2]
+    stop = stop if stop is not None else clock_edges[-1] + 1e-9
+    time = [0.0]
+    value = [-0.3]
+    level = -0.3
+    for flip in flips:
+        time += [flip - 1.5e-12, flip + 1.5e-12]
+        value += [level, -level]
+        level = -level
+    time.append(stop)
+    value.append(level)
+    return np.array(time), np.array(value)
 
 
-def test_toggle_window_must_lie_inside_the_run():
-    time, value = output_wave(2.0, cycles=20)
+def sweep_edges():
+    periods = div2.sweep_periods(2.0, 5.5)
+    return np.cumsum(periods), periods
+
+
+def judge(time, value, edges, periods):
+    start = div2.SWEEP_SETTLE_CYCLES * periods[0]
+    outputs = div2.rising_edges(time, value, div2.HYSTERESIS_V)
+    return div2.wrong_periods(edges, outputs, start, float(np.sum(periods)))
+
+
+def test_sweep_periods_run_from_low_to_high():
+    print("sweep periods")
+    periods = div2.sweep_periods(2.0, 5.5)
+    assert periods[0] == pytest.approx(0.5e-9)
+    assert periods[-1] == pytest.approx(1e-9 / 5.5)
+    assert np.all(np.diff(periods) <= 1e-18)
+    assert periods.size == div2.SWEEP_SETTLE_CYCLES + div2.SWEEP_CYCLES + div2.SWEEP_HOLD_CYCLES
     with pytest.raises(MeasureError):
-        div2.toggles(time, value, PERIOD, 8 * PERIOD, 16)
+        div2.sweep_periods(5.5, 2.0)
+
+
+def test_clean_divide_by_two_over_the_sweep_passes():
+    print("a clean divide-by-2 over the sweep passes")
+    edges, periods = sweep_edges()
+    time, value = divided(edges)
+    assert judge(time, value, edges, periods) == []
+
+
+def test_one_missing_period_mid_sweep_fails():
+    print("one missing output period mid-sweep fails")
+    edges, periods = sweep_edges()
+    time, value = divided(edges, skip=30)
+    wrong = judge(time, value, edges, periods)
+    assert len(wrong) == 1
+    frequency = div2.local_frequency(edges, wrong[0]) / 1e9
+    assert 2.5 < frequency < 5.0
+
+
+def test_other_ratios_fail():
+    print("divide-by-1, divide-by-4 and a still output fail")
+    edges, periods = sweep_edges()
+    for ratio in (1, 4):
+        time = np.linspace(0.0, edges[-1] + 1e-9, 200001)
+        phase = np.interp(time, edges, np.arange(edges.size))
+        value = 0.3 * np.sign(np.sin(np.pi * phase * 2 / ratio + 0.3))
+        assert judge(time, value, edges, periods) != []
+    time = np.linspace(0.0, edges[-1] + 1e-9, 1001)
+    assert judge(time, np.full(time.size, 0.2), edges, periods) == [
+        div2.SWEEP_SETTLE_CYCLES * periods[0]]
+
+
+def test_first_or_last_period_missing_fails():
+    print("a missing first or last output period fails, a late output passes")
+    edges, periods = sweep_edges()
+    start = div2.SWEEP_SETTLE_CYCLES * periods[0]
+    # output periods begin on even input edges, so this is the first one inside the window
+    first = int(np.searchsorted(edges, start)) // 2 + 1
+    time, value = divided(edges, skip=first)
+    assert judge(time, value, edges, periods) != []
+    # the last whole output period ends on the final input edge, which the run never shows
+    time, value = divided(edges, skip=edges.size // 2 - 2)
+    assert judge(time, value, edges, periods) != []
+    time, value = divided(edges, delay=0.9 / 5.5e9)
+    assert judge(time, value, edges, periods) == []
+    time, value = divided(edges, skip=first, delay=0.9 / 5.5e9)
+    assert judge(time, value, edges, periods) != []
+
+    # near the top of the range the delay can pass a whole input period
+    period = 20e-12
+    edges = np.arange(1, 21) * period
+    for skip, verdict in ((None, []), (4, [8.5 * period])):
+        time, value = divided(edges, skip=skip, delay=1.3 * period)
+        outputs = div2.rising_edges(time, value, div2.HYSTERESIS_V)
+        wrong = div2.wrong_periods(edges, outputs, 8 * period, 20 * period)
+        assert wrong == pytest.approx(verdict, abs=0.01 * period)
+
+
+def test_output_that_stops_before_the_end_fails():
+    print("an output that stops late in the sweep fails")
+    edges, periods = sweep_edges()
+    time, value = divided(edges[:-6], stop=edges[-1] + 1e-9)
+    assert judge(time, value, edges, periods) != []
+
+
+def test_garbled_input_fails():
+    print("garbled or short input is refused")
+    edges, periods = sweep_edges()
+    time, value = divided(edges)
+    value[len(value) // 2] = math.nan
     with pytest.raises(MeasureError):
-        div2.toggles(time, value, PERIOD, 0.0, 7)
+        judge(time, value, edges, periods)
+    with pytest.raises(MeasureError):
+        div2.wrong_periods(edges[:3], edges[::2], 0.0, edges[-1])
+    with pytest.raises(MeasureError):
+        div2.wrong_periods(edges[:40], edges[::2], 0.0, edges[-1])
+    with pytest.raises(MeasureError):
+        div2.wrong_periods(edges, edges[::2], 1e-9, 1e-9)
+
+
+def test_local_frequency_and_swings():
+    print("local input frequency and output swing")
+    edges = np.array([0.0, 0.5e-9, 1.0e-9, 1.25e-9, 1.5e-9])
+    assert div2.local_frequency(edges, 0.7e-9) == pytest.approx(2e9)
+    assert div2.local_frequency(edges, 1.1e-9) == pytest.approx(4e9)
+    time = np.linspace(0.0, 4e-9, 4001)
+    value = np.where(time < 2e-9, 0.3, 0.1) * np.sin(2 * np.pi * time / 1e-9)
+    swings = div2.period_swings(time, value, np.arange(5) * 1e-9, 0.0, 4e-9)
+    assert swings == pytest.approx([0.6, 0.6, 0.2, 0.2], abs=1e-3)
+    with pytest.raises(MeasureError):
+        div2.period_swings(time, value, np.array([1e-9]), 0.0, 4e-9)
+
+
+# ring-shaped clock
+
+def ring_wave(frequency=4e9, cycles=12, vdd=0.7, chirp=0.0):
+    time = np.linspace(0.0, cycles / frequency, cycles * 400 + 1)
+    phase = frequency * time * (1 + chirp * time * frequency)
+    plus = vdd / 2 * (1 + np.tanh(3 * np.sin(2 * np.pi * phase)))
+    minus = vdd / 2 * (1 - np.tanh(3 * np.sin(2 * np.pi * phase)))
+    return time, plus, minus
+
+
+def test_ring_shape_takes_one_cycle_from_its_rising_crossing():
+    print("ring shape and frequency")
+    time, plus, minus = ring_wave()
+    shape_plus, shape_minus, frequency = div2.ring_shape(time, plus, minus, 0.7)
+    assert frequency == pytest.approx(4e9, rel=1e-4)
+    assert shape_plus.size == div2.SHAPE_POINTS
+    assert shape_plus[0] == pytest.approx(0.35, abs=0.01)
+    assert shape_plus[div2.SHAPE_POINTS // 4] == pytest.approx(0.7 * (1 + np.tanh(3)) / 2, abs=0.01)
+    assert shape_minus[div2.SHAPE_POINTS // 4] < 0.05
+
+
+def test_ring_shape_refuses_a_drifting_or_small_ring():
+    print("an unsettled or weak ring is refused")
+    time, plus, minus = ring_wave(chirp=0.05)
+    with pytest.raises(MeasureError):
+        div2.ring_shape(time, plus, minus, 0.7)
+    time, plus, minus = ring_wave()
+    with pytest.raises(MeasureError):
+        div2.ring_shape(time, 0.35 + 0.2 * (plus - 0.35), 0.35 + 0.2 * (minus - 0.35), 0.7)
+    with pytest.raises(MeasureError):
+        div2.ring_shape(time[:300], plus[:300], minus[:300], 0.7)
+
+
+def test_simplified_shape_keeps_the_edges_within_tolerance():
+    print("shape simplification")
+    time, plus, _ = ring_wave()
+    shape, _, _ = div2.ring_shape(time, plus, plus[::-1], 0.7)
+    phases, values = div2.simplified(shape, 0.002)
+    assert phases[0] == 0.0 and values[0] == shape[0]
+    assert 8 < phases.size < shape.size / 2
+    grid = np.arange(shape.size) / shape.size
+    rebuilt = np.interp(grid, np.append(phases, 1.0), np.append(values, values[0]))
+    assert np.max(np.abs(rebuilt - shape)) <= 0.002 + 1e-12
+    square = np.where(np.arange(40) < 20, 0.7, 0.0)
+    phases, values = div2.simplified(square, 0.002)
+    assert phases.size <= 6
+    with pytest.raises(MeasureError):
+        div2.simplified(np.array([0.0, math.nan] * 8))
+
+
+def test_shaped_pwl_repeats_the_shape_each_period():
+    print("shaped clock points")
+    phases = np.array([0.0, 0.1, 0.5, 0.6])
+    values = np.array([0.35, 0.7, 0.35, 0.0])
+    text = div2.shaped_pwl([1e-9, 0.5e-9], phases, values)
+    numbers = np.array(text.replace("\n+ ", " ").split(), dtype=float)
+    times, levels = numbers[0::2], numbers[1::2]
+    assert times.size == 9
+    assert np.all(np.diff(times) > 0)
+    assert times[4] == pytest.approx(1e-9)
+    assert times[6] == pytest.approx(1.25e-9)
+    assert times[8] == pytest.approx(1.5e-9)
+    assert levels[:4] == pytest.approx(values, abs=1e-5)
+    assert levels[4:8] == pytest.approx(values, abs=1e-5)
+    with pytest.raises(MeasureError):
+        div2.shaped_pwl([1e-9, 0.0], phases, values)
+    with pytest.raises(MeasureError):
+        div2.shaped_pwl([1e-9], phases[::-1], values)
 
 
 # averages and spans

@@ -10,18 +10,23 @@ PERIOD = 400e-12
 DELAY = 30e-12
 
 
-def ideal_divider(schedule, length, extra=None):
-    """Clock and fb edges of a correct divider; extra adds cycles after a given fb edge."""
+def ideal_divider(schedule, length, extra=None, retimed=True):
+    """Clock and fb edges of a correct divider; extra adds cycles after a given fb edge.
+
+    With retimed, preset's fall reaches the load one clock edge late.
+    """
     clock = np.arange(1, int(length) + 1) * PERIOD + DELAY
     fb_rise, fb_fall = [], []
-    state, high = 15, False
+    state, high, held = 15, False, True
     for edge in clock:
         source = edge - DELAY
         last = state == 1
-        if last or schedule.level("preset", source):
+        preset = schedule.level("preset", source)
+        if last or preset or (held and retimed):
             state = schedule.level("m", source)
         else:
             state -= 1
+        held = preset
         if last and not high:
             fb_rise.append(edge + 5e-12)
         if high and not last:
@@ -114,7 +119,7 @@ def test_change_with_other_length_fails():
 
 
 def test_preset_checks(nominal):
-    print("preset holds fb low and releases after M cycles")
+    print("preset holds fb low and releases after M + 1 cycles")
     schedule, length, (clock, fb_rise, fb_fall) = nominal
     presets = schedule.times("preset")
     held = [(0.0, presets[0], 5), (presets[1], presets[2], 10)]
@@ -131,6 +136,78 @@ def test_preset_checks(nominal):
     early = [(0.0, presets[0], 5), (presets[1], presets[2] + PERIOD, 10)]
     time, fb = waveform(fb_rise, fb_fall, length * PERIOD)
     assert divn.preset_errors(clock, time, fb, early, 0.7, settle=3) == 1
+
+
+def test_unretimed_release_is_wrong(nominal):
+    print("a release without its retiming edge fails")
+    schedule, length, _ = nominal
+    clock, fb_rise, fb_fall = ideal_divider(schedule, length, retimed=False)
+    presets = schedule.times("preset")
+    held = [(0.0, presets[0], 5), (presets[1], presets[2], 10)]
+    time, fb = waveform(fb_rise, fb_fall, length * PERIOD)
+    assert divn.preset_errors(clock, time, fb, held, 0.7, settle=3) == 2
+
+
+def release_sweep(extra=None):
+    schedule, pulses, length = divn.plan_release(PERIOD)
+    clock, fb_rise, fb_fall = ideal_divider(schedule, length, extra)
+    time, fb = waveform(fb_rise, fb_fall, length * PERIOD)
+    presets = [(rise, fall, divn.RELEASE_RATIO) for rise, fall in pulses]
+    return clock, time, fb, presets
+
+
+def test_release_plan_sweeps_one_period():
+    print("release phases cover one clock period")
+    schedule, pulses, length = divn.plan_release(PERIOD)
+    phases = sorted(np.mod([fall / PERIOD for _, fall in pulses], 1.0))
+    assert len(pulses) == divn.RELEASE_PHASES
+    assert np.diff(phases) == pytest.approx(1 / divn.RELEASE_PHASES)
+    assert all(schedule.level("m", 0.0) == divn.RELEASE_RATIO for _ in pulses)
+    assert length * PERIOD > pulses[-1][1] + (divn.RELEASE_PERIODS + 1) * divn.RELEASE_RATIO * PERIOD
+
+
+def test_clean_release_sweep_passes():
+    print("a clean release sweep has no errors")
+    clock, time, fb, presets = release_sweep()
+    assert divn.preset_errors(clock, time, fb, presets, 0.7, settle=2,
+                              later=divn.RELEASE_PERIODS) == 0
+
+
+def test_slipped_release_is_one_error():
+    print("a count that slips after one release fails that release only")
+    # fb edges 3 and 4 follow the second release, so the period after edge 3 is judged
+    clock, time, fb, presets = release_sweep(extra=(3, 8))
+    assert divn.preset_errors(clock, time, fb, presets, 0.7, settle=2,
+                              later=divn.RELEASE_PERIODS) == 1
+
+    # a first fb edge that never comes, so the next one is M cycles late
+    schedule, pulses, length = divn.plan_release(PERIOD)
+    clock, fb_rise, fb_fall = ideal_divider(schedule, length)
+    first = np.argmax(fb_rise > pulses[2][1])
+    time, fb = waveform(np.delete(fb_rise, first), np.delete(fb_fall, first), length * PERIOD)
+    assert divn.preset_errors(clock, time, fb, presets, 0.7, settle=2,
+                              later=divn.RELEASE_PERIODS) == 1
+
+
+def test_release_with_no_fb_fails():
+    print("a release with no fb edge after it fails")
+    clock, time, fb, presets = release_sweep()
+    flat = np.zeros(fb.size)
+    assert divn.preset_errors(clock, time, flat, presets, 0.7, settle=2,
+                              later=divn.RELEASE_PERIODS) == len(presets)
+
+
+def test_late_release_window():
+    print("an edge near the fall may count either way")
+    clock = np.arange(1, 40) * PERIOD
+    # fall well inside a period: exactly M + 1 edges
+    assert not divn.late_release(clock, 10.5 * PERIOD, 19 * PERIOD + 5e-12, 8)
+    assert divn.late_release(clock, 10.5 * PERIOD, 20 * PERIOD + 5e-12, 8)
+    assert divn.late_release(clock, 10.5 * PERIOD, 18 * PERIOD + 5e-12, 8)
+    # fall just before an edge: M + 1 or M + 2
+    assert not divn.late_release(clock, 10.95 * PERIOD, 19 * PERIOD + 5e-12, 8)
+    assert not divn.late_release(clock, 10.95 * PERIOD, 20 * PERIOD + 5e-12, 8)
+    assert divn.late_release(clock, 10.95 * PERIOD, 21 * PERIOD + 5e-12, 8)
 
 
 def test_average_of_known_signals():
