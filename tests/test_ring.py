@@ -1,3 +1,7 @@
+"""Ring oscillator bench measurements."""
+
+import math
+
 import numpy as np
 import pytest
 
@@ -5,34 +9,136 @@ import measure
 import ring
 
 
-def test_band_and_ratio_sources_are_binary():
-    lines = ring.band_sources(5, 0.7).splitlines()
-    assert lines[0].startswith("vband6 band6 0 0")
-    assert lines[-1] == "vband0 band0 0 0.7"
-    assert lines[-3] == "vband2 band2 0 0.7"
-    ratio = ring.ratio_sources(20, 0.7).splitlines()
-    # M = 10 is 1010
-    assert [line.split()[-1] for line in ratio] == ["0.7", "0", "0.7", "0"]
-
-
-def test_level_frequencies_known_answer_per_level():
-    first = np.arange(0, 20) * 0.2e-9
-    second = 4e-9 + np.arange(0, 20) * 0.25e-9
-    edges = np.concatenate([first, second])
-    result = ring.level_frequencies(edges, [0, 4e-9, 9e-9], 2, 4)
-    assert result == pytest.approx([5e9, 4e9], rel=1e-9)
+def test_control_points_step_with_real_edges():
+    points = ring.control_points([0.0, 0.7, 0.7, 0.0], [0.0, 1e-9, 2e-9, 3e-9], 4e-9)
+    assert points == "0 0 1e-09 0 1.02e-09 0.7 3e-09 0.7 3.02e-09 0 4e-09 0"
     with pytest.raises(measure.MeasureError):
-        ring.level_frequencies(edges[:5], [0, 4e-9, 9e-9], 2, 4)
+        ring.control_points([0.0, 0.7], [0.0], 1e-9)
+    with pytest.raises(measure.MeasureError):
+        ring.control_points([0.0, 0.7], [1e-9, 2e-9], 3e-9)
+    with pytest.raises(measure.MeasureError):
+        ring.control_points([0.0, 0.7], [0.0, 1e-11], 1e-9)
+
+
+def test_band_and_ratio_sources_are_binary():
+    lines = ring.band_sources([5], [0.0], 1e-9, 0.7).splitlines()
+    # band6 first, each source behind its resistor
+    assert lines[0] == "vband6 band6_src 0 pwl(0 0 1e-09 0)"
+    assert lines[1] == f"rband6 band6_src band6 {ring.SOURCE_OHMS}"
+    assert lines[-2] == "vband0 band0_src 0 pwl(0 0.7 1e-09 0.7)"
+    assert lines[-6] == "vband2 band2_src 0 pwl(0 0.7 1e-09 0.7)"
+    ratio = ring.ratio_sources(20, 1e-9, 0.7).splitlines()[0::2]
+    # M = 10 is 1010
+    assert [line.split()[-1] for line in ratio] == ["0.7)", "0)", "0.7)", "0)"]
+    with pytest.raises(measure.MeasureError):
+        ring.band_sources([128], [0.0], 1e-9, 0.7)
+
+
+def test_short_switches_are_the_low_bits_only():
+    assert ring.switch_is_short(0, 1)
+    assert ring.switch_is_short(1, 2)
+    assert ring.switch_is_short(64, 65)
+    # bit 2 turns on, or bit 1 turns off
+    assert not ring.switch_is_short(3, 4)
+    assert not ring.switch_is_short(2, 1)
+    assert not ring.switch_is_short(63, 64)
+
+
+def test_sweep_settles_follow_the_switches():
+    codes = [2, 3, 4, 5]
+    taus = [10e-12, 20e-12, 30e-12, 40e-12]
+    periods = [100e-12] * 4
+    settles = ring.sweep_settles(codes, taus, periods, True)
+    assert settles == pytest.approx([ring.START_SETTLE, ring.SHORT_SETTLE, 120e-12,
+                                     ring.SHORT_SETTLE])
+    # a slow band starts on its own cycles
+    slow = ring.sweep_settles(codes, taus, [1e-9] * 4, True)
+    assert slow[0] == pytest.approx(ring.START_CYCLES * 1e-9 + 40e-12)
+    settles = ring.sweep_settles(codes, taus, periods, False)
+    assert settles[1:] == pytest.approx([80e-12, 120e-12, 160e-12])
+
+
+def test_first_period_takes_the_earliest_stream():
+    early = np.array([1.0, 5.0, 9.0])
+    late = np.array([2.0, 5.5, 9.5])
+    assert ring.first_period([late, early], 0.5, 10.0) == (1.0, 5.0)
+    assert ring.first_period([early, late], 1.5, 10.0) == (2.0, 5.5)
+    assert ring.first_period([early, late], 6.0, 10.0) is None
+
+
+def test_whole_cycles_needs_every_edge():
+    edges = np.arange(10) * 0.25
+    assert ring.whole_cycles(edges, 0.3, 2.0, 4) == (0.5, 1.5)
+    assert ring.whole_cycles(edges, 0.3, 1.4, 4) is None
+
+
+def test_window_mean_cancels_charging_current():
+    time = np.linspace(0, 10e-9, 10001)
+    # 1 nA under a 1 mA charging current at 1 GHz
+    current = 1e-9 + 1e-3 * np.sin(2 * np.pi * 1e9 * time)
+    assert ring.window_mean(time, current, 2e-9, 7e-9) == pytest.approx(1e-9, rel=1e-2)
+    assert ring.window_mean(time, -current, 2e-9, 7e-9) == pytest.approx(-1e-9, rel=1e-2)
+    with pytest.raises(measure.MeasureError):
+        ring.window_mean(time, current, 8e-9, 12e-9)
+
+
+def settling(tau, period, rising):
+    """A node with ripple at the ring's period that steps at 2 ns and settles with tau."""
+    time = np.linspace(0, 8e-9, 32001)
+    size = 0.03 if rising else -0.03
+    value = 0.6 + 0.01 * np.sin(2 * np.pi * time / period)
+    after = time >= 2e-9
+    value[after] += size * (1 - np.exp(-(time[after] - 2e-9) / tau))
+    return time, value
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_time_constant_known_answer(rising):
+    time, value = settling(300e-12, 200e-12, rising)
+    assert ring.time_constant(time, value, 200e-12, 2e-9, 8e-9) == pytest.approx(300e-12,
+                                                                                  rel=0.03)
+    time, value = settling(100e-12, 200e-12, rising)
+    assert ring.time_constant(time, value, 200e-12, 2e-9, 8e-9) == pytest.approx(100e-12,
+                                                                                  rel=0.03)
+
+
+def test_time_constant_bound_where_settled_within_a_period():
+    time, value = settling(20e-12, 1e-9, True)
+    bound = ring.time_constant(time, value, 1e-9, 2e-9, 8e-9)
+    assert 20e-12 <= bound < 60e-12
+
+
+def test_time_constant_refuses_a_flat_or_short_waveform():
+    time = np.linspace(0, 8e-9, 8001)
+    value = 0.6 + 0.01 * np.sin(2 * np.pi * time / 200e-12)
+    with pytest.raises(measure.MeasureError):
+        ring.time_constant(time, value, 200e-12, 2e-9, 8e-9)
+    time, value = settling(300e-12, 200e-12, True)
+    with pytest.raises(measure.MeasureError):
+        ring.time_constant(time, value, 200e-12, 2e-9, 2.5e-9)
+
+
+def test_bracketing_takes_the_larger_neighbour():
+    result = ring.bracketing((0, 64, 127), [1.0, 3.0, 2.0], [0, 10, 64, 100, 127])
+    assert list(result) == [1.0, 3.0, 3.0, 3.0, 2.0]
+    result = ring.bracketing((0, 64, 127), [3.0, 1.0, 2.0], [0, 10, 64, 100, 127])
+    assert list(result) == [3.0, 3.0, 1.0, 2.0, 2.0]
 
 
 def test_coverage_is_the_worst_ratio():
     # one band from 2.0 to 5.5 GHz: worst inset is at 2.5 GHz, 0.5/3.5
     low, high = np.array([2.0e9]), np.array([5.5e9])
     assert ring.coverage(low, high) == pytest.approx(0.5 / 3.5)
-    # a second band that centres 2.5 GHz moves the worst to 5.0 GHz
     low, high = np.array([2.0e9, 2.3e9]), np.array([5.5e9, 2.7e9])
     assert ring.coverage(low, high) == pytest.approx(0.5 / 3.5)
     assert ring.coverage(low[::-1], high[::-1]) == pytest.approx(0.5 / 3.5)
+
+
+def test_relative_spans_against_the_mean():
+    spans = ring.relative_spans([1.0e9, 2.0e9], [1.2e9, 2.1e9])
+    assert spans == pytest.approx([0.2 / 1.1, 0.1 / 2.05])
+    with pytest.raises(measure.MeasureError):
+        ring.relative_spans([0.0], [1e9])
 
 
 def test_kvco_deviation_of_a_bent_curve():
@@ -41,6 +147,8 @@ def test_kvco_deviation_of_a_bent_curve():
     assert ring.kvco_deviation(levels, straight) == pytest.approx(0.0, abs=1e-12)
     bent = [4.7e9, 4.85e9, 5.05e9, 5.15e9, 5.3e9]
     # chord 0.6 GHz over 0.28; middle steps 0.20 and 0.10 GHz over 0.07 against 0.15
+    assert ring.kvco_deviation(levels, bent) == pytest.approx(1 / 3)
+    bent = [4.7e9, 4.85e9, 4.95e9, 5.15e9, 5.3e9]
     assert ring.kvco_deviation(levels, bent) == pytest.approx(1 / 3)
     with pytest.raises(measure.MeasureError):
         ring.kvco_deviation(levels, straight[::-1])
@@ -60,20 +168,61 @@ def test_chain_failures_counts_each_check():
     ring_edges = np.arange(0, 120) * 1.0
     fb_edges = np.arange(0, 6) * 20.0 + 0.5
     half_edges = np.arange(0, 60) * 2.0
-    assert ring.chain_failures(ring_edges, fb_edges, half_edges, (10.5, 30.5), 10, 20) == 0
+    assert ring.chain_failures(ring_edges, fb_edges, half_edges, (10.5, 30.5), 10, 20, 2) == 0
     # a reading two away from the ten edges in the gate fails
-    assert ring.chain_failures(ring_edges, fb_edges, half_edges, (10.5, 30.5), 12, 20) == 1
+    assert ring.chain_failures(ring_edges, fb_edges, half_edges, (10.5, 30.5), 12, 20, 2) == 1
     # the wrong ratio fails the divider check
-    assert ring.chain_failures(ring_edges, fb_edges, half_edges, None, None, 10) == 1
+    assert ring.chain_failures(ring_edges, fb_edges, half_edges, None, None, 10, 2) == 1
     # too few fb edges fails too
-    assert ring.chain_failures(ring_edges, fb_edges[:2], half_edges, None, None, 20) == 1
+    assert ring.chain_failures(ring_edges, fb_edges[:2], half_edges, None, None, 20, 2) == 1
+    assert ring.chain_failures(ring_edges, fb_edges[:2], half_edges, None, None, 20, 1) == 0
+    assert ring.chain_failures(ring_edges, fb_edges[:1], half_edges, None, None, 20, 1) == 1
 
 
-def test_cycle_mean_cancels_charging_current():
-    time = np.linspace(0, 10e-9, 10001)
-    # 1 nA of leakage under a 1 mA charging current at 1 GHz
-    current = 1e-9 + 1e-3 * np.sin(2 * np.pi * 1e9 * time)
-    assert ring.cycle_mean(time, current, 2e-9, 7e-9) == pytest.approx(1e-9, rel=1e-2)
-    assert ring.cycle_mean(time, -current, 2e-9, 7e-9) == pytest.approx(-1e-9, rel=1e-2)
+def test_operating_current_reads_the_print_line():
+    log = "Doing analysis at TEMP = 25\ni(vctrl) = -6.5e-11\nRUN_COMPLETE\n"
+    assert ring.operating_current(log) == pytest.approx(-6.5e-11)
     with pytest.raises(measure.MeasureError):
-        ring.cycle_mean(time, current, 20e-9, 30e-9)
+        ring.operating_current("RUN_COMPLETE\n")
+    with pytest.raises(measure.MeasureError):
+        ring.operating_current("i(vctrl) = garbled\n")
+
+
+def test_moving_mean_removes_a_whole_period_of_ripple():
+    time = np.linspace(0, 4e-9, 4001)
+    value = 0.5 + 0.1 * np.sin(2 * np.pi * time / 0.5e-9)
+    grid = np.array([1e-9, 2.3e-9, 4e-9])
+    assert ring.moving_mean(time, value, 0.5e-9, grid) == pytest.approx([0.5] * 3, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        ring.moving_mean(time, value, 0.5e-9, np.array([0.2e-9]))
+    assert math.isfinite(ring.moving_mean(time, value, 0.5e-9, grid)[0])
+
+
+def test_aligned_boundaries_sit_between_ring_edges():
+    ring_edges = np.arange(0, 100) * 1.0
+    # fb trails ring edges by 0.02 to 0.98 of a period, wobbling across an edge
+    fb_edges = np.array([20.02, 39.99, 60.01, 79.98])
+    boundaries = ring.aligned_boundaries(ring_edges, fb_edges)
+    assert boundaries - np.floor(boundaries) == pytest.approx([0.52, 0.49, 0.51, 0.48], abs=0.02)
+    assert np.diff(boundaries) == pytest.approx(np.diff(fb_edges))
+    with pytest.raises(measure.MeasureError):
+        ring.aligned_boundaries(ring_edges, np.array([-1.0]))
+    with pytest.raises(measure.MeasureError):
+        ring.aligned_boundaries(ring_edges[:1], fb_edges)
+
+
+def test_chain_failures_ignore_fb_wobble_across_a_ring_edge():
+    ring_edges = np.arange(0, 100) * 1.0
+    fb_edges = np.array([20.02, 39.99, 60.01, 79.98])
+    assert ring.chain_failures(ring_edges, fb_edges, None, None, None, 20, 2) == 0
+    # a period one ring cycle short still fails
+    assert ring.chain_failures(ring_edges, np.array([20.02, 39.01, 59.01, 79.0]),
+                               None, None, None, 20, 2) == 1
+
+
+def test_window_value_takes_the_last_reading_at_a_level():
+    probe = {"levels": [0.36, 0.64, 0.36], "taus": np.array([1.0, 2.0, 3.0])}
+    assert ring.window_value(probe, "taus", 0.36) == 3.0
+    assert ring.window_value(probe, "taus", 0.64) == 2.0
+    with pytest.raises(measure.MeasureError):
+        ring.window_value(probe, "taus", 0.50)
