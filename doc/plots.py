@@ -49,8 +49,10 @@ def tuning_curves(run, output, label):
     """Band frequencies over the control window from the ring bench's table."""
     data = np.genfromtxt(run / "bands.csv", delimiter=",", names=True)
     figure, axis = plt.subplots(figsize=(6, 4))
-    for column, level in (("f_low", "0.36 vdd"), ("f_mid", "0.50 vdd"), ("f_high", "0.64 vdd")):
-        axis.plot(data["band"], data[column] / 1e9, label=level, linewidth=0.8)
+    # the bench reads mid-window only in a few bands, so those are markers
+    for column, level, style in (("f_low", "0.36 vdd", "-"), ("f_mid", "0.50 vdd", "o"),
+                                 ("f_high", "0.64 vdd", "-")):
+        axis.plot(data["band"], data[column] / 1e9, style, label=level, linewidth=0.8)
     for ratio in range(10, 21, 2):
         axis.axhline(ratio * 0.25, color="grey", linewidth=0.4)
     axis.set_xlabel("band code")
