@@ -11,4 +11,6 @@ BAND_COUNT_CYCLES = 16
 WINDOW_COUNT_CYCLES = 128
 
 # trim constant K: code = round(K M / dcount), the reset value of TRIMK
-TRIM_CONSTANT = 169
+# Centred by the model bench on the geometric middle of the bandwidth limits over corners, N
+# and the one-count trim errors (python3 benches/model.py --centre RUN ...).
+TRIM_CONSTANT = 165

@@ -22,15 +22,19 @@ def nominal_loop():
 
 
 def open_loop(frequency, gain=1.0, icp=36e-6, r=8e3, c1=15e-12, c2=0.5e-12, span=0.12,
-              ratio=20, delay=0.5 / FREF):
+              ratio=20, delay=0.5 / FREF, kvco=None):
     """Open-loop phase gain L(j 2 pi f).
 
     L = gain Icp/(2 pi) Z(s) 2 pi Kvco/(s N) exp(-s delay), with
-    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2/(C1 + C2))) and
-    Kvco = s_span N fref / (0.28 vdd), so Kvco/N does not depend on N.
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2/(C1 + C2))).
+    Without a measured Kvco (Hz/V) it is s_span N fref / (0.28 vdd), so Kvco/N does not
+    depend on N.
     """
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    kvco = span * ratio * FREF / WINDOW_VOLTS
+    if kvco is None:
+        kvco = span * ratio * FREF / WINDOW_VOLTS
+    if not (kvco > 0 and icp > 0 and r > 0 and c1 > 0 and c2 > 0 and ratio > 0):
+        raise LoopError("loop gain and filter parts must be positive")
     series = r * c1 * c2 / (c1 + c2)
     impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * series))
     return gain * icp / (2 * np.pi) * impedance * 2 * np.pi * kvco / (s * ratio) * np.exp(-s * delay)

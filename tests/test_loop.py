@@ -42,3 +42,17 @@ def test_gain_window_brackets_the_limits():
     assert loop.bandwidth(gain=low) == pytest.approx(8e6, rel=1e-3)
     assert loop.bandwidth(gain=high) == pytest.approx(15e6, rel=1e-3)
     assert low < 1 < high
+
+
+def test_measured_gain_stands_in_for_the_span():
+    kvco = 0.12 * 20 * loop.FREF / loop.WINDOW_VOLTS
+    assert loop.bandwidth(kvco=kvco, span=0.5) == pytest.approx(loop.bandwidth(), rel=1e-9)
+    assert loop.bandwidth(kvco=1.27 * kvco) == pytest.approx(loop.bandwidth(gain=1.27), rel=1e-9)
+    # the same gain at half the ratio is twice the loop gain
+    assert loop.bandwidth(kvco=kvco, ratio=10) == pytest.approx(loop.bandwidth(gain=2), rel=1e-9)
+
+
+def test_non_positive_loop_parts_fail():
+    for parts in ({"kvco": 0.0}, {"icp": -36e-6}, {"c1": 0.0}, {"ratio": 0}):
+        with pytest.raises(loop.LoopError):
+            loop.bandwidth(**parts)
