@@ -37,7 +37,11 @@ The analog top is the subcircuit ``pll_core`` in cells/pll_core.sp.
      - 250 MHz reference, CMOS levels
    * - en
      - in
-     - PFD enable; low holds both PFD flip-flops in reset and powers the bias amplifier down
+     - bias enable; low powers the bias amplifier down (the vset ladder stays on). It is raised at
+       power-up and stays high
+   * - pfd_en
+     - in
+     - PFD enable; low holds both PFD flip-flops in reset, so the pump's currents run into its dump node
    * - band6 to band0
      - in
      - ring band code, 0 is the fastest
@@ -49,7 +53,7 @@ The analog top is the subcircuit ``pll_core`` in cells/pll_core.sp.
      - divn ratio M = 5 to 10, so N = 2M; loaded at terminal count
    * - preset
      - in
-     - switches vset onto vc1, stops the pump and holds divn
+     - switches vset onto vc1 and holds divn; its fall is retimed inside divn by one flip-flop
    * - vsel1, vsel0
      - in
      - vset at 0.50, 0.36 or 0.64 vdd for codes 0, 1 and 2
@@ -68,6 +72,111 @@ The analog top is the subcircuit ``pll_core`` in cells/pll_core.sp.
    * - vdd, vss
      - supply
      - 0.7 V +-5%
+
+Control logic
+-------------
+
+The logic, ``pll_ctrl`` in rtl/, runs on the reference clock. It starts the analog core, picks the
+band and the pump trim from counts of the ring, closes the loop and watches the lock. Its parts are
+the register block (pll_regs), the sequencer (pll_seq), the band search (pll_band), the trim
+arithmetic (pll_trim) and the lock monitor (pll_lock).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - in
+     - 250 MHz reference
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - sel, we, addr[3:0], wdata[7:0]
+     - in
+     - register port, synchronous on clk_ref
+   * - rdata[7:0]
+     - out
+     - register read data, valid the cycle after a read (sel high, we low)
+   * - en, pfd_en, preset, vsel[1:0], band[6:0], trim[4:0], m[3:0], cnt_en, cnt_clear
+     - out
+     - to the analog core (cnt_clear drives its clear pin)
+   * - count[11:0], fb
+     - in
+     - from the analog core; count is read only after cnt_en has fallen
+   * - lock, lock_lost, cal_failed
+     - out
+     - status, as in register STATUS
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+   * - 0
+     - CTRL
+     - 0 enable, 1 auto_relock, 2 manual (BAND and TRIM come from the registers), 3 restart
+       (self-clearing, reads 0)
+     - 0x00
+   * - 1
+     - DIV
+     - 3:0 M. Only 5 to 10 with bits 7:4 zero is taken, and any other value leaves DIV unchanged. A
+       write taken while enabled restarts calibration.
+     - 10
+   * - 2
+     - BAND
+     - 6:0 band code for manual mode; reads the code in use
+     - 64
+   * - 3
+     - TRIM
+     - 4:0 pump code for manual mode; reads the code in use. Write 1 to 31, because 0 is not refused.
+     - 11
+   * - 4
+     - TRIMK
+     - trim constant K
+     - 165
+   * - 5
+     - STATUS
+     - 0 lock, 1 loss of lock (sticky, write 1 to clear), 2 calibration failed, 7:4 state
+     - 0x00
+   * - 6, 7
+     - COUNT
+     - low byte and bits 11:8 of the last dcount
+     - 0
+
+The state field reads 0 idle, 1 power-up, 2 band search, 3 window check, 4 trim, 5 release,
+6 acquisition, 7 locked and 8 failed.
+
+Start-up and calibration
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Write DIV and then CTRL with enable set (0x03 also sets auto_relock). The logic then runs these steps
+on its own:
+
+1. Power-up raises en and waits 64 reference cycles for the bias and the ring. en stays high from
+   then on.
+2. The band search is a 7-step binary search at vset = 0.50 vdd. Each step counts half-rate ring
+   cycles over 16 reference cycles against the target 16 M. A count below the target moves the
+   search to faster bands and a count above it to slower bands. A count of zero fails calibration.
+3. The window check counts over 128 reference cycles at vset = 0.36 vdd and at 0.64 vdd, each after
+   32 cycles of settling. The band is taken when the target 128 M lies in the middle half of the two
+   counts. Otherwise the band moves by one and the check repeats, at most twice.
+4. The trim code is round(K M / dcount), where dcount is the difference of the two window counts.
+   Calibration fails when no band passes, when the code falls outside 1 to 31 or when the counter
+   stays at zero. STATUS then shows calibration failed and no lock is claimed.
+5. Release returns vset to mid and waits 32 cycles. On one reference edge it then drops preset and
+   raises pfd_en together.
+6. The lock monitor compares a free-running Gray-coded count of fb, sampled by two flip-flops on the
+   reference clock, with the count of reference cycles since release. Lock is declared when the two
+   have stayed within one of each other for 128 cycles. A difference of two or more sets the sticky
+   loss-of-lock flag and, with auto_relock, restarts calibration. If no lock comes within 1024 cycles
+   of release, loss of lock is flagged in the same way.
+
+M, BAND, TRIM and TRIMK are latched when calibration starts, so a register write in the middle of a
+calibration never mixes two settings.
 
 Operating conditions
 --------------------

@@ -138,12 +138,14 @@ Preset settling too slow
 
 Behavioural ring model stopping
    The first behavioural ring drove its outputs from ideal sources and integrated phase as a current
-   of 5e9 A into 1 F, and ngspice stopped when it drove transistor loads. The integrator now takes
-   the frequency times 1 nA into 1 nF, and the outputs drive through 200 Ohm, like an inverter.
+   of 5e9 A into 1 F, and ngspice stopped when it drove transistor loads. The integrator then took
+   the frequency times 1 nA into 1 nF, and the outputs drove through 200 Ohm, like an inverter. The
+   behavioural SPICE blocks have since been removed, because no lock run may use a behavioural ring
+   or divider, and the real-number models in SystemVerilog took their place.
 
 Lock run over its CPU budget
-   At a 2 ps largest step, ``benches/lock.py --model ring_vco,out_buffer`` at tt (every other block on
-   transistors, the behavioural ring and buffer) took 1006 CPU seconds for 250 ns,
+   At a 2 ps largest step, the lock bench with the behavioural ring and buffer that it then had (every
+   other block on transistors) took 1006 CPU seconds for 250 ns at tt,
    so with the transistor ring it would have passed 19 minutes. At 3 ps (67 steps in a 5 GHz cycle)
    the same run took 737 s and its phase error stayed within 0.8 ps of the 2 ps run. The lock bench
    runs at 3 ps.
@@ -193,3 +195,103 @@ Ring leakage read high
    cycles, and so took in the charging current of the foot and latch-supply gates: it printed 15 nA
    at tt. It now integrates over the measured whole cycles. Operating-point runs of the ring put the
    leakage at 0.07 nA or less at every corner.
+
+Release kick from a stopped pump
+   With nbias, pbias and ndn pulled off under preset, vctrl moved 2.2 to 7.2 mV at codes 11 and 31
+   at tt after release, even with the PFD enable kept apart from the bias, because DN came back only
+   as the replica amplifier slewed ndn up from vss. Under preset the pump now idles into its dump
+   node with the bias and the replica loop running, and the movement is 0.63 to 0.69 mV at the three
+   corners (bench pfd_cp, figure release_kick_mv).
+
+UP switch opening late
+   The PMOS UP switch opened later than the NMOS DN switch, so DN carried about 2.5 ps more charge a
+   cycle, and code 31 had +2.3 ps of static phase error at tt. A 4-fin pull-down on upb brings it to
+   +1.3 ps and the release kick at code 31 from 0.85 to 0.66 mV.
+
+PFD and pump bench over its CPU budget
+   A lone operating point of the pump decks falls back to gmin stepping, and the static-phase
+   bisection took 6 to 10 runs a point, so the bench took 282 CPU s at tt under load. The runs are now
+   seeded from one vctrl sweep a code, the zero-charge offset comes from a straight-line fit, and the
+   spur is read from the release runs (104 to 164 CPU s). A seeded operating point of the static-phase
+   runs ended in NaN at ss and -40 C, so such a run starts again unseeded.
+
+divn's preset release
+   Preset's fall could land in the state flip-flops' aperture at M = 8, where the held state and the
+   next differ in all four bits. A flip-flop on divn's own clock now samples preset before the load
+   gate, at the cost of one more half-rate edge before the first fb edge (13 transistors). The
+   release sweep (eight phases 50 ps apart) finds no wrong first period at any corner.
+
+Divide-by-2 bench on the ring's own clock
+   The bench replays one cycle of the ring's outp and outn, taken from a short ring run at the corner
+   and reduced to the 28 to 30 points that keep it within 5 mV, through the ring output inverter's
+   resistance at that corner. Every replayed point forces simulator steps, and the reduction cut a
+   run from 200 to 135 CPU s under load. With the step capped at 4 ps the sweep stopped on a NaN at
+   tt, so the cap stays at 2 ps. Near fmax the output delay can pass one input period, so each output
+   edge is moved back by the mean delay before the period-by-period check.
+
+Converter duty under mismatch
+   At ss_hot the converter moved the duty cycle by 1.39 points on the worst seed, and by 0.36 points
+   with no mismatch at all. A first stage of 8 fins and a converter with every device doubled helped
+   little (the latter at twice the power). Splitting the mismatch showed both the divider (0.53 to
+   0.87 points) and the converter (0.99 to 1.11 points) matter. The output pull-up and its dummy at
+   9 fins in place of 7 re-centre the converter, and the worst shift over 20 seeds is 0.98 points.
+
+Ring bench reading during settling
+   The latch supply's time constant, measured after every vctrl step, is 15 to 133 ps (ff_cold band 0
+   at the window bottom to ss_hot band 127 at the top), not the 300 ps first estimated. The bench
+   settles four of them after each step and each band switch. Bands entered on a carry (16, 32, 48,
+   80, 96, 112) still settle longer, because the bank plates that float when four or more bits turn
+   off take about a nanosecond. Band 96 at ff_cold spans 15.46% settled and read 15.66 to 16.27% in
+   the bench, which leaves the overlap and inset margins alone.
+
+Divider chain check failing a healthy chain
+   At tt, band 0 and N = 20 the chain check counted 20, 19 and 20 ring cycles in three fb periods,
+   because fb sat within 2 ps of a ring edge while the chain's delay drifted after a cold start. The
+   fb boundaries are now shifted by one common offset to halfway between ring edges.
+
+Whole-loop operating point
+   The core's operating point fails at ss_hot (NaN at the bias amplifier, and at the PFD's reference
+   buffer in the closed deck even with nodesets) and at ff_cold (NaN at ref). Every core run now
+   starts with uic from the bias and pump's own operating point, with the PFD outputs idle and the
+   supply and controls at their levels. The uic start leaves vctrl settling into C1 over about 4 ns
+   and the ring-to-fb delay drifting 6 ps over about 10 ns, so an fb period read at 4 to 8 ns gave
+   Newton steps of up to -7.5 mV at ss_hot. The loop now closes on the first fb edge after 16 ns,
+   and the Newton step aims at vctrl's settled value, which leaves every preset within 0.1 mV.
+
+Lock run too short for its settling check
+   The filter zero (R C1 = 120 ns) leaves a slow undershoot tail, so 60 reference cycles missed the
+   five-cycle settling margin by one or two cycles. The lock benches run 75 cycles.
+
+NaN at ff_cold in the loop
+   The loaded ring and the whole core stop with "timestep too small" at a 2 ps step at ff_cold, and
+   the ring bench's sweep stops there at 2 to 3 ps, so those runs are capped at 1.5 ps.
+
+Divider delay in the model
+   The real-number divide-by-2 toggles on the ring's rising edge, while the transistor divider
+   toggles on the fall of outp, so the half-rate edge came 132 ps after a rising edge at tt. That
+   broke the model's check that the delay stays under half a ring period. The benches now measure
+   the delay from the latest ring edge of either polarity (about 35 ps), and the model checks it
+   against the whole ring period, since the delay also holds the level converter's.
+
+Pump operating point read low
+   One pump operating point at ff_cold read DN 6% low (33.3 against 35.6 uA) with node voltages equal
+   to its neighbours'. vntol = 1e-8 on the model bench's operating-point decks fixed it.
+
+Lock monitor with a stopped fb
+   The fb Gray counter stayed unknown in simulation, because a reset held from time zero with fb
+   still gives the counter no edge, and lock was then declared on x. The counter is now cleared by
+   preset, which reset also raises, and divn holds fb still under preset. The lock monitor's
+   difference is also re-centred when lock is declared, so loss of lock always comes at two slips.
+
+Icarus after a fatal error
+   After a $fatal raised in a package task, Icarus kept printing errors (five CPU minutes in one
+   run). The logic bench and the model's driver stop a run at its first failure line.
+
+Real-number ring too slow
+   The first ring model took 18.9 CPU s for 10 us, because Icarus spends about 0.3 us on each real
+   statement and 3 us on each $exp. The model now places rising edges only, with one exponential an
+   edge and a fourth-order time estimate refined only where its error could pass 0.02 fs, which
+   leaves the edges unchanged at femtosecond resolution (1.7 to 3.3 CPU s for 10 us). Reading
+   $realtime inside a package function gave wrong values in Icarus 13, so time is read only inside
+   modules.
+

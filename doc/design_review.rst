@@ -24,13 +24,13 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
        window, where the local Kvco is held within 8% of the chord; Icp proportional to vdd/R.
      - Rows bandwidth_low, bandwidth_high, phase_margin (model bench, every corner, N and trim code a
        one-count error can give); unit test of the trim arithmetic.
-     - Trim arithmetic test yes (lock bench's own trim code); model rows not yet.
+     - Yes (bench model at every corner; trim arithmetic in the model and lock benches' tests).
    * - 2
      - Trim counts too coarse: dcount = 10.2 at s = 8% gave codes 11 to 14% high, 22 MHz at ss_hot.
      - serious
      - cal_counter counts the half-rate clock, so dcount = 128 M s is at least 51; the code is rounded.
      - Logic bench case with both gate phases; model bandwidth rows.
-     - Not yet.
+     - Yes.
    * - 3
      - Preset could not settle the filter: R C1 = 120 ns behind the resistor.
      - serious
@@ -43,7 +43,7 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - serious
      - Counts of at least 51, acceptance in the middle half, row n_coverage at a 25% inset.
      - Row n_coverage (bench ring); logic bench case with the target just outside a band.
-     - Ring row yes; logic case not yet.
+     - Yes.
    * - 5
      - Band plan missed the targets at the corners (FF oxide 0.75 nm, SS 1.25 nm).
      - serious
@@ -63,20 +63,22 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - Counts from cal_counter read after the gate falls; Gray-coded fb counter sampled on clk_ref; a zero
        count fails calibration or flags loss of lock.
      - Logic bench cases with fb flat from reset and fb stopping in lock; Icarus reset test with fb still.
-     - Not yet.
+     - Yes. The fb-flat case holds the model's PFD in reset, because the model stops a run whose vctrl
+       leaves the rails.
    * - 8
      - A DIV write during the window check mixed two ratios; m entered divn unsynchronised.
      - serious
      - M, BAND, TRIM, TRIMK shadowed at calibration start; a DIV write restarts calibration; divn loads M
        only at terminal count.
      - Logic bench cases; bench divn, figure ratio_change_errors.
-     - divn figure yes; logic cases not yet.
+     - Yes.
    * - 9
      - The lock detector could not see slow slips (32-cycle windows).
      - serious
      - fb count compared with the reference count since release; a difference of two flags loss of lock.
      - Logic bench case with a ramped ring offset.
-     - Not yet.
+     - Yes, with the model's loop held open during the ramp, because the closed model loop follows a 4%
+       offset without a slip.
    * - 10
      - Transistor runs from a preset failed the model comparison and the sign check (1 mV offset gave a
        10.8 ps peak).
@@ -85,7 +87,7 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
        run's own initial state; the sign is judged cycle by cycle.
      - Bench lock_tt (figure preset_offset_mv); rows model_agreement_typical, model_agreement, lock_sign;
        runs with deliberate 1 and 3 mV presets outside CI.
-     - lock_tt yes; model rows and the deliberate-offset runs not yet.
+     - Rows yes; the runs with deliberate 1 and 3 mV presets not yet (listed).
    * - 11
      - The typical transistor run could not settle within its CPU budget from a preset 25 mV away.
      - serious
@@ -116,7 +118,7 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - moderate
      - Budget line 1.0 ps, total 2.0 ps.
      - Model bench jitter by source.
-     - Not yet.
+     - Not yet (the noise budget is not built).
    * - R1
      - The stopped-divider rule of the band search sends the search the wrong way at ss_hot: band 64
        runs near 2.1 GHz there, a 16-cycle count of about 67 against a target of 160 reads as a stopped
@@ -127,7 +129,7 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
        ring's whole range (row chain_follows_ring).
      - Logic bench case at ss_hot band frequencies. The ring bench's band table at ss_hot (CI run of
        commit 816d982) puts band 64 at 1.40 to 1.55 GHz, so the case holds for this ring too.
-     - Ring bench yes; logic not yet.
+     - Yes.
    * - R2
      - The whole transistor loop is run to lock at tt alone; the other corners get the substitute pair,
        which cannot show a settling failure due to real ring, divider or vctrl loading.
@@ -136,7 +138,7 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
        run at ss_hot and ff_cold as well, with the behavioural substitute only where a measured run
        exceeds 30 minutes.
      - Bench lock at every corner (row lock_corners).
-     - Not yet.
+     - Yes.
    * - R3
      - The stated loop-gain window (0.70 to 1.20) is wrong: 0.70 gives 7.2 MHz, below 8 MHz.
      - moderate
@@ -144,4 +146,86 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
        1.27 stack holds with K centred on nominal (8.17 and 14.04 MHz at its ends). K stays centred on
        code 11 at s = 12%.
      - model/loop.py and its unit test; model bench rows at both ends of the stack.
-     - Linear model yes; model bench not yet.
+     - Yes (figures bw_stack_low_mhz and bw_stack_high_mhz of bench model).
+   * - 16
+     - One enable served the bias and the PFD: kept high, UP latched while preset held divn and moved vc1
+       by about 9 mV at release (26 mV at code 31); pulsed, it turned the pump's bias off as the loop
+       closed. Under preset the replica output was pulled to vss.
+     - serious
+     - The PFD has its own pfd_en, raised with preset's fall on one clk_ref edge; the bias en stays high
+       from power-up; under preset the pump's currents run into its dump node with the replica loop
+       settled.
+     - Bench pfd_cp, figure release_kick_mv (row release_kick, at most 1 mV over eight reference cycles
+       after release at codes 1, 11 and 31 at both window ends); benches lock_tt, lock and cycles hold the
+       bias on from t = 0 and close the loop with pfd_en.
+     - Yes.
+   * - 17
+     - The lock rows could pass a loop that never acts: a preset within 0.09 mV of lock holds a flat 50 ps
+       error.
+     - serious
+     - Every lock bench fails unless the mean error over the last ten cycles has moved from the start by
+       at least half of it; the model-agreement rows compare the whole trajectory; the starting error's
+       sign alternates over the corners.
+     - Unit test of the lock measurement with a flat 50 ps trajectory; figure pull_in_pct (rows
+       pull_in_typical and pull_in); rows model_agreement_typical and model_agreement.
+     - Yes.
+   * - 18
+     - The divide-by-2 bench drove an ideal rail-to-rail trapezoid and simulated only 2.5 and 5.0 GHz
+       inside the range, and fmin was the search floor.
+     - serious
+     - The clock takes the ring's own edge shape and swing at the corner, is swept from 2.0 to 5.5 GHz in
+       one run judged period by period, and the range's ends are searched from there.
+     - Rows div2_fmax and div2_fmin (bench div2); unit test with one period missing from a synthetic
+       divide-by-2.
+     - Yes.
+   * - 19
+     - The ring bench read each level one cycle after a vctrl step while the latch supply settles over
+       1.5 to 2.5 cycles, and took 17 to 20 CPU minutes a corner.
+     - serious
+     - Four time constants of settling after each step, leakage from an operating point, and the bench
+       within 8 CPU minutes a corner.
+     - Bench ring, its own figures and the CPU time it prints.
+     - Yes.
+   * - 20
+     - The results table mixed runs: figures from failed runs' band tables and later single-bench runs were
+       credited to one CI run.
+     - moderate
+     - Every table is made from one full CI run and names it.
+     - README and datasheet.
+     - Yes, from the CI run named in each.
+   * - 21
+     - The CI budget did not add up: 210 to 220 CPU minutes with NaN retries, the cycles bench's own band
+       search and faults that rerun their rows at every corner.
+     - serious
+     - The ring bench cut to 8 minutes a corner, faults aimed at short benches (the model-row fault
+       excepted), the step capped where NaN is known, and the preset found in few ring runs.
+     - The CPU time that every bench prints, summed in the README for the final CI run.
+     - Yes; the sum against the budget is in the README.
+   * - 22
+     - A 2 mV preset error makes a healthy loop miss the 2 ps drift row (about 2.5 ps at gain 0.78).
+     - serious
+     - The preset is corrected by one Newton step from the open-loop run's fb frequency to within 0.3 mV.
+     - Figure preset_offset_mv of benches lock_tt and lock (rows preset_offset_typical and preset_offset).
+     - Yes.
+   * - 23
+     - An 80% pull-in rule would fail healthy loops with a static phase error near 10 ps.
+     - serious
+     - The rule is that the mean over the last ten cycles has moved from the start by at least half the
+       starting error.
+     - Unit tests of the lock measurement: a flat trajectory fails, one settling to 10 ps from 50 ps
+       passes, one that settles inside the last ten cycles fails.
+     - Yes.
+   * - 24
+     - The cycle-by-cycle sign test failed a correct loop near zero error, where the pump's own offset sets
+       each cycle's net charge.
+     - serious
+     - Only cycles whose error is at least 15 ps are judged, and at least five must be.
+     - Row lock_sign (bench cycles); unit test with a trajectory that crosses zero.
+     - Yes.
+   * - 25
+     - divn's preset release could store 0000 at M = 8, so the first fb took two reference periods and the
+       lock monitor recalibrated in 1 to 2% of starts.
+     - moderate
+     - Preset's fall is retimed inside divn by one flip-flop on its own clock.
+     - Bench divn, figure release_errors over a sweep of the release phase at M = 8 (row divn_release).
+     - Yes.
