@@ -36,6 +36,7 @@ RELEASE_STEP = 100e-12
 # Charge tolerance far below the default, because node charges here are near 1e-16 C
 # and the default stalls the time step just after the first clock edge.
 OPTIONS = ".options method=trap chgtol=1e-17"
+OP_FAILED = "operating point could not be simulated"
 
 
 # Measurements
@@ -306,6 +307,23 @@ echo RUN_COMPLETE
 """
 
 
+def simulate(text, folder, name):
+    """Run a deck, once more from gmin stepping where its operating point fails."""
+    try:
+        return spice.run(text, folder, name)
+    except SimulationError:
+        log = pathlib.Path(folder) / f"{name}.log"
+        if not log.is_file() or OP_FAILED not in log.read_text():
+            raise
+
+    # At ss and -40 C some decks find no operating point by any method and end at NaN, yet
+    # converge when noopiter skips the plain Newton start. That start fails at other points.
+    if OPTIONS not in text:
+        raise SimulationError(f"{name}: the deck has no options line to rerun it with")
+    spice.progress(f"pfd_cp: {name} found no operating point, rerunning it with noopiter")
+    return spice.run(text.replace(OPTIONS, OPTIONS + " noopiter"), folder, f"{name}_noopiter")
+
+
 # Pump currents and leakage
 
 def dc_currents(folder, vdd, rscale):
@@ -340,7 +358,7 @@ vctrl vctrl 0 {0.5*vdd}
                 lines += [f"let {name} = i(vctrl)[{index}]", f"let v_{name} = v(vctrl)[{index}]",
                           f"print {name} v_{name}"]
                 names += [name, f"v_{name}"]
-    log = spice.run(deck("pump currents", body, "\n".join(lines)), folder, "currents")
+    log = simulate(deck("pump currents", body, "\n".join(lines)), folder, "currents")
     values = spice.read_figures(log, names)
     for name in names:
         if name.startswith("v_"):
@@ -380,7 +398,7 @@ def pump_event(folder, vdd, code, fraction, offset, name, nodes=""):
     body = pump_event_body(vdd, code, fraction, offset) + nodes
     control = f"""tran 1p {stop + 0.5e-9:.6e} 0 {PUMP_STEP:g}
 wrdata {name}.dat i(vctrl) v(up) v(dn)"""
-    spice.run(deck("pump event", body, control), folder, name)
+    simulate(deck("pump event", body, control), folder, name)
     table = spice.read_table(folder / f"{name}.dat", stop + 0.5e-9)
     time = table["time"]
     charge = net_charge(time, table["i(vctrl)"], FIRST_EDGE - 0.5e-9, stop - 0.5e-9)
@@ -401,8 +419,8 @@ def window_nodes(folder, vdd, code):
     control = f"""set filetype=ascii
 dc vctrl {low:.6g} {low + (len(WINDOW) - 1 + 1e-3) * step:.6g} {step:.6g}
 write {name}.raw"""
-    spice.run(deck("pump event operating points", pump_event_body(vdd, code, 0.5, 0.0), control),
-              folder, name)
+    simulate(deck("pump event operating points", pump_event_body(vdd, code, 0.5, 0.0), control),
+             folder, name)
     path = folder / f"{name}.raw"
     if not path.is_file():
         raise SimulationError(f"{path} was not written")
@@ -500,7 +518,7 @@ cw12 pfden 0 {{cwire}}"""
     name = f"release_{code}_{int(fraction * 100)}"
     control = f"""tran 1p {stop:.6e} 0 {RELEASE_STEP:g}
 wrdata {name}.dat v(vctrl) v(vc1) i(vsupply)"""
-    spice.run(deck("release from preset", body, control), folder, name)
+    simulate(deck("release from preset", body, control), folder, name)
     table = spice.read_table(folder / f"{name}.dat", stop)
     time = table["time"]
     kick = release_kick(time, table["v(vctrl)"], release, PERIOD, RELEASE_CYCLES)
@@ -528,9 +546,9 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 """
     final_body = pump_core(vdd, 11, vset_taps(0.64, vdd), preset=1) + idle
-    log = spice.run(deck("preset final", final_body,
-                         "op\nlet vc1_final = v(vc1)\nlet vctrl_final = v(vctrl)\n"
-                         "print vc1_final vctrl_final"), folder, "preset_final")
+    log = simulate(deck("preset final", final_body,
+                        "op\nlet vc1_final = v(vc1)\nlet vctrl_final = v(vctrl)\n"
+                        "print vc1_final vctrl_final"), folder, "preset_final")
     finals = spice.read_figures(log, ["vc1_final", "vctrl_final"])
 
     # start settled on the low tap, then step vsel
@@ -539,7 +557,7 @@ vdnb dnb 0 {vdd}
     body = pump_core(vdd, 11, steps, preset=1) + idle
     control = f"""tran 1p {stop:g} 0 {PERIOD / 50:g}
 wrdata preset.dat v(vc1) v(vctrl)"""
-    spice.run(deck("preset settling", body, control), folder, "preset")
+    simulate(deck("preset settling", body, control), folder, "preset")
     table = spice.read_table(folder / "preset.dat", stop)
     return settle_cycles(table["time"], [table["v(vc1)"], table["v(vctrl)"]],
                          [finals["vc1_final"], finals["vctrl_final"]],
@@ -557,10 +575,10 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 vctrl vctrl 0 {0.5*vdd}
 """
-    log = spice.run(deck("bias dc start", body,
-                         "op\nlet nbias_dc = v(nbias)\nlet sense_dc = v(xbias.sense)\n"
-                         "let tap_dc = v(xbias.tap64)\nprint nbias_dc sense_dc tap_dc"),
-                    folder, "bias_dc")
+    log = simulate(deck("bias dc start", body,
+                        "op\nlet nbias_dc = v(nbias)\nlet sense_dc = v(xbias.sense)\n"
+                        "let tap_dc = v(xbias.tap64)\nprint nbias_dc sense_dc tap_dc"),
+                   folder, "bias_dc")
     dc = spice.read_figures(log, ["nbias_dc", "sense_dc", "tap_dc"])
     dc_ok = abs(dc["sense_dc"] - dc["tap_dc"]) < 0.01 * vdd and dc["nbias_dc"] > 0.2 * vdd
 

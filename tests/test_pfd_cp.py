@@ -358,3 +358,48 @@ def test_vset_taps_pick_each_end():
 def test_vset_taps_refuse_a_missing_tap():
     with pytest.raises(pfd_cp.SimulationError):
         pfd_cp.vset_taps(0.40, 0.7)
+
+
+# Operating point fallback
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    """spice.run stand-in that writes each given log in turn and fails on an error in it."""
+    decks = []
+
+    def run(text, folder, name):
+        log = logs[len(decks)]
+        decks.append(text)
+        (tmp_path / f"{name}.log").write_text(log)
+        if "Error" in log:
+            raise pfd_cp.SimulationError(f"{name}: failed")
+        return log
+
+    monkeypatch.setattr(pfd_cp.spice, "run", run)
+    return decks
+
+
+def small_deck():
+    return f"* divider\n{pfd_cp.OPTIONS}\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+
+
+def test_simulate_reruns_a_failed_operating_point_with_noopiter(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path,
+                      ["Error: The operating point could not be simulated successfully.", "done"])
+    assert pfd_cp.simulate(small_deck(), tmp_path, "case") == "done"
+    assert len(decks) == 2
+    assert "noopiter" not in decks[0]
+    assert f"{pfd_cp.OPTIONS} noopiter" in decks[1]
+
+
+def test_simulate_passes_other_failures_on(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["Error: Timestep too small", "done"])
+    with pytest.raises(pfd_cp.SimulationError):
+        pfd_cp.simulate(small_deck(), tmp_path, "case")
+    assert len(decks) == 1
+
+
+def test_simulate_fails_when_the_rerun_fails(monkeypatch, tmp_path):
+    failed = "Error: The operating point could not be simulated successfully."
+    fake_runs(monkeypatch, tmp_path, [failed, failed])
+    with pytest.raises(pfd_cp.SimulationError):
+        pfd_cp.simulate(small_deck(), tmp_path, "case")
