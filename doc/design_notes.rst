@@ -295,3 +295,23 @@ Real-number ring too slow
    $realtime inside a package function gave wrong values in Icarus 13, so time is read only inside
    modules.
 
+
+Pump operating point at ss and -40 C
+   At the slow and cold crossing every start method of ngspice failed on six pump decks (the
+   code-31 sweep that seeds the static-phase runs among them), and a failed run ended with every
+   node at NaN. A plain op at each window point and a supply ramp from 0 V both reach the same
+   state, so the circuit has its operating point. Those decks converge with noopiter, which skips
+   the plain Newton start, but that option breaks the code-1 sweep where it is the default. The bench
+   reruns a deck once with noopiter only when its log says the operating point failed, and row
+   release_kick_cold keeps the case.
+
+Static phase at code 1 with fast transistors and high resistance
+   At ff, -40 C with R and C at 1.2 (a crossing) code 1 has 11.27 ps of static phase error against
+   the 10 ps stretch row. The pump switches leave about 37 aC a cycle with the ff model, against 12 to
+   17 aC with ss, while the code-1 current falls with vdd/R to 3.3 uA. Charge cancellation on the
+   8-fin output switches, or a larger code-1 current, would mend it. Neither is tried yet.
+
+Ring gain bending at ss and -40 C
+   At the slow and cold crossing the local gain in the middle half of the window is 1.28 times the
+   chord in bands 0 and 64, and 0.67 to 0.90 times it at the window ends, 28.8% off against the 8%
+   budget. The loop gain moves that much with vctrl there.

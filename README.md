@@ -16,7 +16,8 @@ tail source, clocked straight from the ring oscillator, so that the stack fits t
                 |  |    +- trim[4:0], preset           div2_cml -> cml2cmos -+-> divn (/M) -> fb
                 |  |                                                         +-> cal_counter -> count[11:0]
                 |  +-------------------------------------------------------------------------+
-                +- en          pll_ctrl (logic on clk_ref): band[6:0], trim[4:0], m[3:0], preset, vsel[1:0], en, cnt_en
+                +- pfd_en      pll_ctrl (logic on clk_ref): band[6:0], trim[4:0], m[3:0], preset, vsel[1:0],
+                               en, pfd_en, cnt_en, cnt_clear; reads count[11:0] and fb
 ```
 
 ## Results
@@ -48,9 +49,9 @@ both. The whole CI has not been run again since that change.
 
 ## Running it
 
-You need ngspice 45 with its OSDI support, the ASAP7 kit under `$PDK_ROOT`, Python 3 with NumPy and
-pytest, GNU make, and the sign-off command `signoff`, which judges every figure against the
-specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+You need ngspice 45 with its OSDI support, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13
+(`iverilog -g2012`), Verilator 5, Yosys with read_slang built in, Python 3 with NumPy and pytest, GNU
+make, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the open list in signoff/pending.
 
 Run the whole transistor loop at the typical corner and show its result:
@@ -89,7 +90,9 @@ short, because the device model stops on a NaN at longer steps. signoff/pending 
 |---|---|
 | cells/ | one SPICE subcircuit a block, and cells/pll_core.sp, the analog top |
 | benches/ | the sign-off benches and their measurement code |
-| model/ | behavioural blocks for the loop runs and the linear loop model |
+| rtl/ | the control logic, pll_ctrl, in synthesisable SystemVerilog |
+| model/ | the real-number SystemVerilog model of each block and of the analog top, and the linear loop model |
+| tb/ | the logic's self-checking bench and reset test, and the Icarus tops of the model's phase step and cold start |
 | signoff/ | the sign-off configuration, the specification's limits and the open list |
 | doc/ | datasheet, design review, design notes and plots |
 | tests/ | unit tests of the measurement code, with cases/ and fixtures/ |
