@@ -208,54 +208,205 @@ Operating conditions
 Performance
 -----------
 
-The tables give the figures of the benches at each corner. Each is from schematic simulation unless it
-says model. The run that made a figure is named under its table. Rows of the specification that are
-not met yet, or not built yet, are listed in signoff/pending and in the last section.
+Every figure in this section comes from the CI run of commit 959e353 (``make check`` on a clean clone,
+``signoff run signoff/pll.toml`` whole), unless a table says otherwise. Each table says whether its
+figures come from schematic simulation or from the model. signoff/pending lists the rows that are not
+met or not built yet, and the last section repeats them.
 
-Loop
-~~~~
+Loop on transistors
+~~~~~~~~~~~~~~~~~~~
+
+The lock benches run every block on transistors. They preset the band, the pump code and vctrl (the
+vctrl from the loaded ring's frequency, corrected by one Newton step from the open loop's fb
+frequency), hold the bias on from the start, close the loop with pfd_en and run 75 reference cycles
+from a 50 ps phase error. Their decks leave out cal_counter's twelve bit stages, which hold still
+while cnt_en is low, and keep its clock gate on the half-rate net as transistors. The real-number
+loop is run in Icarus from the same initial state with the blocks measured in the same bench, and
+its phase-error trajectory is compared with the transistors'.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
+     - lock_tt, tt, N = 20
+     - lock, tt, N = 10
+     - lock, ss_hot, N = 10
+     - lock, ff_cold, N = 10
      - Limit
-   * - Peak-to-peak phase error over the last ten reference cycles, N = 20, from a 50 ps error
-     - 0.75 ps
+   * - Peak-to-peak phase error over the last ten reference cycles
+     - 0.13 ps
+     - 0.25 ps
+     - 0.34 ps
+     - 0.15 ps
      - at most 2 ps
    * - Ring cycles counted wrong in those cycles
      - 0
      - 0
-   * - Settling to within 1 ps of the final phase error
-     - 196 ns
-     - before the last ten cycles (240 ns)
-   * - Static phase error in lock (fb against ref at the PFD inputs)
-     - 0.42 ps
-     -
-   * - Band and pump code chosen
-     - band 18, code 10
-     -
-   * - CPU time of the run
-     - 1133 s
-     - 20 minutes
+     - 0
+     - 0
+     - 0
+   * - Starting phase error
+     - +50.2 ps
+     - +50.0 ps
+     - -49.9 ps
+     - +49.9 ps
+     - 
+   * - Mean error moved from the start, share of the start
+     - 96.8%
+     - 97.0%
+     - 108.6%
+     - 95.5%
+     - at least 50%
+   * - Settling to 1 ps ends before the last ten cycles by
+     - 12 cycles
+     - 14 cycles
+     - 14 cycles
+     - 12 cycles
+     - at least 5 cycles
+   * - Preset vctrl against the mean vctrl in lock
+     - 0.004 mV
+     - 0.003 mV
+     - 0.093 mV
+     - 0.027 mV
+     - at most 0.3 mV
+   * - Model against transistors, largest trajectory difference
+     - 7.9%
+     - 8.0%
+     - 8.6%
+     - 7.4%
+     - at most 20% (model and schematic)
+   * - Band and pump code
+     - 18, 10
+     - 63, 10
+     - 29, 14
+     - 127, 8
+     - 
+   * - Largest time step
+     - 2.5 ps
+     - 2.5 ps
+     - 2.5 ps
+     - 1.5 ps
+     - 
+   * - CPU time (loaded full run)
+     - 1513 s
+     - 1387 s
+     - 1407 s
+     - 2109 s
+     - 20 minutes (budget)
 
-Run: bench lock_tt in the CI run of commit 816d982 (every block on transistors, 2.5 ps largest step).
-The model's comparison with this run is not built yet.
+.. list-table:: Ten reference cycles on transistors, started in lock at N = 20 (bench cycles)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Ring cycles counted wrong
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Pump charge of the right sign on every judged cycle (judged cycles)
+     - 1 (9)
+     - 1 (10)
+     - 1 (8)
+     - 1
+   * - Power at 5.0 GHz in lock
+     - 0.94 mW
+     - 0.68 mW
+     - 1.37 mW
+     - at most 20 mW at tt
+   * - CPU time (loaded full run)
+     - 491 s
+     - 464 s
+     - 702 s
+     - 4 minutes (budget)
+
+Power is the whole supply of the analog top at 5.0 GHz in lock, the output buffer on its 20 fF load
+included and the counter's bit stages left out (they draw no dynamic power while gated). It is
+stated at tt.
 
 .. figure:: img/lock_transient.png
 
-   Phase error per reference cycle and vctrl in that run. The sawtooth on vctrl is each cycle's
-   pump charge moving from C2 to C1 through R (4 ns). The plot is made by ``make plots``
-   (doc/plots.py) from the run's waveform.
+   Phase error per reference cycle and vctrl in the lock_tt run of the CI run of commit 816d982,
+   made by ``make plots`` (doc/plots.py) from that run's waveform. It has not been redrawn from the
+   CI run above, because matplotlib was not installed on the machine that made it.
 
-Ring oscillator
-~~~~~~~~~~~~~~~
+Loop model
+~~~~~~~~~~
+
+Bench model measures the blocks at each corner (the band of each N with its window ends and local
+gain, the pump at the codes in use and at the codes that a one-count error in dcount gives, and the
+dividers' and PFD's delays), writes the model's parameter file and runs the linear loop with the
+half-period delay and the cold start in Icarus, logic and real-number blocks together. The trim
+constant K is 165, centred on the measured pump.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (model)
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Least bandwidth over N and one-count trim errors
+     - 10.69 MHz
+     - 10.37 MHz
+     - 10.76 MHz
+     - at least 8 MHz
+   * - Greatest bandwidth over N and one-count trim errors
+     - 10.85 MHz
+     - 11.68 MHz
+     - 11.10 MHz
+     - at most 15 MHz
+   * - Least phase margin
+     - 64.6 deg
+     - 63.5 deg
+     - 62.3 deg
+     - at least 55 deg
+   * - Bandwidth at the ends of the 1.27 gain stack about the measured centre
+     - 8.28 and 14.26 MHz
+     - 8.25 and 14.37 MHz
+     - 8.63 and 14.16 MHz
+     - 8 to 15 MHz
+   * - Cold-start lock, band search and trim included, worst over N
+     - 3.03 us
+     - 3.03 us
+     - 3.03 us
+     - at most 10 us
+   * - Integrated jitter
+     - not built yet
+     -
+     -
+     - at most 4 ps (stretch 3 ps)
+
+Logic
+~~~~~
+
+The logic bench runs pll_ctrl inside the real-number loop in Icarus: a cold start at every N from 10
+to 20 for a typical, a slow-like and a fast-like parameter set, and named cases for a calibration that
+cannot succeed, a slow ring at N = 18 and 20, both phases of the count gate, a target just outside a
+band, a divider chain that stops above a set frequency, fb flat from reset and fb stopping in lock,
+DIV written between the window counts and in lock and out of range, and a ring offset ramped after
+lock. In the fb-flat and ramp cases the model's PFD is held in reset, because the model stops a run
+whose vctrl leaves the rails and its closed loop follows a 4% offset. The bench also runs
+``verilator --lint-only -Wall`` and a Yosys read and synthesis with read_slang, and a reset test in
+Icarus with fb still and toggling. In the CI run it found 0 failed checks and 0 unknown outputs after
+reset, in 41.5 CPU s.
+
+Ring oscillator
+~~~~~~~~~~~~~~~
+
+The ring bench runs every band at the window's two ends with the ring's direct loads, settled four
+time constants of the latch supply after each step, the gain in bands 0 and 64, the leakage into
+vctrl from operating points, and the ring's extremes driving the real divider chain and counter.
+Span is taken against the mean of the two window ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
      - tt
      - ss_hot
      - ff_cold
@@ -271,25 +422,35 @@ Ring oscillator
      - 2.34 GHz
      -
    * - Least overlap of adjacent bands
-     - 75.0%
-     - 61.4%
-     - 82.2%
+     - 74.3%
+     - 61.9%
+     - 82.8%
      - at least 10%
    * - Least inset of any N in its best band
-     - 44.9%
-     - 40.7%
-     - 40.7%
+     - 44.6%
+     - 39.9%
+     - 40.8%
      - at least 25%
    * - Span over the window, least and greatest band
-     - 11.6 to 12.8%
-     - 8.7 to 9.7%
-     - 14.1 to 15.4%
+     - 11.6 to 13.2%
+     - 8.6 to 10.2%
+     - 14.2 to 15.9%
      - 8 to 16% (budget)
    * - Local gain against the window chord, middle half
-     - 3.1%
-     - 6.1%
+     - 3.0%
+     - 5.8%
      - 7.9%
      - 8% (budget)
+   * - Latch-supply time constant, window top and bottom
+     - 82 and 46 ps
+     - 133 and 80 ps
+     - 47 and 26 ps
+     -
+   * - Leakage into vctrl
+     - 0.035 nA
+     - 0.062 nA
+     - 0.021 nA
+     - 5 nA (budget)
    * - Divider chain checks failed at the ring's extremes
      - 0
      - 0
@@ -297,49 +458,50 @@ Ring oscillator
      - 0
    * - Ring power nearest 5.0 GHz
      - 0.49 mW
-     -
-     -
+     - 0.31 mW
+     - 0.79 mW
      - 3.0 mW (budget)
+
+Bands entered on a carry (16, 32, 48, 80, 96, 112) settle longer than four time constants, because
+bank plates that float as four or more bits turn off take about a nanosecond, so their spans read up
+to 0.8 points high. The overlap and inset margins are not affected.
 
 .. figure:: img/tuning_curves.png
 
-   Band frequencies at the ends and middle of the control window at tt, from the band table of the
-   same run, made by ``make plots`` (doc/plots.py). The grey lines are the six output frequencies.
-
-Runs: bench ring in the CI run of commit 816d982. At tt the bench finished. At ss_hot it ran past its
-time limit and at ff_cold it stopped on a counter level of -10 nV that its check wrongly refused, so
-the ss_hot and ff_cold band figures above were computed with benches/measure.py from the band table
-(bands.csv) that each of those runs wrote before it stopped. The bench has since been made faster and
-its check mended. Run alone after the mend (``signoff sim signoff/pll.toml ring --corner C``), it
-finished at ss_hot in 1079 CPU s and at ff_cold in 1008 CPU s, met band_overlap, n_coverage and
-chain_follows_ring at both, and gave the chain and local-gain figures in the table. An earlier ff_cold
-run that held every band to a 2 ps step gave 8.4% for the local gain. The leakage into vctrl that this run printed (15 nA at tt) averaged the
-current over part of a cycle and so included charging current. The bench now averages over whole
-cycles, and after the mend it printed 7.3 nA at tt, 2.4 nA at ss_hot and 13 nA at ff_cold, against a 5 nA budget.
+   Band frequencies at the ends of the control window at tt, with the mid-window points of bands 0
+   and 64 where the table has them, from the band table of the ring bench in the CI run of commit
+   816d982 (doc/plots.py). It has not been redrawn from the CI run above. The grey lines are the six
+   output frequencies.
 
 Dividers
 ~~~~~~~~
 
-The first divide-by-2 was run at every corner, each at rscale 0.8 and 1.2 and at -40 and 125 C
-(twelve runs). Its worst figures are:
+The divide-by-2 is driven with one cycle of the ring's own outp and outn at the corner, replayed
+through the ring output stage's resistance, swept from 2.0 to 5.5 GHz in one transient and judged
+period by period, and then searched outward for the range's ends. It was run at every corner, each at
+rscale 0.8 and 1.2 and at -40 and 125 C (twelve runs).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (schematic)
      - Worst
      - Where
      - Limit
+   * - Periods wrong in the 2.0 to 5.5 GHz sweep
+     - 0
+     - every run
+     - 0
    * - Highest toggle frequency
-     - 45.9 GHz
+     - 45.7 GHz
      - ff_cold, rscale 1.2, 125 C
      - at least 5.5 GHz
-   * - Lowest toggle frequency (the search stops at 0.6 GHz)
-     - 0.625 GHz
+   * - Lowest toggle frequency
+     - 0.5 GHz, the search floor (it still toggles there)
      - every run
      - at most 2.0 GHz
-   * - Least differential swing at 2.5, 5.0 and 10 GHz
-     - 733 mV
+   * - Least differential swing in the sweep
+     - 724 mV
      - ss_hot, rscale 0.8, 125 C
      - 250 mV (budget)
    * - Least latch gain (gm R of the hold pair at balance)
@@ -347,27 +509,27 @@ The first divide-by-2 was run at every corner, each at rscale 0.8 and 1.2 and at
      - ss_hot, rscale 0.8, 125 C
      - 1.3 (budget)
    * - Power at 5 GHz input
-     - 0.148 mW
-     - ff_cold
+     - 0.146 mW
+     - ff_cold, rscale 0.8, -40 C
      - 0.7 mW (budget)
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (schematic)
      - tt
      - ss_hot
      - ff_cold
      - Limit
    * - Divide-by-2 duty cycle under mismatch, 20 seeds, 2.5 and 5.0 GHz
      - 49.93 to 50.04%
-     - 49.90 to 50.05%
-     - 49.95 to 50.03%
+     - 49.91 to 50.06%
+     - 49.94 to 50.03%
      - 48 to 52%
    * - Converter output duty under mismatch
-     - 49.32 to 50.39%
-     - 48.98 to 50.46%
-     - 49.52 to 50.33%
+     - 49.58 to 50.72%
+     - 49.08 to 50.98%
+     - 49.72 to 50.57%
      - within 1 point of 50% (budget)
    * - divn, highest input frequency right at every ratio
      - at least 12 GHz
@@ -379,14 +541,19 @@ The first divide-by-2 was run at every corner, each at rscale 0.8 and 1.2 and at
      - 0
      - 0
      - 0
-   * - Calibration counter errors at 2.5 GHz and 8 GHz
+   * - divn, wrong first periods over eight release phases at M = 8
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Calibration counter errors up to 8 GHz
      - 0
      - 0
      - 0
      -
 
-Runs: benches div2, div2_mc and divn in the CI run of commit 816d982. A figure given as "at least" is
-the top of the bench's search range.
+A figure given as "at least" is the top of the bench's search range. After preset falls, divn gives
+its first fb edge M + 1 half-rate edges later, one edge for the retiming flip-flop.
 
 PFD, pump and bias
 ~~~~~~~~~~~~~~~~~~
@@ -394,7 +561,7 @@ PFD, pump and bias
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (schematic)
      - tt
      - ss_hot
      - ff_cold
@@ -406,35 +573,40 @@ PFD, pump and bias
      -
    * - Icp R / vdd at code 11
      - 0.417
-     - 0.420
+     - 0.421
      - 0.419
      - within 6% over corners (budget)
    * - UP against DN, codes 4 to 31 over the window
      - 0.46%
-     - 0.95%
+     - 0.94%
      - 0.29%
      - 5% (budget)
    * - PFD reset pulse
-     - 38.7 ps
-     - 47.0 ps
+     - 38.6 ps
+     - 46.6 ps
      - 33.2 ps
      - 30 to 50 ps (budget)
    * - Static phase error, untrimmed, codes 1, 11, 31 over the window
-     - 5.9 ps
-     - 7.7 ps
-     - 6.3 ps
+     - 6.5 ps
+     - 7.8 ps
+     - 6.8 ps
      - at most 10 ps (stretch)
-   * - Reference spur, codes 1, 11 and 31, with the ring's measured gain
-     - -84.4 dBc
-     - -94.5 dBc
-     - -76.4 dBc
+   * - vctrl movement over eight cycles after release, codes 1, 11, 31 at both window ends
+     - 0.66 mV
+     - 0.64 mV
+     - 0.69 mV
+     - at most 1 mV
+   * - Reference spur, codes 1, 11 and 31, from the release runs with ref and fb aligned
+     - -62.2 dBc
+     - -68.8 dBc
+     - -58.4 dBc
      - at most -35 dBc
    * - Preset settling of vc1 and vctrl after a vset step
-     - 19 cycles
-     - 27 cycles
-     - 12 cycles
+     - 17 cycles
+     - 24 cycles
+     - 11 cycles
      - 32 cycles (budget)
-   * - Leakage into vctrl, pump off
+   * - Leakage into vctrl, pump idle, codes 1 to 31
      - 0.24 nA
      - 0.87 nA
      - 0.40 nA
@@ -445,13 +617,57 @@ PFD, pump and bias
      - 0.35 mW
      -
 
-Runs: bench pfd_cp in the CI run of commit 816d982.
+The DAC compresses at high codes: code 31 gives 15% (tt) to 25% (ss_hot) less than 31 times code 1,
+so the trim constant is centred on the measured currents near the codes in use, not on the mean
+step. Pump current at mid window, UP and DN, as bench pfd_cp printed it in the same CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 1
+     - 3.62 / 3.62 uA
+     - 3.00 / 2.97 uA
+     - 4.78 / 4.77 uA
+   * - 5
+     - 17.2 / 17.2 uA
+     - 13.8 / 13.8 uA
+     - 22.6 / 22.6 uA
+   * - 8
+     - 26.9 / 26.9 uA
+     - 21.6 / 21.6 uA
+     - 35.5 / 35.5 uA
+   * - 11
+     - 36.5 / 36.5 uA
+     - 29.2 / 29.1 uA
+     - 48.2 / 48.1 uA
+   * - 16
+     - 52.1 / 52.1 uA
+     - 41.1 / 41.1 uA
+     - 68.8 / 68.8 uA
+   * - 22
+     - 70.1 / 70.0 uA
+     - 54.1 / 54.0 uA
+     - 93.0 / 92.9 uA
+   * - 31
+     - 94.7 / 94.6 uA
+     - 69.3 / 69.0 uA
+     - 127.7 / 127.6 uA
+
+Crossings
+~~~~~~~~~
+
+Each block's shortest bench was also run once at the crossings that the specification's ranges allow
+(slow and cold, fast and hot at low supply, passives against transistors). doc/crossings.rst has the
+figures and the commands that made them.
 
 Not yet characterised
 ---------------------
 
-The loop's bandwidth, phase margin, cold-start lock time and jitter come from the model, which is not
-built yet. Power in lock at 5.0 GHz comes from the ten-cycle transistor run, which is not built yet.
-The whole transistor loop has been locked at tt alone. The sign-off with every wire load doubled has
-not been run, so this datasheet does not yet say how each margin moves with the wire load. signoff/pending
-lists each of these.
+The jitter row comes from the noise budget, which is not built yet. The logic has not been through
+the OpenROAD flow, so its slack and routing rows are open. The sign-off with every wire load doubled
+has not been run, so this datasheet does not yet say how each margin moves with the wire load.
+signoff/pending lists each of these, with the budgets of the plan that are missed.

@@ -22,30 +22,31 @@ tail source, clocked straight from the ring oscillator, so that the stack fits t
 
 ## Results
 
-The figures below are from schematic simulation in ngspice, in the CI run of commit 816d982 (``make
-check`` on a clean clone), unless a row says otherwise. The model rows are not built yet.
-doc/datasheet.rst has the figures of every bench at every corner.
+The figures below are from the CI run of commit 959e353 (``bash .ci/run`` on a clean clone with an
+empty HOME, which ended SIGNOFF OPEN with every failure on the open list). doc/datasheet.rst has the
+figures of every bench at every corner.
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
-| Lock from a 50 ps phase error, N = 20: peak-to-peak phase error over the last ten reference cycles | 0.75 ps | at most 2 ps | lock_tt, tt | schematic, every block on transistors |
-| Ring cycles counted wrong in those cycles | 0 | 0 | lock_tt, tt | schematic |
-| Ring range, band 127 bottom to band 0 top | 1.36 to 8.51 GHz (tt) | | ring | schematic |
-| Least overlap of adjacent bands | 61.4% (ss_hot) | at least 10% | ring, band table | schematic |
-| Least inset of any N in its best band | 40.7% (ss_hot, ff_cold) | at least 25% | ring, band table | schematic |
-| First divide-by-2 toggle range, worst of twelve runs | 0.625 to 45.9 GHz | 2.0 to 5.5 GHz | div2, every corner | schematic |
-| Divide-by-2 duty cycle under mismatch, 20 seeds | 49.90 to 50.05% | 48 to 52% | div2_mc, every corner | schematic |
-| divn right at every ratio up to | 9.92 GHz (ss_hot) | at least 2.5 GHz | divn, every corner | schematic |
-| Reference spur, worst code | -76.4 dBc (ff_cold) | at most -35 dBc | pfd_cp, every corner | schematic, with the ring's measured gain |
-| Static phase error, untrimmed | 7.7 ps (ss_hot) | at most 10 ps (stretch) | pfd_cp, every corner | schematic |
-| Bandwidth, phase margin, lock time, jitter | not built yet | | | model |
-| Power at 5.0 GHz in lock | not built yet | at most 20 mW | | |
-
-In that run the ring bench finished at tt only: it ran past its time limit at ss_hot and stopped on a
-wrongly refused counter level at ff_cold. Its ss_hot and ff_cold band figures here were computed from
-the band tables that those runs wrote. The bench has since been made faster and mended, and run alone
-at ss_hot and ff_cold (``signoff sim``), it met band_overlap, n_coverage and chain_follows_ring at
-both. The whole CI has not been run again since that change.
+| Lock from a 50 ps phase error, N = 20, tt: peak-to-peak phase error over the last ten cycles | 0.13 ps | at most 2 ps | lock_tt | schematic, every block on transistors |
+| The same at N = 10, worst corner | 0.34 ps (ss_hot) | at most 2 ps | lock, every corner | schematic |
+| Ring cycles counted wrong, lock runs and ten-cycle runs | 0 | 0 | lock_tt, lock, cycles | schematic |
+| Model against transistors on the phase step, worst | 8.6% (ss_hot) | at most 20% | lock_tt, lock | model and schematic |
+| Pump charge of the right sign, ten cycles at N = 20 | 1 at every corner | 1 | cycles | schematic |
+| Power at 5.0 GHz in lock, tt | 0.94 mW | at most 20 mW | cycles | schematic |
+| Bandwidth over N and one-count trim errors | 10.37 to 11.68 MHz | 8 to 15 MHz | model, every corner | model from block benches |
+| Least phase margin | 62.3 deg (ff_cold) | at least 55 deg | model | model |
+| Cold-start lock, worst over N | 3.03 us | at most 10 us | model | model with the logic |
+| Logic bench failures and unknown outputs after reset | 0 and 0 | 0 | logic | RTL in Icarus |
+| Least overlap of adjacent bands | 61.9% (ss_hot) | at least 10% | ring | schematic |
+| Least inset of any N in its best band | 39.9% (ss_hot) | at least 25% | ring | schematic |
+| First divide-by-2 toggle range, worst of twelve runs | 0.5 GHz (search floor) to 45.7 GHz | 2.0 to 5.5 GHz | div2 | schematic, ring-shaped clock |
+| Divide-by-2 duty cycle under mismatch, 20 seeds | 49.91 to 50.06% | 48 to 52% | div2_mc | schematic |
+| divn right at every ratio up to | 9.92 GHz (ss_hot) | at least 2.5 GHz | divn | schematic |
+| Reference spur, worst code | -58.4 dBc (ff_cold) | at most -35 dBc | pfd_cp | schematic, with the ring's measured gain |
+| vctrl movement after preset is released | 0.69 mV (ff_cold) | at most 1 mV | pfd_cp | schematic |
+| Static phase error, untrimmed | 7.8 ps (ss_hot) | at most 10 ps (stretch) | pfd_cp | schematic |
+| Jitter; flow slack and routing | not built yet | | | |
 
 ## Running it
 
@@ -68,21 +69,28 @@ While you work on one block, run its bench at one corner, for example:
 
 ## CI schedule
 
-The whole sign-off (``signoff run signoff/pll.toml``) took 1835 s of wall time on 8 cores in the CI
-run of commit 816d982. The CPU time that each bench printed in that run:
+The whole sign-off (``signoff run signoff/pll.toml``) took 3112 s of wall time on 8 cores in the CI
+run of commit 959e353, faults included (305 s of wall time for the three faults). The CPU time that
+each bench printed in that run, with every bench running in parallel on a loaded machine:
 
 | Bench | tt | ss_hot | ff_cold | Budget a corner |
 |---|---|---|---|---|
-| ring | 1210 s | over 1800 s, stopped (1079 s alone after the mend) | stopped early (1008 s alone after the mend) | 5 min |
-| div2 (four runs a corner) | 40 to 42 s a run | 40 to 42 s a run | 40 to 42 s a run | 1.5 min a run |
-| div2_mc | 137 s | 135 s | 205 s | 3 min |
-| divn | 104 s | 132 s | 129 s | 3 min |
-| pfd_cp | 103 s | 101 s | 175 s | 3 min |
-| lock_tt | 1133 s | | | 20 min |
-| fault div2_feedback_polarity | 35 s of wall time for all twelve runs | | | |
+| ring | 340 s | 413 s | 421 s | 8 min |
+| div2 (four runs a corner) | 90 to 97 s a run | 83 to 94 s a run | 69 to 111 s a run | 1.5 min a run |
+| div2_mc | 170 s | 179 s | 217 s | 3 min |
+| divn | 314 s | 409 s | 386 s | 3 min |
+| pfd_cp | 120 s | 110 s | 139 s | 3 min |
+| model | 203 s | 222 s | 212 s | 5 min |
+| lock_tt | 1513 s | | | 20 min |
+| lock | 1387 s | 1407 s | 2109 s | 20 min |
+| cycles | 491 s | 464 s | 702 s | 4 min |
+| logic | 42 s | | | 5 min |
 
-The ring bench is over its budget: it sweeps 128 bands at three control voltages with the step held
-short, because the device model stops on a NaN at longer steps. signoff/pending lists it.
+The benches' CPU times add up to 13052 s (218 minutes) in this loaded run, over the 180-minute
+budget, and the fault runs come on top. A bench run alone takes less, but the sum of the benches run
+alone has not been measured. On a 2-core machine this CI would take well over 120 minutes, so the
+miss is listed in signoff/pending (budget_ci_cpu), with the lock, cycles and divn benches over their
+own budgets.
 
 ## Files
 
@@ -94,5 +102,5 @@ short, because the device model stops on a NaN at longer steps. signoff/pending 
 | model/ | the real-number SystemVerilog model of each block and of the analog top, and the linear loop model |
 | tb/ | the logic's self-checking bench and reset test, and the Icarus tops of the model's phase step and cold start |
 | signoff/ | the sign-off configuration, the specification's limits and the open list |
-| doc/ | datasheet, design review, design notes and plots |
+| doc/ | datasheet, design review, design notes, crossings and plots |
 | tests/ | unit tests of the measurement code, with cases/ and fixtures/ |
