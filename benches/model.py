@@ -21,7 +21,22 @@ from spice import SimulationError
 
 sys.path.insert(0, str(spice.ROOT / "model"))
 import loop  # noqa: E402
+import noise  # noqa: E402
+import pump_noise  # noqa: E402
+import ring_noise  # noqa: E402
 
+JITTER_FIGURES = {"ring": "jitter_ring_ps", "filter resistor": "jitter_filter_ps",
+                  "pump and bias": "jitter_pump_ps", "dividers and PFD": "jitter_dividers_ps",
+                  "buffer": "jitter_buffer_ps"}
+# Timing-noise bound of the gates on the edges' way to the pump: div2_cml's two latches,
+# cml2cmos's two stages, divn's retiming flip-flop and output (six), and the PFD's flip-flops
+# on ref and fb with the switch drivers (six). Each is taken at a 0.5 fF node and a 20 ps
+# edge (the benches' logic edge, several times the half-rate clock's 3 ps rise), twice kT/C
+# for the driver's excess noise. The nodes and edges of those cells were not measured.
+GATE_LOAD = 0.5e-15
+GATE_EDGE = 20e-12
+PATH_GATES = 16
+BUFFER_GATES = 3
 # ring levels, shares of vdd: the window's ends and three points between
 LEVELS = (0.36, 0.43, 0.50, 0.57, 0.64)
 MIDDLE = (WINDOW[0] + 0.25 * (WINDOW[1] - WINDOW[0]), WINDOW[1] - 0.25 * (WINDOW[1] - WINDOW[0]))
@@ -48,6 +63,7 @@ BIAS_SETTLE_SHARE = 0.005
 # At the default vntol, one pump operating point at ff_cold read DN 6% low with the same node
 # voltages as its neighbours, so the operating points converge to 10 nV.
 OP_OPTIONS = "method=trap vntol=1e-8"
+OP_FAILED = "operating point could not be simulated"
 
 
 # Ring measurements
@@ -360,6 +376,20 @@ echo RUN_COMPLETE
                                "halving the step")
         raise SimulationError(f"{name}: no step served")
 
+    def operating(self, title, body, analysis, name):
+        """Operating-point runs, once more with noopiter where no operating point is found."""
+        try:
+            return spice.run(self.deck(title, body, analysis, "", OP_OPTIONS), self.folder, name)
+        except SimulationError:
+            log = self.folder / f"{name}.log"
+            if not log.is_file() or OP_FAILED not in log.read_text():
+                raise
+        # At ss and -40 C the pump's decks converge only when noopiter skips the plain Newton
+        # start, which fails at other corners.
+        spice.progress(f"model: {name} found no operating point, rerunning it with noopiter")
+        return spice.run(self.deck(title, body, analysis, "", OP_OPTIONS + " noopiter"),
+                         self.folder, f"{name}_noopiter")
+
     # Ring with its direct loads
 
     def ring(self, code, levels, guess, fastest=None):
@@ -485,8 +515,7 @@ vctrl vctrl 0 {0.5 * vdd}"""
                           f"alter vdn dc={down * vdd}", f"alter vdnb dc={(1 - down) * vdd}",
                           "op", f"let {name} = i(vctrl)", f"print {name}"]
                 names.append(name)
-        log = spice.run(self.deck("pump currents", body, "\n".join(lines), "", OP_OPTIONS),
-                        self.folder, "pump")
+        log = self.operating("pump currents", body, "\n".join(lines), "pump")
         return pump_currents(spice.read_figures(log, names), points)
 
     def preset_resistance(self):
@@ -502,8 +531,7 @@ vforce vc1 0 {0.5 * self.vdd}"""
         for name, offset in (("i_low", -delta), ("i_high", delta)):
             lines += [f"alter vforce dc={0.5 * self.vdd + offset:.6g}", "op",
                       f"let {name} = i(vforce)", f"print {name}"]
-        log = spice.run(self.deck("preset path", body, "\n".join(lines), "", OP_OPTIONS),
-                        self.folder, "vset")
+        log = self.operating("preset path", body, "\n".join(lines), "vset")
         values = spice.read_figures(log, ["i_low", "i_high"])
         conductance = (values["i_low"] - values["i_high"]) / (2 * delta)
         if not conductance > 0:
@@ -788,7 +816,69 @@ def main():
 
     # run the cold start with the logic, every N
     cold_start(folder, params, records)
+
+    # estimate the jitter from sensitivities and device noise, every N
+    spice.progress(f"model {corner}: noise budget, an estimate from simulated sensitivities "
+                   "and device noise")
+    noise_budget(bench, records, nominal, filter_parts, pfd_reset, corner)
     spice.report("cpu_s", spice.cpu_seconds())
+
+
+def corner_temperature():
+    """Temperature of the corner header, in kelvin."""
+    header = pathlib.Path(os.environ.get("SIGNOFF_HEADER", ""))
+    if not header.is_file():
+        raise SimulationError("SIGNOFF_HEADER does not name a file")
+    found = re.findall(r"^\.temp\s+(\S+)", header.read_text(), re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise MeasureError(f"{header}: {len(found)} .temp lines, one needed")
+    return float(found[0]) + 273.15
+
+
+def noise_budget(bench, records, nominal, filter_parts, pfd_reset, corner):
+    """Output phase noise by source at each N, and the worst integrated jitter."""
+    temperature = corner_temperature()
+    frequency = noise.FREQUENCY
+    duty = pfd_reset * FREF
+    results = []
+    for record in records:
+        case = next(case for case in nominal if case["ratio"] == record["ratio"])
+        ring = ring_noise.ring_noise(bench, record["band"], record["level"], frequency,
+                                     guess=record["ratio"] * FREF)
+        pump = pump_noise.pump_noise(bench, case["code"], record["level"], frequency)
+        pump["duty"] = duty
+        parts = dict(icp=case["icp"], kvco=record["kvco"], ratio=record["ratio"],
+                     r=filter_parts["r1"], c1=filter_parts["c1"], c2=filter_parts["c2"],
+                     delay=0.5 / FREF)
+        gate = noise.gate_sigma(GATE_LOAD, GATE_EDGE, bench.vdd, temperature)
+        result = noise.budget(frequency, parts, ring, pump,
+                              divider={"sigma": gate * math.sqrt(PATH_GATES)},
+                              buffer={"sigma": gate * math.sqrt(BUFFER_GATES)},
+                              temperature=temperature)
+        result["ratio"] = record["ratio"]
+        result["ring_f0"] = ring["f0"]
+        results.append(result)
+        spice.progress(f"  N {record['ratio']:2d}  jitter {result['jitter']['total'] * 1e12:.3f} ps"
+                       " (" + ", ".join(f"{name} {value * 1e12:.3f}" for name, value in
+                                        result["jitter"].items() if name != "total") + ")")
+
+    # keep the spectra for the datasheet's plot
+    (bench.folder / "noise.json").write_text(json.dumps({
+        "corner": corner, "estimate": "simulated sensitivities and device noise",
+        "frequency": frequency.tolist(),
+        "ratios": [{"ratio": result["ratio"], "carrier": result["carrier"],
+                    "jitter_ps": {name: value * 1e12 for name, value in result["jitter"].items()},
+                    "sources": {name: spectrum.tolist()
+                                for name, spectrum in result["sources"].items()},
+                    "total": result["total"].tolist()} for result in results]}, indent=1))
+
+    # report the worst N with its sources
+    worst_case = max(results, key=lambda result: result["jitter"]["total"])
+    spice.progress(f"model: most jitter at N {worst_case['ratio']}")
+    spice.report("jitter_ps", worst_case["jitter"]["total"] * 1e12)
+    print(f"jitter_ratio = {worst_case['ratio']}")
+    for name, figure in JITTER_FIGURES.items():
+        spice.report(figure, worst_case["jitter"][name] * 1e12)
 
 
 def cold_start(folder, params, records):

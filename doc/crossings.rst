@@ -300,9 +300,40 @@ That start fails at other points (the sweep that seeds code 1 at this crossing),
 default. The bench runs a deck a second time with ``noopiter`` only when its operating point fails,
 and a deck that fails for any other reason, or fails again, still fails the bench.
 
+Loop model at crossing 1
+------------------------
+
+The model bench found no operating point for its pump currents at crossing 1 either. It now reruns
+an operating-point deck with ``noopiter`` in the same way, only when the operating point fails. With
+that rerun the bench ran to its end (``signoff sim signoff/pll.toml model --corner ss_hot --at
+temp=-40``, before the noise budget was added to it). The figures are from the model with every
+block measured at the crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Crossing 1
+     - Limit
+   * - Least bandwidth over N and one-count trim errors
+     - 12.85 MHz
+     - at least 8 MHz
+   * - Greatest bandwidth
+     - 14.59 MHz
+     - at most 15 MHz
+   * - Least phase margin
+     - 61.1 deg
+     - at least 55 deg
+   * - Cold-start lock, worst over N
+     - 3.03 us
+     - at most 10 us
+
+The greatest bandwidth is 0.41 MHz from its limit at this crossing, while over the three corners
+it was at most 11.68 MHz in the CI run of commit 959e353. The cause was not looked into.
+
 What was not run
 ----------------
 
 Only each block's shortest testbench was run. The mismatch run of the divide-by-2 (div2_mc), the
-whole transistor loop (lock_tt, lock, cycles) and the model bench have not been run at any
-crossing. No crossing was run with the doubled wire loads.
+whole transistor loop (lock_tt, lock, cycles) have not been run at any crossing, and the model
+bench only at crossing 1. No crossing was run with the doubled wire loads.

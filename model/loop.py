@@ -33,11 +33,19 @@ def open_loop(frequency, gain=1.0, icp=36e-6, r=8e3, c1=15e-12, c2=0.5e-12, span
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     if kvco is None:
         kvco = span * ratio * FREF / WINDOW_VOLTS
-    if not (kvco > 0 and icp > 0 and r > 0 and c1 > 0 and c2 > 0 and ratio > 0):
+    if not (kvco > 0 and icp > 0 and ratio > 0):
         raise LoopError("loop gain and filter parts must be positive")
-    series = r * c1 * c2 / (c1 + c2)
-    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * series))
+    impedance = filter_impedance(frequency, r, c1, c2)
     return gain * icp / (2 * np.pi) * impedance * 2 * np.pi * kvco / (s * ratio) * np.exp(-s * delay)
+
+
+def filter_impedance(frequency, r=8e3, c1=15e-12, c2=0.5e-12):
+    """Z(j 2 pi f) of the filter seen from vctrl."""
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise LoopError("filter parts must be positive")
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    series = r * c1 * c2 / (c1 + c2)
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * series))
 
 
 def closed_loop(frequency, **loop):
