@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/pll.toml
 
-.PHONY: check unit signoff lock logic model bench crossings speed wire-double plots clean
+.PHONY: check unit signoff lock logic model bench crossings presets speed wire-double plots margins clean
 
 # unit tests, the whole sign-off and the open list; what CI runs
 check:
@@ -50,16 +50,28 @@ crossings:
 	    done; \
 	done
 
+# lock and ten-cycle runs with deliberate preset offsets, outside CI; lock_preset_3mv ends
+# with its settling margin short
+PRESETS = lock_preset_1mv lock_preset_3mv cycles_preset_1mv cycles_preset_3mv
+presets:
+	$(SIGNOFF) sim signoff/presets.toml $(PRESETS) --corner tt -j 4 --out build/presets
+
 # simulator speed on inverter rings
 speed:
 	$(PYTHON) benches/speed.py --folder build/speed
 
-# the sign-off with every wire load doubled; results go to doc/wire_double.txt
+# the sign-off with every wire load doubled, into build/wire_double; doc/wire_double.rst records it
 wire-double:
-	$(SIGNOFF) run $(CONFIG) -D wire=double 2>&1 | tee doc/wire_double.txt
+	$(SIGNOFF) run $(CONFIG) -D wire=double --out build/wire_double 2>&1 | tee build/wire_double.log
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# margin tables of the datasheet and doc/wire_double.rst from a nominal and a doubled run:
+# make margins NOMINAL=build/signoff/pll DOUBLE=build/wire_double NOMINAL_LABEL=... DOUBLE_LABEL=...
+margins:
+	$(PYTHON) doc/margins.py --nominal $(NOMINAL) --double $(DOUBLE) \
+	    --nominal-label "$(NOMINAL_LABEL)" --double-label "$(DOUBLE_LABEL)"
 
 clean:
 	rm -rf build spec

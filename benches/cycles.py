@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ten reference cycles on transistors from lock."""
 
+import argparse
 import sys
 
 import numpy as np
@@ -95,6 +96,11 @@ def supply_power(time, current, vdd, start, stop):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    lock.add_offset_option(parser)
+    args = parser.parse_args()
+    lock.check_offset(args.preset_offset)
+
     folder = spice.workdir()
     loop = lock.Loop(folder, RATIO)
     error = -lock.ERROR_SIGN.get(loop.corner, 1) * ERROR
@@ -105,7 +111,7 @@ def main():
                    "half-rate net")
 
     # preset band, trim and vctrl
-    preset = loop.find_preset()
+    preset = loop.find_preset(args.preset_offset)
 
     # ten cycles from lock with a phase error
     vectors = "v(ref) v(fb) v(xcore.outp) v(xcore.vctrl) v(xcore.vc1) i(vdd)"
@@ -142,6 +148,7 @@ def main():
     print(f"band = {preset['band']}")
     print(f"trim = {preset['trim']}")
     spice.report("vctrl_preset_mv", preset["vctrl"] * 1e3, 6)
+    spice.report("added_offset_mv", preset["offset"] * 1e3)
     print("counter_stages = 0")
     spice.report("step_ps", loop.step * 1e12)
     spice.report("cpu_s", spice.cpu_seconds())

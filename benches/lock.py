@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 import measure
+import pfd_cp
 import rnm
 import spice
 
@@ -146,6 +147,17 @@ def model_error(measured, model):
     if peak <= 0:
         raise measure.MeasureError("the measured trajectory has no error")
     return float(np.max(np.abs(measured - model)) / peak)
+
+
+def loop_spur(time, vctrl, ref_edges, gain, last=LAST_CYCLES):
+    """Ripple amplitude of vctrl at the reference over the last whole reference cycles, and the
+    spur that it gives through the ring's gain."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < 2:
+        raise measure.MeasureError(f"{ref_edges.size} reference edges, two or more needed")
+    start = ref_edges[-1] - last * TREF
+    ripple = pfd_cp.fourier_amplitude(time, vctrl, FREF, start, last)
+    return ripple, pfd_cp.spur_dbc(gain, ripple, FREF)
 
 
 # Preset search
@@ -521,8 +533,12 @@ echo RUN_COMPLETE
         return {"first_fb": fb[0], "frequency": frequency, "during": during,
                 "shift": settled - vctrl, "average": average}
 
-    def find_preset(self):
-        """Band, trim, preset vctrl and ring gain, and where the preset puts the first fb edge."""
+    def find_preset(self, offset=0.0):
+        """Band, trim, preset vctrl and ring gain, and where the preset puts the first fb edge.
+
+        offset is added to the preset vctrl after the Newton step, to see how the loop and the
+        model comparison take a preset that missed lock.
+        """
         band, f_low, f_high = self.find_band()
         trim = trim_code(f_low, f_high, self.ratio)
         spice.progress(f"lock: band {band}, window {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz, "
@@ -539,13 +555,17 @@ echo RUN_COMPLETE
         vctrl = lock_point - run["shift"]
         spice.progress(f"lock: Newton step {1e3 * (vctrl - estimate):+.3f} mV to "
                        f"{vctrl * 1e3:.3f} mV")
+        if offset:
+            vctrl += offset
+            spice.progress(f"lock: preset moved by {offset * 1e3:+.3f} mV to {vctrl * 1e3:.3f} mV")
 
         # the first fb edge moves with the ring's frequency
         step = gain * (vctrl - estimate)
         first_fb = run["first_fb"] * run["average"] / (run["average"] + step)
         return {"band": band, "trim": trim, "f_low": f_low, "f_high": f_high, "gain": gain,
                 "tzero": self.band_line[0], "tunit": self.band_line[1],
-                "estimate": estimate, "vctrl": vctrl, "release": vctrl + run["shift"],
+                "estimate": estimate, "offset": offset, "vctrl": vctrl,
+                "release": vctrl + run["shift"],
                 "first_fb": first_fb}
 
     # Pump
@@ -713,6 +733,7 @@ def lock_results(loop, preset, table, ref_start, cycles):
     if ref_edges.size < cycles:
         raise measure.MeasureError(f"{ref_edges.size} reference edges, {cycles} expected")
     errors = measure.phase_errors(ref_edges, fb_edges)
+    ripple, spur = loop_spur(time, table["v(xcore.vctrl)"], ref_edges, preset["gain"])
     tail = time >= ref_edges[-LAST_CYCLES]
     start = ref_edges[-LAST_CYCLES] - TREF / 4
     half_edges = measure.crossings(time, table["v(xcore.half)"], half, "rise")
@@ -731,6 +752,7 @@ def lock_results(loop, preset, table, ref_start, cycles):
         "vctrl_final": float(np.mean(table["v(xcore.vctrl)"][tail])),
         "pull_in": pull_in(errors), "margin": settle_margin(errors),
         "stop": ref_edges[-1] - ref_edges[0],
+        "ripple": ripple, "spur": spur,
     }
     measure.finite(drift=results["drift"], initial=errors[0], vctrl=results["vctrl_final"],
                    **delays)
@@ -755,13 +777,25 @@ def model_run(loop, preset, results):
     return pump, model
 
 
+def add_offset_option(parser):
+    parser.add_argument("--preset-offset", type=float, default=0.0,
+                        help="volts added to the preset vctrl that the bench finds (default 0)")
+
+
+def check_offset(offset):
+    if not np.isfinite(offset):
+        raise measure.MeasureError(f"preset offset {offset} is not a number of volts")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ratio", type=int, default=20, help="division ratio N")
     parser.add_argument("--cycles", type=int, default=75, help="reference cycles after the step")
     parser.add_argument("--error", type=float, default=50e-12,
                         help="starting phase error, s; its sign follows the corner")
+    add_offset_option(parser)
     args = parser.parse_args()
+    check_offset(args.preset_offset)
 
     folder = spice.workdir()
     loop = Loop(folder, args.ratio)
@@ -774,7 +808,7 @@ def main():
                    "half-rate net")
 
     # preset band, trim and vctrl
-    preset = loop.find_preset()
+    preset = loop.find_preset(args.preset_offset)
     preset_cpu = spice.cpu_seconds()
 
     # closed loop
@@ -799,11 +833,14 @@ def main():
     print(f"band = {preset['band']}")
     print(f"trim = {preset['trim']}")
     spice.report("vctrl_preset_mv", preset["vctrl"] * 1e3, 6)
-    spice.report("newton_step_mv", (preset["vctrl"] - preset["estimate"]) * 1e3)
+    spice.report("added_offset_mv", preset["offset"] * 1e3)
+    spice.report("newton_step_mv", (preset["vctrl"] - preset["offset"] - preset["estimate"]) * 1e3)
     spice.report("kvco_ghz_v", preset["gain"] / 1e9)
     spice.report("icp_up_ua", pump[0] * 1e6)
     spice.report("icp_dn_ua", pump[1] * 1e6)
     spice.report("reset_pulse_ps", results["delays"]["reset"] * 1e12)
+    spice.report("loop_ripple_mv", results["ripple"] * 1e3)
+    spice.report("loop_spur_dbc", results["spur"])
     print("counter_stages = 0")
     print(f"ring_runs = {loop.runs}")
     spice.report("step_ps", loop.step * 1e12)

@@ -845,6 +845,7 @@ def noise_budget(bench, records, nominal, filter_parts, pfd_reset, corner):
         case = next(case for case in nominal if case["ratio"] == record["ratio"])
         ring = ring_noise.ring_noise(bench, record["band"], record["level"], frequency,
                                      guess=record["ratio"] * FREF)
+        spice.progress(f"  N {record['ratio']:2d}  ring noise in {ring['cpu_s']:.0f} CPU s")
         pump = pump_noise.pump_noise(bench, case["code"], record["level"], frequency)
         pump["duty"] = duty
         parts = dict(icp=case["icp"], kvco=record["kvco"], ratio=record["ratio"],

@@ -25,7 +25,7 @@ NODE_NAMES = {"a1": "xring.a1", "a2": "xring.a2", "outp": "outp", "b1": "xring.b
 EDGE_NODES = ("outp", "outn", "a1", "a2", "b1", "b2")
 # a1 stands for a1, a2, b1 and b2, outp for outp and outn
 WEIGHTS = {"a1": 4, "outp": 2, "vgnd": 1, "vdl": 1}
-KICKS = {"a1": 10, "outp": 10, "vgnd": 1, "vdl": 1}
+KICKS = {"a1": 10, "outp": 8, "vgnd": 1, "vdl": 1}
 # about 40 mV on a ring node and 10 mV on the 200 fF nodes
 CHARGE = {"a1": 1e-15, "outp": 1e-15, "vgnd": 2e-15, "vdl": 2e-15}
 KICK_WIDTH = 2e-12
@@ -42,7 +42,7 @@ WINDOW_CYCLES = 1.0
 RESTART_CYCLES = 1
 FIT_CYCLES = 3
 # the last kick's window, long enough to fit the period after the kicks
-TAIL_CYCLES = 4
+TAIL_CYCLES = 3
 # node voltages the restart does not take from the settled run
 DRIVEN = {"time", "vdd", "vctrl"} | {f"band{bit}" for bit in range(7)}
 # slowest ring that a call without a frequency guess is ready for

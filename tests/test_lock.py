@@ -1,4 +1,3 @@
-# TEMPORARY NOTE FOR THE LOCK HELPER: read /work/main/build/notes/lock.md first; delete this line when you have.
 import numpy as np
 import pytest
 
@@ -197,3 +196,54 @@ def test_reset_pulse_and_edge_delay():
     assert lock.edge_delay(causes, causes + 30e-12, 0.5e-9) == pytest.approx(30e-12)
     with pytest.raises(measure.MeasureError):
         lock.edge_delay(causes, causes - 1e-9, 20e-9)
+
+
+# loop spur
+
+def ripple_case(amplitude, drift=0.0, harmonic=0.0, cycles=40):
+    """Irregular time steps with a sine at the reference on a ramp, and the reference edges."""
+    steps = np.random.default_rng(7).uniform(0.8e-12, 2.5e-12, int(cycles * 4e-9 / 0.8e-12))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= cycles * 4e-9 + 1e-9]
+    vctrl = (0.35 + drift * time + amplitude * np.sin(2 * np.pi * lock.FREF * time + 0.6)
+             + harmonic * np.cos(4 * np.pi * lock.FREF * time))
+    edges = 0.3e-9 + np.arange(cycles) / lock.FREF
+    return time, vctrl, edges
+
+
+def test_loop_spur_of_a_sine_on_a_drift():
+    # 0.4 mV at the reference through 4.6 GHz/V is 20 log10(4.6e9 * 0.4e-3 / 5e8) = -48.68 dBc
+    expected = 20 * np.log10(4.6e9 * 0.4e-3 / (2 * lock.FREF))
+    time, vctrl, edges = ripple_case(0.4e-3, drift=2e3 * 1e-3, harmonic=0.2e-3)
+    ripple, spur = lock.loop_spur(time, vctrl, edges, 4.6e9)
+    assert ripple == pytest.approx(0.4e-3, rel=0.01)
+    assert spur == pytest.approx(expected, abs=0.1)
+    assert spur == pytest.approx(-48.68, abs=0.01)
+
+
+def test_loop_spur_ignores_drift_alone():
+    time, vctrl, edges = ripple_case(0.0, drift=-5e3 * 1e-3)
+    _, spur = lock.loop_spur(time, vctrl, edges, 4.6e9)
+    assert spur < -100
+
+
+def test_loop_spur_refuses_short_or_broken_data():
+    time, vctrl, edges = ripple_case(0.4e-3, cycles=8)
+    with pytest.raises(measure.MeasureError):
+        lock.loop_spur(time, vctrl, edges, 4.6e9)
+    time, vctrl, edges = ripple_case(0.4e-3)
+    vctrl[len(vctrl) // 2] = np.nan
+    with pytest.raises(measure.MeasureError):
+        lock.loop_spur(time, vctrl, edges, 4.6e9)
+    with pytest.raises(measure.MeasureError):
+        lock.loop_spur(time, vctrl, edges[:1], 4.6e9)
+
+
+# preset offset
+
+def test_preset_offset_must_be_a_number():
+    lock.check_offset(3e-3)
+    lock.check_offset(0.0)
+    for value in (float("nan"), float("inf")):
+        with pytest.raises(measure.MeasureError):
+            lock.check_offset(value)
