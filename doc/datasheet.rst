@@ -375,11 +375,107 @@ constant K is 165, centred on the measured pump.
      - 3.03 us
      - 3.03 us
      - at most 10 us
-   * - Integrated jitter
-     - not built yet
-     -
-     -
+   * - Integrated jitter from 10 kHz to 125 MHz, worst over N (estimate)
+     - 2.39 ps
+     - 3.16 ps
+     - 1.86 ps
      - at most 4 ps (stretch 3 ps)
+
+Noise and jitter
+~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter
+below is an estimate from simulated sensitivities and device noise, made by the model bench at each
+corner and N with the band, vctrl and pump code that the bench measured for lock. No figure here is
+the jitter of a noiseless transient.
+
+The ring's impulse sensitivity function comes from one transient of the ring with its direct loads
+at the lock band and vctrl. After the ring has settled, 20 charge kicks of 1 fC (2 fC on the 200 fF
+nodes) are placed over one cycle, 10 on a1, 8 on outp and one each on vgnd and vdl, and each kick's
+phase step is read from the edges of all six ring nodes against the period fitted before the first
+kick. a2 is taken as a1, and the b side as the a side half a cycle later. The noise currents come
+from .noise at the cycle's bias points, with every ring node, vgnd and vdl held by a source at its
+transient value and the current into each node sensed (flicker included, on the sparse solver).
+White noise adds as the cycle mean of h^2 S, and each device's flicker as the square of the cycle
+mean of h sqrt(S). A device between two held nodes counts at both, which overstates its share.
+
+The pump's noise is the short-circuit current into a held vctrl from .noise, with UP and DN both on
+and with the pump idle. The on-state current counts for the share of a cycle that the PFD's reset
+pulse holds both switches on. The filter resistor's share is its thermal current through C1. The
+idle run matched that current within 0.1% at 1 MHz at tt, ss_hot, ff_cold and ss at -40 C, in runs of
+benches/pump_noise.py on its own (``python3 benches/pump_noise.py --code 11 --level 0.5`` under
+``signoff sim``). The gates between the ring and the pump (divide-by-2, converter, divn and PFD,
+16 in all) and the output buffer's three stages are not simulated for noise. Each gate is taken as
+twice kT/C at a 0.5 fF node over the slew of a 20 ps edge, a stated estimate whose node and edge
+were not measured in those cells. The reference's own noise is
+outside the IP and is left out.
+
+Each source is shaped by the loop of that corner and N (the ring by 1/(1 + L), vctrl noise by
+Kvco/f and 1/(1 + L), the gates by L/(1 + L), the buffer not at all) and integrated from 10 kHz to
+125 MHz.
+
+The figures are from the model bench in the CI run of commit c1df1f7. Each is an estimate from
+simulated sensitivities and device noise, and the shares are given at the N with the most jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Jitter, 10 kHz to 125 MHz (model estimate)
+     - tt
+     - ss_hot
+     - ff_cold
+     - Plan's budget
+   * - Total, worst over N
+     - 2.39 ps (N = 10)
+     - 3.16 ps (N = 10)
+     - 1.86 ps (N = 10)
+     - 2.0 ps (row: at most 4 ps, stretch 3 ps)
+   * - Total over N = 10 to 20
+     - 2.25 to 2.39 ps
+     - 2.91 to 3.16 ps
+     - 1.74 to 1.86 ps
+     -
+   * - Ring
+     - 2.27 ps
+     - 3.07 ps
+     - 1.72 ps
+     - 1.5 ps
+   * - Filter resistor
+     - 0.60 ps
+     - 0.62 ps
+     - 0.57 ps
+     - 1.0 ps
+   * - Pump and bias
+     - 0.39 ps
+     - 0.42 ps
+     - 0.37 ps
+     - 0.6 ps
+   * - Dividers and PFD (stated estimate)
+     - 0.20 ps
+     - 0.23 ps
+     - 0.18 ps
+     - 0.3 ps
+   * - Output buffer (stated estimate)
+     - 0.08 ps
+     - 0.10 ps
+     - 0.07 ps
+     - 0.2 ps
+   * - CPU time of the model bench, noise budget included (loaded full run)
+     - 340 s
+     - 357 s
+     - 356 s
+     - 8 minutes
+
+The ring's share is over its line in the plan at every corner, so the total is over the plan's
+2.0 ps, while it meets the 4 ps row with 0.84 ps to spare at ss_hot. The stretch row (3 ps) is
+missed at ss_hot, at N = 10 to 14. The estimate moves by up to 3% at a single N with the choice of
+kick phases, which is its sampling error.
+
+.. figure:: img/phase_noise.png
+
+   Output phase noise by source at tt and N = 20 and at the corner and N with the most jitter, from
+   the model bench's noise budget in the CI run of commit c1df1f7, made by ``make plots``
+   (doc/plots.py). Model estimate from simulated sensitivities and device noise.
 
 Logic
 ~~~~~

@@ -315,3 +315,41 @@ Ring gain bending at ss and -40 C
    At the slow and cold crossing the local gain in the middle half of the window is 1.28 times the
    chord in bands 0 and 64, and 0.67 to 0.90 times it at the window ends, 28.8% off against the 8%
    budget. The loop gain moves that much with vctrl there.
+
+Pump noise with both switches on
+   The noise budget needs the pump's operating point with UP and DN both on, as during the PFD's
+   reset pulse. At ss and -40 C that point did not converge, even with noopiter, because the pump's
+   dump node is then held only by off switches. In a transient Cdump holds it. The noise deck adds a
+   noiseless resistor (noisy=0) from the dump node to vctrl, 1 GOhm with the switches on and 1 TOhm
+   idle, which moves the spectra at tt by less than 1e-5. It is part of the testbench, not of cp.
+
+Ring flicker summed by node
+   The first ring estimate took the square root of each node's total flicker density against the
+   ISF. The PMOS and NMOS on a node conduct on opposite edges, where the ISF has opposite signs, so
+   their flicker cancelled in the cycle mean and the free-running flicker jitter at tt and N = 20
+   read 69 ps instead of 263 ps. Each device's flicker now adds as its own square, because the
+   devices are independent sources.
+
+Model bench over its CPU budget with the noise budget
+   With 12 kicks on a1 and 12 on outp and a 4-cycle tail, the model bench took 495 CPU s at ss_hot
+   and at ff_cold on a loaded machine, over 8 minutes. Ten kicks on a1, eight on outp and a 3-cycle
+   tail brought ss_hot to 393 CPU s. The jitter at single N moved by up to 3% with the kick set,
+   which is the estimate's sampling error.
+
+Lock runs cut to 50 cycles
+   To save CPU the lock benches were tried with 50 reference cycles after the step instead of 75.
+   At tt and N = 20 every row passed (settling margin 7 cycles), but at ff_cold and N = 10 the
+   settling margin was 2 cycles against 5, because the filter zero at R1 C1 (120 ns) leaves a slow
+   tail. The runs stay at 75 cycles.
+
+Ring gain linearity, three attempts
+   The local gain in band 64 at ff_cold strays 7.9 to 8.1% from the chord against an 8% budget,
+   because the latch supply's gain peaks in the middle of the window. Three sizes were run through
+   the ring bench on a copy of the cell. A latch supply of 16 fins always on and 100 on vctrl moves
+   the peak up the window (3.2% at ff_cold) but gives 7.5% at ss_hot and narrows the ss_hot span to
+   7.98%, under its 8% floor. Half that step, 12 and 80 fins, gives 5.6% at ff_cold, 6.1% at ss_hot
+   and 2.9% at tt, with every ring row met, but 26.0% at ss and -40 C against 28.8% now. Stacking the
+   vctrl devices does nothing (8.1%), because both sit in deep triode, where a stack acts as one
+   longer device with the same gate dependence. The 12 and 80 fin ring is not in the cell yet,
+   because every bench that holds the ring must be run again with it, and the ss and -40 C crossing
+   would still miss.

@@ -86,8 +86,10 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - Preset vctrl by bisection on the deck's own ring frequency to within 2 mV; the model runs from the
        run's own initial state; the sign is judged cycle by cycle.
      - Bench lock_tt (figure preset_offset_mv); rows model_agreement_typical, model_agreement, lock_sign;
-       runs with deliberate 1 and 3 mV presets outside CI.
-     - Rows yes; the runs with deliberate 1 and 3 mV presets not yet (listed).
+       runs with deliberate 1 and 3 mV presets outside CI (``make presets``).
+     - Yes. The runs with 1 and 3 mV presets at tt, N = 20 kept the model error at 9.0 and 8.8%
+       (7.9% without) and the sign check at 1, and at 3 mV the settling margin fell to -1 cycle;
+       the datasheet has the figures.
    * - 11
      - The typical transistor run could not settle within its CPU budget from a preset 25 mV away.
      - serious
@@ -118,7 +120,8 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - moderate
      - Budget line 1.0 ps, total 2.0 ps.
      - Model bench jitter by source.
-     - Not yet (the noise budget is not built).
+     - Yes. The filter resistor gives 0.57 to 0.62 ps over the corners at the N with the most
+       jitter, in the CI run of commit c1df1f7, under its 1.0 ps line.
    * - R1
      - The stopped-divider rule of the band search sends the search the wrong way at ss_hot: band 64
        runs near 2.1 GHz there, a 16-cycle count of about 67 against a target of 160 reads as a stopped
