@@ -208,8 +208,9 @@ Operating conditions
 Performance
 -----------
 
-Every figure in this section comes from the CI run of commit 959e353 (``make check`` on a clean clone,
-``signoff run signoff/pll.toml`` whole), unless a table says otherwise. Each table says whether its
+Every figure in this section comes from the CI run of commit c1df1f7 (``make check`` on a clean clone,
+``signoff run signoff/pll.toml`` whole), unless a table says otherwise. The circuits are those of the
+earlier CI run of commit 959e353, and every figure that both runs printed is the same in both. Each table says whether its
 figures come from schematic simulation or from the model. signoff/pending lists the rows that are not
 met or not built yet, and the last section repeats them.
 
@@ -222,7 +223,10 @@ frequency), hold the bias on from the start, close the loop with pfd_en and run 
 from a 50 ps phase error. Their decks leave out cal_counter's twelve bit stages, which hold still
 while cnt_en is low, and keep its clock gate on the half-rate net as transistors. The real-number
 loop is run in Icarus from the same initial state with the blocks measured in the same bench, and
-its phase-error trajectory is compared with the transistors'.
+its phase-error trajectory is compared with the transistors'. The loop spur is taken from vctrl's
+component at the reference over the last ten cycles through the ring's measured gain, as the pfd_cp
+bench takes it from its own ripple. What is left of the settling counts in it, so it overstates the
+steady spur.
 
 .. list-table::
    :header-rows: 1
@@ -287,12 +291,64 @@ its phase-error trajectory is compared with the transistors'.
      - 2.5 ps
      - 1.5 ps
      - 
+   * - Loop spur from vctrl over the last ten cycles, with the ring's measured gain
+     - -79.4 dBc
+     - -84.2 dBc
+     - -81.2 dBc
+     - -93.6 dBc
+     - at most -35 dBc (own row)
    * - CPU time (loaded full run)
-     - 1513 s
-     - 1387 s
-     - 1407 s
-     - 2109 s
+     - 1789 s
+     - 1680 s
+     - 1634 s
+     - 2638 s
      - 20 minutes (budget)
+
+Deliberate preset offsets
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``make presets`` runs the lock and ten-cycle benches once at tt with the preset vctrl moved 1 and
+3 mV off the value that the bench finds (signoff/presets.toml), outside CI. The figures below are
+from those runs of commit c1df1f7's benches, on the schematic. The model starts from each run's own
+offset vctrl, so its agreement holds, and the sign check holds. The offset shows in the settling,
+the drift and the loop spur.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (lock, tt, N = 20)
+     - no offset (CI)
+     - +1 mV
+     - +3 mV
+     - Limit of the row
+   * - Peak-to-peak phase error over the last ten cycles
+     - 0.13 ps
+     - 0.94 ps
+     - 1.98 ps
+     - at most 2 ps
+   * - Settling to 1 ps ends before the last ten cycles by
+     - 12 cycles
+     - 7 cycles
+     - -1 cycle (the bench fails)
+     - at least 5 cycles
+   * - Model against transistors
+     - 7.9%
+     - 9.0%
+     - 8.8%
+     - at most 20%
+   * - Loop spur from vctrl over the last ten cycles
+     - -79.4 dBc
+     - -70.5 dBc
+     - -64.3 dBc
+     - at most -35 dBc
+   * - Ten cycles from lock: pump charge of the right sign (judged cycles)
+     - 1 (9)
+     - 1 (10)
+     - 1 (10)
+     - 1
+
+The ten-cycle bench kept the right sign on every judged cycle with -1 and -3 mV offsets as well (8
+cycles judged each).
 
 .. list-table:: Ten reference cycles on transistors, started in lock at N = 20 (bench cycles)
    :header-rows: 1
@@ -318,9 +374,9 @@ its phase-error trajectory is compared with the transistors'.
      - 1.37 mW
      - at most 20 mW at tt
    * - CPU time (loaded full run)
-     - 491 s
-     - 464 s
-     - 702 s
+     - 498 s
+     - 444 s
+     - 724 s
      - 4 minutes (budget)
 
 Power is the whole supply of the analog top at 5.0 GHz in lock, the output buffer on its 20 fF load
@@ -329,9 +385,8 @@ stated at tt.
 
 .. figure:: img/lock_transient.png
 
-   Phase error per reference cycle and vctrl in the lock_tt run of the CI run of commit 816d982,
-   made by ``make plots`` (doc/plots.py) from that run's waveform. It has not been redrawn from the
-   CI run above, because matplotlib was not installed on the machine that made it.
+   Phase error per reference cycle and vctrl in the lock_tt run of the CI run of commit c1df1f7,
+   made by ``make plots`` (doc/plots.py) from that run's waveform.
 
 Loop model
 ~~~~~~~~~~
@@ -489,7 +544,7 @@ lock. In the fb-flat and ramp cases the model's PFD is held in reset, because th
 whose vctrl leaves the rails and its closed loop follows a 4% offset. The bench also runs
 ``verilator --lint-only -Wall`` and a Yosys read and synthesis with read_slang, and a reset test in
 Icarus with fb still and toggling. In the CI run it found 0 failed checks and 0 unknown outputs after
-reset, in 41.5 CPU s.
+reset, in 32.3 CPU s.
 
 Ring oscillator
 ~~~~~~~~~~~~~~~
@@ -566,8 +621,7 @@ to 0.8 points high. The overlap and inset margins are not affected.
 
    Band frequencies at the ends of the control window at tt, with the mid-window points of bands 0
    and 64 where the table has them, from the band table of the ring bench in the CI run of commit
-   816d982 (doc/plots.py). It has not been redrawn from the CI run above. The grey lines are the six
-   output frequencies.
+   c1df1f7 (doc/plots.py). The grey lines are the six output frequencies.
 
 Dividers
 ~~~~~~~~

@@ -22,9 +22,11 @@ tail source, clocked straight from the ring oscillator, so that the stack fits t
 
 ## Results
 
-The figures below are from the CI run of commit 959e353 (``bash .ci/run`` on a clean clone with an
-empty HOME, which ended SIGNOFF OPEN with every failure on the open list). doc/datasheet.rst has the
-figures of every bench at every corner.
+The figures below are from the CI run of commit c1df1f7 (``bash .ci/run`` on a clean clone with an
+empty HOME): 297 unit tests passed, the sign-off ended SIGNOFF OPEN with 34 of its 37 rows met and
+the three open ones on the open list, and all three faults were caught. doc/datasheet.rst has the
+figures of every bench at every corner, and doc/wire_double.rst the same sign-off with every wire
+load doubled.
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
@@ -37,6 +39,7 @@ figures of every bench at every corner.
 | Bandwidth over N and one-count trim errors | 10.37 to 11.68 MHz | 8 to 15 MHz | model, every corner | model from block benches |
 | Least phase margin | 62.3 deg (ff_cold) | at least 55 deg | model | model |
 | Cold-start lock, worst over N | 3.03 us | at most 10 us | model | model with the logic |
+| Integrated jitter, 10 kHz to 125 MHz, worst over N | 3.16 ps (ss_hot, N = 10); 2.39 ps at tt | at most 4 ps (stretch 3 ps, missed at ss_hot) | model | model, an estimate from simulated sensitivities and device noise |
 | Logic bench failures and unknown outputs after reset | 0 and 0 | 0 | logic | RTL in Icarus |
 | Least overlap of adjacent bands | 61.9% (ss_hot) | at least 10% | ring | schematic |
 | Least inset of any N in its best band | 39.9% (ss_hot) | at least 25% | ring | schematic |
@@ -44,15 +47,16 @@ figures of every bench at every corner.
 | Divide-by-2 duty cycle under mismatch, 20 seeds | 49.91 to 50.06% | 48 to 52% | div2_mc | schematic |
 | divn right at every ratio up to | 9.92 GHz (ss_hot) | at least 2.5 GHz | divn | schematic |
 | Reference spur, worst code | -58.4 dBc (ff_cold) | at most -35 dBc | pfd_cp | schematic, with the ring's measured gain |
+| Reference spur in the closed loop, from vctrl over the last ten cycles | -79.4 dBc (lock_tt, tt) | at most -35 dBc (own row) | lock_tt, lock | schematic |
 | vctrl movement after preset is released | 0.69 mV (ff_cold) | at most 1 mV | pfd_cp | schematic |
 | Static phase error, untrimmed | 7.8 ps (ss_hot) | at most 10 ps (stretch) | pfd_cp | schematic |
-| Jitter; flow slack and routing | not built yet | | | |
+| Flow slack and routing | not built yet | | | |
 
 ## Running it
 
 You need ngspice 45 with its OSDI support, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13
-(`iverilog -g2012`), Verilator 5, Yosys with read_slang built in, Python 3 with NumPy and pytest, GNU
-make, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+(`iverilog -g2012`), Verilator 5, Yosys with read_slang built in, Python 3 with NumPy and pytest
+(and matplotlib for `make plots`), GNU make, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the open list in signoff/pending.
 
 Run the whole transistor loop at the typical corner and show its result:
@@ -69,28 +73,30 @@ While you work on one block, run its bench at one corner, for example:
 
 ## CI schedule
 
-The whole sign-off (``signoff run signoff/pll.toml``) took 3112 s of wall time on 8 cores in the CI
-run of commit 959e353, faults included (305 s of wall time for the three faults). The CPU time that
-each bench printed in that run, with every bench running in parallel on a loaded machine:
+The CI run of commit c1df1f7 took 72.5 minutes of wall time on 8 cores (4336 s for the whole
+sign-off, 700 s of it for the three faults). During its last 30 minutes a second sign-off (the
+doubled wire loads, on 4 cores) ran on the same machine, which lengthened the lock runs. The CPU time
+that each bench printed in that run, with every bench running in parallel:
 
 | Bench | tt | ss_hot | ff_cold | Budget a corner |
 |---|---|---|---|---|
-| ring | 340 s | 413 s | 421 s | 8 min |
-| div2 (four runs a corner) | 90 to 97 s a run | 83 to 94 s a run | 69 to 111 s a run | 1.5 min a run |
-| div2_mc | 170 s | 179 s | 217 s | 3 min |
-| divn | 314 s | 409 s | 386 s | 3 min |
-| pfd_cp | 120 s | 110 s | 139 s | 3 min |
-| model | 203 s | 222 s | 212 s | 5 min |
-| lock_tt | 1513 s | | | 20 min |
-| lock | 1387 s | 1407 s | 2109 s | 20 min |
-| cycles | 491 s | 464 s | 702 s | 4 min |
-| logic | 42 s | | | 5 min |
+| ring | 366 s | 401 s | 422 s | 8 min |
+| div2 (four runs a corner) | 85 to 88 s a run | 86 to 93 s a run | 89 to 130 s a run | 1.5 min a run |
+| div2_mc | 168 s | 181 s | 197 s | 3 min |
+| divn | 288 s | 349 s | 340 s | 3 min |
+| pfd_cp | 107 s | 99 s (239 s at -40 C) | 120 s | 3 min |
+| model, noise budget included | 340 s | 357 s | 356 s | 8 min |
+| lock_tt | 1789 s | | | 20 min |
+| lock | 1680 s | 1634 s | 2638 s | 20 min |
+| cycles | 498 s | 444 s | 724 s | 4 min |
+| logic | 32 s | | | 5 min |
 
-The benches' CPU times add up to 13052 s (218 minutes) in this loaded run, over the 180-minute
-budget, and the fault runs come on top. A bench run alone takes less, but the sum of the benches run
-alone has not been measured. On a 2-core machine this CI would take well over 120 minutes, so the
-miss is listed in signoff/pending (budget_ci_cpu), with the lock, cycles and divn benches over their
-own budgets.
+The benches printed 14907 CPU s and the fault runs 1585 s (the pump-trim fault reruns the model bench
+at every corner, 1088 s), 16493 s (275 minutes) in all, against the 180-minute budget. On a 2-core
+machine that is at least 137 minutes, over CI's 120-minute limit. The lock benches (7741 s) are the
+largest share. Cutting them to 50 reference cycles was tried and fails the settling check at ff_cold
+(doc/design_notes.rst), so the miss is listed in signoff/pending (budget_ci_cpu), with the lock,
+cycles and divn benches over their own budgets.
 
 ## Files
 
