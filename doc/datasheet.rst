@@ -814,10 +814,20 @@ Each block's shortest bench was also run once at the crossings that the specific
 (slow and cold, fast and hot at low supply, passives against transistors). doc/crossings.rst has the
 figures and the commands that made them.
 
+Margins
+-------
+
+The table below gives every row of the sign-off with its limit, its figure at the place of least
+margin and that margin, at nominal wire loads (the CI run of commit c1df1f7) and with every wire load
+doubled (the wire-double run of the same commit). doc/wire_double.rst has every corner and the
+commands. The jitter, bandwidth, phase margin and lock time rows come from the model, the logic rows
+from the RTL, and the others from the schematic. Stretch rows (jitter_stretch and
+static_phase_stretch) are printed whether met or not.
+
+.. include:: margins_table.rst
+
 Not yet characterised
 ---------------------
 
-The jitter row comes from the noise budget, which is not built yet. The logic has not been through
-the OpenROAD flow, so its slack and routing rows are open. The sign-off with every wire load doubled
-has not been run, so this datasheet does not yet say how each margin moves with the wire load.
-signoff/pending lists each of these, with the budgets of the plan that are missed.
+The logic has not been through the OpenROAD flow, so its slack and routing rows are open.
+signoff/pending lists them, with the budgets of the plan that are missed.

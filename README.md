@@ -71,6 +71,11 @@ While you work on one block, run its bench at one corner, for example:
 
     make bench BENCH=div2 CORNER=ss_hot
 
+Sweeps that take longer than CI allows are make targets whose results are recorded in doc/:
+`make wire-double` (the whole sign-off with every wire load doubled, doc/wire_double.rst),
+`make crossings` (doc/crossings.rst) and `make presets` (the lock runs with deliberate preset
+offsets). `make margins` and `make plots` redraw the datasheet's tables and plots from those runs.
+
 ## CI schedule
 
 The CI run of commit c1df1f7 took 72.5 minutes of wall time on 8 cores (4336 s for the whole
