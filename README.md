@@ -23,7 +23,7 @@ tail source, clocked straight from the ring oscillator, so that the stack fits t
 ## Results
 
 The figures below are from the CI run of commit c1df1f7 (``bash .ci/run`` on a clean clone with an
-empty HOME): 297 unit tests passed, the sign-off ended SIGNOFF OPEN with 34 of its 37 rows met and
+empty HOME): 296 unit tests passed, the sign-off ended SIGNOFF OPEN with 34 of its 37 rows met and
 the three open ones on the open list, and all three faults were caught. doc/datasheet.rst has the
 figures of every bench at every corner, and doc/wire_double.rst the same sign-off with every wire
 load doubled.
