@@ -26,7 +26,9 @@ The figures below are from the CI run of commit c1df1f7 (``bash .ci/run`` on a c
 empty HOME): 296 unit tests passed, the sign-off ended SIGNOFF OPEN with 34 of its 37 rows met and
 the three open ones on the open list, and all three faults were caught. doc/datasheet.rst has the
 figures of every bench at every corner, and doc/wire_double.rst the same sign-off with every wire
-load doubled.
+load doubled. A second CI run, of commit 7e96848 (documents and the open list changed since c1df1f7),
+also exited 0 and printed every row's figure exactly as the run of c1df1f7 did, with the sign-off
+taking 65.5 minutes of wall time on an otherwise idle machine.
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
@@ -98,7 +100,8 @@ that each bench printed in that run, with every bench running in parallel:
 
 The benches printed 14907 CPU s and the fault runs 1585 s (the pump-trim fault reruns the model bench
 at every corner, 1088 s), 16493 s (275 minutes) in all, against the 180-minute budget. On a 2-core
-machine that is at least 137 minutes, over CI's 120-minute limit. The lock benches (7741 s) are the
+machine that is at least 137 minutes, over CI's 120-minute limit. The benches' CPU times run alone,
+one at a time, have not been measured, so whether their sum is within 200 minutes is not known. The lock benches (7741 s) are the
 largest share. Cutting them to 50 reference cycles was tried and fails the settling check at ff_cold
 (doc/design_notes.rst), so the miss is listed in signoff/pending (budget_ci_cpu), with the lock,
 cycles and divn benches over their own budgets.
