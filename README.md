@@ -27,8 +27,8 @@ empty HOME): 296 unit tests passed, the sign-off ended SIGNOFF OPEN with 34 of i
 the three open ones on the open list, and all three faults were caught. doc/datasheet.rst has the
 figures of every bench at every corner, and doc/wire_double.rst the same sign-off with every wire
 load doubled. A second CI run, of commit 7e96848 (documents and the open list changed since c1df1f7),
-also exited 0 and printed every row's figure exactly as the run of c1df1f7 did, with the sign-off
-taking 65.5 minutes of wall time on an otherwise idle machine.
+also exited 0 and printed every row's figure exactly as the run of c1df1f7 did, with
+the whole CI taking 65.5 minutes of wall time on an otherwise idle machine.
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
