@@ -12,20 +12,16 @@ import measure
 import spice
 from measure import MeasureError
 
-# Ring run that gives the clock its shape
+# Ring run that gives the clock its shape, whose stop time is that of decks/div2_ring.sp
 # band 24 runs near 4.4 GHz at tt, inside the sweep
 RING_BAND = 24
-RING_CONTROL_SHARE = 0.5
 RING_STOP_S = 3e-9
-RING_STEP_S = 1e-12
 RING_CYCLES_CHECKED = 3
 RING_PERIOD_SPREAD = 0.02
 SHAPE_POINTS = 200
 # Keep a PWL point only where leaving it out moves the wave by more than this,
 # because every point is a breakpoint that costs the transient several steps.
 SHAPE_TOLERANCE_V = 0.005
-# fins of the ring's output inverter, whose resistance at half swing sets the clock's source
-RING_OUTPUT_FINS = 12
 
 # Clock sweep and run lengths
 SWEEP_GHZ = (2.0, 5.5)
@@ -212,58 +208,14 @@ def edge_of_range(check, inside, outside, tolerance):
     return frequency
 
 
-def ring_cell_includes(netlist_path):
-    """Include line for the ring cell when the bench's own netlist lacks it."""
+def ring_cells(netlist_path):
+    """The ring cell's file, for corner.sp, when the bench's own netlist lacks it."""
+    if not netlist_path or not pathlib.Path(netlist_path).is_file():
+        raise spice.SimulationError("SIGNOFF_NETLIST does not name a file")
     text = pathlib.Path(netlist_path).read_text()
     if re.search(r"(?im)^\s*\.subckt\s+ring_vco\b", text):
-        return ""
-    return f".include {spice.ROOT / 'cells' / 'ring_vco.sp'}"
-
-
-def ring_deck(netlist_includes, ring_include, vdd, output):
-    """The ring in one band at mid window, loaded as on the analog top."""
-    bits = "\n".join(f"vband{bit} band{bit} 0 {{{(RING_BAND >> bit) & 1}*vdd}}"
-                     for bit in range(6, -1, -1))
-    return f"""* Ring at band {RING_BAND}
-{netlist_includes}
-{ring_include}
-
-vdd vdd 0 {{vdd}}
-vctrl vctrl 0 {{{RING_CONTROL_SHARE}*vdd}}
-{bits}
-xring vctrl band6 band5 band4 band3 band2 band1 band0 outp outn vdd 0 ring_vco
-
-* output buffer with its load, and its dummy
-xbuffer outp clk_adc vdd 0 out_buffer
-xdummy outn clk_dummy vdd 0 out_buffer
-cload clk_adc 0 {{20f*cscale}}
-
-* divider and converter
-xdiv outp outn qp qn vdd 0 div2_cml
-xlevel qp qn half vdd 0 cml2cmos
-{next_stage("half", "vdd")}
-
-* wire load
-cw_outp outp 0 {{cwire}}
-cw_outn outn 0 {{cwire}}
-cw_adc clk_adc 0 {{cwire}}
-cw_dummy clk_dummy 0 {{cwire}}
-cw_qp qp 0 {{cwire}}
-cw_qn qn 0 {{cwire}}
-cw_half half 0 {{cwire}}
-
-.ic v(outp)=0 v(outn)={vdd:.6g}
-.options method=trap
-.tran {RING_STEP_S:.6g} {RING_STOP_S:.6g} 0 {RING_STEP_S:.6g}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {output} v(outp) v(outn)
-echo RUN_COMPLETE
-.endc
-.end
-"""
+        return ()
+    return ("cells/ring_vco.sp",)
 
 
 def ring_shape(time, plus, minus, vdd, points=SHAPE_POINTS):
@@ -346,35 +298,12 @@ def shaped_pwl(periods, phases, values):
     return "\n+ ".join(lines)
 
 
-def clock_sources(periods, shapes, source_ohms):
-    """Both ring outputs replayed over the given periods, through the ring's source resistance."""
+def clock_sources(deck, periods, shapes):
+    """Both ring outputs replayed over the given periods in place of the deck's pulses."""
     plus, minus = shapes
-    return (f"vclkp sp 0 pwl(\n+ {shaped_pwl(periods, *plus)})\n"
-            f"vclkn sn 0 pwl(\n+ {shaped_pwl(periods, *minus)})\n"
-            f"rclkp sp clkp {source_ohms:.6g}\n"
-            f"rclkn sn clkn {source_ohms:.6g}\n")
-
-
-def output_stage_deck(netlist_includes):
-    """Operating point of the ring's output inverter devices, each on and at half swing."""
-    return f"""* Ring output stage at half swing
-{netlist_includes}
-
-vdd vdd 0 {{vdd}}
-vhalfn dn 0 {{vdd/2}}
-vhalfp dp 0 {{vdd/2}}
-Nn dn vdd 0 0 nmos_lvt nfin={RING_OUTPUT_FINS}
-Np dp 0 vdd vdd pmos_lvt nfin={RING_OUTPUT_FINS}
-
-.control
-op
-let r_pull_down = v(dn) / (-i(vhalfn))
-let r_pull_up = (v(vdd) - v(dp)) / i(vhalfp)
-print r_pull_down r_pull_up
-echo RUN_COMPLETE
-.endc
-.end
-"""
+    deck.replace("vclkp", f"vclkp sp 0 pwl(\n+ {shaped_pwl(periods, *plus)})")
+    deck.replace("vclkn", f"vclkn sn 0 pwl(\n+ {shaped_pwl(periods, *minus)})")
+    return deck
 
 
 def source_resistance(values):
@@ -385,85 +314,12 @@ def source_resistance(values):
     return 0.5 * (down + up)
 
 
-def next_stage(node, supply):
-    """Clock pins of divn and cal_counter on the converter output."""
-    return f"""Nloadp1 load1 {node} {supply} {supply} pmos_lvt nfin=4
-Nloadn1 load1 {node} 0 0 nmos_lvt nfin=4
-Nloadp2 load2 {node} {supply} {supply} pmos_lvt nfin=4
-Nloadn2 load2 {node} 0 0 nmos_lvt nfin=4
-cpins {node} 0 3f
-cload1 load1 0 1f
-cload2 load2 0 1f"""
-
-
-def bench_circuit(netlist_includes, clocks):
-    """Divider, converter and the converter's load, with one supply each.
-
-    The clock replays the ring's loaded outputs, so the ring's own output
-    buffers are left out here.
-    """
-    return f"""{netlist_includes}
-
-* clock drive
-{clocks}
-* device under test
-vdiv vdiv 0 {{vdd}}
-xdiv clkp clkn qp qn vdiv 0 div2_cml
-vlevel vlevel 0 {{vdd}}
-xlevel qp qn out vlevel 0 cml2cmos
-
-* divn and cal_counter clock pins
-vload vload 0 {{vdd}}
-{next_stage("out", "vload")}
-
-* wire load
-cw_clkp clkp 0 {{cwire}}
-cw_clkn clkn 0 {{cwire}}
-cw_qp qp 0 {{cwire}}
-cw_qn qn 0 {{cwire}}
-cw_out out 0 {{cwire}}
-"""
-
-
-def balance_deck(netlist_includes, clkp_high):
+def balance_deck(clkp_high):
     """Operating point with the clock held, one latch holding at its balance point.
 
     The converter is left out because it is capacitor coupled and draws nothing at DC.
     """
-    levels = ("{vdd}", "0") if clkp_high else ("0", "{vdd}")
-    # hold and sample devices on the drain node of the holding latch
-    if clkp_high:
-        hold, sample, plus, minus = "nsh1", "nss1", "qp", "qn"
-    else:
-        hold, sample, plus, minus = "nmh1", "nms1", "xdiv.mp", "xdiv.mn"
-    return f"""* Divide-by-2 latch at balance
-{netlist_includes}
-
-* clock held
-vclkp clkp 0 {levels[0]}
-vclkn clkn 0 {levels[1]}
-
-* device under test
-vdiv vdiv 0 {{vdd}}
-xdiv clkp clkn qp qn vdiv 0 div2_cml
-cw_qp qp 0 {{cwire}}
-cw_qn qn 0 {{cwire}}
-
-.control
-op
-let gm_hold = @n.xdiv.{hold}[gm]
-let gds_hold = @n.xdiv.{hold}[gds]
-let gds_sample = @n.xdiv.{sample}[gds]
-let ids_node = @n.xdiv.{hold}[ids] + @n.xdiv.{sample}[ids]
-let v_plus = v({plus})
-let v_minus = v({minus})
-let v_supply = v(vdiv)
-let v_out = v(qp)
-print gm_hold gds_hold gds_sample ids_node v_plus v_minus v_supply v_out
-echo RUN_COMPLETE
-.endc
-.end
-"""
+    return spice.Deck("div2_balance_slave" if clkp_high else "div2_balance_master")
 
 
 def latch_gain(values):
@@ -478,33 +334,22 @@ def latch_gain(values):
     return values["gm_hold"] / conductance
 
 
-def clock_deck(netlist_includes, periods, shapes, source_ohms, title, output, start_level,
-               longest_step):
+def clock_deck(periods, shapes, source_ohms, output, start_level, longest_step):
     """Transient over the given input periods from a DC start with a kick on qp and qn."""
     stop = float(np.sum(periods))
     step = min(float(np.min(periods)) / STEPS_PER_CYCLE, longest_step)
-    return f"""* Divide-by-2, {title}
-{bench_circuit(netlist_includes, clock_sources(periods, shapes, source_ohms))}
-* start the slave holding a small imbalance
-.ic v(qp)={start_level + KICK_V:.10g} v(qn)={start_level - KICK_V:.10g}
-.options method=trap
-.tran {step:.10g} {stop:.10g} 0 {step:.10g}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {output} v(clkp) v(clkn) v(qp) v(qn) v(out) i(vdiv) i(vlevel)
-echo RUN_COMPLETE
-.endc
-.end
-"""
+    deck = clock_sources(spice.Deck("div2_clock"), periods, shapes)
+    deck.param(source_ohms=f"{source_ohms:.6g}", qp_start=f"{start_level + KICK_V:.10g}",
+               qn_start=f"{start_level - KICK_V:.10g}", tstep=step, tstop=stop)
+    return deck.replace("wrdata", f"wrdata {output} v(clkp) v(clkn) v(qp) v(qn) v(out) "
+                                  "i(vdiv) i(vlevel)")
 
 
-def measure_ring(folder, netlist_includes, ring_include, vdd):
+def measure_ring(folder, vdd):
     """Ring shapes, frequency and output resistance at this corner."""
-    log = spice.run(output_stage_deck(netlist_includes), folder, "output_stage")
+    log = spice.Deck("div2_output_stage").run(folder, "output_stage")
     source_ohms = source_resistance(spice.read_figures(log, ["r_pull_down", "r_pull_up"]))
-    spice.run(ring_deck(netlist_includes, ring_include, vdd, "ring.txt"), folder, "ring")
+    spice.Deck("div2_ring").run(folder, "ring")
     table = spice.read_table(folder / "ring.txt", RING_STOP_S)
     plus, minus, frequency = ring_shape(table["time"], table["v(outp)"], table["v(outn)"], vdd)
     spice.progress(f"  ring band {RING_BAND}: {frequency / 1e9:.3f} GHz, outputs "
@@ -518,13 +363,11 @@ def measure_ring(folder, netlist_includes, ring_include, vdd):
 class Bench:
     """Runs of one corner with the ring-shaped clock, memoised by input frequency."""
 
-    def __init__(self, folder, netlist_includes, ring, vdd, start_level, prefix="",
-                 long_settle=LONG_SETTLE_CYCLES, long_count=LONG_COUNT_CYCLES):
+    def __init__(self, folder, ring, vdd, start_level, long_settle=LONG_SETTLE_CYCLES,
+                 long_count=LONG_COUNT_CYCLES):
         self.folder = folder
-        self.prefix = prefix
         self.long_settle = long_settle
         self.long_count = long_count
-        self.includes = netlist_includes
         self.shapes = ring["shapes"]
         self.source_ohms = ring["source_ohms"]
         self.vdd = vdd
@@ -535,10 +378,10 @@ class Bench:
         """Run one deck over the given input periods and read its waveforms."""
         output = f"{name}.txt"
         for attempt, longest_step in enumerate(STEPS_TRIED_S):
-            deck = clock_deck(self.includes, periods, self.shapes, self.source_ohms, title,
-                              output, self.start_level, longest_step)
+            deck = clock_deck(periods, self.shapes, self.source_ohms, output, self.start_level,
+                              longest_step)
             try:
-                spice.run(deck, self.folder, name)
+                deck.run(self.folder, name)
                 break
             except spice.SimulationError:
                 # A Newton step of the BSIM-CMG model can go to NaN on a long time step,
@@ -571,7 +414,7 @@ class Bench:
             settle, count = LOW_SETTLE_CYCLES, LOW_COUNT_CYCLES
         else:
             settle, count = SETTLE_CYCLES, COUNT_CYCLES
-        name = f"{self.prefix}clock_{frequency:.4f}ghz" + ("_long" if long else "")
+        name = f"clock_{frequency:.4f}ghz" + ("_long" if long else "")
         periods = np.full(settle + count, 1e-9 / frequency)
         result = self.simulate(periods, name, f"{frequency:.4g} GHz")
         result["start"] = settle * periods[0]
@@ -591,7 +434,7 @@ class Bench:
         """One run from low to high GHz; returns the wrong periods' input frequencies in GHz
         and the least swing of an output period."""
         periods = sweep_periods(low, high)
-        result = self.simulate(periods, f"{self.prefix}sweep", f"sweep {low:g} to {high:g} GHz")
+        result = self.simulate(periods, "sweep", f"sweep {low:g} to {high:g} GHz")
         start = SWEEP_SETTLE_CYCLES * periods[0]
         wrong = wrong_periods(result["clock_edges"], result["output_edges"], start,
                               result["stop"])
@@ -616,7 +459,7 @@ def duty_figures(result, vdd):
 
 def main():
     folder = spice.workdir()
-    netlist_includes = spice.corner_includes()
+    spice.write_corner(folder, *ring_cells(os.environ.get("SIGNOFF_NETLIST")))
     vdd = spice.corner_value("vdd")
     spice.progress(f"div2: corner {spice.corner_value('rscale')} rscale, "
                    f"{spice.corner_value('temp')} C, vdd {vdd} V")
@@ -626,7 +469,7 @@ def main():
     levels = {}
     for clkp_high in (True, False):
         name = "balance_slave" if clkp_high else "balance_master"
-        log = spice.run(balance_deck(netlist_includes, clkp_high), folder, name)
+        log = balance_deck(clkp_high).run(folder, name)
         values = spice.read_figures(log, ["gm_hold", "gds_hold", "gds_sample", "ids_node",
                                           "v_plus", "v_minus", "v_supply", "v_out"])
         gains.append(latch_gain(values))
@@ -634,9 +477,8 @@ def main():
         spice.progress(f"  {name}: gm R {gains[-1]:.2f}")
 
     # take the clock's shape from the ring at this corner
-    ring_include = ring_cell_includes(os.environ["SIGNOFF_NETLIST"])
-    ring = measure_ring(folder, netlist_includes, ring_include, vdd)
-    bench = Bench(folder, netlist_includes, ring, vdd, levels[True])
+    ring = measure_ring(folder, vdd)
+    bench = Bench(folder, ring, vdd, levels[True])
 
     # sweep the required range in one run
     low, high = SWEEP_GHZ

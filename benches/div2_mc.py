@@ -4,6 +4,7 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import sys
 
 import numpy as np
@@ -61,6 +62,17 @@ def with_mismatch(netlist, cells, sigma_1fin, seed):
     return "\n".join(lines) + "\n"
 
 
+def seed_folder(folder, header, cells, seed):
+    """Run folder of one seed, whose corner.sp includes the seeded cells in place of the bench's."""
+    path = folder / f"seed{seed:02d}"
+    path.mkdir(exist_ok=True)
+    # ngspice reads .spiceinit from its working folder, so each seed folder needs its own copy
+    shutil.copy(folder / ".spiceinit", path / ".spiceinit")
+    (path / spice.CORNER_FILE).write_text(
+        f"* corner and cells of seed {seed}\n.include {header}\n.include {cells}\n")
+    return path
+
+
 def extremes(values):
     """Least and greatest of a list of figures."""
     values = np.asarray(values, dtype=float)
@@ -75,26 +87,24 @@ def main():
     sigma = spice.corner_value("vt_sigma_1fin")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    nominal_includes = spice.corner_includes()
+    spice.write_corner(folder, *div2.ring_cells(netlist_path))
     netlist = pathlib.Path(netlist_path).read_text()
     spice.progress(f"div2_mc: {len(SEEDS)} seeds, sigma {sigma * 1e3:g} mV for one fin")
 
     # find the start level on the matched divider
-    log = spice.run(div2.balance_deck(nominal_includes, True), folder, "balance")
+    log = div2.balance_deck(True).run(folder, "balance")
     start_level = spice.read_figures(log, ["v_out"])["v_out"]
 
     # take the clock's shape from the matched ring at this corner
-    ring = div2.measure_ring(folder, nominal_includes, div2.ring_cell_includes(netlist_path),
-                             vdd)
+    ring = div2.measure_ring(folder, vdd)
 
     # run every seed at both frequencies
     divider_duties = []
     level_duties = []
     for seed in SEEDS:
-        copy = folder / f"cells_seed{seed:02d}.spice"
+        copy = (folder / f"cells_seed{seed:02d}.spice").resolve()
         copy.write_text(with_mismatch(netlist, MISMATCH_CELLS, sigma, seed))
-        includes = f".include {header}\n.include {copy}"
-        bench = div2.Bench(folder, includes, ring, vdd, start_level, prefix=f"seed{seed:02d}_",
+        bench = div2.Bench(seed_folder(folder, header, copy, seed), ring, vdd, start_level,
                            long_settle=SETTLE_CYCLES, long_count=COUNT_CYCLES)
         for frequency in FREQUENCIES_GHZ:
             result = bench.run(frequency, long=True)

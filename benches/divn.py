@@ -12,11 +12,9 @@ RATIOS = (5, 6, 7, 8, 9, 10)
 NOMINAL_HZ = 2.5e9
 REFERENCE_PERIOD = 4e-9
 
-# sources and loads
+# sources and time steps
 EDGE_SHARE = 0.15
 LOGIC_EDGE = 20e-12
-SOURCE_OHMS = 1000
-FB_LOAD = 1e-15
 STEPS_PER_PERIOD = 50
 LONGEST_STEP = 5e-12
 STEP_RETRIES = (1.0, 0.5, 0.25)
@@ -306,68 +304,38 @@ def bisect_pass(passes, low, high, tolerance):
 
 # Decks
 
-def clock_source(frequency):
-    """Pulse source with 15% edges through an inverter pair, onto node clk."""
+def clocked_deck(name, frequency, step, stop, output, vectors):
+    """A deck of decks/ with its clock, run length and output file set."""
     period = 1 / frequency
     edge = EDGE_SHARE * period
-    return "\n".join([
-        f"Vclk clk_src 0 pulse(0 {{vdd}} {period:.6g} {edge:.6g} {edge:.6g} "
-        f"{period / 2 - edge:.6g} {period:.6g})",
-        "Ndrv1_p clk_mid clk_src vdd vdd pmos_lvt nfin=2",
-        "Ndrv1_n clk_mid clk_src 0 0 nmos_lvt nfin=2",
-        "Ndrv2_p clk clk_mid vdd vdd pmos_lvt nfin=2",
-        "Ndrv2_n clk clk_mid 0 0 nmos_lvt nfin=2",
-        "Cw_clk_mid clk_mid 0 {cwire}",
-        "Cw_clk clk 0 {cwire}",
-    ])
+    deck = spice.Deck(name)
+    deck.param(clk_period=f"{period:.6g}", clk_edge=f"{edge:.6g}",
+               clk_width=f"{period / 2 - edge:.6g}", tstep=f"{step:.6g}", tstop=f"{stop:.6g}")
+    return deck.replace("wrdata", f"wrdata {output} {' '.join(vectors)}")
 
 
-def logic_source(node, points):
-    return f"V{node} {node}_src 0 pwl({points})\nR{node} {node}_src {node} {SOURCE_OHMS}"
-
-
-def transient(step, stop, output, vectors):
-    return "\n".join([
-        ".options method=trap",
-        f".tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {output} {' '.join(vectors)}",
-        "echo RUN_COMPLETE",
-        ".endc",
-        ".end",
-    ])
+def logic_source(deck, node, points):
+    """Set the PWL schedule of a logic source of the deck."""
+    return deck.replace(f"V{node}", f"V{node} {node}_src 0 pwl({points})")
 
 
 def divider_deck(frequency, schedule, stop, vdd, step, output):
-    lines = ["* Divider bench", spice.corner_includes(),
-             "Vdd vdd 0 {vdd}", "Vdut vdd_dut 0 {vdd}", clock_source(frequency)]
+    deck = clocked_deck("divn_divider", frequency, step, stop, output,
+                        ["v(clk)", "v(fb)", "i(Vdut)"])
     for bit in range(3, -1, -1):
-        lines.append(logic_source(f"m{bit}", schedule.pwl("m", vdd, bit)))
-    lines += [logic_source("preset", schedule.pwl("preset", vdd)),
-              "Xdut clk m3 m2 m1 m0 preset fb vdd_dut 0 divn",
-              f"Cfb fb 0 {FB_LOAD:g}",
-              "Cw_fb fb 0 {cwire}",
-              transient(step, stop, output, ["v(clk)", "v(fb)", "i(Vdut)"])]
-    return "\n".join(lines) + "\n"
+        logic_source(deck, f"m{bit}", schedule.pwl("m", vdd, bit))
+    return logic_source(deck, "preset", schedule.pwl("preset", vdd))
 
 
 def counter_deck(frequency, enable, clear, stop, vdd, step, output):
     """Counter deck; enable is the (on, off) times of cnt_en, clear the end of clear."""
     bits = [f"count{bit}" for bit in range(COUNT_BITS - 1, -1, -1)]
     on, off = enable
-    lines = ["* Counter bench", spice.corner_includes(),
-             "Vdd vdd 0 {vdd}", "Vdut vdd_dut 0 {vdd}", clock_source(frequency),
-             logic_source("cnt_en", f"0 0 {on:.6g} 0 {on + LOGIC_EDGE:.6g} {vdd} "
-                          f"{off:.6g} {vdd} {off + LOGIC_EDGE:.6g} 0"),
-             logic_source("clear", f"0 {vdd} {clear:.6g} {vdd} {clear + LOGIC_EDGE:.6g} 0"),
-             f"Xdut clk cnt_en clear {' '.join(bits)} vdd_dut 0 cal_counter"]
-    lines += [f"Cw_{bit} {bit} 0 {{cwire}}" for bit in bits]
     vectors = ["v(clk)", "v(cnt_en)", "i(Vdut)"] + [f"v({bit})" for bit in bits]
-    lines.append(transient(step, stop, output, vectors))
-    return "\n".join(lines) + "\n"
+    deck = clocked_deck("divn_counter", frequency, step, stop, output, vectors)
+    logic_source(deck, "cnt_en", f"0 0 {on:.6g} 0 {on + LOGIC_EDGE:.6g} {vdd} "
+                 f"{off:.6g} {vdd} {off + LOGIC_EDGE:.6g} 0")
+    return logic_source(deck, "clear", f"0 {vdd} {clear:.6g} {vdd} {clear + LOGIC_EDGE:.6g} 0")
 
 
 # Runs
@@ -375,11 +343,12 @@ def counter_deck(frequency, enable, clear, stop, vdd, step, output):
 class Bench:
     def __init__(self):
         self.folder = spice.workdir()
+        spice.write_corner(self.folder)
         self.vdd = spice.corner_value("vdd")
         self.runs = 0
 
     def simulate(self, build, name, frequency, stop):
-        """Run the deck that build(step, output) makes and read its waveforms.
+        """Run the deck that build(step, output) sets and read its waveforms.
 
         The step is held to 5 ps at most, because with longer steps ngspice can meet
         a NaN in the BSIM-CMG model and stop with 'Timestep too small'. A run that
@@ -390,7 +359,7 @@ class Bench:
             run_name = f"{name}_{self.runs:02d}" + (f"_retry{retry}" if retry else "")
             step = share * min(1 / frequency / STEPS_PER_PERIOD, LONGEST_STEP)
             try:
-                spice.run(build(step, f"{run_name}.dat"), self.folder, run_name)
+                build(step, f"{run_name}.dat").run(self.folder, run_name)
             except spice.SimulationError:
                 log = self.folder / f"{run_name}.log"
                 if retry + 1 < len(STEP_RETRIES) and log.is_file() \

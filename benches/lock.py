@@ -50,6 +50,14 @@ OPEN_SETTLE = 16e-9
 # the counter's bit stages, named as in cells/cal_counter.sp
 STAGE_NET = re.compile(r"^(master|slave|count)\d+(_b|_fb)?$", re.IGNORECASE)
 
+# Decks in benches/decks. The values a run sets are written into them as numbers, not as
+# {param}s, because numparam's substitution can move a value by one ulp and the long
+# transients then drift from the numbers that the figures were signed off with.
+RING_DECK = "lock_ring"
+CORE_DECK = "lock_core"
+BIAS_DECK = "lock_bias"
+PUMP_DECK = "lock_pump"
+
 
 def band_bits(code):
     """Logic levels of band6..band0 for a band code."""
@@ -283,6 +291,28 @@ def core_without_stages(core_text):
     return "\n".join(text), new_ports
 
 
+def reduced_core():
+    """cal_counter_gate and pll_core_lock from the cells, with the numbers of counter transistors
+    kept and left out."""
+    counter, kept, dropped = gated_counter((spice.ROOT / "cells/cal_counter.sp").read_text())
+    core, _ = core_without_stages((spice.ROOT / "cells/pll_core.sp").read_text())
+    return f"{counter}\n\n{core}\n", kept, dropped
+
+
+def check_core_deck(core, deck=CORE_DECK, directory=spice.DECKS):
+    """Stop unless the core deck holds exactly this reduced core."""
+    lines = _logical_lines((directory / f"{deck}.sp").read_text())
+    lowered = [line.lower() for line in lines]
+    starts = [index for index, line in enumerate(lowered)
+              if line.startswith(".subckt cal_counter_gate ")]
+    ends = [index for index, line in enumerate(lowered) if line == ".ends pll_core_lock"]
+    if (len(starts) != 1 or len(ends) != 1
+            or lines[starts[0]:ends[0] + 1] != _logical_lines(core)):
+        raise spice.SimulationError(
+            f"{deck}.sp does not hold the pll_core_lock of cells/pll_core.sp and "
+            "cells/cal_counter.sp; copy in the output of python3 benches/lock.py --core-netlist")
+
+
 class Loop:
     """Decks of one corner: the loaded ring alone, the whole core, and the pump."""
 
@@ -295,17 +325,13 @@ class Loop:
         self.rscale = spice.corner_value("rscale")
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.step = STEP_CAP.get(self.corner, DEFAULT_STEP)
-        self.header = spice.corner_includes()
         self.runs = 0
         self.start_state = ""
+        spice.write_corner(folder)
 
-        # core with the counter's clock gate only
-        counter, self.gate_devices, self.stage_devices = gated_counter(
-            (spice.ROOT / "cells/cal_counter.sp").read_text())
-        core, self.core_ports = core_without_stages((spice.ROOT / "cells/pll_core.sp").read_text())
-        path = folder / "pll_core_lock.sp"
-        path.write_text(f"* PLL core without the counter's bit stages\n{counter}\n\n{core}\n")
-        self.core = f".include {path}"
+        # core with the counter's clock gate only, as the core deck holds it
+        core, self.gate_devices, self.stage_devices = reduced_core()
+        check_core_deck(core)
 
     def m_bits(self):
         return [(self.ratio // 2 >> bit) & 1 for bit in range(3, -1, -1)]
@@ -354,45 +380,17 @@ class Loop:
                 points.append(f"{start:.6g} {before:.6g} {start + edge:.6g} {after:.6g}")
             return f"pwl({' '.join(points)})"
 
+        # step vctrl and the band bits through the settings
+        deck = spice.Deck(RING_DECK)
+        deck.replace("vctrl", f"vctrl vctrl 0 {pwl([vctrl for _, vctrl in settings])}")
         bits = [band_bits(band) for band, _ in settings]
-        band_sources = "\n".join(
-            f"v_band{6 - index} band{6 - index} 0 {pwl([code[index] * self.vdd for code in bits])}"
-            for index in range(7))
-        vctrl_source = f"vctrl vctrl 0 {pwl([vctrl for _, vctrl in settings])}"
-        # divn is left out: it sits behind the level converter, and the core run's Newton step
-        # takes up what it moves (under 0.2 mV at every corner). The run starts from zero
-        # because the operating point fails at ss_hot and ff_cold.
-        deck = f"""* loaded ring
-{self.header}
-vdd vdd 0 {{vdd}}
-{vctrl_source}
-{band_sources}
-xring vctrl band6 band5 band4 band3 band2 band1 band0 outp outn vdd 0 ring_vco
-xbuffer outp clk_adc vdd 0 out_buffer
-xdummy outn clk_dummy vdd 0 out_buffer
-cload clk_adc 0 {{20f*cscale}}
-xdiv2 outp outn qp qn vdd 0 div2_cml
-xlevel qp qn half vdd 0 cml2cmos
-cw1 outp 0 {{cwire}}
-cw2 outn 0 {{cwire}}
-cw3 clk_dummy 0 {{cwire}}
-cw4 qp 0 {{cwire}}
-cw5 qn 0 {{cwire}}
-cw6 half 0 {{cwire}}
-cw8 clk_adc 0 {{cwire}}
-.ic v(outp)=0 v(outn)={self.vdd}
-.options method=trap
-.tran 1p {stop:.6g} 0 {self.step:.4g} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}.dat v(outp)
-echo RUN_COMPLETE
-.endc
-.end
-"""
-        spice.run(deck, self.folder, name)
+        for index in range(7):
+            levels = [code[index] * self.vdd for code in bits]
+            deck.replace(f"v_band{6 - index}", f"v_band{6 - index} band{6 - index} 0 {pwl(levels)}")
+        deck.replace(".ic", f".ic v(outp)=0 v(outn)={self.vdd}")
+        deck.replace(".tran", f".tran 1p {stop:.6g} 0 {self.step:.4g} uic")
+        deck.replace("wrdata", f"wrdata {name}.dat v(outp)")
+        deck.run(self.folder, name)
         table = spice.read_table(self.folder / f"{name}.dat", stop)
         time = table[next(iter(table))]
         return measure.crossings(time, table["v(outp)"], self.vdd / 2, "rise")
@@ -440,74 +438,48 @@ echo RUN_COMPLETE
     def core_deck(self, name, band, trim, vctrl, stop, ref_start=None, enable_time=None,
                   vectors="v(fb) v(xcore.outp)"):
         """The whole loop, preset to band, trim and vctrl; the PFD held off without ref_start."""
-        band_sources = "\n".join(f"v_band{6 - i} band{6 - i} 0 {bit * self.vdd}"
-                                 for i, bit in enumerate(band_bits(band)))
-        trim_sources = "\n".join(f"v_trim{4 - i} trim{4 - i} 0 {((trim >> (4 - i)) & 1) * self.vdd}"
-                                 for i in range(5))
-        m_sources = "\n".join(f"v_m{3 - i} m{3 - i} 0 {bit * self.vdd}"
-                              for i, bit in enumerate(self.m_bits()))
+        deck = spice.Deck(CORE_DECK)
+
+        # band, trim and ratio
+        for index, bit in enumerate(band_bits(band)):
+            deck.replace(f"v_band{6 - index}", f"v_band{6 - index} band{6 - index} 0 {bit * self.vdd}")
+        for bit in range(4, -1, -1):
+            deck.replace(f"v_trim{bit}", f"v_trim{bit} trim{bit} 0 {(trim >> bit & 1) * self.vdd}")
+        for index, bit in enumerate(self.m_bits()):
+            deck.replace(f"v_m{3 - index}", f"v_m{3 - index} m{3 - index} 0 {bit * self.vdd}")
+
+        # reference and PFD enable, or both held off
         if ref_start is None:
-            reference = "vref_source ref_source 0 0"
-            enable = "vpfd_en pfd_en 0 0"
+            deck.replace("vref_source", "vref_source ref_source 0 0")
+            deck.replace("vpfd_en", "vpfd_en pfd_en 0 0")
         else:
             high = TREF / 2 - 20e-12
-            reference = (f"vref_source ref_source 0 pulse(0 {{vdd}} {ref_start - 10e-12:.6g} "
-                         f"20p 20p {high:.6g} {TREF:.6g})")
-            enable = (f"vpfd_en pfd_en 0 pwl(0 0 {enable_time:.6g} 0 "
-                      f"{enable_time + 20e-12:.6g} {{vdd}})")
-        nets = {"en": "bias_en", "vss": "0"}
-        pins = " ".join(nets.get(port, port) for port in self.core_ports)
-        # start the supply and the static controls at their levels, so uic gives no power-on step
+            deck.replace("vref_source", f"vref_source ref_source 0 pulse(0 {{vdd}} "
+                         f"{ref_start - 10e-12:.6g} 20p 20p {high:.6g} {TREF:.6g})")
+            deck.replace("vpfd_en", f"vpfd_en pfd_en 0 pwl(0 0 {enable_time:.6g} 0 "
+                         f"{enable_time + 20e-12:.6g} {{vdd}})")
+
+        # start state, supply and static controls at their levels, and the preset
         levels = [f"v(vdd)={self.vdd}", f"v(bias_en)={self.vdd}"]
         levels += [f"v(band{6 - i})={bit * self.vdd}" for i, bit in enumerate(band_bits(band))]
         levels += [f"v(trim{bit})={(trim >> bit & 1) * self.vdd}" for bit in range(5)]
         levels += [f"v(m{3 - i})={bit * self.vdd}" for i, bit in enumerate(self.m_bits())]
-        return f"""* whole loop
-{self.header}
-{self.core}
-vdd vdd 0 {{vdd}}
-{reference}
-* reference through a 100 ohm source
-rref ref_source ref 100
-{band_sources}
-{trim_sources}
-{m_sources}
-vpreset preset 0 0
-vvsel1 vsel1 0 0
-vvsel0 vsel0 0 0
-vcnt cnt_en 0 0
-vclear clear 0 0
-* bias on from the start, the loop closed by pfd_en
-vbias_en bias_en 0 {{vdd}}
-{enable}
-xcore {pins} pll_core_lock
-cload clk_adc 0 {{20f*cscale}}
-cw1 ref 0 {{cwire}}
-cw2 clk_adc 0 {{cwire}}
-{self.start_state}
-.ic {' '.join(levels)}
-.ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vc1)={vctrl:.6f} v(xcore.outp)=0 v(xcore.outn)={self.vdd}
-.options method=trap
-.tran 1p {stop:.6g} 0 {self.step:.3g} uic
-.control
-set wr_singlescale
-set wr_vecnames
-save {vectors}
-run
-wrdata {name}.dat {vectors}
-echo RUN_COMPLETE
-.endc
-.end
-"""
+        deck.replace(".ic", f"{self.start_state}\n.ic {' '.join(levels)}\n"
+                     f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vc1)={vctrl:.6f} "
+                     f"v(xcore.outp)=0 v(xcore.outn)={self.vdd}")
+
+        deck.replace(".tran", f".tran 1p {stop:.6g} 0 {self.step:.3g} uic")
+        deck.replace("save", f"save {vectors}")
+        deck.replace("wrdata", f"wrdata {name}.dat {vectors}")
+        return deck
 
     def open_loop(self, name, band, trim, vctrl):
         """The core with the PFD held off, from the preset: the first fb edge after the start-up
         has settled, the fb frequency over the next fb period, the mean vctrl over that period,
         and how far vctrl settles from its initial value."""
         stop = float(f"{OPEN_SETTLE + 2.2 * TREF:.6g}")
-        spice.run(self.core_deck(name, band, trim, vctrl, stop,
-                                 vectors="v(fb) v(xcore.outp) v(xcore.vctrl) v(xcore.vc1)"),
-                  self.folder, name)
+        self.core_deck(name, band, trim, vctrl, stop,
+                       vectors="v(fb) v(xcore.outp) v(xcore.vctrl) v(xcore.vc1)").run(self.folder, name)
         table = spice.read_table(self.folder / f"{name}.dat", stop)
         time = table[next(iter(table))]
         fb = measure.crossings(time, table["v(fb)"], self.vdd / 2, "rise")
@@ -570,36 +542,12 @@ echo RUN_COMPLETE
 
     # Pump
 
-    def pump_deck(self, trim, vctrl, control):
+    def pump_deck(self, name, trim, vctrl):
         """Bias, pump and filter with vctrl held and the pump switches off."""
-        trim_sources = "\n".join(f"v_trim{bit} trim{bit} 0 {self.vdd if trim >> bit & 1 else 0}"
-                                 for bit in range(5))
-        return f"""* pump alone
-{self.header}
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vvsel1 vsel1 0 0
-vvsel0 vsel0 0 0
-vpreset preset 0 0
-{trim_sources}
-v_up up 0 0
-v_upb upb 0 {{vdd}}
-v_dn dn 0 0
-v_dnb dnb 0 {{vdd}}
-v_vctrl vctrl 0 {vctrl:.6f}
-xbias en vsel1 vsel0 nbias vset vdd 0 bias
-xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 nbias preset vset vc1 vctrl vdd 0 cp
-xfilter vctrl vc1 0 loop_filter
-cw1 nbias 0 {{cwire}}
-cw2 vset 0 {{cwire}}
-cw3 vc1 0 {{cwire}}
-cw4 vctrl 0 {{cwire}}
-.control
-{control}
-echo RUN_COMPLETE
-.endc
-.end
-"""
+        deck = spice.Deck(name)
+        for bit in range(5):
+            deck.replace(f"v_trim{bit}", f"v_trim{bit} trim{bit} 0 {self.vdd if trim >> bit & 1 else 0}")
+        return deck.replace("v_vctrl", f"v_vctrl vctrl 0 {vctrl:.6f}")
 
     def bias_state(self, trim, vctrl):
         """Initial conditions of the core's bias, pump and PFD outputs.
@@ -609,7 +557,7 @@ echo RUN_COMPLETE
         take them from their own operating point, and the PFD's outputs start idle so that no
         pump switch is on at the start.
         """
-        log = spice.run(self.pump_deck(trim, vctrl, "op\nprint all"), self.folder, "bias_op")
+        log = self.pump_deck(BIAS_DECK, trim, vctrl).run(self.folder, "bias_op")
         pattern = re.compile(r"^((?:xbias|xcp)\.[a-z0-9_]+|nbias|vset) = ([-+0-9.e]+)$",
                              re.IGNORECASE)
         values = {}
@@ -624,13 +572,7 @@ echo RUN_COMPLETE
 
     def pump_currents(self, trim, vctrl):
         """UP, DN and idle currents into vctrl at one trim code, from the bias and pump alone."""
-        control = []
-        for state, (up, down) in (("up", (1, 0)), ("dn", (0, 1)), ("idle", (0, 0))):
-            control += [f"alter v_up dc={up * self.vdd}", f"alter v_upb dc={(1 - up) * self.vdd}",
-                        f"alter v_dn dc={down * self.vdd}",
-                        f"alter v_dnb dc={(1 - down) * self.vdd}",
-                        "op", f"let i_{state} = i(v_vctrl)", f"print i_{state}"]
-        log = spice.run(self.pump_deck(trim, vctrl, "\n".join(control)), self.folder, "pump")
+        log = self.pump_deck(PUMP_DECK, trim, vctrl).run(self.folder, "pump")
         values = spice.read_figures(log, ["i_up", "i_dn", "i_idle"])
         # current into vctrl is positive for UP
         up, down = values["i_up"], -values["i_dn"]
@@ -717,8 +659,8 @@ def run_closed_loop(loop, preset, error, cycles, vectors, name="lock"):
     enable_time = min(ref_start, first_fb) - ENABLE_LEAD
     stop = float(f"{ref_start + cycles * TREF + 0.6 * TREF:.6g}")
     spice.progress(f"lock: first fb edge near {first_fb * 1e9:.4f} ns, run to {stop * 1e9:.1f} ns")
-    spice.run(loop.core_deck(name, preset["band"], preset["trim"], preset["vctrl"], stop,
-                             ref_start, enable_time, vectors), loop.folder, name)
+    loop.core_deck(name, preset["band"], preset["trim"], preset["vctrl"], stop, ref_start,
+                   enable_time, vectors).run(loop.folder, name)
     return spice.read_table(loop.folder / f"{name}.dat", stop), ref_start
 
 
@@ -794,7 +736,12 @@ def main():
     parser.add_argument("--error", type=float, default=50e-12,
                         help="starting phase error, s; its sign follows the corner")
     add_offset_option(parser)
+    parser.add_argument("--core-netlist", action="store_true",
+                        help=f"print the reduced core that {CORE_DECK}.sp holds, and stop")
     args = parser.parse_args()
+    if args.core_netlist:
+        print(reduced_core()[0], end="")
+        return
     check_offset(args.preset_offset)
 
     folder = spice.workdir()

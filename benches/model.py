@@ -58,7 +58,6 @@ CHAIN_MARGIN = 1.1
 STACK = 1.27
 BANDWIDTH_LIMITS = (8e6, 15e6)
 RATIO_DELAYS = 20
-PUMP_EDGE = 20e-12
 BIAS_SETTLE_SHARE = 0.005
 # At the default vntol, one pump operating point at ff_cold read DN 6% low with the same node
 # voltages as its neighbours, so the operating points converge to 10 nV.
@@ -320,18 +319,15 @@ def ratio_sources(ratio, vdd):
                      for bit in range(3, -1, -1))
 
 
-RING_LOADS = """xbuffer outp clk_adc vdd 0 out_buffer
-xdummy outn clk_dummy vdd 0 out_buffer
-cload clk_adc 0 {20f*cscale}
-xdiv2 outp outn qp qn vdd 0 div2_cml
-xlevel qp qn half vdd 0 cml2cmos
-cw1 outp 0 {cwire}
-cw2 outn 0 {cwire}
-cw3 clk_dummy 0 {cwire}
-cw4 qp 0 {cwire}
-cw5 qn 0 {cwire}
-cw6 half 0 {cwire}
-cw7 clk_adc 0 {cwire}"""
+def set_lines(deck, text):
+    """Write each line of text over the deck's line of the same first word.
+
+    Sweep values go in as plain numbers, because ngspice rounds a brace value one step off
+    the number written, and the measured figures follow such steps.
+    """
+    for line in text.splitlines():
+        deck.replace(line.split()[0], line)
+    return deck
 
 
 class Bench:
@@ -342,31 +338,16 @@ class Bench:
         self.vdd = spice.corner_value("vdd")
         self.rscale = spice.corner_value("rscale")
         self.cscale = spice.corner_value("cscale")
-        self.header = spice.corner_includes()
+        spice.write_corner(folder)
         self.runs = 0
 
-    def deck(self, title, body, analysis, vectors, options="method=trap"):
-        return f"""* {title}
-{self.header}
-.options {options}
-{body}
-.control
-set wr_singlescale
-set wr_vecnames
-{analysis}
-{vectors}
-echo RUN_COMPLETE
-.endc
-.end
-"""
-
-    def transient(self, name, body, stop, step, vectors, start=""):
+    def transient(self, name, deck, stop, step, vectors, start=""):
         """A transient run; one that stops on a NaN runs once more at half the step."""
+        deck.replace("wrdata", f"wrdata {name}.dat {vectors}")
         for trial in (step, 0.5 * step):
-            deck = self.deck(name, body, f"tran 1p {stop:.6g} 0 {trial:.4g}{start}",
-                             f"wrdata {name}.dat {vectors}")
+            deck.replace("tran", f"tran 1p {stop:.6g} 0 {trial:.4g}{start}")
             try:
-                spice.run(deck, self.folder, name)
+                deck.run(self.folder, name)
                 return spice.read_table(self.folder / f"{name}.dat", stop)
             except SimulationError:
                 log = self.folder / f"{name}.log"
@@ -376,10 +357,10 @@ echo RUN_COMPLETE
                                "halving the step")
         raise SimulationError(f"{name}: no step served")
 
-    def operating(self, title, body, analysis, name):
+    def operating(self, deck, name):
         """Operating-point runs, once more with noopiter where no operating point is found."""
         try:
-            return spice.run(self.deck(title, body, analysis, "", OP_OPTIONS), self.folder, name)
+            return deck.run(self.folder, name)
         except SimulationError:
             log = self.folder / f"{name}.log"
             if not log.is_file() or OP_FAILED not in log.read_text():
@@ -387,8 +368,8 @@ echo RUN_COMPLETE
         # At ss and -40 C the pump's decks converge only when noopiter skips the plain Newton
         # start, which fails at other corners.
         spice.progress(f"model: {name} found no operating point, rerunning it with noopiter")
-        return spice.run(self.deck(title, body, analysis, "", OP_OPTIONS + " noopiter"),
-                         self.folder, f"{name}_noopiter")
+        deck.replace(".options", f".options {OP_OPTIONS} noopiter")
+        return deck.run(self.folder, f"{name}_noopiter")
 
     # Ring with its direct loads
 
@@ -411,14 +392,11 @@ echo RUN_COMPLETE
                 end = starts[index] + hold if index < len(levels) - 1 else 2 * stop
                 points.append(f"{begin:.6g} {level * self.vdd:.6g}")
                 points.append(f"{end:.6g} {level * self.vdd:.6g}")
-            body = f"""vdd vdd 0 {{vdd}}
-vctrl vctrl 0 pwl({' '.join(points)})
-{band_sources(code, self.vdd)}
-xring vctrl band6 band5 band4 band3 band2 band1 band0 outp outn vdd 0 ring_vco
-{RING_LOADS}
-.ic v(outp)=0 v(outn)={self.vdd:.6g}"""
+            deck = set_lines(spice.Deck("model_ring"), f"vctrl vctrl 0 pwl({' '.join(points)})\n"
+                             + band_sources(code, self.vdd))
+            deck.replace(".ic", f".ic v(outp)=0 v(outn)={self.vdd:.6g}")
             step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * (fastest or 1.15 * guess)))
-            table = self.transient(name, body, stop, step, "v(outp) v(half)")
+            table = self.transient(name, deck, stop, step, "v(outp) v(half)")
             time = table[next(iter(table))]
             edges = measure.crossings(time, table["v(outp)"], self.vdd / 2, "rise")
             # div2 toggles on either ring edge (the fall of outp, as drawn)
@@ -451,19 +429,11 @@ xring vctrl band6 band5 band4 band3 band2 band1 band0 outp outn vdd 0 ring_vco
         release = 1e-9
         stop = float(f"{release + (ratio + 3) * period:.6g}")
         high = period / 2 - edge
-        body = f"""vdd vdd 0 {{vdd}}
-vhalfsrc halfsrc 0 pulse(0 {{vdd}} {0.5 * period:.6g} {edge:.4g} {edge:.4g} {high:.6g} {period:.6g})
-rhalf halfsrc half {{1k*rscale}}
-{ratio_sources(ratio, self.vdd)}
-vpreset preset 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + PUMP_EDGE:.6g} 0)
-vref ref 0 0
-vpfden pfd_en 0 0
-xdivn half m3 m2 m1 m0 preset fb vdd 0 divn
-xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
-cw1 half 0 {{cwire}}
-cw2 fb 0 {{cwire}}"""
+        clock = (f"vhalfsrc halfsrc 0 pulse(0 {{vdd}} {0.5 * period:.6g} {edge:.4g} {edge:.4g} "
+                 f"{high:.6g} {period:.6g})")
+        deck = set_lines(spice.Deck("model_divider"), clock + "\n" + ratio_sources(ratio, self.vdd))
         # start from zero, because divn's dynamic flip-flops have no DC point
-        table = self.transient("divider", body, stop, MAX_STEP, "v(half) v(fb)", " uic")
+        table = self.transient("divider", deck, stop, MAX_STEP, "v(half) v(fb)", " uic")
         time = table["time"]
         middle = self.vdd / 2
         half_edges = measure.crossings(time, table["v(half)"], middle, "rise")
@@ -475,63 +445,31 @@ cw2 fb 0 {{cwire}}"""
 
     # Pump, bias and PFD
 
-    def pump_body(self, code, preset="0"):
-        return f"""vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vsel1 vsel1 0 0
-vsel0 vsel0 0 0
-vpreset preset 0 {preset}
-{trim_sources(code, self.vdd)}
-xbias en vsel1 vsel0 nbias vset vdd 0 bias
-xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 nbias preset vset vc1 vctrl vdd 0 cp
-xfilter vctrl vc1 0 loop_filter
-cw1 nbias 0 {{cwire}}
-cw2 vset 0 {{cwire}}
-cw3 up 0 {{cwire}}
-cw4 upb 0 {{cwire}}
-cw5 dn 0 {{cwire}}
-cw6 dnb 0 {{cwire}}
-cw7 vc1 0 {{cwire}}
-cw8 vctrl 0 {{cwire}}"""
+    def held_gates(self):
+        """Switch gates held off, as plain levels."""
+        return f"vupb upb 0 {self.vdd}\nvdnb dnb 0 {self.vdd}"
 
     def pump(self, points):
         """UP, DN and idle current into vctrl held at each (code, level), from operating points."""
         vdd = self.vdd
-        body = self.pump_body(points[0][0]) + f"""
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-vctrl vctrl 0 {0.5 * vdd}"""
-        lines, names = [], []
-        states = {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}
-        for code, level in points:
-            lines += [f"alter vtrim{4 - index} dc={vdd * bit}"
-                      for index, bit in enumerate(trim_bits(code))]
-            lines.append(f"alter vctrl dc={level * vdd:.6g}")
-            for state, (up, down) in states.items():
-                name = f"{state}_{point_tag(code, level)}"
-                lines += [f"alter vup dc={up * vdd}", f"alter vupb dc={(1 - up) * vdd}",
-                          f"alter vdn dc={down * vdd}", f"alter vdnb dc={(1 - down) * vdd}",
-                          "op", f"let {name} = i(vctrl)", f"print {name}"]
-                names.append(name)
-        log = self.operating("pump currents", body, "\n".join(lines), "pump")
+        deck = set_lines(spice.Deck("model_pump"), "\n".join(
+            [trim_sources(points[0][0], vdd), self.held_gates(), f"vctrl vctrl 0 {0.5 * vdd}"]))
+        settings = [f"{vdd}"] + [f"{code} {level * vdd:.6g} {int(round(level * 1e4))}"
+                                 for code, level in points]
+        deck.replace("compose", "compose settings values " + " ".join(settings))
+        log = self.operating(deck, "pump")
+        names = [f"{state}_{point_tag(code, level)}" for code, level in points
+                 for state in ("up", "dn", "idle")]
         return pump_currents(spice.read_figures(log, names), points)
 
     def preset_resistance(self):
         """Source resistance of the preset path onto vc1, from two operating points."""
-        body = self.pump_body(11, "{vdd}") + f"""
-vup up 0 0
-vupb upb 0 {self.vdd}
-vdn dn 0 0
-vdnb dnb 0 {self.vdd}
-vforce vc1 0 {0.5 * self.vdd}"""
+        deck = set_lines(spice.Deck("model_vset"), "\n".join(
+            [trim_sources(11, self.vdd), self.held_gates(), f"vforce vc1 0 {0.5 * self.vdd}"]))
         delta = 0.005 * self.vdd
-        lines = []
-        for name, offset in (("i_low", -delta), ("i_high", delta)):
-            lines += [f"alter vforce dc={0.5 * self.vdd + offset:.6g}", "op",
-                      f"let {name} = i(vforce)", f"print {name}"]
-        log = self.operating("preset path", body, "\n".join(lines), "vset")
+        forces = [f"{0.5 * self.vdd + offset:.6g}" for offset in (-delta, delta)]
+        deck.replace("compose", "compose forces values " + " ".join(forces))
+        log = self.operating(deck, "vset")
         values = spice.read_figures(log, ["i_low", "i_high"])
         conductance = (values["i_low"] - values["i_high"]) / (2 * delta)
         if not conductance > 0:
@@ -542,16 +480,9 @@ vforce vc1 0 {0.5 * self.vdd}"""
         """Time from en rising until nbias stays within half a percent of its final value."""
         rise = 1e-9
         stop = 200e-9
-        body = self.pump_body(11).replace(
-            "ven en 0 {vdd}", f"ven en 0 pwl(0 0 {rise:g} 0 {rise + PUMP_EDGE:g} {{vdd}})") + f"""
-vup up 0 0
-vupb upb 0 {self.vdd}
-vdn dn 0 0
-vdnb dnb 0 {self.vdd}
-vctrl vctrl 0 {0.5 * self.vdd}"""
-        if "pwl(0 0" not in body:
-            raise SimulationError("the enable source was not replaced in the bias deck")
-        table = self.transient("bias", body, stop, 0.1e-9, "v(nbias)")
+        deck = set_lines(spice.Deck("model_bias"), "\n".join(
+            [trim_sources(11, self.vdd), self.held_gates(), f"vctrl vctrl 0 {0.5 * self.vdd}"]))
+        table = self.transient("bias", deck, stop, 0.1e-9, "v(nbias)")
         return settle_time(table["time"], table["v(nbias)"], rise, BIAS_SETTLE_SHARE)
 
     def pfd(self, code, level):
@@ -559,18 +490,9 @@ vctrl vctrl 0 {0.5 * self.vdd}"""
         pump at code and vctrl held at level."""
         edge = 1e-9
         stop = edge + 1e-9
-        body = self.pump_body(code) + f"""
-vctrl vctrl 0 {level * self.vdd:.6g}
-vrefsrc refsrc 0 pwl(0 0 {edge:.6g} 0 {edge + PUMP_EDGE:.6g} {{vdd}})
-vfbsrc fbsrc 0 pwl(0 0 {edge:.6g} 0 {edge + PUMP_EDGE:.6g} {{vdd}})
-rref refsrc ref {{1k*rscale}}
-rfb fbsrc fb {{1k*rscale}}
-cw9 ref 0 {{cwire}}
-cw10 fb 0 {{cwire}}
-* raise pfd_en before the edges, because with it high the latches have no unique DC point
-vpfden pfd_en 0 pwl(0 0 0.3n 0 0.32n {{vdd}})
-xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd"""
-        table = self.transient("pfd", body, stop, 2e-12, "v(ref) v(fb) v(up) v(dn)")
+        deck = set_lines(spice.Deck("model_pfd"), trim_sources(code, self.vdd) + "\n"
+                         + f"vctrl vctrl 0 {level * self.vdd:.6g}")
+        table = self.transient("pfd", deck, stop, 2e-12, "v(ref) v(fb) v(up) v(dn)")
         time = table["time"]
         middle = self.vdd / 2
         delays = []

@@ -25,13 +25,11 @@ FILTER_R = 8e3
 SETTLE_TOLERANCE = 1e-3
 SETTLE_CYCLES = 40
 SPUR_CYCLES = 4
-PUMP_STEP = 20e-12
 SLOPE_CHARGE = 20e-18
 RELEASE_CODES = (1, 11, 31)
 RELEASE_ENDS = (0.36, 0.64)
 RELEASE_LEAD = 0.5e-9
 RELEASE_CYCLES = 8
-RELEASE_STEP = 100e-12
 
 # Charge tolerance far below the default, because node charges here are near 1e-16 C
 # and the default stalls the time step just after the first clock edge.
@@ -235,6 +233,17 @@ def cell_has_devices(netlist, cell):
 
 # Decks
 
+def set_lines(deck, text):
+    """Write each line of text over the deck's line of the same first word.
+
+    Sweep values go in as plain numbers, because ngspice rounds a brace value one step off
+    the number written, and the static phase search follows such steps.
+    """
+    for line in text.splitlines():
+        deck.replace(line.split()[0], line)
+    return deck
+
+
 def trim_sources(code, vdd):
     return "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}"
                      for bit in range(5))
@@ -249,68 +258,19 @@ def vset_taps(fraction, vdd):
     return f"vsel1 vsel1 0 {high * vdd}\nvsel0 vsel0 0 {low * vdd}"
 
 
-def pump_core(vdd, code, vsel_sources=None, preset=0, preset_source=None):
-    """Bias, pump and filter with their wire loads and static controls."""
-    if vsel_sources is None:
-        vsel_sources = "vsel1 vsel1 0 0\nvsel0 vsel0 0 0"
-    if preset_source is None:
-        preset_source = f"vpreset preset 0 {preset * vdd}"
-    return f"""vsupply vdd 0 {{vdd}}
-{vsel_sources}
-{preset_source}
-{trim_sources(code, vdd)}
-xbias en vsel1 vsel0 nbias vset vdd 0 bias
-xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 nbias preset vset vc1 vctrl vdd 0 cp
-xfilter vctrl vc1 0 loop_filter
-cw1 nbias 0 {{cwire}}
-cw2 vset 0 {{cwire}}
-cw3 up 0 {{cwire}}
-cw4 upb 0 {{cwire}}
-cw5 dn 0 {{cwire}}
-cw6 dnb 0 {{cwire}}
-cw7 vc1 0 {{cwire}}
-cw8 vctrl 0 {{cwire}}
-"""
+def window_sweep(vdd):
+    """The dc line that sweeps vctrl over the window, ending on its last point."""
+    low = WINDOW[0] * vdd
+    step = (WINDOW[1] - WINDOW[0]) * vdd
+    if any(abs(fraction * vdd - low - index * step) > 1e-9 for index, fraction in enumerate(WINDOW)):
+        raise SimulationError("the window points are not evenly spaced for one sweep")
+    return f"dc vctrl {low:.6g} {low + (len(WINDOW) - 1 + 1e-3) * step:.6g} {step:.6g}"
 
 
-def clock_drive(offset, cycles, enable=None):
-    """ref and fb from pulse sources through a resistor, fb later by offset."""
-    width = PERIOD / 2 - EDGE
-    if enable is None:
-        # Raise the PFD's own enable before the first edge. With pfd_en high its latches have no unique DC point.
-        enable = "vpfdenable pfden 0 pwl(0 0 0.3n 0 0.32n {vdd})"
-    return f"""vrefsrc refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} {EDGE:g} {EDGE:g} {width:.6e} {PERIOD:g} {cycles})
-vfbsrc fbsrc 0 pulse(0 {{vdd}} {FIRST_EDGE + offset:.6e} {EDGE:g} {EDGE:g} {width:.6e} {PERIOD:g} {cycles})
-rref refsrc ref {{1k*rscale}}
-rfb fbsrc fb {{1k*rscale}}
-cw9 ref 0 {{cwire}}
-cw10 fb 0 {{cwire}}
-venable en 0 {{vdd}}
-{enable}
-xpfd ref fb pfden up upb dn dnb vdd 0 pfd
-"""
-
-
-def deck(title, body, control):
-    return f"""* {title}
-{spice.corner_includes()}
-{OPTIONS}
-{body}
-.control
-set noaskquit
-set wr_singlescale
-set wr_vecnames
-{control}
-echo RUN_COMPLETE
-.endc
-.end
-"""
-
-
-def simulate(text, folder, name):
-    """Run a deck, once more from gmin stepping where its operating point fails."""
+def simulate(deck, folder, name):
+    """Run a deck, once more with noopiter where its operating point fails."""
     try:
-        return spice.run(text, folder, name)
+        return deck.run(folder, name)
     except SimulationError:
         log = pathlib.Path(folder) / f"{name}.log"
         if not log.is_file() or OP_FAILED not in log.read_text():
@@ -318,47 +278,29 @@ def simulate(text, folder, name):
 
     # At ss and -40 C some decks find no operating point by any method and end at NaN, yet
     # converge when noopiter skips the plain Newton start. That start fails at other points.
-    if OPTIONS not in text:
+    if OPTIONS not in deck.lines:
         raise SimulationError(f"{name}: the deck has no options line to rerun it with")
     spice.progress(f"pfd_cp: {name} found no operating point, rerunning it with noopiter")
-    return spice.run(text.replace(OPTIONS, OPTIONS + " noopiter"), folder, f"{name}_noopiter")
+    return deck.replace(".options", OPTIONS + " noopiter").run(folder, f"{name}_noopiter")
 
 
 # Pump currents and leakage
 
 def dc_currents(folder, vdd, rscale):
     """UP and DN currents and idle leakage with vctrl held by a source."""
-    body = pump_core(vdd, 0) + """venable en 0 {vdd}
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-vctrl vctrl 0 {0.5*vdd}
-"""
-    states = {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}
     codes = sorted(set(TRIM_CODES + MATCH_CODES + STATIC_CODES))
-    low = WINDOW[0] * vdd
-    step = (WINDOW[1] - WINDOW[0]) * vdd
-    if any(abs(fraction * vdd - low - index * step) > 1e-9 for index, fraction in enumerate(WINDOW)):
-        raise SimulationError("the window points are not evenly spaced for one sweep")
 
     # Sweep vctrl over the window for each code and switch state. Each start falls back to
     # gmin stepping, so one start serves the three window points.
-    lines = []
+    deck = spice.Deck("pfd_cp_currents")
+    deck.replace("compose", f"compose settings values {vdd} " + " ".join(map(str, codes)))
+    deck.replace("dc", window_sweep(vdd))
+    log = simulate(deck, folder, "currents")
     names = []
     for code in codes:
-        for bit in range(5):
-            lines.append(f"alter vtrim{bit} dc={vdd if code >> bit & 1 else 0}")
-        for state, (up, down) in states.items():
-            lines += [f"alter vup dc={up * vdd}", f"alter vupb dc={(1 - up) * vdd}",
-                      f"alter vdn dc={down * vdd}", f"alter vdnb dc={(1 - down) * vdd}",
-                      f"dc vctrl {low:.6g} {low + (len(WINDOW) - 1 + 1e-3) * step:.6g} {step:.6g}"]
+        for state in ("up", "dn", "idle"):
             for index in range(len(WINDOW)):
-                name = f"i_{state}_{code}_{index}"
-                lines += [f"let {name} = i(vctrl)[{index}]", f"let v_{name} = v(vctrl)[{index}]",
-                          f"print {name} v_{name}"]
-                names += [name, f"v_{name}"]
-    log = simulate(deck("pump currents", body, "\n".join(lines)), folder, "currents")
+                names += [f"i_{state}_{code}_{index}", f"v_i_{state}_{code}_{index}"]
     values = spice.read_figures(log, names)
     for name in names:
         if name.startswith("v_"):
@@ -388,17 +330,22 @@ vctrl vctrl 0 {0.5*vdd}
 
 # Static phase and reset pulse
 
-def pump_event_body(vdd, code, fraction, offset):
-    return pump_core(vdd, code) + clock_drive(offset, 1) + f"vctrl vctrl 0 {fraction * vdd:.6g}\n"
+def event_deck(name, vdd, code, fraction, offset):
+    """A pump event deck at one code, vctrl level and fb offset."""
+    width = PERIOD / 2 - EDGE
+    fb = (f"vfbsrc fbsrc 0 pulse(0 {{vdd}} {FIRST_EDGE + offset:.6e} {EDGE:g} {EDGE:g} "
+          f"{width:.6e} {PERIOD:g} 1)")
+    return set_lines(spice.Deck(name), "\n".join(
+        [trim_sources(code, vdd), fb, f"vctrl vctrl 0 {fraction * vdd:.6g}"]))
 
 
-def pump_event(folder, vdd, code, fraction, offset, name, nodes=""):
+def pump_event(folder, vdd, code, fraction, offset, name, nodes):
     """Net charge into vctrl over one reference period, and the up and dn overlap."""
     stop = FIRST_EDGE + PERIOD
-    body = pump_event_body(vdd, code, fraction, offset) + nodes
-    control = f"""tran 1p {stop + 0.5e-9:.6e} 0 {PUMP_STEP:g}
-wrdata {name}.dat i(vctrl) v(up) v(dn)"""
-    simulate(deck("pump event", body, control), folder, name)
+    deck = event_deck("pfd_cp_event", vdd, code, fraction, offset)
+    deck.replace(".nodeset", nodes.rstrip("\n"))
+    deck.replace("wrdata", f"wrdata {name}.dat i(vctrl) v(up) v(dn)")
+    simulate(deck, folder, name)
     table = spice.read_table(folder / f"{name}.dat", stop + 0.5e-9)
     time = table["time"]
     charge = net_charge(time, table["i(vctrl)"], FIRST_EDGE - 0.5e-9, stop - 0.5e-9)
@@ -413,14 +360,10 @@ def window_nodes(folder, vdd, code):
     the transient after it. A vctrl sweep over the window pays for that once, and the seeded
     runs then start in a few iterations.
     """
-    low = WINDOW[0] * vdd
-    step = (WINDOW[1] - WINDOW[0]) * vdd
     name = f"static_{code}_op"
-    control = f"""set filetype=ascii
-dc vctrl {low:.6g} {low + (len(WINDOW) - 1 + 1e-3) * step:.6g} {step:.6g}
-write {name}.raw"""
-    simulate(deck("pump event operating points", pump_event_body(vdd, code, 0.5, 0.0), control),
-             folder, name)
+    deck = event_deck("pfd_cp_event_op", vdd, code, 0.5, 0.0)
+    deck.replace("dc", window_sweep(vdd)).replace("write", f"write {name}.raw")
+    simulate(deck, folder, name)
     path = folder / f"{name}.raw"
     if not path.is_file():
         raise SimulationError(f"{path} was not written")
@@ -479,16 +422,10 @@ def ring_gain(folder, vdd, cscale):
     for index, fraction in enumerate((low, high)):
         name = f"ring_{index}"
         stop = 3e-9
-        body = f"""vsupply vdd 0 {{vdd}}
-vctrl vctrl 0 {fraction * vdd:.6g}
-xring vctrl 0 0 0 0 0 0 0 outp outn vdd 0 ring_vco
-cloadp outp 0 {{3f*cscale}}
-cloadn outn 0 {{3f*cscale}}
-.ic v(outp)=0 v(outn)={vdd:.6g}
-"""
-        control = f"""tran 0.1p {stop:g} 0 1p uic
-wrdata {name}.dat v(outp)"""
-        spice.run(deck("ring gain", body, control), folder, name)
+        deck = set_lines(spice.Deck("pfd_cp_ring"), f"vctrl vctrl 0 {fraction * vdd:.6g}")
+        deck.replace(".ic", f".ic v(outp)=0 v(outn)={vdd:.6g}")
+        deck.replace("wrdata", f"wrdata {name}.dat v(outp)")
+        deck.run(folder, name)
         table = spice.read_table(folder / f"{name}.dat", stop)
         frequencies.append(measure.frequency(table["time"], table["v(outp)"], vdd / 2, start=1e-9))
     return (frequencies[1] - frequencies[0]) / ((high - low) * vdd)
@@ -504,21 +441,11 @@ def release_run(folder, vdd, code, fraction):
     """
     release = FIRST_EDGE + PERIOD - RELEASE_LEAD
     stop = release + RELEASE_CYCLES * PERIOD
-    cycles = RELEASE_CYCLES + 2
-
-    # Drive preset and pfd_en like logic outputs, through a resistor with one shared edge
-    preset = f"""vpresetsrc presetsrc 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)
-rpreset presetsrc preset {{1k*rscale}}
-cw11 preset 0 {{cwire}}"""
-    enable = f"""vpfdenable pfdensrc 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})
-rpfdenable pfdensrc pfden {{1k*rscale}}
-cw12 pfden 0 {{cwire}}"""
-    body = (pump_core(vdd, code, vset_taps(fraction, vdd), preset_source=preset)
-            + clock_drive(0.0, cycles, enable))
     name = f"release_{code}_{int(fraction * 100)}"
-    control = f"""tran 1p {stop:.6e} 0 {RELEASE_STEP:g}
-wrdata {name}.dat v(vctrl) v(vc1) i(vsupply)"""
-    simulate(deck("release from preset", body, control), folder, name)
+    deck = set_lines(spice.Deck("pfd_cp_release"),
+                     vset_taps(fraction, vdd) + "\n" + trim_sources(code, vdd))
+    deck.replace("wrdata", f"wrdata {name}.dat v(vctrl) v(vc1) i(vsupply)")
+    simulate(deck, folder, name)
     table = spice.read_table(folder / f"{name}.dat", stop)
     time = table["time"]
     kick = release_kick(time, table["v(vctrl)"], release, PERIOD, RELEASE_CYCLES)
@@ -537,27 +464,15 @@ def preset_settle(folder, vdd):
     """Reference cycles for vc1 and vctrl to settle after vset steps from 0.36 to 0.64 vdd."""
     step = PERIOD
     stop = step + SETTLE_CYCLES * PERIOD
-
-    # pfd_en holds the PFD in reset under preset, so up and dn are held low here
-    idle = """venable en 0 {vdd}
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-"""
-    final_body = pump_core(vdd, 11, vset_taps(0.64, vdd), preset=1) + idle
-    log = simulate(deck("preset final", final_body,
-                        "op\nlet vc1_final = v(vc1)\nlet vctrl_final = v(vctrl)\n"
-                        "print vc1_final vctrl_final"), folder, "preset_final")
+    held = f"vpreset preset 0 {1 * vdd}\n" + trim_sources(11, vdd)
+    final = set_lines(spice.Deck("pfd_cp_preset_final"), vset_taps(0.64, vdd) + "\n" + held)
+    log = simulate(final, folder, "preset_final")
     finals = spice.read_figures(log, ["vc1_final", "vctrl_final"])
 
     # start settled on the low tap, then step vsel
-    steps = (f"vsel1 vsel1 0 pwl(0 0 {step:g} 0 {step + EDGE:g} {{vdd}})\n"
-             f"vsel0 vsel0 0 pwl(0 {{vdd}} {step:g} {{vdd}} {step + EDGE:g} 0)")
-    body = pump_core(vdd, 11, steps, preset=1) + idle
-    control = f"""tran 1p {stop:g} 0 {PERIOD / 50:g}
-wrdata preset.dat v(vc1) v(vctrl)"""
-    simulate(deck("preset settling", body, control), folder, "preset")
+    deck = set_lines(spice.Deck("pfd_cp_preset"), held)
+    deck.replace("wrdata", "wrdata preset.dat v(vc1) v(vctrl)")
+    simulate(deck, folder, "preset")
     table = spice.read_table(folder / "preset.dat", stop)
     return settle_cycles(table["time"], [table["v(vc1)"], table["v(vctrl)"]],
                          [finals["vc1_final"], finals["vctrl_final"]],
@@ -568,34 +483,21 @@ wrdata preset.dat v(vc1) v(vctrl)"""
 
 def bias_start(folder, vdd):
     """1 when the bias reaches its operating point from a DC start and from a supply ramp."""
-    body = pump_core(vdd, 11) + """venable en 0 {vdd}
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-vctrl vctrl 0 {0.5*vdd}
-"""
-    log = simulate(deck("bias dc start", body,
-                        "op\nlet nbias_dc = v(nbias)\nlet sense_dc = v(xbias.sense)\n"
-                        "let tap_dc = v(xbias.tap64)\nprint nbias_dc sense_dc tap_dc"),
-                   folder, "bias_dc")
+    trims = trim_sources(11, vdd)
+    deck = set_lines(spice.Deck("pfd_cp_bias_dc"), f"vpreset preset 0 {0 * vdd}\n" + trims)
+    log = simulate(deck, folder, "bias_dc")
     dc = spice.read_figures(log, ["nbias_dc", "sense_dc", "tap_dc"])
     dc_ok = abs(dc["sense_dc"] - dc["tap_dc"]) < 0.01 * vdd and dc["nbias_dc"] > 0.2 * vdd
 
     # every node starts at 0 V and the supplies and en ramp up together
     ramp = 20e-9
     stop = 100e-9
-    ramped = (body.replace("vsupply vdd 0 {vdd}", f"vsupply vdd 0 pwl(0 0 {ramp:g} {{vdd}})")
-              .replace("venable en 0 {vdd}", f"venable en 0 pwl(0 0 {ramp:g} {{vdd}})")
-              .replace("vupb upb 0 {vdd}", f"vupb upb 0 pwl(0 0 {ramp:g} {{vdd}})")
-              .replace("vdnb dnb 0 {vdd}", f"vdnb dnb 0 pwl(0 0 {ramp:g} {{vdd}})")
-              .replace("vctrl vctrl 0 {0.5*vdd}", f"vctrl vctrl 0 pwl(0 0 {ramp:g} {{0.5*vdd}})"))
     ramped = re.sub(r"^(vtrim\d trim\d 0) ([0-9.]+)$",
                     lambda m: f"{m.group(1)} pwl(0 0 {ramp:g} {m.group(2)})" if float(m.group(2)) else m.group(0),
-                    ramped, flags=re.M)
-    control = f"""tran 1p {stop:g} 0 {PERIOD / 50:g} uic
-wrdata bias_ramp.dat v(nbias)"""
-    spice.run(deck("bias ramp start", ramped, control), folder, "bias_ramp")
+                    trims, flags=re.M)
+    deck = set_lines(spice.Deck("pfd_cp_bias_ramp"), f"vpreset preset 0 {0 * vdd}\n" + ramped)
+    deck.replace("wrdata", "wrdata bias_ramp.dat v(nbias)")
+    deck.run(folder, "bias_ramp")
     table = spice.read_table(folder / "bias_ramp.dat", stop)
     ramp_ok = abs(table["v(nbias)"][-1] - dc["nbias_dc"]) < 2e-3
     spice.progress(f"bias: nbias {dc['nbias_dc']:.4f} V from DC, "
@@ -605,6 +507,7 @@ wrdata bias_ramp.dat v(nbias)"""
 
 def main():
     folder = spice.workdir()
+    spice.write_corner(folder)
     vdd = spice.corner_value("vdd")
     rscale = spice.corner_value("rscale")
     cscale = spice.corner_value("cscale")

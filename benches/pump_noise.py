@@ -20,11 +20,8 @@ from noise import NoiseError  # noqa: E402
 
 # UP and DN gate states, in the order the deck runs them
 STATES = {"on": (1, 1), "idle": (0, 0)}
-SWEEP = "dec 10 1k 1g"
 PROBE = 1e6
 OP_FAILED = ("operating point could not be simulated", "NOISE operating point failed")
-# dump node to vctrl in each state, ohms, see noise_body
-DUMP_HOLD = {"on": 1e9, "idle": 1e12}
 # flicker fit from the band's low end up to where the filter and device poles start to show
 CORNER_FIT = (10e3, 10e6)
 
@@ -36,39 +33,14 @@ def gate_levels(vdd, up, down):
     return {"vup": up * vdd, "vupb": (1 - up) * vdd, "vdn": down * vdd, "vdnb": (1 - down) * vdd}
 
 
-def noise_body(pump_body, vdd, level):
-    """Pump, bias and filter with vctrl held at level and the holding current sensed."""
-    state = next(iter(STATES))
-    first = gate_levels(vdd, *STATES[state])
-    sources = "\n".join(f"{name} {name[1:]} 0 {value:.6g}" for name, value in first.items())
-    # The holding source is the noise input, because it is the one source with an AC value
-    # that changes nothing else in the deck.
-    # With UP and DN both on, the dump node is held only by off switches, whose leakage at ss
-    # and -40 C is too small for the operating point to converge. A noiseless 1G resistor to
-    # vctrl holds the node near vctrl, where it sits in lock. The idle state raises it to 1T,
-    # because there the pump drives the node and 1G would pass a share of its noise to vctrl.
-    return f"""{pump_body}
-{sources}
-vhold vctrl 0 dc {level * vdd:.6g} ac 1
-hsense sense 0 vhold 1
-rdumphold xcp.dump vctrl {DUMP_HOLD[state]:.3g} noisy=0"""
-
-
-def noise_control(name, vdd):
-    """Noise runs of every state, each spectrum written to its own table.
-
-    Every noise run adds two plots, the density and its integral, so run k's density is
-    plot noise(2k - 1).
-    """
-    lines = []
-    for index, (state, (up, down)) in enumerate(STATES.items()):
-        if index:
-            lines += [f"alter {source} dc={value:.6g}"
-                      for source, value in gate_levels(vdd, up, down).items()]
-            lines.append(f"alter rdumphold resistance={DUMP_HOLD[state]:.3g}")
-        lines += [f"noise v(sense) vhold {SWEEP}", f"setplot noise{2 * index + 1}",
-                  f"wrdata {name}_{state}.dat onoise_spectrum"]
-    return "\n".join(lines)
+def noise_deck(vdd, code, level):
+    """Pump, bias and filter at code with vctrl held at level, the gates set for the first state."""
+    from model import set_lines, trim_sources
+    first = gate_levels(vdd, *STATES[next(iter(STATES))])
+    gates = "\n".join(f"{name} {name[1:]} 0 {value:.6g}" for name, value in first.items())
+    deck = set_lines(spice.Deck("pump_noise_held"), "\n".join(
+        [trim_sources(code, vdd), gates, f"vhold vctrl 0 dc {level * vdd:.6g} ac 1"]))
+    return deck.replace("compose", f"compose supply values {vdd:.6g}")
 
 
 def check_solver(deck):
@@ -89,15 +61,14 @@ def check_log_solver(log, name):
         raise SimulationError(f"{name}: a noise analysis ran on {', '.join(sorted(set(solvers)))}")
 
 
-def run_noise(deck, folder, name, options, runner=None):
+def run_noise(deck, folder, name, options):
     """Run a noise deck, once more with noopiter where its operating point fails.
 
     Returns the log and the name of the run that served.
     """
-    runner = runner or spice.run
-    check_solver(deck)
+    check_solver(deck.text())
     try:
-        return runner(deck, folder, name), name
+        return deck.run(folder, name), name
     except SimulationError:
         log = pathlib.Path(folder) / f"{name}.log"
         if not log.is_file() or not any(marker in log.read_text() for marker in OP_FAILED):
@@ -106,12 +77,12 @@ def run_noise(deck, folder, name, options, runner=None):
     # Some of the pump's operating points at ss and -40 C fail from the plain Newton start and
     # every method after it, yet converge when noopiter skips that start.
     line = f".options {options}"
-    if line not in deck.splitlines():
+    if line not in deck.lines:
         raise SimulationError(f"{name}: the deck has no options line to rerun it with")
     spice.progress(f"pump_noise: {name} found no operating point, rerunning it with noopiter")
     rerun = f"{name}_noopiter"
-    deck = deck.replace(line, f"{line} noopiter")
-    return runner(deck, folder, rerun), rerun
+    deck.replace(".options", f"{line} noopiter")
+    return deck.run(folder, rerun), rerun
 
 
 def read_density(path):
@@ -139,14 +110,20 @@ def measure_noise(bench, code, level, frequency):
     if not 0 < level < 1:
         raise MeasureError(f"level {level} is not a share of vdd")
     name = f"noise_{point_tag(code, level)}"
-    body = noise_body(bench.pump_body(code), bench.vdd, level)
-    deck = bench.deck("pump and filter noise", body, noise_control(name, bench.vdd), "",
-                      OP_OPTIONS)
+    deck = noise_deck(bench.vdd, code, level)
+
     # clear earlier tables, so a run that writes none fails here
     for state in STATES:
+        (bench.folder / f"pump_noise_{state}.dat").unlink(missing_ok=True)
         (bench.folder / f"{name}_{state}.dat").unlink(missing_ok=True)
     log, run = run_noise(deck, bench.folder, name, OP_OPTIONS)
     check_log_solver(log, run)
+
+    # keep each table under the point's name
+    for state in STATES:
+        written = bench.folder / f"pump_noise_{state}.dat"
+        if written.is_file():
+            written.rename(bench.folder / f"{name}_{state}.dat")
 
     result = {}
     for state in STATES:

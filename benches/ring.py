@@ -44,7 +44,6 @@ GUESS_MARGIN = 1.1
 # one whole period of the first ring node to cross, with room for the guess
 SWEEP_PERIODS = 1.3
 EDGE = 20e-12
-SOURCE_OHMS = 1000
 STEPS_PER_CYCLE = 50
 # ASAP7 decks stop on a NaN above these steps (4 ps at tt stopped in band 127)
 STEP_CAP = {"tt": 3e-12, "ss": 4e-12, "ff": 1.5e-12}
@@ -57,9 +56,9 @@ CHAIN_RUNS = ((0, WINDOW[1], 10, True, 2), (0, WINDOW[1], 20, False, 2),
               (127, WINDOW[0], 10, True, 1))
 
 
-def logic_source(node, points):
-    """A control driven through the bench's source resistance."""
-    return f"v{node} {node}_src 0 pwl({points})\nr{node} {node}_src {node} {SOURCE_OHMS}"
+def source_line(node, points):
+    """A control source's line, whose series resistor stays in the deck."""
+    return f"v{node} {node}_src 0 pwl({points})"
 
 
 def control_points(values, starts, stop):
@@ -85,19 +84,11 @@ def band_bits(code):
 
 
 def band_sources(codes, starts, stop, vdd):
-    """Sources for band6..band0 over a schedule of band codes."""
+    """Source lines of band6..band0 over a schedule of band codes."""
     bits = np.array([band_bits(code) for code in codes])
-    return "\n".join(logic_source(f"band{6 - column}",
-                                  control_points(list(vdd * bits[:, column]), starts, stop))
-                     for column in range(7))
-
-
-def ratio_sources(ratio, stop, vdd):
-    """Sources for m3..m0 at N = ratio."""
-    divide = ratio // 2
-    return "\n".join(logic_source(f"m{bit}", control_points([vdd * ((divide >> bit) & 1)],
-                                                            [0.0], stop))
-                     for bit in range(3, -1, -1))
+    return [source_line(f"band{6 - column}",
+                        control_points(list(vdd * bits[:, column]), starts, stop))
+            for column in range(7)]
 
 
 def switch_is_short(previous, code):
@@ -308,12 +299,12 @@ def operating_current(log):
 
 
 class Ring:
-    """Decks of the ring with its loads as in pll_core."""
+    """Runs of the ring decks, ring_probe, ring_leak, ring_chain and ring_count."""
 
     def __init__(self, folder):
         self.folder = folder
         self.vdd = spice.corner_value("vdd")
-        self.header = spice.corner_includes()
+        spice.write_corner(folder)
         process = os.environ.get("SIGNOFF_PROCESS")
         if process not in STEP_CAP:
             raise spice.SimulationError(f"no step cap for process {process!r}")
@@ -321,54 +312,27 @@ class Ring:
         self.band0_guess = BAND0_GUESS[process]
         self.runs = 0
 
-    def loads(self):
-        return """xring vctrl band6 band5 band4 band3 band2 band1 band0 outp outn vdd_ring 0 ring_vco
-xbuffer outp clk_adc vdd_load 0 out_buffer
-xdummy outn clk_dummy vdd_load 0 out_buffer
-cload clk_adc 0 {20f*cscale}
-xdiv2 outp outn qp qn vdd_load 0 div2_cml
-xlevel qp qn half vdd_load 0 cml2cmos
-cw1 outp 0 {cwire}
-cw2 outn 0 {cwire}
-cw3 clk_dummy 0 {cwire}
-cw4 qp 0 {cwire}
-cw5 qn 0 {cwire}
-cw6 half 0 {cwire}
-cw7 clk_adc 0 {cwire}"""
-
     def name(self, stem):
         self.runs += 1
         return f"{stem}_{self.runs}"
 
-    def transient(self, name, body, stop, period, vectors, from_zero=False):
-        """Run a transient and return its table.
+    def transient(self, deck, name, stop, period, vectors, from_zero=False):
+        """Run a transient deck and return its table.
 
         A run whose operating point fails starts again from zero with uic, and one that stops
         on a NaN runs again at a shorter step, kept for the later runs.
         """
+        deck.param(tstop=stop).replace("wrdata", f"wrdata {name}.dat {vectors}")
+
+        # write the .ic and .tran numbers out, because ngspice reads a number such as 0.7 one
+        # ulp away from the same value taken from a .param, which moves the time steps
+        deck.replace(".ic", f".ic v(outp)=0 v(outn)={self.vdd}")
         start = " uic" if from_zero else ""
         while True:
             step = min(period / STEPS_PER_CYCLE, self.step)
-            deck = f"""* ring bench
-{self.header}
-vdd_ring vdd_ring 0 {{vdd}}
-vdd_load vdd_load 0 {{vdd}}
-{body}
-{self.loads()}
-.ic v(outp)=0 v(outn)={self.vdd}
-.options method=trap
-.tran 1p {stop:.6g} 0 {step:.4g}{start}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}.dat {vectors}
-echo RUN_COMPLETE
-.endc
-.end
-"""
+            deck.replace(".tran", f".tran 1p {stop:.6g} 0 {step:.4g}{start}")
             try:
-                spice.run(deck, self.folder, name)
+                deck.run(self.folder, name)
                 return spice.read_table(self.folder / f"{name}.dat", stop)
             except spice.SimulationError:
                 log = self.folder / f"{name}.log"
@@ -389,11 +353,13 @@ echo RUN_COMPLETE
         for hold in holds[:-1]:
             starts.append(float(f"{starts[-1] + hold:.6g}"))
         stop = float(f"{starts[-1] + holds[-1]:.6g}")
-        body = "\n".join([
-            f"vctrl vctrl 0 pwl({control_points([level * self.vdd for level in levels], starts, stop)})",
-            band_sources(codes, starts, stop, self.vdd)])
+        deck = spice.Deck("ring_probe")
+        points = control_points([level * self.vdd for level in levels], starts, stop)
+        deck.replace("vctrl", f"vctrl vctrl 0 pwl({points})")
+        for line in band_sources(codes, starts, stop, self.vdd):
+            deck.replace(line.split()[0], line)
         vectors = " ".join(f"v({node})" for node in RING_NODES) + " i(vdd_ring)" + extra
-        table = self.transient(self.name(stem), body, stop, period, vectors)
+        table = self.transient(deck, self.name(stem), stop, period, vectors)
         time = table[next(iter(table))]
         level = self.vdd / 2
         streams = [measure.crossings(time, table[f"v({node})"], level, edge)
@@ -464,21 +430,8 @@ echo RUN_COMPLETE
     def leakage(self, code, level):
         """vctrl current at the ring's operating point."""
         name = self.name(f"leak{code:03d}_{int(round(level * 100))}")
-        deck = f"""* ring leakage
-{self.header}
-vdd_ring vdd_ring 0 {{vdd}}
-vdd_load vdd_load 0 {{vdd}}
-vctrl vctrl 0 {level * self.vdd:.6g}
-{band_sources([code], [0.0], 1e-9, self.vdd)}
-{self.loads()}
-.control
-op
-print i(vctrl)
-echo RUN_COMPLETE
-.endc
-.end
-"""
-        return abs(operating_current(spice.run(deck, self.folder, name)))
+        deck = spice.Deck("ring_leak").param(level=level, band=code)
+        return abs(operating_current(deck.run(self.folder, name)))
 
     def chain(self, code, level, ratio, frequency, counter, periods):
         """The ring at one setting driving divn, and the counter where asked."""
@@ -489,25 +442,14 @@ echo RUN_COMPLETE
         # divn's first fb edge comes M + 1 half-rate cycles after the release, give or take one
         stop = release + (2 * (ratio // 2 + 2) + periods * ratio + 1) * period
         stop = float(f"{max(stop, gate_stop + 4 * period):.6g}")
-        counts = " ".join(f"count{bit}" for bit in range(11, -1, -1))
-        lines = [
-            f"vctrl vctrl 0 {level * self.vdd:.6g}",
-            band_sources([code], [0.0], stop, self.vdd),
-            ratio_sources(ratio, stop, self.vdd),
-            logic_source("preset", control_points([self.vdd, 0.0], [0.0, release], stop)),
-            "xdivn half m3 m2 m1 m0 preset fb vdd_load 0 divn",
-            "cw8 fb 0 {cwire}"]
+        deck = spice.Deck("ring_count" if counter else "ring_chain")
+        deck.param(level=level, band=code, ratio=ratio, release=float(f"{release:.6g}"))
         vectors = "v(outp) v(half) v(fb)"
         if counter:
-            lines += [
-                logic_source("clear", control_points([self.vdd, 0.0], [0.0, release], stop)),
-                logic_source("cnt_en", control_points([0.0, self.vdd, 0.0],
-                                                      [0.0, gate_start, gate_stop], stop)),
-                f"xcounter half cnt_en clear {counts} vdd_load 0 cal_counter"]
+            deck.param(gate_start=float(f"{gate_start:.6g}"), gate_stop=float(f"{gate_stop:.6g}"))
             vectors += " " + " ".join(f"v(count{bit})" for bit in range(11, -1, -1))
         name = self.name(f"chain{code:03d}_{ratio}")
-        # the op of the whole chain meets a NaN, so the run starts from zero
-        table = self.transient(name, "\n".join(lines), stop, period, vectors, from_zero=True)
+        table = self.transient(deck, name, stop, period, vectors, from_zero=True)
         time = table[next(iter(table))]
         half_level = self.vdd / 2
         ring_edges = measure.crossings(time, table["v(outp)"], half_level, "rise")

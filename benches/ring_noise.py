@@ -48,7 +48,6 @@ DRIVEN = {"time", "vdd", "vctrl"} | {f"band{bit}" for bit in range(7)}
 # slowest ring that a call without a frequency guess is ready for
 SLOWEST = 1.2e9
 BIAS_POINTS = 16
-NOISE_SWEEP = "dec 10 1k 1g"
 # white level: the mean of the spectrum less flicker over this span
 WHITE_SPAN = (100e6, 1e9)
 PHASE_GRID = 1024
@@ -257,37 +256,43 @@ def phase_noise(isf_phases, h, noise_phases, white, flicker, frequency):
 
 # Decks
 
-def ring_body(bench, band, level, loads):
-    from model import band_sources
-    return f"""vdd vdd 0 {{vdd}}
-vctrl vctrl 0 {level * bench.vdd:.6g}
-{band_sources(band, bench.vdd)}
-xring vctrl band6 band5 band4 band3 band2 band1 band0 outp outn vdd 0 ring_vco
-{loads}"""
+def ring_deck(name, bench, band, level):
+    """A ring deck at one band and control level."""
+    from model import band_sources, set_lines
+    return set_lines(spice.Deck(name), f"vctrl vctrl 0 {level * bench.vdd:.6g}\n"
+                     + band_sources(band, bench.vdd))
 
 
-def direct_loads():
-    """RING_LOADS without the level converter, which loads only the divider's outputs."""
-    from model import RING_LOADS
-    kept = [line for line in RING_LOADS.splitlines()
-            if not line.startswith("xlevel") and " half " not in f" {line} "]
-    return "\n".join(kept)
+def set_kicks(deck, kicks):
+    """Write the kick sources, one a kicked node, over the deck's."""
+    from model import set_lines
+    sources = kick_sources(kicks)
+    kicked = {line.split()[0] for line in sources.splitlines()}
+    missing = [group for group in GROUPS if f"ikick_{group}" not in kicked]
+    if missing:
+        raise MeasureError(f"no kick on {', '.join(missing)}")
+    return set_lines(deck, sources)
 
 
-def noise_control(runs, members):
-    """Alter the holding sources to each bias point and run .noise once a sensed group."""
-    lines = []
-    count = 0
-    for name, voltages, groups in runs:
-        for node, value in voltages.items():
-            lines.append(f"alter vhold_{node} dc={value:.9g}")
-        for group in groups:
-            count += 1
-            names = " ".join(f"onoise_n.xring.{device}_1overf" for device in members[group])
-            lines += [f"noise v(sense_{group}) vnoisein {NOISE_SWEEP} 1",
-                      f"setplot noise{2 * count - 1}",
-                      f"wrdata {name}_{group}.dat onoise_spectrum {names}"]
-    return "\n".join(lines)
+def check_sensed_devices(deck, members):
+    """The noise deck's flicker vectors of each sensed node must be its devices in the netlist."""
+    for group in GROUPS:
+        wanted = ["onoise_spectrum"] + [f"onoise_n.xring.{device}_1overf" for device in members[group]]
+        lines = [line.split() for line in deck.lines
+                 if line.startswith("wrdata ") and line.split()[1].endswith(f"_{group}.dat")]
+        if len(lines) != 1 or lines[0][2:] != wanted:
+            raise SimulationError(f"{deck.name}: the vectors written for {group} are not the "
+                                  f"flicker sources of {', '.join(members[group])}")
+
+
+def noise_points(runs):
+    """The compose line of the noise deck: each run's sensed set, then its node voltages."""
+    kinds = {("a1",): 0, ("outp",): 1, ("vgnd", "vdl"): 2}
+    values = []
+    for _, voltages, groups in runs:
+        values.append(str(kinds[tuple(groups)]))
+        values += [f"{voltages[node]:.9g}" for node in NODE_NAMES]
+    return "compose points values " + " ".join(values)
 
 
 def read_spectra(path, devices, frequency):
@@ -332,7 +337,7 @@ def ring_noise(bench, band, level, frequency, guess=None):
     guess is the ring frequency expected (Hz); it only sets the length of the first run,
     which without it is made long enough for SLOWEST.
     """
-    from model import LATCH_SETTLE, MAX_STEP, OP_OPTIONS
+    from model import LATCH_SETTLE, MAX_STEP, set_lines
     begin = spice.cpu_seconds()
     frequency = np.asarray(frequency, dtype=float)
     folder = bench.folder
@@ -343,8 +348,6 @@ def ring_noise(bench, band, level, frequency, guess=None):
     with open(netlist) as handle:
         devices = ring_devices(handle.read())
     members = {group: group_devices(devices, group) for group in GROUPS}
-    loads = direct_loads()
-    body = ring_body(bench, band, level, loads)
     start = f".ic v(outp)=0 v(outn)={bench.vdd:.6g}"
     vectors = " ".join(f"v({NODE_NAMES[node]})" for node in NODE_NAMES)
 
@@ -355,8 +358,8 @@ def ring_noise(bench, band, level, frequency, guess=None):
                                                / slowest))
         spice.progress(f"ring_noise: band {band}, {level:.4f} vdd, settling run of "
                        f"{first_stop * 1e9:.2f} ns")
-        written = bench.transient(f"{tag}_settle", f"{body}\n{start}", first_stop, MAX_STEP,
-                                  "all")
+        deck = ring_deck("ring_noise_settle", bench, band, level).replace(".ic", start)
+        written = bench.transient(f"{tag}_settle", deck, first_stop, MAX_STEP, "all")
         missing = [name for name in NODE_NAMES.values() if name not in written]
         if missing:
             raise SimulationError(f"the settling run wrote no {', '.join(missing)}")
@@ -385,8 +388,9 @@ def ring_noise(bench, band, level, frequency, guess=None):
     # kick the ring from the settled state
     spice.progress(f"ring_noise: {len(kicks)} kicks from {kicks[0][1] * 1e9:.2f} to "
                    f"{stop * 1e9:.2f} ns")
-    deck_body = "\n".join([body, kick_sources(kicks)] + state)
-    table = bench.transient(tag, deck_body, stop, MAX_STEP, vectors)
+    deck = set_kicks(ring_deck("ring_noise_kick", bench, band, level), kicks)
+    deck.replace(".ic", "\n".join(state))
+    table = bench.transient(tag, deck, stop, MAX_STEP, vectors)
     series = edge_series(table, bench.vdd)
     fit_start = RESTART_CYCLES * period
     period, drift, isf = isf_samples(series, kicks, fit_start, 0, stop)
@@ -407,26 +411,26 @@ def ring_noise(bench, band, level, frequency, guess=None):
                                               table[f"v({NODE_NAMES[node]})"]))
                         for node in NODE_NAMES}
             runs.append((f"{tag}_{name}{index:02d}", voltages, sensed[name]))
-    holds = "\n".join(f"vhold_{node} {NODE_NAMES[node]} 0 {runs[0][1][node]:.9g}"
-                      for node in NODE_NAMES)
-    # Each group's current is sensed on its own holding source. A device between two held
-    # nodes counts at both, as independent sources, which overstates its share. The loads
-    # are left out, because with the ring nodes held they add nothing and make every
-    # operating point hard to find.
-    senses = "\n".join(f"hsense_{group} sense_{group} 0 vhold_{group} 1" for group in GROUPS)
-    noise_body = ring_body(bench, band, level, "") + f"""
-{holds}
-{senses}
-vnoisein noisein 0 dc 0 ac 1
-rnoisein noisein 0 1k"""
     spice.progress(f"ring_noise: .noise at {len(runs)} bias points")
-    # Every operating point here starts from a singular matrix, so the deck goes straight to
-    # gmin stepping. KLU breaks .noise, so the deck names the sparse solver.
-    deck = bench.deck(f"{tag} noise", noise_body, noise_control(runs, members), "",
-                      OP_OPTIONS + " noopiter sparse")
-    log = spice.run(deck, folder, f"{tag}_noise")
+    deck = ring_deck("ring_noise_noise", bench, band, level)
+    set_lines(deck, "\n".join(f"vhold_{node} {NODE_NAMES[node]} 0 {runs[0][1][node]:.9g}"
+                               for node in NODE_NAMES))
+    deck.replace("compose", noise_points(runs))
+    check_sensed_devices(deck, members)
+
+    # clear earlier tables, so a run that writes none fails here
+    tables = [(f"ring_noise_{name[len(tag) + 1:]}_{group}.dat", f"{name}_{group}.dat")
+              for name, _, groups in runs for group in groups]
+    for written_name, kept in tables:
+        (folder / written_name).unlink(missing_ok=True)
+        (folder / kept).unlink(missing_ok=True)
+    log = deck.run(folder, f"{tag}_noise")
     if "KLU" in log or "SPARSE" not in log:
         raise SimulationError(f"{tag}_noise: the noise runs did not use the sparse solver")
+    for written_name, kept in tables:
+        if not (folder / written_name).is_file():
+            raise SimulationError(f"{tag}_noise: {written_name} was not written")
+        (folder / written_name).rename(folder / kept)
 
     # combine the ISF with the sources
     sources = {}

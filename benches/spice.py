@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -11,6 +12,8 @@ import numpy as np
 from measure import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "decks"
+CORNER_FILE = "corner.sp"
 OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
 
 
@@ -42,6 +45,61 @@ def corner_includes(*cells):
     for cell in cells:
         lines.append(f".include {ROOT / cell}")
     return "\n".join(lines)
+
+
+def write_corner(folder, *cells):
+    """Write corner.sp, which every deck of benches/decks includes, into a run folder."""
+    path = pathlib.Path(folder) / CORNER_FILE
+    path.write_text("* corner and cells of this run\n" + corner_includes(*cells) + "\n")
+    return path
+
+
+class Deck:
+    """A deck of benches/decks, set for one run.
+
+    A script sets .param values, and may replace a whole line picked by its first
+    word: a source's waveform, an .ic, .tran or .options line, or a vector list of
+    the control block. Every other line runs as it stands in the file.
+    """
+
+    def __init__(self, name, directory=DECKS):
+        path = pathlib.Path(directory) / f"{name}.sp"
+        if not path.is_file():
+            raise SimulationError(f"no deck {path}")
+        self.name = name
+        self.lines = path.read_text().splitlines()
+
+    def _index(self, test, what):
+        found = [index for index, line in enumerate(self.lines) if test(line)]
+        if len(found) != 1:
+            raise SimulationError(f"deck {self.name}: {len(found)} lines of {what}, one expected")
+        return found[0]
+
+    def param(self, **values):
+        """Set .param lines, each of which must stand alone in the deck."""
+        for name, value in values.items():
+            pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=", re.IGNORECASE)
+            index = self._index(pattern.match, f".param {name}")
+            text = f"{value:.10g}" if isinstance(value, (int, float)) else str(value)
+            self.lines[index] = f".param {name}={text}"
+        return self
+
+    def replace(self, key, text):
+        """Replace the one line whose first word is key (any case) by text, which may be several lines."""
+        def first_word(line):
+            words = line.split()
+            return bool(words) and words[0].lower() == key.lower()
+        self.lines[self._index(first_word, key)] = text
+        return self
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+    def run(self, folder, name=None):
+        """Run the deck in folder, which must hold corner.sp; returns the log."""
+        if not (pathlib.Path(folder) / CORNER_FILE).is_file():
+            raise SimulationError(f"{folder} has no {CORNER_FILE}")
+        return run(self.text(), folder, name or self.name)
 
 
 def corner_value(name):

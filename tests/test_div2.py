@@ -7,6 +7,7 @@ import pytest
 
 import div2
 import div2_mc
+import spice
 from measure import MeasureError
 
 PERIOD = 200e-12
@@ -452,3 +453,53 @@ def test_extremes_in_either_order():
         div2_mc.extremes([])
     with pytest.raises(MeasureError):
         div2_mc.extremes([50.0, math.inf])
+
+
+# decks
+
+def test_every_div2_deck_opens_with_its_corner_and_runs_to_the_marker():
+    for name in ("div2_balance_slave", "div2_balance_master", "div2_output_stage", "div2_ring",
+                 "div2_clock"):
+        lines = spice.Deck(name).text().splitlines()
+        assert lines[0].startswith("* ") and lines[1] == ".include corner.sp"
+        assert "echo RUN_COMPLETE" in lines
+
+
+def test_balance_decks_probe_the_holding_latch():
+    assert "let gm_hold = @n.xdiv.nsh1[gm]" in div2.balance_deck(True).text()
+    assert "let v_plus = v(xdiv.mp)" in div2.balance_deck(False).text()
+
+
+def test_clock_deck_replays_the_shape_with_the_bench_values():
+    phases = np.arange(4) / 4
+    shapes = ((phases, np.array([0.3, 0.6, 0.3, 0.0])), (phases, np.array([0.3, 0.0, 0.3, 0.6])))
+    periods = np.full(3, PERIOD)
+    text = div2.clock_deck(periods, shapes, 808.1234, "run.txt", 0.44, 2e-12).text()
+    assert "pulse(" not in text
+    assert "vclkp sp 0 pwl(\n+ 0.000000e+00 0.30000 5.000000e-11 0.60000" in text
+    assert "vclkn sn 0 pwl(\n+ 0.000000e+00 0.30000 5.000000e-11 0.00000" in text
+    for line in (".param source_ohms=808.123", ".param qp_start=0.442", ".param qn_start=0.438",
+                 ".param tstep=2e-12", ".param tstop=6e-10", "rclkp sp clkp {source_ohms}",
+                 "wrdata run.txt v(clkp) v(clkn) v(qp) v(qn) v(out) i(vdiv) i(vlevel)"):
+        assert line + "\n" in text
+
+
+def test_ring_cells_adds_the_ring_only_when_missing(tmp_path):
+    with_ring = tmp_path / "with.spice"
+    with_ring.write_text(".subckt ring_vco a b\n.ends\n")
+    without = tmp_path / "without.spice"
+    without.write_text(".subckt div2_cml a b\n.ends\n")
+    assert div2.ring_cells(with_ring) == ()
+    assert div2.ring_cells(without) == ("cells/ring_vco.sp",)
+    with pytest.raises(spice.SimulationError):
+        div2.ring_cells(tmp_path / "missing.spice")
+
+
+def test_seed_folder_holds_its_own_corner_and_settings(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    folder = div2_mc.seed_folder(tmp_path, "/kit/header.spice", tmp_path / "cells_seed03.spice", 3)
+    assert folder.name == "seed03"
+    assert (folder / ".spiceinit").read_text() == "set num_threads=1\n"
+    corner = (folder / spice.CORNER_FILE).read_text()
+    assert ".include /kit/header.spice\n" in corner
+    assert f".include {tmp_path / 'cells_seed03.spice'}\n" in corner

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import divn
+import spice
 from measure import MeasureError
 
 PERIOD = 400e-12
@@ -262,3 +263,33 @@ def test_garbled_fb_raises():
     with pytest.raises(MeasureError):
         divn.period_checks(clock, np.array([PERIOD, 12 * PERIOD]), np.array([2 * PERIOD]),
                            schedule, 0.0)
+
+
+def test_divn_decks_open_with_their_corner_and_run_to_the_marker():
+    print("deck files")
+    for name in ("divn_divider", "divn_counter"):
+        lines = spice.Deck(name).text().splitlines()
+        assert lines[0].startswith("* ") and lines[1] == ".include corner.sp"
+        assert "echo RUN_COMPLETE" in lines
+
+
+def test_divider_deck_sets_clock_schedule_and_run():
+    print("divider deck")
+    schedule, length = divn.plan_divider(PERIOD, 1)
+    text = divn.divider_deck(2.5e9, schedule, length * PERIOD, 0.7, 5e-12, "run.dat").text()
+    for line in (".param clk_period=4e-10", ".param clk_edge=6e-11", ".param clk_width=1.4e-10",
+                 ".param tstep=5e-12", f".param tstop={length * PERIOD:.6g}",
+                 f"Vm0 m0_src 0 pwl({schedule.pwl('m', 0.7, 0)})",
+                 f"Vpreset preset_src 0 pwl({schedule.pwl('preset', 0.7)})",
+                 "Rm0 m0_src m0 1000", "wrdata run.dat v(clk) v(fb) i(Vdut)"):
+        assert line + "\n" in text
+
+
+def test_counter_deck_sets_enable_and_clear():
+    print("counter deck")
+    text = divn.counter_deck(2.5e9, (3.34e-9, 1.934e-8), 1.8e-9, 4.134e-8, 0.7, 5e-12,
+                             "run.dat").text()
+    assert "Vcnt_en cnt_en_src 0 pwl(0 0 3.34e-09 0 3.36e-09 0.7 1.934e-08 0.7 1.936e-08 0)\n" \
+        in text
+    assert "Vclear clear_src 0 pwl(0 0.7 1.8e-09 0.7 1.82e-09 0)\n" in text
+    assert "wrdata run.dat v(clk) v(cnt_en) i(Vdut) v(count11)" in text

@@ -247,3 +247,97 @@ def test_preset_offset_must_be_a_number():
     for value in (float("nan"), float("inf")):
         with pytest.raises(measure.MeasureError):
             lock.check_offset(value)
+
+
+# decks
+
+CI_STATE = {"nbias": 0.380371, "vset": 0.35, "xbias.ampdiode": 0.397423, "xcp.upx": 0.665499}
+
+
+def deck_loop(tmp_path, ratio=20):
+    """A Loop at tt without a signoff run folder."""
+    loop = object.__new__(lock.Loop)
+    loop.folder, loop.ratio, loop.target = tmp_path, ratio, ratio * lock.FREF
+    loop.vdd, loop.cscale, loop.rscale = 0.7, 1.0, 1.0
+    loop.corner, loop.step, loop.runs, loop.start_state = "tt", 2.5e-12, 0, ""
+    (tmp_path / spice.CORNER_FILE).write_text("* corner\n")
+    return loop
+
+
+def test_core_deck_holds_the_reduced_core(tmp_path):
+    core, kept, dropped = lock.reduced_core()
+    assert (kept, dropped) == (10, 204)
+    lock.check_core_deck(core)
+    # a copy that no longer matches the cells stops the bench
+    text = (spice.DECKS / f"{lock.CORE_DECK}.sp").read_text()
+    (tmp_path / "stale.sp").write_text(text.replace("nfin=2", "nfin=3", 1))
+    with pytest.raises(spice.SimulationError, match="--core-netlist"):
+        lock.check_core_deck(core, "stale", tmp_path)
+
+
+def test_every_deck_runs_by_hand():
+    for name in (lock.RING_DECK, lock.CORE_DECK, lock.BIAS_DECK, lock.PUMP_DECK):
+        lines = spice.Deck(name).lines
+        assert lines[0].startswith("* ") and lines[1] == ".include corner.sp"
+        assert "echo RUN_COMPLETE" in lines and lines[-1] == ".end"
+
+
+def test_bias_state_reads_the_operating_point(tmp_path, monkeypatch):
+    loop = deck_loop(tmp_path)
+    log = "\n".join(f"{node} = {value}" for node, value in CI_STATE.items()) + "\nv(vdd) = 0.7\n"
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: log)
+    state = loop.bias_state(10, 0.344814)
+    assert state.splitlines() == [
+        ".ic v(xcore.nbias)=0.380371", ".ic v(xcore.vset)=0.35",
+        ".ic v(xcore.xbias.ampdiode)=0.397423", ".ic v(xcore.xcp.upx)=0.665499",
+        ".ic v(xcore.up)=0", ".ic v(xcore.upb)=0.7", ".ic v(xcore.dn)=0", ".ic v(xcore.dnb)=0.7"]
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: "v(vdd) = 0.7\n")
+    with pytest.raises(measure.MeasureError):
+        loop.bias_state(10, 0.344814)
+
+
+def test_core_deck_writes_preset_and_timing(tmp_path):
+    loop = deck_loop(tmp_path, ratio=10)
+    loop.start_state = ".ic v(xcore.nbias)=0.380371"
+    text = loop.core_deck("lock", 63, 9, 0.3483631, 3.22e-07, 1.97751e-08, 1.92751e-08,
+                          "v(ref) v(fb)").text()
+    for line in ("v_band6 band6 0 0.0", "v_band5 band5 0 0.7", "v_band0 band0 0 0.7",
+                 "v_trim3 trim3 0 0.7", "v_trim1 trim1 0 0.0", "v_m3 m3 0 0.0", "v_m2 m2 0 0.7",
+                 "vref_source ref_source 0 pulse(0 {vdd} 1.97651e-08 20p 20p 1.98e-09 4e-09)",
+                 "vpfd_en pfd_en 0 pwl(0 0 1.92751e-08 0 1.92951e-08 {vdd})",
+                 ".ic v(xcore.nbias)=0.380371",
+                 ".ic v(xcore.vctrl)=0.348363 v(xcore.vc1)=0.348363 v(xcore.outp)=0 v(xcore.outn)=0.7",
+                 ".tran 1p 3.22e-07 0 2.5e-12 uic", "save v(ref) v(fb)",
+                 "wrdata lock.dat v(ref) v(fb)"):
+        assert line + "\n" in text
+    assert text.count("\n.ic ") == 3
+    # the open-loop run holds the reference and the PFD off
+    text = loop.core_deck("open", 63, 9, 0.348363, 2.48e-08).text()
+    assert "vref_source ref_source 0 0\n" in text and "vpfd_en pfd_en 0 0\n" in text
+    assert "wrdata open.dat v(fb) v(xcore.outp)\n" in text
+
+
+def test_ring_deck_steps_through_the_settings(tmp_path, monkeypatch):
+    loop = deck_loop(tmp_path)
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        raise spice.SimulationError("not run")
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        loop._ring_edges([(0, 0.35), (40, 0.35)], [0.0, 4.0456e-09, 9.36229e-09], 9.36229e-09)
+    text = decks[0]
+    assert "vctrl vctrl 0 pwl(0 0.35 4.0456e-09 0.35 4.0656e-09 0.35)\n" in text
+    assert "v_band5 band5 0 pwl(0 0 4.0456e-09 0 4.0656e-09 0.7)\n" in text
+    assert ".ic v(outp)=0 v(outn)=0.7\n" in text
+    assert ".tran 1p 9.36229e-09 0 2.5e-12 uic\n" in text
+    assert "wrdata ring01.dat v(outp)\n" in text
+
+
+def test_pump_decks_take_trim_and_vctrl(tmp_path):
+    loop = deck_loop(tmp_path)
+    for name in (lock.BIAS_DECK, lock.PUMP_DECK):
+        text = loop.pump_deck(name, 10, 0.3448141).text()
+        assert "v_trim3 trim3 0 0.7\n" in text and "v_trim0 trim0 0 0\n" in text
+        assert "v_vctrl vctrl 0 0.344814\n" in text

@@ -5,7 +5,9 @@ import pytest
 
 import loop
 import model
+import spice
 from measure import MeasureError
+from spice import SimulationError
 
 NETLIST = """* filter
 .subckt loop_filter vctrl vc1 vss
@@ -267,3 +269,21 @@ def test_centre_constant_centres_the_bandwidth():
     # a pump twice as strong a code halves the constant
     stronger = dict(record, lsb=6.6e-6, currents={"11": [72.6e-6, 72.6e-6]})
     assert model.centre_constant([stronger], 60, 120)[0] == pytest.approx(constant / 2, rel=0.1)
+
+
+# Decks
+
+def test_set_lines_write_plain_levels_over_the_deck():
+    deck = model.set_lines(spice.Deck("model_pfd"), model.trim_sources(30, 0.7) + "\nvctrl vctrl 0 0.336")
+    text = deck.text()
+    assert "vtrim4 trim4 0 0.7\n" in text and "vtrim0 trim0 0 0.0\n" in text
+    assert "vctrl vctrl 0 0.336\n" in text
+    with pytest.raises(SimulationError):
+        model.set_lines(spice.Deck("model_pfd"), "vband0 band0 0 0.7")
+
+
+def test_every_model_deck_runs_by_hand():
+    for name in ("ring", "divider", "pump", "vset", "bias", "pfd"):
+        lines = (spice.DECKS / f"model_{name}.sp").read_text().splitlines()
+        assert lines[0].startswith("* ") and lines[1] == ".include corner.sp"
+        assert "echo RUN_COMPLETE" in lines and lines[-1] == ".end"

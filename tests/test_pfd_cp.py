@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import pfd_cp
+import spice
 from measure import MeasureError
 
 
@@ -360,6 +361,40 @@ def test_vset_taps_refuse_a_missing_tap():
         pfd_cp.vset_taps(0.40, 0.7)
 
 
+# Decks
+
+def test_window_sweep_ends_on_the_last_point():
+    assert pfd_cp.window_sweep(0.7) == "dc vctrl 0.252 0.448098 0.098"
+
+
+def test_every_deck_runs_by_hand():
+    """Each deck includes corner.sp and ends its control block with the run marker."""
+    for name in ("currents", "event", "event_op", "release", "preset_final", "preset",
+                 "bias_dc", "bias_ramp", "ring"):
+        text = (spice.DECKS / f"pfd_cp_{name}.sp").read_text().splitlines()
+        assert text[0].startswith("* ") and text[1] == ".include corner.sp"
+        assert "echo RUN_COMPLETE" in text and text[-1] == ".end"
+
+
+def test_event_deck_takes_the_run_settings():
+    deck = pfd_cp.event_deck("pfd_cp_event", 0.7, 30, 0.36, 2.5e-12)
+    deck.replace(".nodeset", ".nodeset v(vctrl)=0.252\n.nodeset v(vc1)=0.252")
+    text = deck.text()
+    assert "vtrim0 trim0 0 0\n" in text and "vtrim4 trim4 0 0.7\n" in text
+    assert "vfbsrc fbsrc 0 pulse(0 {vdd} 1.002500e-09 2e-11 2e-11 1.980000e-09 4e-09 1)\n" in text
+    assert "vctrl vctrl 0 0.252\n" in text and ".nodeset v(vc1)=0.252\n" in text
+
+
+def test_set_lines_refuses_a_line_the_deck_lacks():
+    with pytest.raises(pfd_cp.SimulationError):
+        pfd_cp.set_lines(spice.Deck("pfd_cp_ring"), "vtrim0 trim0 0 0.7")
+
+
+def test_currents_deck_sweeps_the_window():
+    deck = spice.Deck("pfd_cp_currents")
+    assert pfd_cp.window_sweep(0.7) in deck.lines
+
+
 # Operating point fallback
 
 def fake_runs(monkeypatch, tmp_path, logs):
@@ -378,14 +413,18 @@ def fake_runs(monkeypatch, tmp_path, logs):
     return decks
 
 
-def small_deck():
-    return f"* divider\n{pfd_cp.OPTIONS}\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+def small_deck(folder):
+    (folder / "small.sp").write_text(
+        f"* divider\n.include corner.sp\n{pfd_cp.OPTIONS}\nr1 a 0 1k\n.control\nop\n"
+        "echo RUN_COMPLETE\n.endc\n.end\n")
+    (folder / spice.CORNER_FILE).write_text("* corner\n")
+    return spice.Deck("small", folder)
 
 
 def test_simulate_reruns_a_failed_operating_point_with_noopiter(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, tmp_path,
                       ["Error: The operating point could not be simulated successfully.", "done"])
-    assert pfd_cp.simulate(small_deck(), tmp_path, "case") == "done"
+    assert pfd_cp.simulate(small_deck(tmp_path), tmp_path, "case") == "done"
     assert len(decks) == 2
     assert "noopiter" not in decks[0]
     assert f"{pfd_cp.OPTIONS} noopiter" in decks[1]
@@ -394,7 +433,7 @@ def test_simulate_reruns_a_failed_operating_point_with_noopiter(monkeypatch, tmp
 def test_simulate_passes_other_failures_on(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, tmp_path, ["Error: Timestep too small", "done"])
     with pytest.raises(pfd_cp.SimulationError):
-        pfd_cp.simulate(small_deck(), tmp_path, "case")
+        pfd_cp.simulate(small_deck(tmp_path), tmp_path, "case")
     assert len(decks) == 1
 
 
@@ -402,4 +441,4 @@ def test_simulate_fails_when_the_rerun_fails(monkeypatch, tmp_path):
     failed = "Error: The operating point could not be simulated successfully."
     fake_runs(monkeypatch, tmp_path, [failed, failed])
     with pytest.raises(pfd_cp.SimulationError):
-        pfd_cp.simulate(small_deck(), tmp_path, "case")
+        pfd_cp.simulate(small_deck(tmp_path), tmp_path, "case")

@@ -8,6 +8,7 @@ import pytest
 import model
 import noise
 import pump_noise
+import spice
 from measure import MeasureError
 from noise import NoiseError
 from spice import SimulationError
@@ -22,8 +23,8 @@ def fake_bench(folder):
     bench.vdd = 0.7
     bench.rscale = 1.0
     bench.cscale = 1.0
-    bench.header = ".include header.spice"
     bench.runs = 0
+    (folder / spice.CORNER_FILE).write_text("* corner\n")
     return bench
 
 
@@ -50,10 +51,16 @@ class FakeRunner:
         if self.fail_first and len(self.calls) == 1:
             (folder / f"{name}.log").write_text(self.fail_first)
             raise SimulationError(f"{name}: failed")
-        table = deck.split("wrdata ")[1].split("_on.dat")[0]
         for state, level in self.levels.items():
-            write_table(folder / f"{table}_{state}.dat", SWEEP, np.full(SWEEP.size, level))
+            write_table(folder / f"pump_noise_{state}.dat", SWEEP, np.full(SWEEP.size, level))
         return self.log
+
+
+def small_deck(folder, options=OPTIONS):
+    (folder / "small.sp").write_text(f"* noise\n.include corner.sp\n.options {options}\n"
+                                     ".control\necho RUN_COMPLETE\n.endc\n.end\n")
+    (folder / spice.CORNER_FILE).write_text("* corner\n")
+    return spice.Deck("small", folder)
 
 
 # Deck
@@ -63,33 +70,31 @@ def test_gate_levels_on_and_idle():
     assert pump_noise.gate_levels(0.7, 0, 0) == {"vup": 0.0, "vupb": 0.7, "vdn": 0.0, "vdnb": 0.7}
 
 
-def test_body_holds_and_senses_vctrl():
-    body = pump_noise.noise_body("* pump", 0.7, 0.5)
-    assert "vhold vctrl 0 dc 0.35 ac 1" in body
-    assert "hsense sense 0 vhold 1" in body
-    assert "rdumphold xcp.dump vctrl 1e+09 noisy=0" in body
-    assert "vup up 0 0.7" in body and "vupb upb 0 0" in body
-    assert "vdn dn 0 0.7" in body and "vdnb dnb 0 0" in body
+def test_deck_holds_and_senses_vctrl():
+    text = pump_noise.noise_deck(0.7, 11, 0.5).text()
+    assert "vhold vctrl 0 dc 0.35 ac 1\n" in text
+    assert "hsense sense 0 vhold 1\n" in text
+    assert "rdumphold xcp.dump vctrl 1e+09 noisy=0\n" in text
+    assert "vup up 0 0.7\n" in text and "vupb upb 0 0\n" in text
+    assert "vdn dn 0 0.7\n" in text and "vdnb dnb 0 0\n" in text
+    assert "compose supply values 0.7\n" in text
 
 
-def test_control_writes_each_density_plot():
-    control = pump_noise.noise_control("noise_11_5000", 0.7).splitlines()
-    assert control.count("noise v(sense) vhold dec 10 1k 1g") == 2
-    first = control.index("setplot noise1")
-    second = control.index("setplot noise3")
-    assert control[first + 1] == "wrdata noise_11_5000_on.dat onoise_spectrum"
-    assert control[second + 1] == "wrdata noise_11_5000_idle.dat onoise_spectrum"
-    assert "alter vupb dc=0.7" in control[first:second]
-    assert "alter rdumphold resistance=1e+12" in control[first:second]
-
-
-def test_every_state_has_a_dump_hold():
-    assert set(pump_noise.DUMP_HOLD) == set(pump_noise.STATES)
+def test_deck_writes_each_density_plot():
+    lines = spice.Deck("pump_noise_held").lines
+    assert lines.count("noise v(sense) vhold dec 10 1k 1g") == len(pump_noise.STATES)
+    first = lines.index("setplot noise1")
+    second = lines.index("setplot noise3")
+    assert lines[first + 1] == "wrdata pump_noise_on.dat onoise_spectrum"
+    assert lines[second + 1] == "wrdata pump_noise_idle.dat onoise_spectrum"
+    assert "alter vupb dc = supply" in lines[first:second]
+    assert "alter rdumphold resistance = 1e+12" in lines[first:second]
 
 
 def test_sweep_covers_the_band():
+    line = next(line for line in spice.Deck("pump_noise_held").lines if line.startswith("noise "))
     low, high = (float(field[:-1]) * {"k": 1e3, "g": 1e9}[field[-1]]
-                 for field in pump_noise.SWEEP.split()[2:])
+                 for field in line.split()[5:7])
     assert low <= noise.BAND[0] and high >= noise.BAND[1]
 
 
@@ -113,40 +118,42 @@ def test_log_solver_must_be_sparse():
 
 # Operating point rerun
 
-def test_run_serves_first_time(tmp_path):
+def test_run_serves_first_time(tmp_path, monkeypatch):
     runner = FakeRunner()
-    deck = f"* noise\n.options {OPTIONS}\nwrdata n_on.dat x\n.end\n"
-    log, name = pump_noise.run_noise(deck, tmp_path, "n", OPTIONS, runner)
+    monkeypatch.setattr(pump_noise.spice, "run", runner)
+    log, name = pump_noise.run_noise(small_deck(tmp_path), tmp_path, "n", OPTIONS)
     assert name == "n" and log == SPARSE and len(runner.calls) == 1
 
 
-def test_failed_operating_point_reruns_with_noopiter(tmp_path, capsys):
+def test_failed_operating_point_reruns_with_noopiter(tmp_path, capsys, monkeypatch):
     runner = FakeRunner(fail_first="NOISE operating point failed -\n")
-    deck = f"* noise\n.options {OPTIONS}\nwrdata n_on.dat x\n.end\n"
-    _, name = pump_noise.run_noise(deck, tmp_path, "n", OPTIONS, runner)
+    monkeypatch.setattr(pump_noise.spice, "run", runner)
+    _, name = pump_noise.run_noise(small_deck(tmp_path), tmp_path, "n", OPTIONS)
     assert name == "n_noopiter"
     assert f".options {OPTIONS} noopiter" in runner.calls[1][0].splitlines()
     assert "noopiter" in capsys.readouterr().err
 
 
-def test_other_failures_are_not_rerun(tmp_path):
+def test_other_failures_are_not_rerun(tmp_path, monkeypatch):
     runner = FakeRunner(fail_first="Error: no such vector\n")
-    deck = f"* noise\n.options {OPTIONS}\nwrdata n_on.dat x\n.end\n"
+    monkeypatch.setattr(pump_noise.spice, "run", runner)
     with pytest.raises(SimulationError):
-        pump_noise.run_noise(deck, tmp_path, "n", OPTIONS, runner)
+        pump_noise.run_noise(small_deck(tmp_path), tmp_path, "n", OPTIONS)
     assert len(runner.calls) == 1
 
 
-def test_rerun_needs_the_options_line(tmp_path):
+def test_rerun_needs_the_options_line(tmp_path, monkeypatch):
     runner = FakeRunner(fail_first="operating point could not be simulated\n")
+    monkeypatch.setattr(pump_noise.spice, "run", runner)
     with pytest.raises(SimulationError):
-        pump_noise.run_noise("* noise\n.end\n", tmp_path, "n", OPTIONS, runner)
+        pump_noise.run_noise(small_deck(tmp_path, "method=gear"), tmp_path, "n", OPTIONS)
 
 
-def test_klu_deck_never_runs(tmp_path):
+def test_klu_deck_never_runs(tmp_path, monkeypatch):
     runner = FakeRunner()
+    monkeypatch.setattr(pump_noise.spice, "run", runner)
     with pytest.raises(SimulationError):
-        pump_noise.run_noise("* noise\n.options klu\n.end\n", tmp_path, "n", "klu", runner)
+        pump_noise.run_noise(small_deck(tmp_path, "klu"), tmp_path, "n", "klu")
     assert not runner.calls
 
 
@@ -163,6 +170,7 @@ def test_pump_noise_returns_squared_spectra_on_the_grid(tmp_path, monkeypatch):
     assert "klu" not in deck.lower()
     assert f".options {model.OP_OPTIONS}" in deck
     assert "vtrim3 trim3 0 0.7" in deck and "vtrim4 trim4 0 0" in deck
+    assert (tmp_path / "noise_11_5000_on.dat").is_file()
 
 
 def test_pump_noise_refuses_a_klu_log(tmp_path, monkeypatch):
@@ -181,6 +189,7 @@ def test_pump_noise_refuses_a_missing_table(tmp_path, monkeypatch):
 def test_pump_noise_ignores_old_tables(tmp_path, monkeypatch):
     for state in ("on", "idle"):
         write_table(tmp_path / f"noise_11_5000_{state}.dat", SWEEP, np.full(SWEEP.size, 1e-12))
+        write_table(tmp_path / f"pump_noise_{state}.dat", SWEEP, np.full(SWEEP.size, 1e-12))
     monkeypatch.setattr(pump_noise.spice, "run", lambda deck, folder, name: SPARSE)
     with pytest.raises(NoiseError):
         pump_noise.pump_noise(fake_bench(tmp_path), 11, 0.5, noise.FREQUENCY)
@@ -191,7 +200,7 @@ def test_pump_noise_refuses_a_nan(tmp_path, monkeypatch):
         for state in ("on", "idle"):
             spectrum = np.full(SWEEP.size, 1e-12)
             spectrum[10] = math.nan
-            write_table(folder / f"{name}_{state}.dat", SWEEP, spectrum)
+            write_table(folder / f"pump_noise_{state}.dat", SWEEP, spectrum)
         return SPARSE
     monkeypatch.setattr(pump_noise.spice, "run", runner)
     with pytest.raises(NoiseError):

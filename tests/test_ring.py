@@ -7,6 +7,7 @@ import pytest
 
 import measure
 import ring
+import spice
 
 
 def test_control_points_step_with_real_edges():
@@ -20,18 +21,68 @@ def test_control_points_step_with_real_edges():
         ring.control_points([0.0, 0.7], [0.0, 1e-11], 1e-9)
 
 
-def test_band_and_ratio_sources_are_binary():
-    lines = ring.band_sources([5], [0.0], 1e-9, 0.7).splitlines()
-    # band6 first, each source behind its resistor
+def test_band_sources_are_binary():
+    lines = ring.band_sources([5], [0.0], 1e-9, 0.7)
+    # band6 first, each a source line whose resistor stays in the deck
+    assert len(lines) == 7
     assert lines[0] == "vband6 band6_src 0 pwl(0 0 1e-09 0)"
-    assert lines[1] == f"rband6 band6_src band6 {ring.SOURCE_OHMS}"
-    assert lines[-2] == "vband0 band0_src 0 pwl(0 0.7 1e-09 0.7)"
-    assert lines[-6] == "vband2 band2_src 0 pwl(0 0.7 1e-09 0.7)"
-    ratio = ring.ratio_sources(20, 1e-9, 0.7).splitlines()[0::2]
-    # M = 10 is 1010
-    assert [line.split()[-1] for line in ratio] == ["0.7)", "0)", "0.7)", "0)"]
+    assert lines[-1] == "vband0 band0_src 0 pwl(0 0.7 1e-09 0.7)"
+    assert lines[-3] == "vband2 band2_src 0 pwl(0 0.7 1e-09 0.7)"
     with pytest.raises(measure.MeasureError):
         ring.band_sources([128], [0.0], 1e-9, 0.7)
+
+
+def deck_params(name, **values):
+    """The .param values of a ring deck, with the given ones set first."""
+    deck = spice.Deck(name).param(**values)
+    result = {}
+    for line in deck.lines:
+        if line.lower().startswith(".param"):
+            key, expression = line.split(None, 1)[1].split("=", 1)
+            # evaluate the derived values, plain arithmetic in braces, and keep unit values as text
+            if expression.startswith("{"):
+                result[key] = eval(expression.strip("{}"), {"floor": math.floor}, dict(result))
+            else:
+                try:
+                    result[key] = float(expression)
+                except ValueError:
+                    result[key] = expression
+    return result
+
+
+@pytest.mark.parametrize("name", ["ring_probe", "ring_leak", "ring_chain", "ring_count"])
+def test_deck_band_bits_follow_the_code(name):
+    for code in range(128):
+        values = deck_params(name, band=code)
+        assert [values[f"code_bit{bit}"] for bit in range(6, -1, -1)] == ring.band_bits(code)
+
+
+@pytest.mark.parametrize("name", ["ring_chain", "ring_count"])
+def test_deck_ratio_bits_are_half_the_ratio(name):
+    for ratio in ring.RATIOS:
+        values = deck_params(name, ratio=ratio)
+        bits = [values[f"m_bit{bit}"] for bit in range(3, -1, -1)]
+        assert int("".join(str(bit) for bit in bits), 2) == ratio // 2
+
+
+def test_decks_take_what_the_bench_sets():
+    probe = spice.Deck("ring_probe").param(level=0.5, band=0, tstop=1e-9, tstep=3e-12)
+    for line in ring.band_sources([0, 3], [0.0, 0.5e-9], 1e-9, 0.7):
+        probe.replace(line.split()[0], line)
+    probe.replace("vctrl", "vctrl vctrl 0 pwl(0 0.35 1e-09 0.35)")
+    probe.replace("wrdata", "wrdata probe.dat v(outp)").replace(".ic", ".ic v(outn)=0.7")
+    probe.replace(".tran", ".tran 1p 1e-09 0 3e-12 uic")
+    text = probe.text()
+    assert "rband1 band1_src band1 1000" in text and ".tran 1p 1e-09 0 3e-12 uic" in text
+    spice.Deck("ring_leak").param(level=0.36, band=127)
+    chain = spice.Deck("ring_chain").param(level=0.64, band=0, ratio=20, release=3e-10, tstop=8e-9)
+    chain.replace("wrdata", "wrdata chain.dat v(fb)").replace(".ic", ".ic v(outn)=0.7")
+    chain.replace(".tran", ".tran 1p 8e-09 0 2e-12 uic")
+    spice.Deck("ring_count").param(gate_start=6e-10, gate_stop=2.5e-9)
+    for name in ("ring_probe", "ring_leak", "ring_chain", "ring_count"):
+        lines = spice.Deck(name).lines
+        assert lines[0].startswith("* ") and lines[1] == ".include corner.sp"
+        assert "echo RUN_COMPLETE" in lines
 
 
 def test_short_switches_are_the_low_bits_only():

@@ -7,8 +7,10 @@ import numpy as np
 import pytest
 
 import ring_noise
+import spice
 from measure import MeasureError
 from noise import NoiseError
+from spice import SimulationError
 
 CASES = pathlib.Path(__file__).parent / "cases"
 PERIOD = 200e-12
@@ -174,3 +176,39 @@ def test_read_spectra_refuses_a_missing_column_and_a_missing_file():
                                 np.logspace(4, 8, 9))
     with pytest.raises(NoiseError):
         ring_noise.read_spectra(CASES / "ring_noise_absent.dat", ["nna0"], np.logspace(4, 8, 9))
+
+
+# Decks
+
+def test_noise_points_list_each_run_in_nines():
+    voltages = {node: 0.01 * index for index, node in enumerate(ring_noise.NODE_NAMES)}
+    runs = [("tag_a100", voltages, ("a1",)), ("tag_outp00", voltages, ("outp",)),
+            ("tag_supply00", voltages, ("vgnd", "vdl"))]
+    fields = ring_noise.noise_points(runs).split()
+    assert fields[:3] == ["compose", "points", "values"]
+    assert len(fields[3:]) == 27
+    assert fields[3::9] == ["0", "1", "2"]
+    assert fields[4:12] == ["0", "0.01", "0.02", "0.03", "0.04", "0.05", "0.06", "0.07"]
+
+
+def test_noise_deck_writes_each_group_and_checks_its_devices():
+    print("noise deck vectors against the sensed devices")
+    deck = spice.Deck("ring_noise_noise")
+    members = {}
+    for group in ring_noise.GROUPS:
+        line = next(line for line in deck.lines
+                    if line.startswith("wrdata ") and line.split()[1].endswith(f"_{group}.dat"))
+        members[group] = [name[len("onoise_n.xring."):-len("_1overf")] for name in line.split()[3:]]
+    ring_noise.check_sensed_devices(deck, members)
+    members["a1"] = members["a1"][:-1]
+    with pytest.raises(SimulationError):
+        ring_noise.check_sensed_devices(deck, members)
+
+
+def test_kick_sources_go_over_the_deck():
+    kicks = [(group, 1e-9 * (index + 1), ring_noise.CHARGE[group], 0.0)
+             for index, group in enumerate(ring_noise.GROUPS)]
+    text = ring_noise.set_kicks(spice.Deck("ring_noise_kick"), kicks).text()
+    assert "ikick_vdl 0 xring.vdl pwl(0 0 4e-09 0 4.001e-09 0.002 4.002e-09 0)\n" in text
+    with pytest.raises(MeasureError):
+        ring_noise.set_kicks(spice.Deck("ring_noise_kick"), kicks[:3])
