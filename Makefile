@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/pll.toml
 
-.PHONY: check unit signoff lock logic model bench crossings presets speed wire-double plots margins clean
+.PHONY: check unit signoff lock logic model bench deck crossings presets speed wire-double plots margins flow layout clean
 
 # unit tests, the whole sign-off and the open list; what CI runs
 check:
@@ -33,6 +33,11 @@ BENCH ?= ring
 CORNER ?= tt
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# one bench deck by hand at the typical corner, in build/deck/DECK: make deck DECK=ring_probe
+DECK ?= ring_probe
+deck:
+	$(PYTHON) benches/deck.py $(DECK)
 
 # each block's shortest bench at the crossings outside the three corners; see doc/crossings.rst
 CROSSINGS = ss_cold:"--corner ss_hot --at temp=-40" \
@@ -67,11 +72,20 @@ wire-double:
 plots:
 	$(PYTHON) doc/plots.py
 
-# margin tables of the datasheet and doc/wire_double.rst from a nominal and a doubled run:
-# make margins NOMINAL=build/signoff/pll DOUBLE=build/wire_double NOMINAL_LABEL=... DOUBLE_LABEL=...
+# logic through the kit's OpenROAD flow, routed and timed at its slow and fast corners
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/flow
+
+# layout plot of a routed run: make layout RUN=build/flow
+layout:
+	$$PYTHON_EXE doc/layout.py $(RUN)
+
+# the datasheet's release table from a nominal run, and with DOUBLE the margin tables of the
+# datasheet and doc/wire_double.rst as well:
+# make margins NOMINAL=build/signoff/pll NOMINAL_LABEL=... [DOUBLE=build/wire_double DOUBLE_LABEL=...]
 margins:
-	$(PYTHON) doc/margins.py --nominal $(NOMINAL) --double $(DOUBLE) \
-	    --nominal-label "$(NOMINAL_LABEL)" --double-label "$(DOUBLE_LABEL)"
+	$(PYTHON) doc/margins.py --nominal $(NOMINAL) --nominal-label "$(NOMINAL_LABEL)" \
+	    $(if $(DOUBLE),--double $(DOUBLE) --double-label "$(DOUBLE_LABEL)")
 
 clean:
 	rm -rf build spec

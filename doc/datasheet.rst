@@ -150,6 +150,36 @@ arithmetic (pll_trim) and the lock monitor (pll_lock).
 The state field reads 0 idle, 1 power-up, 2 band search, 3 window check, 4 trim, 5 release,
 6 acquisition, 7 locked and 8 failed.
 
+Operating modes
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Set by
+     - Behaviour
+   * - Off
+     - CTRL.enable low (reset value)
+     - en and pfd_en low, preset high, so the bias amplifier is powered down and the PFD is held
+       in reset. A calibration in progress is abandoned.
+   * - Automatic
+     - CTRL.enable high, CTRL.manual low
+     - Power-up, band search, window check, trim, release and lock monitoring, as below. This is
+       the normal mode.
+   * - Manual
+     - CTRL.enable and CTRL.manual high
+     - BAND and TRIM are taken from the registers. Power-up is followed directly by release, so no
+       count of the ring is made and no calibration failure can be flagged.
+   * - Automatic relock
+     - CTRL.auto_relock high, with either mode
+     - A loss of lock, or no lock within 1024 cycles of release, restarts calibration from power-up
+       in place of returning to acquisition.
+   * - Failed
+     - calibration that cannot succeed
+     - STATUS shows calibration failed and state 8. The loop stays in preset with the PFD off until
+       CTRL.restart, a DIV write or CTRL.enable low.
+
 Start-up and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 

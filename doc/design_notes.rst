@@ -353,3 +353,24 @@ Ring gain linearity, three attempts
    longer device with the same gate dependence. The 12 and 80 fin ring is not in the cell yet,
    because every bench that holds the ring must be run again with it, and the ss and -40 C crossing
    would still miss.
+
+Bench values through .param moved figures
+   When the benches' decks moved into benches/decks, the first versions set every swept value
+   through a .param line used in braces. ngspice prints such a value back into the line and reads it
+   again, and about half of the values came out one unit in the last place away from the same number
+   written plainly (0.7 became 0.7 - 1.1e-16). The time-step sequence followed, so at tt the ring's
+   local-gain deviation moved from 3.036 to 2.861%, the pfd_cp static phase from 6.507 to 6.543 ps
+   and the lock benches' preset vctrl by 1 uV. The ring probes, pfd_cp, the model and the lock decks
+   now take their values as plain numbers written into the source, .ic and .tran lines, exactly as
+   the scripts wrote them before. The dividers, the ring's chain runs and the leakage runs keep
+   their .param lines, because every figure they print came out the same at tt.
+
+Logic flow padding its paths for hold
+   The first routed run of pll_ctrl gave its port delays against clk_ref at the port and repaired
+   hold to a 20 ps margin. Once the tree was built, its 65 to 80 ps latency at the fast corner made
+   the input paths miss hold, and the margin added short register-to-register paths, so 232
+   endpoints were repaired with 240 hold buffers, 2387 cells in all. The slow corner's setup slack
+   was 187 ps. The port delays now count from the mean clock arrival at the registers
+   (at_mean_arrival), because the host's flops hang on the same tree, and the margin is 5 ps. The
+   same block then took 4 hold buffers, 2150 cells, and met setup by 264 ps (scratch runs at a
+   placement density of 0.60 without cell padding, not from sign-off).

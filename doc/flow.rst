@@ -1,0 +1,225 @@
+Control logic layout
+====================
+
+The control logic (pll_ctrl and its five modules in rtl/) is synthesised, placed and routed with
+the kit's stock OpenROAD-flow-scripts for ASAP7, and the routed block is then timed at the slow and
+the fast Liberty corner. One script, flow/flow.py, does all of it. It is the sign-off's bench
+``flow``, and its figures are judged by the rows flow_setup, flow_hold and flow_route.
+
+Running the flow
+----------------
+
+You run the bench at the typical corner, which is the only one it has, with::
+
+    make flow
+
+which is ``signoff sim signoff/pll.toml flow --corner tt --out build/flow``. The script takes its
+run folder from SIGNOFF_DIR (or from ``--folder DIR`` when you run it by hand) and calls the flow's
+Makefile with ``make --file=$FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=RUN/orfs
+NUM_CORES=1``, from the run folder, so that every result, log and report lands in RUN/orfs and
+nothing is written under $FLOW_HOME. It runs these steps in order, and stops with an error at the
+first one that fails or leaves no output:
+
+#. synthesis (Yosys with its built-in read_slang) and floorplan,
+#. a constraint check on the floorplan, in which OpenROAD reads the SDC and every register's D
+   pin must have a timed path. A design with untimed registers is not placed,
+#. placement, clock tree, global and detailed routing, and the flow's finish step, which writes
+   6_final.odb, 6_final.gds and the extracted 6_final.spef. The flow's ``make lvs`` is not run,
+#. one OpenROAD session per corner (slow Liberty, then fast Liberty) on 6_final.odb with
+   6_final.spef, the SDC and its derates.
+
+The script prints ``setup_slack_ns`` and ``hold_slack_ns`` (the worst over both corners),
+``route_violations`` (the detailed router's count after its last iteration) and ``cpu_s`` (the CPU
+time of the script and every tool it ran), then the slack at each corner, the cell count, the cell
+area and the utilisation. A missing report section, a line it can't read, a step without output or
+an untimed register endpoint fails the bench with no figures.
+
+The sign-off's fault flow_clock_port (tests/faults/flow_clock_port.patch) creates clk_ref on a port
+named clk, as the kit's example constraints do, which pll_ctrl does not have. clk_ref is then a
+virtual clock, at_mean_arrival refuses it when synthesis first reads the SDC, and the bench stops
+with no figures, so row flow_setup fails. On a patched copy in a scratch folder this took 25 CPU
+seconds.
+
+Every tool runs on one thread, and the detailed router is limited to 30 iterations, so a run is
+repeatable.
+
+``make layout RUN=build/flow`` draws doc/img/layout.png from the 6_final.gds of a run with
+doc/layout.py.
+
+Flow settings
+-------------
+
+flow/config.mk holds the design's settings for the stock flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORNER
+     - WC
+     - synthesis maps for the slow corner
+   * - ABC_AREA
+     - 1
+     - area mapping, since every path has slack to spare
+   * - CORNERS
+     - slow fast, with the kit's WC and BC NLDM Liberty
+     - repair sees both corners
+   * - CORE_UTILIZATION, CORE_MARGIN
+     - 40%, 2 um
+     - a small die with room for the pins
+   * - PLACE_DENSITY, cell padding
+     - 0.45, one site each side
+     - cells spread over the core, which leaves the router room to reach their pins
+   * - HOLD_SLACK_MARGIN
+     - 5 ps
+     - a little margin over the timing session's hold check
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, flow/post_cts.tcl
+     - the SDC is read again once the tree is built, so that port delays follow it, before
+       timing repair and detailed placement
+   * - SKIP_LAST_GASP
+     - 1
+     - no last-gasp repair iterations
+   * - DETAILED_ROUTE_END_ITERATION
+     - 30
+     - iterations are bounded by count
+   * - SKIP_REPORT_METRICS
+     - 1
+     - the flow's metrics reports are not needed
+
+Constraints
+-----------
+
+flow/pll_ctrl.sdc is in ps and fF, as the kit's Liberty is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Port
+     - Period
+     - Uncertainty (setup, hold)
+   * - clk_ref
+     - clk_ref
+     - 4000 ps (250 MHz)
+     - 40 ps, 10 ps
+   * - fb
+     - fb
+     - 1000 ps (1 GHz)
+     - 40 ps, 10 ps
+
+Cell and net delays are derated by 5%, early and late. Inputs are driven by a BUFx2 and every output
+has a 4 fF load. Once the tree is built, the port delays count from the mean clock arrival at the
+registers (``at_mean_arrival`` of /opt/signoff/sdc.tcl), because the host's flops are clocked from
+the same clk_ref tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Delay (max, min)
+     - Reason
+   * - sel, we, addr, wdata
+     - input 1600 ps, 20 ps
+     - register bus from the host's clk_ref flops, 40% of the period for its wiring
+   * - rst_n
+     - input 1600 ps, 20 ps
+     - released by the host's reset synchroniser on clk_ref
+   * - count
+     - input 2000 ps, 0 ps
+     - the ripple counter stops four reference cycles before count is read
+   * - rdata, lock, lock_lost, cal_failed
+     - output 1600 ps, 0 ps
+     - sampled by the host's clk_ref flops
+   * - en, pfd_en, preset, vsel, band, trim, m, cnt_en, cnt_clear
+     - output 2000 ps, 0 ps
+     - level shifters and switches in the analog blocks, which settle over many reference cycles
+
+Exceptions
+~~~~~~~~~~
+
+The fb clock drives only the six-bit Gray counter of the lock monitor (pll_lock). Two crossings
+join it to clk_ref, and each is bounded rather than cut:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Exception
+     - Reason
+   * - Gray count (fb) into the two-flop synchroniser (clk_ref)
+     - set_max_delay 1000 ps -ignore_clock_latency, set_false_path -hold
+     - the wires are held to one fb period, so the bits that one clk_ref edge samples differ by one
+       count at most. The synchroniser samples asynchronously, so there is no hold check
+   * - preset (clk_ref) into the Gray counter's clear (fb)
+     - set_max_delay 1000 ps -ignore_clock_latency, set_false_path -hold
+     - divn holds fb still while preset is high, and fb's first edge comes about a reference
+       period after preset falls, so the clear is released far from any fb edge
+
+Results
+-------
+
+The figures below come from the routed logic (6_final.odb with its extracted SPEF), in the run
+``signoff sim signoff/pll.toml flow --corner tt --out build/flow`` of 23 December 2026 (UTC, the
+machine's clock) on the work tree of commit 26acc70 with this flow added. An earlier run in a scratch
+folder, with the same settings but the flow's metrics reports on, gave the same slacks, cells and
+violation counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Row
+   * - Worst setup slack
+     - 386 ps (clk_ref, into search.phase[0])
+     - 707 ps (fb, the Gray counter)
+     - flow_setup, at least 0
+   * - Worst hold slack
+     - 14.8 ps (reset removal at monitor.lock_timer[1])
+     - 5.9 ps (into search.count_low[4])
+     - flow_hold, at least 0
+   * - Slack of the Gray count into the synchroniser (1000 ps bound)
+     - 820 ps
+     - 919 ps
+     -
+   * - Slack of preset into the Gray counter's clear (1000 ps bound)
+     - 898 ps
+     - 953 ps
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Standard cells (fillers, decaps and endcaps left out)
+     - 2240, of which 267 are tie cells on the flops' unused set pins
+   * - Cells after synthesis
+     - 1926
+   * - Cell area, utilisation of the core
+     - 274 um², 45%
+   * - Die
+     - 28.9 um by 28.9 um, core 610 um²
+   * - Hold buffers
+     - 3
+   * - Detailed route violations
+     - 0 (388, 51 and 13 after the first three iterations)
+   * - Clock tree latency, clk_ref (slow, fast)
+     - 127 to 157 ps, 65 to 83 ps
+   * - CPU time of the bench
+     - 920 s, about 650 s of it in detailed routing
+
+The rows print the worst of the two corners: setup_slack_ns = 0.3864, hold_slack_ns = 0.0059 and
+route_violations = 0. The flow's own DRC (``make drc``) and LVS (``make lvs``) were not run, so the
+violation count is the detailed router's own.
+
+.. figure:: img/layout.png
+
+   The routed block from the run above, drawn by ``make layout RUN=build/flow`` (doc/layout.py)
+   from its 6_final.gds. Grey boxes are the logic cells (fillers, decaps and endcaps left out).
+   M1 is blue, M2 red, M3 green, M4 ochre, M5 purple and M6 cyan. The power grid is the rails
+   along every row and the wide M5 and M6 stripes, and nothing is routed on M7.

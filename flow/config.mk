@@ -1,0 +1,36 @@
+# PLL control logic on ASAP7
+
+export PLATFORM    = asap7
+export DESIGN_NAME = pll_ctrl
+
+export VERILOG_FILES = $(sort $(wildcard $(DESIGN_DIR)/../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA = 1
+export SDC_FILE = $(DESIGN_DIR)/pll_ctrl.sdc
+
+# SDC for the post-tree hook, where SDC_FILE is unset
+export PLL_CTRL_SDC = $(DESIGN_DIR)/pll_ctrl.sdc
+
+# corners
+export CORNER  = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# floorplan and placement
+# One site of padding each side leaves the router room to reach the pins.
+export CORE_UTILIZATION = 40
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.45
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# timing repair
+export HOLD_SLACK_MARGIN      = 5
+export SKIP_LAST_GASP         = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
+
+# routing and reports
+export DETAILED_ROUTE_END_ITERATION = 30
+export SKIP_REPORT_METRICS = 1

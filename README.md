@@ -73,6 +73,12 @@ While you work on one block, run its bench at one corner, for example:
 
     make bench BENCH=div2 CORNER=ss_hot
 
+Each bench's circuit is a plain ngspice deck in benches/decks/, which holds the typical run's
+values. The bench scripts set a deck's values for their corner and sweep, run it and read its
+results. To run one deck by hand at the typical corner, in build/deck/NAME:
+
+    make deck DECK=ring_probe
+
 Sweeps that take longer than CI allows are make targets whose results are recorded in doc/:
 `make wire-double` (the whole sign-off with every wire load doubled, doc/wire_double.rst),
 `make crossings` (doc/crossings.rst) and `make presets` (the lock runs with deliberate preset
@@ -111,7 +117,7 @@ cycles and divn benches over their own budgets.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and cells/pll_core.sp, the analog top |
-| benches/ | the sign-off benches and their measurement code |
+| benches/ | the sign-off benches and their measurement code, with their ngspice decks in benches/decks/ |
 | rtl/ | the control logic, pll_ctrl, in synthesisable SystemVerilog |
 | model/ | the real-number SystemVerilog model of each block and of the analog top, and the linear loop model |
 | tb/ | the logic's self-checking bench and reset test, and the Icarus tops of the model's phase step and cold start |
