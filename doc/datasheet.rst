@@ -576,6 +576,46 @@ whose vctrl leaves the rails and its closed loop follows a 4% offset. The bench 
 Icarus with fb still and toggling. In the CI run it found 0 failed checks and 0 unknown outputs after
 reset, in 32.3 CPU s.
 
+Logic layout
+~~~~~~~~~~~~
+
+pll_ctrl is the one part of the IP that is drawn. Bench flow runs it through the kit's stock
+OpenROAD flow for ASAP7 (synthesis, floorplan, placement, clock tree, global and detailed routing)
+and then times the routed block with its extracted parasitics at the kit's slow and fast Liberty
+corners, clk_ref at 250 MHz and fb at 1 GHz, with 5% derates early and late. doc/flow.rst has the
+settings, the constraints and their exceptions.
+
+.. list-table:: Routed logic, bench flow in the CI run of commit 40d4077
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Row
+   * - Worst setup slack
+     - 0.386 ns
+     - 0.707 ns
+     - flow_setup, at least 0 ns
+   * - Worst hold slack
+     - 0.0148 ns
+     - 0.0059 ns
+     - flow_hold, at least 0 ns
+   * - Detailed route violations
+     - 0
+     -
+     - flow_route, at most 0
+   * - Standard cells, cell area, utilisation
+     - 2240 cells, 274 um², 45% of the core
+     -
+     -
+
+.. figure:: img/layout.png
+   :width: 60%
+
+   The routed control logic, 28.9 um by 28.9 um, drawn by doc/layout.py from the GDS of bench flow
+   in the CI run of commit 40d4077. Grey
+   boxes are the logic cells, M1 is blue, M2 red, M3 green, M4 ochre, M5 purple and M6 cyan.
+
 Ring oscillator
 ~~~~~~~~~~~~~~~
 
@@ -856,8 +896,21 @@ static_phase_stretch) are printed whether met or not.
 
 .. include:: margins_table.rst
 
-Not yet characterised
----------------------
+Every row
+---------
 
-The logic has not been through the OpenROAD flow, so its slack and routing rows are open.
-signoff/pending lists them, with the budgets of the plan that are missed.
+The table below gives every row of the sign-off with its limit, its figure where the margin is
+least, that margin, and where the figure comes from (schematic simulation, the model, the RTL or
+the routed logic) and which bench made it, all from the CI run of commit RUNCOMMIT. The stretch rows
+(jitter_stretch and static_phase_stretch) are printed whether met or not and gate nothing.
+
+.. include:: release_table.rst
+
+Open items
+----------
+
+RELEASEVERDICT
+
+signoff/pending lists what is still open, each with its reason and best figure:
+
+OPENITEMS

@@ -34,11 +34,16 @@ time of the script and every tool it ran), then the slack at each corner, the ce
 area and the utilisation. A missing report section, a line it can't read, a step without output or
 an untimed register endpoint fails the bench with no figures.
 
-The sign-off's fault flow_clock_port (tests/faults/flow_clock_port.patch) creates clk_ref on a port
-named clk, as the kit's example constraints do, which pll_ctrl does not have. clk_ref is then a
-virtual clock, at_mean_arrival refuses it when synthesis first reads the SDC, and the bench stops
-with no figures, so row flow_setup fails. On a patched copy in a scratch folder this took 25 CPU
-seconds.
+The sign-off's fault flow_clock_ports_swapped (tests/faults/flow_clock_ports_swapped.patch) creates
+clk_ref on port fb and fb on port clk_ref. Every register is still clocked, so the flow routes the
+block, but the clk_ref registers are timed at 1 GHz and row flow_setup fails. On a patched copy in a
+scratch folder (``signoff sim signoff/pll.toml flow --corner tt``) the bench printed a setup slack
+of -2.433 ns at the slow corner and -1.709 ns at the fast one, with 2589 cells, in 1190 CPU s.
+
+A first version of the fault created clk_ref on a port named clk, as the kit's example constraints
+do. clk_ref was then a virtual clock, at_mean_arrival refused it when synthesis first read the SDC,
+and the bench stopped with no figures. The sign-off does not count a row without a value as caught
+(CI run of commit 40d4077), so the fault was replaced.
 
 Every tool runs on one thread, and the detailed router is limited to 30 iterations, so a run is
 repeatable.
@@ -162,10 +167,10 @@ Results
 -------
 
 The figures below come from the routed logic (6_final.odb with its extracted SPEF), in the run
-``signoff sim signoff/pll.toml flow --corner tt --out build/flow`` of 23 December 2026 (UTC, the
-machine's clock) on the work tree of commit 26acc70 with this flow added. An earlier run in a scratch
-folder, with the same settings but the flow's metrics reports on, gave the same slacks, cells and
-violation counts.
+``make flow`` on the work tree that became commit 40d4077. Bench flow in the CI run of commit 40d4077
+printed the same slacks, cells, area and violations, in 856 CPU s, and its GDS gave the same plot.
+An earlier run in a scratch folder, with the same settings but the flow's metrics reports on, gave
+the same slacks, cells and violation counts.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +216,8 @@ violation counts.
    * - Clock tree latency, clk_ref (slow, fast)
      - 127 to 157 ps, 65 to 83 ps
    * - CPU time of the bench
-     - 920 s, about 650 s of it in detailed routing
+     - 920 s in the ``make flow`` run, about 650 s of it in detailed routing, and 856 s in the CI
+       run
 
 The rows print the worst of the two corners: setup_slack_ns = 0.3864, hold_slack_ns = 0.0059 and
 route_violations = 0. The flow's own DRC (``make drc``) and LVS (``make lvs``) were not run, so the
@@ -219,7 +225,7 @@ violation count is the detailed router's own.
 
 .. figure:: img/layout.png
 
-   The routed block from the run above, drawn by ``make layout RUN=build/flow`` (doc/layout.py)
-   from its 6_final.gds. Grey boxes are the logic cells (fillers, decaps and endcaps left out).
+   The routed block, drawn by ``make layout RUN=...`` (doc/layout.py) from the 6_final.gds of
+   bench flow in the CI run of commit 40d4077. Grey boxes are the logic cells (fillers, decaps and endcaps left out).
    M1 is blue, M2 red, M3 green, M4 ochre, M5 purple and M6 cyan. The power grid is the rails
    along every row and the wide M5 and M6 stripes, and nothing is routed on M7.

@@ -9,19 +9,21 @@ CPU = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
-def cpu_of(log):
-    """The CPU seconds that one bench run printed."""
+def cpu_of(log, strict=True):
+    """The CPU seconds that one bench run printed; None for a run that stopped without them."""
     found = CPU.findall(log.read_text(errors="replace"))
-    if len(found) != 1:
+    if len(found) == 1:
+        return float(found[0])
+    if strict or found:
         raise SystemExit(f"schedule: {log} printed cpu_s {len(found)} times, once expected")
-    return float(found[0])
+    return None
 
 
-def bench_runs(folder):
+def bench_runs(folder, strict=True):
     """CPU seconds of every bench run under a spec folder, by bench and place."""
     runs = {}
     for log in sorted(folder.glob("*/*/command.log")):
-        runs.setdefault(log.parent.parent.name, {})[log.parent.name] = cpu_of(log)
+        runs.setdefault(log.parent.parent.name, {})[log.parent.name] = cpu_of(log, strict)
     return runs
 
 
@@ -62,16 +64,21 @@ def main():
               f"| {runs:.0f} s |")
 
     # tabulate the faults
+    # A planted bug may stop its bench before it prints its CPU time.
     faults = {}
+    stopped = {}
     for fault in sorted((args.run / "faults").glob("*")):
         if fault.is_dir():
-            runs = bench_runs(fault / "run" / "spec")
-            faults[fault.name] = sum(sum(places.values()) for places in runs.values())
+            runs = bench_runs(fault / "run" / "spec", strict=False)
+            values = [value for places in runs.values() for value in places.values()]
+            faults[fault.name] = sum(value for value in values if value is not None)
+            stopped[fault.name] = values.count(None)
     print()
     print("| Fault | CPU of its bench runs |")
     print("|---|---|")
     for name, seconds in faults.items():
-        print(f"| {name} | {seconds:.0f} s |")
+        note = f", {stopped[name]} run stopped without printing it" if stopped[name] else ""
+        print(f"| {name} | {seconds:.0f} s{note} |")
     fault_total = sum(faults.values())
     whole = total + fault_total
     print()
