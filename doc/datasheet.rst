@@ -240,7 +240,10 @@ Performance
 
 Every figure in this section comes from the CI run of commit c1df1f7 (``make check`` on a clean clone,
 ``signoff run signoff/pll.toml`` whole), unless a table says otherwise. The circuits are those of the
-earlier CI run of commit 959e353, and every figure that both runs printed is the same in both. Each table says whether its
+earlier CI run of commit 959e353, and every figure that both runs printed is the same in both. In the
+CI run of commit 40d4077, with every bench's circuit moved into a plain deck, 427 of the 428 figures
+that the circuit benches printed were the same as in the CI run of commit 7e96848 (whose figures
+match c1df1f7's), and divn's counter idle power at ff_cold moved from 0.0002468 to 0.0002467 uW. Each table says whether its
 figures come from schematic simulation or from the model. signoff/pending lists the rows that are not
 met or not built yet, and the last section repeats them.
 
@@ -901,7 +904,9 @@ Every row
 
 The table below gives every row of the sign-off with its limit, its figure where the margin is
 least, that margin, and where the figure comes from (schematic simulation, the model, the RTL or
-the routed logic) and which bench made it, all from the CI run of commit RUNCOMMIT. The stretch rows
+the routed logic) and which bench made it, all from the CI run of commit 40d4077. The flow rows are
+drawn at tt, the only corner of bench flow, and each is the worse of the kit's slow and fast
+Liberty corners. The stretch rows
 (jitter_stretch and static_phase_stretch) are printed whether met or not and gate nothing.
 
 .. include:: release_table.rst
@@ -909,8 +914,40 @@ the routed logic) and which bench made it, all from the CI run of commit RUNCOMM
 Open items
 ----------
 
-RELEASEVERDICT
+In the CI run of commit 40d4077 every one of the 37 rows was met, and the stretch row jitter_stretch
+was missed at ss_hot, which gates nothing. The sign-off still failed there, because the first layout
+fault stopped the flow with no figure, which the sign-off does not count as caught (doc/flow.rst).
+The fault was replaced in commit 1865526. No ``signoff run signoff/pll.toml --release`` has run to
+its end: the one started on commit 40d4077 was stopped once that fault was known to fail, so no
+release verdict is recorded yet.
 
-signoff/pending lists what is still open, each with its reason and best figure:
+signoff/pending lists what is still open, each with its reason and best figure. None of them is a
+row of the sign-off. They are budgets of the plan, a stretch row and a crossing:
 
-OPENITEMS
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Best figure
+     - Budget or limit
+   * - budget_ci_cpu
+     - 306 CPU minutes for benches and faults (CI run of commit 40d4077)
+     - 180 CPU minutes
+   * - budget_jitter_ring
+     - ring's share 1.72 to 3.07 ps
+     - 1.5 ps
+   * - stretch_jitter
+     - 3.16 ps at ss_hot, N = 10
+     - 3 ps (stretch)
+   * - budget_ring_kvco
+     - 8.1% at ff_cold (three attempts recorded)
+     - 8%
+   * - budget_ring_span
+     - 16.3% at ff with R and C at 1.2
+     - 8 to 16%
+   * - crossing_static_phase
+     - 11.27 ps at ff, 0.735 V, -40 C, R and C at 1.2
+     - 10 ps (stretch)
+   * - budget_device_counts
+     - pfd 74, divn 134, cal_counter 214 transistors
+     - about 50, 100 and 200

@@ -22,13 +22,15 @@ tail source, clocked straight from the ring oscillator, so that the stack fits t
 
 ## Results
 
-The figures below are from the CI run of commit c1df1f7 (``bash .ci/run`` on a clean clone with an
-empty HOME): 296 unit tests passed, the sign-off ended SIGNOFF OPEN with 34 of its 37 rows met and
-the three open ones on the open list, and all three faults were caught. doc/datasheet.rst has the
-figures of every bench at every corner, and doc/wire_double.rst the same sign-off with every wire
-load doubled. A second CI run, of commit 7e96848 (documents and the open list changed since c1df1f7),
-also exited 0 and printed every row's figure exactly as the run of c1df1f7 did, with
-the whole CI taking 65.5 minutes of wall time on an otherwise idle machine.
+The figures below are from the CI run of commit 40d4077 (``bash .ci/run`` on a clean clone with an
+empty HOME): 343 unit tests passed and every one of the sign-off's 37 rows was met, with the stretch
+row jitter_stretch missed at ss_hot, where it gates nothing. That run still ended SIGNOFF FAIL,
+because its layout fault stopped the flow with no figure, which the sign-off does not count as
+caught. Commit 1865526 replaced that fault with one that the routed setup slack catches (doc/flow.rst);
+its CI run is recorded below. The circuit benches printed the same figures as in the CI runs of
+commits c1df1f7 and 7e96848 but one (doc/datasheet.rst). doc/datasheet.rst has the figures of every
+bench at every corner and every row with its margin, and doc/wire_double.rst the same sign-off with
+every wire load doubled (run of commit c1df1f7).
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
@@ -52,7 +54,7 @@ the whole CI taking 65.5 minutes of wall time on an otherwise idle machine.
 | Reference spur in the closed loop, from vctrl over the last ten cycles | -79.4 dBc (lock_tt, tt) | at most -35 dBc (own row) | lock_tt, lock | schematic |
 | vctrl movement after preset is released | 0.69 mV (ff_cold) | at most 1 mV | pfd_cp | schematic |
 | Static phase error, untrimmed | 7.8 ps (ss_hot) | at most 10 ps (stretch) | pfd_cp | schematic |
-| Flow slack and routing | not built yet | | | |
+| Control logic through the stock OpenROAD flow: worst setup and hold slack over the slow and fast corners, route violations | 0.386 ns, 0.0059 ns, 0 | at least 0, at least 0, 0 | flow | routed logic |
 
 ## Running it
 
@@ -79,6 +81,19 @@ results. To run one deck by hand at the typical corner, in build/deck/NAME:
 
     make deck DECK=ring_probe
 
+Run the control logic through the kit's stock OpenROAD flow, and draw its routed layout from that
+run into doc/img/layout.png (doc/flow.rst):
+
+    make flow
+    make layout RUN=build/flow
+
+## Release
+
+A release is cut from ``signoff run signoff/pll.toml --release``, whose bars leave nothing open.
+No release run has finished yet. The one started on commit 40d4077 was stopped once its layout
+fault was known to fail, so there is no release verdict to record, and signoff/pending still holds
+the budgets of the plan that are missed.
+
 Sweeps that take longer than CI allows are make targets whose results are recorded in doc/:
 `make wire-double` (the whole sign-off with every wire load doubled, doc/wire_double.rst),
 `make crossings` (doc/crossings.rst) and `make presets` (the lock runs with deliberate preset
@@ -86,31 +101,39 @@ offsets). `make margins` and `make plots` redraw the datasheet's tables and plot
 
 ## CI schedule
 
-The CI run of commit c1df1f7 took 72.5 minutes of wall time on 8 cores (4336 s for the whole
-sign-off, 700 s of it for the three faults). During its last 30 minutes a second sign-off (the
-doubled wire loads, on 4 cores) ran on the same machine, which lengthened the lock runs. The CPU time
-that each bench printed in that run, with every bench running in parallel:
+The CI run of commit 40d4077 took 84.9 minutes of wall time on 8 cores, 4257 s of it for the rows
+and 821 s for the faults, while a second sign-off (the release run, on 3 cores) shared the machine.
+The table is printed by ``python3 doc/schedule.py build/signoff/pll`` from the CPU time that each
+bench printed in that run:
 
-| Bench | tt | ss_hot | ff_cold | Budget a corner |
-|---|---|---|---|---|
-| ring | 366 s | 401 s | 422 s | 8 min |
-| div2 (four runs a corner) | 85 to 88 s a run | 86 to 93 s a run | 89 to 130 s a run | 1.5 min a run |
-| div2_mc | 168 s | 181 s | 197 s | 3 min |
-| divn | 288 s | 349 s | 340 s | 3 min |
-| pfd_cp | 107 s | 99 s (239 s at -40 C) | 120 s | 3 min |
-| model, noise budget included | 340 s | 357 s | 356 s | 8 min |
-| lock_tt | 1789 s | | | 20 min |
-| lock | 1680 s | 1634 s | 2638 s | 20 min |
-| cycles | 498 s | 444 s | 724 s | 4 min |
-| logic | 32 s | | | 5 min |
+| Bench | tt | ss_hot | ff_cold | Other settings | All runs |
+|---|---|---|---|---|---|
+| cycles | 473 s | 427 s | 755 s |  | 1656 s |
+| div2 | 4 runs, 298 s | 4 runs, 314 s | 4 runs, 417 s |  | 1029 s |
+| div2_mc | 216 s | 220 s | 226 s |  | 662 s |
+| divn | 411 s | 385 s | 350 s |  | 1146 s |
+| flow | 856 s |  |  |  | 856 s |
+| lock | 1798 s | 1798 s | 2755 s |  | 6351 s |
+| lock_tt | 2006 s |  |  |  | 2006 s |
+| logic | 30 s |  |  |  | 30 s |
+| model | 354 s | 368 s | 359 s |  | 1081 s |
+| pfd_cp | 104 s | 2 runs, 337 s | 146 s |  | 587 s |
+| ring | 377 s | 415 s | 434 s |  | 1226 s |
 
-The benches printed 14907 CPU s and the fault runs 1585 s (the pump-trim fault reruns the model bench
-at every corner, 1088 s), 16493 s (275 minutes) in all, against the 180-minute budget. On a 2-core
-machine that is at least 137 minutes, over CI's 120-minute limit. The benches' CPU times run alone,
-one at a time, have not been measured, so whether their sum is within 200 minutes is not known. The lock benches (7741 s) are the
-largest share. Cutting them to 50 reference cycles was tried and fails the settling check at ff_cold
-(doc/design_notes.rst), so the miss is listed in signoff/pending (budget_ci_cpu), with the lock,
-cycles and divn benches over their own budgets.
+| Fault | CPU of its bench runs |
+|---|---|
+| cp_trim_bits_swapped | 1207 s |
+| div2_feedback_polarity | 442 s |
+| flow_clock_port | 0 s, 1 run stopped without printing it |
+| logic_band_compare | 57 s |
+
+Benches 16630 s, faults 1706 s, in all 18336 s (306 minutes); on 2 cores at least 153 minutes of wall time.
+
+The layout fault of that run stopped in synthesis. Its replacement runs the whole flow, which took
+1190 CPU s on a scratch copy, so the CI of commit 1865526 needs about 19500 CPU s (325 minutes),
+against the 180-minute budget. On a 2-core machine that is at least 160 minutes of wall time, over
+CI's 120-minute limit. The lock benches (8357 s) are the largest share, and lock at ff_cold alone
+takes 46 minutes. The miss is listed in signoff/pending (budget_ci_cpu).
 
 ## Files
 
@@ -121,6 +144,7 @@ cycles and divn benches over their own budgets.
 | rtl/ | the control logic, pll_ctrl, in synthesisable SystemVerilog |
 | model/ | the real-number SystemVerilog model of each block and of the analog top, and the linear loop model |
 | tb/ | the logic's self-checking bench and reset test, and the Icarus tops of the model's phase step and cold start |
+| flow/ | the control logic's OpenROAD flow script, its settings and constraints |
 | signoff/ | the sign-off configuration, the specification's limits and the open list |
 | doc/ | datasheet, design review, design notes, crossings and plots |
 | tests/ | unit tests of the measurement code, with cases/ and fixtures/ |
