@@ -245,7 +245,7 @@ CI run of commit 40d4077, with every bench's circuit moved into a plain deck, 42
 that the circuit benches printed were the same as in the CI run of commit 7e96848 (whose figures
 match c1df1f7's), and divn's counter idle power at ff_cold moved from 0.0002468 to 0.0002467 uW. Each table says whether its
 figures come from schematic simulation or from the model. signoff/pending lists the rows that are not
-met or not built yet, and the last section repeats them.
+met yet, and the last section repeats them.
 
 Loop on transistors
 ~~~~~~~~~~~~~~~~~~~

@@ -374,3 +374,10 @@ Logic flow padding its paths for hold
    (at_mean_arrival), because the host's flops hang on the same tree, and the margin is 5 ps. The
    same block then took 4 hold buffers, 2150 cells, and met setup by 264 ps (scratch runs at a
    placement density of 0.60 without cell padding, not from sign-off).
+
+Layout fault caught only as a crash
+   The first layout fault created clk_ref on a port named clk, as the kit's example constraints do.
+   at_mean_arrival refused the virtual clock when synthesis first read the SDC, so the flow bench
+   stopped with no figures. In the CI run of commit 40d4077 the sign-off did not count that as
+   caught, because no item of flow_setup went from pass to fail with a value. The fault now swaps
+   the two clocks' ports, so the block routes and its setup slack reads -2.433 ns at the slow corner.
