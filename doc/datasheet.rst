@@ -244,7 +244,7 @@ earlier CI run of commit 959e353, and every figure that both runs printed is the
 CI run of commit 40d4077, with every bench's circuit moved into a plain deck, 427 of the 428 figures
 that the circuit benches printed were the same as in the CI run of commit 7e96848 (whose figures
 match c1df1f7's), and divn's counter idle power at ff_cold moved from 0.0002468 to 0.0002467 uW. Each table says whether its
-figures come from schematic simulation or from the model. signoff/pending lists the rows that are not
+figures come from schematic simulation or from the model. signoff/pending lists what is not
 met yet, and the last section repeats them.
 
 Loop on transistors
