@@ -27,7 +27,7 @@ empty HOME): 343 unit tests passed and every one of the sign-off's 37 rows was m
 row jitter_stretch missed at ss_hot, where it gates nothing. That run still ended SIGNOFF FAIL,
 because its layout fault stopped the flow with no figure, which the sign-off does not count as
 caught. Commit 1865526 replaced that fault with one that the routed setup slack catches (doc/flow.rst);
-its CI run is recorded below. The circuit benches printed the same figures as in the CI runs of
+its CI run (clean clone, empty HOME) exited 0 with 344 unit tests passed, 37 of 37 rows met, 4 of 4 faults caught and the last line SIGNOFF PASS, in 71.4 minutes of wall time, and every circuit-bench figure it printed equals that of the run of 40d4077. Its benches and faults printed 18728 CPU s (312 minutes), at least 156 minutes on a 2-core machine. The circuit benches printed the same figures as in the CI runs of
 commits c1df1f7 and 7e96848 but one (doc/datasheet.rst). doc/datasheet.rst has the figures of every
 bench at every corner and every row with its margin, and doc/wire_double.rst the same sign-off with
 every wire load doubled (run of commit c1df1f7).
