@@ -22,7 +22,7 @@ tail source, clocked straight from the ring oscillator, so that the stack fits t
 
 ## Results
 
-The figures below are from the CI run of commit 40d4077 (``bash .ci/run`` on a clean clone with an
+The figures below are from the CI runs of commits 40d4077 and 1865526, whose values tables are identical (``bash .ci/run`` on a clean clone with an
 empty HOME): 343 unit tests passed and every one of the sign-off's 37 rows was met, with the stretch
 row jitter_stretch missed at ss_hot, where it gates nothing. That run still ended SIGNOFF FAIL,
 because its layout fault stopped the flow with no figure, which the sign-off does not count as
@@ -101,39 +101,37 @@ offsets). `make margins` and `make plots` redraw the datasheet's tables and plot
 
 ## CI schedule
 
-The CI run of commit 40d4077 took 84.9 minutes of wall time on 8 cores, 4257 s of it for the rows
-and 821 s for the faults, while a second sign-off (the release run, on 3 cores) shared the machine.
-The table is printed by ``python3 doc/schedule.py build/signoff/pll`` from the CPU time that each
-bench printed in that run:
+The CI run of commit 1865526 took 71.4 minutes of wall time on 8 cores, 3278 s of it for the rows
+and 983 s for the faults. The table is printed by ``python3 doc/schedule.py build/signoff/pll`` from
+the CPU time that each bench printed in that run, with the benches running in parallel:
 
 | Bench | tt | ss_hot | ff_cold | Other settings | All runs |
 |---|---|---|---|---|---|
-| cycles | 473 s | 427 s | 755 s |  | 1656 s |
-| div2 | 4 runs, 298 s | 4 runs, 314 s | 4 runs, 417 s |  | 1029 s |
-| div2_mc | 216 s | 220 s | 226 s |  | 662 s |
-| divn | 411 s | 385 s | 350 s |  | 1146 s |
-| flow | 856 s |  |  |  | 856 s |
-| lock | 1798 s | 1798 s | 2755 s |  | 6351 s |
-| lock_tt | 2006 s |  |  |  | 2006 s |
-| logic | 30 s |  |  |  | 30 s |
-| model | 354 s | 368 s | 359 s |  | 1081 s |
-| pfd_cp | 104 s | 2 runs, 337 s | 146 s |  | 587 s |
-| ring | 377 s | 415 s | 434 s |  | 1226 s |
+| cycles | 514 s | 519 s | 812 s |  | 1845 s |
+| div2 | 4 runs, 459 s | 4 runs, 390 s | 4 runs, 346 s |  | 1196 s |
+| div2_mc | 188 s | 197 s | 216 s |  | 601 s |
+| divn | 419 s | 366 s | 382 s |  | 1167 s |
+| flow | 914 s |  |  |  | 914 s |
+| lock | 1674 s | 1653 s | 2528 s |  | 5855 s |
+| lock_tt | 1730 s |  |  |  | 1730 s |
+| logic | 36 s |  |  |  | 36 s |
+| model | 356 s | 356 s | 378 s |  | 1090 s |
+| pfd_cp | 86 s | 2 runs, 330 s | 134 s |  | 551 s |
+| ring | 387 s | 414 s | 437 s |  | 1239 s |
 
 | Fault | CPU of its bench runs |
 |---|---|
-| cp_trim_bits_swapped | 1207 s |
-| div2_feedback_polarity | 442 s |
-| flow_clock_port | 0 s, 1 run stopped without printing it |
+| cp_trim_bits_swapped | 1078 s |
+| div2_feedback_polarity | 389 s |
+| flow_clock_ports_swapped | 981 s |
 | logic_band_compare | 57 s |
 
-Benches 16630 s, faults 1706 s, in all 18336 s (306 minutes); on 2 cores at least 153 minutes of wall time.
+Benches 16224 s, faults 2505 s, in all 18728 s (312 minutes); on 2 cores at least 156 minutes of wall time.
 
-The layout fault of that run stopped in synthesis. Its replacement runs the whole flow, which took
-1190 CPU s on a scratch copy, so the CI of commit 1865526 needs about 19500 CPU s (325 minutes),
-against the 180-minute budget. On a 2-core machine that is at least 160 minutes of wall time, over
-CI's 120-minute limit. The lock benches (8357 s) are the largest share, and lock at ff_cold alone
-takes 46 minutes. The miss is listed in signoff/pending (budget_ci_cpu).
+That is over the 180-minute budget, and over CI's 120-minute limit on a 2-core machine. The sum of
+the benches' CPU times, each run alone, has not been measured. The lock benches are the largest
+share, and lock at ff_cold alone takes over 40 minutes. The miss is listed in signoff/pending
+(budget_ci_cpu).
 
 ## Files
 
