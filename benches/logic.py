@@ -21,6 +21,10 @@ LOCK_TIME_LIMIT_NS = 10000.0
 SIMULATIONS = 2
 OUTPUT_LINES = 2000
 RESET_OUTPUTS = 13
+LOCK_WINDOW_CYCLES = 512
+OFF_FREQUENCY_CYCLES = 2048
+OFF_FREQUENCY_ERRORS = (0.005, -0.005, 0.01, -0.01)
+FB_ERROR_FLOOR_PPM = 20.0
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9]+(?:\.[0-9]+)?|[a-z_]+)$")
 FAILURE_MARKERS = ("RNM_FAIL", "FATAL", "ERROR", "Error", "error:", "Assertion")
@@ -309,6 +313,55 @@ def judge_ramp(figures, table, ratio):
     return []
 
 
+def pinned_run(figures, error):
+    """Reasons why a run with the ring pinned at an error did not test what it says."""
+    reasons = []
+    watched = integer(figures, "watched_cycles")
+    if watched < OFF_FREQUENCY_CYCLES:
+        reasons.append(f"only {watched} cycles watched after release")
+    if integer(figures, "release_held") != 1:
+        reasons.append("the release was not held through the run")
+    if integer(figures, "fb_edges_measured") < watched // 2:
+        reasons.append("too few fb edges to measure its frequency")
+    measured = number(figures, "fb_error_ppm")
+    tolerance = max(0.02 * abs(error) * 1e6, FB_ERROR_FLOOR_PPM)
+    if abs(measured - error * 1e6) > tolerance:
+        reasons.append(f"fb ran {measured:.0f} ppm off the target, not {error * 1e6:.0f}")
+    return reasons
+
+
+def judge_off_frequency(error):
+    """A ring held off the target from release never shows lock, and the monitor flags it."""
+    def judge(figures, table, ratio):
+        if integer(figures, "release_cycles") < 0:
+            return ["calibration never released the loop"]
+        reasons = pinned_run(figures, error)
+        lock_after = integer(figures, "lock_after_release")
+        if lock_after >= 0:
+            reasons.append(f"lock claimed {lock_after} cycles after release with fb "
+                           f"{error * 100:+.1f}% off")
+        if integer(figures, "lock_lost") != 1:
+            reasons.append("loss of lock never flagged")
+        return reasons
+    return judge
+
+
+def judge_on_frequency(figures, table, ratio):
+    """The same run with the ring on the target shows lock after one whole window."""
+    if integer(figures, "release_cycles") < 0:
+        return ["calibration never released the loop"]
+    reasons = pinned_run(figures, 0.0)
+    lock_after = integer(figures, "lock_after_release")
+    if lock_after < 0:
+        reasons.append("no lock with fb on the target, so the run cannot show lock")
+    elif lock_after < LOCK_WINDOW_CYCLES:
+        reasons.append(f"lock claimed {lock_after} cycles after release, inside the "
+                       f"{LOCK_WINDOW_CYCLES}-cycle window")
+    if integer(figures, "lock_at_end") != 1 or integer(figures, "lock_lost") != 0:
+        reasons.append("lock did not hold with fb on the target")
+    return reasons
+
+
 class Case:
     """One testbench run and the named checks judged on its figures."""
 
@@ -362,6 +415,14 @@ def case_list():
     cases.append(Case("finding9_tracked_ramp", "params_typical.txt", "ramp", 20,
                       [("finding9_tracked_offset", judge_tracked_ramp)],
                       ["+loop=closed", "+ramp_to=0.04"]))
+    pinned = [f"+watch={OFF_FREQUENCY_CYCLES}", "+limit=3000"]
+    cases.append(Case("finding28_on_target", "params_typical.txt", "off_frequency", 20,
+                      [("finding28_on_target", judge_on_frequency)], ["+off_by=0", *pinned]))
+    for error in OFF_FREQUENCY_ERRORS:
+        name = f"finding28_{'fast' if error > 0 else 'slow'}_{abs(error) * 100:.1f}pct"
+        name = name.replace(".", "p")
+        cases.append(Case(name, "params_typical.txt", "off_frequency", 20,
+                          [(name, judge_off_frequency(error))], [f"+off_by={error}", *pinned]))
     return cases
 
 

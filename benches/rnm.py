@@ -28,6 +28,11 @@ MODEL_SOURCES = ("model/rnm_pkg.sv", "model/ring_model.sv", "model/div2_model.sv
 LOGIC_SOURCES = ("rtl/pll_regs.sv", "rtl/pll_seq.sv", "rtl/pll_band.sv", "rtl/pll_trim.sv",
                  "rtl/pll_lock.sv", "rtl/pll_ctrl.sv")
 
+# The cold start's phase condition: every fb edge within PHASE_LIMIT of its reference edge
+# for HOLD_CYCLES edges running.
+PHASE_LIMIT = 5e-12
+HOLD_CYCLES = 256
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -185,9 +190,49 @@ def phase_step(folder, params_path, ratio, band, trim, vctrl, vc1, error, cycles
                             cycles)["errors"]
 
 
+def cold_start_times(lines, cycles_limit, phase_limit=PHASE_LIMIT, hold_cycles=HOLD_CYCLES):
+    """Lock flag, phase settling and codes from the output of cold_start_tb."""
+    records = _parse(lines, {
+        "LOCK": rf"LOCK {NUMBER} \d+ \d+ [01] [01]",
+        "SETTLED": rf"SETTLED {NUMBER} \d+ {NUMBER}",
+        "UNLOCK": rf"UNLOCK {NUMBER}",
+        "TIMEOUT": r"TIMEOUT \d+ \d+ \d+ [01]",
+        "CAL_FAILED": rf"CAL_FAILED {NUMBER}",
+        "LOCK_LOST": rf"LOCK_LOST {NUMBER}"}, "cold_start")
+    if len(records["LOCK"]) > 1 or len(records["SETTLED"]) > 1:
+        raise ModelError("cold_start: more than one LOCK or SETTLED line")
+    if records["TIMEOUT"]:
+        _, band, trim, failed = records["TIMEOUT"][0]
+        if records["LOCK"]:
+            raise ModelError(f"cold_start: the lock flag rose at "
+                             f"{records['LOCK'][0][0] * 1e-6:.3f} us, but the phase error did not "
+                             f"stay within {phase_limit * 1e12:g} ps for {hold_cycles} cycles "
+                             f"within {cycles_limit} reference cycles")
+        raise ModelError(f"cold_start: no lock within {cycles_limit} reference cycles "
+                         f"(band {int(band)}, trim {int(trim)}, calibration failed {int(failed)})")
+    if not records["LOCK"]:
+        raise ModelError("cold_start: no lock line")
+    if records["UNLOCK"]:
+        raise ModelError(f"cold_start: the lock flag fell at "
+                         f"{records['UNLOCK'][0][0] * 1e-6:.3f} us after it rose")
+    if not records["SETTLED"]:
+        raise ModelError("cold_start: no phase settling line")
+    flag_time, band, trim, failed, lost = records["LOCK"][0]
+    phase_time, stretch, worst = records["SETTLED"][0]
+    if stretch < hold_cycles or worst > phase_limit * 1e12 or phase_time < 0:
+        raise ModelError(f"cold_start: settling line {phase_time} {stretch:.0f} {worst} does not "
+                         f"show {hold_cycles} cycles within {phase_limit * 1e12:g} ps")
+    return {"lock_time": max(flag_time, phase_time) * 1e-12, "flag_time": flag_time * 1e-12,
+            "phase_time": phase_time * 1e-12, "band": int(band), "trim": int(trim),
+            "cal_failed": bool(failed), "lock_lost": bool(lost),
+            "failures": len(records["CAL_FAILED"]), "losses": len(records["LOCK_LOST"])}
+
+
 def cold_start(folder, params_path, ratio, cycles_limit=5000):
     """Cold start of pll_ctrl around the model core: reset, DIV = M, CTRL = enable and
-    auto_relock, then lock. Lock time runs from the CTRL write to the rise of lock."""
+    auto_relock, then lock. Times run from the CTRL write. flag_time is the rise of lock,
+    phase_time the reference edge after which every fb edge lies within PHASE_LIMIT of its
+    reference edge, and lock_time the later of the two."""
     folder = pathlib.Path(folder)
     if ratio not in range(10, 21, 2):
         raise ModelError(f"ratio {ratio} is not 10 to 20 in steps of 2")
@@ -198,19 +243,6 @@ def cold_start(folder, params_path, ratio, cycles_limit=5000):
                             MODEL_SOURCES + LOGIC_SOURCES + ("tb/cold_start_tb.sv",))
     lines = run_bench(program, folder, "cold_start", {
         "params": pathlib.Path(params_path).resolve(), "ratio": int(ratio),
-        "cycles_limit": int(cycles_limit)})
-    records = _parse(lines, {
-        "LOCK": rf"LOCK {NUMBER} \d+ \d+ [01] [01]",
-        "TIMEOUT": r"TIMEOUT \d+ \d+ \d+ [01]",
-        "CAL_FAILED": rf"CAL_FAILED {NUMBER}",
-        "LOCK_LOST": rf"LOCK_LOST {NUMBER}"}, "cold_start")
-    if records["TIMEOUT"]:
-        _, band, trim, failed = records["TIMEOUT"][0]
-        raise ModelError(f"cold_start: no lock within {cycles_limit} reference cycles "
-                         f"(band {int(band)}, trim {int(trim)}, calibration failed {int(failed)})")
-    if len(records["LOCK"]) != 1:
-        raise ModelError("cold_start: no lock line")
-    lock_time, band, trim, failed, lost = records["LOCK"][0]
-    return {"lock_time": lock_time * 1e-12, "band": int(band), "trim": int(trim),
-            "cal_failed": bool(failed), "lock_lost": bool(lost),
-            "failures": len(records["CAL_FAILED"]), "losses": len(records["LOCK_LOST"])}
+        "cycles_limit": int(cycles_limit), "phase_limit": f"{PHASE_LIMIT:.6g}",
+        "hold_cycles": HOLD_CYCLES})
+    return cold_start_times(lines, cycles_limit)

@@ -2,7 +2,7 @@
 
 module pll_lock #(
   parameter int WIDTH         = 6,
-  parameter int LOCK_CYCLES   = 128,
+  parameter int LOCK_CYCLES   = 512,
   parameter int ACQUIRE_LIMIT = 1024
 ) (
   input  logic clk_ref,
@@ -15,6 +15,9 @@ module pll_lock #(
   output logic slip,
   output logic timeout
 );
+
+  localparam int TIMER_WIDTH   = $clog2(LOCK_CYCLES);
+  localparam int ACQUIRE_WIDTH = $clog2(ACQUIRE_LIMIT);
 
   // Gray counter on fb
   logic [WIDTH-1:0] fb_gray;
@@ -58,58 +61,60 @@ module pll_lock #(
 
   assign fb_count = gray_to_binary(sync_second);
 
-  // reference count since release
-  logic [WIDTH-1:0] ref_count;
-  logic [WIDTH-1:0] difference;
-  logic             near;
-  logic [7:0]       lock_timer;
-  logic [10:0]      acquire_timer;
+  // reference count since the window started
+  logic [WIDTH-1:0]         ref_count;
+  logic [WIDTH-1:0]         difference;
+  logic                     near;
+  logic [TIMER_WIDTH-1:0]   lock_timer;
+  logic                     window_full;
+  logic [ACQUIRE_WIDTH-1:0] acquire_timer;
 
-  assign difference = fb_count - ref_count;
-  assign near = difference == '0 || difference == WIDTH'(1) || difference == '1;
+  assign difference  = fb_count - ref_count;
+  assign near        = difference == '0 || difference == WIDTH'(1) || difference == '1;
+  assign window_full = lock_timer == TIMER_WIDTH'(LOCK_CYCLES - 1);
 
   // The synchronised count lags clk_ref by two cycles, and fb rises close to the
-  // clk_ref edge in lock, so the base is set one count low. The difference then
-  // reads 0 or -1 during acquisition.
+  // clk_ref edge in lock, so the base is set one count low at release. The difference
+  // then reads 0 or -1 in lock. The base is not moved again while the difference stays
+  // within one, so a frequency error above 2 / LOCK_CYCLES (0.4%) takes the difference
+  // out of range before a window of LOCK_CYCLES is full, and no lock is claimed.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       ref_count     <= '0;
       lock          <= 1'b0;
       slip          <= 1'b0;
       timeout       <= 1'b0;
-      lock_timer    <= 8'd0;
-      acquire_timer <= 11'd0;
+      lock_timer    <= '0;
+      acquire_timer <= '0;
     end else begin
       slip    <= 1'b0;
       timeout <= 1'b0;
       if (!run) begin
         ref_count     <= fb_count - WIDTH'(1);
         lock          <= 1'b0;
-        lock_timer    <= 8'd0;
-        acquire_timer <= 11'd0;
+        lock_timer    <= '0;
+        acquire_timer <= '0;
       end else if (!near) begin
+        // start a new window from the present count
         ref_count  <= fb_count + WIDTH'(1);
-        lock_timer <= 8'd0;
+        lock_timer <= '0;
         lock       <= 1'b0;
         slip       <= lock;
-      end else if (lock_timer == 8'(LOCK_CYCLES - 1) && !lock) begin
-        // Centre the difference as lock is declared, so that a slip either way is
-        // flagged within two slips whatever the sign of the static phase error.
-        ref_count <= fb_count + WIDTH'(1);
-        lock      <= 1'b1;
       end else begin
         ref_count <= ref_count + WIDTH'(1);
-        if (lock_timer != 8'(LOCK_CYCLES - 1))
-          lock_timer <= lock_timer + 8'd1;
+        if (window_full)
+          lock <= 1'b1;
+        else
+          lock_timer <= lock_timer + TIMER_WIDTH'(1);
       end
 
       // no lock within the acquisition limit
       if (run && !lock) begin
-        if (acquire_timer == 11'(ACQUIRE_LIMIT - 1)) begin
+        if (acquire_timer == ACQUIRE_WIDTH'(ACQUIRE_LIMIT - 1)) begin
           timeout       <= 1'b1;
-          acquire_timer <= 11'd0;
+          acquire_timer <= '0;
         end else begin
-          acquire_timer <= acquire_timer + 11'd1;
+          acquire_timer <= acquire_timer + ACQUIRE_WIDTH'(1);
         end
       end
     end

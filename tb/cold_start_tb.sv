@@ -19,7 +19,8 @@ module cold_start_tb;
   logic [3:0]  m;
   logic [11:0] count;
 
-  int      ratio, cycles_limit, cycles = 0;
+  int      ratio, cycles_limit, hold_cycles, cycles = 0;
+  real     phase_limit;
   realtime started;
   bit      counting = 1'b0;
 
@@ -51,6 +52,9 @@ module cold_start_tb;
     load();
     if (!$value$plusargs("ratio=%d", ratio)) fail("cold_start_tb: no +ratio=");
     if (!$value$plusargs("cycles_limit=%d", cycles_limit)) fail("cold_start_tb: no +cycles_limit=");
+    if (!$value$plusargs("phase_limit=%g", phase_limit)) fail("cold_start_tb: no +phase_limit=");
+    if (!$value$plusargs("hold_cycles=%d", hold_cycles)) fail("cold_start_tb: no +hold_cycles=");
+    if (!(phase_limit > 0.0) || hold_cycles < 1) fail("cold_start_tb: phase_limit and hold_cycles must be positive");
     if (ratio % 2 != 0 || ratio < 10 || ratio > 20) fail("cold_start_tb: ratio must be 10 to 20, even");
     repeat (4) @(posedge clk_ref);
     @(negedge clk_ref) rst_n = 1'b1;
@@ -72,15 +76,53 @@ module cold_start_tb;
   always @(posedge cal_failed) $display("CAL_FAILED %.3f", $realtime);
   always @(posedge lock_lost) $display("LOCK_LOST %.3f", $realtime);
 
-  always @(posedge lock) if (counting) begin
-    $display("LOCK %.3f %0d %0d %0d %0d", $realtime - started, band, trim, cal_failed, lock_lost);
-    $display("DONE");
-    $finish(0);
+  // Phase error of each fb edge against the nearest reference edge. The run goes on past the
+  // lock flag until the error has stayed within phase_limit for hold_cycles fb edges, and the
+  // settled time is the reference edge that starts that stretch.
+  realtime last_reference = 0.0, last_fb = 0.0, settled_from = -1.0, flag_rise = -1.0;
+  int      settled_edges = 0;
+  real     worst_within = 0.0;
+
+  always @(posedge fb) if (counting && preset === 1'b0) begin
+    real error;
+    error = $realtime - last_reference;
+    if (error > REFERENCE_PERIOD / 2.0) error -= REFERENCE_PERIOD;
+    last_fb = $realtime;
+    if (error > phase_limit * 1.0e12 || error < -phase_limit * 1.0e12) begin
+      settled_edges = 0;
+      settled_from = -1.0;
+      worst_within = 0.0;
+    end else begin
+      if (settled_edges == 0)
+        settled_from = error > 0.0 ? last_reference : last_reference + REFERENCE_PERIOD;
+      settled_edges++;
+      if (error > worst_within) worst_within = error;
+      if (-error > worst_within) worst_within = -error;
+    end
   end
 
-  always @(posedge clk_ref) if (counting) begin
-    cycles++;
-    if (cycles > cycles_limit) begin
+  always @(posedge lock) if (counting && flag_rise < 0) begin
+    flag_rise = $realtime;
+    $display("LOCK %.3f %0d %0d %0d %0d", $realtime - started, band, trim, cal_failed, lock_lost);
+  end
+
+  always @(negedge lock) if (counting && flag_rise >= 0)
+    $display("UNLOCK %.3f", $realtime - started);
+
+  // A stretch ends under preset and whenever fb misses a reference cycle.
+  always @(posedge clk_ref) begin
+    last_reference = $realtime;
+    if (preset !== 1'b0 || $realtime - last_fb > 1.5 * REFERENCE_PERIOD) begin
+      settled_edges = 0;
+      settled_from = -1.0;
+      worst_within = 0.0;
+    end
+    if (counting) cycles++;
+    if (counting && flag_rise >= 0 && lock === 1'b1 && settled_edges >= hold_cycles) begin
+      $display("SETTLED %.3f %0d %.3f", settled_from - started, settled_edges, worst_within);
+      $display("DONE");
+      $finish(0);
+    end else if (cycles > cycles_limit) begin
       $display("TIMEOUT %0d %0d %0d %0d", cycles_limit, band, trim, cal_failed);
       $display("DONE");
       $finish(0);

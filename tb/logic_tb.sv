@@ -7,6 +7,9 @@
 `ifndef FB_STUCK
 `define FB_STUCK core.divn.fb_stuck
 `endif
+`ifndef RING_FREQUENCY
+`define RING_FREQUENCY core.ring_frequency
+`endif
 
 module logic_tb;
 
@@ -279,6 +282,66 @@ module logic_tb;
     end
   endtask
 
+  // ring pinned off the target from release, with the loop held open
+  real     off_by = 0.0;
+  int      watch_cycles = 2048;
+  bit      measuring = 1'b0;
+  longint  measured_edges = 0;
+  realtime measured_first = -1.0;
+  realtime measured_last = -1.0;
+
+  always @(posedge fb) if (measuring) begin
+    if (measured_first < 0) measured_first = $realtime;
+    measured_last = $realtime;
+    measured_edges++;
+  end
+
+  task automatic run_off_frequency;
+    real target;
+    int  watched;
+    int  lock_after;
+    bit  release_held;
+    loop_open = 1'b1;
+    apply_reset();
+    lock_rise = -1.0;
+
+    // enable without auto_relock, so that one release is watched throughout
+    write_register(ADDR_DIV, 8'(ratio / 2));
+    write_register(ADDR_CTRL, 8'h01);
+    cycles = 0;
+    while (pfd_en !== 1'b1 && cycles < limit) begin
+      @(posedge clk_ref);
+      cycles++;
+    end
+    $display("release_cycles = %0d", pfd_en === 1'b1 ? cycles : -1);
+    if (pfd_en === 1'b1) begin
+      target = ratio / (REF_PERIOD * 1.0e-12);
+      watched = 0;
+      lock_after = -1;
+      release_held = 1'b1;
+
+      // Set the offset again every cycle, so that the ring stays at the error whatever vctrl does.
+      while (watched < watch_cycles) begin
+        @(negedge clk_ref);
+        `RING_OFFSET = (1.0 + off_by) * target / (`RING_FREQUENCY / (1.0 + `RING_OFFSET)) - 1.0;
+        watched++;
+        if (watched == 16) measuring = 1'b1;
+        if (lock !== 1'b0 && lock_after < 0) lock_after = watched;
+        if (pfd_en !== 1'b1) release_held = 1'b0;
+      end
+      measuring = 1'b0;
+      if (lock_rise >= 0 && lock_after < 0) lock_after = watched;
+      $display("watched_cycles = %0d", watched);
+      $display("release_held = %0d", release_held);
+      $display("lock_after_release = %0d", lock_after);
+      $display("lock_at_end = %0d", lock === 1'b1);
+      $display("fb_error_ppm = %0.1f", measured_edges < 2 ? 0.0 :
+               ((measured_edges - 1) * REF_PERIOD / (measured_last - measured_first) - 1.0) * 1.0e6);
+      $display("fb_edges_measured = %0d", measured_edges);
+      report_codes("");
+    end
+  endtask
+
   initial begin
     if (!$value$plusargs("scenario=%s", scenario)) scenario = "cold";
     if (!$value$plusargs("ratio=%d", ratio)) ratio = 20;
@@ -289,6 +352,8 @@ module logic_tb;
     if (!$value$plusargs("loop=%s", loop_mode)) loop_mode = "closed";
     if (!$value$plusargs("manual_band=%d", manual_band)) manual_band = 16;
     if (!$value$plusargs("manual_trim=%d", manual_trim)) manual_trim = 11;
+    if (!$value$plusargs("off_by=%f", off_by)) off_by = 0.0;
+    if (!$value$plusargs("watch=%d", watch_cycles)) watch_cycles = 2048;
     $display("scenario = %s", scenario);
     $display("ratio = %0d", ratio);
 
@@ -328,6 +393,8 @@ module logic_tb;
       run_div_change();
     end else if (scenario == "ramp") begin
       run_ramp();
+    end else if (scenario == "off_frequency") begin
+      run_off_frequency();
     end else begin
       $display("ERROR: unknown scenario %s", scenario);
     end

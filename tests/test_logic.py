@@ -177,3 +177,88 @@ def test_trim_arithmetic_judge():
     assert logic.judge_trim_arithmetic({"trim_tried": "0", "trim_mismatches": "0"})
     with pytest.raises(logic.BenchError):
         logic.judge_trim_arithmetic({"trim_tried": "10836"})
+
+
+OFF_RUN = """\
+scenario = off_frequency
+ratio = 20
+release_cycles = 630
+watched_cycles = 2048
+release_held = 1
+lock_after_release = -1
+lock_at_end = 0
+fb_error_ppm = 5000.0
+fb_edges_measured = 2042
+band = 16
+trim = 10
+lock_lost = 1
+cycles_run = 2699
+CASE_END
+"""
+
+ON_RUN = (OFF_RUN.replace("lock_after_release = -1", "lock_after_release = 513")
+          .replace("lock_at_end = 0", "lock_at_end = 1")
+          .replace("fb_error_ppm = 5000.0", "fb_error_ppm = 0.0")
+          .replace("lock_lost = 1", "lock_lost = 0"))
+
+
+def test_off_frequency_judge():
+    print("off_frequency: ring pinned 0.5% fast, never locked")
+    judge = logic.judge_off_frequency(0.005)
+    figures = logic.parse_run(OFF_RUN)
+    assert judge(figures, None, 20) == []
+    locked = dict(figures, lock_after_release="129")
+    assert "lock claimed 129 cycles" in judge(locked, None, 20)[0]
+    assert judge(dict(figures, lock_lost="0"), None, 20) == ["loss of lock never flagged"]
+    assert judge(dict(figures, watched_cycles="1024"), None, 20)
+    assert judge(dict(figures, release_held="0"), None, 20)
+    assert judge(dict(figures, release_cycles="-1"), None, 20)
+    assert judge(dict(figures, fb_edges_measured="3"), None, 20)
+
+
+def test_off_frequency_judge_checks_the_error_and_its_sign():
+    print("off_frequency: measured fb error against the case's own")
+    figures = logic.parse_run(OFF_RUN)
+    assert logic.judge_off_frequency(-0.005)(figures, None, 20)
+    assert logic.judge_off_frequency(0.01)(figures, None, 20)
+    assert logic.judge_off_frequency(0.0025)(figures, None, 20)
+    slow = dict(figures, fb_error_ppm="-10000.0")
+    assert logic.judge_off_frequency(-0.01)(slow, None, 20) == []
+    assert logic.judge_off_frequency(0.01)(slow, None, 20)
+
+
+def test_on_frequency_judge():
+    print("off_frequency at 0: lock after one whole window")
+    figures = logic.parse_run(ON_RUN)
+    assert logic.judge_on_frequency(figures, None, 20) == []
+    assert logic.judge_on_frequency(dict(figures, lock_after_release="-1"), None, 20)
+    early = dict(figures, lock_after_release="129")
+    assert "inside the 512-cycle window" in logic.judge_on_frequency(early, None, 20)[0]
+    assert logic.judge_on_frequency(dict(figures, lock_lost="1"), None, 20)
+    assert logic.judge_on_frequency(dict(figures, fb_error_ppm="5000.0"), None, 20)
+
+
+@pytest.mark.parametrize("run", [OFF_RUN, ON_RUN])
+@pytest.mark.parametrize("name", ["lock_after_release", "fb_error_ppm", "watched_cycles",
+                                  "lock_lost"])
+def test_pinned_judges_fail_on_a_missing_or_garbled_figure(run, name):
+    print(f"off_frequency without {name}")
+    judge = logic.judge_off_frequency(0.005) if run is OFF_RUN else logic.judge_on_frequency
+    lines = [line for line in run.splitlines() if not line.startswith(name + " ")]
+    with pytest.raises(logic.BenchError, match=name):
+        judge(logic.parse_run("\n".join(lines)), None, 20)
+    garbled = {key: value for key, value in logic.parse_run(run).items()}
+    garbled[name] = "locked"
+    with pytest.raises(logic.BenchError, match=name):
+        judge(garbled, None, 20)
+
+
+def test_pinned_cases_cover_both_errors_and_signs():
+    cases = {case.name: case for case in logic.case_list() if case.scenario == "off_frequency"}
+    print("off_frequency cases: " + ", ".join(sorted(cases)))
+    errors = sorted(float(arg.split("=")[1]) for case in cases.values()
+                    for arg in case.plusargs if arg.startswith("+off_by="))
+    assert errors == [-0.01, -0.005, 0.0, 0.005, 0.01]
+    for case in cases.values():
+        assert f"+watch={logic.OFF_FREQUENCY_CYCLES}" in case.plusargs
+    assert logic.OFF_FREQUENCY_CYCLES >= 2048

@@ -208,8 +208,60 @@ def test_cold_start_locks_in_a_band_that_holds_the_target(tmp_path, params, rati
     dcount = 128 * (ratio // 2) * (high - low) / target
     expected = 169 * (ratio // 2) / dcount
     assert abs(result["trim"] - expected) <= 1
-    assert 0.5e-6 < result["lock_time"] < 10e-6
+    assert 0.5e-6 < result["phase_time"] < result["flag_time"] < 10e-6
+    assert result["lock_time"] == max(result["flag_time"], result["phase_time"])
     assert not result["cal_failed"]
+
+
+def test_cold_start_with_a_static_phase_error_fails(tmp_path):
+    print("cold_start with the down current a third above the up current")
+    params = rnm.write_params(tmp_path / "params.txt", dict(LOOP, cp_dn_lsb=4.4e-6))
+    with pytest.raises(rnm.ModelError, match="did not stay within 5 ps"):
+        rnm.cold_start(tmp_path, params, 20, cycles_limit=2000)
+
+
+COLD_LINES = ["LOCK 4568000.000 16 10 0 0", "SETTLED 3000000.000 394 4.813", "DONE"]
+
+
+def test_cold_start_times_known_answer():
+    print("cold_start lines: flag at 4.568 us, phase settled at 3.000 us")
+    result = rnm.cold_start_times(COLD_LINES, 5000)
+    assert result["flag_time"] == pytest.approx(4.568e-6)
+    assert result["phase_time"] == pytest.approx(3.0e-6)
+    assert result["lock_time"] == pytest.approx(4.568e-6)
+    assert (result["band"], result["trim"], result["cal_failed"]) == (16, 10, False)
+
+    # the later of the two, whichever it is
+    late = ["LOCK 4568000.000 16 10 0 0", "SETTLED 6200000.000 300 1.5", "DONE"]
+    result = rnm.cold_start_times(late, 5000)
+    assert result["lock_time"] == pytest.approx(6.2e-6)
+    assert result["flag_time"] == pytest.approx(4.568e-6)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (COLD_LINES[1:], "no lock line"),
+    (COLD_LINES[:1] + ["DONE"], "no phase settling line"),
+    (COLD_LINES[:1] + ["TIMEOUT 5000 16 10 0", "DONE"], "did not stay within 5 ps"),
+    (["TIMEOUT 5000 16 10 1", "DONE"], "no lock within 5000"),
+    (COLD_LINES[:1] + ["UNLOCK 4800000.000"] + COLD_LINES[1:], "fell at 4.800 us"),
+    (COLD_LINES[:1] + COLD_LINES, "more than one"),
+    (["LOCK 4568000.000 16 x 0 0"] + COLD_LINES[1:], "garbled"),
+    (COLD_LINES[:1] + ["SETTLED 3000000.000 394"], "garbled"),
+    (COLD_LINES[:1] + ["SETTLED 3000000.000 394 4.813 1", "DONE"], "garbled"),
+    (COLD_LINES[:1] + ["SETTLED 3000000.000 100 4.813", "DONE"], "does not show 256"),
+    (COLD_LINES[:1] + ["SETTLED 3000000.000 394 5.2", "DONE"], "does not show 256"),
+])
+def test_cold_start_times_missing_or_garbled(lines, message):
+    print(f"cold_start lines {lines!r}")
+    with pytest.raises(rnm.ModelError, match=message):
+        rnm.cold_start_times(lines, 5000)
+
+
+def test_cold_start_run_without_a_settling_line_fails(tmp_path, params, monkeypatch):
+    print("cold_start with the SETTLED line left out of the run's output")
+    fake_vvp(monkeypatch, "LOCK 4568000.000 16 10 0 0\nDONE\n")
+    with pytest.raises(rnm.ModelError, match="no phase settling line"):
+        rnm.cold_start(tmp_path, params, 20)
 
 
 def test_cold_start_with_a_stopped_chain_fails(tmp_path):
