@@ -9,13 +9,12 @@ import pathlib
 import re
 import sys
 
-import numpy as np
-
 import measure
 import rnm
 import spice
+from blocks import Bench, filter_values, measure_blocks, trim_cases, window_count
 from measure import MeasureError
-from plan import FREF, RATIOS, TRIM_CONSTANT, WINDOW, WINDOW_COUNT_CYCLES
+from plan import FREF, RATIOS, TRIM_CONSTANT
 from rnm import ModelError
 from spice import SimulationError
 
@@ -37,157 +36,11 @@ GATE_LOAD = 0.5e-15
 GATE_EDGE = 20e-12
 PATH_GATES = 16
 BUFFER_GATES = 3
-# ring levels, shares of vdd: the window's ends and three points between
-LEVELS = (0.36, 0.43, 0.50, 0.57, 0.64)
-MIDDLE = (WINDOW[0] + 0.25 * (WINDOW[1] - WINDOW[0]), WINDOW[1] - 0.25 * (WINDOW[1] - WINDOW[0]))
-# four time constants of the latch supply vdl at the window top
-LATCH_SETTLE = 1.2e-9
-MEASURE_CYCLES = 2
-STEPS_PER_CYCLE = 50
-# ASAP7 decks can stop on a NaN at steps of 5 ps and more, and these ring runs did at 2 ps
-MAX_STEP = 1.5e-12
-LEVEL_EDGE = 10e-12
-FIT_CODES = (0, 127)
-# band 0 reaches 12.6 GHz at ff_cold, which sets the step of the fit runs
-FIT_FASTEST = 13e9
-BAND_MOVES = 2
-TRIM_BITS = 5
-CODE_LIMITS = (1, 31)
-# the divider chain counts right up to 1.1 times the ring's top (ring bench, row chain_follows_ring)
-CHAIN_MARGIN = 1.1
 STACK = 1.27
 BANDWIDTH_LIMITS = (8e6, 15e6)
-RATIO_DELAYS = 20
-BIAS_SETTLE_SHARE = 0.005
-# At the default vntol, one pump operating point at ff_cold read DN 6% low with the same node
-# voltages as its neighbours, so the operating points converge to 10 nV.
-OP_OPTIONS = "method=trap vntol=1e-8"
-OP_FAILED = "operating point could not be simulated"
 
 
-# Ring measurements
-
-def period_fit(codes, periods):
-    """Least-squares line of the mid-window period against band code: (tzero, tunit)."""
-    codes = np.asarray(codes, dtype=float)
-    periods = np.asarray(periods, dtype=float)
-    if codes.shape != periods.shape or np.unique(codes).size < 2:
-        raise MeasureError("the period fit needs two or more distinct band codes")
-    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
-        raise MeasureError("a measured period is not a positive number")
-    tunit, tzero = np.polyfit(codes, periods, 1)
-    if tunit <= 0:
-        raise MeasureError(f"the period does not rise with band code ({tunit:g} s a code)")
-    return float(tzero), float(tunit)
-
-
-def predict_band(codes, periods, target):
-    """Band that the search at mid window finds: the slowest code still faster than target.
-
-    The period is interpolated between the measured codes and extrapolated by their fit.
-    """
-    order = np.argsort(codes)
-    codes = np.asarray(codes, dtype=float)[order]
-    periods = np.asarray(periods, dtype=float)[order]
-    tzero, tunit = period_fit(codes, periods)
-    wanted = 1 / target
-    if periods[0] <= wanted <= periods[-1] and np.all(np.diff(periods) > 0):
-        exact = float(np.interp(wanted, periods, codes))
-    else:
-        exact = (wanted - tzero) / tunit
-    return int(min(127, max(0, math.floor(exact))))
-
-
-def search_move(code, f_mid, tunit, target):
-    """Step from code to the band that the binary search at mid window ends on, judged from
-    code's measured mid-window frequency and the fitted period step: 0, -1 or +1.
-
-    The search ends on the slowest band still faster than target.
-    """
-    if not (f_mid > 0 and tunit > 0 and target > 0):
-        raise MeasureError("frequencies and the period step must be positive")
-    if f_mid <= target:
-        return -1 if code > 0 else 0
-    if code < 127 and 1 / (1 / f_mid + tunit) > target:
-        return 1
-    return 0
-
-
-def window_move(f_low, f_high, target):
-    """0 when target lies in the middle half of the band's window, else the code step to take.
-
-    A higher code is a slower band, so a target below the middle half moves the code up.
-    """
-    span = f_high - f_low
-    if not span > 0:
-        raise MeasureError(f"band window {f_low:g} to {f_high:g} Hz has no positive span")
-    if target < f_low + 0.25 * span:
-        return 1
-    if target > f_high - 0.25 * span:
-        return -1
-    return 0
-
-
-def lock_point(levels, frequencies, target):
-    """Control level where the ring meets target, and the local gain there.
-
-    The gain is the slope, in Hz a share of vdd, of the measured step in the middle half of
-    the window that holds the lock point, or the nearest such step.
-    """
-    levels = np.asarray(levels, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if levels.shape != frequencies.shape or levels.size < 3:
-        raise MeasureError("levels and frequencies must pair up, three or more")
-    if np.any(np.diff(levels) <= 0) or np.any(np.diff(frequencies) <= 0):
-        raise MeasureError("the ring's frequency does not rise with vctrl")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise MeasureError(f"{target / 1e9:.4f} GHz lies outside the measured window")
-    level = float(np.interp(target, frequencies, levels))
-    steps = [index for index in range(levels.size - 1)
-             if levels[index] >= MIDDLE[0] - 1e-9 and levels[index + 1] <= MIDDLE[1] + 1e-9]
-    if not steps:
-        raise MeasureError("no measured step lies in the middle half of the window")
-    centres = [0.5 * (levels[index] + levels[index + 1]) for index in steps]
-    index = steps[int(np.argmin([abs(centre - level) for centre in centres]))]
-    slope = (frequencies[index + 1] - frequencies[index]) / (levels[index + 1] - levels[index])
-    return level, float(slope)
-
-
-# Trim arithmetic
-
-def window_count(f_low, f_high):
-    """dcount, the half-rate cycles gained over the window count: 128 M s."""
-    if not f_high > f_low > 0:
-        raise MeasureError(f"window frequencies {f_low:g} and {f_high:g} Hz do not rise")
-    return WINDOW_COUNT_CYCLES * (f_high - f_low) / (2 * FREF)
-
-
-def trim_code(constant, ratio, dcount):
-    """round(K M / dcount), half away from zero as the logic's integer divide does it, and
-    whether it had to be clamped to the codes that exist."""
-    if ratio % 2 or not 10 <= ratio <= 20:
-        raise MeasureError(f"ratio {ratio} is not an even N from 10 to 20")
-    if int(dcount) != dcount or dcount < 1:
-        raise MeasureError(f"dcount {dcount!r} is not a positive count")
-    numerator = constant * (ratio // 2)
-    code = (2 * numerator + dcount) // (2 * dcount)
-    clamped = min(CODE_LIMITS[1], max(CODE_LIMITS[0], code))
-    return int(clamped), clamped != code
-
-
-def trim_cases(constant, ratio, count):
-    """Trim codes at the nearest whole dcount and one count either side: {dcount: (code, clamped)}."""
-    nominal = int(math.floor(count + 0.5))
-    return {dcount: trim_code(constant, ratio, dcount)
-            for dcount in (nominal - 1, nominal, nominal + 1)}
-
-
-def trim_bits(code):
-    """trim4..trim0 for a pump code."""
-    if not CODE_LIMITS[0] <= code <= CODE_LIMITS[1]:
-        raise MeasureError(f"trim code {code} does not exist")
-    return [(code >> bit) & 1 for bit in range(TRIM_BITS - 1, -1, -1)]
-
+# Loop
 
 def worst(cases, key, highest):
     """The case with the highest (or lowest) value of key."""
@@ -198,311 +51,6 @@ def worst(cases, key, highest):
     pick = max if highest else min
     return pick(cases, key=lambda case: case[key])
 
-
-# Pump, PFD and divider measurements
-
-def pump_currents(values, points):
-    """UP and DN currents (A, positive) and idle current into vctrl at each (code, level)."""
-    currents = {}
-    for code, level in points:
-        tag = point_tag(code, level)
-        missing = [f"{state}_{tag}" for state in ("up", "dn", "idle") if f"{state}_{tag}" not in values]
-        if missing:
-            raise MeasureError(f"pump currents not measured: {', '.join(missing)}")
-        up, down = values[f"up_{tag}"], -values[f"dn_{tag}"]
-        if not (up > 0 and down > 0):
-            raise MeasureError(f"pump current at code {code}, {level:.3f} vdd is not positive "
-                               f"(UP {up:g} A, DN {down:g} A)")
-        currents[(code, level)] = (up, down, values[f"idle_{tag}"])
-    return currents
-
-
-def point_tag(code, level):
-    return f"{code}_{int(round(level * 1e4))}"
-
-
-def edge_delay(causes, effects):
-    """Mean delay from each effect edge back to the latest cause edge before it."""
-    causes = np.sort(np.asarray(causes, dtype=float))
-    effects = np.asarray(effects, dtype=float)
-    if causes.size == 0 or effects.size == 0:
-        raise MeasureError("no cause or no effect edges")
-    index = np.searchsorted(causes, effects) - 1
-    used = index >= 0
-    if not np.any(used):
-        raise MeasureError("no effect edge follows a cause edge")
-    return float(np.mean(effects[used] - causes[index[used]]))
-
-
-def rise_time(time, value, low, high):
-    """Median time of the rising edges from low to high."""
-    starts = measure.crossings(time, value, low, "rise")
-    ends = measure.crossings(time, value, high, "rise")
-    times = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
-    if not times:
-        raise MeasureError("no whole rising edge")
-    return float(np.median(times))
-
-
-def both_high(time, first, second, level):
-    """Time that two single pulses spend above level together."""
-    edges = []
-    for trace in (first, second):
-        rise = measure.crossings(time, trace, level, "rise")
-        fall = measure.crossings(time, trace, level, "fall")
-        if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
-            raise MeasureError(f"{rise.size} rising and {fall.size} falling edges, one pulse expected")
-        edges.append((rise[0], fall[0]))
-    overlap = min(edges[0][1], edges[1][1]) - max(edges[0][0], edges[1][0])
-    if overlap <= 0:
-        raise MeasureError("the two pulses are never high together")
-    return float(overlap)
-
-
-def settle_time(time, value, start, share):
-    """Time after start until value stays within share of its final value, the mean of the
-    run's last tenth, which must itself stay within that share."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 10 or time[-1] <= start:
-        raise MeasureError("the trace is too short to judge settling")
-    tail = time >= time[-1] - 0.1 * (time[-1] - start)
-    final = float(np.mean(value[tail]))
-    if not final > 0:
-        raise MeasureError(f"final value {final:g} is not positive")
-    outside = np.nonzero(np.abs(value - final) > share * final)[0]
-    if outside.size and np.any(tail[outside]):
-        raise MeasureError("the value has not settled by the end of the run")
-    last = time[outside[-1] + 1] if outside.size else time[0]
-    return float(max(0.0, last - start))
-
-
-def filter_values(netlist, rscale, cscale):
-    """R1, C1 and C2 of the loop filter in the netlist, with their scale factors applied."""
-    match = re.search(r"^\.subckt\s+loop_filter\b.*?^\.ends", netlist, re.M | re.S | re.I)
-    if not match:
-        raise MeasureError("subcircuit loop_filter is not in the netlist")
-    values = {}
-    for line in match.group(0).splitlines()[1:-1]:
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        name = fields[0].lower()
-        found = re.fullmatch(r"\{([0-9.]+)([a-z]*)\*(rscale|cscale)\}", fields[-1].lower())
-        if name not in ("r1", "c1", "c2") or not found:
-            raise MeasureError(f"unparsed loop filter line: {line!r}")
-        number, suffix, scale = found.groups()
-        factor = {"": 1, "k": 1e3, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-                  "f": 1e-15}.get(suffix)
-        if factor is None:
-            raise MeasureError(f"unknown suffix {suffix!r} in {line!r}")
-        values[name] = float(number) * factor * (rscale if scale == "rscale" else cscale)
-    if sorted(values) != ["c1", "c2", "r1"]:
-        raise MeasureError(f"loop filter holds {sorted(values)}, R1, C1 and C2 expected")
-    return values
-
-
-# Decks
-
-def band_sources(code, vdd):
-    return "\n".join(f"vband{bit} band{bit} 0 {vdd if (code >> bit) & 1 else 0}"
-                     for bit in range(6, -1, -1))
-
-
-def trim_sources(code, vdd):
-    return "\n".join(f"vtrim{4 - index} trim{4 - index} 0 {vdd * bit}"
-                     for index, bit in enumerate(trim_bits(code)))
-
-
-def ratio_sources(ratio, vdd):
-    return "\n".join(f"vm{bit} m{bit} 0 {vdd if ((ratio // 2) >> bit) & 1 else 0}"
-                     for bit in range(3, -1, -1))
-
-
-def set_lines(deck, text):
-    """Write each line of text over the deck's line of the same first word.
-
-    Sweep values go in as plain numbers, because ngspice rounds a brace value one step off
-    the number written, and the measured figures follow such steps.
-    """
-    for line in text.splitlines():
-        deck.replace(line.split()[0], line)
-    return deck
-
-
-class Bench:
-    """Decks of one corner."""
-
-    def __init__(self, folder):
-        self.folder = folder
-        self.vdd = spice.corner_value("vdd")
-        self.rscale = spice.corner_value("rscale")
-        self.cscale = spice.corner_value("cscale")
-        spice.write_corner(folder)
-        self.runs = 0
-
-    def transient(self, name, deck, stop, step, vectors, start=""):
-        """A transient run; one that stops on a NaN runs once more at half the step."""
-        deck.replace("wrdata", f"wrdata {name}.dat {vectors}")
-        for trial in (step, 0.5 * step):
-            deck.replace("tran", f"tran 1p {stop:.6g} 0 {trial:.4g}{start}")
-            try:
-                deck.run(self.folder, name)
-                return spice.read_table(self.folder / f"{name}.dat", stop)
-            except SimulationError:
-                log = self.folder / f"{name}.log"
-                if trial != step or "Timestep too small" not in (log.read_text() if log.is_file() else ""):
-                    raise
-                spice.progress(f"model: {name} stopped on a NaN at {trial * 1e12:.3g} ps, "
-                               "halving the step")
-        raise SimulationError(f"{name}: no step served")
-
-    def operating(self, deck, name):
-        """Operating-point runs, once more with noopiter where no operating point is found."""
-        try:
-            return deck.run(self.folder, name)
-        except SimulationError:
-            log = self.folder / f"{name}.log"
-            if not log.is_file() or OP_FAILED not in log.read_text():
-                raise
-        # At ss and -40 C the pump's decks converge only when noopiter skips the plain Newton
-        # start, which fails at other corners.
-        spice.progress(f"model: {name} found no operating point, rerunning it with noopiter")
-        deck.replace(".options", f".options {OP_OPTIONS} noopiter")
-        return deck.run(self.folder, f"{name}_noopiter")
-
-    # Ring with its direct loads
-
-    def ring(self, code, levels, guess, fastest=None):
-        """Ring frequency at each control level, settled after every step, with the delay from
-        a ring edge to the half-rate edge and that edge's rise time."""
-        for stretch in (1.0, 2.0):
-            self.runs += 1
-            name = f"ring{self.runs:02d}_band{code:03d}"
-            # Hold each level a whole number of picoseconds and run the last one past the stop
-            # time, because a breakpoint a rounding error from the stop time ends the run on a
-            # step that is too small.
-            hold = 1e-12 * math.ceil(1e12 * (LATCH_SETTLE + stretch * (MEASURE_CYCLES + 1)
-                                             / (0.9 * guess)))
-            starts = [index * hold for index in range(len(levels))]
-            stop = len(levels) * hold
-            points = []
-            for index, level in enumerate(levels):
-                begin = starts[index] + (LEVEL_EDGE if index else 0.0)
-                end = starts[index] + hold if index < len(levels) - 1 else 2 * stop
-                points.append(f"{begin:.6g} {level * self.vdd:.6g}")
-                points.append(f"{end:.6g} {level * self.vdd:.6g}")
-            deck = set_lines(spice.Deck("model_ring"), f"vctrl vctrl 0 pwl({' '.join(points)})\n"
-                             + band_sources(code, self.vdd))
-            deck.replace(".ic", f".ic v(outp)=0 v(outn)={self.vdd:.6g}")
-            step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * (fastest or 1.15 * guess)))
-            table = self.transient(name, deck, stop, step, "v(outp) v(half)")
-            time = table[next(iter(table))]
-            edges = measure.crossings(time, table["v(outp)"], self.vdd / 2, "rise")
-            # div2 toggles on either ring edge (the fall of outp, as drawn)
-            both = measure.crossings(time, table["v(outp)"], self.vdd / 2, "both")
-            half = measure.crossings(time, table["v(half)"], self.vdd / 2, "rise")
-            result = {"frequencies": [], "div2_delay": [], "half_edge": []}
-            for start in starts:
-                settled = start + LATCH_SETTLE
-                inside = edges[(edges >= settled) & (edges < start + hold)]
-                if inside.size < MEASURE_CYCLES + 1:
-                    break
-                result["frequencies"].append(MEASURE_CYCLES / (inside[MEASURE_CYCLES] - inside[0]))
-                result["div2_delay"].append(
-                    edge_delay(both, half[(half > inside[0]) & (half < start + hold)]))
-                window = (time >= settled) & (time < start + hold)
-                result["half_edge"].append(rise_time(time[window], table["v(half)"][window],
-                                                     0.1 * self.vdd, 0.9 * self.vdd))
-            if len(result["frequencies"]) == len(levels):
-                return {key: np.array(value) for key, value in result.items()}
-            spice.progress(f"model: band {code} slower than guessed, running it longer")
-            guess *= 0.5
-        raise MeasureError(f"band {code}: too few ring edges after settling")
-
-    # Programmable divider delay
-
-    def divider(self, ratio, edge):
-        """Half-rate clock edge to fb edge, divn clocked at N fref / 2 with the converter's
-        edge time and loaded by the PFD."""
-        period = 2 / (ratio * FREF)
-        release = 1e-9
-        stop = float(f"{release + (ratio + 3) * period:.6g}")
-        high = period / 2 - edge
-        clock = (f"vhalfsrc halfsrc 0 pulse(0 {{vdd}} {0.5 * period:.6g} {edge:.4g} {edge:.4g} "
-                 f"{high:.6g} {period:.6g})")
-        deck = set_lines(spice.Deck("model_divider"), clock + "\n" + ratio_sources(ratio, self.vdd))
-        # start from zero, because divn's dynamic flip-flops have no DC point
-        table = self.transient("divider", deck, stop, MAX_STEP, "v(half) v(fb)", " uic")
-        time = table["time"]
-        middle = self.vdd / 2
-        half_edges = measure.crossings(time, table["v(half)"], middle, "rise")
-        fb_edges = measure.crossings(time, table["v(fb)"], middle, "rise")
-        fb_edges = fb_edges[fb_edges > release + period]
-        if fb_edges.size < 2:
-            raise MeasureError(f"{fb_edges.size} fb edges after preset's release, two needed")
-        return edge_delay(half_edges, fb_edges)
-
-    # Pump, bias and PFD
-
-    def held_gates(self):
-        """Switch gates held off, as plain levels."""
-        return f"vupb upb 0 {self.vdd}\nvdnb dnb 0 {self.vdd}"
-
-    def pump(self, points):
-        """UP, DN and idle current into vctrl held at each (code, level), from operating points."""
-        vdd = self.vdd
-        deck = set_lines(spice.Deck("model_pump"), "\n".join(
-            [trim_sources(points[0][0], vdd), self.held_gates(), f"vctrl vctrl 0 {0.5 * vdd}"]))
-        settings = [f"{vdd}"] + [f"{code} {level * vdd:.6g} {int(round(level * 1e4))}"
-                                 for code, level in points]
-        deck.replace("compose", "compose settings values " + " ".join(settings))
-        log = self.operating(deck, "pump")
-        names = [f"{state}_{point_tag(code, level)}" for code, level in points
-                 for state in ("up", "dn", "idle")]
-        return pump_currents(spice.read_figures(log, names), points)
-
-    def preset_resistance(self):
-        """Source resistance of the preset path onto vc1, from two operating points."""
-        deck = set_lines(spice.Deck("model_vset"), "\n".join(
-            [trim_sources(11, self.vdd), self.held_gates(), f"vforce vc1 0 {0.5 * self.vdd}"]))
-        delta = 0.005 * self.vdd
-        forces = [f"{0.5 * self.vdd + offset:.6g}" for offset in (-delta, delta)]
-        deck.replace("compose", "compose forces values " + " ".join(forces))
-        log = self.operating(deck, "vset")
-        values = spice.read_figures(log, ["i_low", "i_high"])
-        conductance = (values["i_low"] - values["i_high"]) / (2 * delta)
-        if not conductance > 0:
-            raise MeasureError(f"preset path conductance {conductance:g} S is not positive")
-        return 1 / conductance
-
-    def bias_settle(self):
-        """Time from en rising until nbias stays within half a percent of its final value."""
-        rise = 1e-9
-        stop = 200e-9
-        deck = set_lines(spice.Deck("model_bias"), "\n".join(
-            [trim_sources(11, self.vdd), self.held_gates(), f"vctrl vctrl 0 {0.5 * self.vdd}"]))
-        table = self.transient("bias", deck, stop, 0.1e-9, "v(nbias)")
-        return settle_time(table["time"], table["v(nbias)"], rise, BIAS_SETTLE_SHARE)
-
-    def pfd(self, code, level):
-        """PFD delay from the ref and fb edges to up and dn, and the reset pulse, with the
-        pump at code and vctrl held at level."""
-        edge = 1e-9
-        stop = edge + 1e-9
-        deck = set_lines(spice.Deck("model_pfd"), trim_sources(code, self.vdd) + "\n"
-                         + f"vctrl vctrl 0 {level * self.vdd:.6g}")
-        table = self.transient("pfd", deck, stop, 2e-12, "v(ref) v(fb) v(up) v(dn)")
-        time = table["time"]
-        middle = self.vdd / 2
-        delays = []
-        for source, output in (("v(ref)", "v(up)"), ("v(fb)", "v(dn)")):
-            delays.append(edge_delay(measure.crossings(time, table[source], middle, "rise"),
-                                     measure.crossings(time, table[output], middle, "rise")))
-        return float(np.mean(delays)), both_high(time, table["v(up)"], table["v(dn)"], middle)
-
-
-# Loop
 
 def loop_case(ratio, code, dcount, icp, kvco, filter_parts):
     """Bandwidth and phase margin of the linear loop with the half-period delay."""
@@ -552,72 +100,6 @@ def centre_constant(records, low=1, high=255):
     return best[1:]
 
 
-# Bench
-
-def measure_bands(bench):
-    """The band calibration accepts for every N, with its window, lock point and local gain."""
-    vdd = bench.vdd
-    middle = LEVELS.index(0.50)
-    periods = {}
-
-    # fit period against code at mid window
-    for code, guess in zip(FIT_CODES, (5e9, 0.8e9)):
-        levels = (0.50, 0.64) if code == 0 else (0.50,)
-        frequencies = bench.ring(code, levels, guess, FIT_FASTEST)["frequencies"]
-        periods[code] = 1 / frequencies[0]
-        if code == 0:
-            top = frequencies[-1]
-        spice.progress(f"  band {code:3d}: {frequencies[0] / 1e9:.4f} GHz at mid window")
-
-    records = []
-    for ratio in sorted(RATIOS, reverse=True):
-        target = ratio * FREF
-        code = predict_band(list(periods), list(periods.values()), target)
-
-        # follow the search to its band, then check the window as calibration does
-        runs = {}
-        while True:
-            if code not in runs:
-                runs[code] = bench.ring(code, LEVELS, target)
-                periods[code] = 1 / runs[code]["frequencies"][middle]
-            _, tunit = period_fit(list(periods), list(periods.values()))
-            step = search_move(code, runs[code]["frequencies"][middle], tunit, target)
-            if not step:
-                break
-            if code + step in runs:
-                # a measured faster neighbour is where the search ends
-                code += min(step, 0)
-                break
-            spice.progress(f"  N {ratio}: band {code}, the search goes on to band {code + step}")
-            code += step
-        for _ in range(BAND_MOVES + 1):
-            if code not in runs:
-                runs[code] = bench.ring(code, LEVELS, target)
-                periods[code] = 1 / runs[code]["frequencies"][middle]
-            run = runs[code]
-            frequencies = run["frequencies"]
-            move = window_move(frequencies[0], frequencies[-1], target)
-            spice.progress(f"  N {ratio}: band {code}, " + " ".join(
-                f"{f / 1e9:.4f}" for f in frequencies) + " GHz" + (" accepted" if not move else ""))
-            if not move:
-                break
-            code += move
-            if not 0 <= code <= 127:
-                raise MeasureError(f"N {ratio}: the band search left the bank")
-        else:
-            raise MeasureError(f"N {ratio}: no band holds {target / 1e9:.3f} GHz in its middle half")
-        level, slope = lock_point(LEVELS, frequencies, target)
-        nearest = int(np.argmin(np.abs(frequencies - target)))
-        records.append({"ratio": ratio, "band": code, "frequencies": frequencies.tolist(),
-                        "f_low": float(frequencies[0]), "f_high": float(frequencies[-1]),
-                        "f_mid": float(frequencies[middle]), "level": level,
-                        "kvco": slope / vdd, "div2_delay": float(run["div2_delay"][nearest]),
-                        "half_edge": float(run["half_edge"][nearest])})
-    tzero, tunit = period_fit(list(periods), list(periods.values()))
-    span = float(np.mean([(r["f_high"] - r["f_low"]) / r["f_mid"] for r in records]))
-    return records, {"ring_tzero": tzero, "ring_tunit": tunit, "ring_span": span,
-                     "chain_fmax": CHAIN_MARGIN * top}
-
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -640,38 +122,16 @@ def main():
     filter_parts = filter_values(netlist, bench.rscale, bench.cscale)
     spice.progress(f"model {corner}: vdd {bench.vdd} V, trim constant {TRIM_CONSTANT}")
 
-    # find each N's band, window and local gain
-    spice.progress(f"model {corner}: ring bands")
-    records, ring_fit = measure_bands(bench)
-
-    # list the trim codes that calibration and its one-count errors give
-    points = set()
-    for record in records:
-        record["count"] = window_count(record["f_low"], record["f_high"])
-        record["cases"] = trim_cases(TRIM_CONSTANT, record["ratio"], record["count"])
-        for dcount, (code, clamped) in record["cases"].items():
-            if clamped:
-                spice.progress(f"model: N {record['ratio']}, dcount {dcount} clamps the code "
-                               f"to {code}, so calibration fails there")
-            points.add((code, round(record["level"], 4)))
-    for code in CODE_LIMITS:
-        points.add((code, 0.5))
-
-    # measure the pump at those codes and lock voltages
-    spice.progress(f"model {corner}: pump currents at {len(points)} codes and levels")
-    currents = bench.pump(sorted(points))
-    lsb_up = (currents[(31, 0.5)][0] - currents[(1, 0.5)][0]) / 30
-    lsb_down = (currents[(31, 0.5)][1] - currents[(1, 0.5)][1]) / 30
+    # measure the blocks and write the parameter file, every N
+    blocks = measure_blocks(bench, filter_parts, RATIOS)
+    records = blocks["records"]
+    currents = blocks["currents"]
 
     # evaluate the loop at every N and trim case
     cases = []
     nominal = []
     for record in records:
         level = round(record["level"], 4)
-        record["currents"] = {code: currents[(code, lvl)][:2] for code, lvl in currents
-                              if lvl == level}
-        record["lsb"] = 0.5 * (lsb_up + lsb_down)
-        record.update(filter_parts)
         nominal_count = int(math.floor(record["count"] + 0.5))
         for dcount, (code, _) in sorted(record["cases"].items()):
             up, down, _ = currents[(code, level)]
@@ -692,35 +152,6 @@ def main():
         "records": [{key: value for key, value in record.items() if key != "cases"}
                     for record in records]}, indent=1))
 
-    # measure divn, the PFD, the preset path and the bias
-    spice.progress(f"model {corner}: divn delay")
-    fastest = next(record for record in records if record["ratio"] == RATIO_DELAYS)
-    div2_delay = fastest["div2_delay"]
-    divn_delay = bench.divider(RATIO_DELAYS, fastest["half_edge"] / 0.8)
-    spice.progress(f"model {corner}: PFD delay and reset pulse")
-    nominal_code = next(case["code"] for case in nominal if case["ratio"] == RATIO_DELAYS)
-    pfd_delay, pfd_reset = bench.pfd(nominal_code, fastest["level"])
-    spice.progress(f"model {corner}: preset path and bias start")
-    vset_r = bench.preset_resistance()
-    bias_settle = bench.bias_settle()
-    leak = max((currents[(case["code"], round(record["level"], 4))][2]
-                for record, case in zip(records, nominal)), key=abs)
-
-    # write the parameter file
-    values = {"vdd": bench.vdd, **ring_fit, "cp_up_lsb": lsb_up, "cp_dn_lsb": lsb_down,
-              "pfd_reset": pfd_reset, "pfd_delay": pfd_delay, "div2_delay": div2_delay,
-              "divn_delay": divn_delay, **filter_parts, "vset_r": vset_r, "vctrl_leak": leak,
-              "bias_settle": bias_settle}
-    bands = {record["band"]: (record["f_low"], record["f_high"]) for record in records}
-    codes = {}
-    for (code, level), (up, down, _) in currents.items():
-        codes.setdefault(code, []).append((up, down))
-    codes = {code: tuple(np.mean(pairs, axis=0)) for code, pairs in codes.items()}
-    params = folder / "params.txt"
-    rnm.write_params(params, values, bands=bands, codes=codes)
-    for key in rnm.SCALAR_KEYS:
-        spice.progress(f"  {key} {values[key]:.5g}")
-
     # report the loop's worst cases
     low = worst(cases, "bw", highest=False)
     high = worst(cases, "bw", highest=True)
@@ -737,12 +168,12 @@ def main():
     spice.report("bw_stack_high_mhz", stack_high / 1e6)
 
     # run the cold start with the logic, every N
-    cold_start(folder, params, records)
+    cold_start(folder, blocks["params"], records)
 
     # estimate the jitter from sensitivities and device noise, every N
     spice.progress(f"model {corner}: noise budget, an estimate from simulated sensitivities "
                    "and device noise")
-    noise_budget(bench, records, nominal, filter_parts, pfd_reset, corner)
+    noise_budget(bench, records, nominal, filter_parts, blocks["values"]["pfd_reset"], corner)
     spice.report("cpu_s", spice.cpu_seconds())
 
 
@@ -805,17 +236,20 @@ def noise_budget(bench, records, nominal, filter_parts, pfd_reset, corner):
 
 
 def cold_start(folder, params, records):
-    """Worst cold-start lock time over N, from the logic around the real-number model."""
-    times = []
+    """Worst cold-start lock time over N, from the logic around the real-number model: the later
+    of the lock flag and the time after which the phase error stays within 5 ps."""
+    times = {"lock_time": [], "flag_time": [], "phase_time": []}
     for record in records:
         run_folder = folder / f"cold_{record['ratio']}"
         run_folder.mkdir(exist_ok=True)
         result = rnm.cold_start(run_folder, params, record["ratio"])
         if result["cal_failed"]:
             raise MeasureError(f"N {record['ratio']}: calibration failed in the cold start")
-        measure.finite(lock_time=result["lock_time"])
+        measure.finite(lock_time=result["lock_time"], flag_time=result["flag_time"],
+                       phase_time=result["phase_time"])
         spice.progress(f"  cold start N {record['ratio']}: band {result['band']}, "
-                       f"trim {result['trim']}, lock after {result['lock_time'] * 1e6:.3f} us")
+                       f"trim {result['trim']}, lock flag {result['flag_time'] * 1e6:.3f} us, "
+                       f"phase within 5 ps from {result['phase_time'] * 1e6:.3f} us")
         if result["band"] != record["band"]:
             spice.progress(f"  note: the cold start chose band {result['band']}, "
                            f"the bench measured band {record['band']}")
@@ -823,8 +257,11 @@ def cold_start(folder, params, records):
         if result["trim"] not in codes:
             spice.progress(f"  note: the cold start chose trim {result['trim']}, the bench's "
                            f"constant {TRIM_CONSTANT} gives {', '.join(map(str, codes))}")
-        times.append(result["lock_time"])
-    spice.report("lock_time_us", max(times) * 1e6)
+        for key in times:
+            times[key].append(result[key])
+    spice.report("lock_time_us", max(times["lock_time"]) * 1e6)
+    spice.report("lock_flag_us", max(times["flag_time"]) * 1e6)
+    spice.report("phase_settle_us", max(times["phase_time"]) * 1e6)
 
 
 if __name__ == "__main__":

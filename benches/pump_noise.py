@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 import spice
+from blocks import OP_OPTIONS, Bench, filter_values, point_tag, set_lines, trim_sources
 from measure import MeasureError
 from spice import SimulationError
 
@@ -35,7 +36,6 @@ def gate_levels(vdd, up, down):
 
 def noise_deck(vdd, code, level):
     """Pump, bias and filter at code with vctrl held at level, the gates set for the first state."""
-    from model import set_lines, trim_sources
     first = gate_levels(vdd, *STATES[next(iter(STATES))])
     gates = "\n".join(f"{name} {name[1:]} 0 {value:.6g}" for name, value in first.items())
     deck = set_lines(spice.Deck("pump_noise_held"), "\n".join(
@@ -104,8 +104,6 @@ def pump_noise(bench, code, level, frequency):
 
 def measure_noise(bench, code, level, frequency):
     """pump_noise's result and the log of the run that served."""
-    from model import OP_OPTIONS, point_tag
-
     start = spice.cpu_seconds()
     if not 0 < level < 1:
         raise MeasureError(f"level {level} is not a share of vdd")
@@ -177,8 +175,6 @@ def run_temperature(log):
 
 
 def main():
-    from model import Bench, filter_values
-
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, default=11, help="pump trim code, 1 to 31")
     parser.add_argument("--level", type=float, default=0.5, help="vctrl as a share of vdd")

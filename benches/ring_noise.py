@@ -11,6 +11,7 @@ import numpy as np
 
 import measure
 import spice
+from blocks import LATCH_SETTLE, MAX_STEP, Bench, band_sources, set_lines
 from measure import MeasureError
 from spice import SimulationError
 
@@ -258,14 +259,12 @@ def phase_noise(isf_phases, h, noise_phases, white, flicker, frequency):
 
 def ring_deck(name, bench, band, level):
     """A ring deck at one band and control level."""
-    from model import band_sources, set_lines
     return set_lines(spice.Deck(name), f"vctrl vctrl 0 {level * bench.vdd:.6g}\n"
                      + band_sources(band, bench.vdd))
 
 
 def set_kicks(deck, kicks):
     """Write the kick sources, one a kicked node, over the deck's."""
-    from model import set_lines
     sources = kick_sources(kicks)
     kicked = {line.split()[0] for line in sources.splitlines()}
     missing = [group for group in GROUPS if f"ikick_{group}" not in kicked]
@@ -337,7 +336,6 @@ def ring_noise(bench, band, level, frequency, guess=None):
     guess is the ring frequency expected (Hz); it only sets the length of the first run,
     which without it is made long enough for SLOWEST.
     """
-    from model import LATCH_SETTLE, MAX_STEP, set_lines
     begin = spice.cpu_seconds()
     frequency = np.asarray(frequency, dtype=float)
     folder = bench.folder
@@ -469,7 +467,6 @@ def main():
                         help="scale on every kick's charge, for the linearity check")
     parser.add_argument("--kicks", type=int, help="kicks on each ring node, for a finer ISF")
     args = parser.parse_args()
-    import model
 
     # scale or thicken the kicks for the checks
     for group in CHARGE:
@@ -477,7 +474,7 @@ def main():
     if args.kicks:
         KICKS.update(a1=args.kicks, outp=args.kicks)
     folder = spice.workdir()
-    bench = model.Bench(folder)
+    bench = Bench(folder)
     result = ring_noise(bench, args.band, args.level, noise.FREQUENCY, args.guess)
     f0 = result["f0"]
 

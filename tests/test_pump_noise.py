@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-import model
+import blocks
 import noise
 import pump_noise
 import spice
@@ -18,7 +18,7 @@ SPARSE = "Using SPARSE 1.3 as Direct Linear Solver\nDoing analysis at TEMP = 25.
 
 
 def fake_bench(folder):
-    bench = model.Bench.__new__(model.Bench)
+    bench = blocks.Bench.__new__(blocks.Bench)
     bench.folder = folder
     bench.vdd = 0.7
     bench.rscale = 1.0
@@ -168,7 +168,7 @@ def test_pump_noise_returns_squared_spectra_on_the_grid(tmp_path, monkeypatch):
     assert result["cpu_s"] >= 0
     deck = runner.calls[0][0]
     assert "klu" not in deck.lower()
-    assert f".options {model.OP_OPTIONS}" in deck
+    assert f".options {blocks.OP_OPTIONS}" in deck
     assert "vtrim3 trim3 0 0.7" in deck and "vtrim4 trim4 0 0" in deck
     assert (tmp_path / "noise_11_5000_on.dat").is_file()
 
