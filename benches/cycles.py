@@ -22,6 +22,9 @@ ERROR = 150e-12
 JUDGED_ERROR = 15e-12
 JUDGED_LEAST = 5
 
+# the power row is judged at the typical corner
+POWER_CORNER = "tt"
+
 # filter charge is read as the mean over this span about each cycle boundary
 SAMPLE_SPAN = 0.4e-9
 
@@ -95,6 +98,20 @@ def supply_power(time, current, vdd, start, stop):
                  / (stop - start))
 
 
+def in_lock_power(loop, preset):
+    """Supply power over ten reference cycles started in lock, with no phase error."""
+    table, ref_start = lock.run_closed_loop(loop, preset, 0.0, CYCLES, "v(ref) v(fb) i(vdd)",
+                                            "power")
+    ref_edges, errors = lock.phase_trajectory(table, ref_start, loop.vdd)
+    if ref_edges.size < CYCLES + 1:
+        raise measure.MeasureError(f"{ref_edges.size} reference edges in the power run, "
+                                   f"{CYCLES + 1} expected")
+    worst = float(np.max(np.abs(errors[:CYCLES + 1])))
+    spice.progress(f"cycles: power run in lock, largest phase error {worst * 1e12:.2f} ps")
+    time = table[next(iter(table))]
+    return supply_power(time, table["i(vdd)"], loop.vdd, ref_edges[0], ref_edges[CYCLES]), worst
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     lock.add_offset_option(parser)
@@ -110,11 +127,12 @@ def main():
                    f"of the decks; its clock gate ({loop.gate_devices} transistors) stays on the "
                    "half-rate net")
 
-    # preset band, trim and vctrl
-    preset = loop.find_preset(args.preset_offset)
+    # blocks, then the preset band, trim and vctrl
+    measured = loop.measure_blocks()
+    preset = loop.find_preset(measured, args.preset_offset)
 
     # ten cycles from lock with a phase error
-    vectors = "v(ref) v(fb) v(xcore.outp) v(xcore.vctrl) v(xcore.vc1) i(vdd)"
+    vectors = "v(ref) v(fb) v(xcore.outp) v(xcore.vctrl) v(xcore.vc1)"
     table, ref_start = lock.run_closed_loop(loop, preset, error, CYCLES, vectors, "cycles")
     time = table[next(iter(table))]
     half = loop.vdd / 2
@@ -130,20 +148,23 @@ def main():
     miscount = measure.count_error(ring_edges, fb_edges[:CYCLES + 1], RATIO, last=CYCLES)
 
     # pump charge of each cycle from the filter
-    parts = lock.filter_values(loop.rscale, loop.cscale)
+    parts = loop.filter_parts
     charges = cycle_charges(time, table["v(xcore.vc1)"], table["v(xcore.vctrl)"], ref_edges,
                             parts["c1"], parts["c2"])
     for index, (cycle_error, charge) in enumerate(zip(errors, charges)):
         spice.progress(f"  cycle {index:2d}  {cycle_error * 1e12:8.3f} ps  {charge * 1e15:+8.3f} fC")
     sign, judged = correction_sign(errors, charges)
 
-    # power over whole reference cycles
-    power = supply_power(time, table["i(vdd)"], loop.vdd, ref_edges[0], ref_edges[-1])
-
     print(f"count_error = {miscount}")
     print(f"correction_sign = {sign}")
     print(f"judged_cycles = {judged}")
-    spice.report("power_mw", power * 1e3)
+
+    # Take the power at the typical corner alone, where its row is judged, over ten more cycles
+    # started in lock, because the run above starts 150 ps out of lock.
+    if loop.corner == POWER_CORNER:
+        power, worst = in_lock_power(loop, preset)
+        spice.report("power_mw", power * 1e3)
+        spice.report("power_run_error_ps", worst * 1e12)
     spice.report("initial_error_ps", errors[0] * 1e12)
     print(f"band = {preset['band']}")
     print(f"trim = {preset['trim']}")

@@ -44,8 +44,7 @@ def main():
     cells = tomllib.loads(CONFIG.read_text())["library"]["cells"]
     lines = [typical_header()] + [f".include {spice.ROOT / 'cells' / f'{cell}.sp'}" for cell in cells]
     (folder / spice.CORNER_FILE).write_text("* typical corner and every cell\n" + "\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {spice.OSDI}\n")
+    spice.prepare(folder)
     shutil.copy(source, folder / source.name)
 
     # run it as a designer would

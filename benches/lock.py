@@ -2,18 +2,21 @@
 """Whole-loop lock run."""
 
 import argparse
+import math
 import os
+import pathlib
 import re
 import sys
 
 import numpy as np
 
+import blocks
 import measure
 import pfd_cp
 import rnm
 import spice
 
-from plan import FREF, TRIM_CONSTANT, WINDOW, WINDOW_COUNT_CYCLES
+from plan import FREF, WINDOW
 
 TREF = 1 / FREF
 
@@ -31,17 +34,26 @@ SETTLE_BAND = 1e-12
 SETTLE_MARGIN = 5
 PULL_IN_SHARE = 0.5
 
+# The closed loop runs in segments until the settling rule and its margin are met. A healthy
+# loop settles near cycle 50, so a run that reaches the cap has failed.
+FIRST_SEGMENT = 40
+SEGMENT = 5
+CYCLE_CAP = 150
+
 # pfd_en rises this long before the first reference or fb edge
 ENABLE_LEAD = 0.5e-9
 
-# ring runs
-RING_SETTLE = 1.5e-9
-RING_START = 1e-9
-# the two control voltages about the first estimate
-GAIN_STEP = 6e-3
-# prior line of the mid-window period against band code, only to place the first two bands
-PRIOR_TZERO = 117.6e-12
-PRIOR_TUNIT = 4.32e-12
+# The lock point is measured again about the block bench's estimate, on two levels this far
+# either side, settled eight time constants of the latch supply and over this many cycles,
+# because a phase step is far more sensitive to it than the bandwidth rows are.
+REFINE_STEP = 0.004
+REFINE_SETTLE = 2 * blocks.LATCH_SETTLE
+REFINE_CYCLES = 16
+
+# loop-gain fit of the model: a coarse grid, then golden sections to this resolution
+GAIN_RANGE = (0.5, 2.0)
+GAIN_GRID = 9
+GAIN_RESOLUTION = 1e-3
 
 # The core's start-up from uic (vctrl into C1 and the divide-by-2 chain's delay) settles
 # within this, so the loop is closed on the first fb edge after it.
@@ -53,32 +65,13 @@ STAGE_NET = re.compile(r"^(master|slave|count)\d+(_b|_fb)?$", re.IGNORECASE)
 # Decks in benches/decks. The values a run sets are written into them as numbers, not as
 # {param}s, because numparam's substitution can move a value by one ulp and the long
 # transients then drift from the numbers that the figures were signed off with.
-RING_DECK = "lock_ring"
 CORE_DECK = "lock_core"
 BIAS_DECK = "lock_bias"
-PUMP_DECK = "lock_pump"
 
 
 def band_bits(code):
     """Logic levels of band6..band0 for a band code."""
     return [(code >> bit) & 1 for bit in range(6, -1, -1)]
-
-
-def window_count(frequency):
-    """Half-rate ring cycles that cal_counter holds after a window count."""
-    return int(np.floor(frequency / 2 * WINDOW_COUNT_CYCLES / FREF))
-
-
-def trim_code(f_low, f_high, ratio):
-    """Pump trim code from the window-end frequencies, as calibration computes it.
-
-    The counts are whole half-rate cycles over the window count, dcount = count_high - count_low
-    is about 128 M s, and code = round(K M / dcount), held to 1 to 31.
-    """
-    dcount = window_count(f_high) - window_count(f_low)
-    if dcount <= 0:
-        raise measure.MeasureError(f"ring gain is not positive (dcount = {dcount})")
-    return int(min(31, max(1, round(TRIM_CONSTANT * (ratio // 2) / dcount))))
 
 
 # Lock measurements
@@ -143,6 +136,22 @@ def judge_lock(errors):
     return share, margin
 
 
+def next_segment(errors, cycles, first=FIRST_SEGMENT, segment=SEGMENT, cap=CYCLE_CAP):
+    """Cycles to run to next, or None once the settling rule and its margin are met.
+
+    Raises when the run has reached the cap without settling.
+    """
+    if cycles < first or len(errors) < cycles:
+        raise measure.MeasureError(f"{len(errors)} phase errors after {cycles} cycles")
+    if settle_margin(errors) >= SETTLE_MARGIN:
+        return None
+    if cycles >= cap:
+        raise measure.MeasureError(
+            f"the phase error has not settled to {SETTLE_BAND * 1e12:g} ps with "
+            f"{SETTLE_MARGIN} cycles to spare after {cap} cycles, the cap")
+    return min(cap, cycles + segment)
+
+
 def model_error(measured, model):
     """Largest difference of two phase-error trajectories, as a share of the largest measured error."""
     measured = np.asarray(measured, dtype=float)
@@ -157,6 +166,62 @@ def model_error(measured, model):
     return float(np.max(np.abs(measured - model)) / peak)
 
 
+def fit_gain(measured, simulate, low=GAIN_RANGE[0], high=GAIN_RANGE[1], grid=GAIN_GRID,
+             resolution=GAIN_RESOLUTION):
+    """Loop-gain factor g and static phase offset c that fit the model to the measured
+    trajectory by least squares.
+
+    The transistor loop settles to its own static phase error c, which acts as a shift of the
+    detector's zero, so it enters through the loop's response: measured = c + (1 - c / e0) m_g,
+    where m_g is simulate(g) from the same starting error e0. Returns g, c and the rms residual.
+    """
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 1 or measured.size < 3 or not np.all(np.isfinite(measured)):
+        raise measure.MeasureError("the measured trajectory is missing or not finite")
+    start = measured[0]
+    if abs(start) < 1e-15:
+        raise measure.MeasureError("the measured trajectory starts with no phase error")
+    costs = {}
+
+    def cost(log_gain):
+        if log_gain not in costs:
+            model = np.asarray(simulate(math.exp(log_gain)), dtype=float)
+            if model.shape != measured.shape or not np.all(np.isfinite(model)):
+                raise measure.MeasureError("the model trajectory does not pair up with the "
+                                           "measured one")
+            residual, shape = measured - model, 1 - model / start
+            offset = float(np.sum(residual * shape) / np.sum(shape * shape))
+            costs[log_gain] = (float(np.mean((residual - offset * shape) ** 2)), offset)
+        return costs[log_gain][0]
+
+    # bracket the least cost on a grid, then narrow it by golden sections
+    points = np.linspace(math.log(low), math.log(high), grid)
+    values = [cost(point) for point in points]
+    best = int(np.argmin(values))
+    if best in (0, grid - 1):
+        raise measure.MeasureError(f"the gain fit reached the end of {low:g} to {high:g}")
+    left, right = points[best - 1], points[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    inner_left, inner_right = right - ratio * (right - left), left + ratio * (right - left)
+    while right - left > math.log(1 + resolution):
+        if cost(inner_left) <= cost(inner_right):
+            right, inner_right = inner_right, inner_left
+            inner_left = right - ratio * (right - left)
+        else:
+            left, inner_left = inner_left, inner_right
+            inner_right = left + ratio * (right - left)
+    log_gain = min(costs, key=lambda key: costs[key][0])
+    return math.exp(log_gain), costs[log_gain][1], math.sqrt(costs[log_gain][0])
+
+
+def agreement(measured, model, gain):
+    """model_error_pct: the larger of the trajectory difference and the gain fit's distance from 1."""
+    trajectory = model_error(measured, model)
+    if not (np.isfinite(gain) and gain > 0):
+        raise measure.MeasureError(f"fitted gain {gain!r} is not a positive number")
+    return 100 * max(trajectory, abs(gain - 1)), 100 * trajectory
+
+
 def loop_spur(time, vctrl, ref_edges, gain, last=LAST_CYCLES):
     """Ripple amplitude of vctrl at the reference over the last whole reference cycles, and the
     spur that it gives through the ring's gain."""
@@ -168,31 +233,27 @@ def loop_spur(time, vctrl, ref_edges, gain, last=LAST_CYCLES):
     return ripple, pfd_cp.spur_dbc(gain, ripple, FREF)
 
 
-# Preset search
-
-def band_for(codes, frequencies, target):
-    """Band code whose mid-window frequency meets target, from a line of period against code."""
-    codes = np.asarray(codes, dtype=float)
-    periods = 1 / np.asarray(frequencies, dtype=float)
-    if codes.size < 2 or np.unique(codes).size < 2:
-        raise measure.MeasureError("two bands or more are needed for the band line")
-    slope, intercept = np.polyfit(codes, periods, 1)
-    if slope <= 0:
-        raise measure.MeasureError("the ring's period does not rise with band code")
-    return int(min(127, max(0, round((1 / target - intercept) / slope)))), slope
-
-
-def in_middle_half(f_low, f_high, target):
-    span = f_high - f_low
-    return f_low + 0.25 * span <= target <= f_high - 0.25 * span
-
-
 def secant(v_low, f_low, v_high, f_high, target):
     """Control voltage where the line through two points meets target, and the line's slope."""
     gain = (f_high - f_low) / (v_high - v_low)
     if not gain > 0:
         raise measure.MeasureError(f"ring gain is not positive ({gain:g} Hz/V)")
     return v_low + (target - f_low) / gain, gain
+
+
+def model_band(frequency, level, kvco, vdd):
+    """Band ends of the model's ring: the line through frequency at level with the local gain."""
+    if not (kvco > 0 and np.isfinite(level) and frequency > 0):
+        raise measure.MeasureError(f"point {frequency!r} Hz at {level!r} V or gain {kvco!r} Hz/V "
+                                   "is unusable")
+    return tuple(frequency + kvco * (end * vdd - level) for end in WINDOW)
+
+
+def scaled_pump(values, codes, gain):
+    """Parameter values and trim-code currents with the pump scaled by gain."""
+    values = dict(values, cp_up_lsb=gain * values["cp_up_lsb"],
+                  cp_dn_lsb=gain * values["cp_dn_lsb"])
+    return values, {code: (gain * up, gain * down) for code, (up, down) in codes.items()}
 
 
 # Netlists
@@ -314,7 +375,8 @@ def check_core_deck(core, deck=CORE_DECK, directory=spice.DECKS):
 
 
 class Loop:
-    """Decks of one corner: the loaded ring alone, the whole core, and the pump."""
+    """Decks of one corner: the blocks as the model bench measures them, the whole core, and
+    the bias for its start state."""
 
     def __init__(self, folder, ratio):
         self.folder = folder
@@ -325,7 +387,6 @@ class Loop:
         self.rscale = spice.corner_value("rscale")
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.step = STEP_CAP.get(self.corner, DEFAULT_STEP)
-        self.runs = 0
         self.start_state = ""
         spice.write_corner(folder)
 
@@ -336,108 +397,43 @@ class Loop:
     def m_bits(self):
         return [(self.ratio // 2 >> bit) & 1 for bit in range(3, -1, -1)]
 
-    # Loaded ring
+    # Blocks
 
-    def ring_run(self, settings, cycles, guesses):
-        """Ring frequencies at a sequence of (band, vctrl) settings held in one run.
+    def measure_blocks(self):
+        """The blocks at this ratio, measured by the model bench's code in a folder of their
+        own, with the lock point measured again about its estimate."""
+        folder = spice.prepare(self.folder / "blocks")
+        bench = blocks.Bench(folder)
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        self.filter_parts = blocks.filter_values(netlist, bench.rscale, bench.cscale)
+        spice.progress(f"lock: blocks at N = {self.ratio}, measured as the model bench does")
+        measured = blocks.measure_blocks(bench, self.filter_parts, [self.ratio],
+                                         delay_ratio=self.ratio)
+        record = measured["records"][0]
 
-        guesses are the expected frequencies, which size each setting's hold time.
-        """
-        guesses = list(guesses)
-        for _ in range(3):
-            holds = [RING_SETTLE + (cycles + 2) / guess * 1.15 for guess in guesses]
-            holds[0] += RING_START
-            starts = np.concatenate(([0.0], np.cumsum(holds)))
-            stop = float(f"{starts[-1]:.6g}")
-            edges = self._ring_edges(settings, starts, stop)
-            frequencies, short = [], False
-            for index, (start, end) in enumerate(zip(starts[:-1], starts[1:])):
-                begin = start + RING_SETTLE + (RING_START if index == 0 else 0)
-                inside = edges[(edges >= begin) & (edges < end)]
-                if inside.size < cycles + 1:
-                    short = True
-                    rough = (inside.size - 1) / (inside[-1] - inside[0]) if inside.size > 2 else 0
-                    guesses[index] = 0.8 * rough if rough else 0.5 * guesses[index]
-                    frequencies.append(None)
-                else:
-                    frequencies.append(cycles / (inside[cycles] - inside[0]))
-            if not short:
-                for (band, vctrl), frequency in zip(settings, frequencies):
-                    spice.progress(f"  band {band:3d}  vctrl {vctrl * 1e3:7.2f} mV  "
-                                   f"{frequency / 1e9:.5f} GHz")
-                return np.array(frequencies)
-            spice.progress("lock: a ring setting ran slower than guessed, running again")
-        raise measure.MeasureError("the ring runs found too few edges")
-
-    def _ring_edges(self, settings, starts, stop):
-        self.runs += 1
-        name = f"ring{self.runs:02d}"
-        edge = 20e-12
-
-        def pwl(values):
-            points = [f"0 {values[0]:.6g}"]
-            for start, before, after in zip(starts[1:-1], values[:-1], values[1:]):
-                points.append(f"{start:.6g} {before:.6g} {start + edge:.6g} {after:.6g}")
-            return f"pwl({' '.join(points)})"
-
-        # step vctrl and the band bits through the settings
-        deck = spice.Deck(RING_DECK)
-        deck.replace("vctrl", f"vctrl vctrl 0 {pwl([vctrl for _, vctrl in settings])}")
-        bits = [band_bits(band) for band, _ in settings]
-        for index in range(7):
-            levels = [code[index] * self.vdd for code in bits]
-            deck.replace(f"v_band{6 - index}", f"v_band{6 - index} band{6 - index} 0 {pwl(levels)}")
-        deck.replace(".ic", f".ic v(outp)=0 v(outn)={self.vdd}")
-        deck.replace(".tran", f".tran 1p {stop:.6g} 0 {self.step:.4g} uic")
-        deck.replace("wrdata", f"wrdata {name}.dat v(outp)")
-        deck.run(self.folder, name)
-        table = spice.read_table(self.folder / f"{name}.dat", stop)
-        time = table[next(iter(table))]
-        return measure.crossings(time, table["v(outp)"], self.vdd / 2, "rise")
-
-    def find_band(self):
-        """Band by a line of period against code, then the window check; returns band, f_low, f_high."""
-        middle = 0.5 * self.vdd
-        prior = (1 / self.target - PRIOR_TZERO) / PRIOR_TUNIT
-        low = int(min(87, max(0, round(prior) - 20)))
-        codes = [low, low + 40]
-        guesses = [0.7 / (PRIOR_TZERO + PRIOR_TUNIT * code) for code in codes]
-        frequencies = self.ring_run([(code, middle) for code in codes], 6, guesses)
-        band, slope = band_for(codes, frequencies, self.target)
-        self.band_line = (float(np.polyfit(codes, 1 / frequencies, 1)[1]), slope)
-
-        ends = (WINDOW[0] * self.vdd, WINDOW[1] * self.vdd)
-        tried = []
-        for _ in range(3):
-            tried.append(band)
-            f_low, f_high = self.ring_run([(band, ends[0]), (band, ends[1])], 10,
-                                          [0.85 * self.target] * 2)
-            if in_middle_half(f_low, f_high, self.target):
-                return band, f_low, f_high
-            # move by the band line, at least one code toward the target
-            f_middle = 0.5 * (f_low + f_high)
-            move = int(round((1 / self.target - 1 / f_middle) / slope))
-            if move == 0:
-                move = 1 if self.target < f_middle else -1
-            band = int(min(127, max(0, band + move)))
-            if band in tried:
-                break
-        raise measure.MeasureError(
-            f"no band holds {self.target / 1e9:.3f} GHz in its middle half (tried {tried})")
-
-    def find_vctrl(self, band, f_low, f_high):
-        """Control voltage from the window ends, then from two points about that estimate."""
-        ends = (WINDOW[0] * self.vdd, WINDOW[1] * self.vdd)
-        estimate, _ = secant(ends[0], f_low, ends[1], f_high, self.target)
-        points = (estimate - GAIN_STEP, estimate + GAIN_STEP)
-        f_a, f_b = self.ring_run([(band, points[0]), (band, points[1])], 16, [self.target] * 2)
-        return secant(points[0], f_a, points[1], f_b, self.target)
+        # lock point again on two nearby levels, settled longer and over more cycles
+        levels = (record["level"] - REFINE_STEP, record["level"] + REFINE_STEP)
+        run = bench.ring(record["band"], levels, self.target, cycles=REFINE_CYCLES,
+                         settle=REFINE_SETTLE)
+        lock_level, secant_gain = secant(levels[0] * self.vdd, run["frequencies"][0],
+                                         levels[1] * self.vdd, run["frequencies"][1], self.target)
+        spice.progress(f"lock: band {record['band']}, lock point {record['level'] * self.vdd * 1e3:.3f}"
+                       f" mV from the block levels, {lock_level * 1e3:.3f} mV measured again; "
+                       f"local gain {record['kvco'] / 1e9:.4f} GHz/V, secant "
+                       f"{secant_gain / 1e9:.4f} GHz/V")
+        return dict(measured, record=record, band=record["band"],
+                    trim=measured["nominal_codes"][self.ratio], lock_level=lock_level,
+                    block_level=record["level"] * self.vdd, kvco=record["kvco"],
+                    folder=folder)
 
     # Whole core
 
     def core_deck(self, name, band, trim, vctrl, stop, ref_start=None, enable_time=None,
-                  vectors="v(fb) v(xcore.outp)"):
-        """The whole loop, preset to band, trim and vctrl; the PFD held off without ref_start."""
+                  vectors="v(fb) v(xcore.outp)", segmented=False):
+        """The whole loop, preset to band, trim and vctrl; the PFD held off without ref_start.
+
+        A segmented deck loads without running, for a spice.Session.
+        """
         deck = spice.Deck(CORE_DECK)
 
         # band, trim and ratio
@@ -470,7 +466,12 @@ class Loop:
 
         deck.replace(".tran", f".tran 1p {stop:.6g} 0 {self.step:.3g} uic")
         deck.replace("save", f"save {vectors}")
-        deck.replace("wrdata", f"wrdata {name}.dat {vectors}")
+        if segmented:
+            deck.replace("run", "* the bench runs the transient in segments")
+            deck.replace("wrdata", "* and writes the vectors after each")
+            deck.replace("echo", "echo DECK_LOADED")
+        else:
+            deck.replace("wrdata", f"wrdata {name}.dat {vectors}")
         return deck
 
     def open_loop(self, name, band, trim, vctrl):
@@ -494,7 +495,7 @@ class Loop:
         frequency = 1 / (fb[1] - fb[0])
         inside = (time >= fb[0]) & (time <= fb[1])
         during = float(np.mean(table["v(xcore.vctrl)"][inside]))
-        parts = filter_values(self.rscale, self.cscale)
+        parts = self.filter_parts
         settled = ((parts["c1"] * table["v(xcore.vc1)"][-1] + parts["c2"] * table["v(xcore.vctrl)"][-1])
                    / (parts["c1"] + parts["c2"]))
         early = ring[(ring > 1e-9) & (ring < fb[0])]
@@ -505,19 +506,15 @@ class Loop:
         return {"first_fb": fb[0], "frequency": frequency, "during": during,
                 "shift": settled - vctrl, "average": average}
 
-    def find_preset(self, offset=0.0):
-        """Band, trim, preset vctrl and ring gain, and where the preset puts the first fb edge.
+    def find_preset(self, measured, offset=0.0):
+        """Preset vctrl from the measured lock point and one Newton step on the core's own fb
+        frequency, and where the preset puts the first fb edge.
 
         offset is added to the preset vctrl after the Newton step, to see how the loop and the
         model comparison take a preset that missed lock.
         """
-        band, f_low, f_high = self.find_band()
-        trim = trim_code(f_low, f_high, self.ratio)
-        spice.progress(f"lock: band {band}, window {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz, "
-                       f"trim {trim}")
-        estimate, gain = self.find_vctrl(band, f_low, f_high)
-        spice.progress(f"lock: loaded ring gives {estimate * 1e3:.3f} mV, "
-                       f"gain {gain / 1e9:.3f} GHz/V")
+        band, trim, gain = measured["band"], measured["trim"], measured["kvco"]
+        estimate = measured["lock_level"]
 
         # Take one Newton step on the core's own fb frequency. The start-up moves vctrl a little
         # (uic), so the step aims at the settled value.
@@ -525,8 +522,8 @@ class Loop:
         run = self.open_loop("open", band, trim, estimate)
         lock_point = run["during"] + (self.target - self.ratio * run["frequency"]) / gain
         vctrl = lock_point - run["shift"]
-        spice.progress(f"lock: Newton step {1e3 * (vctrl - estimate):+.3f} mV to "
-                       f"{vctrl * 1e3:.3f} mV")
+        spice.progress(f"lock: band {band}, trim {trim}, Newton step "
+                       f"{1e3 * (vctrl - estimate):+.3f} mV to {vctrl * 1e3:.3f} mV")
         if offset:
             vctrl += offset
             spice.progress(f"lock: preset moved by {offset * 1e3:+.3f} mV to {vctrl * 1e3:.3f} mV")
@@ -534,20 +531,12 @@ class Loop:
         # the first fb edge moves with the ring's frequency
         step = gain * (vctrl - estimate)
         first_fb = run["first_fb"] * run["average"] / (run["average"] + step)
-        return {"band": band, "trim": trim, "f_low": f_low, "f_high": f_high, "gain": gain,
-                "tzero": self.band_line[0], "tunit": self.band_line[1],
-                "estimate": estimate, "offset": offset, "vctrl": vctrl,
-                "release": vctrl + run["shift"],
-                "first_fb": first_fb}
+        return {"band": band, "trim": trim, "gain": gain, "estimate": estimate,
+                "offset": offset, "vctrl": vctrl, "release": vctrl + run["shift"],
+                "first_fb": first_fb, "lock_point": lock_point,
+                "open_vctrl": run["during"], "open_frequency": self.ratio * run["frequency"]}
 
-    # Pump
-
-    def pump_deck(self, name, trim, vctrl):
-        """Bias, pump and filter with vctrl held and the pump switches off."""
-        deck = spice.Deck(name)
-        for bit in range(5):
-            deck.replace(f"v_trim{bit}", f"v_trim{bit} trim{bit} 0 {self.vdd if trim >> bit & 1 else 0}")
-        return deck.replace("v_vctrl", f"v_vctrl vctrl 0 {vctrl:.6f}")
+    # Bias
 
     def bias_state(self, trim, vctrl):
         """Initial conditions of the core's bias, pump and PFD outputs.
@@ -557,7 +546,11 @@ class Loop:
         take them from their own operating point, and the PFD's outputs start idle so that no
         pump switch is on at the start.
         """
-        log = self.pump_deck(BIAS_DECK, trim, vctrl).run(self.folder, "bias_op")
+        deck = spice.Deck(BIAS_DECK)
+        for bit in range(5):
+            deck.replace(f"v_trim{bit}", f"v_trim{bit} trim{bit} 0 {self.vdd if trim >> bit & 1 else 0}")
+        deck.replace("v_vctrl", f"v_vctrl vctrl 0 {vctrl:.6f}")
+        log = deck.run(self.folder, "bias_op")
         pattern = re.compile(r"^((?:xbias|xcp)\.[a-z0-9_]+|nbias|vset) = ([-+0-9.e]+)$",
                              re.IGNORECASE)
         values = {}
@@ -569,31 +562,6 @@ class Loop:
             raise measure.MeasureError("the bias operating point printed no bias nodes")
         values.update({"up": 0.0, "upb": self.vdd, "dn": 0.0, "dnb": self.vdd})
         return "\n".join(f".ic v(xcore.{name})={value:.6g}" for name, value in values.items())
-
-    def pump_currents(self, trim, vctrl):
-        """UP, DN and idle currents into vctrl at one trim code, from the bias and pump alone."""
-        log = self.pump_deck(PUMP_DECK, trim, vctrl).run(self.folder, "pump")
-        values = spice.read_figures(log, ["i_up", "i_dn", "i_idle"])
-        # current into vctrl is positive for UP
-        up, down = values["i_up"], -values["i_dn"]
-        if not (up > 0 and down > 0):
-            raise measure.MeasureError(f"pump currents UP {up:g} A and DN {down:g} A")
-        return up, down, values["i_idle"]
-
-
-def filter_values(rscale, cscale):
-    """R1, C1 and C2 of cells/loop_filter.sp with the corner's scales."""
-    text = (spice.ROOT / "cells/loop_filter.sp").read_text()
-    values = {}
-    units = {"k": 1e3, "p": 1e-12, "f": 1e-15, "n": 1e-9}
-    for name in ("R1", "C1", "C2"):
-        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([kpfn])\*(rscale|cscale)\}}",
-                          text, re.MULTILINE)
-        if not match:
-            raise measure.MeasureError(f"{name} not found in cells/loop_filter.sp")
-        scale = rscale if match.group(3) == "rscale" else cscale
-        values[name.lower()] = float(match.group(1)) * units[match.group(2)] * scale
-    return values
 
 
 def reset_pulse(time, up, down, level, start):
@@ -618,76 +586,79 @@ def reset_pulse(time, up, down, level, start):
     return float(np.mean(widths))
 
 
-def edge_delay(causes, effects, start):
-    """Mean time from each effect edge after start back to the latest cause edge before it."""
-    causes = np.sort(np.asarray(causes, dtype=float))
-    effects = np.asarray(effects, dtype=float)
-    effects = effects[effects > start]
-    index = np.searchsorted(causes, effects) - 1
-    effects, index = effects[index >= 0], index[index >= 0]
-    if effects.size == 0:
-        raise measure.MeasureError("no edge pairs for a delay")
-    return float(np.mean(effects - causes[index]))
-
-
-def model_parameters(loop, preset, vctrl_final, pump, delays):
-    """Model parameters of this corner from the blocks as measured in this run."""
-    window = (WINDOW[0] * loop.vdd, WINDOW[1] * loop.vdd)
-    up, down, leakage = pump
-    # band line through the lock point that the run settled to, with the measured local gain
-    line = tuple(loop.target + preset["gain"] * (end - vctrl_final) for end in window)
-    span = (preset["f_high"] - preset["f_low"]) / (0.5 * (preset["f_high"] + preset["f_low"]))
-    values = {
-        "vdd": loop.vdd, "ring_tzero": preset["tzero"], "ring_tunit": preset["tunit"],
-        "ring_span": span, "cp_up_lsb": up / preset["trim"], "cp_dn_lsb": down / preset["trim"],
-        "pfd_reset": delays["reset"], "pfd_delay": delays["pfd"], "div2_delay": delays["div2"],
-        "divn_delay": delays["divn"],
-        # Not reached in a phase step. The ring bench holds the chain to 1.1 times the top band.
-        "chain_fmax": 1.1 * (1 + span) / preset["tzero"],
-        # preset path and bias start are not part of a phase step
-        "vset_r": 1.3e3, "bias_settle": 100e-9,
-        **filter_values(loop.rscale, loop.cscale), "vctrl_leak": leakage,
-    }
-    return values, {preset["band"]: line}, {preset["trim"]: (up, down)}
+def closed_loop_timing(preset, error):
+    """First reference edge and the rise of pfd_en for a run with this starting error."""
+    first_fb = preset["first_fb"]
+    ref_start = first_fb - error
+    return ref_start, min(ref_start, first_fb) - ENABLE_LEAD
 
 
 def run_closed_loop(loop, preset, error, cycles, vectors, name="lock"):
-    """The loop closed by pfd_en from the preset with a starting phase error; returns its table
-    and the first reference edge."""
-    first_fb = preset["first_fb"]
-    ref_start = first_fb - error
-    enable_time = min(ref_start, first_fb) - ENABLE_LEAD
+    """The loop closed by pfd_en from the preset with a starting phase error, for a set number
+    of cycles; returns its table and the first reference edge."""
+    ref_start, enable_time = closed_loop_timing(preset, error)
     stop = float(f"{ref_start + cycles * TREF + 0.6 * TREF:.6g}")
-    spice.progress(f"lock: first fb edge near {first_fb * 1e9:.4f} ns, run to {stop * 1e9:.1f} ns")
+    spice.progress(f"lock: first fb edge near {preset['first_fb'] * 1e9:.4f} ns, "
+                   f"run to {stop * 1e9:.1f} ns")
     loop.core_deck(name, preset["band"], preset["trim"], preset["vctrl"], stop, ref_start,
                    enable_time, vectors).run(loop.folder, name)
     return spice.read_table(loop.folder / f"{name}.dat", stop), ref_start
+
+
+def phase_trajectory(table, ref_start, vdd):
+    """Reference edges and the phase error of each, from the first reference edge on."""
+    time = table[next(iter(table))]
+    ref_edges = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > ref_start - 0.1 * TREF]
+    fb_edges = measure.crossings(time, table["v(fb)"], vdd / 2, "rise")
+    return ref_edges, measure.phase_errors(ref_edges, fb_edges)
+
+
+def run_until_settled(loop, preset, error, vectors, name="lock", first=FIRST_SEGMENT,
+                      segment=SEGMENT, cap=CYCLE_CAP):
+    """The loop closed from the preset, run in segments of reference cycles until the phase
+    error has settled with its margin; returns the table, the first reference edge and the
+    cycles run."""
+    ref_start, enable_time = closed_loop_timing(preset, error)
+    end = float(f"{ref_start + cap * TREF + 0.6 * TREF:.6g}")
+    deck = loop.core_deck(name, preset["band"], preset["trim"], preset["vctrl"], end, ref_start,
+                          enable_time, vectors, segmented=True)
+    spice.progress(f"lock: first fb edge near {preset['first_fb'] * 1e9:.4f} ns, "
+                   f"segments of {segment} cycles from {first} up to {cap}")
+    session = spice.Session(deck.text(), loop.folder, name)
+    try:
+        cycles = first
+        while cycles is not None:
+            stop = float(f"{ref_start + cycles * TREF + 0.6 * TREF:.6g}")
+            session.run_to(stop)
+            edges = session.write(f"{name}_edges.dat", "v(ref) v(fb)", stop)
+            _, errors = phase_trajectory(edges, ref_start, loop.vdd)
+            errors = errors[:cycles + 1]
+            spice.progress(f"  after {cycles} cycles: {errors[-1] * 1e12:+.3f} ps, settling "
+                           f"margin {settle_margin(errors)} cycles")
+            run, cycles = cycles, next_segment(errors, cycles, first, segment, cap)
+        table = session.write(f"{name}.dat", vectors, stop)
+    finally:
+        session.close()
+    return table, ref_start, run
 
 
 def lock_results(loop, preset, table, ref_start, cycles):
     """Phase errors, lock figures and the block timings from the closed-loop run."""
     time = table[next(iter(table))]
     half = loop.vdd / 2
-    ref_edges = measure.crossings(time, table["v(ref)"], half, "rise")
-    ref_edges = ref_edges[ref_edges > ref_start - 0.1 * TREF]
+    ref_edges, errors = phase_trajectory(table, ref_start, loop.vdd)
+    if ref_edges.size < cycles + 1:
+        raise measure.MeasureError(f"{ref_edges.size} reference edges, {cycles + 1} expected")
+    ref_edges, errors = ref_edges[:cycles + 1], errors[:cycles + 1]
     fb_edges = measure.crossings(time, table["v(fb)"], half, "rise")
     ring_edges = measure.crossings(time, table["v(xcore.outp)"], half, "rise")
-    if ref_edges.size < cycles:
-        raise measure.MeasureError(f"{ref_edges.size} reference edges, {cycles} expected")
-    errors = measure.phase_errors(ref_edges, fb_edges)
     ripple, spur = loop_spur(time, table["v(xcore.vctrl)"], ref_edges, preset["gain"])
-    tail = time >= ref_edges[-LAST_CYCLES]
+    tail = (time >= ref_edges[-LAST_CYCLES]) & (time <= ref_edges[-1])
     start = ref_edges[-LAST_CYCLES] - TREF / 4
-    half_edges = measure.crossings(time, table["v(xcore.half)"], half, "rise")
-    delays = {"reset": reset_pulse(time, table["v(xcore.up)"], table["v(xcore.dn)"], half, start),
-              "pfd": edge_delay(ref_edges, measure.crossings(time, table["v(xcore.up)"], half,
-                                                             "rise"), start),
-              # the divide-by-2 answers either clock edge, so both count as causes
-              "div2": edge_delay(measure.crossings(time, table["v(xcore.outp)"], half, "both"),
-                                 half_edges, start),
-              "divn": edge_delay(half_edges, fb_edges, start)}
     results = {
-        "errors": errors, "delays": delays,
+        "errors": errors,
+        "reset": reset_pulse(time, table["v(xcore.up)"], table["v(xcore.dn)"], half, start),
         "drift": measure.drift(errors),
         "miscount": measure.count_error(ring_edges, fb_edges[fb_edges <= ref_edges[-1] + TREF / 2],
                                         loop.ratio),
@@ -697,26 +668,50 @@ def lock_results(loop, preset, table, ref_start, cycles):
         "ripple": ripple, "spur": spur,
     }
     measure.finite(drift=results["drift"], initial=errors[0], vctrl=results["vctrl_final"],
-                   **delays)
+                   reset=results["reset"])
     for index in range(0, errors.size, 5):
         spice.progress(f"  cycle {index:3d}  {errors[index] * 1e12:8.3f} ps")
     return results
 
 
-def model_run(loop, preset, results):
-    """Pump currents at the trim code, the parameter file, and the model's phase errors from the
-    run's own initial state."""
-    pump = loop.pump_currents(preset["trim"], results["vctrl_final"])
-    spice.progress(f"lock: pump UP {pump[0] * 1e6:.3f} uA, DN {pump[1] * 1e6:.3f} uA, "
-                   f"idle {pump[2] * 1e9:.3f} nA, "
-                   f"reset pulse {results['delays']['reset'] * 1e12:.1f} ps")
-    values, bands, codes = model_parameters(loop, preset, results["vctrl_final"], pump,
-                                            results["delays"])
-    path = rnm.write_params(loop.folder / "params.txt", values, bands, codes)
-    errors = results["errors"]
-    model = rnm.phase_step(loop.folder, path, loop.ratio, preset["band"], preset["trim"],
-                           preset["release"], preset["release"], errors[0], errors.size)
-    return pump, model
+def model_simulator(loop, preset, measured, start, count):
+    """simulate(gain): the model's phase errors from the run's initial state, its pump scaled by
+    gain, with the blocks as measured.
+
+    The model's ring runs at the open-loop run's frequency at that run's vctrl, with the local
+    gain of the block measurement, so that both loops start with the same frequency error.
+    """
+    folder = spice.prepare(loop.folder / "model")
+    line = model_band(preset["open_frequency"], preset["open_vctrl"], measured["kvco"], loop.vdd)
+    runs = []
+
+    def simulate(gain):
+        values, codes = scaled_pump(measured["values"], measured["codes"], gain)
+        path = rnm.write_params(folder / f"params_{len(runs):02d}.txt", values,
+                                {preset["band"]: line}, codes)
+        runs.append(gain)
+        return rnm.phase_step(folder, path, loop.ratio, preset["band"], preset["trim"],
+                              preset["release"], preset["release"], start, count)
+
+    return simulate, runs
+
+
+def compare_model(loop, preset, measured, errors):
+    """The model from the block measurements, run from the transistor run's initial state, and
+    the loop-gain factor that fits it to the transistors."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < LAST_CYCLES + 1 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("the measured trajectory is missing or not finite")
+    simulate, runs = model_simulator(loop, preset, measured, errors[0], errors.size)
+    model = simulate(1.0)
+    gain, offset, residual = fit_gain(errors, simulate)
+    total, trajectory = agreement(errors, model, gain)
+    spice.progress(f"lock: model at the measured gain differs by {trajectory:.2f}% of the largest "
+                   f"error; least squares gives gain {gain:.4f}, offset {offset * 1e12:+.3f} ps, "
+                   f"rms residual {residual * 1e12:.3f} ps over {len(runs)} model runs")
+    return {"model": model, "gain": gain, "offset": offset, "residual": residual,
+            "trajectory_pct": trajectory, "error_pct": total,
+            "lock_offset": measured["lock_level"] - preset["lock_point"]}
 
 
 def add_offset_option(parser):
@@ -732,7 +727,8 @@ def check_offset(offset):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ratio", type=int, default=20, help="division ratio N")
-    parser.add_argument("--cycles", type=int, default=75, help="reference cycles after the step")
+    parser.add_argument("--cap", type=int, default=CYCLE_CAP,
+                        help=f"reference cycles after the step at most (default {CYCLE_CAP})")
     parser.add_argument("--error", type=float, default=50e-12,
                         help="starting phase error, s; its sign follows the corner")
     add_offset_option(parser)
@@ -743,6 +739,8 @@ def main():
         print(reduced_core()[0], end="")
         return
     check_offset(args.preset_offset)
+    if args.cap < FIRST_SEGMENT:
+        raise measure.MeasureError(f"a cap of {args.cap} cycles is under the first segment")
 
     folder = spice.workdir()
     loop = Loop(folder, args.ratio)
@@ -754,25 +752,34 @@ def main():
                    f"of the decks; its clock gate ({loop.gate_devices} transistors) stays on the "
                    "half-rate net")
 
-    # preset band, trim and vctrl
-    preset = loop.find_preset(args.preset_offset)
-    preset_cpu = spice.cpu_seconds()
+    # blocks, then the preset band, trim and vctrl
+    measured = loop.measure_blocks()
+    blocks_cpu = spice.cpu_seconds()
+    preset = loop.find_preset(measured, args.preset_offset)
+    preset_cpu = spice.cpu_seconds() - blocks_cpu
 
-    # closed loop
-    vectors = "v(ref) v(fb) v(xcore.outp) v(xcore.half) v(xcore.vctrl) v(xcore.up) v(xcore.dn)"
-    table, ref_start = run_closed_loop(loop, preset, error, args.cycles, vectors)
-    results = lock_results(loop, preset, table, ref_start, args.cycles)
+    # closed loop until settled
+    vectors = "v(ref) v(fb) v(xcore.outp) v(xcore.vctrl) v(xcore.up) v(xcore.dn)"
+    table, ref_start, cycles = run_until_settled(loop, preset, error, vectors, cap=args.cap)
+    results = lock_results(loop, preset, table, ref_start, cycles)
     errors = results["errors"]
 
     # model from the same initial state
-    pump, model = model_run(loop, preset, results)
+    comparison = compare_model(loop, preset, measured, errors)
 
     spice.report("drift_ps", results["drift"] * 1e12)
     print(f"count_error = {results['miscount']}")
     spice.report("pull_in_pct", 100 * results["pull_in"])
     print(f"settle_margin_cycles = {results['margin']}")
+    print(f"cycles_run = {cycles}")
     spice.report("preset_offset_mv", abs(results["vctrl_final"] - preset["vctrl"]) * 1e3)
-    spice.report("model_error_pct", 100 * model_error(errors, model))
+    spice.report("model_error_pct", comparison["error_pct"])
+    spice.report("trajectory_error_pct", comparison["trajectory_pct"])
+    spice.report("model_gain", comparison["gain"])
+    spice.report("static_offset_ps", comparison["offset"] * 1e12)
+    spice.report("fit_residual_ps", comparison["residual"] * 1e12)
+    spice.report("model_lock_offset_mv", comparison["lock_offset"] * 1e3)
+    spice.report("block_level_offset_mv", (measured["block_level"] - measured["lock_level"]) * 1e3)
     spice.report("initial_error_ps", errors[0] * 1e12)
     spice.report("final_error_ps", errors[-LAST_CYCLES:].mean() * 1e12)
     spice.report("settle_ns", TREF * 1e9 * settle_index(errors))
@@ -783,14 +790,14 @@ def main():
     spice.report("added_offset_mv", preset["offset"] * 1e3)
     spice.report("newton_step_mv", (preset["vctrl"] - preset["offset"] - preset["estimate"]) * 1e3)
     spice.report("kvco_ghz_v", preset["gain"] / 1e9)
-    spice.report("icp_up_ua", pump[0] * 1e6)
-    spice.report("icp_dn_ua", pump[1] * 1e6)
-    spice.report("reset_pulse_ps", results["delays"]["reset"] * 1e12)
+    spice.report("icp_up_ua", measured["codes"][preset["trim"]][0] * 1e6)
+    spice.report("icp_dn_ua", measured["codes"][preset["trim"]][1] * 1e6)
+    spice.report("reset_pulse_ps", results["reset"] * 1e12)
     spice.report("loop_ripple_mv", results["ripple"] * 1e3)
     spice.report("loop_spur_dbc", results["spur"])
     print("counter_stages = 0")
-    print(f"ring_runs = {loop.runs}")
     spice.report("step_ps", loop.step * 1e12)
+    spice.report("blocks_cpu_s", blocks_cpu)
     spice.report("preset_cpu_s", preset_cpu)
     spice.report("cpu_s", spice.cpu_seconds())
     judge_lock(errors)

@@ -26,6 +26,11 @@ def workdir():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SimulationError("SIGNOFF_DIR is not set; run the bench through signoff")
+    return prepare(folder)
+
+
+def prepare(folder):
+    """A run folder with the .spiceinit that every ngspice run of the benches reads."""
     path = pathlib.Path(folder)
     path.mkdir(parents=True, exist_ok=True)
     (path / ".spiceinit").write_text(
@@ -137,6 +142,87 @@ def run(deck, folder, name, timeout=None):
         if marker in log:
             raise SimulationError(f"{name}: '{marker.strip()}' in {log_path}")
     return log
+
+
+class Session:
+    """One deck in ngspice's pipe mode, run in segments that the script ends.
+
+    The deck's control block must load the circuit without running it and end with the line:
+    echo DECK_LOADED.
+    """
+
+    FAILURES = ("doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted", "Error: ",
+                "error:")
+
+    def __init__(self, deck, folder, name):
+        self.folder = pathlib.Path(folder)
+        self.name = name
+        self.log_path = self.folder / f"{name}.log"
+        self.log = []
+        self.marks = 0
+        self.started = False
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        if "DECK_LOADED" not in self.command("echo LOAD_CHECK"):
+            self.close()
+            raise SimulationError(f"{name}: the deck did not load, see {self.log_path}")
+
+    def command(self, text):
+        """Send one command and return what ngspice printed for it."""
+        self.marks += 1
+        mark = f"SESSION_MARK_{self.marks}"
+        try:
+            self.process.stdin.write(f"{text}\necho {mark}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError) as error:
+            self.close()
+            raise SimulationError(f"{self.name}: ngspice has stopped, see {self.log_path}") from error
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            self.log.extend(lines)
+            self.close()
+            raise SimulationError(f"{self.name}: ngspice ended during '{text}', see {self.log_path}")
+        self.log.extend(lines)
+        output = "".join(lines)
+        for marker in self.FAILURES:
+            if marker in output:
+                self.close()
+                raise SimulationError(f"{self.name}: '{marker.strip()}' in {self.log_path}")
+        return output
+
+    def run_to(self, stop):
+        """Go on with the transient until the first time point past stop."""
+        self.command("delete all")
+        self.command(f"stop when time > {stop:.9g}")
+        output = self.command("resume" if self.started else "run")
+        self.started = True
+        if "condition met" not in output:
+            self.close()
+            raise SimulationError(f"{self.name}: the transient ended before {stop:g} s, "
+                                  f"see {self.log_path}")
+
+    def write(self, path, vectors, stop):
+        """Write vectors so far as a wrdata table and read it back."""
+        self.command(f"wrdata {pathlib.Path(path).name} {vectors}")
+        return read_table(self.folder / pathlib.Path(path).name, stop)
+
+    def close(self):
+        """End ngspice and keep its log."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, OSError):
+                pass
+            # closing standard input ends ngspice too, should quit ask a question
+            self.log.append(self.process.communicate()[0] or "")
+        self.log_path.write_text("".join(self.log))
 
 
 def read_table(path, stop=None):

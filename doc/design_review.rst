@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
-who worked concrete cases by hand. A second reading of the plan added cases R1 to R3. Each row gives
+who worked concrete cases by hand. A second reading of the plan added cases R1 to R3, a review of the
+first loop on transistors added rows 16 to 20, a review of the changed plan rows 21 to 25, and a review
+of the integer release candidate rows 26 to 28 and the moderate rows M1 to M3. Each row gives
 the failing case, its severity, the fix, and the test or run that covers it. The last column says
 whether that test or run exists in this tree now. Rows marked "not yet" are listed in signoff/pending.
 
@@ -231,4 +233,62 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - moderate
      - Preset's fall is retimed inside divn by one flip-flop on its own clock.
      - Bench divn, figure release_errors over a sweep of the release phase at M = 8 (row divn_release).
+     - Yes.
+   * - 26
+     - The model-agreement figure passed a model whose loop gain was far off: a linear loop stepped by
+       50 ps scored 12.3% at 0.77 of the gain and 14.3% at 1.34, so the 20% row admitted a model outside
+       the gain window on which the bandwidth rows rest.
+     - serious
+     - One loop-gain factor g of the model is fitted to the transistor trajectory by least squares, with
+       a static offset fitted beside it. model_error_pct is the larger of the trajectory figure and
+       100 |g - 1|, and g is printed.
+     - Rows model_agreement_typical and model_agreement, rows model_gain_typical and model_gain (g within
+       0.9 to 1.1, benches lock_tt and lock, every corner); unit test in which a model at 0.75 of the
+       true gain passes on its trajectory alone and fails the row on g.
+     - Yes.
+   * - 27
+     - The compared model was fitted to the run that it was judged against: its ring line passed
+       through the vctrl that the transistor loop settled to, its delays came from that run's last
+       cycles and its Kvco was a 6 mV secant, while the bandwidth rows used the model bench's own
+       measurements.
+     - serious
+     - The lock benches measure the blocks with the model bench's code (benches/blocks.py) in a folder
+       of their own, at their own band, and take from the transistor run only its initial state: vc1,
+       vctrl, the starting error, and the ring's frequency at the preset from the open-loop run before
+       the loop closes. The offset of the block measurement's lock point from the transistors' is
+       printed on its own (model_lock_offset_mv), and so is the static phase offset of the fit.
+     - Rows model_agreement_typical and model_agreement; unit test in which a Kvco 1.5 times too high
+       in the block figures moves model_error_pct over 20%.
+     - Yes.
+   * - 28
+     - The lock flag rose on a loop that was frequency-unlocked: lock was declared after 128 cycles
+       within one count and the count re-centred, so any error below 1.56% read as lock, and the
+       cold-start figure showed no phase settling.
+     - serious
+     - Lock needs the fb count within one of the reference count for 512 cycles from one starting point
+       without re-centring (0.4%). The cold-start figure is the later of the flag and the time after
+       which the model's phase error stays within 5 ps.
+     - Logic bench cases with the ring 0.5% and 1% off frequency from release, and railed, which must
+       never show lock; row lock_time with the phase condition (bench model prints both times).
+     - Yes.
+   * - M1
+     - The power figure was taken over ten cycles that start 150 ps out of lock, and it left out the
+       logic.
+     - moderate
+     - Power is taken over ten cycles started in lock with no phase error (bench cycles at tt), and the
+       datasheet's power table adds the routed logic's power from the flow's own report at 250 MHz.
+     - Row power (bench cycles, figure power_mw); figure flow.power_uw.
+     - Yes.
+   * - M2
+     - The output buffer's per-edge jitter reaches the ADC whole, while only its 10 kHz to 125 MHz share
+       is in the integrated figure.
+     - moderate
+     - The datasheet gives the buffer's per-edge jitter beside the integrated figure.
+     - Datasheet, noise section.
+     - Yes.
+   * - M3
+     - The dividers' and buffer's timing noise is thermal only, so it is an estimate and not a bound.
+     - moderate
+     - The datasheet and the model bench call it an estimate of thermal noise alone.
+     - Datasheet, noise section.
      - Yes.

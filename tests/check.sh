@@ -21,6 +21,13 @@ else
     failed=$((failed + ${unit_failed:-0}))
 fi
 
+# measure the simulator's speed on this machine, so that CPU times of runs on different days compare
+echo "check: simulator speed (benches/speed.py)"
+if ! (set -o pipefail; python3 benches/speed.py --folder build/speed | tee build/speed.md); then
+    echo "check: the speed measurement failed"
+    failed=$((failed + 1))
+fi
+
 # run the sign-off, whole
 echo "check: signoff run signoff/pll.toml"
 start=$(date +%s)

@@ -3,6 +3,7 @@ import pytest
 
 import lock
 import measure
+import rnm
 import spice
 
 
@@ -10,24 +11,6 @@ def test_band_bits_are_msb_first():
     assert lock.band_bits(1) == [0, 0, 0, 0, 0, 0, 1]
     assert lock.band_bits(64) == [1, 0, 0, 0, 0, 0, 0]
     assert lock.band_bits(127) == [1] * 7
-
-
-def test_trim_code_uses_whole_counts():
-    constant = lock.TRIM_CONSTANT
-    # 4.70 and 5.30 GHz give 1203 and 1356 half-rate cycles over 128 reference cycles
-    nominal = lock.trim_code(4.70e9, 5.30e9, 20)
-    assert nominal == round(constant * 10 / 153)
-    assert 10 <= nominal <= 12
-    # half the gain needs about twice the current
-    assert lock.trim_code(4.85e9, 5.15e9, 20) == round(constant * 10 / 77)
-    assert lock.trim_code(2.35e9, 2.65e9, 10) == round(constant * 5 / 77)
-
-
-def test_trim_code_clamps_and_refuses_negative_gain():
-    assert lock.trim_code(4.99e9, 5.01e9, 20) == 31
-    assert lock.trim_code(1e9, 9e9, 20) == 1
-    with pytest.raises(measure.MeasureError):
-        lock.trim_code(5.3e9, 4.7e9, 20)
 
 
 def test_settle_time_finds_the_last_excursion():
@@ -115,39 +98,35 @@ def test_model_error_is_a_share_of_the_largest_measured_error():
         lock.model_error(measured, np.array([50e-12, np.nan, 0.0, 0.0]))
 
 
-# preset search
+# preset and model
 
-def test_band_for_follows_the_period_line():
-    # period 120 ps + 4 ps a code: 5 GHz is code 20
-    codes = [0, 40]
-    frequencies = [1 / (120e-12 + 4e-12 * code) for code in codes]
-    band, slope = lock.band_for(codes, frequencies, 5e9)
-    assert band == 20
-    assert slope == pytest.approx(4e-12)
-    assert lock.band_for(codes[::-1], frequencies[::-1], 5e9)[0] == 20
-    # clamps to the bank
-    assert lock.band_for(codes, frequencies, 20e9)[0] == 0
-    with pytest.raises(measure.MeasureError):
-        lock.band_for(codes, frequencies[::-1], 5e9)
-    with pytest.raises(measure.MeasureError):
-        lock.band_for([3, 3], frequencies, 5e9)
-
-
-def test_window_check_and_secant():
-    assert lock.in_middle_half(4.7e9, 5.3e9, 5.0e9)
-    assert not lock.in_middle_half(4.7e9, 5.3e9, 4.8e9)
-    assert not lock.in_middle_half(4.7e9, 5.3e9, 5.2e9)
+def test_secant_meets_the_target():
     volts, gain = lock.secant(0.30, 4.9e9, 0.32, 4.96e9, 5.0e9)
     assert gain == pytest.approx(3e9)
     assert volts == pytest.approx(0.30 + 0.1 / 3)
+    assert lock.secant(0.32, 4.96e9, 0.30, 4.9e9, 5.0e9) == pytest.approx((volts, gain))
     with pytest.raises(measure.MeasureError):
         lock.secant(0.30, 4.96e9, 0.32, 4.9e9, 5.0e9)
 
 
-def test_window_count_takes_whole_half_rate_cycles():
-    # 5 GHz over 128 reference cycles at 250 MHz is 1280 half-rate cycles
-    assert lock.window_count(5e9) == 1280
-    assert lock.window_count(5e9 - 1e6) == 1279
+def test_model_band_passes_the_lock_point_with_the_local_gain():
+    low, high = lock.model_band(5e9, 0.345, 3.3e9, 0.7)
+    assert low == pytest.approx(5e9 + 3.3e9 * (0.252 - 0.345))
+    assert high == pytest.approx(5e9 + 3.3e9 * (0.448 - 0.345))
+    assert (high - low) / (0.448 - 0.252) == pytest.approx(3.3e9)
+    for level, gain in ((0.345, 0.0), (0.345, -3e9), (float("nan"), 3e9)):
+        with pytest.raises(measure.MeasureError):
+            lock.model_band(5e9, level, gain, 0.7)
+
+
+def test_scaled_pump_scales_the_currents_alone():
+    values = {"cp_up_lsb": 3.3e-6, "cp_dn_lsb": 3.2e-6, "r1": 8e3}
+    scaled, codes = lock.scaled_pump(values, {10: (33e-6, 32e-6), 31: (100e-6, 99e-6)}, 1.25)
+    assert scaled == {"cp_up_lsb": pytest.approx(4.125e-6), "cp_dn_lsb": pytest.approx(4e-6),
+                      "r1": 8e3}
+    assert codes[10] == pytest.approx((41.25e-6, 40e-6))
+    assert codes[31] == pytest.approx((125e-6, 123.75e-6))
+    assert values["cp_up_lsb"] == 3.3e-6
 
 
 # netlists
@@ -181,7 +160,7 @@ def test_core_without_stages_drops_the_count_pins():
 
 # block timings
 
-def test_reset_pulse_and_edge_delay():
+def test_reset_pulse_takes_the_overlap():
     time = np.arange(0, 40e-9, 1e-12)
     up = np.zeros_like(time)
     down = np.zeros_like(time)
@@ -192,10 +171,6 @@ def test_reset_pulse_and_edge_delay():
     assert lock.reset_pulse(time, down, up, 0.35, 0.0) == pytest.approx(40e-12, abs=2e-12)
     with pytest.raises(measure.MeasureError):
         lock.reset_pulse(time, up, np.zeros_like(time), 0.35, 0.0)
-    causes = np.arange(10) * 1e-9
-    assert lock.edge_delay(causes, causes + 30e-12, 0.5e-9) == pytest.approx(30e-12)
-    with pytest.raises(measure.MeasureError):
-        lock.edge_delay(causes, causes - 1e-9, 20e-9)
 
 
 # loop spur
@@ -276,7 +251,7 @@ def test_core_deck_holds_the_reduced_core(tmp_path):
 
 
 def test_every_deck_runs_by_hand():
-    for name in (lock.RING_DECK, lock.CORE_DECK, lock.BIAS_DECK, lock.PUMP_DECK):
+    for name in (lock.CORE_DECK, lock.BIAS_DECK):
         lines = spice.Deck(name).lines
         assert lines[0].startswith("* ") and lines[1] == ".include corner.sp"
         assert "echo RUN_COMPLETE" in lines and lines[-1] == ".end"
@@ -317,27 +292,193 @@ def test_core_deck_writes_preset_and_timing(tmp_path):
     assert "wrdata open.dat v(fb) v(xcore.outp)\n" in text
 
 
-def test_ring_deck_steps_through_the_settings(tmp_path, monkeypatch):
+def test_bias_deck_takes_trim_and_vctrl(tmp_path, monkeypatch):
     loop = deck_loop(tmp_path)
     decks = []
 
     def run(deck, folder, name):
         decks.append(deck)
-        raise spice.SimulationError("not run")
+        return "xbias.ampdiode = 0.4\n"
     monkeypatch.setattr(spice, "run", run)
-    with pytest.raises(spice.SimulationError):
-        loop._ring_edges([(0, 0.35), (40, 0.35)], [0.0, 4.0456e-09, 9.36229e-09], 9.36229e-09)
-    text = decks[0]
-    assert "vctrl vctrl 0 pwl(0 0.35 4.0456e-09 0.35 4.0656e-09 0.35)\n" in text
-    assert "v_band5 band5 0 pwl(0 0 4.0456e-09 0 4.0656e-09 0.7)\n" in text
-    assert ".ic v(outp)=0 v(outn)=0.7\n" in text
-    assert ".tran 1p 9.36229e-09 0 2.5e-12 uic\n" in text
-    assert "wrdata ring01.dat v(outp)\n" in text
+    loop.bias_state(10, 0.3448141)
+    assert "v_trim3 trim3 0 0.7\n" in decks[0] and "v_trim0 trim0 0 0\n" in decks[0]
+    assert "v_vctrl vctrl 0 0.344814\n" in decks[0]
 
 
-def test_pump_decks_take_trim_and_vctrl(tmp_path):
+def test_segmented_core_deck_loads_without_running(tmp_path):
+    loop = deck_loop(tmp_path, ratio=10)
+    text = loop.core_deck("lock", 63, 9, 0.3483631, 6.2e-07, 1.97751e-08, 1.92751e-08,
+                          "v(ref) v(fb)", segmented=True).text()
+    lines = text.splitlines()
+    assert "run" not in lines and "echo DECK_LOADED" in lines
+    assert not any(line.startswith("wrdata") for line in lines)
+    assert ".tran 1p 6.2e-07 0 2.5e-12 uic" in lines and "save v(ref) v(fb)" in lines
+
+
+# segments
+
+def test_a_run_stops_once_settled_with_its_margin():
+    # settles below 1 ps at cycle 15, so 30 cycles leave a margin of 5
+    errors = settling(50e-12, 0.0, cycles=31)
+    assert lock.next_segment(errors, 30, first=30) is None
+    assert lock.next_segment(errors[:28], 27, first=20) == 32
+
+
+def test_a_trajectory_that_settles_after_the_first_segment_runs_on():
+    # a slow tail that settles to 1 ps only near cycle 48
+    slow = settling(50e-12, 0.0, cycles=151, tau=12.0)
+    assert lock.next_segment(slow[:41], 40) == 45
+    assert lock.next_segment(slow[:46], 45) == 50
+    stops = [cycles for cycles in range(40, 151, 5)
+             if lock.next_segment(slow[:cycles + 1], cycles) is None]
+    assert lock.settle_margin(slow[:stops[0] + 1]) >= lock.SETTLE_MARGIN
+    assert lock.settle_margin(slow[:stops[0] - 4]) < lock.SETTLE_MARGIN
+    assert stops[0] == 55
+
+
+def test_a_run_that_never_settles_fails_at_the_cap():
+    ringing = 20e-12 * np.cos(np.arange(151) * 0.7)
+    assert lock.next_segment(ringing[:146], 145) == 150
+    with pytest.raises(measure.MeasureError, match="cap"):
+        lock.next_segment(ringing, 150)
+    with pytest.raises(measure.MeasureError):
+        lock.next_segment(ringing[:20], 40)
+
+
+# model agreement
+
+def linear_loop(gain, start=50e-12, cycles=76, proportional=0.12, integral=0.006):
+    """Phase errors of a sampled type-II loop whose loop gain is scaled by gain."""
+    errors, frequency = [start], 0.0
+    for _ in range(cycles - 1):
+        frequency += gain * integral * errors[-1]
+        errors.append(errors[-1] - gain * proportional * errors[-1] - frequency)
+    return np.array(errors)
+
+
+def test_a_model_at_three_quarters_of_the_gain_fails_the_row():
+    measured = linear_loop(1.0)
+    model = linear_loop(0.75)
+    gain, offset, residual = lock.fit_gain(measured, lambda g: linear_loop(0.75 * g))
+    assert gain == pytest.approx(1 / 0.75, rel=1e-3)
+    assert offset == pytest.approx(0.0, abs=1e-15) and residual < 1e-15
+    total, trajectory = lock.agreement(measured, model, gain)
+    # the trajectory figure alone would pass the 20% row
+    assert trajectory < 20
+    assert total == pytest.approx(100 / 3, rel=1e-2) and total > 20
+
+
+def test_the_gain_fit_takes_a_static_offset_apart():
+    # a loop that settles to +2 ps instead of 0 takes the step through its own response
+    model = linear_loop(1.1)
+    measured = 2e-12 + (1 - 2e-12 / 50e-12) * linear_loop(1.0)
+    gain, offset, residual = lock.fit_gain(measured, lambda g: linear_loop(1.1 * g))
+    assert gain == pytest.approx(1 / 1.1, rel=1e-3)
+    assert offset == pytest.approx(2e-12, rel=1e-3)
+    assert residual < 1e-15
+    assert np.max(np.abs(measured - model)) > 2e-12
+    # a high model is fitted below one and a low one above
+    assert lock.fit_gain(linear_loop(1.0), lambda g: linear_loop(1.1 * g))[0] < 1
+    assert lock.fit_gain(linear_loop(1.0), lambda g: linear_loop(0.9 * g))[0] > 1
+
+
+def test_the_gain_fit_refuses_bad_trajectories():
+    measured = linear_loop(1.0)
+    with pytest.raises(measure.MeasureError):
+        lock.fit_gain(measured, lambda g: linear_loop(g)[:-1])
+    with pytest.raises(measure.MeasureError):
+        lock.fit_gain(measured, lambda g: np.full(measured.size, np.nan))
+    with pytest.raises(measure.MeasureError):
+        lock.fit_gain(np.array([50e-12, np.nan, 1e-12]), linear_loop)
+    with pytest.raises(measure.MeasureError):
+        lock.fit_gain(np.array([]), linear_loop)
+    with pytest.raises(measure.MeasureError):
+        lock.fit_gain(np.zeros(20), linear_loop)
+    # a model that no gain within the range fits
+    with pytest.raises(measure.MeasureError, match="end"):
+        lock.fit_gain(measured, lambda g: linear_loop(0.2 * g))
+    with pytest.raises(measure.MeasureError):
+        lock.agreement(measured, measured, float("nan"))
+
+
+PARAMS = spice.ROOT / "tests/cases/params_typical.txt"
+
+
+def typical_measurement(kvco):
+    """Block figures as measure_blocks returns them, from the typical parameter set."""
+    values, codes = {}, {}
+    for line in PARAMS.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "cp_code":
+            codes[int(words[1])] = (float(words[2]), float(words[3]))
+        elif len(words) == 2:
+            values[words[0]] = float(words[1])
+    return {"values": values, "codes": codes, "lock_level": 0.3455, "kvco": kvco}
+
+
+def test_a_wrong_kvco_in_the_blocks_moves_the_agreement(tmp_path):
     loop = deck_loop(tmp_path)
-    for name in (lock.BIAS_DECK, lock.PUMP_DECK):
-        text = loop.pump_deck(name, 10, 0.3448141).text()
-        assert "v_trim3 trim3 0 0.7\n" in text and "v_trim0 trim0 0 0\n" in text
-        assert "v_vctrl vctrl 0 0.344814\n" in text
+    preset = {"band": 18, "trim": 11, "release": 0.3455, "open_vctrl": 0.3455,
+              "open_frequency": 5e9, "lock_point": 0.3455}
+    true = typical_measurement(3.3e9)
+    simulate, _ = lock.model_simulator(loop, preset, true, 50e-12, 60)
+    errors = simulate(1.0)
+    assert abs(errors[-1]) < 0.2 * abs(errors[0])
+    right = lock.compare_model(loop, preset, true, errors)
+    assert right["gain"] == pytest.approx(1.0, abs=2e-3) and right["error_pct"] < 1
+    wrong = lock.compare_model(loop, preset, typical_measurement(1.5 * 3.3e9), errors)
+    assert wrong["gain"] == pytest.approx(1 / 1.5, rel=0.05)
+    assert wrong["error_pct"] > 20
+
+
+def test_a_garbled_trajectory_fails_the_comparison(tmp_path):
+    loop = deck_loop(tmp_path)
+    preset = {"band": 18, "trim": 11, "release": 0.3455, "open_vctrl": 0.3455,
+              "open_frequency": 5e9, "lock_point": 0.3455}
+    errors = np.full(30, 50e-12)
+    errors[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        lock.compare_model(loop, preset, typical_measurement(3.3e9), errors)
+    with pytest.raises(measure.MeasureError):
+        lock.compare_model(loop, preset, typical_measurement(3.3e9), np.array([]))
+
+
+# ngspice in segments
+
+RC_DECK = """* RC in segments
+v1 in 0 pulse(0 {vdd} 0 10p 10p 0.5n 1n)
+r1 in out 1k
+c1 out 0 100f
+.param vdd=0.7
+.tran 1p 20n 0 5p
+.control
+set wr_singlescale
+set wr_vecnames
+echo DECK_LOADED
+.endc
+.end
+"""
+
+
+def test_a_session_runs_a_transient_in_segments(tmp_path):
+    session = spice.Session(RC_DECK, tmp_path, "rc")
+    try:
+        session.run_to(5e-9)
+        first = session.write("rc.dat", "v(out)", 5e-9)
+        session.run_to(12e-9)
+        second = session.write("rc.dat", "v(out)", 12e-9)
+        with pytest.raises(spice.SimulationError, match="ended"):
+            session.run_to(30e-9)
+    finally:
+        session.close()
+    assert 5e-9 <= first["time"][-1] < 5.1e-9 and 12e-9 <= second["time"][-1] < 12.1e-9
+    # the second segment goes on from the first
+    assert np.array_equal(second["v(out)"][:first["time"].size], first["v(out)"])
+    assert "ngspice" in (tmp_path / "rc.log").read_text()
+
+
+def test_a_session_refuses_a_deck_that_does_not_load(tmp_path):
+    with pytest.raises(spice.SimulationError, match="did not load"):
+        spice.Session(RC_DECK.replace("echo DECK_LOADED", "echo NOTHING"), tmp_path, "rc")
