@@ -24,15 +24,23 @@ first one that fails or leaves no output:
 #. a constraint check on the floorplan, in which OpenROAD reads the SDC and every register's D
    pin must have a timed path. A design with untimed registers is not placed,
 #. placement, clock tree, global and detailed routing, and the flow's finish step, which writes
-   6_final.odb, 6_final.gds and the extracted 6_final.spef. The flow's ``make lvs`` is not run,
+   6_final.odb, the extracted 6_final.spef and 6_final.gds. The flow's ``make lvs`` is not run,
 #. one OpenROAD session per corner (slow Liberty, then fast Liberty) on 6_final.odb with
-   6_final.spef, the SDC and its derates.
+   6_final.spef, the SDC and its derates, which reports slack, cells, area and power.
+
+Every stage after synthesis is run through the flow's ``do-`` targets, which skip make's dependency
+check. With the plain targets, an RTL file saved during a run made the finish step start again from
+synthesis, so the run took twice the CPU time and was timed on a netlist it had not placed. The
+finish step is run as its parts (``do-6_1_fill``, ``do-6_report`` and ``do-gds``), which leaves out
+the flow's elapsed-time summary. The GDS is still written in every run, because ``make layout``
+draws from it.
 
 The script prints ``setup_slack_ns`` and ``hold_slack_ns`` (the worst over both corners),
-``route_violations`` (the detailed router's count after its last iteration) and ``cpu_s`` (the CPU
-time of the script and every tool it ran), then the slack at each corner, the cell count, the cell
-area and the utilisation. A missing report section, a line it can't read, a step without output or
-an untimed register endpoint fails the bench with no figures.
+``route_violations`` (the detailed router's count after its last iteration), ``power_uw`` and
+``leakage_uw`` (the largest over both corners) and ``cpu_s`` (the CPU time of the script and every
+tool it ran), then the slack and power at each corner, the cell count, the cell area and the
+utilisation. A missing report section, a line it can't read, a step without output or an untimed
+register endpoint fails the bench with no figures.
 
 The sign-off's fault flow_clock_ports_swapped (tests/faults/flow_clock_ports_swapped.patch) creates
 clk_ref on port fb and fb on port clk_ref. Every register is still clocked, so the flow routes the
@@ -93,6 +101,9 @@ flow/config.mk holds the design's settings for the stock flow.
    * - SKIP_REPORT_METRICS
      - 1
      - the flow's metrics reports are not needed
+   * - PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES
+     - empty
+     - the finish step skips its IR drop analysis, which no figure reads
 
 Constraints
 -----------
@@ -162,6 +173,35 @@ join it to clk_ref, and each is bounded rather than cut:
      - set_max_delay 1000 ps -ignore_clock_latency, set_false_path -hold
      - divn holds fb still while preset is high, and fb's first edge comes about a reference
        period after preset falls, so the clear is released far from any fb edge
+
+Power
+-----
+
+Each corner's timing session runs OpenSTA's ``report_power`` on the routed block, with the
+extracted SPEF and the propagated clocks of the SDC (clk_ref at 250 MHz, fb at 1 GHz). No switching
+activity is annotated, so OpenSTA's defaults apply: every input toggles 0.1 times per period of the
+fastest clock (fb), with a duty of 0.5, and the activity is propagated through the cells' functions
+and across the registers. The register bus toggles far less often in use, so the figures serve to
+compare layouts rather than to size a supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``power_uw``
+     - the larger of the two corners' total power (internal, switching and leakage)
+   * - ``leakage_uw``
+     - the larger of the two corners' leakage power
+   * - ``power_slow_uw``, ``leakage_slow_uw``
+     - at the slow corner (SS Liberty, 0.63 V, 100 C)
+   * - ``power_fast_uw``, ``leakage_fast_uw``
+     - at the fast corner (FF Liberty, 0.77 V, 0 C)
+
+The total is highest at the fast corner, because of its higher supply, and the leakage is highest
+at the slow corner, because of its temperature. OpenSTA prints the table in watts whatever
+``set_cmd_units`` says, and the script refuses a table in any other unit, a table without its Total
+row, or a Total row whose parts do not add up to the total within 1%.
 
 Results
 -------

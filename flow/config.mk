@@ -34,3 +34,7 @@ export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
 # routing and reports
 export DETAILED_ROUTE_END_ITERATION = 30
 export SKIP_REPORT_METRICS = 1
+
+# No voltages, so the finish step skips its IR drop analysis, which no figure reads
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

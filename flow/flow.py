@@ -15,13 +15,17 @@ CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "pll_ctrl.sdc"
 TIMING_TCL = ROOT / "flow" / "timing.tcl"
 
+# Stages after synthesis run through the flow's do- targets, which skip make's
+# dependency check. A source edited during a run would otherwise send a later
+# stage back to synthesis, and the run would be timed on a netlist it did not place.
 STAGES = [
-    ("synth", ["1_synth.odb", "1_synth.sdc"]),
-    ("floorplan", ["2_floorplan.odb"]),
-    ("place", ["3_place.odb"]),
-    ("cts", ["4_cts.odb"]),
-    ("route", ["5_route.odb"]),
-    ("finish", ["6_final.odb", "6_final.gds", "6_final.spef"]),
+    ("synth", ["synth"], ["1_synth.odb", "1_synth.sdc"]),
+    ("floorplan", ["do-floorplan"], ["2_floorplan.odb", "2_floorplan.sdc"]),
+    ("place", ["do-place"], ["3_place.odb", "3_place.sdc"]),
+    ("cts", ["do-cts"], ["4_cts.odb", "4_cts.sdc"]),
+    ("route", ["do-route"], ["5_route.odb", "5_route.sdc"]),
+    ("finish", ["do-6_1_fill", "do-6_1_fill.sdc", "do-6_final.sdc", "do-6_report", "do-gds"],
+     ["6_final.odb", "6_final.spef", "6_final.gds"]),
 ]
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 
@@ -36,6 +40,12 @@ REPORT_LINES = {
     "utilisation_pct": re.compile(rf"Design area {NUMBER} um\^2 ({NUMBER})% utilization\.$"),
 }
 UNCONSTRAINED_LINE = re.compile(r"unconstrained pin (\S+)$")
+POWER_HEADER = re.compile(r"Group\s+Internal\s+Switching\s+Leakage\s+Total$")
+POWER_UNIT = re.compile(r"Power\s+Power\s+Power\s+Power \((\S+)\)$")
+POWER_ROW = re.compile(rf"(Sequential|Combinational|Clock|Macro|Pad|Total)\s+({NUMBER})\s+({NUMBER})"
+                       rf"\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%$")
+POWER_SHARES = re.compile(rf"{NUMBER}%\s+{NUMBER}%\s+{NUMBER}%$")
+POWER_RULE = re.compile(r"-+$")
 ROUTE_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?$")
 ROUTE_DONE = "Complete detail routing."
 
@@ -54,8 +64,8 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def parse_report(text, section, full=True):
-    """Read one section of the timing session's report, between its begin and end lines."""
+def section_lines(text, section):
+    """Lines of one section of the timing session's report, between its begin and end lines."""
     begin = f"pll_flow begin {section}"
     end = f"pll_flow end {section}"
     lines = [line.strip() for line in text.splitlines()]
@@ -64,11 +74,14 @@ def parse_report(text, section, full=True):
     start = lines.index(begin) + 1
     if end not in lines[start:]:
         raise FlowError(f"report section {section} has no end")
-    stop = lines.index(end, start)
+    return lines[start:lines.index(end, start)]
 
+
+def parse_report(text, section, full=True):
+    """Read the endpoint count and, once routed, the slack, cells and area of one section."""
     figures = {}
     unconstrained_pins = []
-    for line in lines[start:stop]:
+    for line in section_lines(text, section):
         if not line:
             continue
         pin = UNCONSTRAINED_LINE.match(line)
@@ -99,6 +112,45 @@ def parse_report(text, section, full=True):
                         f"unconstrained endpoints but lists {len(unconstrained_pins)}")
     figures["unconstrained_pins"] = unconstrained_pins
     return figures
+
+
+def parse_power(text, section):
+    """Total and leakage power in uW from the report_power table of one section."""
+    groups = {}
+    unit = None
+    header = False
+    for line in section_lines(text, section):
+        if not line or POWER_RULE.match(line) or POWER_SHARES.match(line):
+            continue
+        if POWER_HEADER.match(line):
+            header = True
+            continue
+        found = POWER_UNIT.match(line)
+        if found:
+            unit = found.group(1)
+            continue
+        found = POWER_ROW.match(line)
+        if not found:
+            raise FlowError(f"unparsed line in report section {section}: {line}")
+        if found.group(1) in groups:
+            raise FlowError(f"report section {section} repeats the {found.group(1)} row")
+        groups[found.group(1)] = [float(value) for value in found.group(2, 3, 4, 5)]
+
+    if not header or unit is None:
+        raise FlowError(f"report section {section} has no power table header")
+    # OpenSTA prints this table in W whatever set_cmd_units says
+    if unit != "Watts":
+        raise FlowError(f"report section {section} gives power in {unit}, not Watts")
+    if "Total" not in groups:
+        raise FlowError(f"report section {section} has no Total row")
+    internal, switching, leakage, total = groups["Total"]
+    if not total > 0 or leakage < 0:
+        raise FlowError(f"report section {section} gives a total of {total} W "
+                        f"and a leakage of {leakage} W")
+    # 1% allows for the rounding of a table printed at three digits
+    if abs(internal + switching + leakage - total) > 0.01 * total:
+        raise FlowError(f"report section {section}: the Total row's parts do not add up to {total} W")
+    return {"power_uw": total * 1e6, "leakage_uw": leakage * 1e6}
 
 
 def parse_route_log(text):
@@ -143,9 +195,9 @@ class Flow:
         if result.returncode != 0:
             raise FlowError(f"make {' '.join(targets)} failed, see {self.folder / log}")
 
-    def stage(self, name, outputs):
+    def stage(self, name, targets, outputs):
         progress(f"flow: {name}")
-        self.make(name, log=f"make_{name}.log")
+        self.make(*targets, log=f"make_{name}.log")
         for output in outputs:
             path = self.results / output
             if not path.is_file() or path.stat().st_size == 0:
@@ -181,7 +233,11 @@ class Flow:
                                     stderr=subprocess.STDOUT, text=True)
         if result.returncode != 0:
             raise FlowError(f"timing session {section} failed, see {log}")
-        return parse_report(log.read_text(), section, full=spef is not None)
+        text = log.read_text()
+        figures = parse_report(text, section, full=spef is not None)
+        if spef is not None:
+            figures.update(parse_power(text, f"{section} power"))
+        return figures
 
 
 def run(folder):
@@ -191,8 +247,8 @@ def run(folder):
     flow.work.mkdir(parents=True)
     libraries = flow.libraries()
 
-    for name, outputs in STAGES[:2]:
-        flow.stage(name, outputs)
+    for name, targets, outputs in STAGES[:2]:
+        flow.stage(name, targets, outputs)
 
     # Refuse to place a design whose registers the SDC leaves untimed
     progress("flow: constraint check after floorplan")
@@ -200,8 +256,8 @@ def run(folder):
                          built=False)
     check_constrained(early, "floorplan")
 
-    for name, outputs in STAGES[2:]:
-        flow.stage(name, outputs)
+    for name, targets, outputs in STAGES[2:]:
+        flow.stage(name, targets, outputs)
 
     violations = parse_route_log((flow.logs / "5_2_route.log").read_text())
     progress(f"flow: {violations} detailed route violations")
@@ -214,8 +270,15 @@ def run(folder):
         check_constrained(figures, "routing")
         corners[corner] = figures
         progress(f"flow: {corner}: setup {figures['setup_slack_ps']:.1f} ps, "
-                 f"hold {figures['hold_slack_ps']:.1f} ps")
+                 f"hold {figures['hold_slack_ps']:.1f} ps, power {figures['power_uw']:.1f} uW")
     return corners, violations
+
+
+def worst_power(corners):
+    """Largest total and largest leakage over the corners, in uW, with the corner of each."""
+    total = max(corners, key=lambda corner: corners[corner]["power_uw"])
+    leakage = max(corners, key=lambda corner: corners[corner]["leakage_uw"])
+    return (corners[total]["power_uw"], total), (corners[leakage]["leakage_uw"], leakage)
 
 
 def main():
@@ -237,12 +300,19 @@ def main():
         return 1
 
     slow = corners["slow"]
+    (power, power_corner), (leakage, leakage_corner) = worst_power(corners)
+    progress(f"flow: largest power {power:.1f} uW at the {power_corner} corner, "
+             f"largest leakage {leakage:.3f} uW at the {leakage_corner} corner")
     print(f"setup_slack_ns = {min(c['setup_slack_ps'] for c in corners.values()) / 1000:.4f}")
     print(f"hold_slack_ns = {min(c['hold_slack_ps'] for c in corners.values()) / 1000:.4f}")
     print(f"route_violations = {violations}")
+    print(f"power_uw = {power:.2f}")
+    print(f"leakage_uw = {leakage:.4f}")
     for corner, figures in corners.items():
         print(f"setup_slack_{corner}_ns = {figures['setup_slack_ps'] / 1000:.4f}")
         print(f"hold_slack_{corner}_ns = {figures['hold_slack_ps'] / 1000:.4f}")
+        print(f"power_{corner}_uw = {figures['power_uw']:.2f}")
+        print(f"leakage_{corner}_uw = {figures['leakage_uw']:.4f}")
     print(f"cells = {slow['cells']:.0f}")
     print(f"cell_area_um2 = {slow['area_um2']:.1f}")
     print(f"utilisation_pct = {slow['utilisation_pct']:.0f}")

@@ -53,3 +53,12 @@ if {$::env(PLL_FLOW_SPEF) ne ""} {
 }
 
 puts "pll_flow end $section"
+
+# power of the routed block
+# No activity is annotated, so OpenSTA's defaults hold: 0.1 transitions per period of the
+# fastest clock (fb) at every input, propagated through the cells' functions.
+if {$::env(PLL_FLOW_SPEF) ne ""} {
+  puts "pll_flow begin $section power"
+  report_power -digits 6
+  puts "pll_flow end $section power"
+}

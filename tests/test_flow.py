@@ -95,3 +95,91 @@ def test_route_log_without_count_fails():
     lines = [line for line in case("flow_route.txt").splitlines() if "DRT-0199" not in line]
     with pytest.raises(flow.FlowError, match="no violation count"):
         flow.parse_route_log("\n".join(lines))
+
+
+POWER = """\
+pll_flow begin slow power
+Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           6.415263e-05 1.210846e-05 5.626192e-07 7.682372e-05  23.5%
+Combinational        7.625476e-05 1.141155e-04 1.937781e-06 1.923080e-04  58.8%
+Clock                3.350237e-05 2.438466e-05 1.508789e-07 5.803792e-05  17.7%
+Macro                0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+Pad                  0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+------------------------------------------------------------------------
+Total                1.739097e-04 1.506086e-04 2.651286e-06 3.271696e-04 100.0%
+                            53.2%        46.0%         0.8%
+pll_flow end slow power
+"""
+
+
+def test_power_parses():
+    figures = flow.parse_power(POWER, "slow power")
+    assert figures["power_uw"] == pytest.approx(327.1696, rel=1e-6)
+    assert figures["leakage_uw"] == pytest.approx(2.651286, rel=1e-6)
+
+
+def test_power_at_default_digits_parses():
+    text = POWER.replace("1.739097e-04 1.506086e-04 2.651286e-06 3.271696e-04",
+                         "1.74e-04   1.51e-04   2.65e-06   3.27e-04")
+    figures = flow.parse_power(text, "slow power")
+    assert figures["power_uw"] == pytest.approx(327)
+    assert figures["leakage_uw"] == pytest.approx(2.65)
+
+
+def test_power_follows_timing_section():
+    text = case("flow_good.txt") + POWER.replace("slow power", "fast power")
+    assert flow.parse_report(text, "fast")["setup_slack_ps"] == pytest.approx(2012.345)
+    assert flow.parse_power(text, "fast power")["power_uw"] == pytest.approx(327.1696)
+
+
+def test_missing_power_section_fails():
+    with pytest.raises(flow.FlowError, match="section fast power is missing"):
+        flow.parse_power(case("flow_good.txt"), "fast power")
+
+
+def test_power_in_milliwatts_fails():
+    text = POWER.replace("(Watts)", "(mW)")
+    with pytest.raises(flow.FlowError, match="in mW, not Watts"):
+        flow.parse_power(text, "slow power")
+
+
+def test_garbled_power_line_fails():
+    text = POWER.replace("2.651286e-06 3.271696e-04 100.0%", "2.651286e-06 3.27x696e-04 100.0%")
+    with pytest.raises(flow.FlowError, match="unparsed line"):
+        flow.parse_power(text, "slow power")
+
+
+def test_power_without_total_fails():
+    lines = [line for line in POWER.splitlines() if not line.startswith("Total")]
+    with pytest.raises(flow.FlowError, match="no Total row"):
+        flow.parse_power("\n".join(lines), "slow power")
+
+
+def test_power_without_header_fails():
+    lines = [line for line in POWER.splitlines() if "(Watts)" not in line]
+    with pytest.raises(flow.FlowError, match="no power table header"):
+        flow.parse_power("\n".join(lines), "slow power")
+
+
+def test_power_total_must_add_up():
+    text = POWER.replace("2.651286e-06 3.271696e-04", "2.651286e-06 6.543392e-04")
+    with pytest.raises(flow.FlowError, match="do not add up"):
+        flow.parse_power(text, "slow power")
+
+
+def test_zero_power_fails():
+    text = POWER.replace("1.739097e-04 1.506086e-04 2.651286e-06 3.271696e-04",
+                         "0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00")
+    with pytest.raises(flow.FlowError, match="total of 0.0 W"):
+        flow.parse_power(text, "slow power")
+
+
+def test_worst_power_in_both_orders():
+    corners = {"slow": {"power_uw": 327.2, "leakage_uw": 2.65},
+               "fast": {"power_uw": 547.3, "leakage_uw": 0.138}}
+    assert flow.worst_power(corners) == ((547.3, "fast"), (2.65, "slow"))
+    swapped = {"slow": {"power_uw": 547.3, "leakage_uw": 0.138},
+               "fast": {"power_uw": 327.2, "leakage_uw": 2.65}}
+    assert flow.worst_power(swapped) == ((547.3, "slow"), (2.65, "fast"))
