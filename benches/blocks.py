@@ -19,6 +19,12 @@ MIDDLE = (WINDOW[0] + 0.25 * (WINDOW[1] - WINDOW[0]), WINDOW[1] - 0.25 * (WINDOW
 # four time constants of the latch supply vdl at the window top
 LATCH_SETTLE = 1.2e-9
 MEASURE_CYCLES = 2
+# The lock point and the local gain are measured again on two levels 2.8 mV either side of the
+# sweep's estimate, settled six time constants and over eight cycles, because the sweep's 49 mV
+# step bends the gain by 2% and its short settling shifts the lock point by 0.5 mV.
+REFINE_STEP = 0.004
+REFINE_SETTLE = 1.5 * LATCH_SETTLE
+REFINE_CYCLES = 8
 STEPS_PER_CYCLE = 50
 # ASAP7 decks can stop on a NaN at steps of 5 ps and more, and these ring runs did at 2 ps
 MAX_STEP = 1.5e-12
@@ -533,6 +539,19 @@ def measure_bands(bench, ratios=RATIOS):
                      "chain_fmax": CHAIN_MARGIN * top}
 
 
+def refine_lock_point(bench, record, target):
+    """Lock point (share of vdd) and local gain (Hz/V) from two nearby levels about the sweep's
+    lock point."""
+    levels = (record["level"] - REFINE_STEP, record["level"] + REFINE_STEP)
+    run = bench.ring(record["band"], levels, target, cycles=REFINE_CYCLES, settle=REFINE_SETTLE)
+    f_low, f_high = (float(value) for value in run["frequencies"])
+    slope = (f_high - f_low) / (levels[1] - levels[0])
+    if not slope > 0:
+        raise MeasureError(f"band {record['band']}: the ring's frequency does not rise with vctrl "
+                           "about the lock point")
+    return levels[0] + (target - f_low) / slope, slope / bench.vdd
+
+
 def nominal_code(record):
     """Trim code at the whole dcount nearest the record's window count."""
     count = record["count"]
@@ -570,6 +589,16 @@ def measure_blocks(bench, filter_parts, ratios, delay_ratio=None):
     # find each N's band, window and local gain
     spice.progress(f"model {corner}: ring bands")
     records, ring_fit = measure_bands(bench, ratios)
+
+    # measure each lock point and its local gain again, close by
+    for record in records:
+        record["level_sweep"], record["kvco_sweep"] = record["level"], record["kvco"]
+        record["level"], record["kvco"] = refine_lock_point(bench, record,
+                                                            record["ratio"] * FREF)
+        spice.progress(f"  N {record['ratio']}: lock point {record['level'] * bench.vdd * 1e3:.3f} mV,"
+                       f" {record['kvco'] / 1e9:.4f} GHz/V (sweep "
+                       f"{record['level_sweep'] * bench.vdd * 1e3:.3f} mV, "
+                       f"{record['kvco_sweep'] / 1e9:.4f} GHz/V)")
 
     # list the trim codes that calibration and its one-count errors give
     points = set()

@@ -43,13 +43,6 @@ CYCLE_CAP = 150
 # pfd_en rises this long before the first reference or fb edge
 ENABLE_LEAD = 0.5e-9
 
-# The lock point is measured again about the block bench's estimate, on two levels this far
-# either side, settled eight time constants of the latch supply and over this many cycles,
-# because a phase step is far more sensitive to it than the bandwidth rows are.
-REFINE_STEP = 0.004
-REFINE_SETTLE = 2 * blocks.LATCH_SETTLE
-REFINE_CYCLES = 16
-
 # loop-gain fit of the model: a coarse grid, then golden sections to this resolution
 GAIN_RANGE = (0.5, 2.0)
 GAIN_GRID = 9
@@ -233,14 +226,6 @@ def loop_spur(time, vctrl, ref_edges, gain, last=LAST_CYCLES):
     return ripple, pfd_cp.spur_dbc(gain, ripple, FREF)
 
 
-def secant(v_low, f_low, v_high, f_high, target):
-    """Control voltage where the line through two points meets target, and the line's slope."""
-    gain = (f_high - f_low) / (v_high - v_low)
-    if not gain > 0:
-        raise measure.MeasureError(f"ring gain is not positive ({gain:g} Hz/V)")
-    return v_low + (target - f_low) / gain, gain
-
-
 def model_band(frequency, level, kvco, vdd):
     """Band ends of the model's ring: the line through frequency at level with the local gain."""
     if not (kvco > 0 and np.isfinite(level) and frequency > 0):
@@ -401,7 +386,7 @@ class Loop:
 
     def measure_blocks(self):
         """The blocks at this ratio, measured by the model bench's code in a folder of their
-        own, with the lock point measured again about its estimate."""
+        own."""
         folder = spice.prepare(self.folder / "blocks")
         bench = blocks.Bench(folder)
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -410,21 +395,10 @@ class Loop:
         measured = blocks.measure_blocks(bench, self.filter_parts, [self.ratio],
                                          delay_ratio=self.ratio)
         record = measured["records"][0]
-
-        # lock point again on two nearby levels, settled longer and over more cycles
-        levels = (record["level"] - REFINE_STEP, record["level"] + REFINE_STEP)
-        run = bench.ring(record["band"], levels, self.target, cycles=REFINE_CYCLES,
-                         settle=REFINE_SETTLE)
-        lock_level, secant_gain = secant(levels[0] * self.vdd, run["frequencies"][0],
-                                         levels[1] * self.vdd, run["frequencies"][1], self.target)
-        spice.progress(f"lock: band {record['band']}, lock point {record['level'] * self.vdd * 1e3:.3f}"
-                       f" mV from the block levels, {lock_level * 1e3:.3f} mV measured again; "
-                       f"local gain {record['kvco'] / 1e9:.4f} GHz/V, secant "
-                       f"{secant_gain / 1e9:.4f} GHz/V")
         return dict(measured, record=record, band=record["band"],
-                    trim=measured["nominal_codes"][self.ratio], lock_level=lock_level,
-                    block_level=record["level"] * self.vdd, kvco=record["kvco"],
-                    folder=folder)
+                    trim=measured["nominal_codes"][self.ratio],
+                    lock_level=record["level"] * self.vdd,
+                    sweep_level=record["level_sweep"] * self.vdd, kvco=record["kvco"])
 
     # Whole core
 
@@ -779,7 +753,7 @@ def main():
     spice.report("static_offset_ps", comparison["offset"] * 1e12)
     spice.report("fit_residual_ps", comparison["residual"] * 1e12)
     spice.report("model_lock_offset_mv", comparison["lock_offset"] * 1e3)
-    spice.report("block_level_offset_mv", (measured["block_level"] - measured["lock_level"]) * 1e3)
+    spice.report("sweep_level_offset_mv", (measured["sweep_level"] - measured["lock_level"]) * 1e3)
     spice.report("initial_error_ps", errors[0] * 1e12)
     spice.report("final_error_ps", errors[-LAST_CYCLES:].mean() * 1e12)
     spice.report("settle_ns", TREF * 1e9 * settle_index(errors))

@@ -230,6 +230,8 @@ def noise_budget(bench, records, nominal, filter_parts, pfd_reset, corner):
     worst_case = max(results, key=lambda result: result["jitter"]["total"])
     spice.progress(f"model: most jitter at N {worst_case['ratio']}")
     spice.report("jitter_ps", worst_case["jitter"]["total"] * 1e12)
+    # the buffer's edge noise reaches the ADC whole, not only its 10 kHz to 125 MHz share
+    spice.report("buffer_edge_ps", gate * math.sqrt(BUFFER_GATES) * 1e12)
     print(f"jitter_ratio = {worst_case['ratio']}")
     for name, figure in JITTER_FIGURES.items():
         spice.report(figure, worst_case["jitter"][name] * 1e12)

@@ -272,9 +272,12 @@ class FakeBench:
         self.vdd = 0.7
         self.calls = []
 
-    def ring(self, code, levels, guess, fastest=None):
+    def ring(self, code, levels, guess, fastest=None, cycles=blocks.MEASURE_CYCLES,
+             settle=blocks.LATCH_SETTLE):
+        self.calls.append(("ring", code, cycles))
         f_mid = 1 / (120e-12 + 4.4e-12 * code)
-        frequencies = np.array([f_mid * (1 + 0.45 * (level - 0.5)) for level in levels])
+        frequencies = np.array([f_mid * (1 + 0.45 * (level - 0.5) - 0.3 * (level - 0.5) ** 2)
+                                for level in levels])
         return {"frequencies": frequencies, "div2_delay": np.full(len(levels), 31e-12),
                 "half_edge": np.full(len(levels), 20e-12)}
 
@@ -316,8 +319,12 @@ def test_measure_blocks_writes_the_parameters_of_every_ratio(tmp_path):
 
     # delays from the ratio-20 record, the PFD at its nominal code and lock level
     fastest = result["records"][0]
-    assert bench.calls == [("divider", 20, pytest.approx(25e-12)),
-                           ("pfd", result["nominal_codes"][20], fastest["level"])]
+    calls = [call for call in bench.calls if call[0] != "ring"]
+    assert calls == [("divider", 20, pytest.approx(25e-12)),
+                     ("pfd", result["nominal_codes"][20], fastest["level"])]
+    # every lock point measured again over more cycles
+    refined = [call for call in bench.calls if call[0] == "ring" and call[2] == blocks.REFINE_CYCLES]
+    assert [call[1] for call in refined] == [record["band"] for record in result["records"]]
     values = result["values"]
     assert values["div2_delay"] == 31e-12 and values["divn_delay"] == 26e-12
     assert values["pfd_delay"] == 49e-12 and values["pfd_reset"] == 39e-12
@@ -332,8 +339,9 @@ def test_measure_blocks_for_one_ratio_takes_its_own_delays(tmp_path):
     bench = FakeBench(tmp_path)
     result = blocks.measure_blocks(bench, PARTS, [14], delay_ratio=14)
     assert list(result["nominal_codes"]) == [14]
-    assert bench.calls[0][:2] == ("divider", 14)
-    assert bench.calls[1][1] == result["nominal_codes"][14]
+    calls = [call for call in bench.calls if call[0] != "ring"]
+    assert calls[0][:2] == ("divider", 14)
+    assert calls[1][1] == result["nominal_codes"][14]
 
 
 def test_measure_blocks_refuses_a_delay_ratio_it_does_not_measure(tmp_path):
@@ -343,3 +351,23 @@ def test_measure_blocks_refuses_a_delay_ratio_it_does_not_measure(tmp_path):
     with pytest.raises(MeasureError):
         blocks.measure_blocks(bench, PARTS, [], delay_ratio=14)
     assert bench.calls == [] and not (tmp_path / "params.txt").exists()
+
+
+def test_refined_lock_point_takes_the_local_gain(tmp_path):
+    bench = FakeBench(tmp_path)
+    f_mid = 1 / (120e-12 + 4.4e-12 * 18)
+    target = f_mid * (1 + 0.45 * 0.02 - 0.3 * 0.02 ** 2)
+    # the sweep's estimate sits 5 mV off the true point 0.52 vdd
+    record = {"band": 18, "level": 0.52 + 0.005 / 0.7}
+    level, gain = blocks.refine_lock_point(bench, record, target)
+    slope = f_mid * (0.45 - 0.6 * (record["level"] - 0.5))
+    assert gain == pytest.approx(slope / 0.7, rel=1e-9)
+    assert level == pytest.approx(0.52, abs=5e-5)
+    assert bench.calls == [("ring", 18, blocks.REFINE_CYCLES)]
+
+
+def test_refined_lock_point_refuses_a_falling_ring(tmp_path):
+    bench = FakeBench(tmp_path)
+    bench.ring = lambda code, levels, guess, **keys: {"frequencies": np.array([5.1e9, 5.0e9])}
+    with pytest.raises(MeasureError):
+        blocks.refine_lock_point(bench, {"band": 18, "level": 0.5}, 5e9)

@@ -100,15 +100,6 @@ def test_model_error_is_a_share_of_the_largest_measured_error():
 
 # preset and model
 
-def test_secant_meets_the_target():
-    volts, gain = lock.secant(0.30, 4.9e9, 0.32, 4.96e9, 5.0e9)
-    assert gain == pytest.approx(3e9)
-    assert volts == pytest.approx(0.30 + 0.1 / 3)
-    assert lock.secant(0.32, 4.96e9, 0.30, 4.9e9, 5.0e9) == pytest.approx((volts, gain))
-    with pytest.raises(measure.MeasureError):
-        lock.secant(0.30, 4.96e9, 0.32, 4.9e9, 5.0e9)
-
-
 def test_model_band_passes_the_lock_point_with_the_local_gain():
     low, high = lock.model_band(5e9, 0.345, 3.3e9, 0.7)
     assert low == pytest.approx(5e9 + 3.3e9 * (0.252 - 0.345))
