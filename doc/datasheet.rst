@@ -201,7 +201,9 @@ on its own:
    raises pfd_en together.
 6. The lock monitor compares a free-running Gray-coded count of fb, sampled by two flip-flops on the
    reference clock, with the count of reference cycles since release. Lock is declared when the two
-   have stayed within one of each other for 128 cycles. A difference of two or more sets the sticky
+   have stayed within one of each other for 512 cycles, counted from one starting point without
+   re-centring, so no lock is claimed while fb is off by more than 0.4%. The starting point is
+   release, or the last cycle at which the difference reached two. A difference of two or more sets the sticky
    loss-of-lock flag and, with auto_relock, restarts calibration. If no lock comes within 1024 cycles
    of release, loss of lock is flagged in the same way.
 
@@ -250,13 +252,26 @@ met yet, and the last section repeats them.
 Loop on transistors
 ~~~~~~~~~~~~~~~~~~~
 
-The lock benches run every block on transistors. They preset the band, the pump code and vctrl (the
-vctrl from the loaded ring's frequency, corrected by one Newton step from the open loop's fb
-frequency), hold the bias on from the start, close the loop with pfd_en and run 75 reference cycles
-from a 50 ps phase error. Their decks leave out cal_counter's twelve bit stages, which hold still
-while cnt_en is low, and keep its clock gate on the half-rate net as transistors. The real-number
-loop is run in Icarus from the same initial state with the blocks measured in the same bench, and
-its phase-error trajectory is compared with the transistors'. The loop spur is taken from vctrl's
+The lock benches run every block on transistors. They first measure the blocks at their corner and
+N with the model bench's own code (benches/blocks.py), in a folder of their own: the band that
+calibration accepts with its window, lock point and local gain, the pump at the trim code, and the
+PFD's and dividers' delays. The lock point is then measured once more on two levels 2.8 mV either
+side, settled longer. They preset the band, the pump code and vctrl (the lock point, corrected by
+one Newton step from the open-loop run's fb frequency), hold the bias on from the start, close the
+loop with pfd_en from a 50 ps phase error and run in segments of five reference cycles, from 40
+cycles on, until the error has settled within 1 ps with five cycles to spare before the last ten.
+A run that reaches 150 cycles fails. Their decks leave out cal_counter's twelve bit stages, which
+hold still while cnt_en is low, and keep its clock gate on the half-rate net as transistors.
+
+The real-number loop is run in Icarus with the blocks as measured, from the transistor run's initial
+state: vc1, vctrl, the starting error, and the ring's frequency at the preset as the open-loop run
+measured it before the loop closed. Nothing is taken from the closed-loop run. One loop-gain factor
+g, which scales the model's pump, is fitted to the transistor trajectory by least squares, together
+with the static phase offset c to which the transistor loop settles (taken as a shift of the
+detector's zero, so the fitted trajectory is c + (1 - c/e0) times the model's). The agreement figure
+is the larger of the largest trajectory difference at g = 1, as a share of the largest error, and
+100 |g - 1|. The offset of the block measurement's lock point from the transistors' is printed on
+its own. The loop spur is taken from vctrl's
 component at the reference over the last ten cycles through the ring's measured gain, as the pfd_cp
 bench takes it from its own ripple. What is left of the settling counts in it, so it overstates the
 steady spur.

@@ -260,7 +260,11 @@ Whole-loop operating point
 
 Lock run too short for its settling check
    The filter zero (R C1 = 120 ns) leaves a slow undershoot tail, so 60 reference cycles missed the
-   five-cycle settling margin by one or two cycles. The lock benches run 75 cycles.
+   five-cycle settling margin by one or two cycles. The lock benches first ran a fixed 75 cycles.
+   A run outside CI at ss_hot and N = 14 from a 120 ps start then met its margin by exactly five
+   cycles, so a fixed length could not be trusted. The lock benches now run the closed loop in
+   ngspice's pipe mode, stopped every five reference cycles from cycle 40 on (stop when, resume),
+   and end once the settling rule and its margin are met, or fail at 150 cycles.
 
 NaN at ff_cold in the loop
    The loaded ring and the whole core stop with "timestep too small" at a 2 ps step at ff_cold, and
@@ -280,8 +284,7 @@ Pump operating point read low
 Lock monitor with a stopped fb
    The fb Gray counter stayed unknown in simulation, because a reset held from time zero with fb
    still gives the counter no edge, and lock was then declared on x. The counter is now cleared by
-   preset, which reset also raises, and divn holds fb still under preset. The lock monitor's
-   difference is also re-centred when lock is declared, so loss of lock always comes at two slips.
+   preset, which reset also raises, and divn holds fb still under preset.
 
 Icarus after a fatal error
    After a $fatal raised in a package task, Icarus kept printing errors (five CPU minutes in one
@@ -381,3 +384,53 @@ Layout fault caught only as a crash
    stopped with no figures. In the CI run of commit 40d4077 the sign-off did not count that as
    caught, because no item of flow_setup went from pass to fail with a value. The fault now swaps
    the two clocks' ports, so the block routes and its setup slack reads -2.433 ns at the slow corner.
+
+Lock flag on a frequency-unlocked loop
+   The lock monitor declared lock after 128 cycles within one count and then re-centred its
+   difference, so any frequency error under 1.56% read as lock. In the logic bench the old RTL
+   claimed lock 129 cycles after release with the ring 0.5% fast and 230 cycles after release with
+   it 1% slow. Lock now needs 512 cycles within one count from one starting point, with no
+   re-centring, and the new cases at 0.5% and 1% either way never show lock over 2048 cycles.
+
+Model comparison fitted to the run it was judged against
+   The lock benches drew the model's ring line through the vctrl that the transistor loop settled
+   to and took the delays from that run's last cycles, and the trajectory figure passed a linear
+   loop at 0.77 of the gain with 12.3%. The model now takes the model bench's own block
+   measurements, and a fitted loop-gain factor g counts in the agreement figure. Three things
+   turned up on the way.
+
+   The core deck ran 0.031% faster than the block deck at the same vctrl at tt (0.46 mV of lock
+   point). Most of it is the step cap: the core runs at 2.5 ps and the block deck at 1.5 ps, and at
+   ff_cold, where both run at 1.5 ps, the two agreed within 0.003% (0.03 mV), while a core run
+   at 2.0 ps read 0.019% fast. Started from the transistors' vctrl on its own lock point, the model
+   met a frequency step that the transistors never saw, which moved g to 1.19 at tt. The model's
+   ring now runs at the open-loop run's frequency at that run's vctrl, a part of the initial state
+   measured before the loop closes, and the lock-point offset is printed on its own.
+
+   The transistor loop settles to its own static phase error (+2.5 ps at tt, +6.6 ps at ss_hot),
+   while the model settles near zero. A constant offset fitted beside g gave g = 1.08 at tt with an
+   rms residual of 0.54 ps. Taken as a shift of the detector's zero, the offset enters through the
+   loop's response, and the fit gave g = 1.048 with 0.16 ps rms.
+
+   The sweep's local gain comes from a 49 mV step, 2.4% above the gain about the lock point at tt
+   and 1.7% below it at ss_hot, and its lock point sat 0.1 to 0.5 mV off after 1.2 ns of settling.
+   At ss_hot g read 1.106 against the 0.9 to 1.1 row. The model bench now measures each lock point
+   and its gain again on two levels 2.8 mV either side, settled 1.8 ns, and the bandwidth rows use
+   that gain.
+
+A larger step at ff_cold
+   The lock bench at ff_cold runs at a 1.5 ps step and is the largest CPU share. The NaN stops at
+   2.0 and 2.5 ps end with "timestep too small, trouble with node ref". A 1 TOhm shunt on every node
+   (rshunt) carried a 50 ns run at 2.0 ps to its end, with every phase error equal to the run
+   without it to 0.0001 ps, but the whole lock run at 2.0 ps still stopped at 16.2 ns, 30 ps after
+   the first reference edge. Raising gmin to 1e-11 or lowering xmu to 0.3 did not help, and the
+   shunt stopped at 2.5 ps (ff_cold) and at 4 and 5 ps (tt, N = 10). The cap stays at 1.5 ps and
+   the deck has no shunt. Tolerances were tried too: reltol = 2e-3 held at tt (0.009 ps) but moved
+   ff_cold by 0.92 ps, and KLU or fewer saved vectors saved about 1%.
+
+Flow rerun from synthesis
+   A flow run rebuilt every stage from synthesis when an RTL file's time stamp changed during its
+   detailed routing, because the stock finish target checks its dependencies. The script now runs
+   each stage after synthesis through the flow's do- targets. Detailed routing takes about 215 of
+   the flow's 320 CPU s and ends at 0 violations after four iterations.
+
