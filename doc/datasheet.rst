@@ -240,14 +240,14 @@ Operating conditions
 Performance
 -----------
 
-Every figure in this section comes from the CI run of commit c1df1f7 (``make check`` on a clean clone,
-``signoff run signoff/pll.toml`` whole), unless a table says otherwise. The circuits are those of the
-earlier CI run of commit 959e353, and every figure that both runs printed is the same in both. In the
-CI run of commit 40d4077, with every bench's circuit moved into a plain deck, 427 of the 428 figures
-that the circuit benches printed were the same as in the CI run of commit 7e96848 (whose figures
-match c1df1f7's), and divn's counter idle power at ff_cold moved from 0.0002468 to 0.0002467 uW. Each table says whether its
-figures come from schematic simulation or from the model. signoff/pending lists what is not
-met yet, and the last section repeats them.
+The loop, model, noise, logic and routed-logic figures in this section come from the CI run of
+commit d0c0faf (``make check`` on a clean clone, ``signoff run signoff/pll.toml`` whole). The block
+tables (ring, dividers, PFD and pump) come from the CI run of commit c1df1f7, unless a table says
+otherwise. Their circuits and benches are unchanged since, and every row figure that the block
+benches printed in the run of d0c0faf equals that of the run of commit 40d4077, whose circuit
+figures match c1df1f7's but one (divn's counter idle power at ff_cold, 0.0002467 against
+0.0002468 uW). Each table says whether its figures come from schematic simulation or from the
+model. signoff/pending lists what is not met yet, and the last section repeats them.
 
 Loop on transistors
 ~~~~~~~~~~~~~~~~~~~
@@ -276,7 +276,7 @@ component at the reference over the last ten cycles through the ring's measured 
 bench takes it from its own ripple. What is left of the settling counts in it, so it overstates the
 steady spur.
 
-.. list-table::
+.. list-table:: The whole loop on transistors, CI run of commit d0c0faf (schematic, and the model where stated)
    :header-rows: 1
 
    * - Figure
@@ -286,10 +286,10 @@ steady spur.
      - lock, ff_cold, N = 10
      - Limit
    * - Peak-to-peak phase error over the last ten reference cycles
-     - 0.13 ps
-     - 0.25 ps
-     - 0.34 ps
-     - 0.15 ps
+     - 0.64 ps
+     - 0.67 ps
+     - 0.86 ps
+     - 0.72 ps
      - at most 2 ps
    * - Ring cycles counted wrong in those cycles
      - 0
@@ -298,68 +298,118 @@ steady spur.
      - 0
      - 0
    * - Starting phase error
+     - +50.1 ps
      - +50.2 ps
-     - +50.0 ps
-     - -49.9 ps
+     - -50.0 ps
      - +49.9 ps
-     - 
+     -
+   * - Reference cycles run until settled
+     - 50
+     - 55
+     - 40
+     - 55
+     - at most 150
    * - Mean error moved from the start, share of the start
-     - 96.8%
-     - 97.0%
-     - 108.6%
-     - 95.5%
+     - 100.3%
+     - 99.4%
+     - 113.2%
+     - 98.0%
      - at least 50%
+   * - Mean error over the last ten cycles
+     - -0.16 ps
+     - +0.32 ps
+     - +6.62 ps
+     - +1.02 ps
+     -
    * - Settling to 1 ps ends before the last ten cycles by
-     - 12 cycles
-     - 14 cycles
-     - 14 cycles
-     - 12 cycles
+     - 5 cycles
+     - 7 cycles
+     - 5 cycles
+     - 5 cycles
      - at least 5 cycles
    * - Preset vctrl against the mean vctrl in lock
-     - 0.004 mV
-     - 0.003 mV
-     - 0.093 mV
-     - 0.027 mV
+     - 0.108 mV
+     - 0.095 mV
+     - 0.144 mV
+     - 0.001 mV
      - at most 0.3 mV
-   * - Model against transistors, largest trajectory difference
-     - 7.9%
+   * - Newton step of the preset from the block lock point
+     - -0.50 mV
+     - -0.24 mV
+     - -0.31 mV
+     - -0.03 mV
+     -
+   * - Model against transistors, largest trajectory difference at g = 1
+     - 7.1%
+     - 7.1%
+     - 10.3%
      - 8.0%
-     - 8.6%
-     - 7.4%
+     -
+   * - Loop-gain factor g that fits the model to the transistors
+     - 1.056
+     - 1.068
+     - 1.085
+     - 1.005
+     - 0.9 to 1.1 (own row, model and schematic)
+   * - Agreement figure, the larger of the two above (100 abs(g - 1) for g)
+     - 7.1%
+     - 7.1%
+     - 10.3%
+     - 8.0%
      - at most 20% (model and schematic)
+   * - Static phase offset of the fit, and its rms residual
+     - +2.68 ps, 0.16 ps
+     - +2.72 ps, 0.14 ps
+     - +3.07 ps, 0.31 ps
+     - +2.93 ps, 0.40 ps
+     -
+   * - Block lock point against the transistors' lock point
+     - +0.52 mV
+     - +0.26 mV
+     - +0.31 mV
+     - +0.05 mV
+     -
    * - Band and pump code
      - 18, 10
      - 63, 10
-     - 29, 14
+     - 28, 13
      - 127, 8
-     - 
+     -
    * - Largest time step
      - 2.5 ps
      - 2.5 ps
      - 2.5 ps
      - 1.5 ps
-     - 
+     -
    * - Loop spur from vctrl over the last ten cycles, with the ring's measured gain
-     - -79.4 dBc
-     - -84.2 dBc
-     - -81.2 dBc
-     - -93.6 dBc
+     - -67.5 dBc
+     - -75.7 dBc
+     - -72.8 dBc
+     - -77.6 dBc
      - at most -35 dBc (own row)
-   * - CPU time (loaded full run)
-     - 1789 s
-     - 1680 s
-     - 1634 s
-     - 2638 s
+   * - CPU time (full run)
+     - 629 s
+     - 624 s
+     - 494 s
+     - 924 s
      - 20 minutes (budget)
+
+The transistor loop settles to its own static phase error, which the fit takes apart from g. The
+block lock point sits above the transistors' mostly because the block decks run at a 1.5 ps step and
+the core at 2.5 ps at tt and ss_hot, which moves the ring's simulated frequency by about 0.02%; at
+ff_cold both run at 1.5 ps. The settling residue makes the loop spur read higher than in the 75-cycle
+runs of earlier CI runs (-79.4 dBc at lock_tt), because the runs now end once they have settled.
 
 Deliberate preset offsets
 ^^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``make presets`` runs the lock and ten-cycle benches once at tt with the preset vctrl moved 1 and
 3 mV off the value that the bench finds (signoff/presets.toml), outside CI. The figures below are
-from those runs of commit c1df1f7's benches, on the schematic. The model starts from each run's own
-offset vctrl, so its agreement holds, and the sign check holds. The offset shows in the settling,
-the drift and the loop spur.
+from those runs of commit c1df1f7's benches, on the schematic, which ran a fixed 75 cycles and
+compared the model of that time (its ring line through the settled vctrl, with no gain fit). They
+were not run again with the present benches. The model started from each run's own offset vctrl, so
+its agreement held, and the sign check held. The offset shows in the settling, the drift and the
+loop spur.
 
 .. list-table::
    :header-rows: 1
@@ -398,7 +448,7 @@ the drift and the loop spur.
 The ten-cycle bench kept the right sign on every judged cycle with -1 and -3 mV offsets as well (8
 cycles judged each).
 
-.. list-table:: Ten reference cycles on transistors, started in lock at N = 20 (bench cycles)
+.. list-table:: Ten reference cycles on transistors at N = 20 (bench cycles), CI run of commit d0c0faf
    :header-rows: 1
 
    * - Figure
@@ -411,41 +461,76 @@ cycles judged each).
      - 0
      - 0
      - 0
-   * - Pump charge of the right sign on every judged cycle (judged cycles)
+   * - Pump charge of the right sign on every judged cycle (judged cycles), from a 150 ps start
      - 1 (9)
      - 1 (10)
      - 1 (8)
      - 1
-   * - Power at 5.0 GHz in lock
+   * - Power at 5.0 GHz in lock, ten more cycles started with no phase error
      - 0.94 mW
-     - 0.68 mW
-     - 1.37 mW
+     -
+     -
      - at most 20 mW at tt
-   * - CPU time (loaded full run)
-     - 498 s
-     - 444 s
-     - 724 s
+   * - Largest phase error in those ten cycles
+     - 1.99 ps
+     -
+     -
+     -
+   * - CPU time (full run)
+     - 408 s
+     - 235 s
+     - 342 s
      - 4 minutes (budget)
 
-Power is the whole supply of the analog top at 5.0 GHz in lock, the output buffer on its 20 fF load
-included and the counter's bit stages left out (they draw no dynamic power while gated). It is
-stated at tt.
+Power is the whole supply of the analog top at 5.0 GHz over ten reference cycles started in lock,
+the output buffer on its 20 fF load included and the counter's bit stages left out (they draw no
+dynamic power while gated). It is taken at tt, where its row is judged, in a run of its own, because
+the sign check starts 150 ps out of lock. The other corners' power was not measured in lock; the CI
+run of commit c1df1f7 gave 0.68 mW at ss_hot and 1.37 mW at ff_cold from the sign-check run.
+
+.. list-table:: Power at tt
+   :header-rows: 1
+
+   * - Part
+     - Power
+     - Source
+   * - Analog top at 5.0 GHz in lock, buffer on 20 fF included (bench cycles)
+     - 0.94 mW
+     - schematic, CI run of commit d0c0faf
+   * - Control logic, routed, clk_ref at 250 MHz and fb at its 1 GHz constraint (bench flow)
+     - 0.55 mW at the fast corner, 0.33 mW at the slow corner
+     - routed logic with its extracted parasitics, OpenSTA's report_power, CI run of commit d0c0faf
+   * - Total
+     - 1.49 mW
+     - against the 20 mW row, which holds the analog top
+   * - Plan's budget
+     - 5.2 mW, logic 0.3 mW of it
+     -
+
+The logic's power uses OpenSTA's default activity, 0.1 transitions a period of the fastest clock at
+every input with a duty of one half. fb is a 250 MHz clock in lock, so the 1 GHz constraint overstates
+it. The flow has no typical Liberty corner, so the larger of its two corners is given, over the
+logic's own 0.3 mW line in the plan.
 
 .. figure:: img/lock_transient.png
 
-   Phase error per reference cycle and vctrl in the lock_tt run of the CI run of commit c1df1f7,
+   Phase error per reference cycle and vctrl in the lock_tt run of the CI run of commit d0c0faf,
    made by ``make plots`` (doc/plots.py) from that run's waveform.
 
 Loop model
 ~~~~~~~~~~
 
-Bench model measures the blocks at each corner (the band of each N with its window ends and local
-gain, the pump at the codes in use and at the codes that a one-count error in dcount gives, and the
-dividers' and PFD's delays), writes the model's parameter file and runs the linear loop with the
-half-period delay and the cold start in Icarus, logic and real-number blocks together. The trim
-constant K is 165, centred on the measured pump.
+Bench model measures the blocks at each corner (the band of each N with its window ends, its lock
+point and the local gain there, the pump at the codes in use and at the codes that a one-count error
+in dcount gives, and the dividers' and PFD's delays), writes the model's parameter file and runs the
+linear loop with the half-period delay and the cold start in Icarus, logic and real-number blocks
+together. The lock point and local gain are measured on two levels 2.8 mV either side of the
+sweep's estimate, settled 1.8 ns and over eight cycles. The lock benches measure the blocks with the
+same code (benches/blocks.py). The trim constant K is 165, centred on the measured pump with the
+sweep's gain. The refined gain is 1.5 to 3% lower at tt, so the bandwidths sit about 2% lower than
+with the sweep's gain, and K was not centred again.
 
-.. list-table::
+.. list-table:: Loop model, CI run of commit d0c0faf
    :header-rows: 1
 
    * - Figure (model)
@@ -454,35 +539,48 @@ constant K is 165, centred on the measured pump.
      - ff_cold
      - Limit
    * - Least bandwidth over N and one-count trim errors
-     - 10.69 MHz
-     - 10.37 MHz
-     - 10.76 MHz
+     - 10.38 MHz
+     - 10.22 MHz
+     - 10.62 MHz
      - at least 8 MHz
    * - Greatest bandwidth over N and one-count trim errors
-     - 10.85 MHz
-     - 11.68 MHz
-     - 11.10 MHz
+     - 10.65 MHz
+     - 11.97 MHz
+     - 10.96 MHz
      - at most 15 MHz
    * - Least phase margin
-     - 64.6 deg
-     - 63.5 deg
-     - 62.3 deg
+     - 64.7 deg
+     - 63.3 deg
+     - 62.2 deg
      - at least 55 deg
    * - Bandwidth at the ends of the 1.27 gain stack about the measured centre
-     - 8.28 and 14.26 MHz
-     - 8.25 and 14.37 MHz
-     - 8.63 and 14.16 MHz
+     - 8.10 and 13.90 MHz
+     - 8.38 and 14.60 MHz
+     - 8.53 and 13.96 MHz
      - 8 to 15 MHz
-   * - Cold-start lock, band search and trim included, worst over N
-     - 3.03 us
-     - 3.03 us
-     - 3.03 us
+   * - Cold-start lock, band search and trim included, worst over N: the later of the two below
+     - 4.57 us
+     - 4.57 us
+     - 4.57 us
      - at most 10 us
+   * - Lock flag, worst over N
+     - 4.57 us
+     - 4.57 us
+     - 4.57 us
+     -
+   * - Phase error within 5 ps from then on, worst over N
+     - 2.91 us
+     - 3.25 us
+     - 2.78 us
+     -
    * - Integrated jitter from 10 kHz to 125 MHz, worst over N (estimate)
-     - 2.39 ps
+     - 2.42 ps
      - 3.16 ps
-     - 1.86 ps
+     - 1.87 ps
      - at most 4 ps (stretch 3 ps)
+
+The lock flag needs 512 reference cycles within one count, so it sets the lock time at every corner,
+and the phase error has settled within 5 ps about 1.3 us before it.
 
 Noise and jitter
 ~~~~~~~~~~~~~~~~
@@ -510,14 +608,15 @@ benches/pump_noise.py on its own (``python3 benches/pump_noise.py --code 11 --le
 ``signoff sim``). The gates between the ring and the pump (divide-by-2, converter, divn and PFD,
 16 in all) and the output buffer's three stages are not simulated for noise. Each gate is taken as
 twice kT/C at a 0.5 fF node over the slew of a 20 ps edge, a stated estimate whose node and edge
-were not measured in those cells. The reference's own noise is
+were not measured in those cells. It counts thermal noise alone, so it is an estimate and not a
+bound. The reference's own noise is
 outside the IP and is left out.
 
 Each source is shaped by the loop of that corner and N (the ring by 1/(1 + L), vctrl noise by
 Kvco/f and 1/(1 + L), the gates by L/(1 + L), the buffer not at all) and integrated from 10 kHz to
 125 MHz.
 
-The figures are from the model bench in the CI run of commit c1df1f7. Each is an estimate from
+The figures are from the model bench in the CI run of commit d0c0faf. Each is an estimate from
 simulated sensitivities and device noise, and the shares are given at the N with the most jitter.
 
 .. list-table::
@@ -529,55 +628,57 @@ simulated sensitivities and device noise, and the shares are given at the N with
      - ff_cold
      - Plan's budget
    * - Total, worst over N
-     - 2.39 ps (N = 10)
-     - 3.16 ps (N = 10)
-     - 1.86 ps (N = 10)
+     - 2.42 ps (N = 10)
+     - 3.16 ps (N = 12)
+     - 1.87 ps (N = 10)
      - 2.0 ps (row: at most 4 ps, stretch 3 ps)
-   * - Total over N = 10 to 20
-     - 2.25 to 2.39 ps
-     - 2.91 to 3.16 ps
-     - 1.74 to 1.86 ps
-     -
    * - Ring
-     - 2.27 ps
-     - 3.07 ps
-     - 1.72 ps
+     - 2.30 ps
+     - 3.06 ps
+     - 1.74 ps
      - 1.5 ps
    * - Filter resistor
      - 0.60 ps
-     - 0.62 ps
-     - 0.57 ps
+     - 0.60 ps
+     - 0.56 ps
      - 1.0 ps
    * - Pump and bias
      - 0.39 ps
-     - 0.42 ps
+     - 0.41 ps
      - 0.37 ps
      - 0.6 ps
-   * - Dividers and PFD (stated estimate)
+   * - Dividers and PFD (stated estimate, thermal noise alone)
      - 0.20 ps
      - 0.23 ps
-     - 0.18 ps
+     - 0.17 ps
      - 0.3 ps
-   * - Output buffer (stated estimate)
+   * - Output buffer, its 10 kHz to 125 MHz share (stated estimate, thermal noise alone)
      - 0.08 ps
-     - 0.10 ps
+     - 0.09 ps
      - 0.07 ps
      - 0.2 ps
-   * - CPU time of the model bench, noise budget included (loaded full run)
-     - 340 s
-     - 357 s
-     - 356 s
+   * - Output buffer, timing noise on every edge (stated estimate, thermal noise alone)
+     - 0.25 ps
+     - 0.31 ps
+     - 0.21 ps
+     -
+   * - CPU time of the model bench, noise budget included (full run)
+     - 223 s
+     - 227 s
+     - 229 s
      - 8 minutes
 
-The ring's share is over its line in the plan at every corner, so the total is over the plan's
-2.0 ps, while it meets the 4 ps row with 0.84 ps to spare at ss_hot. The stretch row (3 ps) is
-missed at ss_hot, at N = 10 to 14. The estimate moves by up to 3% at a single N with the choice of
-kick phases, which is its sampling error.
+The output buffer sits after the loop, so its timing noise reaches the ADC's clock whole on every
+edge. Only its share from 10 kHz to 125 MHz is in the integrated figure, and the ADC sees the
+per-edge figure beside it (0.25 ps at tt). The ring's share is over its line in the plan at every
+corner, so the total is over the plan's 2.0 ps at tt and ss_hot, while it meets the 4 ps row with
+0.84 ps to spare at ss_hot. The stretch row (3 ps) is missed at ss_hot. The estimate moves by up to
+3% at a single N with the choice of kick phases, which is its sampling error.
 
 .. figure:: img/phase_noise.png
 
    Output phase noise by source at tt and N = 20 and at the corner and N with the most jitter, from
-   the model bench's noise budget in the CI run of commit c1df1f7, made by ``make plots``
+   the model bench's noise budget in the CI run of commit d0c0faf, made by ``make plots``
    (doc/plots.py). Model estimate from simulated sensitivities and device noise.
 
 Logic
@@ -587,12 +688,14 @@ The logic bench runs pll_ctrl inside the real-number loop in Icarus: a cold star
 to 20 for a typical, a slow-like and a fast-like parameter set, and named cases for a calibration that
 cannot succeed, a slow ring at N = 18 and 20, both phases of the count gate, a target just outside a
 band, a divider chain that stops above a set frequency, fb flat from reset and fb stopping in lock,
-DIV written between the window counts and in lock and out of range, and a ring offset ramped after
-lock. In the fb-flat and ramp cases the model's PFD is held in reset, because the model stops a run
+DIV written between the window counts and in lock and out of range, a ring offset ramped after
+lock, and the ring held 0.5% and 1% off frequency either way from release with the loop open, which
+must never show lock over 2048 cycles (with a control case on target that must). In the fb-flat and
+ramp cases the model's PFD is held in reset, because the model stops a run
 whose vctrl leaves the rails and its closed loop follows a 4% offset. The bench also runs
 ``verilator --lint-only -Wall`` and a Yosys read and synthesis with read_slang, and a reset test in
-Icarus with fb still and toggling. In the CI run it found 0 failed checks and 0 unknown outputs after
-reset, in 32.3 CPU s.
+Icarus with fb still and toggling. In the CI run of commit d0c0faf it found 0 failed checks and 0
+unknown outputs after reset, in 22.7 CPU s.
 
 Logic layout
 ~~~~~~~~~~~~
@@ -603,7 +706,7 @@ and then times the routed block with its extracted parasitics at the kit's slow 
 corners, clk_ref at 250 MHz and fb at 1 GHz, with 5% derates early and late. doc/flow.rst has the
 settings, the constraints and their exceptions.
 
-.. list-table:: Routed logic, bench flow in the CI run of commit 40d4077
+.. list-table:: Routed logic, bench flow in the CI run of commit d0c0faf
    :header-rows: 1
 
    * - Figure
@@ -611,19 +714,23 @@ settings, the constraints and their exceptions.
      - Fast corner
      - Row
    * - Worst setup slack
-     - 0.386 ns
-     - 0.707 ns
+     - 0.396 ns
+     - 0.709 ns
      - flow_setup, at least 0 ns
    * - Worst hold slack
-     - 0.0148 ns
-     - 0.0059 ns
+     - 0.0147 ns
+     - 0.0085 ns
      - flow_hold, at least 0 ns
    * - Detailed route violations
      - 0
      -
      - flow_route, at most 0
+   * - Power at 250 MHz, OpenSTA's default activity, and its leakage
+     - 327 uW, 2.65 uW
+     - 547 uW, 0.14 uW
+     -
    * - Standard cells, cell area, utilisation
-     - 2240 cells, 274 um², 45% of the core
+     - 2212 cells, 273 um², 45% of the core
      -
      -
 
@@ -631,7 +738,7 @@ settings, the constraints and their exceptions.
    :width: 60%
 
    The routed control logic, 28.9 um by 28.9 um, drawn by doc/layout.py from the GDS of bench flow
-   in the CI run of commit 40d4077. Grey
+   in the CI run of commit d0c0faf. Grey
    boxes are the logic cells, M1 is blue, M2 red, M3 green, M4 ochre, M5 purple and M6 cyan.
 
 Ring oscillator
@@ -709,7 +816,8 @@ to 0.8 points high. The overlap and inset margins are not affected.
 
    Band frequencies at the ends of the control window at tt, with the mid-window points of bands 0
    and 64 where the table has them, from the band table of the ring bench in the CI run of commit
-   c1df1f7 (doc/plots.py). The grey lines are the six output frequencies.
+   d0c0faf (doc/plots.py), whose ring figures equal those of c1df1f7. The grey lines are the six
+   output frequencies.
 
 Dividers
 ~~~~~~~~
@@ -908,7 +1016,8 @@ Margins
 The table below gives every row of the sign-off with its limit, its figure at the place of least
 margin and that margin, at nominal wire loads (the CI run of commit c1df1f7) and with every wire load
 doubled (the wire-double run of the same commit). doc/wire_double.rst has every corner and the
-commands. The jitter, bandwidth, phase margin and lock time rows come from the model, the logic rows
+commands. Those runs hold the lock benches as they stood then (a fixed 75 cycles, and the model
+compared without a gain fit), and the wire-double sign-off was not run again with the present ones. The jitter, bandwidth, phase margin and lock time rows come from the model, the logic rows
 from the RTL, and the others from the schematic. Stretch rows (jitter_stretch and
 static_phase_stretch) are printed whether met or not.
 
@@ -919,7 +1028,7 @@ Every row
 
 The table below gives every row of the sign-off with its limit, its figure where the margin is
 least, that margin, and where the figure comes from (schematic simulation, the model, the RTL or
-the routed logic) and which bench made it, all from the CI run of commit 40d4077. The flow rows are
+the routed logic) and which bench made it, all from the CI run of commit d0c0faf. The flow rows are
 drawn at tt, the only corner of bench flow, and each is the worse of the kit's slow and fast
 Liberty corners. The stretch rows
 (jitter_stretch and static_phase_stretch) are printed whether met or not and gate nothing.
@@ -929,12 +1038,10 @@ Liberty corners. The stretch rows
 Open items
 ----------
 
-In the CI run of commit 40d4077 every one of the 37 rows was met, and the stretch row jitter_stretch
-was missed at ss_hot, which gates nothing. The sign-off still failed there, because the first layout
-fault stopped the flow with no figure, which the sign-off does not count as caught (doc/flow.rst).
-The fault was replaced in commit 1865526. No ``signoff run signoff/pll.toml --release`` has run to
-its end: the one started on commit 40d4077 was stopped once that fault was known to fail, so no
-release verdict is recorded yet.
+In the CI run of commit d0c0faf every one of the 39 rows was met, the four faults were caught and
+the last line read SIGNOFF PASS. The stretch row jitter_stretch was missed at ss_hot, which gates
+nothing. No ``signoff run signoff/pll.toml --release`` has run to its end, so no release verdict is
+recorded yet, and the items below would hold a release.
 
 signoff/pending lists what is still open, each with its reason and best figure. None of them is a
 row of the sign-off. They are budgets of the plan, a stretch row and a crossing:
@@ -945,15 +1052,15 @@ row of the sign-off. They are budgets of the plan, a stretch row and a crossing:
    * - Item
      - Best figure
      - Budget or limit
-   * - budget_ci_cpu
-     - 306 CPU minutes for benches and faults (CI run of commit 40d4077)
-     - 180 CPU minutes
    * - budget_jitter_ring
-     - ring's share 1.72 to 3.07 ps
+     - ring's share 1.74 to 3.06 ps
      - 1.5 ps
    * - stretch_jitter
-     - 3.16 ps at ss_hot, N = 10
+     - 3.16 ps at ss_hot, N = 12
      - 3 ps (stretch)
+   * - budget_logic_power
+     - 0.55 mW at the fast corner, fb at its 1 GHz constraint, default activity
+     - 0.3 mW
    * - budget_ring_kvco
      - 8.1% at ff_cold (three attempts recorded)
      - 8%

@@ -343,7 +343,10 @@ Lock runs cut to 50 cycles
    To save CPU the lock benches were tried with 50 reference cycles after the step instead of 75.
    At tt and N = 20 every row passed (settling margin 7 cycles), but at ff_cold and N = 10 the
    settling margin was 2 cycles against 5, because the filter zero at R1 C1 (120 ns) leaves a slow
-   tail. The runs stay at 75 cycles.
+   tail. The runs stayed at 75 cycles, until they were made to run until settled (see Lock run too
+   short for its settling check): in the CI run of commit d0c0faf they ended after 40 to 55 cycles
+   with the five cycles of margin met, and the benches and faults printed 136 CPU minutes against
+   the 312 of the CI run of commit 1865526, a day whose simulator speed was not measured.
 
 Ring gain linearity, three attempts
    The local gain in band 64 at ff_cold strays 7.9 to 8.1% from the chord against an 8% budget,
@@ -416,7 +419,9 @@ Model comparison fitted to the run it was judged against
    and 1.7% below it at ss_hot, and its lock point sat 0.1 to 0.5 mV off after 1.2 ns of settling.
    At ss_hot g read 1.106 against the 0.9 to 1.1 row. The model bench now measures each lock point
    and its gain again on two levels 2.8 mV either side, settled 1.8 ns, and the bandwidth rows use
-   that gain.
+   that gain. In the CI run of commit d0c0faf g read 1.005 (ff_cold) to 1.085 (ss_hot), with the
+   bandwidths about 2% lower than with the sweep's gain and the model bench 30 CPU s longer a
+   corner.
 
 A larger step at ff_cold
    The lock bench at ff_cold runs at a 1.5 ps step and is the largest CPU share. The NaN stops at

@@ -44,9 +44,9 @@ register endpoint fails the bench with no figures.
 
 The sign-off's fault flow_clock_ports_swapped (tests/faults/flow_clock_ports_swapped.patch) creates
 clk_ref on port fb and fb on port clk_ref. Every register is still clocked, so the flow routes the
-block, but the clk_ref registers are timed at 1 GHz and row flow_setup fails. On a patched copy in a
-scratch folder (``signoff sim signoff/pll.toml flow --corner tt``) the bench printed a setup slack
-of -2.433 ns at the slow corner and -1.709 ns at the fast one, with 2589 cells, in 1190 CPU s.
+block, but the clk_ref registers are timed at 1 GHz and row flow_setup fails. In the CI run of
+commit d0c0faf the fault's flow run printed a setup slack of -2.364 ns at the slow corner and
+-1.668 ns at the fast one, in 384 CPU s.
 
 A first version of the fault created clk_ref on a port named clk, as the kit's example constraints
 do. clk_ref was then a virtual clock, at_mean_arrival refused it when synthesis first read the SDC,
@@ -206,11 +206,10 @@ row, or a Total row whose parts do not add up to the total within 1%.
 Results
 -------
 
-The figures below come from the routed logic (6_final.odb with its extracted SPEF), in the run
-``make flow`` on the work tree that became commit 40d4077. Bench flow in the CI run of commit 40d4077
-printed the same slacks, cells, area and violations, in 856 CPU s, and its GDS gave the same plot.
-An earlier run in a scratch folder, with the same settings but the flow's metrics reports on, gave
-the same slacks, cells and violation counts.
+The figures below come from the routed logic (6_final.odb with its extracted SPEF) of bench flow in
+the CI run of commit d0c0faf, whose lock monitor counts 512 cycles. That run printed the worst slack
+of each corner, the power and the cell counts, not the paths themselves. The path-by-path report
+made for the run of commit 40d4077 (the lock monitor of 128 cycles, 2240 cells) was not made again.
 
 .. list-table::
    :header-rows: 1
@@ -220,20 +219,16 @@ the same slacks, cells and violation counts.
      - Fast corner
      - Row
    * - Worst setup slack
-     - 386 ps (clk_ref, into search.phase[0])
-     - 707 ps (fb, the Gray counter)
+     - 396 ps
+     - 709 ps
      - flow_setup, at least 0
    * - Worst hold slack
-     - 14.8 ps (reset removal at monitor.lock_timer[1])
-     - 5.9 ps (into search.count_low[4])
+     - 14.7 ps
+     - 8.5 ps
      - flow_hold, at least 0
-   * - Slack of the Gray count into the synchroniser (1000 ps bound)
-     - 820 ps
-     - 919 ps
-     -
-   * - Slack of preset into the Gray counter's clear (1000 ps bound)
-     - 898 ps
-     - 953 ps
+   * - Power at 250 MHz, OpenSTA's default activity (total, leakage)
+     - 327 uW, 2.65 uW
+     - 547 uW, 0.14 uW
      -
 
 .. list-table::
@@ -242,30 +237,23 @@ the same slacks, cells and violation counts.
    * - Figure
      - Value
    * - Standard cells (fillers, decaps and endcaps left out)
-     - 2240, of which 267 are tie cells on the flops' unused set pins
-   * - Cells after synthesis
-     - 1926
+     - 2212
    * - Cell area, utilisation of the core
-     - 274 um², 45%
+     - 273 um², 45%
    * - Die
-     - 28.9 um by 28.9 um, core 610 um²
-   * - Hold buffers
-     - 3
+     - 28.9 um by 28.9 um
    * - Detailed route violations
-     - 0 (388, 51 and 13 after the first three iterations)
-   * - Clock tree latency, clk_ref (slow, fast)
-     - 127 to 157 ps, 65 to 83 ps
+     - 0
    * - CPU time of the bench
-     - 920 s in the ``make flow`` run, about 650 s of it in detailed routing, and 856 s in the CI
-       run
+     - 329 s in the CI run, about 215 s of it in detailed routing
 
-The rows print the worst of the two corners: setup_slack_ns = 0.3864, hold_slack_ns = 0.0059 and
+The rows print the worst of the two corners: setup_slack_ns = 0.3962, hold_slack_ns = 0.0085 and
 route_violations = 0. The flow's own DRC (``make drc``) and LVS (``make lvs``) were not run, so the
 violation count is the detailed router's own.
 
 .. figure:: img/layout.png
 
    The routed block, drawn by ``make layout RUN=...`` (doc/layout.py) from the 6_final.gds of
-   bench flow in the CI run of commit 40d4077. Grey boxes are the logic cells (fillers, decaps and endcaps left out).
+   bench flow in the CI run of commit d0c0faf. Grey boxes are the logic cells (fillers, decaps and endcaps left out).
    M1 is blue, M2 red, M3 green, M4 ochre, M5 purple and M6 cyan. The power grid is the rails
    along every row and the wide M5 and M6 stripes, and nothing is routed on M7.

@@ -15,7 +15,7 @@ SOURCES = {"ring": "schematic", "div2": "schematic", "div2_mc": "schematic", "di
            "pfd_cp": "schematic", "cycles": "schematic", "lock_tt": "schematic",
            "lock": "schematic", "model": "model", "logic": "RTL", "flow": "routed logic"}
 # rows that hold the model against the transistor loop
-BOTH = {"model_error_pct": "model and schematic"}
+BOTH = {"model_error_pct": "model and schematic", "model_gain": "model and schematic"}
 
 
 def rows():
@@ -45,15 +45,21 @@ def values(run):
 
 
 def margin(row, value):
-    """Distance from the limit on the passing side; negative where the row is missed."""
+    """Distance from the nearer limit on the passing side; negative where the row is missed."""
+    sides = []
     if "max" in row:
-        return row["max"] - value
-    return value - row["min"]
+        sides.append(row["max"] - value)
+    if "min" in row:
+        sides.append(value - row["min"])
+    return min(sides)
 
 
 def limit_text(row):
     unit = row.get("unit", "")
-    bound = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
+    if "max" in row and "min" in row:
+        bound = f"{row['min']:g} to {row['max']:g}"
+    else:
+        bound = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
     text = f"{bound} {unit}".strip()
     return text + " (stretch)" if row.get("stretch") else text
 
