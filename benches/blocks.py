@@ -21,7 +21,7 @@ LATCH_SETTLE = 1.2e-9
 MEASURE_CYCLES = 2
 # The lock point and the local gain are measured again on two levels 2.8 mV either side of the
 # sweep's estimate, settled six time constants and over eight cycles, because the sweep's 49 mV
-# step bends the gain by 2% and its short settling shifts the lock point by 0.5 mV.
+# step bends the gain by about 2% and its short settling shifts the lock point by up to 0.5 mV.
 REFINE_STEP = 0.004
 REFINE_SETTLE = 1.5 * LATCH_SETTLE
 REFINE_CYCLES = 8

@@ -392,7 +392,7 @@ Lock flag on a frequency-unlocked loop
    The lock monitor declared lock after 128 cycles within one count and then re-centred its
    difference, so any frequency error under 1.56% read as lock. In the logic bench the old RTL
    claimed lock 129 cycles after release with the ring 0.5% fast and 230 cycles after release with
-   it 1% slow. Lock now needs 512 cycles within one count from one starting point, with no
+   it 1% slow (logic bench runs on the work tree, RTL in Icarus). Lock now needs 512 cycles within one count from one starting point, with no
    re-centring, and the new cases at 0.5% and 1% either way never show lock over 2048 cycles.
 
 Model comparison fitted to the run it was judged against
@@ -400,7 +400,8 @@ Model comparison fitted to the run it was judged against
    to and took the delays from that run's last cycles, and the trajectory figure passed a linear
    loop at 0.77 of the gain with 12.3%. The model now takes the model bench's own block
    measurements, and a fitted loop-gain factor g counts in the agreement figure. Three things
-   turned up on the way.
+   turned up on the way, in runs of single benches at one corner (``signoff sim``) on the work tree
+   before commit d0c0faf, schematic and model, not in CI.
 
    The core deck ran 0.031% faster than the block deck at the same vctrl at tt (0.46 mV of lock
    point). Most of it is the step cap: the core runs at 2.5 ps and the block deck at 1.5 ps, and at
@@ -424,7 +425,9 @@ Model comparison fitted to the run it was judged against
    corner.
 
 A larger step at ff_cold
-   The lock bench at ff_cold runs at a 1.5 ps step and is the largest CPU share. The NaN stops at
+   The lock bench at ff_cold runs at a 1.5 ps step and is the largest CPU share. These runs were made
+   by hand with ngspice on the bench's closed-loop deck cut to about 8 reference cycles, and once as
+   the whole bench under ``signoff sim``, on the work tree before commit d0c0faf. The NaN stops at
    2.0 and 2.5 ps end with "timestep too small, trouble with node ref". A 1 TOhm shunt on every node
    (rshunt) carried a 50 ns run at 2.0 ps to its end, with every phase error equal to the run
    without it to 0.0001 ps, but the whole lock run at 2.0 ps still stopped at 16.2 ns, 30 ps after
@@ -437,5 +440,6 @@ Flow rerun from synthesis
    A flow run rebuilt every stage from synthesis when an RTL file's time stamp changed during its
    detailed routing, because the stock finish target checks its dependencies. The script now runs
    each stage after synthesis through the flow's do- targets. Detailed routing takes about 215 of
-   the flow's 320 CPU s and ends at 0 violations after four iterations.
+   the flow's 320 CPU s (``signoff sim`` runs of bench flow on the work tree) and ends at 0
+   violations after four iterations.
 

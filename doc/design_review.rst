@@ -268,8 +268,9 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - Lock needs the fb count within one of the reference count for 512 cycles from one starting point
        without re-centring (0.4%). The cold-start figure is the later of the flag and the time after
        which the model's phase error stays within 5 ps.
-     - Logic bench cases with the ring 0.5% and 1% off frequency from release, and railed, which must
-       never show lock; row lock_time with the phase condition (bench model prints both times).
+     - Logic bench cases with the ring 0.5% and 1% off frequency either way from release and the loop
+       held open, so the error persists as on a railed loop, which must never show lock over 2048
+       cycles; row lock_time with the phase condition (bench model prints both times).
      - Yes.
    * - M1
      - The power figure was taken over ten cycles that start 150 ps out of lock, and it left out the

@@ -136,7 +136,8 @@ That is within the 200-minute budget, and the largest bench at one corner, lock 
 924 s against 20 minutes. The same benches print very different CPU times from day to day, so each
 CI run first measures the simulator's speed (benches/speed.py, in build/speed.md). In this run a
 302-device inverter ring took 14.2 us a device a time step at a 1 ps step. The design notes record
-12.3 us on one day, and 19.7 us was measured on this machine on the same day as this run. On a day
+12.3 us on one day, and a run of benches/speed.py alone on this machine, a few hours before
+this CI run on the same day, measured 19.7 us. On a day
 1.5 times slower than this run the sum would reach about 204 minutes and lock at ff_cold about
 23 minutes, so the budget holds with little margin.
 
