@@ -2,7 +2,7 @@
 
 module pll_regs #(
   // reset value of K, which gives code 11 at a 12% ring span
-  parameter logic [7:0] TRIMK_RESET = 8'd165
+  parameter logic [7:0] TRIMK_RESET = 8'd152
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 import rnm
+from plan import TRIM_CONSTANT
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -206,7 +207,7 @@ def test_cold_start_locks_in_a_band_that_holds_the_target(tmp_path, params, rati
     assert low + 0.25 * (high - low) <= target <= high - 0.25 * (high - low)
     # code = round(K M / dcount) with dcount = 128 M s, s = (high - low) / target
     dcount = 128 * (ratio // 2) * (high - low) / target
-    expected = 169 * (ratio // 2) / dcount
+    expected = TRIM_CONSTANT * (ratio // 2) / dcount
     assert abs(result["trim"] - expected) <= 1
     assert 0.5e-6 < result["phase_time"] < result["flag_time"] < 10e-6
     assert result["lock_time"] == max(result["flag_time"], result["phase_time"])
