@@ -222,6 +222,18 @@ def nodeset_lines(point):
     return "\n".join(lines) + "\n"
 
 
+def pump_nodes(point):
+    """The pump's own node voltages of one raw point, without the preset switch and its driver.
+
+    Those seed a release deck from the event deck's sweep, which holds preset low.
+    """
+    nodes = {name: value for name, value in point.items()
+             if re.match(r"v\((n\.)?xcp\.", name) and "preset" not in name}
+    if not nodes:
+        raise MeasureError("no pump node voltages")
+    return nodes
+
+
 def cell_has_devices(netlist, cell):
     """True when the named subcircuit in a netlist holds a transistor or another instance."""
     match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", netlist, re.M | re.S | re.I)
@@ -267,13 +279,20 @@ def window_sweep(vdd):
     return f"dc vctrl {low:.6g} {low + (len(WINDOW) - 1 + 1e-3) * step:.6g} {step:.6g}"
 
 
-def simulate(deck, folder, name):
-    """Run a deck, once more with noopiter where its operating point fails."""
+def op_failed(folder, name):
+    log = pathlib.Path(folder) / f"{name}.log"
+    return log.is_file() and OP_FAILED in log.read_text()
+
+
+def simulate(deck, folder, name, seeds=None):
+    """Run a deck, again with noopiter and then with seeds where its operating point fails.
+
+    seeds is .nodeset text from a converged operating point of a neighbouring deck.
+    """
     try:
         return deck.run(folder, name)
     except SimulationError:
-        log = pathlib.Path(folder) / f"{name}.log"
-        if not log.is_file() or OP_FAILED not in log.read_text():
+        if not op_failed(folder, name):
             raise
 
     # At ss and -40 C some decks find no operating point by any method and end at NaN, yet
@@ -281,7 +300,16 @@ def simulate(deck, folder, name):
     if OPTIONS not in deck.lines:
         raise SimulationError(f"{name}: the deck has no options line to rerun it with")
     spice.progress(f"pfd_cp: {name} found no operating point, rerunning it with noopiter")
-    return deck.replace(".options", OPTIONS + " noopiter").run(folder, f"{name}_noopiter")
+    try:
+        return deck.replace(".options", OPTIONS + " noopiter").run(folder, f"{name}_noopiter")
+    except SimulationError:
+        if not seeds or not op_failed(folder, f"{name}_noopiter"):
+            raise
+
+    # At ss and -40 C the release deck at code 1 and the window top fails both ways, yet
+    # converges from the plain Newton start once the pump's nodes are seeded.
+    spice.progress(f"pfd_cp: {name} found no operating point with noopiter, rerunning it seeded")
+    return deck.replace(".options", OPTIONS + "\n" + seeds.rstrip("\n")).run(folder, f"{name}_seeded")
 
 
 # Pump currents and leakage
@@ -353,8 +381,8 @@ def pump_event(folder, vdd, code, fraction, offset, name, nodes):
     return charge, both
 
 
-def window_nodes(folder, vdd, code):
-    """.nodeset text for the pump event deck at each window point of one code.
+def window_points(folder, vdd, code):
+    """Operating points of the pump event deck at each window point of one code, for seeds.
 
     A lone operating point of this deck falls back to gmin stepping, which costs as much as
     the transient after it. A vctrl sweep over the window pays for that once, and the seeded
@@ -373,7 +401,7 @@ def window_nodes(folder, vdd, code):
     for point, fraction in zip(points, WINDOW):
         if abs(point.get("v(vctrl)", math.nan) - fraction * vdd) > 1e-6:
             raise MeasureError(f"{name}: a sweep point is not at vctrl {fraction} vdd")
-    return [nodeset_lines(point) for point in points]
+    return points
 
 
 def static_offset(folder, vdd, code, fraction, current, nodes, gain=1.0):
@@ -397,10 +425,14 @@ def static_offset(folder, vdd, code, fraction, current, nodes, gain=1.0):
     guess = -start / (current * gain)
     guess = math.copysign(max(abs(guess), SLOPE_CHARGE / current), guess)
 
+    # Judge the slope only where the offset should also move at least SLOPE_CHARGE, because
+    # near a small root at code 1 the charge noise of a few aC decides it. The first step
+    # always moves that much, so a pump with the wrong slope still fails there.
     def checked(offset):
         value = charge(offset)
         slope = (value - start) / offset
-        if abs(offset) > 0.5e-12 and not 0.5 * current < slope < 2 * current:
+        judged = abs(offset) > 0.5e-12 and abs(offset) * current >= SLOPE_CHARGE * (1 - 1e-6)
+        if judged and not 0.5 * current < slope < 2 * current:
             raise MeasureError(f"charge slope {slope * 1e6:.2f} uA at code {code} is not the "
                                f"pump current {current * 1e6:.2f} uA")
         return value
@@ -433,8 +465,11 @@ def ring_gain(folder, vdd, cscale):
 
 # Release from preset
 
-def release_run(folder, vdd, code, fraction):
+def release_run(folder, vdd, code, fraction, point):
     """vctrl after preset falls and pfd_en rises on one edge, with ref and fb aligned.
+
+    point is the event deck's operating point at the same code and vctrl, which seeds the
+    pump's nodes where the deck finds no operating point of its own.
 
     Returns the largest movement of vctrl over the next reference cycles, its net movement,
     and the ripple and supply power over the last of those cycles.
@@ -445,7 +480,7 @@ def release_run(folder, vdd, code, fraction):
     deck = set_lines(spice.Deck("pfd_cp_release"),
                      vset_taps(fraction, vdd) + "\n" + trim_sources(code, vdd))
     deck.replace("wrdata", f"wrdata {name}.dat v(vctrl) v(vc1) i(vsupply)")
-    simulate(deck, folder, name)
+    simulate(deck, folder, name, nodeset_lines(pump_nodes(point)))
     table = spice.read_table(folder / f"{name}.dat", stop)
     time = table["time"]
     kick = release_kick(time, table["v(vctrl)"], release, PERIOD, RELEASE_CYCLES)
@@ -529,13 +564,14 @@ def main():
     spice.progress(f"pfd_cp {corner}: static phase and reset pulse")
     offsets = {}
     pulses = {}
+    points = {}
     for code in STATIC_CODES:
         gain = 1.0
-        seeds = window_nodes(folder, vdd, code)
+        points[code] = window_points(folder, vdd, code)
         for index, fraction in enumerate(WINDOW):
             current = 0.5 * (currents["up"][(code, index)] + currents["down"][(code, index)])
             offsets[(code, index)], pulses[(code, index)], gain = static_offset(
-                folder, vdd, code, fraction, current, seeds[index], gain)
+                folder, vdd, code, fraction, current, nodeset_lines(points[code][index]), gain)
             spice.progress(f"static phase: code {code}, vctrl {fraction:.2f} vdd: "
                            f"{offsets[(code, index)] * 1e12:+.2f} ps")
     spice.report("reset_pulse_ps", pulses[(11, middle)] * 1e12)
@@ -546,7 +582,8 @@ def main():
     releases = {}
     for code in RELEASE_CODES:
         for fraction in RELEASE_ENDS:
-            result = release_run(folder, vdd, code, fraction)
+            result = release_run(folder, vdd, code, fraction,
+                                 points[code][WINDOW.index(fraction)])
             releases[(code, fraction)] = result
             spice.progress(f"release: code {code}, vset {fraction:.2f} vdd: largest movement "
                            f"{result['kick'] * 1e3:.3f} mV, net {result['drift'] * 1e3:+.3f} mV, "

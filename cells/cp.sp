@@ -46,7 +46,8 @@ Nupdump dump up upsrc vdd pmos_lvt nfin=8
 
 * DN source
 Ndnout vctrl dn dnsrc vss nmos_lvt nfin=8
-Ndndump dump dnb dnsrc vss nmos_lvt nfin=8
+* 11 fins against Nupdump's 8: evens the charge that the two dump switches leave on their source nodes as they open, which the output switches then pass to vctrl
+Ndndump dump dnb dnsrc vss nmos_lvt nfin=11
 Ndn1 dnsrc ndn dnx vss nmos_lvt nfin=48
 Ndn2 dnx ndn vss vss nmos_lvt nfin=48
 

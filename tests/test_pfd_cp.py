@@ -293,6 +293,59 @@ def test_line_root_stops_at_its_call_limit():
         pfd_cp.line_root(charge, 0.0, charge(0.0), 3e-12, 1e-15, limit=5)
 
 
+# Static offset
+
+def fake_events(monkeypatch, slope, root, noise=()):
+    """pump_event stand-in giving a straight charge line, plus noise on the calls in turn."""
+    offsets = []
+    extra = list(noise)
+
+    def event(folder, vdd, code, fraction, offset, name, nodes):
+        step = extra[len(offsets)] if len(offsets) < len(extra) else 0.0
+        offsets.append(offset)
+        return slope * (offset - root) + step, 40e-12
+
+    monkeypatch.setattr(pfd_cp, "pump_event", event)
+    return offsets
+
+
+def test_static_offset_of_a_large_error(monkeypatch):
+    offsets = fake_events(monkeypatch, 3.4e-6, -12.0e-12)
+    offset, both, gain = pfd_cp.static_offset(None, 0.7, 1, 0.5, 3.4e-6, "")
+    assert offset == pytest.approx(-12.0e-12, abs=1e-15)
+    assert both == pytest.approx(40e-12)
+    assert gain == pytest.approx(1.0, rel=1e-6)
+    assert offsets[0] == 0.0
+
+
+def test_static_offset_of_a_small_noisy_error_at_code_1(monkeypatch):
+    # 5 aC of noise at the call near -2 ps gives a slope of about 0.9 uA there
+    offsets = fake_events(monkeypatch, 3.4e-6, -2.0e-12, [0.0, 0.0, 5e-18])
+    offset, _, _ = pfd_cp.static_offset(None, 0.7, 1, 0.5, 3.4e-6, "")
+    assert offset == pytest.approx(-2.0e-12, abs=1.5e-12)
+    assert offsets[1] == pytest.approx(-20e-18 / 3.4e-6)
+    assert abs(offsets[2]) * 3.4e-6 < pfd_cp.SLOPE_CHARGE
+
+
+def test_static_offset_refuses_a_low_slope_at_a_large_error(monkeypatch):
+    fake_events(monkeypatch, 1.0e-6, -20.0e-12)
+    with pytest.raises(MeasureError, match="charge slope 1.00 uA"):
+        pfd_cp.static_offset(None, 0.7, 1, 0.5, 3.4e-6, "")
+
+
+def test_static_offset_refuses_a_high_slope_at_a_large_error(monkeypatch):
+    fake_events(monkeypatch, 80e-6, 12.0e-12)
+    with pytest.raises(MeasureError, match="charge slope 80.00 uA"):
+        pfd_cp.static_offset(None, 0.7, 11, 0.5, 36e-6, "")
+
+
+def test_static_offset_refuses_a_dead_pump_with_a_small_error(monkeypatch):
+    # the first step is always sized to move SLOPE_CHARGE, so it is judged
+    fake_events(monkeypatch, 0.0, 0.0, [2e-18, 2e-18])
+    with pytest.raises(MeasureError, match=r"charge slope -?0.00 uA"):
+        pfd_cp.static_offset(None, 0.7, 1, 0.5, 3.4e-6, "")
+
+
 # Operating point seed
 
 RAW = """Title: * pump event operating points
@@ -320,6 +373,18 @@ def test_raw_points_read_each_point():
     assert len(points) == 2
     assert points[0] == {"v(v-sweep)": 0.252, "v(xcp.ndn)": 0.21, "i(vsupply)": -2.5e-4}
     assert points[1]["v(xcp.ndn)"] == pytest.approx(0.23)
+
+
+def test_pump_nodes_keep_the_pump_without_its_preset_switch():
+    point = {"v(xcp.ndn)": 0.21, "v(n.xcp.ndn1#di)": 0.05, "v(xcp.presetb)": 0.7,
+             "v(n.xcp.npresetn#t)": 0.4, "v(vctrl)": 0.45, "v(xbias.sense)": 0.3,
+             "i(vsupply)": -2.5e-4}
+    assert pfd_cp.pump_nodes(point) == {"v(xcp.ndn)": 0.21, "v(n.xcp.ndn1#di)": 0.05}
+
+
+def test_pump_nodes_refuse_a_point_without_the_pump():
+    with pytest.raises(MeasureError):
+        pfd_cp.pump_nodes({"v(vctrl)": 0.45, "v(xbias.sense)": 0.3})
 
 
 def test_raw_points_refuse_a_short_file():
@@ -442,3 +507,39 @@ def test_simulate_fails_when_the_rerun_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, [failed, failed])
     with pytest.raises(pfd_cp.SimulationError):
         pfd_cp.simulate(small_deck(tmp_path), tmp_path, "case")
+
+
+def test_simulate_reruns_seeded_when_noopiter_fails_too(monkeypatch, tmp_path):
+    failed = "Error: The operating point could not be simulated successfully."
+    decks = fake_runs(monkeypatch, tmp_path, [failed, failed, "done"])
+    seeds = ".nodeset v(xcp.ndn)=0.21\n"
+    assert pfd_cp.simulate(small_deck(tmp_path), tmp_path, "case", seeds) == "done"
+    assert len(decks) == 3
+    assert seeds not in decks[1]
+    assert f"{pfd_cp.OPTIONS}\n{seeds}" in decks[2] and "noopiter" not in decks[2]
+
+
+def test_simulate_leaves_the_seeds_out_of_the_first_two_runs(monkeypatch, tmp_path):
+    failed = "Error: The operating point could not be simulated successfully."
+    decks = fake_runs(monkeypatch, tmp_path, ["done"])
+    assert pfd_cp.simulate(small_deck(tmp_path), tmp_path, "case", ".nodeset v(a)=0\n") == "done"
+    assert ".nodeset" not in decks[0]
+    decks = fake_runs(monkeypatch, tmp_path, [failed, "done"])
+    assert pfd_cp.simulate(small_deck(tmp_path), tmp_path, "case", ".nodeset v(a)=0\n") == "done"
+    assert ".nodeset" not in decks[1]
+
+
+def test_simulate_fails_when_the_seeded_rerun_fails(monkeypatch, tmp_path):
+    failed = "Error: The operating point could not be simulated successfully."
+    decks = fake_runs(monkeypatch, tmp_path, [failed, failed, failed])
+    with pytest.raises(pfd_cp.SimulationError):
+        pfd_cp.simulate(small_deck(tmp_path), tmp_path, "case", ".nodeset v(a)=0\n")
+    assert len(decks) == 3
+
+
+def test_simulate_seeds_no_rerun_after_another_failure(monkeypatch, tmp_path):
+    failed = "Error: The operating point could not be simulated successfully."
+    decks = fake_runs(monkeypatch, tmp_path, [failed, "Error: Timestep too small", "done"])
+    with pytest.raises(pfd_cp.SimulationError):
+        pfd_cp.simulate(small_deck(tmp_path), tmp_path, "case", ".nodeset v(a)=0\n")
+    assert len(decks) == 2

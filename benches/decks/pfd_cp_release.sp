@@ -1,6 +1,7 @@
 * PFD and charge pump: release from preset with ref and fb aligned
 .include corner.sp
-* The bench writes the vsel tap and the trim bits of each run.
+* The bench writes the vsel tap and the trim bits of each run, and the pump's .nodeset seeds
+* where a rerun needs them.
 
 * chgtol far below the default, because node charges here are near 1e-16 C
 .options method=trap chgtol=1e-17
