@@ -26,12 +26,16 @@ REFINE_STEP = 0.004
 REFINE_SETTLE = 1.5 * LATCH_SETTLE
 REFINE_CYCLES = 8
 STEPS_PER_CYCLE = 50
+# Supply pushing is read 10 mV either side of vdd. The ring moves 18 to 39 MHz there at tt,
+# over a hundred times the spread of repeated 8-cycle readings, and the pushing bends by only
+# about 10% across the 20 mV.
+PUSH_STEP = 0.010
 # ASAP7 decks can stop on a NaN at steps of 5 ps and more, and these ring runs did at 2 ps
 MAX_STEP = 1.5e-12
 LEVEL_EDGE = 10e-12
 FIT_CODES = (0, 127)
-# band 0 reaches 12.6 GHz at ff_cold, which sets the step of the fit runs
-FIT_FASTEST = 13e9
+# band 0 reaches 13.2 GHz at ff_cold, which sets the step of the fit runs
+FIT_FASTEST = 13.3e9
 BAND_MOVES = 2
 TRIM_BITS = 5
 CODE_LIMITS = (1, 31)
@@ -275,9 +279,22 @@ def filter_values(netlist, rscale, cscale):
 
 # Decks
 
-def band_sources(code, vdd):
+def band_sources(code, vdd, supply=None):
+    """Band bit sources, the set bits at vdd or, with a supply node given, tied to it."""
+    if supply is not None:
+        return "\n".join(f"vband{bit} band{bit} {supply if (code >> bit) & 1 else 0} 0"
+                         for bit in range(6, -1, -1))
     return "\n".join(f"vband{bit} band{bit} 0 {vdd if (code >> bit) & 1 else 0}"
                      for bit in range(6, -1, -1))
+
+
+def ring_on_supply(line, node):
+    """The ring instance line of model_ring with its supply pin on node."""
+    words = line.split()
+    if len(words) != 14 or words[0].lower() != "xring" or words[11].lower() != "vdd":
+        raise SimulationError(f"unexpected ring instance line: {line!r}")
+    words[11] = node
+    return " ".join(words)
 
 
 def trim_sources(code, vdd):
@@ -301,6 +318,18 @@ def set_lines(deck, text):
     return deck
 
 
+def held_points(values, starts, hold, stop):
+    """PWL points that hold each value from its start, stepping over LEVEL_EDGE, with the last
+    one held past stop."""
+    points = []
+    for index, value in enumerate(values):
+        begin = starts[index] + (LEVEL_EDGE if index else 0.0)
+        end = starts[index] + hold if index < len(values) - 1 else 2 * stop
+        points.append(f"{begin:.6g} {value:.6g}")
+        points.append(f"{end:.6g} {value:.6g}")
+    return " ".join(points)
+
+
 class Bench:
     """Decks of one corner."""
 
@@ -313,19 +342,34 @@ class Bench:
         self.runs = 0
 
     def transient(self, name, deck, stop, step, vectors, start=""):
-        """A transient run; one that stops on a NaN runs once more at half the step."""
+        """A transient run; one that stops on a NaN runs once more at half the step, and one
+        whose operating point fails runs once more with noopiter."""
         deck.replace("wrdata", f"wrdata {name}.dat {vectors}")
-        for trial in (step, 0.5 * step):
+        trials = [(step, False), (0.5 * step, False)]
+        while trials:
+            trial, skip_newton = trials.pop(0)
             deck.replace("tran", f"tran 1p {stop:.6g} 0 {trial:.4g}{start}")
+            if skip_newton:
+                options = next(line for line in deck.lines if line.lower().startswith(".options"))
+                deck.replace(".options", f"{options} noopiter")
             try:
                 deck.run(self.folder, name)
                 return spice.read_table(self.folder / f"{name}.dat", stop)
             except SimulationError:
                 log = self.folder / f"{name}.log"
-                if trial != step or "Timestep too small" not in (log.read_text() if log.is_file() else ""):
-                    raise
-                spice.progress(f"model: {name} stopped on a NaN at {trial * 1e12:.3g} ps, "
-                               "halving the step")
+                text = log.read_text() if log.is_file() else ""
+                if trial == step and not skip_newton and "Timestep too small" in text:
+                    spice.progress(f"model: {name} stopped on a NaN at {trial * 1e12:.3g} ps, "
+                                   "halving the step")
+                    continue
+                # At ss and -40 C the PFD deck with the pump converges only when noopiter skips
+                # the plain Newton start, as the pump's own decks do.
+                if not skip_newton and OP_FAILED in text and not start:
+                    spice.progress(f"model: {name} found no operating point, rerunning it with "
+                                   "noopiter")
+                    trials = [(trial, True)]
+                    continue
+                raise
         raise SimulationError(f"{name}: no step served")
 
     def operating(self, deck, name):
@@ -344,9 +388,16 @@ class Bench:
 
     # Ring with its direct loads
 
-    def ring(self, code, levels, guess, fastest=None, cycles=MEASURE_CYCLES, settle=LATCH_SETTLE):
+    def ring(self, code, levels, guess, fastest=None, cycles=MEASURE_CYCLES, settle=LATCH_SETTLE,
+             supplies=None):
         """Ring frequency at each control level, settled after every step, with the delay from
-        a ring edge to the half-rate edge and that edge's rise time."""
+        a ring edge to the half-rate edge and that edge's rise time.
+
+        With supplies given (V, one for each level), the ring alone runs from them, stepped
+        with vctrl, while vctrl stays at its level's share of the corner's vdd.
+        """
+        if supplies is not None and len(supplies) != len(levels):
+            raise MeasureError(f"{len(supplies)} ring supplies for {len(levels)} levels")
         for stretch in (1.0, 2.0):
             self.runs += 1
             name = f"ring{self.runs:02d}_band{code:03d}"
@@ -356,14 +407,16 @@ class Bench:
             hold = 1e-12 * math.ceil(1e12 * (settle + stretch * (cycles + 1) / (0.9 * guess)))
             starts = [index * hold for index in range(len(levels))]
             stop = len(levels) * hold
-            points = []
-            for index, level in enumerate(levels):
-                begin = starts[index] + (LEVEL_EDGE if index else 0.0)
-                end = starts[index] + hold if index < len(levels) - 1 else 2 * stop
-                points.append(f"{begin:.6g} {level * self.vdd:.6g}")
-                points.append(f"{end:.6g} {level * self.vdd:.6g}")
-            deck = set_lines(spice.Deck("model_ring"), f"vctrl vctrl 0 pwl({' '.join(points)})\n"
-                             + band_sources(code, self.vdd))
+            points = held_points([level * self.vdd for level in levels], starts, hold, stop)
+            # Tie the set band bits to the ring's own supply where it moves, because the
+            # calibration logic that drives them runs from the chip's supply and moves with it.
+            bits = band_sources(code, self.vdd, None if supplies is None else "vring")
+            deck = set_lines(spice.Deck("model_ring"), f"vctrl vctrl 0 pwl({points})\n" + bits)
+            if supplies is not None:
+                line = next(line for line in deck.lines if line.split()[:1] == ["xring"])
+                supply = held_points(supplies, starts, hold, stop)
+                deck.replace("xring", ring_on_supply(line, "vring")
+                             + f"\nvring vring 0 pwl({supply})")
             deck.replace(".ic", f".ic v(outp)=0 v(outn)={self.vdd:.6g}")
             step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * (fastest or 1.15 * guess)))
             table = self.transient(name, deck, stop, step, "v(outp) v(half)")
@@ -550,6 +603,37 @@ def refine_lock_point(bench, record, target):
         raise MeasureError(f"band {record['band']}: the ring's frequency does not rise with vctrl "
                            "about the lock point")
     return levels[0] + (target - f_low) / slope, slope / bench.vdd
+
+
+def supply_pushing(frequencies, step):
+    """Pushing from the ring's frequencies at vdd + step, vdd and vdd - step, in that order.
+
+    Returns the pushing (Hz/V, and MHz/V) from the two outer runs, and the frequency change
+    for each step on its own.
+    """
+    values = np.asarray(frequencies, dtype=float)
+    if values.shape != (3,):
+        raise MeasureError(f"{values.size} ring frequencies, three needed for the pushing")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("a ring frequency of the pushing runs is not a positive number")
+    if not step > 0:
+        raise MeasureError(f"supply step {step!r} V is not positive")
+    high, middle, low = (float(value) for value in values)
+    pushing = (high - low) / (2 * step)
+    return {"pushing": pushing, "pushing_mhz": pushing / 1e6, "f0": middle,
+            "up": high - middle, "down": low - middle}
+
+
+def measure_pushing(bench, band, level, guess, step=PUSH_STEP):
+    """Supply pushing of the ring at one band and vctrl level (a share of the corner's vdd).
+
+    vctrl stays at the same voltage while the ring's supply steps from vdd + step to vdd and
+    then vdd - step, with the settling, cycles and step of the refined lock-point runs.
+    """
+    supplies = (bench.vdd + step, bench.vdd, bench.vdd - step)
+    run = bench.ring(band, (level,) * 3, guess, cycles=REFINE_CYCLES, settle=REFINE_SETTLE,
+                     supplies=supplies)
+    return supply_pushing(run["frequencies"], step)
 
 
 def nominal_code(record):

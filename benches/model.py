@@ -12,7 +12,8 @@ import sys
 import measure
 import rnm
 import spice
-from blocks import Bench, filter_values, measure_blocks, trim_cases, window_count
+from blocks import (PUSH_STEP, Bench, filter_values, measure_blocks, measure_pushing,
+                    trim_cases, window_count)
 from measure import MeasureError
 from plan import FREF, RATIOS, TRIM_CONSTANT
 from rnm import ModelError
@@ -38,6 +39,9 @@ PATH_GATES = 16
 BUFFER_GATES = 3
 STACK = 1.27
 BANDWIDTH_LIMITS = (8e6, 15e6)
+# supply noise of the supply jitter estimate, white up to its band's top
+SUPPLY_NOISE = 1e-3
+SUPPLY_BAND = 125e6
 
 
 # Loop
@@ -174,6 +178,12 @@ def main():
     spice.progress(f"model {corner}: noise budget, an estimate from simulated sensitivities "
                    "and device noise")
     noise_budget(bench, records, nominal, filter_parts, blocks["values"]["pfd_reset"], corner)
+
+    # estimate the jitter of supply noise through the ring's pushing, every N
+    spice.progress(f"model {corner}: supply pushing, and the jitter that {SUPPLY_NOISE * 1e3:g} mV "
+                   f"rms of white supply noise to {SUPPLY_BAND / 1e6:g} MHz adds, an estimate "
+                   "kept apart from jitter_ps")
+    supply_budget(bench, records, nominal, filter_parts)
     spice.report("cpu_s", spice.cpu_seconds())
 
 
@@ -186,6 +196,43 @@ def corner_temperature():
     if len(found) != 1:
         raise MeasureError(f"{header}: {len(found)} .temp lines, one needed")
     return float(found[0]) + 273.15
+
+
+def noise_loop(case, record, filter_parts):
+    """open_loop()'s arguments for the noise of one N at its nominal trim case."""
+    return dict(icp=case["icp"], kvco=record["kvco"], ratio=record["ratio"],
+                r=filter_parts["r1"], c1=filter_parts["c1"], c2=filter_parts["c2"],
+                delay=0.5 / FREF)
+
+
+def supply_jitter(frequency, pushing, parts, density):
+    """rms jitter at the output from a supply noise density through the ring's pushing."""
+    open_gain = loop.open_loop(frequency, **parts)
+    phase = noise.supply_phase(frequency, density, pushing, open_gain)
+    return noise.jitter(frequency, phase, parts["ratio"] * FREF)
+
+
+def supply_budget(bench, records, nominal, filter_parts):
+    """Pushing at each N's band and lock point, and the worst jitter that the stated supply
+    noise adds through it."""
+    density = noise.white_density(SUPPLY_NOISE, SUPPLY_BAND)
+    results = []
+    for record in records:
+        case = next(case for case in nominal if case["ratio"] == record["ratio"])
+        pushing = measure_pushing(bench, record["band"], record["level"], record["ratio"] * FREF)
+        value = supply_jitter(noise.FREQUENCY, pushing["pushing"],
+                              noise_loop(case, record, filter_parts), density)
+        results.append({"ratio": record["ratio"], "jitter": value, **pushing})
+        spice.progress(f"  N {record['ratio']:2d}  pushing {pushing['pushing_mhz']:+.1f} MHz/V "
+                       f"(+{PUSH_STEP * 1e3:g} mV {pushing['up'] / 1e6:+.2f} MHz, "
+                       f"-{PUSH_STEP * 1e3:g} mV {pushing['down'] / 1e6:+.2f} MHz), "
+                       f"Kvco {record['kvco'] / 1e6:.1f} MHz/V, "
+                       f"supply jitter {value * 1e12:.3f} ps (estimate)")
+
+    # report the worst N
+    worst_case = worst(results, "jitter", highest=True)
+    spice.progress(f"model: most supply jitter at N {worst_case['ratio']}")
+    spice.report("supply_jitter_ps", worst_case["jitter"] * 1e12)
 
 
 def noise_budget(bench, records, nominal, filter_parts, pfd_reset, corner):
@@ -201,9 +248,7 @@ def noise_budget(bench, records, nominal, filter_parts, pfd_reset, corner):
         spice.progress(f"  N {record['ratio']:2d}  ring noise in {ring['cpu_s']:.0f} CPU s")
         pump = pump_noise.pump_noise(bench, case["code"], record["level"], frequency)
         pump["duty"] = duty
-        parts = dict(icp=case["icp"], kvco=record["kvco"], ratio=record["ratio"],
-                     r=filter_parts["r1"], c1=filter_parts["c1"], c2=filter_parts["c2"],
-                     delay=0.5 / FREF)
+        parts = noise_loop(case, record, filter_parts)
         gate = noise.gate_sigma(GATE_LOAD, GATE_EDGE, bench.vdd, temperature)
         result = noise.budget(frequency, parts, ring, pump,
                               divider={"sigma": gate * math.sqrt(PATH_GATES)},

@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+import blocks
 import measure
 import spice
 
@@ -293,6 +294,17 @@ def chain_failures(ring_edges, fb_edges, half_edges, gate, reading, ratio, perio
     return int(failures)
 
 
+def pushing_extremes(results):
+    """The results of the largest and the least pushing magnitude."""
+    if not results:
+        raise measure.MeasureError("no pushing results to pick from")
+    for result in results:
+        measure.finite(pushing=result["pushing"])
+    strongest = max(results, key=lambda result: abs(result["pushing"]))
+    weakest = min(results, key=lambda result: abs(result["pushing"]))
+    return strongest, weakest
+
+
 def operating_current(log):
     """vctrl's current from an operating-point log."""
     return spice.read_figures(log, ["i(vctrl)"])["i(vctrl)"]
@@ -539,6 +551,27 @@ def run_sweep(ring, probes, short_ok):
     return table, power
 
 
+def run_pushing(folder):
+    """Supply pushing at the band and lock point that the model bench finds for each N."""
+    bench = blocks.Bench(spice.prepare(folder / "pushing"))
+    records, _ = blocks.measure_bands(bench)
+    results = []
+    for record in sorted(records, key=lambda record: record["ratio"]):
+        pushing = blocks.measure_pushing(bench, record["band"], record["level"],
+                                         record["ratio"] * FREF)
+        result = {"ratio": record["ratio"], "band": record["band"], "kvco": record["kvco"],
+                  **pushing}
+        results.append(result)
+        step = blocks.PUSH_STEP * 1e3
+        spice.progress(f"  N {record['ratio']:2d}: band {record['band']:3d}, vctrl "
+                       f"{record['level'] * bench.vdd * 1e3:.1f} mV, pushing "
+                       f"{pushing['pushing_mhz']:+.1f} MHz/V (+{step:g} mV "
+                       f"{pushing['up'] / 1e6:+.2f} MHz, -{step:g} mV "
+                       f"{pushing['down'] / 1e6:+.2f} MHz), Kvco {record['kvco'] / 1e6:.1f} "
+                       f"MHz/V, pushing/Kvco {pushing['pushing'] / record['kvco']:+.3f}")
+    return results
+
+
 def main():
     folder = spice.workdir()
     ring = Ring(folder)
@@ -586,6 +619,12 @@ def main():
         frequency = table[code, WINDOW.index(level)]
         miscount += ring.chain(code, level, ratio, frequency, counter, periods)
 
+    # supply pushing at each N's lock point
+    spice.progress("ring: supply pushing at each N's band and lock point, vctrl held")
+    strongest, weakest = pushing_extremes(run_pushing(folder))
+    spice.progress(f"ring: most pushing at N {strongest['ratio']}, "
+                   f"{strongest['pushing_mhz']:+.1f} MHz/V")
+
     figures = {
         "overlap_min_pct": 100 * overlap, "n_inset_min_pct": 100 * inset,
         "span_min_pct": 100 * spans.min(), "span_max_pct": 100 * spans.max(),
@@ -593,6 +632,9 @@ def main():
         "f_band0_top_ghz": table[0, 1] / 1e9, "f_band127_bottom_ghz": table[127, 0] / 1e9,
         "power_mw": 1e3 * power[nearest], "leakage_na": 1e9 * leakage,
         "tau_top_ps": 1e12 * tau_top, "tau_bottom_ps": 1e12 * tau_bottom,
+        "pushing_max_mhz_per_v": abs(strongest["pushing_mhz"]),
+        "pushing_min_mhz_per_v": abs(weakest["pushing_mhz"]),
+        "pushing_ratio": abs(strongest["pushing"] / strongest["kvco"]),
     }
     measure.finite(**figures)
     for name, value in figures.items():

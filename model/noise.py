@@ -133,6 +133,21 @@ def vctrl_phase(frequency, voltage_noise, kvco, open_gain):
     return voltage_noise * (kvco / frequency) ** 2 * error_transfer(open_gain)
 
 
+def supply_phase(frequency, supply_noise, pushing, open_gain):
+    """Output phase noise from a voltage noise on the ring's supply, which enters at the
+    oscillator as vctrl's does, S_theta = S_vdd (Kvdd/f)^2 |1/(1 + L)|^2, with the pushing
+    Kvdd in Hz/V."""
+    frequency = np.asarray(frequency, dtype=float)
+    return supply_noise * (pushing / frequency) ** 2 * error_transfer(open_gain)
+
+
+def white_density(rms, bandwidth):
+    """One-sided density, V^2/Hz, of a white noise of rms volts spread from 0 to bandwidth."""
+    if not (rms >= 0 and bandwidth > 0):
+        raise NoiseError(f"white noise of {rms!r} V rms over {bandwidth!r} Hz")
+    return rms ** 2 / bandwidth
+
+
 def timing_phase(sigma, rate, carrier, transfer):
     """Output phase noise from white timing noise of sigma (s rms) on edges at rate (Hz),
     a one-sided density 2 sigma^2/rate in s^2/Hz, scaled to radians of the carrier and

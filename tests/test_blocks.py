@@ -223,6 +223,67 @@ def test_set_lines_write_plain_levels_over_the_deck():
         blocks.set_lines(spice.Deck("model_pfd"), "vband0 band0 0 0.7")
 
 
+def test_ring_on_supply_moves_only_the_supply_pin():
+    line = next(line for line in spice.Deck("model_ring").lines if line.startswith("xring"))
+    moved = blocks.ring_on_supply(line, "vring")
+    assert moved.split()[11] == "vring" and moved.split()[12] == "0"
+    assert moved.replace(" vring ", " vdd ") == " ".join(line.split())
+    with pytest.raises(SimulationError):
+        blocks.ring_on_supply(line.replace(" vdd ", " vdd2 "), "vring")
+    with pytest.raises(SimulationError):
+        blocks.ring_on_supply("xring vctrl outp outn vdd 0 ring_vco", "vring")
+
+
+def test_band_sources_tie_the_set_bits_to_a_supply_node():
+    lines = blocks.band_sources(5, 0.7, "vring").splitlines()
+    assert lines[0] == "vband6 band6 0 0"
+    assert lines[-1] == "vband0 band0 vring 0" and lines[-3] == "vband2 band2 vring 0"
+    assert lines[-2] == "vband1 band1 0 0"
+    assert blocks.band_sources(5, 0.7).splitlines()[-1] == "vband0 band0 0 0.7"
+
+
+class Written(Exception):
+    """Stops a ring run once its deck is written."""
+
+
+def written_ring_deck(tmp_path, supplies):
+    """The deck that Bench.ring writes for band 5 at 0.49 vdd, three segments."""
+    bench = object.__new__(blocks.Bench)
+    bench.folder, bench.vdd, bench.runs = tmp_path, 0.7, 0
+    decks = []
+
+    def transient(name, deck, stop, step, vectors, start=""):
+        decks.append(deck.text())
+        raise Written
+
+    bench.transient = transient
+    with pytest.raises(Written):
+        bench.ring(5, (0.49,) * 3, 5e9, cycles=blocks.REFINE_CYCLES,
+                   settle=blocks.REFINE_SETTLE, supplies=supplies)
+    return decks[0].splitlines()
+
+
+def test_ring_on_its_own_supply_holds_vctrl_in_volts(tmp_path):
+    lines = written_ring_deck(tmp_path, (0.71, 0.70, 0.69))
+    vctrl = next(line for line in lines if line.startswith("vctrl "))
+    assert set(vctrl.split("(")[1].rstrip(")").split()[1::2]) == {"0.343"}
+    supply = next(line for line in lines if line.startswith("vring "))
+    assert supply.split("(")[1].rstrip(")").split()[1::2] == ["0.71", "0.71", "0.7", "0.7",
+                                                             "0.69", "0.69"]
+    assert "vdd vdd 0 {vdd}" in lines
+    assert "vband0 band0 vring 0" in lines and "vband2 band2 vring 0" in lines
+    assert next(line for line in lines if line.startswith("xring")).split()[11] == "vring"
+    with pytest.raises(MeasureError):
+        written_ring_deck(tmp_path, (0.71, 0.69))
+
+
+def test_ring_without_supplies_keeps_the_deck_supply(tmp_path):
+    lines = written_ring_deck(tmp_path, None)
+    assert not any(line.startswith("vring") for line in lines)
+    assert next(line for line in lines if line.startswith("xring")).split()[11] == "vdd"
+    assert "vband0 band0 0 0.7" in lines
+
+
 def test_every_model_deck_runs_by_hand():
     for name in ("ring", "divider", "pump", "vset", "bias", "pfd"):
         lines = (spice.DECKS / f"model_{name}.sp").read_text().splitlines()
@@ -371,3 +432,109 @@ def test_refined_lock_point_refuses_a_falling_ring(tmp_path):
     bench.ring = lambda code, levels, guess, **keys: {"frequencies": np.array([5.1e9, 5.0e9])}
     with pytest.raises(MeasureError):
         blocks.refine_lock_point(bench, {"band": 18, "level": 0.5}, 5e9)
+
+
+# supply pushing
+
+def test_supply_pushing_known_answer_and_sign():
+    result = blocks.supply_pushing([5.04e9, 5.0e9, 4.97e9], 0.01)
+    assert result["pushing"] == pytest.approx(3.5e9)
+    assert result["pushing_mhz"] == pytest.approx(3500)
+    assert result["up"] == pytest.approx(40e6) and result["down"] == pytest.approx(-30e6)
+    assert result["f0"] == pytest.approx(5.0e9)
+    # a ring that slows with its supply pushes the other way
+    falling = blocks.supply_pushing([4.97e9, 5.0e9, 5.04e9], 0.01)
+    assert falling["pushing"] == pytest.approx(-3.5e9)
+    assert falling["up"] == pytest.approx(-30e6) and falling["down"] == pytest.approx(40e6)
+    # the same change over twice the step is half the pushing
+    assert blocks.supply_pushing([5.04e9, 5.0e9, 4.97e9], 0.02)["pushing"] == pytest.approx(1.75e9)
+
+
+@pytest.mark.parametrize("frequencies, step", [
+    ([5.04e9, 4.97e9], 0.01), ([5.04e9, float("nan"), 4.97e9], 0.01),
+    ([5.04e9, 0.0, 4.97e9], 0.01), ([5.04e9, 5.0e9, 4.97e9], 0.0),
+    ([5.04e9, 5.0e9, 4.97e9], -0.01)])
+def test_supply_pushing_refuses_garbled_runs(frequencies, step):
+    with pytest.raises(MeasureError):
+        blocks.supply_pushing(frequencies, step)
+
+
+class SupplyBench:
+    """A ring whose frequency rises 3 GHz/V with its supply and bends, in place of ngspice."""
+
+    def __init__(self):
+        self.vdd = 0.7
+        self.calls = []
+
+    def ring(self, code, levels, guess, fastest=None, cycles=blocks.MEASURE_CYCLES,
+             settle=blocks.LATCH_SETTLE, supplies=None):
+        self.calls.append({"code": code, "levels": levels, "cycles": cycles, "settle": settle,
+                           "supplies": supplies})
+        moves = np.array(supplies) - self.vdd
+        return {"frequencies": 5e9 + 3e9 * moves - 2e10 * moves ** 2}
+
+
+def test_measure_pushing_holds_vctrl_and_steps_the_ring_supply():
+    bench = SupplyBench()
+    result = blocks.measure_pushing(bench, 18, 0.49, 5e9)
+    assert result["pushing"] == pytest.approx(3e9)
+    assert result["up"] == pytest.approx(28e6) and result["down"] == pytest.approx(-32e6)
+    call = bench.calls[0]
+    assert call["code"] == 18 and call["levels"] == (0.49, 0.49, 0.49)
+    assert call["supplies"] == pytest.approx((0.71, 0.70, 0.69))
+    assert call["cycles"] == blocks.REFINE_CYCLES and call["settle"] == blocks.REFINE_SETTLE
+
+
+def test_measure_pushing_fails_on_a_failed_ring_run():
+    bench = SupplyBench()
+
+    def failed(*args, **keys):
+        raise MeasureError("band 18: too few ring edges after settling")
+
+    bench.ring = failed
+    with pytest.raises(MeasureError):
+        blocks.measure_pushing(bench, 18, 0.49, 5e9)
+    bench.ring = lambda *args, **keys: {"frequencies": np.array([5.03e9, 4.97e9])}
+    with pytest.raises(MeasureError):
+        blocks.measure_pushing(bench, 18, 0.49, 5e9)
+
+
+class OperatingPointDeck:
+    """Deck stand-in whose first run finds no operating point."""
+
+    def __init__(self, folder, failures):
+        self.folder = folder
+        self.failures = failures
+        self.lines = [".options method=trap vntol=1e-8", "tran 1p 1n 0 1p", "wrdata x.dat v(a)"]
+        self.texts = []
+
+    def replace(self, key, text):
+        index = next(i for i, line in enumerate(self.lines) if line.split()[0].lower() == key.lower())
+        self.lines[index] = text
+
+    def run(self, folder, name):
+        self.texts.append("\n".join(self.lines))
+        if len(self.texts) <= self.failures:
+            (folder / f"{name}.log").write_text(f"Error: {blocks.OP_FAILED}\n")
+            raise blocks.SimulationError("no operating point")
+        return ""
+
+
+def test_transient_reruns_a_failed_operating_point_with_noopiter(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks.spice, "read_table", lambda path, stop: {"time": [0.0]})
+    bench = object.__new__(blocks.Bench)
+    bench.folder = tmp_path
+    deck = OperatingPointDeck(tmp_path, failures=1)
+    assert bench.transient("pfd", deck, 1e-9, 1e-12, "v(a)") == {"time": [0.0]}
+    assert "noopiter" not in deck.texts[0]
+    assert ".options method=trap vntol=1e-8 noopiter" in deck.texts[1]
+
+
+def test_transient_fails_when_noopiter_fails_too(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks.spice, "read_table", lambda path, stop: {"time": [0.0]})
+    bench = object.__new__(blocks.Bench)
+    bench.folder = tmp_path
+    deck = OperatingPointDeck(tmp_path, failures=2)
+    with pytest.raises(blocks.SimulationError):
+        bench.transient("pfd", deck, 1e-9, 1e-12, "v(a)")
+    assert len(deck.texts) == 2

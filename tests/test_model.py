@@ -1,9 +1,11 @@
 import math
 
+import numpy as np
 import pytest
 
 import loop
 import model
+import noise
 from measure import MeasureError
 
 
@@ -64,3 +66,27 @@ def test_centre_constant_centres_the_bandwidth():
     # a pump twice as strong a code halves the constant
     stronger = dict(record, lsb=6.6e-6, currents={"11": [72.6e-6, 72.6e-6]})
     assert model.centre_constant([stronger], 60, 120)[0] == pytest.approx(constant / 2, rel=0.1)
+
+
+# supply noise
+
+def test_supply_jitter_of_an_open_loop_is_the_integral_of_kvdd_over_f():
+    # a pump of 1 fA leaves the ring free, so S_theta = S_v (Kvdd/f)^2 over the whole band
+    parts = {"icp": 1e-15, "kvco": 3e9, "ratio": 20, "r": 8e3, "c1": 15e-12, "c2": 0.5e-12,
+             "delay": 2e-9}
+    density = noise.white_density(1e-3, 125e6)
+    expected = math.sqrt(density * 3.6e9 ** 2 * (1 / 10e3 - 1 / 125e6)) / (2 * math.pi * 5e9)
+    value = model.supply_jitter(noise.FREQUENCY, 3.6e9, parts, density)
+    assert value == pytest.approx(expected, rel=1e-3)
+    assert model.supply_jitter(noise.FREQUENCY, -3.6e9, parts, density) == pytest.approx(value)
+    assert model.supply_jitter(noise.FREQUENCY, 7.2e9, parts, density) == pytest.approx(2 * value)
+
+
+def test_the_loop_takes_most_supply_noise_out_below_its_bandwidth():
+    parts = {"icp": 36e-6, "kvco": 3e9, "ratio": 20, "r": 8e3, "c1": 15e-12, "c2": 0.5e-12,
+             "delay": 2e-9}
+    density = noise.white_density(1e-3, 125e6)
+    closed = model.supply_jitter(noise.FREQUENCY, 3.6e9, parts, density)
+    free = model.supply_jitter(noise.FREQUENCY, 3.6e9, dict(parts, icp=1e-15), density)
+    assert closed < 0.1 * free
+    assert np.isfinite(closed) and closed > 0

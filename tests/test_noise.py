@@ -121,6 +121,26 @@ def test_the_loop_removes_ring_noise_inside_its_bandwidth():
     assert shaped[-1] == pytest.approx(1, abs=0.05)
 
 
+def test_supply_phase_against_a_hand_value():
+    # 8e-15 V^2/Hz through 3 GHz/V is 7.2e-8 rad^2/Hz at 1 MHz, and |1/(2 + j)|^2 leaves a fifth
+    open_gain = np.array([1 + 1j])
+    value = noise.supply_phase(np.array([1e6]), 8e-15, 3e9, open_gain)
+    assert value[0] == pytest.approx(1.44e-8, rel=1e-9)
+    assert noise.supply_phase(np.array([1e6]), 8e-15, -3e9, open_gain)[0] == pytest.approx(
+        value[0], rel=1e-9)
+    assert noise.supply_phase(np.array([2e6]), 8e-15, 3e9, open_gain)[0] == pytest.approx(
+        value[0] / 4, rel=1e-9)
+
+
+def test_white_density_spreads_the_rms_over_the_band():
+    assert noise.white_density(1e-3, 125e6) == pytest.approx(8e-15, rel=1e-12)
+    assert noise.white_density(2e-3, 125e6) == pytest.approx(32e-15, rel=1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.white_density(1e-3, 0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.white_density(float("nan"), 125e6)
+
+
 def test_buffer_noise_in_the_band_is_its_share_of_the_carrier():
     carrier = 5e9
     sigma = 0.2e-12

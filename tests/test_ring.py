@@ -277,3 +277,50 @@ def test_window_value_takes_the_last_reading_at_a_level():
     assert ring.window_value(probe, "taus", 0.64) == 2.0
     with pytest.raises(measure.MeasureError):
         ring.window_value(probe, "taus", 0.50)
+
+
+def test_pushing_extremes_keep_the_sign_in_both_orders():
+    results = [{"ratio": 10, "pushing": 1.9e9}, {"ratio": 20, "pushing": -3.6e9},
+               {"ratio": 14, "pushing": 2.4e9}, {"ratio": 12, "pushing": -1.2e9}]
+    for order in (results, results[::-1]):
+        strongest, weakest = ring.pushing_extremes(order)
+        assert strongest["ratio"] == 20 and strongest["pushing"] == -3.6e9
+        assert weakest["ratio"] == 12 and weakest["pushing"] == -1.2e9
+    with pytest.raises(measure.MeasureError):
+        ring.pushing_extremes([])
+    with pytest.raises(measure.MeasureError):
+        ring.pushing_extremes(results + [{"ratio": 16, "pushing": float("nan")}])
+
+
+class PushingBench:
+    """Band records with known gains, and a ring run that fails at N = 14."""
+
+    def __init__(self, folder):
+        self.vdd = 0.7
+
+    def ring(self, code, levels, guess, supplies=None, **keys):
+        if code == 37:
+            raise measure.MeasureError(f"band {code}: too few ring edges after settling")
+        moves = np.array(supplies) - self.vdd
+        return {"frequencies": guess * (1 + 0.8 * moves)}
+
+
+def pushing_records(bench):
+    return [{"ratio": ratio, "band": band, "level": 0.48, "kvco": 0.6 * ratio * ring.FREF}
+            for ratio, band in ((20, 18), (14, 37), (10, 62))], {}
+
+
+def test_run_pushing_gives_each_ratio_and_fails_on_a_failed_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring.blocks, "Bench", PushingBench)
+    monkeypatch.setattr(ring.blocks, "measure_bands", pushing_records)
+    with pytest.raises(measure.MeasureError):
+        ring.run_pushing(tmp_path)
+
+    # 0.8 of the carrier a volt against a gain of 0.6 of it
+    monkeypatch.setattr(PushingBench, "ring", lambda self, code, levels, guess, supplies=None,
+                        **keys: {"frequencies": guess * (1 + 0.8 * (np.array(supplies) - 0.7))})
+    results = ring.run_pushing(tmp_path)
+    assert [result["ratio"] for result in results] == [10, 14, 20]
+    for result in results:
+        assert result["pushing"] == pytest.approx(0.8 * result["ratio"] * ring.FREF)
+        assert result["pushing"] / result["kvco"] == pytest.approx(0.8 / 0.6)
