@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/pll.toml
 
-.PHONY: check unit signoff lock logic model bench deck crossings presets speed wire-double plots margins flow layout clean
+.PHONY: check unit signoff lock logic model bench deck crossings presets sensitivity speed wire-double plots margins flow layout clean
 
 # unit tests, the whole sign-off and the open list; what CI runs
 check:
@@ -60,6 +60,20 @@ crossings:
 PRESETS = lock_preset_1mv lock_preset_3mv cycles_preset_1mv cycles_preset_3mv
 presets:
 	$(SIGNOFF) sim signoff/presets.toml $(PRESETS) --corner tt -j 4 --out build/presets
+
+# the divide-by-2's input sensitivity at three corners in parallel, outside CI, and its plot
+sensitivity:
+	@mkdir -p build/sensitivity
+	@pids=""; for corner in tt ss_hot ff_cold; do \
+	    echo "sensitivity: $$corner into build/sensitivity/$$corner"; \
+	    $(SIGNOFF) sim signoff/characterise.toml div2_sensitivity --corner $$corner \
+	        --out build/sensitivity/$$corner > build/sensitivity/$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	if [ $$status -ne 0 ]; then echo "sensitivity: a corner failed, see build/sensitivity/*.log"; fi; \
+	exit $$status
+	$(PYTHON) doc/sensitivity.py build/sensitivity/tt build/sensitivity/ss_hot build/sensitivity/ff_cold
 
 # simulator speed on inverter rings
 speed:
