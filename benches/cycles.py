@@ -132,14 +132,18 @@ def main():
     preset = loop.find_preset(measured, args.preset_offset)
 
     # ten cycles from lock with a phase error
-    vectors = "v(ref) v(fb) v(xcore.outp) v(xcore.vctrl) v(xcore.vc1)"
+    vectors = "v(ref) v(fb) v(xcore.outp) v(xcore.vctrl) v(xcore.vc1) i(vdd)"
     table, ref_start = lock.run_closed_loop(loop, preset, error, CYCLES, vectors, "cycles")
     time = table[next(iter(table))]
     half = loop.vdd / 2
     ref_edges = measure.crossings(time, table["v(ref)"], half, "rise")
     ref_edges = ref_edges[ref_edges > ref_start - 0.1 * TREF]
-    if ref_edges.size < CYCLES:
-        raise measure.MeasureError(f"{ref_edges.size} reference edges, {CYCLES} expected")
+    if ref_edges.size < CYCLES + 1:
+        raise measure.MeasureError(f"{ref_edges.size} reference edges, {CYCLES + 1} expected")
+
+    # Take the supply power over the same ten cycles at every corner, for the jitter-power figure
+    # of merit; the power row's figure comes from the run in lock below.
+    check_power = supply_power(time, table["i(vdd)"], loop.vdd, ref_edges[0], ref_edges[CYCLES])
     ref_edges = ref_edges[:CYCLES]
     fb_edges = measure.crossings(time, table["v(fb)"], half, "rise")
     fb_edges = fb_edges[fb_edges > ref_start - TREF / 2]
@@ -165,6 +169,7 @@ def main():
         power, worst = in_lock_power(loop, preset)
         spice.report("power_mw", power * 1e3)
         spice.report("power_run_error_ps", worst * 1e12)
+    spice.report("check_power_mw", check_power * 1e3)
     spice.report("initial_error_ps", errors[0] * 1e12)
     print(f"band = {preset['band']}")
     print(f"trim = {preset['trim']}")

@@ -746,7 +746,11 @@ def main():
     spice.report("pull_in_pct", 100 * results["pull_in"])
     print(f"settle_margin_cycles = {results['margin']}")
     print(f"cycles_run = {cycles}")
-    spice.report("preset_offset_mv", abs(results["vctrl_final"] - preset["vctrl"]) * 1e3)
+    # The preset is judged where it stands as the loop closes. The core's start-up from uic moves
+    # vctrl off its initial value (0.3 to 0.5 mV with the five-times ring's vctrl devices), by
+    # the same amount in the open-loop run and here, so the initial value is printed apart.
+    spice.report("preset_offset_mv", abs(results["vctrl_final"] - preset["release"]) * 1e3)
+    spice.report("initial_vctrl_offset_mv", abs(results["vctrl_final"] - preset["vctrl"]) * 1e3)
     spice.report("model_error_pct", comparison["error_pct"])
     spice.report("trajectory_error_pct", comparison["trajectory_pct"])
     spice.report("model_gain", comparison["gain"])
