@@ -4,8 +4,9 @@ Corner crossings
 The three sign-off corners move process, supply, temperature and the passives together: slow
 transistors with a low supply, heat and high resistance (ss_hot), and fast transistors with a high
 supply, cold and low resistance (ff_cold). A real part can pair them the other way round. The
-crossings below take each block's shortest testbench to those pairings once, outside CI. The
-figures are from schematic simulation in ngspice, with the estimated wire loads.
+crossings below take each block's shortest testbench to those pairings once, outside CI, and CI
+itself runs the loop model at crossing 1. The block figures are from schematic simulation in
+ngspice, with the estimated wire loads, and those of the loop at crossing 1 are from the model.
 
 The block that needs them most is the first divide-by-2. It is a CML latch with resistor loads and
 no tail source, so its current is set by the clock transistors alone and its swing and time
@@ -56,11 +57,14 @@ options of its crossing::
 
     signoff sim signoff/pll.toml BENCH --corner ... --at ... --out FOLDER
 
-``make crossings`` runs every bench at every crossing in turn, into build/crossings. Some runs
-here added ``-j 1``, which only limits how many simulations run at once. Other simulations
-shared the machine during these runs, which raises the CPU times. A run prints "Not a sign-off",
-because a crossing is not one of the sign-off corners. The limits are the specification's, and
-release_kick and divn_release are this design's own rows.
+``make crossings`` runs every bench at every crossing in turn, into build/crossings. The figures
+below are from runs of ``signoff sim`` on the work tree over commit 794482c, with the ring at five
+times its first size (every device and capacitor), the 11-fin Ndndump of the pump and K = 152. The
+pfd_cp runs added ``-j 1`` and the div2 runs no ``-j`` at all, an option that only sets how many
+simulations run at once. Other simulations shared the machine during these runs, which raises the
+CPU times. A run prints "Not a sign-off", because a crossing is not one of the sign-off corners.
+The limits are the specification's, except those marked as budgets and those of this design's own
+rows (release_kick, release_kick_cold, divn_release, and the three rows of the loop at crossing 1).
 
 An ``--at`` on a parameter that a row already sweeps replaces that row's list, and the row's other
 list stays. The divide-by-2 therefore makes two runs at each crossing, not four, and its table gives
@@ -89,40 +93,50 @@ PFD, pump, bias and filter (bench pfd_cp)
      - 4
      - Limit
    * - reference_spur, worst code
-     - -62.3 dBc, met
-     - -61.8 dBc, met
-     - -61.4 dBc, met
-     - -67.3 dBc, met
+     - -66.0 dBc, met
+     - -70.0 dBc, met
+     - -65.3 dBc, met
+     - -83.5 dBc, met
      - at most -35 dBc
    * - static_phase_stretch, untrimmed
-     - 4.35 ps, met
-     - 7.12 ps, met
-     - 3.90 ps, met
-     - 11.27 ps, missed
+     - 1.87 ps, met
+     - 4.57 ps, met
+     - 1.86 ps, met
+     - 6.05 ps, met
      - at most 10 ps (stretch)
    * - release_kick
-     - 0.651 mV, met
-     - 0.697 mV, met
-     - 0.810 mV, met
-     - 0.432 mV, met
+     - 0.442 mV, met
+     - 0.442 mV, met
+     - 0.557 mV, met
+     - 0.248 mV, met
+     - at most 1 mV
+   * - release_kick_cold
+     - 0.442 mV, met
+     - 0.442 mV (125 C), met
+     - 0.745 mV, met
+     - 0.248 mV, met
      - at most 1 mV
    * - CPU time
-     - 224 s
-     - 102 s
-     - 110 s
-     - 126 s
+     - 113 s
+     - 45 s
+     - 46 and 67 s
+     - 66 and 62 s
      - 3 min a corner in CI
 
-The miss at crossing 4 is at trim code 1 in the middle of the control window. The pump switches
-leave a net charge error of about 37 aC a cycle in the ff model, against 12 to 17 aC in the ss
-model, and the code 1 current falls with vdd over R to 3.3 uA at rscale 1.2. The static phase
-error is that charge over that current. The row is a stretch row and gates nothing. It has not been
-mended.
+Every row is met at every crossing. Crossing 4 gave 11.27 ps of static phase error at code 1 before
+the pump's Ndndump was widened from 8 to 11 fins. Each dump switch leaves charge on its source node
+as it opens, which the output switch then passes to vctrl, and the PMOS side left about 40 aC a
+cycle more than the NMOS side. The wider Ndndump evens the two, and crossing 4 now reads 6.05 ps
+(Design notes, Static phase at code 1 with fast transistors and high resistance).
 
-Crossings 2 to 4 were run before the bench's operating-point fallback was added (see Simulator
-mends below). No operating point failed in them, so the fallback would not have acted. At crossing 1
-the bench first stopped because ngspice found no operating point for several of its decks. With
-the mend, six decks were run a second time, which adds to that run's 224 s.
+Row release_kick_cold holds temp at -40 C. At crossings 1 and 2 the crossing's own temperature
+replaces it, so the row repeats release_kick, at 125 C for crossing 2. At crossings 3 and 4 it adds
+a second run at -40 C, the second CPU time. At crossing 4 that run repeats the first, because
+ff_cold is already at -40 C. The -40 C run at crossing 3 also gave -55.8 dBc of spur and 2.02 ps of
+static phase, which no row reads.
+
+At crossing 1, and in the -40 C run of crossing 3, some decks found their operating points only on
+the bench's reruns (see Simulator mends below), which adds to those runs' CPU times.
 
 Divide-by-2 and converter (bench div2)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -137,9 +151,9 @@ Divide-by-2 and converter (bench div2)
      - 4
      - Limit
    * - div2_fmax, worst run
-     - 54.0 GHz (rscale 1.2), met
+     - 53.3 GHz (rscale 1.2), met
      - 45.0 GHz (rscale 1.2), met
-     - 58.1 GHz (125 C), met
+     - 58.8 GHz (125 C), met
      - 45.7 GHz (125 C), met
      - at least 5.5 GHz
    * - div2_fmin, worst run
@@ -155,16 +169,16 @@ Divide-by-2 and converter (bench div2)
      - 2.43 (125 C)
      - at least 1.3 (budget)
    * - Differential swing, least
-     - 840 mV (rscale 0.8)
-     - 858 mV (rscale 0.8)
-     - 725 mV (125 C)
-     - 1090 mV (125 C)
+     - 841 mV (rscale 0.8)
+     - 859 mV (rscale 0.8)
+     - 727 mV (125 C)
+     - 1091 mV (125 C)
      - at least 250 mV (budget)
    * - CPU time of each run
-     - 92 and 99 s
-     - 104 and 77 s
-     - 91 and 112 s
-     - 130 and 111 s
+     - 44 and 44 s
+     - 41 and 41 s
+     - 43 and 42 s
+     - 47 and 45 s
      - 1.5 min a run in CI
 
 Every run toggled at every clock period of its sweep (sweep_errors 0). The fmin of 0.5 GHz is the
@@ -208,10 +222,10 @@ Programmable divider and counter (bench divn)
      - 0, 8 GHz or more
      -
    * - CPU time
-     - 357 s
-     - 380 s
-     - 297 s
-     - 365 s
+     - 168 s
+     - 191 s
+     - 164 s
+     - 154 s
      - 3 min a corner in CI
 
 The searches stop at 12 GHz for divn and 8 GHz for the counter, so "or more" marks a block that
@@ -230,16 +244,16 @@ Ring, output buffer and divider chain (bench ring)
      - 4
      - Limit
    * - band_overlap
-     - 72.7%, met
-     - 71.4%, met
-     - 67.1%, met
-     - 79.6%, met
+     - 65.7%, met
+     - 64.7%, met
+     - 58.7%, met
+     - 73.4%, met
      - at least 10%
    * - n_coverage
-     - 39.3%, met
-     - 43.6%, met
-     - 38.2%, met
-     - 46.6%, met
+     - 44.0%, met
+     - 46.4%, met
+     - 41.1%, met
+     - 42.9%, met
      - at least 25%
    * - chain_follows_ring
      - 0, met
@@ -248,92 +262,110 @@ Ring, output buffer and divider chain (bench ring)
      - 0, met
      - 0
    * - Band 127 bottom to band 0 top
-     - 0.93 to 6.72 GHz
-     - 1.93 to 9.83 GHz
-     - 1.19 to 6.73 GHz
-     - 1.62 to 10.70 GHz
+     - 0.93 to 7.06 GHz
+     - 1.92 to 10.39 GHz
+     - 1.18 to 7.16 GHz
+     - 1.61 to 11.15 GHz
      -
    * - Relative span of a band over the window
-     - 12.3 to 13.6%
-     - 8.9 to 10.2%
-     - 8.6 to 9.7%
-     - 14.2 to 16.3%
+     - 11.6 to 13.3%
+     - 8.3 to 9.9%
+     - 8.1 to 9.5%
+     - 13.2 to 15.6%
      - 8 to 16% (budget)
    * - Local gain against the chord, middle half of the window
-     - 28.8%
-     - 5.6%
-     - 5.8%
-     - 8.1%
+     - 28.5%
+     - 7.0%
+     - 6.8%
+     - 4.4%
      - at most 8% (budget)
    * - Leakage into vctrl
-     - 0.02 nA
-     - 0.07 nA
-     - 0.06 nA
-     - 0.02 nA
+     - 0.11 nA
+     - 0.39 nA
+     - 0.35 nA
+     - 0.12 nA
      - at most 5 nA (budget)
+   * - Supply pushing at the lock points of N = 10 to 20
+     - 2.69 to 5.10 GHz/V
+     - 2.96 to 5.67 GHz/V
+     - 2.94 to 5.53 GHz/V
+     - 0.97 to 1.83 GHz/V
+     -
+   * - Pushing over the gain on vctrl, at the N of most pushing
+     - 1.14
+     - 2.29
+     - 2.50
+     - 0.49
+     -
    * - CPU time
-     - 535 s
-     - 451 s
-     - 325 s
-     - 505 s
+     - 352 s
+     - 362 s
+     - 293 s
+     - 382 s
      - 8 min a corner in CI
 
 The divider chain and the calibration counter counted right at the ring's highest frequency at
-every crossing, 10.7 GHz at crossing 4 included. Two budgets of the ring are missed. At crossing 1
-the tuning curve bends: in bands 0 and 64 the gain in the middle of the window is 1.28 times the
-chord and 0.67 to 0.90 times it near the ends, so the loop gain moves with vctrl by that much. At
-crossing 4 the largest band span is 16.3%, just over 16%, and the local gain is 8.1% from the
-chord.
+every crossing, 11.15 GHz at crossing 4 included. Every band span lies within its budget, 15.6% at
+crossing 4 the largest.
+
+One budget of the ring is missed. At crossing 1 the tuning curve bends. In bands 0 and 64 the gain
+in the middle of the window is 1.28 to 1.29 times the chord and 0.68 to 0.90 times it near the
+ends, so the loop gain moves with vctrl by that much. The ring at five times its first size bends
+as much as the ring it replaced, so the loop at this crossing is held by rows of the model bench
+instead (see Loop model at crossing 1).
+
+The pushing is the ring's frequency change for a change of supply, with vctrl held at the band and
+lock point of each N. No row or budget reads it. It follows N, greatest at N = 20 at every
+crossing. At 125 C (crossings 2 and 3) it is 2.3 to 2.5 times the gain on vctrl at every N, against
+1.1 to 1.2 times at crossing 1 and about half at crossing 4.
 
 Simulator mends
 ---------------
 
-At crossing 1 (ss, -40 C) the pump's operating point could not be found: first in the seeded
-static-phase runs, then in the vctrl sweep that seeds code 31, then in two of the release runs.
-Dynamic and true gmin stepping, source stepping and the transient start all failed, and a failed
-release run ends with every node at NaN. The circuit does have an operating point there. A lone
-operating point at each window point of code 31 converges. At the window's low end, a transient
-that ramps the supply from 0 V with every node at zero settles to the same state (nbias, pbias and
-the balance amplifier's output within 0.01 mV, the dump node within 1 mV). Each failed deck
-converges with ``noopiter``, which skips the plain Newton start and goes straight to gmin stepping.
-That start fails at other points (the sweep that seeds code 1 at this crossing), so it is not the
-default. The bench runs a deck a second time with ``noopiter`` only when its operating point fails,
-and a deck that fails for any other reason, or fails again, still fails the bench.
+At crossing 1 (ss, -40 C) the pump's operating point could not be found in several decks of bench
+pfd_cp. Dynamic and true gmin stepping, source stepping and the transient start all failed, and a
+failed run ends with every node at NaN. The circuit does have an operating point there. A lone
+operating point at each window point converges, and a transient that ramps the supply from 0 V with
+every node at zero settles to the same state. Such decks converge with ``noopiter``, which skips
+the plain Newton start and goes straight to gmin stepping. That option broke the code-1 sweep when
+it was the default, so the bench runs a deck a second time with ``noopiter`` only when its
+operating point fails. A release deck that fails on ``noopiter`` as well runs a third time with the
+pump's nodes seeded (``.nodeset``) from the static-phase sweep's operating point at the same code
+and vctrl. A deck that fails for any other reason, or fails every try, still fails the bench.
+
+In the runs above, crossing 1 reran six decks with ``noopiter``: the vctrl sweep that seeds code 1,
+the three static-phase runs of code 1 at the window top, and the release runs of codes 1 and 11 at
+the window top. The release run of code 1 at the window top failed on ``noopiter`` too and
+converged seeded. The -40 C run at crossing 3 reran two release decks with ``noopiter``. Crossings
+2 and 4 needed no rerun.
 
 Loop model at crossing 1
 ------------------------
 
-The model bench found no operating point for its pump currents at crossing 1 either. It now reruns
-an operating-point deck with ``noopiter`` in the same way, only when the operating point fails. With
-that rerun the bench ran to its end (``signoff sim signoff/pll.toml model --corner ss_hot --at
-temp=-40``, before the noise budget was added to it). The figures are from the model with every
-block measured at the crossing.
+The model bench runs at crossing 1 in CI, as three rows of this design's own: bandwidth_cold_high
+(at most 13.5 MHz), bandwidth_cold_low (at least 8 MHz) and phase_margin_cold (at least 55 deg).
+The ring's gain bends most at this crossing, and K = 152 is centred on the three corners and this
+crossing together so that the greatest bandwidth here keeps a tenth of the 8 to 15 MHz range to
+spare (Design notes, Bandwidth at ss and -40 C). The rows read the model, with every block measured
+at the crossing.
 
-.. list-table::
-   :header-rows: 1
+Its run of ``signoff sim signoff/pll.toml model --corner ss_hot --at temp=-40`` on the work tree
+over commit 794482c gave no figures. The bench's PFD deck (the PFD and pump at code 11, with vctrl
+held at the lock point of N = 20) found no operating point. Every start method failed, at the
+bench's step and again at half of it, and the bench stopped with ngspice's exit code 1. Every model
+row of that run, the three above included, therefore reads "not measured". A row that is not
+measured fails, so CI on this tree fails all three. The same deck converges when run alone with
+``noopiter`` added, and with Ndndump at 8 fins it converges without it. The bench reruns its
+operating-point decks with ``noopiter``, but not its transient decks, of which the PFD deck is one.
 
-   * - Figure
-     - Crossing 1
-     - Limit
-   * - Least bandwidth over N and one-count trim errors
-     - 12.85 MHz
-     - at least 8 MHz
-   * - Greatest bandwidth
-     - 14.59 MHz
-     - at most 15 MHz
-   * - Least phase margin
-     - 61.1 deg
-     - at least 55 deg
-   * - Cold-start lock, worst over N
-     - 3.03 us
-     - at most 10 us
-
-The greatest bandwidth is 0.41 MHz from its limit at this crossing, while over the three corners
-it was at most 11.68 MHz in the CI run of commit 959e353. The cause was not looked into.
+The design notes give 12.82 MHz of greatest bandwidth at this crossing for K = 152, a model figure
+evaluated on the block measurements of an earlier model run here. No run of the present tree has
+measured the bandwidth, phase margin, lock time or jitter at this crossing.
 
 What was not run
 ----------------
 
-Only each block's shortest testbench was run. The mismatch run of the divide-by-2 (div2_mc), the
-whole transistor loop (lock_tt, lock, cycles) have not been run at any crossing, and the model
-bench only at crossing 1. No crossing was run with the doubled wire loads.
+Only each block's shortest testbench was run. The mismatch run of the divide-by-2 (div2_mc) and the
+whole transistor loop (lock_tt, lock, cycles) have not been run at any crossing. The model bench
+runs at crossing 1 only and has not been run at crossings 2 to 4. No crossing was run with the
+doubled wire loads.

@@ -26,7 +26,9 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
        window, where the local Kvco is held within 8% of the chord; Icp proportional to vdd/R.
      - Rows bandwidth_low, bandwidth_high, phase_margin (model bench, every corner, N and trim code a
        one-count error can give); unit test of the trim arithmetic.
-     - Yes (bench model at every corner; trim arithmetic in the model and lock benches' tests).
+     - Yes (bench model at every corner, and at ss and -40 C, where the local Kvco strays most, in rows
+       bandwidth_cold_high, bandwidth_cold_low and phase_margin_cold; trim arithmetic in the model
+       and lock benches' tests).
    * - 2
      - Trim counts too coarse: dcount = 10.2 at s = 8% gave codes 11 to 14% high, 22 MHz at ss_hot.
      - serious
@@ -148,10 +150,13 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - The stated loop-gain window (0.70 to 1.20) is wrong: 0.70 gives 7.2 MHz, below 8 MHz.
      - moderate
      - The linear loop model (model/loop.py) puts 8 to 15 MHz at 0.772 to 1.342 of nominal gain, so the
-       1.27 stack holds with K centred on nominal (8.17 and 14.04 MHz at its ends). K stays centred on
-       code 11 at s = 12%.
-     - model/loop.py and its unit test; model bench rows at both ends of the stack.
-     - Yes (figures bw_stack_low_mhz and bw_stack_high_mhz of bench model).
+       1.27 stack holds with K centred on nominal (8.17 and 14.04 MHz at its ends). K was centred on
+       code 11 at s = 12%. It is now centred on the measured loops at the three corners and at ss
+       and -40 C together (K = 152), because the ring's gain bends most at that crossing, so the
+       stack's low end reads under 8 MHz at tt.
+     - model/loop.py and its unit test; model bench figures at both ends of the stack.
+     - Yes (figures bw_stack_low_mhz and bw_stack_high_mhz of bench model); the stack's low end at
+       tt is listed in signoff/pending.
    * - 16
      - One enable served the bias and the PFD: kept high, UP latched while preset held divn and moved vc1
        by about 9 mV at release (26 mV at code 31); pulsed, it turned the pump's bias off as the loop

@@ -106,13 +106,13 @@ def phase_noise(runs, output, label):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--lock", default="build/signoff/pll.sim.lock_tt/spec/lock_tt/tt")
-    parser.add_argument("--ring", default="build/signoff/pll.sim.ring/spec/ring/tt")
+    parser.add_argument("--lock", default="build/signoff/pll/spec/lock_tt/tt")
+    parser.add_argument("--ring", default="build/signoff/pll/spec/ring/tt")
     parser.add_argument("--model", nargs="+",
                         default=[f"build/signoff/pll/spec/model/{corner}"
                                  for corner in ("tt", "ss_hot", "ff_cold")],
                         help="model bench folders that hold noise.json")
-    parser.add_argument("--label", default="a signoff sim run", help="the run, for the caption")
+    parser.add_argument("--label", default="a whole signoff run", help="the run, for the caption")
     args = parser.parse_args()
     folder = ROOT / "doc/img"
     folder.mkdir(exist_ok=True)

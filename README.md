@@ -62,8 +62,8 @@ stood then).
 ## Running it
 
 You need ngspice 45 with its OSDI support, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13
-(`iverilog -g2012`), Verilator 5, Yosys with read_slang built in, Python 3 with NumPy and pytest
-(and matplotlib for `make plots`), GNU make, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+(`iverilog -g2012`), Verilator 5, Yosys with read_slang built in, Python 3 with NumPy, pytest and matplotlib
+(`python3 -m pip install -r requirements.txt`), GNU make, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the open list in signoff/pending.
 
 Run the whole transistor loop at the typical corner and show its result:
@@ -100,8 +100,12 @@ the budgets of the plan that are missed.
 
 Sweeps that take longer than CI allows are make targets whose results are recorded in doc/:
 `make wire-double` (the whole sign-off with every wire load doubled, doc/wire_double.rst),
-`make crossings` (doc/crossings.rst) and `make presets` (the lock runs with deliberate preset
-offsets). `make margins` and `make plots` redraw the datasheet's tables and plots from those runs.
+`make crossings` (doc/crossings.rst), `make presets` (the lock runs with deliberate preset
+offsets) and `make sensitivity` (the divide-by-2's input sensitivity curve at the three corners,
+doc/img/div2_sensitivity.png). `make margins` redraws the datasheet's margin tables from those
+runs. `make plots` redraws the lock transient, the tuning curves and the phase noise from the
+folders of a whole sign-off (`make check` or `make signoff` first), and `make layout` the routed
+logic from `make flow`.
 
 ## CI schedule
 
