@@ -349,18 +349,41 @@ crossing together so that the greatest bandwidth here keeps a tenth of the 8 to 
 spare (Design notes, Bandwidth at ss and -40 C). The rows read the model, with every block measured
 at the crossing.
 
-Its run of ``signoff sim signoff/pll.toml model --corner ss_hot --at temp=-40`` on the work tree
-over commit 794482c gave no figures. The bench's PFD deck (the PFD and pump at code 11, with vctrl
-held at the lock point of N = 20) found no operating point. Every start method failed, at the
-bench's step and again at half of it, and the bench stopped with ngspice's exit code 1. Every model
-row of that run, the three above included, therefore reads "not measured". A row that is not
-measured fails, so CI on this tree fails all three. The same deck converges when run alone with
-``noopiter`` added, and with Ndndump at 8 fins it converges without it. The bench reruns its
-operating-point decks with ``noopiter``, but not its transient decks, of which the PFD deck is one.
+A first run of ``signoff sim signoff/pll.toml model --corner ss_hot --at temp=-40`` on the work
+tree over commit 794482c stopped without figures, because the bench's PFD deck (the PFD and pump at
+code 11, vctrl held at the lock point of N = 20) found no operating point with the 11-fin Ndndump.
+The bench now reruns a transient deck whose operating point fails once with ``noopiter``, as it
+already did for its operating-point decks, and in the CI run of commit ad10d8f the PFD deck
+converged on that rerun. That run gave these figures, from the model with every block measured at
+the crossing:
 
-The design notes give 12.82 MHz of greatest bandwidth at this crossing for K = 152, a model figure
-evaluated on the block measurements of an earlier model run here. No run of the present tree has
-measured the bandwidth, phase margin, lock time or jitter at this crossing.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - Crossing 1
+     - Limit
+   * - Least bandwidth over N and one-count trim errors
+     - 12.45 MHz
+     - at least 8 MHz
+   * - Greatest bandwidth
+     - 12.75 MHz
+     - at most 13.5 MHz (this design's own row)
+   * - Least phase margin
+     - 62.7 deg
+     - at least 55 deg
+   * - Cold-start lock, worst over N
+     - 4.57 us
+     - at most 10 us
+   * - Jitter, 10 kHz to 125 MHz, worst over N (estimate), and the ring's share
+     - 1.37 ps and 1.01 ps
+     - at most 4 ps
+   * - Jitter from 1 mV rms of supply noise (estimate)
+     - 8.3 ps
+     -
+   * - CPU time
+     - 285 s
+     -
 
 What was not run
 ----------------

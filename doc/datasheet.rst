@@ -137,7 +137,7 @@ arithmetic (pll_trim) and the lock monitor (pll_lock).
    * - 4
      - TRIMK
      - trim constant K
-     - 165
+     - 152
    * - 5
      - STATUS
      - 0 lock, 1 loss of lock (sticky, write 1 to clear), 2 calibration failed, 7:4 state
@@ -240,14 +240,12 @@ Operating conditions
 Performance
 -----------
 
-The loop, model, noise, logic and routed-logic figures in this section come from the CI run of
-commit d0c0faf (``make check`` on a clean clone, ``signoff run signoff/pll.toml`` whole). The block
-tables (ring, dividers, PFD and pump) come from the CI run of commit c1df1f7, unless a table says
-otherwise. Their circuits and benches are unchanged since, and every row figure that the block
-benches printed in the run of d0c0faf equals that of the run of commit 40d4077, whose circuit
-figures match c1df1f7's but one (divn's counter idle power at ff_cold, 0.0002467 against
-0.0002468 uW). Each table says whether its figures come from schematic simulation or from the
-model. signoff/pending lists what is not met yet, and the last section repeats them.
+The release run of commit ad10d8f (``signoff run signoff/pll.toml --release`` on a clean clone)
+met every row, caught every fault and ended with SIGNOFF PASS. The figures in this section come from
+the CI run of the same commit (``bash .ci/run`` on a clean clone), which met all 42 rows and caught
+all four faults, unless a table says otherwise. Each table says whether its figures come from
+schematic simulation or from the model. signoff/pending lists what is not met yet, and the last
+section repeats it.
 
 Loop on transistors
 ~~~~~~~~~~~~~~~~~~~
@@ -270,13 +268,13 @@ g, which scales the model's pump, is fitted to the transistor trajectory by leas
 with the static phase offset c to which the transistor loop settles (taken as a shift of the
 detector's zero, so the fitted trajectory is c + (1 - c/e0) times the model's). The agreement figure
 is the larger of the largest trajectory difference at g = 1, as a share of the largest error, and
-100 |g - 1|. The offset of the block measurement's lock point from the transistors' is printed on
+100 abs(g - 1). The offset of the block measurement's lock point from the transistors' is printed on
 its own. The loop spur is taken from vctrl's
 component at the reference over the last ten cycles through the ring's measured gain, as the pfd_cp
 bench takes it from its own ripple. What is left of the settling counts in it, so it overstates the
 steady spur.
 
-.. list-table:: The whole loop on transistors, CI run of commit d0c0faf (schematic, and the model where stated)
+.. list-table:: The whole loop on transistors, CI run of commit ad10d8f (schematic, and the model where stated)
    :header-rows: 1
 
    * - Figure
@@ -286,10 +284,10 @@ steady spur.
      - lock, ff_cold, N = 10
      - Limit
    * - Peak-to-peak phase error over the last ten reference cycles
+     - 0.42 ps
      - 0.64 ps
-     - 0.67 ps
-     - 0.86 ps
-     - 0.72 ps
+     - 0.73 ps
+     - 0.65 ps
      - at most 2 ps
    * - Ring cycles counted wrong in those cycles
      - 0
@@ -298,81 +296,87 @@ steady spur.
      - 0
      - 0
    * - Starting phase error
+     - +49.8 ps
      - +50.1 ps
-     - +50.2 ps
-     - -50.0 ps
+     - -49.9 ps
      - +49.9 ps
      -
    * - Reference cycles run until settled
      - 50
+     - 50
      - 55
-     - 40
-     - 55
+     - 60
      - at most 150
    * - Mean error moved from the start, share of the start
-     - 100.3%
-     - 99.4%
-     - 113.2%
-     - 98.0%
+     - 100.4%
+     - 100.4%
+     - 110.0%
+     - 97.6%
      - at least 50%
    * - Mean error over the last ten cycles
-     - -0.16 ps
-     - +0.32 ps
-     - +6.62 ps
-     - +1.02 ps
+     - -0.18 ps
+     - -0.21 ps
+     - +4.99 ps
+     - +1.19 ps
      -
    * - Settling to 1 ps ends before the last ten cycles by
+     - 8 cycles
      - 5 cycles
-     - 7 cycles
      - 5 cycles
-     - 5 cycles
+     - 6 cycles
      - at least 5 cycles
-   * - Preset vctrl against the mean vctrl in lock
-     - 0.108 mV
-     - 0.095 mV
-     - 0.144 mV
+   * - Preset vctrl as the loop closes against the mean vctrl in lock
      - 0.001 mV
+     - 0.019 mV
+     - 0.136 mV
+     - 0.014 mV
      - at most 0.3 mV
+   * - Initial preset vctrl against the value as the loop closes
+     - 0.37 mV
+     - 0.37 mV
+     - 0.40 mV
+     - 0.46 mV
+     -
    * - Newton step of the preset from the block lock point
-     - -0.50 mV
-     - -0.24 mV
-     - -0.31 mV
-     - -0.03 mV
+     - -1.16 mV
+     - -0.79 mV
+     - -0.60 mV
+     - -0.47 mV
      -
    * - Model against transistors, largest trajectory difference at g = 1
-     - 7.1%
-     - 7.1%
-     - 10.3%
+     - 7.7%
      - 8.0%
+     - 8.8%
+     - 7.0%
      -
    * - Loop-gain factor g that fits the model to the transistors
-     - 1.056
-     - 1.068
-     - 1.085
-     - 1.005
+     - 1.033
+     - 1.037
+     - 1.069
+     - 1.014
      - 0.9 to 1.1 (own row, model and schematic)
    * - Agreement figure, the larger of the two above (100 abs(g - 1) for g)
-     - 7.1%
-     - 7.1%
-     - 10.3%
+     - 7.7%
      - 8.0%
+     - 8.8%
+     - 7.0%
      - at most 20% (model and schematic)
    * - Static phase offset of the fit, and its rms residual
-     - +2.68 ps, 0.16 ps
-     - +2.72 ps, 0.14 ps
-     - +3.07 ps, 0.31 ps
-     - +2.93 ps, 0.40 ps
+     - +2.96 ps, 0.33 ps
+     - +3.12 ps, 0.24 ps
+     - +2.35 ps, 0.53 ps
+     - +2.60 ps, 0.30 ps
      -
    * - Block lock point against the transistors' lock point
-     - +0.52 mV
-     - +0.26 mV
-     - +0.31 mV
-     - +0.05 mV
+     - +0.79 mV
+     - +0.44 mV
+     - +0.33 mV
+     - -0.01 mV
      -
    * - Band and pump code
      - 18, 10
-     - 63, 10
-     - 28, 13
+     - 62, 10
+     - 29, 13
      - 127, 8
      -
    * - Largest time step
@@ -382,23 +386,25 @@ steady spur.
      - 1.5 ps
      -
    * - Loop spur from vctrl over the last ten cycles, with the ring's measured gain
-     - -67.5 dBc
-     - -75.7 dBc
-     - -72.8 dBc
-     - -77.6 dBc
+     - -69.2 dBc
+     - -75.5 dBc
+     - -76.8 dBc
+     - -81.6 dBc
      - at most -35 dBc (own row)
    * - CPU time (full run)
-     - 629 s
-     - 624 s
-     - 494 s
-     - 924 s
+     - 617 s
+     - 568 s
+     - 610 s
+     - 972 s
      - 20 minutes (budget)
 
 The transistor loop settles to its own static phase error, which the fit takes apart from g. The
 block lock point sits above the transistors' mostly because the block decks run at a 1.5 ps step and
-the core at 2.5 ps at tt and ss_hot, which moves the ring's simulated frequency by about 0.02%; at
-ff_cold both run at 1.5 ps. The settling residue makes the loop spur read higher than in the 75-cycle
-runs of earlier CI runs (-79.4 dBc at lock_tt), because the runs now end once they have settled.
+the core at 2.5 ps at tt and ss_hot, which moves the ring's simulated frequency by about 0.02%. At
+ff_cold both run at 1.5 ps. The core's start-up from its initial conditions moves vctrl by 0.3 to
+0.5 mV with the present ring, so the preset is judged as the loop closes (the initial value plus the
+open-loop run's settling), and the offset from the initial value is given in its own line. The
+settling residue counts in the loop spur, so it reads higher than a steady spur would.
 
 Deliberate preset offsets
 ^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -407,7 +413,7 @@ Deliberate preset offsets
 3 mV off the value that the bench finds (signoff/presets.toml), outside CI. The figures below are
 from those runs of commit c1df1f7's benches, on the schematic, which ran a fixed 75 cycles and
 compared the model of that time (its ring line through the settled vctrl, with no gain fit). They
-were not run again with the present benches. The model started from each run's own offset vctrl, so
+were not run again with the present benches, ring or pump. The model started from each run's own offset vctrl, so
 its agreement held, and the sign check held. The offset shows in the settling, the drift and the
 loop spur.
 
@@ -448,7 +454,7 @@ loop spur.
 The ten-cycle bench kept the right sign on every judged cycle with -1 and -3 mV offsets as well (8
 cycles judged each).
 
-.. list-table:: Ten reference cycles on transistors at N = 20 (bench cycles), CI run of commit d0c0faf
+.. list-table:: Ten reference cycles on transistors at N = 20 (bench cycles), CI run of commit ad10d8f
    :header-rows: 1
 
    * - Figure
@@ -464,29 +470,35 @@ cycles judged each).
    * - Pump charge of the right sign on every judged cycle (judged cycles), from a 150 ps start
      - 1 (9)
      - 1 (10)
-     - 1 (8)
+     - 1 (9)
      - 1
    * - Power at 5.0 GHz in lock, ten more cycles started with no phase error
-     - 0.94 mW
+     - 2.96 mW
      -
      -
      - at most 20 mW at tt
    * - Largest phase error in those ten cycles
-     - 1.99 ps
+     - 2.53 ps
      -
      -
+     -
+   * - Supply power over the sign-check run
+     - 2.96 mW
+     - 1.96 mW
+     - 4.59 mW
      -
    * - CPU time (full run)
-     - 408 s
-     - 235 s
-     - 342 s
+     - 389 s
+     - 229 s
+     - 337 s
      - 4 minutes (budget)
 
 Power is the whole supply of the analog top at 5.0 GHz over ten reference cycles started in lock,
 the output buffer on its 20 fF load included and the counter's bit stages left out (they draw no
 dynamic power while gated). It is taken at tt, where its row is judged, in a run of its own, because
-the sign check starts 150 ps out of lock. The other corners' power was not measured in lock; the CI
-run of commit c1df1f7 gave 0.68 mW at ss_hot and 1.37 mW at ff_cold from the sign-check run.
+the sign check starts 150 ps out of lock. At every corner the bench also gives the supply power over
+its ten-cycle sign-check run, which is close to the in-lock figure at tt. The other corners' power
+was not measured in lock.
 
 .. list-table:: Power at tt
    :header-rows: 1
@@ -495,13 +507,13 @@ run of commit c1df1f7 gave 0.68 mW at ss_hot and 1.37 mW at ff_cold from the sig
      - Power
      - Source
    * - Analog top at 5.0 GHz in lock, buffer on 20 fF included (bench cycles)
-     - 0.94 mW
-     - schematic, CI run of commit d0c0faf
+     - 2.96 mW
+     - schematic, CI run of commit ad10d8f
    * - Control logic, routed, clk_ref at 250 MHz and fb at its 1 GHz constraint (bench flow)
      - 0.55 mW at the fast corner, 0.33 mW at the slow corner
-     - routed logic with its extracted parasitics, OpenSTA's report_power, CI run of commit d0c0faf
+     - routed logic with its extracted parasitics, OpenSTA's report_power, CI run of commit ad10d8f
    * - Total
-     - 1.49 mW
+     - 3.51 mW
      - against the 20 mW row, which holds the analog top
    * - Plan's budget
      - 5.2 mW, logic 0.3 mW of it
@@ -514,7 +526,7 @@ logic's own 0.3 mW line in the plan.
 
 .. figure:: img/lock_transient.png
 
-   Phase error per reference cycle and vctrl in the lock_tt run of the CI run of commit d0c0faf,
+   Phase error per reference cycle and vctrl in the lock_tt run of the CI run of commit ad10d8f,
    made by ``make plots`` (doc/plots.py) from that run's waveform.
 
 Loop model
@@ -526,39 +538,47 @@ in dcount gives, and the dividers' and PFD's delays), writes the model's paramet
 linear loop with the half-period delay and the cold start in Icarus, logic and real-number blocks
 together. The lock point and local gain are measured on two levels 2.8 mV either side of the
 sweep's estimate, settled 1.8 ns and over eight cycles. The lock benches measure the blocks with the
-same code (benches/blocks.py). The trim constant K is 165, centred on the measured pump with the
-sweep's gain. The refined gain is 1.5 to 3% lower at tt, so the bandwidths sit about 2% lower than
-with the sweep's gain, and K was not centred again.
+same code (benches/blocks.py). The trim constant K (152) is centred on the measured loops at the three
+corners and at ss and -40 C together, so that the greatest bandwidth at that crossing is at most
+13.5 MHz. Its own rows judge the model bench at ss_hot with the temperature at -40 C (last column).
+The 1.27 gain stack is then not centred at every corner, and its low end falls just under 8 MHz at
+ss_hot and ff_cold.
 
-.. list-table:: Loop model, CI run of commit d0c0faf
+.. list-table:: Loop model, CI run of commit ad10d8f
    :header-rows: 1
 
    * - Figure (model)
      - tt
      - ss_hot
      - ff_cold
+     - ss, -40 C
      - Limit
    * - Least bandwidth over N and one-count trim errors
-     - 10.38 MHz
-     - 10.22 MHz
-     - 10.62 MHz
+     - 9.88 MHz
+     - 9.62 MHz
+     - 9.82 MHz
+     - 12.45 MHz
      - at least 8 MHz
    * - Greatest bandwidth over N and one-count trim errors
-     - 10.65 MHz
-     - 11.97 MHz
-     - 10.96 MHz
-     - at most 15 MHz
+     - 10.90 MHz
+     - 11.34 MHz
+     - 9.98 MHz
+     - 12.75 MHz
+     - at most 15 MHz (13.5 MHz at ss, -40 C)
    * - Least phase margin
-     - 64.7 deg
-     - 63.3 deg
-     - 62.2 deg
+     - 64.6 deg
+     - 63.8 deg
+     - 61.8 deg
+     - 62.7 deg
      - at least 55 deg
    * - Bandwidth at the ends of the 1.27 gain stack about the measured centre
-     - 8.10 and 13.90 MHz
-     - 8.38 and 14.60 MHz
-     - 8.53 and 13.96 MHz
-     - 8 to 15 MHz
+     - 8.00 and 13.71 MHz
+     - 7.93 and 13.80 MHz
+     - 7.89 and 12.70 MHz
+     - 9.53 and 16.53 MHz
+     - 8 to 15 MHz (budget)
    * - Cold-start lock, band search and trim included, worst over N: the later of the two below
+     - 4.57 us
      - 4.57 us
      - 4.57 us
      - 4.57 us
@@ -567,16 +587,19 @@ with the sweep's gain, and K was not centred again.
      - 4.57 us
      - 4.57 us
      - 4.57 us
+     - 4.57 us
      -
    * - Phase error within 5 ps from then on, worst over N
-     - 2.91 us
-     - 3.25 us
-     - 2.78 us
+     - 2.97 us
+     - 3.26 us
+     - 2.77 us
+     - 3.20 us
      -
    * - Integrated jitter from 10 kHz to 125 MHz, worst over N (estimate)
-     - 2.42 ps
-     - 3.16 ps
-     - 1.87 ps
+     - 1.26 ps
+     - 1.56 ps
+     - 1.04 ps
+     - 1.37 ps
      - at most 4 ps (stretch 3 ps)
 
 The lock flag needs 512 reference cycles within one count, so it sets the lock time at every corner,
@@ -616,7 +639,7 @@ Each source is shaped by the loop of that corner and N (the ring by 1/(1 + L), v
 Kvco/f and 1/(1 + L), the gates by L/(1 + L), the buffer not at all) and integrated from 10 kHz to
 125 MHz.
 
-The figures are from the model bench in the CI run of commit d0c0faf. Each is an estimate from
+The figures are from the model bench in the CI run of commit ad10d8f. Each is an estimate from
 simulated sensitivities and device noise, and the shares are given at the N with the most jitter.
 
 .. list-table::
@@ -628,33 +651,33 @@ simulated sensitivities and device noise, and the shares are given at the N with
      - ff_cold
      - Plan's budget
    * - Total, worst over N
-     - 2.42 ps (N = 10)
-     - 3.16 ps (N = 12)
-     - 1.87 ps (N = 10)
+     - 1.26 ps (N = 10)
+     - 1.56 ps (N = 10)
+     - 1.04 ps (N = 10)
      - 2.0 ps (row: at most 4 ps, stretch 3 ps)
    * - Ring
-     - 2.30 ps
-     - 3.06 ps
-     - 1.74 ps
+     - 1.03 ps
+     - 1.37 ps
+     - 0.79 ps
      - 1.5 ps
    * - Filter resistor
-     - 0.60 ps
-     - 0.60 ps
-     - 0.56 ps
+     - 0.58 ps
+     - 0.59 ps
+     - 0.54 ps
      - 1.0 ps
    * - Pump and bias
-     - 0.39 ps
-     - 0.41 ps
-     - 0.37 ps
+     - 0.38 ps
+     - 0.40 ps
+     - 0.36 ps
      - 0.6 ps
    * - Dividers and PFD (stated estimate, thermal noise alone)
-     - 0.20 ps
-     - 0.23 ps
+     - 0.19 ps
+     - 0.22 ps
      - 0.17 ps
      - 0.3 ps
    * - Output buffer, its 10 kHz to 125 MHz share (stated estimate, thermal noise alone)
      - 0.08 ps
-     - 0.09 ps
+     - 0.10 ps
      - 0.07 ps
      - 0.2 ps
    * - Output buffer, timing noise on every edge (stated estimate, thermal noise alone)
@@ -663,23 +686,47 @@ simulated sensitivities and device noise, and the shares are given at the N with
      - 0.21 ps
      -
    * - CPU time of the model bench, noise budget included (full run)
-     - 223 s
-     - 227 s
-     - 229 s
+     - 280 s
+     - 266 s
+     - 291 s
      - 8 minutes
+   * - Supply jitter from 1 mV rms of supply noise (estimate, not in the rows)
+     - 6.36 ps
+     - 9.83 ps
+     - 2.93 ps
+     -
+   * - Figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW))
+     - -233.3 dB
+     - -233.2 dB
+     - -233.1 dB
+     -
 
 The output buffer sits after the loop, so its timing noise reaches the ADC's clock whole on every
 edge. Only its share from 10 kHz to 125 MHz is in the integrated figure, and the ADC sees the
-per-edge figure beside it (0.25 ps at tt). The ring's share is over its line in the plan at every
-corner, so the total is over the plan's 2.0 ps at tt and ss_hot, while it meets the 4 ps row with
-0.84 ps to spare at ss_hot. The stretch row (3 ps) is missed at ss_hot. The estimate moves by up to
+per-edge figure beside it (0.25 ps at tt). Every share is within its line in the plan, and the total
+meets the 3 ps stretch row with 1.44 ps to spare at ss_hot. The figure of merit takes the worst-N
+jitter of the model estimate and the supply power of the ten-cycle sign-check run of bench cycles at
+the same corner. The estimate moves by up to
 3% at a single N with the choice of kick phases, which is its sampling error.
 
 .. figure:: img/phase_noise.png
 
    Output phase noise by source at tt and N = 20 and at the corner and N with the most jitter, from
-   the model bench's noise budget in the CI run of commit d0c0faf, made by ``make plots``
+   the model bench's noise budget in the CI run of commit ad10d8f, made by ``make plots``
    (doc/plots.py). Model estimate from simulated sensitivities and device noise.
+
+Supply noise
+^^^^^^^^^^^^
+
+The ring's supply pushing is measured on the schematic at the band and lock point that calibration
+finds for each N. The ring's supply is stepped 10 mV above and below vdd while vctrl is held at the
+same voltage, and the band bits follow the ring's supply. For the supply jitter figure a supply
+noise of 1 mV rms is assumed, white from 0 to 125 MHz. The pushing turns that noise into frequency
+noise, which the loop shapes as it shapes the ring's own noise (1/(1 + L) with the half-period
+delay), and it is integrated from 10 kHz to 125 MHz. It is an estimate from the linear loop model
+with a pushing measured on the schematic, it is not included in the jitter rows, and for other white
+supply noise of the same bandwidth it scales with the rms. The figure is several times the whole
+device-noise jitter, so the ring's supply must be regulated and kept far quieter than 1 mV rms.
 
 Logic
 ~~~~~
@@ -694,8 +741,8 @@ must never show lock over 2048 cycles (with a control case on target that must).
 ramp cases the model's PFD is held in reset, because the model stops a run
 whose vctrl leaves the rails and its closed loop follows a 4% offset. The bench also runs
 ``verilator --lint-only -Wall`` and a Yosys read and synthesis with read_slang, and a reset test in
-Icarus with fb still and toggling. In the CI run of commit d0c0faf it found 0 failed checks and 0
-unknown outputs after reset, in 22.7 CPU s.
+Icarus with fb still and toggling. In the CI run of commit ad10d8f it found 0 failed checks and 0
+unknown outputs after reset, in 22.2 CPU s.
 
 Logic layout
 ~~~~~~~~~~~~
@@ -706,7 +753,7 @@ and then times the routed block with its extracted parasitics at the kit's slow 
 corners, clk_ref at 250 MHz and fb at 1 GHz, with 5% derates early and late. doc/flow.rst has the
 settings, the constraints and their exceptions.
 
-.. list-table:: Routed logic, bench flow in the CI run of commit d0c0faf
+.. list-table:: Routed logic, bench flow in the CI run of commit ad10d8f
    :header-rows: 1
 
    * - Figure
@@ -714,23 +761,23 @@ settings, the constraints and their exceptions.
      - Fast corner
      - Row
    * - Worst setup slack
-     - 0.396 ns
+     - 0.395 ns
      - 0.709 ns
      - flow_setup, at least 0 ns
    * - Worst hold slack
-     - 0.0147 ns
-     - 0.0085 ns
+     - 0.0182 ns
+     - 0.0118 ns
      - flow_hold, at least 0 ns
    * - Detailed route violations
      - 0
      -
      - flow_route, at most 0
    * - Power at 250 MHz, OpenSTA's default activity, and its leakage
-     - 327 uW, 2.65 uW
-     - 547 uW, 0.14 uW
+     - 328 uW, 2.66 uW
+     - 549 uW, 0.14 uW
      -
    * - Standard cells, cell area, utilisation
-     - 2212 cells, 273 um², 45% of the core
+     - 2214 cells, 273 um², 45% of the core
      -
      -
 
@@ -738,7 +785,7 @@ settings, the constraints and their exceptions.
    :width: 60%
 
    The routed control logic, 28.9 um by 28.9 um, drawn by doc/layout.py from the GDS of bench flow
-   in the CI run of commit d0c0faf. Grey
+   in the CI run of commit d0c0faf (not redrawn from the run of ad10d8f). Grey
    boxes are the logic cells, M1 is blue, M2 red, M3 green, M4 ochre, M5 purple and M6 cyan.
 
 Ring oscillator
@@ -747,7 +794,8 @@ Ring oscillator
 The ring bench runs every band at the window's two ends with the ring's direct loads, settled four
 time constants of the latch supply after each step, the gain in bands 0 and 64, the leakage into
 vctrl from operating points, and the ring's extremes driving the real divider chain and counter.
-Span is taken against the mean of the two window ends.
+Span is taken against the mean of the two window ends. The figures are from the ring bench in the
+CI run of commit ad10d8f.
 
 .. list-table::
    :header-rows: 1
@@ -758,44 +806,44 @@ Span is taken against the mean of the two window ends.
      - ff_cold
      - Limit
    * - Band 0 at the window top
-     - 8.51 GHz
-     - 5.61 GHz
-     - 12.57 GHz
+     - 8.95 GHz
+     - 5.91 GHz
+     - 13.22 GHz
      -
    * - Band 127 at the window bottom
-     - 1.36 GHz
-     - 0.82 GHz
-     - 2.34 GHz
+     - 1.35 GHz
+     - 0.81 GHz
+     - 2.33 GHz
      -
    * - Least overlap of adjacent bands
-     - 74.3%
-     - 61.9%
-     - 82.8%
+     - 67.7%
+     - 51.4%
+     - 77.9%
      - at least 10%
    * - Least inset of any N in its best band
-     - 44.6%
-     - 39.9%
-     - 40.8%
+     - 45.0%
+     - 34.6%
+     - 46.1%
      - at least 25%
    * - Span over the window, least and greatest band
-     - 11.6 to 13.2%
-     - 8.6 to 10.2%
-     - 14.2 to 15.9%
+     - 10.8 to 12.6%
+     - 8.2 to 9.8%
+     - 13.2 to 15.6%
      - 8 to 16% (budget)
    * - Local gain against the window chord, middle half
-     - 3.0%
-     - 5.8%
-     - 7.9%
+     - 3.6%
+     - 6.5%
+     - 4.4%
      - 8% (budget)
    * - Latch-supply time constant, window top and bottom
-     - 82 and 46 ps
-     - 133 and 80 ps
-     - 47 and 26 ps
+     - 72 and 43 ps
+     - 115 and 77 ps
+     - 42 and 24 ps
      -
    * - Leakage into vctrl
-     - 0.035 nA
-     - 0.062 nA
-     - 0.021 nA
+     - 0.20 nA
+     - 0.35 nA
+     - 0.12 nA
      - 5 nA (budget)
    * - Divider chain checks failed at the ring's extremes
      - 0
@@ -803,10 +851,20 @@ Span is taken against the mean of the two window ends.
      - 0
      - 0
    * - Ring power nearest 5.0 GHz
-     - 0.49 mW
-     - 0.31 mW
-     - 0.79 mW
+     - 2.50 mW
+     - 1.58 mW
+     - 3.92 mW
      - 3.0 mW (budget)
+   * - Supply pushing at each N's lock point, least to greatest
+     - 1991 to 3836 MHz/V
+     - 2954 to 5544 MHz/V
+     - 929 to 1805 MHz/V
+     -
+   * - Pushing over local gain at the worst N
+     - 1.19
+     - 2.27
+     - 0.49
+     -
 
 Bands entered on a carry (16, 32, 48, 80, 96, 112) settle longer than four time constants, because
 bank plates that float as four or more bits turn off take about a nanosecond, so their spans read up
@@ -816,7 +874,7 @@ to 0.8 points high. The overlap and inset margins are not affected.
 
    Band frequencies at the ends of the control window at tt, with the mid-window points of bands 0
    and 64 where the table has them, from the band table of the ring bench in the CI run of commit
-   d0c0faf (doc/plots.py), whose ring figures equal those of c1df1f7. The grey lines are the six
+   ad10d8f (doc/plots.py), on the schematic. The grey lines are the six
    output frequencies.
 
 Dividers
@@ -825,7 +883,9 @@ Dividers
 The divide-by-2 is driven with one cycle of the ring's own outp and outn at the corner, replayed
 through the ring output stage's resistance, swept from 2.0 to 5.5 GHz in one transient and judged
 period by period, and then searched outward for the range's ends. It was run at every corner, each at
-rscale 0.8 and 1.2 and at -40 and 125 C (twelve runs).
+rscale 0.8 and 1.2 and at -40 and 125 C (twelve runs), in the CI run of commit ad10d8f. The bench's
+clock source still replays the first ring's 12-fin output stage, five times the present ring's drive
+resistance, so its toggle figures are conservative.
 
 .. list-table::
    :header-rows: 1
@@ -847,7 +907,7 @@ rscale 0.8 and 1.2 and at -40 and 125 C (twelve runs).
      - every run
      - at most 2.0 GHz
    * - Least differential swing in the sweep
-     - 724 mV
+     - 726 mV
      - ss_hot, rscale 0.8, 125 C
      - 250 mV (budget)
    * - Least latch gain (gm R of the hold pair at balance)
@@ -874,8 +934,8 @@ rscale 0.8 and 1.2 and at -40 and 125 C (twelve runs).
      - 48 to 52%
    * - Converter output duty under mismatch
      - 49.58 to 50.72%
-     - 49.08 to 50.98%
-     - 49.72 to 50.57%
+     - 49.09 to 50.97%
+     - 49.74 to 50.57%
      - within 1 point of 50% (budget)
    * - divn, highest input frequency right at every ratio
      - at least 12 GHz
@@ -900,6 +960,49 @@ rscale 0.8 and 1.2 and at -40 and 125 C (twelve runs).
 
 A figure given as "at least" is the top of the bench's search range. After preset falls, divn gives
 its first fb edge M + 1 half-rate edges later, one edge for the retiming flip-flop.
+
+Input sensitivity
+^^^^^^^^^^^^^^^^^
+
+Over the ring's tuning range of 2.0 to 5.5 GHz, the ring's swing at outp lies well above the
+divide-by-2's input sensitivity curve at every corner. The least margin falls at the 2.0 GHz end,
+where the divider needs the most swing. The swing itself moves by less than 1% across the range, so
+it is the curve that sets the margin. At ss_hot the divider oscillates by itself at 6.9 GHz (output),
+and its least input amplitude falls below 1 mV near 13.5 GHz, well above the ring's range. At tt and
+ff_cold it does not self-oscillate. The curve is taken with a sine clock through 180 Ohm a side (the
+mean of the ring's output pull-up and pull-down resistance at tt), stepping down from the rail and
+bisecting the first failure, so it is the least amplitude above which every amplitude tried divides.
+These figures come from the schematic, in a run of ``make sensitivity`` (outside CI) on the work tree
+over commit 794482c with the present ring and divider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Least input amplitude, and where
+     - 2.7 mV at 3.85 GHz
+     - 0.98 mV at 13.5 GHz (the search floor)
+     - 12.2 mV at 3.35 to 3.68 GHz
+   * - Highest frequency divided
+     - 41.4 GHz
+     - 41.4 GHz
+     - 60 GHz (the top of the sweep)
+   * - Ring swing, single-ended peak, at 2.0 and 5.5 GHz
+     - 336 and 335 mV
+     - 317 and 316 mV
+     - 355 and 353 mV (slowest point 2.33 GHz)
+   * - Least margin of the swing over the curve, 2.0 to 5.5 GHz
+     - 26.7 dB
+     - 16.7 dB (317 mV against 46 mV)
+     - 25.1 dB
+
+.. figure:: img/div2_sensitivity.png
+
+   Divide-by-2 input sensitivity and the ring's swing at tt, ss_hot and ff_cold, on the schematic,
+   from the run of ``make sensitivity`` on the work tree over commit 794482c (doc/sensitivity.py).
 
 PFD, pump and bias
 ~~~~~~~~~~~~~~~~~~
@@ -928,24 +1031,24 @@ PFD, pump and bias
      - 0.29%
      - 5% (budget)
    * - PFD reset pulse
-     - 38.6 ps
+     - 38.7 ps
      - 46.6 ps
      - 33.2 ps
      - 30 to 50 ps (budget)
    * - Static phase error, untrimmed, codes 1, 11, 31 over the window
-     - 6.5 ps
-     - 7.8 ps
-     - 6.8 ps
+     - 3.0 ps
+     - 4.1 ps
+     - 3.0 ps
      - at most 10 ps (stretch)
    * - vctrl movement over eight cycles after release, codes 1, 11, 31 at both window ends
-     - 0.66 mV
-     - 0.64 mV
-     - 0.69 mV
+     - 0.41 mV
+     - 0.40 mV
+     - 0.42 mV
      - at most 1 mV
    * - Reference spur, codes 1, 11 and 31, from the release runs with ref and fb aligned
-     - -62.2 dBc
-     - -68.8 dBc
-     - -58.4 dBc
+     - -68.9 dBc
+     - -73.7 dBc
+     - -68.9 dBc
      - at most -35 dBc
    * - Preset settling of vc1 and vctrl after a vset step
      - 17 cycles
@@ -965,7 +1068,9 @@ PFD, pump and bias
 
 The DAC compresses at high codes: code 31 gives 15% (tt) to 25% (ss_hot) less than 31 times code 1,
 so the trim constant is centred on the measured currents near the codes in use, not on the mean
-step. Pump current at mid window, UP and DN, as bench pfd_cp printed it in the same CI run:
+step. The pump's dump switch (Ndndump, 11 fins) evens the charge that the two dump switches leave
+on their source nodes, which keeps the static phase error small. The figures are from bench pfd_cp
+in the CI run of commit ad10d8f. Pump current at mid window, UP and DN, as it printed them:
 
 .. list-table::
    :header-rows: 1
@@ -1007,7 +1112,9 @@ Crossings
 ~~~~~~~~~
 
 Each block's shortest bench was also run once at the crossings that the specification's ranges allow
-(slow and cold, fast and hot at low supply, passives against transistors). doc/crossings.rst has the
+(slow and cold, fast and hot at low supply, passives against transistors). With Ndndump at 11 fins the pump's
+untrimmed static phase error at ff, 0.735 V, -40 C and R and C at 1.2 is 6.05 ps (it was 11.27 ps
+with 8 fins), within the 10 ps stretch limit. doc/crossings.rst has the
 figures and the commands that made them.
 
 Margins
@@ -1016,8 +1123,10 @@ Margins
 The table below gives every row of the sign-off with its limit, its figure at the place of least
 margin and that margin, at nominal wire loads (the CI run of commit c1df1f7) and with every wire load
 doubled (the wire-double run of the same commit). doc/wire_double.rst has every corner and the
-commands. Those runs hold the lock benches as they stood then (a fixed 75 cycles, and the model
-compared without a gain fit), and the wire-double sign-off was not run again with the present ones. The jitter, bandwidth, phase margin and lock time rows come from the model, the logic rows
+commands. Those runs hold the ring, pump and lock benches as they stood then (a fixed 75 cycles, and
+the model compared without a gain fit), and the wire-double sign-off was not run again with the
+present ring and pump. The CI and release runs of commit ad10d8f give the present figures at
+nominal wire loads (next section). The jitter, bandwidth, phase margin and lock time rows come from the model, the logic rows
 from the RTL, and the others from the schematic. Stretch rows (jitter_stretch and
 static_phase_stretch) are printed whether met or not.
 
@@ -1028,7 +1137,7 @@ Every row
 
 The table below gives every row of the sign-off with its limit, its figure where the margin is
 least, that margin, and where the figure comes from (schematic simulation, the model, the RTL or
-the routed logic) and which bench made it, all from the CI run of commit d0c0faf. The flow rows are
+the routed logic) and which bench made it, all from the release run of commit ad10d8f. The flow rows are
 drawn at tt, the only corner of bench flow, and each is the worse of the kit's slow and fast
 Liberty corners. The stretch rows
 (jitter_stretch and static_phase_stretch) are printed whether met or not and gate nothing.
@@ -1038,13 +1147,13 @@ Liberty corners. The stretch rows
 Open items
 ----------
 
-In the CI run of commit d0c0faf every one of the 39 rows was met, the four faults were caught and
-the last line read SIGNOFF PASS. The stretch row jitter_stretch was missed at ss_hot, which gates
-nothing. No ``signoff run signoff/pll.toml --release`` has run to its end, so no release verdict is
-recorded yet, and the items below would hold a release.
+In the release run of commit ad10d8f (``signoff run signoff/pll.toml --release`` on a clean clone,
+2789 s wall time) every row was met, the four faults were caught and the last line read SIGNOFF
+PASS. The CI run of the same commit met all 42 rows, the stretch rows included, and caught the four
+faults.
 
 signoff/pending lists what is still open, each with its reason and best figure. None of them is a
-row of the sign-off. They are budgets of the plan, a stretch row and a crossing:
+row of the sign-off. They are three budgets of the plan and a bench item:
 
 .. list-table::
    :header-rows: 1
@@ -1052,24 +1161,16 @@ row of the sign-off. They are budgets of the plan, a stretch row and a crossing:
    * - Item
      - Best figure
      - Budget or limit
-   * - budget_jitter_ring
-     - ring's share 1.74 to 3.06 ps
-     - 1.5 ps
-   * - stretch_jitter
-     - 3.16 ps at ss_hot, N = 12
-     - 3 ps (stretch)
    * - budget_logic_power
      - 0.55 mW at the fast corner, fb at its 1 GHz constraint, default activity
      - 0.3 mW
-   * - budget_ring_kvco
-     - 8.1% at ff_cold (three attempts recorded)
-     - 8%
-   * - budget_ring_span
-     - 16.3% at ff with R and C at 1.2
-     - 8 to 16%
-   * - crossing_static_phase
-     - 11.27 ps at ff, 0.735 V, -40 C, R and C at 1.2
-     - 10 ps (stretch)
-   * - budget_device_counts
-     - pfd 74, divn 134, cal_counter 214 transistors
-     - about 50, 100 and 200
+   * - budget_gain_stack
+     - low end of the 1.27 gain stack 7.885 MHz at ff_cold, 7.93 MHz at ss_hot, 8.003 MHz at tt
+     - 8 MHz
+   * - budget_ring_power
+     - 3.92 mW at ff_cold nearest 5.0 GHz (2.50 mW at tt)
+     - 3.0 mW
+   * - bench_div2_source
+     - the divide-by-2 bench's source replays the first ring's output stage, five times the present
+       ring's drive resistance, so its toggle figures are conservative
+     -

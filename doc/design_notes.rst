@@ -463,10 +463,10 @@ Ring's share of the jitter
    (CI run of commit d0c0faf). Every device and capacitor of the ring was made five times larger,
    so the node charges and the noise currents grow together and the phase noise falls by 7 dB.
    Only the wire loads and the dividers' and buffer's inputs stay as they were, which raises band 0
-   by 5% and leaves band 127 within 1.2%. In model bench runs at ss_hot (``signoff sim`` on the
-   work tree over commit 794482c, model estimate from simulated sensitivities and device noise) the
-   ring's share fell to 1.29 ps and the total to 1.51 ps. The ring draws 2.50 mW at 5 GHz at tt
-   (ring bench, same tree), against its 3.0 mW budget.
+   by 5% and leaves band 127 within 1.2%. In the CI run of commit ad10d8f (model estimate from
+   simulated sensitivities and device noise) the ring's share is 1.03, 1.37 and 0.79 ps at tt,
+   ss_hot and ff_cold, and the total 1.26, 1.56 and 1.04 ps, all at N = 10. The ring draws 2.50 mW
+   at 5 GHz at tt (ring bench, same run), against its 3.0 mW budget.
 
 Latch supply of the five-times ring
    The latch supply of the first ring, scaled by five, bends the gain at ff_cold as before (8.1%).
@@ -485,15 +485,16 @@ Bandwidth at ss and -40 C
    the bench's own choice (``python3 benches/model.py --centre``) gives 149 over the four runs, and
    151 to 153 give the same trim codes with 12.82 MHz at the crossing and 9.68 MHz least at the
    corners, evaluated on those runs' block measurements. K is 152, the middle of that range. The
-   1.27 gain stack is then no longer centred at every corner, so its low end reads under 8 MHz at
-   tt (listed in signoff/pending).
+   1.27 gain stack is then no longer centred at every corner, so its low end reads 7.885 to
+   8.003 MHz (listed in signoff/pending). In the CI run of commit ad10d8f the crossing gave 12.45
+   to 12.75 MHz and the corners 9.62 to 11.34 MHz.
 
 Supply pushing
    The ring runs from the supply, and the five-times ring moves by 1.9 to 3.7 GHz/V of supply at
    tt with vctrl held, about 1.15 times its gain on vctrl (ring bench on the work tree over commit
    794482c). A supply noise of 1 mV rms, white to 125 MHz, adds about 6 ps rms through the loop at
-   tt, a model estimate, so the ring's supply must be far quieter than that. The figures of the CI
-   run are in the datasheet.
+   tt, a model estimate, so the ring's supply must be far quieter than that. In the CI run of
+   commit ad10d8f it read 6.4, 9.8 and 2.9 ps at tt, ss_hot and ff_cold.
 
 
 Preset offset with the five-times ring
@@ -506,5 +507,7 @@ Preset offset with the five-times ring
    start-up is the same in the open-loop run and in the closed loop up to the loop's closing, and
    the model comparison already starts from vctrl as the loop closes. The row now judges that value
    (the initial value plus the open-loop run's settling), and the offset from the initial value is
-   printed beside it. Starting the ring's latch supply and foot at their running levels did not
+   printed beside it. In the CI run of commit ad10d8f the row read 0.0008 mV (lock_tt), 0.019 mV
+   (lock, tt), 0.136 mV (ss_hot) and 0.014 mV (ff_cold), and the offset from the initial value
+   0.37 to 0.46 mV. Starting the ring's latch supply and foot at their running levels did not
    change the settling (0.373 against 0.372 mV at tt), so the kick's source was not found.

@@ -22,42 +22,42 @@ tail source, clocked straight from the ring oscillator, so that the stack fits t
 
 ## Results
 
-The figures below are from the CI run of commit d0c0faf (``bash .ci/run`` on a clean clone beside a
-copy of the shared documents, with an empty HOME). It exited 0: 396 unit tests passed, all 39 rows of
-the sign-off were met, 4 of 4 faults were caught and the last line read SIGNOFF PASS, in 29 minutes
-of wall time on 8 cores. The stretch row jitter_stretch was missed at ss_hot, where it gates
-nothing. The block benches (ring, div2, div2_mc, divn, pfd_cp) printed the same worst figures as
-the CI run of commit 40d4077, because their circuits and code are unchanged. doc/datasheet.rst has
-the figures of every bench at every corner and every row with its margin, and doc/wire_double.rst
-the same sign-off with every wire load doubled (run of commit c1df1f7, with the lock benches as they
-stood then).
+The figures below are from the CI run of commit ad10d8f (``bash .ci/run`` on a clean clone beside a
+copy of the shared documents, with an empty HOME). It exited 0: 477 unit tests passed, all 42 rows of
+the sign-off were met, stretch rows included, 4 of 4 faults were caught and the last line read
+SIGNOFF PASS, in 47 minutes of wall time on 8 cores that a release run shared. doc/datasheet.rst
+has the figures of every bench at every corner and every row with its margin, and
+doc/wire_double.rst the same sign-off with every wire load doubled (run of commit c1df1f7, with
+the first ring and the lock benches as they stood then, not run again since).
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
-| Lock from a 50 ps phase error, N = 20, tt: peak-to-peak phase error over the last ten cycles | 0.64 ps | at most 2 ps | lock_tt | schematic, every block on transistors |
-| The same at N = 10, worst corner | 0.86 ps (ss_hot) | at most 2 ps | lock, every corner | schematic |
-| Reference cycles run until settled with five cycles to spare | 40 to 55 | at most 150 (the cap) | lock_tt, lock | schematic |
+| Lock from a 50 ps phase error, N = 20, tt: peak-to-peak phase error over the last ten cycles | 0.42 ps | at most 2 ps | lock_tt | schematic, every block on transistors |
+| The same at N = 10, worst corner | 0.73 ps (ss_hot) | at most 2 ps | lock, every corner | schematic |
+| Reference cycles run until settled with five cycles to spare | 50 to 60 | at most 150 (the cap) | lock_tt, lock | schematic |
 | Ring cycles counted wrong, lock runs and ten-cycle runs | 0 | 0 | lock_tt, lock, cycles | schematic |
-| Model against transistors on the phase step, worst | 10.3% (ss_hot) | at most 20% | lock_tt, lock | model and schematic |
-| Loop-gain factor that fits the model to the transistors | 1.005 (ff_cold) to 1.085 (ss_hot) | 0.9 to 1.1 (own row) | lock_tt, lock | model and schematic |
+| Model against transistors on the phase step, worst | 8.8% (ss_hot) | at most 20% | lock_tt, lock | model and schematic |
+| Loop-gain factor that fits the model to the transistors | 1.014 (ff_cold) to 1.069 (ss_hot) | 0.9 to 1.1 (own row) | lock_tt, lock | model and schematic |
 | Pump charge of the right sign, ten cycles at N = 20 | 1 at every corner | 1 | cycles | schematic |
-| Power at 5.0 GHz in lock, tt | 0.94 mW, and 0.55 mW for the routed logic | at most 20 mW | cycles, flow | schematic; routed logic at the fast corner |
-| Bandwidth over N and one-count trim errors | 10.22 to 11.97 MHz | 8 to 15 MHz | model, every corner | model from block benches |
-| Least phase margin | 62.2 deg (ff_cold) | at least 55 deg | model | model |
-| Cold-start lock, worst over N: lock flag, and phase within 5 ps | 4.57 us and 3.25 us (ss_hot) | at most 10 us | model | model with the logic |
-| Integrated jitter, 10 kHz to 125 MHz, worst over N | 3.16 ps (ss_hot, N = 12); 2.42 ps at tt | at most 4 ps (stretch 3 ps, missed at ss_hot) | model | model, an estimate from simulated sensitivities and device noise |
+| Power at 5.0 GHz in lock, tt | 2.96 mW (ring 2.50 mW), and 0.55 mW for the routed logic | at most 20 mW | cycles, ring, flow | schematic; routed logic at the fast corner |
+| Bandwidth over N and one-count trim errors | 9.62 to 11.34 MHz | 8 to 15 MHz | model, every corner | model from block benches |
+| The same at ss and -40 C | 12.45 to 12.75 MHz | 8 to 13.5 MHz (own rows) | model at that crossing | model from block benches |
+| Least phase margin | 61.8 deg (ff_cold) | at least 55 deg | model | model |
+| Cold-start lock, worst over N: lock flag, and phase within 5 ps | 4.57 us and 3.26 us (ss_hot) | at most 10 us | model | model with the logic |
+| Integrated jitter, 10 kHz to 125 MHz, worst over N | 1.56 ps (ss_hot, N = 10), 1.26 ps at tt; the ring's share 1.37 ps | at most 4 ps (stretch 3 ps) | model | model, an estimate from simulated sensitivities and device noise |
+| Jitter that 1 mV rms of supply noise, white to 125 MHz, adds | 6.4 ps at tt, 9.8 ps at ss_hot | (own figure) | model | model with the pushing from the schematic |
 | Output buffer's timing noise on every edge, beside the integrated figure | 0.25 ps at tt, 0.31 ps at ss_hot | | model | estimate of thermal noise alone |
 | Logic bench failures and unknown outputs after reset | 0 and 0 | 0 | logic | RTL in Icarus |
-| Least overlap of adjacent bands | 61.9% (ss_hot) | at least 10% | ring | schematic |
-| Least inset of any N in its best band | 39.9% (ss_hot) | at least 25% | ring | schematic |
+| Least overlap of adjacent bands | 51.4% (ss_hot) | at least 10% | ring | schematic |
+| Least inset of any N in its best band | 34.6% (ss_hot) | at least 25% | ring | schematic |
 | First divide-by-2 toggle range, worst of twelve runs | 0.5 GHz (search floor) to 45.7 GHz | 2.0 to 5.5 GHz | div2 | schematic, ring-shaped clock |
 | Divide-by-2 duty cycle under mismatch, 20 seeds | 49.91 to 50.06% | 48 to 52% | div2_mc | schematic |
 | divn right at every ratio up to | 9.92 GHz (ss_hot) | at least 2.5 GHz | divn | schematic |
-| Reference spur, worst code | -58.4 dBc (ff_cold) | at most -35 dBc | pfd_cp | schematic, with the ring's measured gain |
-| Reference spur in the closed loop, from vctrl over the last ten cycles | -67.5 dBc (lock_tt, tt) | at most -35 dBc (own row) | lock_tt, lock | schematic |
-| vctrl movement after preset is released | 0.69 mV (ff_cold) | at most 1 mV | pfd_cp | schematic |
-| Static phase error, untrimmed | 7.8 ps (ss_hot) | at most 10 ps (stretch) | pfd_cp | schematic |
-| Control logic through the stock OpenROAD flow: worst setup and hold slack over the slow and fast corners, route violations | 0.396 ns, 0.0085 ns, 0 | at least 0, at least 0, 0 | flow | routed logic |
+| Reference spur, worst code | -68.9 dBc (tt) | at most -35 dBc | pfd_cp | schematic, with the ring's measured gain |
+| Reference spur in the closed loop, from vctrl over the last ten cycles | -69.2 dBc (lock_tt, tt) | at most -35 dBc (own row) | lock_tt, lock | schematic |
+| vctrl movement after preset is released | 0.44 mV (ss at -40 C) | at most 1 mV | pfd_cp | schematic |
+| Static phase error, untrimmed | 4.1 ps (ss_hot) | at most 10 ps (stretch) | pfd_cp | schematic |
+| Control logic through the stock OpenROAD flow: worst setup and hold slack over the slow and fast corners, route violations | 0.395 ns, 0.0118 ns, 0 | at least 0, at least 0, 0 | flow | routed logic |
 
 ## Running it
 
@@ -93,10 +93,13 @@ run into doc/img/layout.png (doc/flow.rst):
 
 ## Release
 
-A release is cut from ``signoff run signoff/pll.toml --release``, whose bars leave nothing open.
-No release run has finished yet. The one started on commit 40d4077 was stopped once its layout
-fault was known to fail, so there is no release verdict to record, and signoff/pending still holds
-the budgets of the plan that are missed.
+The integer release is cut from ``signoff run signoff/pll.toml --release``, whose bars leave
+nothing open. It ran on a clean clone of commit ad10d8f beside a copy of the shared documents and
+ended with SIGNOFF PASS (exit 0, 47 minutes of wall time on 8 cores that the CI run shared). Every
+row with its limit, figure and margin from that run is in doc/release_table.rst, which the
+datasheet includes. The commits after ad10d8f change only the documents, their plots and
+signoff/pending. signoff/pending still lists three budgets of the plan and one bench of the
+project's own, none of them a row of the sign-off.
 
 Sweeps that take longer than CI allows are make targets whose results are recorded in doc/:
 `make wire-double` (the whole sign-off with every wire load doubled, doc/wire_double.rst),
@@ -109,46 +112,49 @@ logic from `make flow`.
 
 ## CI schedule
 
-The CI run of commit d0c0faf took 29 minutes of wall time on 8 cores, 1281 s of it for the rows and
-419 s for the faults. The table is printed by ``python3 doc/schedule.py build/signoff/pll`` from the
-CPU time that each bench printed in that run, with the benches running in parallel:
+The CI run of commit ad10d8f took 47 minutes of wall time on 8 cores, with a release run of the
+same commit beside it, 2205 s of it for the rows and 587 s for the faults. The table is printed by
+``python3 doc/schedule.py build/signoff/pll`` from the CPU time that each bench printed in that
+run, with the benches running in parallel:
 
 | Bench | tt | ss_hot | ff_cold | Other settings | All runs |
 |---|---|---|---|---|---|
-| cycles | 408 s | 235 s | 342 s |  | 985 s |
-| div2 | 4 runs, 210 s | 4 runs, 191 s | 4 runs, 188 s |  | 588 s |
-| div2_mc | 86 s | 92 s | 99 s |  | 278 s |
-| divn | 195 s | 178 s | 172 s |  | 545 s |
-| flow | 329 s |  |  |  | 329 s |
-| lock | 624 s | 494 s | 924 s |  | 2042 s |
-| lock_tt | 629 s |  |  |  | 629 s |
-| logic | 23 s |  |  |  | 23 s |
-| model | 223 s | 227 s | 229 s |  | 679 s |
-| pfd_cp | 50 s | 2 runs, 145 s | 65 s |  | 261 s |
-| ring | 183 s | 200 s | 206 s |  | 589 s |
+| cycles | 389 s | 229 s | 337 s |  | 955 s |
+| div2 | 4 runs, 175 s | 4 runs, 171 s | 4 runs, 197 s |  | 543 s |
+| div2_mc | 85 s | 86 s | 94 s |  | 265 s |
+| divn | 184 s | 168 s | 159 s |  | 512 s |
+| flow | 333 s |  |  |  | 333 s |
+| lock | 568 s | 610 s | 972 s |  | 2150 s |
+| lock_tt | 617 s |  |  |  | 617 s |
+| logic | 22 s |  |  |  | 22 s |
+| model | 280 s | 2 runs, 551 s | 291 s |  | 1122 s |
+| pfd_cp | 48 s | 2 runs, 161 s | 61 s |  | 269 s |
+| ring | 311 s | 315 s | 343 s |  | 969 s |
 
 | Fault | CPU of its bench runs |
 |---|---|
-| cp_trim_bits_swapped | 631 s |
-| div2_feedback_polarity | 188 s |
-| flow_clock_ports_swapped | 384 s |
-| logic_band_compare | 20 s |
+| cp_trim_bits_swapped | 842 s |
+| div2_feedback_polarity | 180 s |
+| flow_clock_ports_swapped | 419 s |
+| logic_band_compare | 19 s |
 
-Benches 6947 s, faults 1223 s, in all 8170 s (136 minutes); on 2 cores at least 68 minutes of wall time.
+Benches 7757 s, faults 1460 s, in all 9218 s (154 minutes); on 2 cores at least 77 minutes of wall time.
 
 That is within the 200-minute budget, and the largest bench at one corner, lock at ff_cold, printed
-924 s against 20 minutes. The same benches print very different CPU times from day to day, so each
-CI run first measures the simulator's speed (benches/speed.py, in build/speed.md). In this run a
-302-device inverter ring took 14.2 us a device a time step at a 1 ps step. The design notes record
-12.3 us on one day, and a run of benches/speed.py alone on this machine, a few hours before
-this CI run on the same day, measured 19.7 us. On a day
-1.5 times slower than this run the sum would reach about 204 minutes and lock at ff_cold about
-23 minutes, so the budget holds with little margin.
+972 s against 20 minutes. The second runs at ss_hot are the model bench and the pump bench at ss
+and -40 C. The ring bench grew by about 130 s a corner against the CI run of commit d0c0faf, for
+the supply pushing at every N, and the model bench by about 60 s. The same benches print very
+different CPU times from day to day, so each CI run first measures the simulator's speed
+(benches/speed.py, in build/speed.md). In this run a 302-device inverter ring took 12.6 us a device
+a time step at a 1 ps step, against 14.2 us in the CI run of commit d0c0faf and 19.7 us in a run
+of benches/speed.py alone on another day. On a day 1.5 times slower than this run the sum would
+reach about 231 minutes and lock at ff_cold about 24 minutes, over both budgets, so the budget holds
+only on days near this one's speed.
 
-The lock benches are the largest share. They run until the phase error has settled (40 to 55
-reference cycles in this run, where they ran 75 before), and their presets come from the model
-bench's own block measurement. Their cost is set by the time step, which sits at its cap on 99% of
-the points: 2.5 ps at tt and ss_hot and 1.5 ps at ff_cold, where larger steps stop on a NaN (doc/design_notes.rst).
+The lock benches are the largest share. They run until the phase error has settled (50 to 60
+reference cycles in this run), and their presets come from the model bench's own block
+measurement. Their cost is set by the time step, which sits at its cap on 99% of the points: 2.5 ps
+at tt and ss_hot and 1.5 ps at ff_cold, where larger steps stop on a NaN (doc/design_notes.rst).
 
 ## Files
 
