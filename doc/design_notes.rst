@@ -511,3 +511,19 @@ Preset offset with the five-times ring
    (lock, tt), 0.136 mV (ss_hot) and 0.014 mV (ff_cold), and the offset from the initial value
    0.37 to 0.46 mV. Starting the ring's latch supply and foot at their running levels did not
    change the settling (0.373 against 0.372 mV at tt), so the kick's source was not found.
+
+Model bench without an operating point at ss and -40 C
+   With the 11-fin Ndndump, the model bench at ss and -40 C stopped on its PFD deck (PFD and pump
+   at code 11, vctrl held at the lock point of N = 20), which found no operating point at its step
+   or at half of it (``signoff sim`` on the work tree over commit 794482c). The deck converges with
+   noopiter, as the pump's own decks there do. The bench now reruns a transient deck once with
+   noopiter only when its log says the operating point failed, and a second failure still fails
+   the bench. In the CI run of commit ad10d8f the PFD deck converged on that rerun.
+
+Divider sensitivity not monotonic in amplitude
+   A plain bisection over the sine amplitude gave wrong minima, because at tt from 2.0 to 3.0 GHz
+   the divide-by-2 divides at 2.5 to 5 mV, fails from about 5 to 12 mV and divides again above
+   that (scan in the runs of ``make sensitivity`` on the work tree over commit 794482c). The
+   search now steps down from the rail by 1.5 times until the first failure and bisects that
+   bracket, so the curve is the least amplitude above which every amplitude tried divides, and the
+   island of division below it is left off the curve.
