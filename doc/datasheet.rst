@@ -1153,7 +1153,8 @@ PASS. The CI run of the same commit met all 42 rows, the stretch rows included, 
 faults.
 
 signoff/pending lists what is still open, each with its reason and best figure. None of them is a
-row of the sign-off. They are three budgets of the plan and a bench item:
+row of the sign-off. They are three budgets of the plan, a bench item, and the fractional-N and
+spread-spectrum modes, which come after the integer release and are not built yet:
 
 .. list-table::
    :header-rows: 1
@@ -1170,6 +1171,9 @@ row of the sign-off. They are three budgets of the plan and a bench item:
    * - budget_ring_power
      - 3.92 mW at ff_cold nearest 5.0 GHz (2.50 mW at tt)
      - 3.0 mW
+   * - fractional_n
+     - not built
+     - the specification's later modes
    * - bench_div2_source
      - the divide-by-2 bench's source replays the first ring's output stage, five times the present
        ring's drive resistance, so its toggle figures are conservative

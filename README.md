@@ -98,8 +98,9 @@ nothing open. It ran on a clean clone of commit ad10d8f beside a copy of the sha
 ended with SIGNOFF PASS (exit 0, 47 minutes of wall time on 8 cores that the CI run shared). Every
 row with its limit, figure and margin from that run is in doc/release_table.rst, which the
 datasheet includes. The commits after ad10d8f change only the documents, their plots and
-signoff/pending. signoff/pending still lists three budgets of the plan and one bench of the
-project's own, none of them a row of the sign-off.
+signoff/pending. signoff/pending still lists three budgets of the plan, one bench of the
+project's own and the fractional-N and spread-spectrum modes, which come later; none of them is a
+row of the sign-off.
 
 Sweeps that take longer than CI allows are make targets whose results are recorded in doc/:
 `make wire-double` (the whole sign-off with every wire load doubled, doc/wire_double.rst),
