@@ -8,7 +8,7 @@ import numpy as np
 import spice
 from measure import MeasureError, crossings, finite
 
-RATIOS = (5, 6, 7, 8, 9, 10)
+RATIOS = (4, 5, 6, 7, 8, 9, 10)
 NOMINAL_HZ = 2.5e9
 REFERENCE_PERIOD = 4e-9
 
@@ -34,6 +34,20 @@ RELEASE_PERIODS = 1
 # The retiming flip-flop samples behind the clock buffer, so a clock edge this
 # close to preset's fall, in clock periods, may count either way.
 RELEASE_WINDOW = 0.1
+
+# carry sweep
+CARRY_RATIOS = (4, 9)
+CARRY_PHASES = 10
+CARRY_HOLD = 4
+# Transitions that must be taken as steady come this many clock periods after a load.
+CARRY_SETTLE = 2.5
+# A load with no carry change within this many clock periods either side of its
+# edge must divide by m plus that carry.
+CARRY_WINDOW = 0.5
+# The carry flip-flop samples 1.1 to 2.5 times the clock node's own delay after the
+# source's mid-swing, depending on the corner. A wrong guess costs the sweep only its
+# last pairs.
+SAMPLING_DELAYS = 2
 
 # counter reads
 COUNT_BITS = 12
@@ -87,7 +101,7 @@ def plan_divider(period, periods_each, full=False):
     every m change falls between loads. Returns the schedule and its length
     in periods.
     """
-    schedule = Schedule(period, {"m": RATIOS[0], "preset": 1})
+    schedule = Schedule(period, {"m": RATIOS[0], "carry": 0, "preset": 1})
     release = 4
     schedule.set("preset", release + 0.5, 0)
     load = release + RATIOS[0]
@@ -125,7 +139,7 @@ def plan_release(period, ratio=RELEASE_RATIO, phases=RELEASE_PHASES, later=RELEA
 
     Returns the schedule, the (rise, fall) times of each pulse and the length in periods.
     """
-    schedule = Schedule(period, {"m": ratio, "preset": 1})
+    schedule = Schedule(period, {"m": ratio, "carry": 0, "preset": 1})
     pulses = []
     rise = 0.0
     for index in range(phases):
@@ -137,6 +151,45 @@ def plan_release(period, ratio=RELEASE_RATIO, phases=RELEASE_PHASES, later=RELEA
         if index + 1 < phases:
             schedule.set("preset", rise, 1)
     return schedule, pulses, math.ceil(rise)
+
+
+def plan_carry(period, ratio, sampling, phases=CARRY_PHASES):
+    """Carry changes at every phase of the load, at one ratio.
+
+    After preset's release, two loads take a steady carry of 1 and then 0. Then
+    each phase, in clock periods from the source's mid-swing, holds a rise at one
+    load and a fall at the next. A change before sampling (the carry flip-flop's
+    sampling instant on the same scale) is predicted to be taken at its own load.
+    A wrong guess on the first change of a pair still ends the pair after 2 m + 1
+    periods, but one on the second shifts every later load, so the phases nearest
+    sampling come last.
+
+    Returns the schedule, the predicted load edges and the length, in periods.
+    """
+    schedule = Schedule(period, {"m": ratio, "carry": 0, "preset": 1})
+    schedule.set("preset", CARRY_HOLD + 0.5, 0)
+    load = CARRY_HOLD + 1 + ratio
+    loads = [load]
+
+    # one steady load with the carry, one without
+    schedule.set("carry", CARRY_HOLD + 1 + CARRY_SETTLE, 1)
+    load += ratio + 1
+    loads.append(load)
+    schedule.set("carry", loads[0] + CARRY_SETTLE, 0)
+    load += ratio
+    loads.append(load)
+
+    # a rise and a fall at each phase, nearest the sampling instant last
+    offsets = [-0.5 + (index + 0.5) / phases for index in range(phases)]
+    offsets.sort(key=lambda offset: -abs(offset - sampling))
+    shift = EDGE_SHARE / 2 - LOGIC_EDGE / period / 2
+    for offset in offsets:
+        early = offset < sampling
+        for level in (1, 0):
+            schedule.set("carry", load + offset + shift, level)
+            load += ratio + (level if early else 1 - level)
+            loads.append(load)
+    return schedule, loads, load + ratio + 2
 
 
 # Waveform checks
@@ -208,6 +261,39 @@ def change_errors(checks, change_times):
         before = [check for check in checks if check[0] < change]
         after = [check for check in checks if change <= check[0] < following]
         if not before or not after or any(wrong(check) for check in before[-1:] + after):
+            errors += 1
+    return errors
+
+
+def carry_checks(clock_edges, fb_rise, fb_fall, schedule, start, window=CARRY_WINDOW):
+    """Each fb period that begins after start, with the carry its load took.
+
+    Gives (begin, end, ratio, cycles, high, carry, phase) a period, as
+    period_checks does, where carry is the level of a carry held steady
+    within window clock periods of the load edge, or None with a change
+    there, and phase is that change's time from the load edge in periods.
+    """
+    period = clock_period(clock_edges)
+    changes = np.array(schedule.times("carry")) + LOGIC_EDGE / 2
+    checks = []
+    for begin, end, ratio, cycles, high in period_checks(clock_edges, fb_rise, fb_fall,
+                                                          schedule, start):
+        launch = clock_edges[clock_edges < begin][-1]
+        near = changes[np.abs(changes - launch) < window * period]
+        if near.size > 1:
+            raise MeasureError("two carry changes at one load")
+        carry = schedule.level("carry", launch) if near.size == 0 else None
+        phase = (near[0] - launch) / period if near.size else math.nan
+        checks.append((begin, end, ratio, cycles, high, carry, phase))
+    return checks
+
+
+def carry_errors(checks):
+    """Periods of neither m nor m + 1, of other than m plus a steady carry, or with a short fb."""
+    errors = 0
+    for _, _, ratio, cycles, high, carry, _ in checks:
+        allowed = (ratio, ratio + 1) if carry is None else (ratio + carry,)
+        if cycles not in allowed or high < 1.0:
             errors += 1
     return errors
 
@@ -324,6 +410,7 @@ def divider_deck(frequency, schedule, stop, vdd, step, output):
                         ["v(clk)", "v(fb)", "i(Vdut)"])
     for bit in range(3, -1, -1):
         logic_source(deck, f"m{bit}", schedule.pwl("m", vdd, bit))
+    logic_source(deck, "carry", schedule.pwl("carry", vdd))
     return logic_source(deck, "preset", schedule.pwl("preset", vdd))
 
 
@@ -346,6 +433,7 @@ class Bench:
         spice.write_corner(self.folder)
         self.vdd = spice.corner_value("vdd")
         self.runs = 0
+        self.clock_delay = None
 
     def simulate(self, build, name, frequency, stop):
         """Run the deck that build(step, output) sets and read its waveforms.
@@ -390,6 +478,11 @@ class Bench:
         if not full:
             return {"ratio_errors": ratio_errors(checks, RATIOS, periods_each)}
 
+        # keep the clock node's delay behind the source's mid-swing for the carry sweep
+        middle = EDGE_SHARE * period / 2
+        self.clock_delay = float(np.median(
+            clock_edges - np.round((clock_edges - middle) / period) * period - middle))
+
         # judge the sweep, then the ratio changes up to the second preset
         changes = schedule.times("m")[len(RATIOS) - 1:]
         sweep = [check for check in checks if check[0] < changes[0]]
@@ -427,6 +520,43 @@ class Bench:
         errors = preset_errors(clock_edges, time, table["v(fb)"], presets, self.vdd, settle=2,
                                later=RELEASE_PERIODS)
         spice.progress(f"divn release sweep: {errors} wrong of {len(pulses)}")
+        return errors
+
+    def carry(self, frequency, ratio):
+        """Carry changed at every phase of the load; returns the wrong periods."""
+        if self.clock_delay is None:
+            raise MeasureError("the carry sweep needs the clock delay of the divider run")
+        period = 1 / frequency
+        sampling = SAMPLING_DELAYS * self.clock_delay / period
+        schedule, loads, length = plan_carry(period, ratio, sampling)
+        stop = length * period
+        spice.progress(f"divn carry sweep at {frequency / 1e9:.3f} GHz, M = {ratio}, "
+                       f"{CARRY_PHASES} phases, {length:.0f} cycles")
+        table = self.simulate(
+            lambda step, output: divider_deck(frequency, schedule, stop, self.vdd, step, output),
+            "carry", frequency, stop)
+        time = table["time"]
+        clock_edges = crossings(time, table["v(clk)"], self.vdd / 2, "rise")
+        if clock_edges.size < length / 2:
+            raise MeasureError(f"clock gave {clock_edges.size} edges in {length:.0f} cycles")
+        fb_rise = crossings(time, table["v(fb)"], self.vdd / 2, "rise")
+        fb_fall = crossings(time, table["v(fb)"], self.vdd / 2, "fall")
+        checks = carry_checks(clock_edges, fb_rise, fb_fall, schedule,
+                              schedule.times("preset")[0])
+
+        # count the periods that never came as wrong ones
+        errors = carry_errors(checks) + max(0, len(loads) - len(checks))
+        phases = sorted(check[6] for check in checks if check[5] is None)
+        steady = {check[5] for check in checks if check[5] is not None}
+        spice.progress(f"divn carry sweep: {errors} wrong of {len(checks)} periods, "
+                       f"{len(phases)} loads with the carry changing, from "
+                       f"{min(phases, default=math.nan):+.2f} to {max(phases, default=math.nan):+.2f} "
+                       "periods of the load edge")
+
+        # Only the last pairs of the sweep may lose their phases to a wrong guess of the sampling instant.
+        if errors == 0 and (len(phases) < 2 * CARRY_PHASES - 4 or steady != {0, 1}):
+            raise MeasureError(f"the carry sweep at M = {ratio} changed the carry at "
+                               f"{len(phases)} loads and held it steady at {sorted(steady)}")
         return errors
 
     def counter(self, frequency, gate, hold):
@@ -486,6 +616,9 @@ def main():
     # sweep preset's release over a clock period
     figures["release_errors"] = bench.release(NOMINAL_HZ)
 
+    # change the carry at every phase of the load
+    figures["carry_errors"] = sum(bench.carry(NOMINAL_HZ, ratio) for ratio in CARRY_RATIOS)
+
     # count at the nominal rate, then hold
     reads, edges, counting, idle = bench.counter(
         NOMINAL_HZ, NOMINAL_GATE_PERIODS * REFERENCE_PERIOD, COUNT_HOLD)
@@ -511,7 +644,7 @@ def main():
 
     finite(**figures)
     for name in ("ratio_errors", "fmax_ghz", "ratio_change_errors", "preset_errors",
-                 "release_errors",
+                 "release_errors", "carry_errors",
                  "counter_errors", "counter_fmax_ghz", "power_mw", "counter_power_mw",
                  "counter_idle_power_uw"):
         spice.report(name, figures[name])

@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 import blocks
+import dtc
 import measure
 import pfd_cp
 import rnm
@@ -47,6 +48,10 @@ ENABLE_LEAD = 0.5e-9
 GAIN_RANGE = (0.5, 2.0)
 GAIN_GRID = 9
 GAIN_RESOLUTION = 1e-3
+# the converter's code in integer mode, and how far the model's first fb edge may land from the
+# transistors' before the model's start is moved by the difference
+INTEGER_CODE = 32
+FIRST_EDGE_TOLERANCE = 0.05e-12
 
 # The core's start-up from uic (vctrl into C1 and the divide-by-2 chain's delay) settles
 # within this, so the loop is closed on the first fb edge after it.
@@ -300,8 +305,55 @@ def gated_counter(text):
     return subckt, transistors, dropped
 
 
-def core_without_stages(core_text):
-    """pll_core as subcircuit pll_core_lock, its counter reduced to the clock gate.
+def detector_inputs(text):
+    """bbpd's input gates alone, as subcircuit bbpd_inputs (ref fb_dtc vdd vss): the
+    transistors whose gate is ref or fb_dtc, with the wire loads of the nets they drive.
+
+    In integer mode nothing reads early, so the detector acts on the loop only through the load
+    that its two input gates put on ref and fb. Returns the text and the transistors kept and
+    left out.
+    """
+    lines = _logical_lines(text)
+    header = [line for line in lines if line.lower().startswith(".subckt bbpd ")]
+    if len(header) != 1:
+        raise measure.MeasureError("no single .subckt bbpd in the detector's cell")
+    ports = header[0].split()[2:]
+    if ports[:2] != ["ref", "fb_dtc"] or ports[-2:] != ["vdd", "vss"]:
+        raise measure.MeasureError(f"unexpected bbpd ports: {' '.join(ports)}")
+    body = lines[lines.index(header[0]) + 1:]
+    end = next((index for index, line in enumerate(body) if line.lower().startswith(".ends")),
+               None)
+    if end is None:
+        raise measure.MeasureError("bbpd has no .ends")
+    transistors = [line for line in body[:end] if line[0].lower() == "n"]
+    inputs = [line for line in transistors if line.split()[2] in ("ref", "fb_dtc")]
+    driven = {line.split()[1] for line in inputs}
+    loads = [line for line in body[:end] if line[0].lower() == "c"
+             and line.split()[1] in driven and line.split()[2] == "vss"]
+    if len(inputs) != 4 or len(driven) != 2:
+        raise measure.MeasureError("the detector's input gates were not found")
+    subckt = "\n".join([".subckt bbpd_inputs ref fb_dtc vdd vss"] + inputs + loads
+                       + [".ends bbpd_inputs"])
+    return subckt, len(inputs), len(transistors) - len(inputs)
+
+
+def converter_without_register(line):
+    """A dtc instance line as a dtc_core instance: the code register is left out, and the core's
+    code and sel inputs drive the converter's switches directly."""
+    tokens = line.split()
+    nodes = tokens[1:-1]
+    if tokens[-1].lower() != "dtc" or len(nodes) != 17:
+        raise measure.MeasureError(f"dtc instance with {len(nodes)} nodes, 17 expected")
+    load, out = nodes[13], nodes[14]
+    if load != out:
+        raise measure.MeasureError("the converter's register is not loaded by its own output")
+    return f"{tokens[0]} {' '.join(nodes[:13] + nodes[14:])} dtc_core"
+
+
+def core_without_stages(core_text, name="pll_core_lock", keep_register=False):
+    """pll_core as subcircuit name, its counter reduced to the clock gate and, unless
+    keep_register, its converter to dtc_core with the code held at the core's inputs and its
+    detector to its input gates.
 
     Returns the text and the core's ports.
     """
@@ -324,44 +376,64 @@ def core_without_stages(core_text):
             raise measure.MeasureError(f"counter output {output} drives something in pll_core")
     reduced = [node for node in nodes if node not in outputs]
     new_ports = [port for port in ports if port not in outputs]
+    converters = [line for line in lines if line.split()[-1].lower() == "dtc"]
+    if len(converters) != 1:
+        raise measure.MeasureError("pll_core holds no single dtc instance")
+    detectors = [line for line in lines if line.split()[-1].lower() == "bbpd"]
+    if len(detectors) != 1 or len(detectors[0].split()) != 11:
+        raise measure.MeasureError("pll_core holds no single bbpd instance of nine nodes")
+    detector = detectors[0].split()
     text = []
     for line in lines:
         if line is header[0]:
-            text.append(".subckt pll_core_lock " + " ".join(new_ports))
+            text.append(f".subckt {name} " + " ".join(new_ports))
         elif line is counters[0]:
             text.append(f"{tokens[0]} {' '.join(reduced)} cal_counter_gate")
+        elif line is converters[0] and not keep_register:
+            text.append(converter_without_register(line))
+        elif line is detectors[0] and not keep_register:
+            text.append(f"{detector[0]} {detector[1]} {detector[2]} {detector[8]} {detector[9]} "
+                        "bbpd_inputs")
         elif line.lower().startswith(".ends"):
-            text.append(".ends pll_core_lock")
+            text.append(f".ends {name}")
         else:
             text.append(line)
     return "\n".join(text), new_ports
 
 
-def reduced_core():
-    """cal_counter_gate and pll_core_lock from the cells, with the numbers of counter transistors
-    kept and left out."""
+def reduced_core(name="pll_core_lock", keep_register=False):
+    """cal_counter_gate and the reduced pll_core from the cells, with the numbers of counter
+    transistors kept and left out."""
     counter, kept, dropped = gated_counter((spice.ROOT / "cells/cal_counter.sp").read_text())
-    core, _ = core_without_stages((spice.ROOT / "cells/pll_core.sp").read_text())
-    return f"{counter}\n\n{core}\n", kept, dropped
+    core, _ = core_without_stages((spice.ROOT / "cells/pll_core.sp").read_text(), name,
+                                  keep_register)
+    if keep_register:
+        return f"{counter}\n\n{core}\n", kept, dropped
+    detector, _, _ = detector_inputs((spice.ROOT / "cells/bbpd.sp").read_text())
+    return f"{counter}\n\n{detector}\n\n{core}\n", kept, dropped
 
 
-def check_core_deck(core, deck=CORE_DECK, directory=spice.DECKS):
+def check_core_deck(core, deck=CORE_DECK, directory=spice.DECKS, name="pll_core_lock"):
     """Stop unless the core deck holds exactly this reduced core."""
     lines = _logical_lines((directory / f"{deck}.sp").read_text())
     lowered = [line.lower() for line in lines]
     starts = [index for index, line in enumerate(lowered)
               if line.startswith(".subckt cal_counter_gate ")]
-    ends = [index for index, line in enumerate(lowered) if line == ".ends pll_core_lock"]
+    ends = [index for index, line in enumerate(lowered) if line == f".ends {name}"]
     if (len(starts) != 1 or len(ends) != 1
             or lines[starts[0]:ends[0] + 1] != _logical_lines(core)):
         raise spice.SimulationError(
-            f"{deck}.sp does not hold the pll_core_lock of cells/pll_core.sp and "
-            "cells/cal_counter.sp; copy in the output of python3 benches/lock.py --core-netlist")
+            f"{deck}.sp does not hold the {name} of cells/pll_core.sp and "
+            "cells/cal_counter.sp; copy in what its bench prints with --core-netlist")
 
 
 class Loop:
     """Decks of one corner: the blocks as the model bench measures them, the whole core, and
     the bias for its start state."""
+
+    deck = CORE_DECK
+    core_name = "pll_core_lock"
+    keep_register = False
 
     def __init__(self, folder, ratio):
         self.folder = folder
@@ -376,8 +448,9 @@ class Loop:
         spice.write_corner(folder)
 
         # core with the counter's clock gate only, as the core deck holds it
-        core, self.gate_devices, self.stage_devices = reduced_core()
-        check_core_deck(core)
+        core, self.gate_devices, self.stage_devices = reduced_core(self.core_name,
+                                                                   self.keep_register)
+        check_core_deck(core, self.deck, name=self.core_name)
 
     def m_bits(self):
         return [(self.ratio // 2 >> bit) & 1 for bit in range(3, -1, -1)]
@@ -395,7 +468,9 @@ class Loop:
         measured = blocks.measure_blocks(bench, self.filter_parts, [self.ratio],
                                          delay_ratio=self.ratio)
         record = measured["records"][0]
-        return dict(measured, record=record, band=record["band"],
+        converter = dtc.transfer(folder, [INTEGER_CODE], noise_codes=())["delay_s"][0]
+        spice.progress(f"lock: converter delay at code {INTEGER_CODE} {converter * 1e12:.1f} ps")
+        return dict(measured, record=record, band=record["band"], converter_delay=converter,
                     trim=measured["nominal_codes"][self.ratio],
                     lock_level=record["level"] * self.vdd,
                     sweep_level=record["level_sweep"] * self.vdd, kvco=record["kvco"])
@@ -408,7 +483,7 @@ class Loop:
 
         A segmented deck loads without running, for a spice.Session.
         """
-        deck = spice.Deck(CORE_DECK)
+        deck = spice.Deck(self.deck)
 
         # band, trim and ratio
         for index, bit in enumerate(band_bits(band)):
@@ -654,18 +729,38 @@ def model_simulator(loop, preset, measured, start, count):
 
     The model's ring runs at the open-loop run's frequency at that run's vctrl, with the local
     gain of the block measurement, so that both loops start with the same frequency error.
+    With the converter's delay at the integer code among the blocks, the converter sits in the
+    model's fb path as in the transistors': flip-flop A and that delay. The phase-step
+    testbench places divn's edge, so the model's start is moved by the converter's lag and then
+    by what its first fb edge still misses.
     """
     folder = spice.prepare(loop.folder / "model")
     line = model_band(preset["open_frequency"], preset["open_vctrl"], measured["kvco"], loop.vdd)
+    converter = measured.get("converter_delay")
+    lag = 0.0
+    if converter is not None:
+        lag = 2 / loop.target - measured["values"]["divn_delay"] + converter
+        spice.progress(f"lock: model with the converter, fb {lag * 1e12:.1f} ps after divn's edge")
     runs = []
+    aim = {"error": start - lag}
 
-    def simulate(gain):
+    def run(gain):
         values, codes = scaled_pump(measured["values"], measured["codes"], gain)
         path = rnm.write_params(folder / f"params_{len(runs):02d}.txt", values,
-                                {preset["band"]: line}, codes)
+                                {preset["band"]: line}, codes, converter)
         runs.append(gain)
         return rnm.phase_step(folder, path, loop.ratio, preset["band"], preset["trim"],
-                              preset["release"], preset["release"], start, count)
+                              preset["release"], preset["release"], aim["error"], count)
+
+    def simulate(gain):
+        errors = run(gain)
+        if len(runs) == 1 and abs(errors[0] - start) > FIRST_EDGE_TOLERANCE:
+            aim["error"] += start - errors[0]
+            errors = run(gain)
+            spice.progress(f"lock: model start moved by {(aim['error'] - start + lag) * 1e12:+.3f} "
+                           f"ps, first fb edge {(errors[0] - start) * 1e12:+.3f} ps off the "
+                           "transistors'")
+        return errors
 
     return simulate, runs
 
@@ -725,6 +820,10 @@ def main():
     spice.progress(f"lock: cal_counter's {loop.stage_devices} bit-stage transistors are left out "
                    f"of the decks; its clock gate ({loop.gate_devices} transistors) stays on the "
                    "half-rate net")
+    spice.progress("lock: the converter's code register is left out of the decks, its switches "
+                   "held at code 32 (the integer mode's fixed code) by the core's code inputs, "
+                   "and the detector, whose output the integer mode does not read, is cut down "
+                   "to its input gates on ref and fb")
 
     # blocks, then the preset band, trim and vctrl
     measured = loop.measure_blocks()

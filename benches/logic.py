@@ -14,17 +14,26 @@ from plan import FREF, RATIOS, WINDOW_COUNT_CYCLES
 
 ROOT = spice.ROOT
 RTL = [ROOT / "rtl" / f"{name}.sv"
-       for name in ("pll_ctrl", "pll_regs", "pll_seq", "pll_band", "pll_trim", "pll_lock")]
+       for name in ("pll_ctrl", "pll_regs", "pll_seq", "pll_band", "pll_trim", "pll_lock",
+                    "pll_frac", "pll_frac_cal", "pll_frac_divide")]
 CASES = ROOT / "tests" / "cases"
 PARAMETER_SETS = ("typical", "slow", "fast")
 LOCK_TIME_LIMIT_NS = 10000.0
 SIMULATIONS = 2
 OUTPUT_LINES = 2000
-RESET_OUTPUTS = 13
+RESET_OUTPUTS = 17
 LOCK_WINDOW_CYCLES = 512
 OFF_FREQUENCY_CYCLES = 2048
 OFF_FREQUENCY_ERRORS = (0.005, -0.005, 0.01, -0.01)
 FB_ERROR_FLOOR_PPM = 20.0
+
+# fractional cases
+FRAC_TB = [ROOT / "tb" / "frac_logic_tb.sv", ROOT / "tb" / "frac_logic_core.sv"]
+FRACTION_BITS = 20
+LSB_TOLERANCE_PCT = 0.15
+RESIDUE_TOLERANCE_CODES = 4.0
+RESIDUE_CYCLES = 300
+THIRD = (1 << FRACTION_BITS) // 3 + (1 << (FRACTION_BITS - 14))
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9]+(?:\.[0-9]+)?|[a-z_]+)$")
 FAILURE_MARKERS = ("RNM_FAIL", "FATAL", "ERROR", "Error", "error:", "Assertion")
@@ -362,6 +371,105 @@ def judge_on_frequency(figures, table, ratio):
     return reasons
 
 
+# fractional judges
+def judge_residue(prefix=""):
+    """Every fb edge on the line that the ratio divn used gives, and carries at the rate of a."""
+    def judge(figures, table, ratio):
+        reasons = []
+        edges = integer(figures, prefix + "edges_checked")
+        if edges < RESIDUE_CYCLES - 8:
+            reasons.append(f"only {edges} fb edges checked")
+        spread = number(figures, prefix + "residue_spread_codes")
+        if spread > RESIDUE_TOLERANCE_CODES:
+            reasons.append(f"fb edges spread over {spread:.1f} codes against the ratio divn used")
+        if integer(figures, prefix + "odd_periods") != 0:
+            reasons.append(f"{integer(figures, prefix + 'odd_periods')} periods neither M nor M + 1")
+        carries = integer(figures, prefix + "carries")
+        expected = integer(figures, prefix + "carries_expected")
+        if abs(carries - expected) > 1:
+            reasons.append(f"{carries} carries against {expected}")
+        return reasons
+    return judge
+
+
+def judge_search(figures, table, ratio):
+    """The foreground search ends within the tolerance of the LSB, and lock follows."""
+    reasons = []
+    if integer(figures, "cal_failed") != 0:
+        reasons.append("calibration failed")
+    if integer(figures, "lock_cycles") < 0:
+        reasons.append("no lock")
+    if integer(figures, "searches") != 1:
+        reasons.append(f"{integer(figures, 'searches')} searches, not one")
+    error = number(figures, "lsb_error_pct")
+    if abs(error) > LSB_TOLERANCE_PCT:
+        reasons.append(f"LSB found {error:+.3f}% off")
+    return reasons
+
+
+def judge_preset(figures, table, ratio):
+    reasons = []
+    if integer(figures, "lock_cycles") < 0:
+        reasons.append("no lock")
+    if integer(figures, "searches") != 0:
+        reasons.append("the search ran although DTCLSB was written")
+    if abs(number(figures, "lsb_error_pct")) > 0.01:
+        reasons.append("DTCLSB does not read back as written")
+    return reasons
+
+
+def judge_cannot_search(figures, table, ratio):
+    """A converter whose range is short of a modulus step flags and claims no lock."""
+    reasons = []
+    if integer(figures, "lock_claimed") != 0:
+        reasons.append("lock was claimed")
+    if integer(figures, "cal_failed") != 1 or integer(figures, "status_failed") != 1:
+        reasons.append("calibration failure not flagged")
+    if integer(figures, "searches") < 1:
+        reasons.append("the search never ran")
+    return reasons
+
+
+def judge_small_write(figures, table, ratio):
+    reasons = judge_residue("small_")(figures, table, ratio)
+    if integer(figures, "small_lock_dropped") != 0:
+        reasons.append("lock dropped")
+    if integer(figures, "small_band_moved") != 0:
+        reasons.append("band moved")
+    if integer(figures, "small_windows") != integer(figures, "window_checks"):
+        reasons.append("the band search ran again")
+    return reasons
+
+
+def judge_large_write(figures, table, ratio):
+    reasons = []
+    if integer(figures, "large_drop_cycles") < 0:
+        reasons.append("lock held through the write")
+    if integer(figures, "large_lock_cycles") < 0:
+        return reasons + ["no relock"]
+    if integer(figures, "large_window_checks") <= integer(figures, "small_windows"):
+        reasons.append("the band search did not run again")
+    if integer(figures, "large_searches") != 1:
+        reasons.append("the LSB was searched for again")
+    return reasons + judge_residue("large_")(figures, table, ratio)
+
+
+def judge_mode_switch(figures, table, ratio):
+    reasons = []
+    for prefix in ("integer_", "back_"):
+        if integer(figures, prefix + "drop_cycles") < 0:
+            reasons.append(f"{prefix}: lock held through the MODE write")
+        if integer(figures, prefix + "lock_cycles") < 0:
+            reasons.append(f"{prefix}: no relock")
+    if reasons:
+        return reasons
+    if integer(figures, "integer_integer_code_errors") != 0:
+        reasons.append("integer mode with carry, code or sel off 0, 32, 0")
+    if integer(figures, "back_searches") != 1:
+        reasons.append("the LSB was searched for again")
+    return reasons + judge_residue("back_")(figures, table, ratio)
+
+
 class Case:
     """One testbench run and the named checks judged on its figures."""
 
@@ -372,6 +480,38 @@ class Case:
         self.ratio = ratio
         self.checks = checks
         self.plusargs = list(plusargs)
+
+
+def frac_case_list():
+    """Fractional cases around the behavioural core; every check counts in frac_failures."""
+    cases = []
+
+    def add(name, scenario, ratio_m, fraction, lsb, checks, extra=()):
+        plusargs = [f"+scenario={scenario}", f"+m={ratio_m}", f"+frac={fraction}",
+                    f"+lsb={lsb}", f"+cycles={RESIDUE_CYCLES}", *extra]
+        cases.append(Case(name, "", scenario, 2 * ratio_m, checks, plusargs))
+
+    add("frac_writes", "writes", 5, THIRD, 1.03,
+        [("frac_search_m5", judge_search), ("frac_residue_third", judge_residue()),
+         ("finding33_small_write", judge_small_write), ("finding33_large_write", judge_large_write),
+         ("finding33_mode_switch", judge_mode_switch)], ["+offset=-13"])
+    add("frac_search_m9", "search", 9, 1, 0.985,
+        [("frac_search_m9", judge_search), ("frac_residue_2e-20", judge_residue())],
+        ["+offset=-25", "+seed=2"])
+    add("frac_search_m6", "search", 6, 1 << (FRACTION_BITS - 1), 1.2,
+        [("frac_search_m6", judge_search), ("frac_residue_half", judge_residue())],
+        ["+offset=-2", "+seed=3"])
+    add("frac_preset_third", "preset", 8, THIRD, 1.0,
+        [("frac_preset_third", judge_preset), ("frac_residue_preset_third", judge_residue())])
+    add("frac_preset_high", "preset", 9, (1 << FRACTION_BITS) - 1049, 0.99,
+        [("frac_preset_high", judge_preset), ("frac_residue_high", judge_residue())])
+    add("frac_preset_low", "preset", 5, 1049, 1.1,
+        [("frac_preset_low", judge_preset), ("frac_residue_low", judge_residue())])
+    add("frac_short_m9", "search", 9, 1 << (FRACTION_BITS - 1), 0.4,
+        [("frac_range_short_m9", judge_cannot_search)])
+    add("frac_short_m5", "search", 5, 1 << (FRACTION_BITS - 1), 0.78,
+        [("frac_range_short_m5", judge_cannot_search)])
+    return cases
 
 
 def case_list():
@@ -572,6 +712,20 @@ def failed_checks(case, figures):
     return failed
 
 
+def run_frac_cases(folder, cases):
+    """Run the fractional cases, two at once; the list of failed checks."""
+    compile_bench(folder, "frac_logic_tb", [*FRAC_TB, *RTL], "frac.vvp")
+    failed = []
+    with concurrent.futures.ThreadPoolExecutor(SIMULATIONS) as pool:
+        runs = [(case, pool.submit(simulate, folder, "frac.vvp", case.name, case.plusargs))
+                for case in cases]
+        for case, future in runs:
+            figures = future.result()
+            for name, judge in case.checks:
+                failed += judged(name, figures, lambda f, j=judge: j(f, None, case.ratio))
+    return failed
+
+
 def run_cases(folder, cases):
     """Run every case, two at once, and judge its checks; the list of failed checks."""
     # packages first
@@ -607,12 +761,15 @@ def main():
         failed = trim_test(folder)
         spice.progress("logic: cases around the model")
         failed += run_cases(folder, case_list())
+        spice.progress("logic: fractional cases around the behavioural core")
+        frac_failed = run_frac_cases(folder, frac_case_list())
     except BenchError as error:
         spice.progress(f"logic: {error}")
         return 1
-    if failed:
-        spice.progress(f"logic: failed checks: {', '.join(failed)}")
+    if failed or frac_failed:
+        spice.progress(f"logic: failed checks: {', '.join(failed + frac_failed)}")
     print(f"failures = {len(failed)}", flush=True)
+    print(f"frac_failures = {len(frac_failed)}", flush=True)
     print(f"reset_unknowns = {unknowns}", flush=True)
     print(f"cpu_s = {spice.cpu_seconds():.1f}", flush=True)
     return 0

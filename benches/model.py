@@ -9,6 +9,10 @@ import pathlib
 import re
 import sys
 
+import numpy as np
+
+import bbpd
+import dtc
 import measure
 import rnm
 import spice
@@ -42,6 +46,36 @@ BANDWIDTH_LIMITS = (8e6, 15e6)
 # supply noise of the supply jitter estimate, white up to its band's top
 SUPPLY_NOISE = 1e-3
 SUPPLY_BAND = 125e6
+
+# Fractional cases, N = 2 (M + a) near 10, 15 and 20. In each M's run the first fraction
+# starts cold and each further one is written in lock; a = 0.01 at M = 5 is also N = 10.02.
+FRACTIONS = (("1/2", 1 << 19), ("1/3 + 2^-14", round((1 / 3 + 2 ** -14) * 2 ** 20)),
+             ("0.3", round(0.3 * 2 ** 20)), ("0.01", round(0.01 * 2 ** 20)),
+             ("0.001", round(0.001 * 2 ** 20)), ("2^-20", 1))
+FRACTION_RUNS = {5: FRACTIONS + (("0.002", round(0.002 * 2 ** 20)),), 7: FRACTIONS,
+                 9: FRACTIONS}
+FRACTION_SCALE = 2 ** 20
+SETTLE_CYCLES = 256
+# the frequency row is a mean over 4096 reference cycles
+MEASURE_CYCLES = 4096
+FRACTION_CYCLES_LIMIT = 60000
+FRACTION_SEED = 1
+LSB_TOLERANCE = 0.0015
+SEARCH_CENTRE = 512
+# the converter's settling row: within 2 ns of its load
+CONVERTER_SETTLE = 2e-9
+# Converter codes measured: the ends, bits 8 and 9 alone, and codes about the transitions
+# that fractional mode uses (512 - K/2 to 512 + K/2, 116 to 908 at ff_cold and M = 5). The
+# bits below 8 take binary shares of bit 8, so the codes between these are filled in by
+# interpolation. The transfer is smooth, with a bow of 4 to 5 LSB and a DNL within 0.3 LSB
+# over the dtc bench's dense sweep; code 128 keeps the bow's sag below 256 to about 0.3 ps.
+CONVERTER_CODES = (0, 128, 256, 384, 511, 512, 640, 768, 1023)
+LOWEST_BIT = 8
+# The delay noise estimate grows in variance about linearly with the code (tt: 0.037, 0.205 and
+# 0.292 ps at codes 0, 512 and 1023, so the ends give 0.209 ps at 512), so the ends suffice.
+NOISE_CODES = (0, 1023)
+# detector trim codes measured; the others are interpolated between them
+DETECTOR_CODES = (0, 15)
 
 
 # Loop
@@ -171,19 +205,34 @@ def main():
     spice.report("bw_stack_low_mhz", stack_low / 1e6)
     spice.report("bw_stack_high_mhz", stack_high / 1e6)
 
-    # run the cold start with the logic, every N
-    cold_start(folder, blocks["params"], records)
-
     # estimate the jitter from sensitivities and device noise, every N
     spice.progress(f"model {corner}: noise budget, an estimate from simulated sensitivities "
                    "and device noise")
-    noise_budget(bench, records, nominal, filter_parts, blocks["values"]["pfd_reset"], corner)
+    budgets = noise_budget(bench, records, nominal, filter_parts, blocks["values"]["pfd_reset"],
+                           corner)
 
     # estimate the jitter of supply noise through the ring's pushing, every N
     spice.progress(f"model {corner}: supply pushing, and the jitter that {SUPPLY_NOISE * 1e3:g} mV "
                    f"rms of white supply noise to {SUPPLY_BAND / 1e6:g} MHz adds, an estimate "
                    "kept apart from jitter_ps")
     supply_budget(bench, records, nominal, filter_parts)
+
+    # measure the converter and the detector into the parameter file
+    started = spice.cpu_seconds()
+    converter = measure_fractional(folder, blocks["params"], min(budgets.values()), corner)
+    fractional_cpu = spice.cpu_seconds() - started
+
+    # run the cold start with the logic, every N
+    cold_start(folder, blocks["params"], records)
+
+    # run the fractional cases from a cold start, and their jitter and spur estimates
+    spice.progress(f"model {corner}: fractional cases, {MEASURE_CYCLES} reference cycles each "
+                   "in lock")
+    started = spice.cpu_seconds()
+    fractional(folder, blocks["params"], converter, records, nominal, filter_parts, budgets,
+               corner)
+    fractional_cpu += spice.cpu_seconds() - started
+    spice.progress(f"model {corner}: fractional section {fractional_cpu:.0f} CPU s")
     spice.report("cpu_s", spice.cpu_seconds())
 
 
@@ -280,6 +329,7 @@ def noise_budget(bench, records, nominal, filter_parts, pfd_reset, corner):
     print(f"jitter_ratio = {worst_case['ratio']}")
     for name, figure in JITTER_FIGURES.items():
         spice.report(figure, worst_case["jitter"][name] * 1e12)
+    return {result["ratio"]: result["jitter"]["total"] for result in results}
 
 
 def cold_start(folder, params, records):
@@ -309,6 +359,273 @@ def cold_start(folder, params, records):
     spice.report("lock_time_us", max(times["lock_time"]) * 1e6)
     spice.report("lock_flag_us", max(times["flag_time"]) * 1e6)
     spice.report("phase_settle_us", max(times["phase_time"]) * 1e6)
+
+
+# Fractional mode
+
+def converter_table(codes, delays, lowest_bit=LOWEST_BIT):
+    """Delay of every code: the sum of the bits' weights, each measured alone from lowest_bit
+    up and below it a binary share of lowest_bit's weight, plus the measured codes' departure
+    from that sum interpolated between them."""
+    measured = dict(zip((int(code) for code in codes), (float(delay) for delay in delays)))
+    needed = [0] + [1 << bit for bit in range(lowest_bit, 10)]
+    missing = [code for code in needed if code not in measured]
+    if missing:
+        raise MeasureError(f"converter codes not measured: {', '.join(map(str, missing))}")
+    lowest = measured[1 << lowest_bit] - measured[0]
+    weights = np.array([measured[1 << bit] - measured[0] if bit >= lowest_bit
+                        else lowest * 2.0 ** (bit - lowest_bit) for bit in range(10)])
+    every = np.arange(rnm.DTC_CODES)
+    bits = (every[:, None] >> np.arange(10)) & 1
+    summed = measured[0] + bits @ weights
+    known = np.array(sorted(measured))
+    departure = np.array([measured[code] for code in known]) - summed[known]
+    return summed + np.interp(every, known, departure)
+
+
+def interpolated(table, code):
+    """Delay at a code with a fraction, between the two codes about it."""
+    return np.interp(code, np.arange(len(table)), table)
+
+
+def search_span(table, sel_step, ratio_m):
+    """S at which the foreground search's two edges meet: the delay at 512 + S/2 less the
+    delay at 512 - S/2 equals one half-rate period at M plus the second flip-flop's skew."""
+    target = 1 / (ratio_m * FREF) + sel_step
+    low, high = 0.0, 2.0 * (SEARCH_CENTRE - 1)
+    spread = lambda span: (interpolated(table, SEARCH_CENTRE + span / 2)  # noqa: E731
+                           - interpolated(table, SEARCH_CENTRE - span / 2))
+    if spread(high) < target:
+        raise MeasureError(f"the converter's span about code {SEARCH_CENTRE} is short of "
+                           f"{target * 1e12:.1f} ps")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if spread(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def measure_fractional(folder, params, jitter, corner):
+    """Converter transfer and detector offsets at this corner, added to the parameter file.
+
+    The detector's decisions take the least integer jitter estimate over N as fb's timing
+    noise, because the model's ring and reference carry none and a quiet detector would
+    decide each trial of the search all one way.
+    """
+    spice.progress(f"model {corner}: converter sweep")
+    started = spice.cpu_seconds()
+    measured = dtc.transfer(folder, CONVERTER_CODES, NOISE_CODES, select=True)
+    table = converter_table(measured["codes"], measured["delay_s"])
+    noise_points = measured["noise_points"]
+    noises = np.sqrt(np.interp(np.arange(rnm.DTC_CODES), list(noise_points),
+                               np.square(list(noise_points.values()))))
+    sel_step = measured["sel_step_s"]
+    width = measured["width_s"]
+    swept = spice.cpu_seconds()
+    fit = np.polyfit(np.arange(rnm.DTC_CODES), table, 1)
+    spice.progress(f"  converter: {len(CONVERTER_CODES)} codes measured, delay "
+                   f"{table[0] * 1e12:.1f} to {table[-1] * 1e12:.1f} ps, LSB {fit[0] * 1e12:.4f} ps (least squares), "
+                   f"sel step {sel_step * 1e12:+.3f} ps, out high {width * 1e12:.1f} ps, noise "
+                   + ", ".join(f"{value * 1e12:.3f}" for value in noise_points.values())
+                   + f" ps at codes {', '.join(map(str, noise_points))} (estimate)")
+
+    spice.progress(f"model {corner}: detector offsets at trim {', '.join(map(str, DETECTOR_CODES))}")
+    detector_folder = spice.prepare(folder / "bbpd")
+    spice.write_corner(detector_folder)
+    found = bbpd.detector(detector_folder, DETECTOR_CODES)
+    offsets = np.interp(np.arange(rnm.BBPD_TRIMS), DETECTOR_CODES,
+                        [found["offsets"][code] for code in DETECTOR_CODES])
+    settle = max(row["settle"] for row in found["judged"].rows if row["valid"])
+    spice.progress("  detector offset " + ", ".join(
+        f"trim {code} {found['offsets'][code] * 1e12:+.2f} ps" for code in DETECTOR_CODES)
+        + f", window {found['window'] * 1e12:.3f} ps, early settled {settle * 1e9:.3f} ns; "
+        f"fb's timing noise at its decisions {jitter * 1e12:.3f} ps rms (the least integer "
+        "jitter estimate over N)")
+    spice.progress(f"  converter {swept - started:.0f} CPU s, detector "
+                   f"{spice.cpu_seconds() - swept:.0f} CPU s")
+
+    # The model checks each edge against the converter's settling row, not a measured time.
+    converter = {"delays": table, "noises": noises, "sel_step": sel_step, "width": width,
+                 "settle": CONVERTER_SETTLE}
+    rnm.write_fractional(params, converter,
+                         {"offsets": offsets, "window": found["window"], "settle": settle,
+                          "jitter": jitter})
+    return converter
+
+
+def code_base(slope):
+    """Code at a residue of 0 in fractional mode, K codes a modulus step: 512 - K/2."""
+    return SEARCH_CENTRE - slope / 2
+
+
+def timing_parts(case, table, ratio_m, slope):
+    """Timing errors at the PFD of each measured fb edge, split into the code's quantization,
+    the gain error and the converter's nonlinearity, with their sum.
+
+    Each fb edge leaves divn early by its residue r times the modulus step, r counted from the
+    periods divn used, and the converter adds its delay at the code it used. The logic's code
+    is 512 - K/2 + K r, so r's unknown origin is taken from the codes' mean departure from that
+    line. The table's least-squares line over the codes from 512 - K/2 to 512 + K/2 gives the
+    LSB that the quantization and the nonlinearity are measured in, and K times that LSB
+    against the step the gain error.
+    """
+    ratio = ratio_m + case["fraction"] / FRACTION_SCALE
+    step = 1 / (ratio * FREF)
+    phase = np.cumsum(case["periods"]) - case["periods"][0]
+    codes = case["codes"]
+    base = code_base(slope)
+    residue = ratio * np.arange(phase.size) - phase
+    residue += np.mean((codes - base) / slope - residue)
+    span = np.arange(max(0, math.floor(base)),
+                     min(rnm.DTC_CODES, math.ceil(base + slope) + 1))
+    lsb, offset = np.polyfit(span, table[span], 1)
+    return {"quantization": (codes - base - slope * residue) * lsb,
+            "gain": (slope * lsb - step) * residue,
+            "nonlinearity": table[codes] - offset - lsb * codes,
+            "sum": table[codes] - step * residue,
+            "gain_error": slope * lsb / step - 1}
+
+
+def static_spur(table, slope, ratio_m, fraction, transfer):
+    """Largest line of the converter's static error over one period of the accumulator,
+    from 0 with no dither and the code unrounded, through the loop: (offset Hz, dBc)."""
+    ratio = ratio_m + fraction / FRACTION_SCALE
+    residue = (np.arange(FRACTION_SCALE, dtype=np.int64) * fraction % FRACTION_SCALE) / FRACTION_SCALE
+    errors = interpolated(table, code_base(slope) + slope * residue) - residue / (ratio * FREF)
+    frequency, level = noise.line_spurs(errors, FREF, 2 * ratio * FREF, transfer)
+    index = int(np.argmax(level))
+    return float(frequency[index]), float(level[index])
+
+
+def fractional(folder, params, converter, records, nominal, filter_parts, budgets, corner):
+    """Fractional cold starts at M = 5, 7 and 9 and the rows' figures over their cases."""
+    table = np.asarray(converter["delays"])
+    started = spice.cpu_seconds()
+    unsettled = 0
+    rows = []
+    cal_times = []
+    lsb_errors = []
+    failures = []
+    for ratio_m, cases in FRACTION_RUNS.items():
+        labels = dict((code, label) for label, code in cases)
+        # A failed run leaves the fractional figures unprinted, so their rows fail as not
+        # measured while the integer rows above keep their figures.
+        try:
+            run = rnm.frac_cold(folder / f"frac_{ratio_m}", params, ratio_m,
+                                [code for _, code in cases], SETTLE_CYCLES, MEASURE_CYCLES,
+                                FRACTION_CYCLES_LIMIT, seed=FRACTION_SEED)
+        except ModelError as error:
+            failures.append(f"M {ratio_m}: {error}")
+            spice.progress(f"  M {ratio_m}: fractional run failed: {error}")
+            continue
+
+        # Judge the learned LSB against the converter's codes in one half-rate period about the
+        # search's centre; the second flip-flop's skew is part of the error.
+        span = search_span(table, 0.0, ratio_m)
+        aim = search_span(table, converter["sel_step"], ratio_m)
+        lsb_error = (run["lsb_code"] / 16) / (ratio_m * span) - 1
+        lsb_time = run["lsb_cycle"] / FREF
+        lsb_errors.append(abs(lsb_error))
+        if abs(lsb_error) <= LSB_TOLERANCE:
+            cal_times.append(lsb_time)
+        else:
+            cal_times.append(FRACTION_CYCLES_LIMIT / FREF)
+            spice.progress(f"  M {ratio_m}: the LSB is {lsb_error * 100:+.3f}% off, outside "
+                           f"{LSB_TOLERANCE * 100:g}%, so the calibration time given is the "
+                           f"run's limit of {FRACTION_CYCLES_LIMIT / FREF * 1e6:g} us")
+        unsettled += run["unsettled"]
+        if run["unsettled"]:
+            spice.progress(f"  M {ratio_m}: {run['unsettled']} converter edges entered sooner "
+                           f"than {CONVERTER_SETTLE * 1e9:g} ns after a load, "
+                           f"{sum(case['unsettled'] for case in run['cases'])} of them in the "
+                           "measured cycles")
+        spice.progress(f"  M {ratio_m}: cold start with a = {labels[cases[0][1]]}, DTCLSB "
+                       f"{run['lsb_code'] / 16:.4f} codes a reference period at "
+                       f"{lsb_time * 1e6:.3f} us against {ratio_m * span:.4f} (LSB error "
+                       f"{lsb_error * 100:+.4f}%) and the search's own aim with the second "
+                       f"flip-flop's skew {ratio_m * aim:.4f}")
+
+        # the loop and integer budget of the nearest N
+        record = next(record for record in records if record["ratio"] == 2 * ratio_m)
+        case = next(case for case in nominal if case["ratio"] == 2 * ratio_m)
+        parts = noise_loop(case, record, filter_parts)
+        transfer = lambda frequency, parts=parts: noise.input_transfer(  # noqa: E731
+            loop.open_loop(frequency, **parts))
+        integer = max(budgets[2 * ratio_m], budgets[2 * ratio_m + 2])
+        for result in run["cases"]:
+            spread = math.sqrt(np.mean(np.square(converter["noises"][result["codes"]])))
+            converter_noise = noise.jitter(
+                noise.FREQUENCY, noise.timing_phase(spread, FREF, 2 * ratio_m * FREF,
+                                                    transfer(noise.FREQUENCY)),
+                2 * ratio_m * FREF)
+            rows.append(frac_case(result, table, ratio_m, labels[result["fraction"]], transfer,
+                                  integer, converter_noise, run["lsb_code"], lsb_time,
+                                  lsb_error))
+
+    spice.progress(f"  fractional runs and estimates: {spice.cpu_seconds() - started:.0f} CPU s")
+    if failures:
+        spice.progress(f"model {corner}: no fractional figures, {len(failures)} of "
+                       f"{len(FRACTION_RUNS)} runs failed: " + "; ".join(failures))
+        return
+
+    # keep jitter and spur against the fraction for the datasheet's plot
+    (folder / "frac.json").write_text(json.dumps({
+        "corner": corner, "estimate": "simulated sensitivities, device noise and the "
+        "converter's transfer measured on transistors, through the linear loop",
+        "measure_cycles": MEASURE_CYCLES, "cases": rows}, indent=1))
+
+    # report the worst case of each row
+    for key, name in (("total", "jitter"), ):
+        worst_case = max(rows, key=lambda row: row["jitter_ps"][key])
+        spice.progress(f"model: most fractional {name} at N {worst_case['ratio']:.6f} "
+                       f"(a = {worst_case['label']})")
+    worst_spur = max(rows, key=lambda row: row["spur_dbc"])
+    spice.progress(f"model: largest fractional spur at N {worst_spur['ratio']:.6f} "
+                   f"(a = {worst_spur['label']}), {worst_spur['spur_offset_hz'] / 1e3:.3f} kHz "
+                   "offset")
+    spice.report("frac_jitter_ps", max(row["jitter_ps"]["total"] for row in rows))
+    spice.report("frac_spur_dbc", worst_spur["spur_dbc"])
+    spice.report("frac_frequency_ppm", max(abs(row["frequency_ppm"]) for row in rows))
+    spice.report("frac_cal_us", max(cal_times) * 1e6)
+    spice.report("frac_lsb_error_pct", max(lsb_errors) * 100)
+    spice.report("frac_unsettled_edges", unsettled)
+
+
+def frac_case(result, table, ratio_m, label, transfer, integer, converter_noise, lsb_code,
+              lsb_time, lsb_error):
+    """Figures of one fractional case, printed as it goes."""
+    fraction = result["fraction"]
+    ratio = ratio_m + fraction / FRACTION_SCALE
+    frequency = result["ring_cycles"] / result["seconds"]
+    ppm = (frequency / (2 * ratio * FREF) - 1) * 1e6
+    slope = lsb_code / 16 / ratio
+    timing = timing_parts(result, table, ratio_m, slope)
+    jitter = {name: noise.sequence_jitter(timing[name], FREF, transfer)
+              for name in ("quantization", "gain", "nonlinearity", "sum")}
+    total = math.sqrt(integer ** 2 + converter_noise ** 2 + jitter["sum"] ** 2)
+    offset, spur = static_spur(table, slope, ratio_m, fraction, transfer)
+    rest = result["errors"][result["sels"] == 0]
+    start = "cold start" if result["take"] == 0 else f"written at {result['take'] / FREF * 1e6:.3f} us"
+    spice.progress(f"  N {2 * ratio:.6f} (a = {label}): {start}, LSB from the cold start's search "
+                   f"at {lsb_time * 1e6:.3f} us ({lsb_error * 100:+.4f}%), measured from "
+                   f"{result['start'] / FREF * 1e6:.3f} us in band {result['band']}, trim "
+                   f"{result['trim']}; {ppm:+.4f} ppm; gain in use "
+                   f"{timing['gain_error'] * 100:+.4f}%; jitter {total * 1e12:.3f} ps (integer "
+                   f"{integer * 1e12:.3f}, converter noise {converter_noise * 1e12:.3f}, "
+                   f"quantization {jitter['quantization'] * 1e12:.3f}, gain "
+                   f"{jitter['gain'] * 1e12:.3f}, nonlinearity {jitter['nonlinearity'] * 1e12:.3f}, "
+                   f"the three together {jitter['sum'] * 1e12:.3f}); spur {spur:.1f} dBc at "
+                   f"{offset / 1e3:.3f} kHz; phase error at the PFD {np.mean(rest) * 1e12:+.3f} ps "
+                   f"mean, {np.std(rest) * 1e12:.3f} ps rms in the run")
+    return {"m": ratio_m, "ratio": 2 * ratio, "fraction": fraction / FRACTION_SCALE,
+            "label": label, "frequency_ppm": ppm, "gain_error_pct": timing["gain_error"] * 100,
+            "jitter_ps": {"total": total * 1e12, "integer": integer * 1e12,
+                          "converter noise": converter_noise * 1e12,
+                          **{name: value * 1e12 for name, value in jitter.items()}},
+            "spur_dbc": spur, "spur_offset_hz": offset, "lsb_error_pct": lsb_error * 100,
+            "lsb_us": lsb_time * 1e6}
 
 
 if __name__ == "__main__":

@@ -23,10 +23,21 @@ SCALAR_KEYS = ("vdd", "ring_tzero", "ring_tunit", "ring_span", "cp_up_lsb", "cp_
 MODEL_SOURCES = ("model/rnm_pkg.sv", "model/ring_model.sv", "model/div2_model.sv",
                  "model/divn_model.sv", "model/cal_counter_model.sv", "model/pfd_model.sv",
                  "model/cp_model.sv", "model/loop_filter_model.sv", "model/bias_model.sv",
-                 "model/pll_core_model.sv")
+                 "model/dtc_model.sv", "model/bbpd_model.sv", "model/pll_core_model.sv")
+
+# the converter's codes and the detector's trim codes
+DTC_CODES = 1024
+BBPD_TRIMS = 16
+CONVERTER_KEYS = ("sel_step", "width", "settle")
+DETECTOR_KEYS = ("window", "settle", "jitter")
 
 LOGIC_SOURCES = ("rtl/pll_regs.sv", "rtl/pll_seq.sv", "rtl/pll_band.sv", "rtl/pll_trim.sv",
-                 "rtl/pll_lock.sv", "rtl/pll_ctrl.sv")
+                 "rtl/pll_lock.sv", "rtl/pll_frac_divide.sv", "rtl/pll_frac_cal.sv",
+                 "rtl/pll_frac.sv", "rtl/pll_ctrl.sv")
+
+# MODE register: fractional with dither
+FRACTIONAL_MODE = 0x03
+FRACTION_BITS = 20
 
 # The cold start's phase condition: every fb edge within PHASE_LIMIT of its reference edge
 # for HOLD_CYCLES edges running.
@@ -50,11 +61,13 @@ def _finite(name, value):
     return number
 
 
-def write_params(path, values, bands=None, codes=None):
+def write_params(path, values, bands=None, codes=None, converter_delay=None):
     """Write a model parameter file.
 
     values holds every scalar key, bands maps a band code to its (f_low, f_high) at 0.36 and
-    0.64 vdd, and codes maps a trim code to its measured (up, dn) currents.
+    0.64 vdd, and codes maps a trim code to its measured (up, dn) currents. converter_delay,
+    when given, is the converter's delay at the integer code (dtc_fixed), which puts its
+    retiming flip-flop and that delay in the model's fb path.
     """
     missing = [key for key in SCALAR_KEYS if key not in values]
     if missing:
@@ -74,9 +87,58 @@ def write_params(path, values, bands=None, codes=None):
             raise ModelError(f"trim code {code!r} is not 1 to 31")
         up, dn = (_finite(f"cp_code {code}", value) for value in pair)
         lines.append(f"cp_code {int(code)} {up:.12g} {dn:.12g}")
+    if converter_delay is not None:
+        delay = _finite("dtc_fixed", converter_delay)
+        if delay <= 0:
+            raise ModelError(f"dtc_fixed {delay!r} is not a positive delay")
+        lines.append(f"dtc_fixed {delay:.12g}")
 
     path = pathlib.Path(path)
     path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_fractional(path, converter, detector):
+    """Add the converter's and the detector's lines to a parameter file.
+
+    converter holds delays (1024 delays from the retiming clock's edge to out at sel 0, s,
+    one a code) with noises (their rms noise), sel_step (delay through sel 1 less delay
+    through sel 0 less one clk period), width (out's high time) and settle (load to a settled
+    delay). detector holds offsets (16 fb-less-ref times at which early changes, one a trim
+    code), window (the span of fb timing with an unsettled decision), settle (ref edge to
+    early valid) and jitter (fb's rms timing noise against ref in lock, drawn at each
+    decision).
+    """
+    delays = list(converter.get("delays", ()))
+    noises = list(converter.get("noises", ()))
+    offsets = list(detector.get("offsets", ()))
+    if len(delays) != DTC_CODES or len(noises) != DTC_CODES:
+        raise ModelError(f"{len(delays)} converter delays and {len(noises)} noises, "
+                         f"{DTC_CODES} of each needed")
+    if len(offsets) != BBPD_TRIMS:
+        raise ModelError(f"{len(offsets)} detector offsets, {BBPD_TRIMS} needed")
+    missing = ([f"converter {key}" for key in CONVERTER_KEYS if key not in converter]
+               + [f"detector {key}" for key in DETECTOR_KEYS if key not in detector])
+    if missing:
+        raise ModelError(f"parameters missing: {', '.join(missing)}")
+    lines = []
+    for code, (delay, noise) in enumerate(zip(delays, noises)):
+        value = _finite(f"dtc_delay {code}", delay)
+        spread = _finite(f"dtc_delay {code} noise", noise)
+        if value <= 0 or spread < 0:
+            raise ModelError(f"dtc_delay {code}: delay {value!r} or noise {spread!r} out of range")
+        lines.append(f"dtc_delay {code} {value:.12g} {spread:.6g}")
+    for key in CONVERTER_KEYS:
+        lines.append(f"dtc_{key} {_finite(f'dtc_{key}', converter[key]):.12g}")
+    for trim, offset in enumerate(offsets):
+        lines.append(f"bbpd_offset {trim} {_finite(f'bbpd_offset {trim}', offset):.12g}")
+    for key in DETECTOR_KEYS:
+        lines.append(f"bbpd_{key} {_finite(f'bbpd_{key}', detector[key]):.12g}")
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"parameter file {path} does not exist")
+    with path.open("a") as handle:
+        handle.write("\n".join(lines) + "\n")
     return path
 
 
@@ -246,3 +308,94 @@ def cold_start(folder, params_path, ratio, cycles_limit=5000):
         "cycles_limit": int(cycles_limit), "phase_limit": f"{PHASE_LIMIT:.6g}",
         "hold_cycles": HOLD_CYCLES})
     return cold_start_times(lines, cycles_limit)
+
+
+def frac_lines(lines, fractions):
+    """Cases of a fractional run from the output of frac_model_cold_tb."""
+    records = _parse(lines, {
+        "TAKE": r"TAKE \d+ \d+",
+        "LSB": r"LSB -?\d+ \d+",
+        "CASE": r"CASE \d+ \d+ \d+ \d+ \d+",
+        "EDGE": rf"EDGE \d+ \d+ [01] {NUMBER}",
+        "FREQ": rf"FREQ \d+ {NUMBER} {NUMBER} \d+",
+        "UNSETTLED": r"UNSETTLED \d+",
+        "LOCK": r"LOCK \d+",
+        "UNLOCK": r"UNLOCK \d+",
+        "CAL_FAILED": r"CAL_FAILED \d+",
+        "TIMEOUT": r"TIMEOUT \d+"}, "frac_cold")
+    if records["CAL_FAILED"]:
+        raise ModelError(f"frac_cold: calibration failed at reference cycle "
+                         f"{int(records['CAL_FAILED'][0][0])}")
+    if records["TIMEOUT"]:
+        raise ModelError(f"frac_cold: {len(records['FREQ'])} of {len(fractions)} cases measured "
+                         f"within {int(records['TIMEOUT'][0][0])} reference cycles")
+    if len(records["LSB"]) != 1 or len(records["UNSETTLED"]) != 1:
+        raise ModelError(f"frac_cold: {len(records['LSB'])} LSB and {len(records['UNSETTLED'])} "
+                         "UNSETTLED lines, one of each needed")
+    if len(records["CASE"]) != len(fractions) or len(records["FREQ"]) != len(fractions):
+        raise ModelError(f"frac_cold: {len(records['CASE'])} cases begun and "
+                         f"{len(records['FREQ'])} measured, {len(fractions)} expected")
+
+    # split the edges between the cases in order
+    edges = np.array(records["EDGE"]).reshape(-1, 4)
+    lsb_cycle, lsb_value = records["LSB"][0]
+    takes = {0: 0}
+    takes.update({int(index): int(cycle) for index, cycle in records["TAKE"]})
+    cases = []
+    begun = 0
+    for (index, fraction, start, band, trim), (_, phase, span, unsettled) in zip(
+            records["CASE"], records["FREQ"]):
+        index = int(index)
+        if index != len(cases) or int(fraction) != fractions[index]:
+            raise ModelError(f"frac_cold: case line {index} does not follow the order asked")
+        count = int(round(span * 1e-12 * FREF))
+        part = edges[begun:begun + count]
+        begun += count
+        if part.shape[0] != count:
+            raise ModelError(f"frac_cold: case {index} has {part.shape[0]} fb edges, "
+                             f"{count} expected")
+        cases.append({"fraction": int(fraction), "take": takes.get(index, 0),
+                      "start": int(start), "band": int(band), "trim": int(trim),
+                      "periods": part[:, 0].astype(int), "codes": part[:, 1].astype(int),
+                      "sels": part[:, 2].astype(int), "errors": part[:, 3] * 1e-12,
+                      "ring_cycles": phase, "seconds": span * 1e-12,
+                      "unsettled": int(unsettled)})
+    if begun != edges.shape[0]:
+        raise ModelError(f"frac_cold: {edges.shape[0] - begun} fb edges outside the cases")
+    return {"lsb_cycle": int(lsb_cycle), "lsb_code": int(lsb_value),
+            "unsettled": int(records["UNSETTLED"][0][0]),
+            "locks": [int(row[0]) for row in records["LOCK"]],
+            "unlocks": [int(row[0]) for row in records["UNLOCK"]], "cases": cases}
+
+
+def frac_cold(folder, params_path, ratio_m, fractions, settle_cycles, measure_cycles,
+              cycles_limit, seed=1, mode=FRACTIONAL_MODE):
+    """Fractional cold start of pll_ctrl around the model core at M = ratio_m with the first
+    fraction, then each further fraction written in turn, each measured in lock.
+
+    Every case waits until lock has held for settle_cycles and then records measure_cycles
+    fb edges. Returns the learned DTCLSB (lsb_code, 12.4 fixed point) with the reference
+    cycle from the CTRL write at which it was read, the count of converter edges that entered
+    sooner after a load than it settles (unsettled), and for each case its fb edges (divn's
+    period in half-rate cycles, the converter's code and sel, the phase error), the ring's
+    cycles over the measurement, interpolated between its edges, and its own unsettled count.
+    """
+    folder = pathlib.Path(folder)
+    if ratio_m not in range(5, 10):
+        raise ModelError(f"M = {ratio_m} is not 5 to 9")
+    if not fractions or any(not 0 <= value < 1 << FRACTION_BITS for value in fractions):
+        raise ModelError(f"fractions {fractions!r} are not 20-bit codes")
+    if not pathlib.Path(params_path).is_file():
+        raise ModelError(f"parameter file {params_path} does not exist")
+    progress(f"rnm: fractional cold start M = {ratio_m}, {len(fractions)} fractions, "
+             f"{settle_cycles} settling and {measure_cycles} measured cycles each, at most "
+             f"{cycles_limit} reference cycles")
+    program = compile_bench(folder, "frac_model_cold_tb",
+                            MODEL_SOURCES + LOGIC_SOURCES + ("tb/frac_model_cold_tb.sv",))
+    plusargs = {"params": pathlib.Path(params_path).resolve(), "m": int(ratio_m),
+                "mode": int(mode), "cases": len(fractions), "settle_cycles": int(settle_cycles),
+                "measure_cycles": int(measure_cycles), "cycles_limit": int(cycles_limit),
+                "seed": int(seed)}
+    plusargs.update({f"frac{index}": int(value) for index, value in enumerate(fractions)})
+    lines = run_bench(program, folder, "frac_cold", plusargs)
+    return frac_lines(lines, list(fractions))

@@ -1,16 +1,16 @@
 * Programmable divider
-.subckt divn clk m3 m2 m1 m0 preset fb vdd vss
+.subckt divn clk m3 m2 m1 m0 carry preset fb vdd vss
 
 * clock buffer
 * devices are 1 fin, the minimum, unless noted: the divider still counts at 9.9 GHz at ss_hot
-* 2 fins: drives the clock gates of six flip-flops with sharp edges
+* 3 fins: drives the clock gates of seven flip-flops with sharp edges
 Nckb_p clkb clk vdd vdd pmos_lvt nfin=1
 Nckb_n clkb clk vss vss nmos_lvt nfin=1
-Nck_p ck clkb vdd vdd pmos_lvt nfin=2
-Nck_n ck clkb vss vss nmos_lvt nfin=2
+Nck_p ck clkb vdd vdd pmos_lvt nfin=3
+Nck_n ck clkb vss vss nmos_lvt nfin=3
 
 * state flip-flops, true single-phase clock, output f is the inverse of d
-* the down count runs from M to 1 and loads m on the edge after state 1
+* the down count runs from M to 1 (to 0 with the carry) and loads m on the edge after the last state
 * 2 fins on the middle stage: it must discharge y before the output stage glitches
 N0a a0 d0 vdd vdd pmos_lvt nfin=1
 N0b x0 ck a0 vdd pmos_lvt nfin=1
@@ -115,14 +115,22 @@ Nri cr ck vss vss nmos_lvt nfin=1
 Nheld_p held fr vdd vdd pmos_lvt nfin=1
 Nheld_n held fr vss vss nmos_lvt nfin=1
 
-* terminal count (state 1) and load
+* terminal count and load
+* last is state 1 without the carry and state 0 with it (state 0 is terminal in any case,
+* so a power-up count of 0 loads at once)
 * preset or its retimed copy loads m on every edge, so the count waits at M with fb low
+* late (state 1 with the carry) is built from qb0, because q0 heads the borrow chain and
+* any load on it costs the divider its top speed
+Nlate_a late_up qb0 vdd vdd pmos_lvt nfin=1
+Nlate_b late extendb late_up vdd pmos_lvt nfin=1
+Nlate_c late qb0 vss vss nmos_lvt nfin=1
+Nlate_d late extendb vss vss nmos_lvt nfin=1
 * four PMOS in series: 2 fins each to keep the rising edge of last fast
-Nt1 t1 qb0 vdd vdd pmos_lvt nfin=2
+Nt1 t1 late vdd vdd pmos_lvt nfin=2
 Nt2 t2 q1 t1 vdd pmos_lvt nfin=2
 Nt3 t3 q2 t2 vdd pmos_lvt nfin=2
 Nt4 last q3 t3 vdd pmos_lvt nfin=2
-Nt5 last qb0 vss vss nmos_lvt nfin=1
+Nt5 last late vss vss nmos_lvt nfin=1
 Nt6 last q1 vss vss nmos_lvt nfin=1
 Nt7 last q2 vss vss nmos_lvt nfin=1
 Nt8 last q3 vss vss nmos_lvt nfin=1
@@ -154,7 +162,28 @@ Nd3b d3 loadb m3 vdd pmos_lvt nfin=1
 Nd3c d3 loadb dec3 vss nmos_lvt nfin=1
 Nd3d d3 load dec3 vdd pmos_lvt nfin=1
 
-* output flip-flop: fb is high for the cycle after state 1
+* carry bit, taken with m at every load
+* A carry that changes inside the load's aperture resolves to 0 or 1 within the
+* following count, so the period is m or m + 1 and never a third length.
+N5a a5 d5 vdd vdd pmos_lvt nfin=1
+N5b x5 ck a5 vdd pmos_lvt nfin=1
+N5c x5 d5 vss vss nmos_lvt nfin=1
+N5d y5 ck vdd vdd pmos_lvt nfin=1
+N5e y5 x5 b5 vss nmos_lvt nfin=2
+N5f b5 ck vss vss nmos_lvt nfin=2
+N5g f5 y5 vdd vdd pmos_lvt nfin=1
+N5h f5 y5 c5 vss nmos_lvt nfin=1
+N5i c5 ck vss vss nmos_lvt nfin=1
+Nextend_p extend f5 vdd vdd pmos_lvt nfin=1
+Nextend_n extend f5 vss vss nmos_lvt nfin=1
+Nextendb_p extendb extend vdd vdd pmos_lvt nfin=1
+Nextendb_n extendb extend vss vss nmos_lvt nfin=1
+Nd5a d5 load carry vss nmos_lvt nfin=1
+Nd5b d5 loadb carry vdd pmos_lvt nfin=1
+Nd5c d5 loadb extend vss nmos_lvt nfin=1
+Nd5d d5 load extend vdd pmos_lvt nfin=1
+
+* output flip-flop: fb is high for the cycle after the last state
 N4a a4 last vdd vdd pmos_lvt nfin=1
 N4b x4 ck a4 vdd pmos_lvt nfin=1
 N4c x4 last vss vss nmos_lvt nfin=1
@@ -218,6 +247,8 @@ Cw_borrow3b borrow3b vss {cwire}
 Cw_dec1 dec1 vss {cwire}
 Cw_dec2 dec2 vss {cwire}
 Cw_dec3 dec3 vss {cwire}
+Cw_late_up late_up vss {cwire}
+Cw_late late vss {cwire}
 Cw_t1 t1 vss {cwire}
 Cw_t2 t2 vss {cwire}
 Cw_t3 t3 vss {cwire}
@@ -237,4 +268,13 @@ Cw_d0 d0 vss {cwire}
 Cw_d1 d1 vss {cwire}
 Cw_d2 d2 vss {cwire}
 Cw_d3 d3 vss {cwire}
+Cw_a5 a5 vss {cwire}
+Cw_x5 x5 vss {cwire}
+Cw_y5 y5 vss {cwire}
+Cw_b5 b5 vss {cwire}
+Cw_c5 c5 vss {cwire}
+Cw_f5 f5 vss {cwire}
+Cw_d5 d5 vss {cwire}
+Cw_extend extend vss {cwire}
+Cw_extendb extendb vss {cwire}
 .ends divn

@@ -1,7 +1,8 @@
 * PLL analog core
 .subckt pll_core ref en pfd_en band6 band5 band4 band3 band2 band1 band0
-+ trim4 trim3 trim2 trim1 trim0 m3 m2 m1 m0 preset vsel1 vsel0
-+ cnt_en clear count11 count10 count9 count8 count7 count6 count5 count4
++ trim4 trim3 trim2 trim1 trim0 m3 m2 m1 m0 carry preset vsel1 vsel0
++ dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dsel
++ btrim3 btrim2 btrim1 btrim0 early cnt_en clear count11 count10 count9 count8 count7 count6 count5 count4
 + count3 count2 count1 count0 fb clk_adc vdd vss
 
 * bias and pump
@@ -16,10 +17,13 @@ xbuffer outp clk_adc vdd vss out_buffer
 * dummy keeps outn loaded like outp
 xdummy outn clk_dummy vdd vss out_buffer
 
-* feedback divider and counter
+* feedback divider, converter, detector and counter
 xdiv2 outp outn qp qn vdd vss div2_cml
 xlevel qp qn half vdd vss cml2cmos
-xdivn half m3 m2 m1 m0 preset fb vdd vss divn
+xdivn half m3 m2 m1 m0 carry preset fbn vdd vss divn
+xdtc fbn half dsel dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
++ fb fb vdd vss dtc
+xbbpd ref fb btrim3 btrim2 btrim1 btrim0 early vdd vss bbpd
 xcounter half cnt_en clear count11 count10 count9 count8 count7 count6 count5 count4
 + count3 count2 count1 count0 vdd vss cal_counter
 
@@ -39,4 +43,6 @@ cw12 qp vss {cwire}
 cw13 qn vss {cwire}
 cw14 half vss {cwire}
 cw15 fb vss {cwire}
+cw16 fbn vss {cwire}
+cw17 early vss {cwire}
 .ends pll_core

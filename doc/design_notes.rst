@@ -527,3 +527,67 @@ Divider sensitivity not monotonic in amplitude
    search now steps down from the rail by 1.5 times until the first failure and bisects that
    bracket, so the curve is the least amplitude above which every amplitude tried divides, and the
    island of division below it is left off the curve.
+
+Detector that did not regenerate
+   The detector's first flip-flop was divn's true single-phase kind alone. When fb_dtc's edge
+   came just after the clock, its precharged node stopped halfway and early was not valid by the
+   next falling clk_ref edge. A keeper on the output node made it regenerate but left about 2 ps
+   of hysteresis. A latch on the precharged node, which is precharged every cycle, regenerates
+   without memory, and driving the output stage from a two-inverter copy of that node took the
+   kickback of the output edge off it (hysteresis 0.10 ps at tt, bench bbpd on the work tree over
+   commit c88b1c5).
+
+Detector trim steps that did not add
+   NMOS-switched capacitors on a falling node of the ref delay came in late in the edge, and the
+   0.15 fF wire load of each switched node made the low bits count too much: steps ran from 0.7
+   to 4 ps and once out of order. PMOS gates with source and drain tied to the trim bit, on the
+   rising middle node and with no node of their own, give 1.7 to 2.5 ps a step in order at every
+   corner. The flip-flop still takes a data edge about 20 ps after the clock as early, so the
+   fb_dtc path carries a 62-fin held-on gate to centre the middle code.
+
+divn slowed by the carry's flip-flop
+   The first carry gate read q0, the start of the borrow chain, and the seventh flip-flop added
+   clock load. Together they took the highest count rate at ss_hot from 9.92 to 9.63 GHz (the
+   count went 8 to 15 at 9.92 GHz, bench divn on the work tree over commit c88b1c5). The clock
+   buffer's output stage went from 2 to 3 fins and the carry term is now made from qb0 through a
+   small NOR gate, which restored 9.92 GHz.
+
+Converter delay that remembered earlier codes
+   An open capacitor's plate floated and was pulled below ground by the ramp, so the delay of a
+   code depended on the codes before it (up to 11 ps). One-fin PMOS ties for each unit hold open
+   plates to the ramp node. A second out pulse at ss_hot came from the bank switching at load,
+   which pulled the ramp back across the threshold; the crossing now counts only while the start
+   latch is set, and out comes from a fire latch and a pulse timer.
+
+Converter's sel step off by 5 ps
+   The delay through sel = 1 was not one half-rate period more than through sel = 0, first by
+   -4.8 ps (an AND-OR-invert selection) and then by +5 ps (both flip-flops' outputs reaching the
+   timed node through the latch). Mirrored NAND stacks into a NAND and a separate busy gate
+   brought it to 0.05 to 0.12 ps at the corners, which is 0.03% of the smallest step.
+
+Converter nonlinearity
+   The converter bows by 4 to 5 LSB at tt and ff_cold (1.2 LSB at ss_hot), because the
+   threshold detector's delay depends on the ramp's slope, which falls as the code rises. A
+   slower precharge driver flattened tt to 0.7 LSB but bowed ss_hot to 4.9 LSB, so the design
+   was kept and the bow is left to the nonlinearity correction that comes with the background
+   calibration.
+
+Converter noise over corners
+   The ramp's noise falls only as the square root of its current, so the 0.2 ps budget, met at
+   ff_cold (0.11 ps) and at tt within 3% (0.205 ps), would need about four times the current
+   (near 1 mW) at ss_hot, where the estimate is 0.40 ps. The current was kept, and the noise
+   is carried into the fractional jitter estimate.
+
+Second converter edge in the LSB search
+   At M = 5 the logic bench's search slipped and then looped through relocks: a sel = 0 edge
+   shorter than one half-rate period let sel = 1 load before flip-flop B had passed the same
+   divn pulse, so B fired a second edge. Each pair now starts with the long sel = 0 edge, the
+   search starts at S = 768 for M up to 6, and a slip during the search fails the calibration
+   without an automatic relock. The converter also holds its fire latch while A or B is high.
+
+Logic area of the fractional mode
+   The first flow run of the fractional logic gave 8703 cells, 976 um2 and 915 CPU s. Narrowing
+   the residue into the code multiplier to 16 bits, sharing one 0.5% comparator and keeping four
+   fractional bits of the trim brought it to 7142 cells and 811 um2. The 16 by 18 multiplier is
+   still about 1700 of the 4500 generic cells added. A lower utilisation (30%) did not shorten
+   the flow (849 CPU s against 845 s), because detailed routing takes its time per area.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
 who worked concrete cases by hand. A second reading of the plan added cases R1 to R3, a review of the
 first loop on transistors added rows 16 to 20, a review of the changed plan rows 21 to 25, and a review
-of the integer release candidate rows 26 to 28 and the moderate rows M1 to M3. Each row gives
+of the integer release candidate rows 26 to 28 and the moderate rows M1 to M3, and a review of the
+fractional-N and spread-spectrum plan rows 29 to 33. Each row gives
 the failing case, its severity, the fix, and the test or run that covers it. The last column says
 whether that test or run exists in this tree now. Rows marked "not yet" are listed in signoff/pending.
 
@@ -297,4 +298,72 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - moderate
      - The datasheet and the model bench call it an estimate of thermal noise alone.
      - Datasheet, noise section.
+     - Yes.
+   * - 29
+     - The spur budget left out the converter's gain error: at a = 0.001 a gain error d leaves a
+       sawtooth of d times the modulus step at the reference rate inside the loop's bandwidth, so
+       the planned 0.5% gave -40 dBc alone and -35.9 dBc with the nonlinearity's share.
+     - serious
+     - The gain is held within 0.15% (-50 dBc): the LSB is kept as Q, codes a reference period, with
+       four fractional bits, K = Q / (M + a) with eight, and the code's fractional bits are
+       noise-shaped by a first-order modulator.
+     - Row frac_spur (model bench, every corner, at the listed fractions, from the converter's
+       transfer measured on transistors and the gain that the foreground search left); row
+       frac_logic (LSB from the search within 0.15% in the logic bench).
+     - Yes. The spur row is run but not met before the nonlinearity correction of the next issue;
+       signoff/pending gives its figure.
+   * - 30
+     - The detector's offset biased the gain and drove the nonlinearity table off range: the pump
+       holds the PFD at its static phase error while the detector decides at its own threshold,
+       so at a = 1/3 + 2^-14 and 2.5 ps of offset the LMS settled 1.2% low, and the table's mean
+       integrated the offset.
+     - serious
+     - A 4-bit delay trim of about 2 ps a step on the detector's ref input, set in the foreground
+       so that early averages one half in lock; the LSB search compares the two edges of a pair at
+       the same threshold, so the offset cancels; the multi-bit regressor and the table's mean and
+       slope removal come with the background calibration.
+     - Bench bbpd (offset over the trim codes, rows bbpd_trim_order and bbpd_settle, every corner);
+       the trim search in the logic bench (row frac_logic). The model bench cases with the
+       detector's offset at 0 and 7.7 ps at a = 1/3 + 2^-14, 0.25 and 0.5 belong to the background
+       LMS and the table.
+     - Trim and foreground search yes; the LMS cases not yet, because the background calibration
+       and the table are the next issue's (listed in signoff/pending).
+   * - 31
+     - The gain could not be learned near an integer: the loop follows the slow part of the
+       converter's error, the LMS correlation fell from +1.0 at a = 0.5 to -0.29 at 0.001, and from
+       a calibrated start at N = 10.02 the gain walked to +15% in 20 us.
+     - serious
+     - Only the LSB is learned, since the step 1 / ((M + a) fref) is known. The foreground search
+       finds the code span of one half-rate period in integer lock at M, with every reference cycle
+       alternating the converter's two retiming paths, so it does not depend on a. The background
+       LMS will run only while a is at least 1/32 from an integer.
+     - Row frac_cal (model bench, every corner, cold fractional starts at N = 10.004, 10.02 and
+       the other listed fractions, LSB within 0.15%); row frac_jitter at the same cases.
+     - Cold starts yes. The cases from a calibrated state with the background LMS and the spread at
+       N = 10 not yet, because both come with the next issue (listed in signoff/pending).
+   * - 32
+     - The converter's code was still settling when the fb edge entered it: at N = 10 with the full
+       down-spread and r near 1, fb entered 804 ps plus the pedestal before the reference edge,
+       while the code changed on the falling edge and settled 1 ns later; m changed while divn
+       loaded it and a half-change from 0101 to 0110 gave 7 or 4.
+     - serious
+     - The converter's own register loads code and sel on its output edge, about 3 ns before the
+       next edge enters. divn takes a static m and a separate carry at its load. Because the
+       converter's retiming flip-flop moves divn's load one half-rate period earlier, the carry
+       reaches divn from a rising-edge register of clk_ref, at least 2 ns before the next load.
+     - Row dtc_settle (converter bench, every corner, delay against the time from load); row
+       divn_carry (divn bench, every corner, the carry changed at ten phases about the load at
+       M = 4 and 9); row frac_logic (each edge's residue matched with the ratio divn used), which
+       catches the fault frac_carry_late.
+     - Yes.
+   * - 33
+     - A FRAC write while locked kept a stale band: locked at N = 18.2 with the target at 25% of a
+       band's window, a write to a = 0.99 moved the output to 86% of the window without a slip, so
+       lock stayed and nothing recalibrated.
+     - serious
+     - DIV, FRAC and MODE are shadowed and taken together when FRAC's top byte, MODE or DIV is
+       written. A change of M + a by more than 0.5% drops lock and runs the band search again at
+       W (M + a); a smaller one keeps band and trim.
+     - Row frac_logic (logic bench: FRAC written by 0.4% and by 10% while locked, MODE switched with
+       a nonzero FRAC).
      - Yes.

@@ -3,7 +3,8 @@
 
 module divn_model (
   input  logic       clk,     // half-rate clock
-  input  logic [3:0] m,       // ratio M, 5 to 10
+  input  logic [3:0] m,       // ratio M, 4 to 10
+  input  logic       carry,   // taken at the load, one more cycle in the period it starts
   input  logic       preset,
   output logic       fb);
 
@@ -17,6 +18,7 @@ module divn_model (
   logic preset_retimed = 1'b1;
   logic fb_register = 1'b0;
   int   state = 0;
+  logic extend = 1'b0;
   real  delay_ps;
 
   initial begin
@@ -26,17 +28,18 @@ module divn_model (
 
   assign fb = fb_register & ~fb_stuck;
 
-  // Count down from M to 1, then load M again with fb high for one input period. The power-up
-  // count of 0 loads at once.
+  // Count down from M to 1, or to 0 when the carry was taken, then load M and the carry again
+  // with fb high for one input period. The power-up count of 0 loads at once.
   always @(posedge clk) begin
     logic terminal;
-    terminal = state == 1;
-    if (preset_retimed !== 1'b0 || state <= 1) begin
+    terminal = extend ? state == 0 : state == 1;
+    if (preset_retimed !== 1'b0 || terminal || state == 0) begin
       // Check what the transistors guarantee: a legal ratio is loaded.
-      if ($isunknown(m) || m < 5 || m > 10)
-        fail($sformatf("divn: ratio M = %0d loaded at %.3f ns, legal values are 5 to 10",
-                       m, $realtime * 1.0e-3));
+      if ($isunknown(m) || $isunknown(carry) || m < 4 || m + carry > 10)
+        fail($sformatf("divn: ratio M = %0d with carry %b loaded at %.3f ns, legal ratios are 4 to 10",
+                       m, carry, $realtime * 1.0e-3));
       state = m;
+      extend = carry;
     end else begin
       state = state - 1;
     end
@@ -47,6 +50,7 @@ module divn_model (
   // Start the count at a given state with preset released, for the phase-step testbench.
   task automatic preload(input int count);
     state = count;
+    extend = 1'b0;
     preset_retimed = 1'b0;
   endtask
 

@@ -209,3 +209,48 @@ def budget(frequency, loop_parts, ring, pump, divider, buffer, temperature, refe
                          for name, spectrum in sources.items()}}
     result["jitter"]["total"] = jitter(frequency, total, carrier)
     return result
+
+
+# Timing-error sequences at the phase detector
+
+def sequence_density(errors, rate):
+    """One-sided density (s^2/Hz) of a timing-error sequence sampled at rate, from a
+    Hann-windowed periodogram of the sequence less its mean, without the zero bin."""
+    values = np.asarray(errors, dtype=float)
+    if values.ndim != 1 or values.size < 16 or not np.all(np.isfinite(values)):
+        raise NoiseError("a timing sequence needs 16 or more finite values")
+    window = np.hanning(values.size)
+    spectrum = np.fft.rfft((values - values.mean()) * window)
+    density = 2 * np.abs(spectrum) ** 2 / (rate * np.sum(window ** 2))
+    if values.size % 2 == 0:
+        density[-1] /= 2
+    frequency = np.fft.rfftfreq(values.size, 1 / rate)
+    return frequency[1:], density[1:]
+
+
+def sequence_jitter(errors, rate, transfer, band=BAND):
+    """rms output jitter, s, of a timing-error sequence at the phase detector, shaped by the
+    power transfer (a function of frequency) and summed over the band's bins."""
+    frequency, density = sequence_density(errors, rate)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if not inside.any():
+        raise NoiseError("no bin of the sequence lies in the band")
+    return math.sqrt(float(np.sum(density[inside] * transfer(frequency[inside])))
+                     * rate / len(errors))
+
+
+def line_spurs(errors, rate, carrier, transfer):
+    """Offsets and levels (dBc) of the lines of a periodic timing-error sequence whose period
+    divides its length, shaped by the power transfer and taken as phase of the carrier."""
+    values = np.asarray(errors, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise NoiseError("a periodic timing sequence needs finite values")
+    spectrum = np.abs(np.fft.rfft(values - values.mean())) / values.size
+    amplitude = 2 * spectrum
+    if values.size % 2 == 0:
+        amplitude[-1] = spectrum[-1]
+    frequency = np.fft.rfftfreq(values.size, 1 / rate)[1:]
+    phase = 2 * math.pi * carrier * amplitude[1:] * np.sqrt(transfer(frequency))
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(phase / 2)
+    return frequency, level

@@ -11,6 +11,11 @@ package rnm_pkg;
   // Scalar keys of the parameter file, SI units. The optional keys are
   //   band CODE F_LOW F_HIGH   ring frequency at 0.36 and 0.64 vdd, Hz; overrides the fit for CODE
   //   cp_code CODE UP DN       pump currents at one trim code, A; overrides the LSBs for CODE
+  // and the converter and detector's keys below. A file without dtc_delay lines leaves both
+  // blocks out of the fb path, as the integer core was modelled before them.
+  //   dtc_fixed DELAY          the converter at one fixed code, s from the retiming clock's edge
+  //                            to out; puts flip-flop A and this delay in the fb path, with an
+  //                            ideal detector (integer mode only, no dtc_delay lines)
   real vdd;            // supply, V
   real ring_tzero;     // ring period at band 0 and mid window, s
   real ring_tunit;     // period added by each band code, s
@@ -35,6 +40,28 @@ package rnm_pkg;
   bit  code_given [0:31];
   real code_up [0:31];
   real code_dn [0:31];
+
+  // converter: delay from the retiming clock's edge to out at sel 0, per code
+  parameter int DTC_CODES = 1024;
+  parameter int BBPD_TRIMS = 16;
+  parameter int FRAC_SCALARS = 6;
+  bit  frac_given = 1'b0;
+  bit  dtc_code_given [0:DTC_CODES - 1];
+  real dtc_delay [0:DTC_CODES - 1];
+  real dtc_noise [0:DTC_CODES - 1];  // delay noise, s rms
+  real dtc_sel_step;   // delay through B less delay through A less one clk period, s
+  real dtc_width;      // out high time, s
+  real dtc_settle;     // load to a settled delay, s
+  // detector: fb less ref time at which early changes, per trim code
+  bit  bbpd_trim_given [0:BBPD_TRIMS - 1];
+  real bbpd_offset [0:BBPD_TRIMS - 1];
+  real bbpd_window;    // fb timing span over which the decision is random, s
+  real bbpd_settle;    // ref edge to early valid, s
+  real bbpd_jitter;    // fb_dtc's timing noise against ref in lock, s rms
+  real frac_scalar [0:FRAC_SCALARS - 1];
+  bit  frac_seen [0:FRAC_SCALARS - 1];
+  bit  fixed_given = 1'b0;
+  real dtc_fixed;
 
   bit  loaded = 1'b0;
   real scalar [0:SCALARS - 1];
@@ -82,6 +109,22 @@ package rnm_pkg;
     return -1;
   endfunction
 
+  function automatic string frac_name(input int index);
+    if (index == 0) return "dtc_sel_step";
+    if (index == 1) return "dtc_width";
+    if (index == 2) return "dtc_settle";
+    if (index == 3) return "bbpd_window";
+    if (index == 4) return "bbpd_settle";
+    if (index == 5) return "bbpd_jitter";
+    return "";
+  endfunction
+
+  function automatic int frac_index(input string key);
+    for (int index = 0; index < FRAC_SCALARS; index++)
+      if (frac_name(index) == key) return index;
+    return -1;
+  endfunction
+
   function automatic real value_of(input string key);
     return scalar[scalar_index(key)];
   endfunction
@@ -124,6 +167,9 @@ package rnm_pkg;
     for (index = 0; index < SCALARS; index++) scalar_seen[index] = 1'b0;
     for (index = 0; index < 128; index++) band_given[index] = 1'b0;
     for (index = 0; index < 32; index++) code_given[index] = 1'b0;
+    for (index = 0; index < DTC_CODES; index++) dtc_code_given[index] = 1'b0;
+    for (index = 0; index < BBPD_TRIMS; index++) bbpd_trim_given[index] = 1'b0;
+    for (index = 0; index < FRAC_SCALARS; index++) frac_seen[index] = 1'b0;
 
     // read one key and its values a line
     number_line = 0;
@@ -168,11 +214,44 @@ package rnm_pkg;
         code_given[band_code] = 1'b1;
         code_up[band_code] = low;
         code_dn[band_code] = high;
+      end else if (key == "dtc_delay") begin
+        if (fields != 4) fail({where, ": dtc_delay takes a code, a delay and its noise"});
+        code(where, first, DTC_CODES - 1, band_code);
+        number(where, second, value);
+        number(where, third, high);
+        if (dtc_code_given[band_code]) fail({where, ": dtc_delay ", first, " given twice"});
+        if (!(value > 0.0) || high < 0.0)
+          fail({where, ": converter delays must be positive and their noise not negative"});
+        dtc_code_given[band_code] = 1'b1;
+        dtc_delay[band_code] = value;
+        dtc_noise[band_code] = high;
+      end else if (key == "bbpd_offset") begin
+        if (fields != 3) fail({where, ": bbpd_offset takes a trim code and an offset"});
+        code(where, first, BBPD_TRIMS - 1, band_code);
+        number(where, second, value);
+        if (bbpd_trim_given[band_code]) fail({where, ": bbpd_offset ", first, " given twice"});
+        bbpd_trim_given[band_code] = 1'b1;
+        bbpd_offset[band_code] = value;
+      end else if (key == "dtc_fixed") begin
+        if (fields != 2) fail({where, ": dtc_fixed takes one delay"});
+        if (fixed_given) fail({where, ": dtc_fixed given twice"});
+        number(where, first, value);
+        if (!(value > 0.0)) fail({where, ": dtc_fixed must be positive"});
+        dtc_fixed = value;
+        fixed_given = 1'b1;
+      end else if (frac_index(key) >= 0) begin
+        index = frac_index(key);
+        if (fields != 2) fail({where, ": ", key, " takes one value"});
+        if (frac_seen[index]) fail({where, ": ", key, " given twice"});
+        number(where, first, value);
+        frac_scalar[index] = value;
+        frac_seen[index] = 1'b1;
       end else begin
         fail({where, ": unknown key '", key, "'"});
       end
     end
     $fclose(handle);
+    check_fractional(path);
 
     // check the required keys
     for (index = 0; index < SCALARS; index++)
@@ -211,6 +290,47 @@ package rnm_pkg;
     vset_r = value_of("vset_r");
     vctrl_leak = value_of("vctrl_leak");
     bias_settle = value_of("bias_settle");
+  endtask
+
+  // Draw a standard normal number from a seeded stream (Box-Muller).
+  task automatic normal(inout int seed, output real value);
+    real first, second;
+    first = (real'($unsigned($random(seed))) + 1.0) / 4294967297.0;
+    second = (real'($unsigned($random(seed))) + 1.0) / 4294967297.0;
+    value = $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
+  endtask
+
+  // Draw a uniform number in (0, 1) from a seeded stream.
+  task automatic uniform(inout int seed, output real value);
+    value = (real'($unsigned($random(seed))) + 1.0) / 4294967297.0;
+  endtask
+
+  // Check the converter and detector's keys: none of them, or every one.
+  task automatic check_fractional(input string path);
+    int given;
+    given = 0;
+    for (int index = 0; index < DTC_CODES; index++) given += dtc_code_given[index];
+    for (int index = 0; index < BBPD_TRIMS; index++) given += bbpd_trim_given[index];
+    for (int index = 0; index < FRAC_SCALARS; index++) given += frac_seen[index];
+    if (given == 0) return;
+    if (fixed_given) fail({path, ": dtc_fixed and the converter's table exclude each other"});
+    for (int index = 0; index < DTC_CODES; index++)
+      if (!dtc_code_given[index]) fail($sformatf("%s: dtc_delay %0d is missing", path, index));
+    for (int index = 0; index < BBPD_TRIMS; index++)
+      if (!bbpd_trim_given[index]) fail($sformatf("%s: bbpd_offset %0d is missing", path, index));
+    for (int index = 0; index < FRAC_SCALARS; index++)
+      if (!frac_seen[index]) fail({path, ": required key ", frac_name(index), " is missing"});
+    dtc_sel_step = frac_scalar[0];
+    dtc_width = frac_scalar[1];
+    dtc_settle = frac_scalar[2];
+    bbpd_window = frac_scalar[3];
+    bbpd_settle = frac_scalar[4];
+    bbpd_jitter = frac_scalar[5];
+    if (bbpd_window < 0.0 || bbpd_jitter < 0.0)
+      fail({path, ": bbpd_window and bbpd_jitter must not be negative"});
+    if (!(dtc_width > 0.0 && dtc_settle >= 0.0 && bbpd_settle > 0.0))
+      fail({path, ": dtc_width and bbpd_settle must be positive, dtc_settle not negative"});
+    frac_given = 1'b1;
   endtask
 
   // Waveform of the filter's vctrl over one segment, s seconds after its start:

@@ -12,7 +12,7 @@ module pll_band #(
   input  logic        rst_n,
   input  logic        start,
   input  logic        abort,
-  input  logic [3:0]  m,
+  input  logic [10:0] ratio,
   input  logic [11:0] count,
 
   output logic        window,
@@ -54,11 +54,11 @@ module pll_band #(
   logic [11:0] count_low;
   logic        busy;
 
-  // targets 16 M and 128 M
+  // targets 16 (M + a), rounded up, and 128 (M + a), from M + a with 7 fractional bits
   logic [11:0] search_target;
   logic [11:0] window_target;
-  assign search_target = {4'd0, m, 4'd0};
-  assign window_target = {1'b0, m, 7'd0};
+  assign search_target = 12'(({1'b0, ratio} + 12'd7) >> 3);
+  assign window_target = {1'b0, ratio};
 
   // accept when 4 (T - low) >= d and 4 (high - T) >= d
   logic [11:0] difference;

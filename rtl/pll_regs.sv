@@ -21,6 +21,13 @@ module pll_regs #(
   output logic [6:0]  band_code,
   output logic [4:0]  trim_code,
   output logic [7:0]  trim_constant,
+  output logic        take,
+  output logic [19:0] frac,
+  output logic [1:0]  mode,
+  output logic [15:0] lsb_ratio,
+  output logic        lsb_ratio_valid,
+  input  logic [15:0] lsb_learned,
+  input  logic        lsb_learned_valid,
 
   input  logic [6:0]  band_in_use,
   input  logic [4:0]  trim_in_use,
@@ -40,9 +47,22 @@ module pll_regs #(
   localparam logic [3:0] ADDR_STATUS = 4'd5;
   localparam logic [3:0] ADDR_COUNT0 = 4'd6;
   localparam logic [3:0] ADDR_COUNT1 = 4'd7;
+  localparam logic [3:0] ADDR_FRAC0  = 4'd8;
+  localparam logic [3:0] ADDR_FRAC1  = 4'd9;
+  localparam logic [3:0] ADDR_FRAC2  = 4'd10;
+  localparam logic [3:0] ADDR_MODE   = 4'd11;
+  localparam logic [3:0] ADDR_SPREAD = 4'd12;
+  localparam logic [3:0] ADDR_LSB0   = 4'd13;
+  localparam logic [3:0] ADDR_LSB1   = 4'd14;
 
   logic write;
   logic div_legal;
+  logic [3:0] mode_written;
+  // SPREAD is kept for the spread profile and has no function yet
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [7:0] spread;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [7:0] lsb_low;
 
   assign write = sel && we;
   assign div_legal = wdata[7:4] == 4'd0 && wdata[3:0] >= 4'd5 && wdata[3:0] <= 4'd10;
@@ -59,9 +79,15 @@ module pll_regs #(
       band_code     <= 7'd64;
       trim_code     <= 5'd11;
       trim_constant <= TRIMK_RESET;
+      take          <= 1'b0;
+      frac          <= 20'd0;
+      mode_written  <= 4'd0;
+      spread        <= 8'd0;
+      lsb_low       <= 8'd0;
     end else begin
       restart   <= 1'b0;
       div_write <= 1'b0;
+      take      <= 1'b0;
       if (write) begin
         case (addr)
           ADDR_CTRL: begin
@@ -74,11 +100,24 @@ module pll_regs #(
             if (div_legal) begin
               div       <= wdata[3:0];
               div_write <= 1'b1;
+              take      <= 1'b1;
             end
           end
           ADDR_BAND:  band_code     <= wdata[6:0];
           ADDR_TRIM:  trim_code     <= wdata[4:0];
           ADDR_TRIMK: trim_constant <= wdata;
+          ADDR_FRAC0: frac[7:0]     <= wdata;
+          ADDR_FRAC1: frac[15:8]    <= wdata;
+          ADDR_FRAC2: begin
+            frac[19:16] <= wdata[3:0];
+            take        <= 1'b1;
+          end
+          ADDR_MODE: begin
+            mode_written <= wdata[3:0];
+            take <= 1'b1;
+          end
+          ADDR_SPREAD: spread       <= wdata;
+          ADDR_LSB0:   lsb_low      <= wdata;
           default: ;
         endcase
       end
@@ -95,6 +134,25 @@ module pll_regs #(
       lock_lost <= 1'b0;
   end
 
+  // fractional and dither bits; spread and frozen come with the spread profile
+  assign mode = mode_written[1:0];
+
+  // converter LSB, learned by the search or written
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      lsb_ratio       <= 16'd0;
+      lsb_ratio_valid <= 1'b0;
+    end else if (write && addr == ADDR_LSB1) begin
+      lsb_ratio       <= {wdata, lsb_low};
+      lsb_ratio_valid <= 1'b1;
+    end else if (lsb_learned_valid) begin
+      lsb_ratio       <= lsb_learned;
+      lsb_ratio_valid <= 1'b1;
+    end else if (write && addr == ADDR_CTRL && wdata[3]) begin
+      lsb_ratio_valid <= 1'b0;
+    end
+  end
+
   // read port
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n)
@@ -109,6 +167,12 @@ module pll_regs #(
         ADDR_STATUS: rdata <= {state, 1'b0, cal_failed, lock_lost, lock};
         ADDR_COUNT0: rdata <= dcount[7:0];
         ADDR_COUNT1: rdata <= {4'd0, dcount[11:8]};
+        ADDR_FRAC0:  rdata <= frac[7:0];
+        ADDR_FRAC1:  rdata <= frac[15:8];
+        ADDR_FRAC2:  rdata <= {4'd0, frac[19:16]};
+        ADDR_MODE:   rdata <= {4'd0, mode_written};
+        ADDR_LSB0:   rdata <= lsb_ratio[7:0];
+        ADDR_LSB1:   rdata <= lsb_ratio[15:8];
         default:     rdata <= 8'd0;
       endcase
     end

@@ -6,7 +6,7 @@ module pll_trim (
   input  logic        start,
   input  logic        abort,
   input  logic [7:0]  trim_constant,
-  input  logic [3:0]  m,
+  input  logic [7:0]  ratio,
   input  logic [11:0] dcount,
 
   output logic        done,
@@ -14,14 +14,15 @@ module pll_trim (
   output logic [4:0]  code
 );
 
-  // round(K M / d) = floor((2 K M + d) / (2 d)), by restoring division
-  localparam int WIDTH = 14;
+  // round(K R / d) = floor((2 K R + 16 d) / (32 d)), R = M + a with 4 fractional bits,
+  // by restoring division
+  localparam int WIDTH = 18;
 
   logic [WIDTH-1:0] dividend;
   logic [WIDTH-1:0] divisor;
   logic [WIDTH-2:0] quotient;
   logic [WIDTH-2:0] remainder;
-  logic [3:0]       steps;
+  logic [4:0]       steps;
   logic             busy;
 
   logic [WIDTH-1:0] numerator;
@@ -29,7 +30,7 @@ module pll_trim (
   logic             fits;
   logic [WIDTH-2:0] reduced;
   logic [WIDTH-1:0] result;
-  assign numerator = {1'b0, 12'(trim_constant) * 12'(m), 1'b0} + {2'd0, dcount};
+  assign numerator = {1'b0, 16'(trim_constant) * 16'(ratio), 1'b0} + {2'd0, dcount, 4'd0};
   assign shifted   = {remainder, dividend[WIDTH-1]};
   assign fits      = shifted >= divisor;
   // the remainder stays below the divisor, so its top bit is dropped
@@ -46,7 +47,7 @@ module pll_trim (
       divisor   <= '0;
       quotient  <= '0;
       remainder <= '0;
-      steps     <= 4'd0;
+      steps     <= 5'd0;
     end else begin
       done <= 1'b0;
       if (abort) begin
@@ -55,15 +56,15 @@ module pll_trim (
         busy      <= 1'b1;
         failed    <= 1'b0;
         dividend  <= numerator;
-        divisor   <= {1'b0, dcount, 1'b0};
+        divisor   <= {1'b0, dcount, 5'd0};
         quotient  <= '0;
         remainder <= '0;
-        steps     <= 4'(WIDTH - 1);
+        steps     <= 5'(WIDTH - 1);
       end else if (busy) begin
         remainder <= reduced;
         quotient  <= result[WIDTH-2:0];
         dividend  <= {dividend[WIDTH-2:0], 1'b0};
-        if (steps == 4'd0) begin
+        if (steps == 5'd0) begin
           busy <= 1'b0;
           done <= 1'b1;
           // codes outside 1 to 31 fail calibration
@@ -72,7 +73,7 @@ module pll_trim (
           else
             code <= result[4:0];
         end else begin
-          steps <= steps - 4'd1;
+          steps <= steps - 5'd1;
         end
       end
     end

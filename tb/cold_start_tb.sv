@@ -13,6 +13,9 @@ module cold_start_tb;
   logic [7:0]  wdata = 8'd0;
   logic [7:0]  rdata;
   logic        en, pfd_en, preset, cnt_en, cnt_clear, fb, half, lock, lock_lost, cal_failed;
+  logic        carry, dtc_sel, early;
+  logic [9:0]  dtc_code;
+  logic [3:0]  bbpd_trim;
   logic [1:0]  vsel;
   logic [6:0]  band;
   logic [4:0]  trim;
@@ -26,10 +29,12 @@ module cold_start_tb;
 
   pll_ctrl logic_block (.clk_ref, .rst_n, .sel, .we, .addr, .wdata, .rdata, .en, .pfd_en,
                         .preset, .vsel, .band, .trim, .m, .cnt_en, .cnt_clear, .count, .fb,
-                        .lock, .lock_lost, .cal_failed);
+                        .lock, .lock_lost, .cal_failed, .carry, .dtc_code, .dtc_sel, .bbpd_trim,
+                        .early);
 
   pll_core_model dut (.ref_clk(clk_ref), .en, .pfd_en, .preset, .vsel, .band, .trim, .m,
-                      .cnt_en, .cnt_clear, .count, .fb, .half);
+                      .cnt_en, .cnt_clear, .count, .fb, .half, .carry, .dtc_code, .dtc_sel,
+                      .bbpd_trim, .early);
 
   // run the reference
   always #(REFERENCE_PERIOD / 2.0) clk_ref = ~clk_ref;

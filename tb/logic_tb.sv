@@ -43,6 +43,9 @@ module logic_tb;
   logic [11:0] count;
   logic        fb, half;
   logic        lock, lock_lost, cal_failed;
+  logic        carry, dtc_sel;
+  logic [9:0]  dtc_code;
+  logic [3:0]  bbpd_trim;
 
   real gate_delay = 0.0;
 
@@ -58,7 +61,9 @@ module logic_tb;
     .clk_ref, .rst_n, .sel, .we, .addr, .wdata, .rdata,
     .en, .pfd_en, .preset, .vsel, .band, .trim, .m,
     .cnt_en, .cnt_clear, .count, .fb,
-    .lock, .lock_lost, .cal_failed
+    .lock, .lock_lost, .cal_failed,
+    .carry, .dtc_code, .dtc_sel, .bbpd_trim,
+    .early (1'b0)
   );
 
   pll_core_model core (

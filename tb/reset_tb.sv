@@ -4,7 +4,7 @@
 module reset_tb;
 
   localparam real REF_PERIOD = 4000.0;
-  localparam int  OUTPUTS = 13;
+  localparam int  OUTPUTS = 17;
 
   logic        clk_ref = 1'b0;
   logic        rst_n;
@@ -22,6 +22,9 @@ module reset_tb;
   logic [3:0]  m;
   logic        cnt_en, cnt_clear;
   logic        lock, lock_lost, cal_failed;
+  logic        carry, dtc_sel;
+  logic [9:0]  dtc_code;
+  logic [3:0]  bbpd_trim;
 
   string fb_mode;
   real   fb_period = 3700.0;
@@ -41,13 +44,16 @@ module reset_tb;
     .clk_ref, .rst_n, .sel, .we, .addr, .wdata, .rdata,
     .en, .pfd_en, .preset, .vsel, .band, .trim, .m,
     .cnt_en, .cnt_clear, .count, .fb,
-    .lock, .lock_lost, .cal_failed
+    .lock, .lock_lost, .cal_failed,
+    .carry, .dtc_code, .dtc_sel, .bbpd_trim,
+    .early (1'b0)
   );
 
   // outputs with any x or z bit
   logic [OUTPUTS-1:0] unknown = '0;
   string names [OUTPUTS] = '{"rdata", "en", "pfd_en", "preset", "vsel", "band", "trim", "m",
-                             "cnt_en", "cnt_clear", "lock", "lock_lost", "cal_failed"};
+                             "cnt_en", "cnt_clear", "lock", "lock_lost", "cal_failed",
+                             "carry", "dtc_code", "dtc_sel", "bbpd_trim"};
   logic checking = 1'b0;
 
   always @(negedge clk_ref) begin
@@ -65,6 +71,10 @@ module reset_tb;
       if ($isunknown(lock))       unknown[10] = 1'b1;
       if ($isunknown(lock_lost))  unknown[11] = 1'b1;
       if ($isunknown(cal_failed)) unknown[12] = 1'b1;
+      if ($isunknown(carry))      unknown[13] = 1'b1;
+      if ($isunknown(dtc_code))   unknown[14] = 1'b1;
+      if ($isunknown(dtc_sel))    unknown[15] = 1'b1;
+      if ($isunknown(bbpd_trim))  unknown[16] = 1'b1;
     end
   end
 
@@ -81,7 +91,7 @@ module reset_tb;
 
     // idle, then read every register
     repeat (64) @(posedge clk_ref);
-    for (int address = 0; address < 8; address++) begin
+    for (int address = 0; address < 16; address++) begin
       @(negedge clk_ref);
       sel = 1'b1; addr = 4'(address);
       @(negedge clk_ref);

@@ -11,20 +11,25 @@ PERIOD = 400e-12
 DELAY = 30e-12
 
 
-def ideal_divider(schedule, length, extra=None, retimed=True):
+def ideal_divider(schedule, length, extra=None, retimed=True, sample=0.0, carry_late=False):
     """Clock and fb edges of a correct divider; extra adds cycles after a given fb edge.
 
-    With retimed, preset's fall reaches the load one clock edge late.
+    With retimed, preset's fall reaches the load one clock edge late. The carry is
+    read sample seconds after each source edge (its changes count at mid-swing),
+    and with carry_late it is applied one period late.
     """
     clock = np.arange(1, int(length) + 1) * PERIOD + DELAY
     fb_rise, fb_fall = [], []
-    state, high, held = 15, False, True
+    state, extend, pending, high, held = 15, 0, 0, False, True
     for edge in clock:
         source = edge - DELAY
-        last = state == 1
+        last = state == 0 or (state == 1 and not extend)
         preset = schedule.level("preset", source)
         if last or preset or (held and retimed):
             state = schedule.level("m", source)
+            carry = schedule.level("carry", source + sample - divn.LOGIC_EDGE / 2) \
+                if "carry" in schedule.changes else 0
+            extend, pending = (pending, carry) if carry_late else (carry, 0)
         else:
             state -= 1
         held = preset
@@ -92,7 +97,7 @@ def test_extra_cycle_is_one_ratio_error():
     checks = divn.period_checks(clock, fb_rise, fb_fall, schedule, schedule.times("preset")[0])
     failed = [check for check in checks if divn.wrong(check)]
     assert len(failed) == 1
-    assert failed[0][2] == 7 and failed[0][3] == 8
+    assert failed[0][2] == 6 and failed[0][3] == 7
     assert divn.ratio_errors(checks, divn.RATIOS, 2) == 1
 
 
@@ -123,7 +128,7 @@ def test_preset_checks(nominal):
     print("preset holds fb low and releases after M + 1 cycles")
     schedule, length, (clock, fb_rise, fb_fall) = nominal
     presets = schedule.times("preset")
-    held = [(0.0, presets[0], 5), (presets[1], presets[2], 10)]
+    held = [(0.0, presets[0], divn.RATIOS[0]), (presets[1], presets[2], 10)]
     time, fb = waveform(fb_rise, fb_fall, length * PERIOD)
     assert divn.preset_errors(clock, time, fb, held, 0.7, settle=3) == 0
 
@@ -134,7 +139,7 @@ def test_preset_checks(nominal):
     assert divn.preset_errors(clock, time, fb, held, 0.7, settle=3) == 1
 
     # release one cycle early
-    early = [(0.0, presets[0], 5), (presets[1], presets[2] + PERIOD, 10)]
+    early = [(0.0, presets[0], divn.RATIOS[0]), (presets[1], presets[2] + PERIOD, 10)]
     time, fb = waveform(fb_rise, fb_fall, length * PERIOD)
     assert divn.preset_errors(clock, time, fb, early, 0.7, settle=3) == 1
 
@@ -144,7 +149,7 @@ def test_unretimed_release_is_wrong(nominal):
     schedule, length, _ = nominal
     clock, fb_rise, fb_fall = ideal_divider(schedule, length, retimed=False)
     presets = schedule.times("preset")
-    held = [(0.0, presets[0], 5), (presets[1], presets[2], 10)]
+    held = [(0.0, presets[0], divn.RATIOS[0]), (presets[1], presets[2], 10)]
     time, fb = waveform(fb_rise, fb_fall, length * PERIOD)
     assert divn.preset_errors(clock, time, fb, held, 0.7, settle=3) == 2
 
@@ -265,6 +270,72 @@ def test_garbled_fb_raises():
                            schedule, 0.0)
 
 
+# The carry sampling instant, in periods from the source's mid-swing, as the plan guesses it
+GUESS = 0.1
+
+
+def carry_sweep(ratio, true=GUESS, **faults):
+    """Checks of an ideal divider over the carry sweep, sampling at true periods."""
+    schedule, loads, length = divn.plan_carry(PERIOD, ratio, GUESS)
+    sample = (true + divn.EDGE_SHARE / 2) * PERIOD
+    clock, fb_rise, fb_fall = ideal_divider(schedule, length, sample=sample, **faults)
+    checks = divn.carry_checks(clock, fb_rise, fb_fall, schedule, schedule.times("preset")[0])
+    return loads, fb_rise, checks
+
+
+@pytest.mark.parametrize("ratio", divn.CARRY_RATIOS)
+def test_carry_plan_predicts_the_loads(ratio):
+    print(f"carry plan at M = {ratio}")
+    loads, fb_rise, checks = carry_sweep(ratio)
+    assert fb_rise[:len(loads)] - DELAY - 5e-12 == pytest.approx(np.array(loads) * PERIOD)
+    assert divn.carry_errors(checks) == 0
+    phases = sorted(check[6] for check in checks if check[5] is None)
+    assert len(phases) == 2 * divn.CARRY_PHASES
+    assert -0.5 < phases[0] and phases[-1] < 0.5
+    assert max(np.diff(phases)) < 1.01 / divn.CARRY_PHASES
+    assert {check[5] for check in checks if check[5] is not None} == {0, 1}
+
+
+@pytest.mark.parametrize("true", [-0.05, 0.0, 0.05, 0.15, 0.2, 0.25])
+def test_carry_sweep_survives_a_wrong_guess_of_sampling(true):
+    print(f"carry sampled at {true:+.2f} periods")
+    for ratio in divn.CARRY_RATIOS:
+        loads, _, checks = carry_sweep(ratio, true)
+        assert divn.carry_errors(checks) == 0
+        assert len(checks) >= len(loads)
+        assert sum(1 for check in checks if check[5] is None) >= 2 * divn.CARRY_PHASES - 4
+
+
+def test_third_length_is_a_carry_error():
+    print("a period of m + 2 or m + 3 fails")
+    schedule, loads, length = divn.plan_carry(PERIOD, 4, GUESS)
+    sample = (GUESS + divn.EDGE_SHARE / 2) * PERIOD
+    clock, fb_rise, fb_fall = ideal_divider(schedule, length, extra=(8, 2), sample=sample)
+    checks = divn.carry_checks(clock, fb_rise, fb_fall, schedule, schedule.times("preset")[0])
+    assert divn.carry_errors(checks) >= 1
+
+
+def test_ignored_or_late_carry_fails():
+    print("a carry ignored or taken one period late fails")
+    schedule, _, length = divn.plan_carry(PERIOD, 9, GUESS)
+    ignored = divn.Schedule(PERIOD, {"m": 9, "carry": 0, "preset": 1})
+    ignored.changes["preset"] = schedule.changes["preset"]
+    clock, fb_rise, fb_fall = ideal_divider(ignored, length)
+    checks = divn.carry_checks(clock, fb_rise, fb_fall, schedule, schedule.times("preset")[0])
+    assert divn.carry_errors(checks) >= 1
+    _, _, checks = carry_sweep(9, carry_late=True)
+    assert divn.carry_errors(checks) >= 1
+
+
+def test_carry_errors_by_level():
+    print("steady carry sets the length, a changing one allows two")
+    assert divn.carry_errors([(0, 1, 4, 5, 1.1, 1, 0.0), (1, 2, 4, 4, 1.1, 0, 0.0)]) == 0
+    assert divn.carry_errors([(0, 1, 4, 4, 1.1, 1, 0.0)]) == 1
+    assert divn.carry_errors([(0, 1, 4, 4, 1.1, None, 0.1), (1, 2, 4, 5, 1.1, None, 0.1)]) == 0
+    assert divn.carry_errors([(0, 1, 4, 6, 1.1, None, 0.1), (1, 2, 4, 3, 1.1, None, 0.1)]) == 2
+    assert divn.carry_errors([(0, 1, 4, 5, 0.9, None, 0.1)]) == 1
+
+
 def test_divn_decks_open_with_their_corner_and_run_to_the_marker():
     print("deck files")
     for name in ("divn_divider", "divn_counter"):
@@ -281,6 +352,7 @@ def test_divider_deck_sets_clock_schedule_and_run():
                  ".param tstep=5e-12", f".param tstop={length * PERIOD:.6g}",
                  f"Vm0 m0_src 0 pwl({schedule.pwl('m', 0.7, 0)})",
                  f"Vpreset preset_src 0 pwl({schedule.pwl('preset', 0.7)})",
+                 f"Vcarry carry_src 0 pwl({schedule.pwl('carry', 0.7)})",
                  "Rm0 m0_src m0 1000", "wrdata run.dat v(clk) v(fb) i(Vdut)"):
         assert line + "\n" in text
 

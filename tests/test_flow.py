@@ -1,6 +1,7 @@
 """Report parsing of the routed logic bench."""
 
 import pathlib
+import re
 import sys
 
 import pytest
@@ -183,3 +184,15 @@ def test_worst_power_in_both_orders():
     swapped = {"slow": {"power_uw": 547.3, "leakage_uw": 0.138},
                "fast": {"power_uw": 327.2, "leakage_uw": 2.65}}
     assert flow.worst_power(swapped) == ((547.3, "slow"), (2.65, "fast"))
+
+
+def test_every_port_of_the_logic_is_constrained():
+    print("flow: every pll_ctrl port named in the SDC")
+    root = CASES.parent.parent
+    header = (root / "rtl" / "pll_ctrl.sv").read_text().split(");", 1)[0]
+    ports = re.findall(r"^\s*(?:input|output)\s+logic\s+(?:\[[^\]]+\]\s+)?(\w+)", header, re.M)
+    assert "carry" in ports and "early" in ports
+    sdc = (root / "flow" / "pll_ctrl.sdc").read_text()
+    named = set(re.findall(r"\b(\w+)(?:\[\*\])?", sdc))
+    missing = [port for port in ports if port not in named]
+    assert missing == []

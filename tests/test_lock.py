@@ -149,6 +149,26 @@ def test_core_without_stages_drops_the_count_pins():
     assert core.splitlines()[0].startswith(".subckt pll_core_lock ")
 
 
+def test_core_without_stages_holds_the_converter_code_at_the_inputs():
+    text = (spice.ROOT / "cells/pll_core.sp").read_text()
+    core, ports = lock.core_without_stages(text)
+    converter = next(line for line in core.splitlines() if line.startswith("xdtc "))
+    assert converter.split()[-1] == "dtc_core"
+    assert converter.split()[1:15] == ["fbn", "half", "dsel"] + [f"dcode{bit}" for bit in
+                                                                  range(9, -1, -1)] + ["fb"]
+    assert {"dsel", "carry", "early"} <= set(ports)
+    kept, _ = lock.core_without_stages(text, "pll_core_frac", keep_register=True)
+    assert any(line.startswith("xdtc ") and line.endswith(" fb fb vdd vss dtc")
+               for line in kept.splitlines())
+    assert kept.splitlines()[-1] == ".ends pll_core_frac"
+
+
+def test_converter_without_register_refuses_a_split_load():
+    with pytest.raises(measure.MeasureError, match="own output"):
+        lock.converter_without_register(
+            "xdtc fbn half dsel " + " ".join(f"c{bit}" for bit in range(10)) + " load fb vdd vss dtc")
+
+
 # block timings
 
 def test_reset_pulse_takes_the_overlap():
@@ -473,3 +493,14 @@ def test_a_session_runs_a_transient_in_segments(tmp_path):
 def test_a_session_refuses_a_deck_that_does_not_load(tmp_path):
     with pytest.raises(spice.SimulationError, match="did not load"):
         spice.Session(RC_DECK.replace("echo DECK_LOADED", "echo NOTHING"), tmp_path, "rc")
+
+
+def test_detector_inputs_keep_the_two_input_gates():
+    subckt, kept, dropped = lock.detector_inputs((spice.ROOT / "cells/bbpd.sp").read_text())
+    lines = subckt.splitlines()
+    assert lines[0] == ".subckt bbpd_inputs ref fb_dtc vdd vss"
+    assert kept == 4 and dropped > 30
+    assert sorted(line.split()[2] for line in lines if line.startswith("N")) == [
+        "fb_dtc", "fb_dtc", "ref", "ref"]
+    core, _, _ = lock.reduced_core()
+    assert "xbbpd ref fb vdd vss bbpd_inputs" in core

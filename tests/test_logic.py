@@ -134,7 +134,7 @@ def test_parameter_file(tmp_path):
 
 RESET_RUN = """\
 fb = still
-outputs_checked = 13
+outputs_checked = 17
 reset_unknowns = 0
 CASE_END
 """
@@ -149,8 +149,8 @@ def test_reset_counts():
 def test_reset_garbled_or_short_fails():
     with pytest.raises(logic.BenchError, match="reset_unknowns"):
         logic.reset_unknowns(logic.parse_run(RESET_RUN.replace("reset_unknowns = 0\n", "")))
-    with pytest.raises(logic.BenchError, match="12 outputs"):
-        logic.reset_unknowns(logic.parse_run(RESET_RUN.replace("= 13", "= 12")))
+    with pytest.raises(logic.BenchError, match="16 outputs"):
+        logic.reset_unknowns(logic.parse_run(RESET_RUN.replace("= 17", "= 16")))
     with pytest.raises(logic.BenchError, match="out of range"):
         logic.reset_unknowns(logic.parse_run(RESET_RUN.replace("unknowns = 0", "unknowns = -1")))
     with pytest.raises(logic.BenchError, match="unparsed"):
@@ -262,3 +262,156 @@ def test_pinned_cases_cover_both_errors_and_signs():
     for case in cases.values():
         assert f"+watch={logic.OFF_FREQUENCY_CYCLES}" in case.plusargs
     assert logic.OFF_FREQUENCY_CYCLES >= 2048
+
+
+FRAC_RUN = """\
+scenario = writes
+m = 5
+frac = 349589
+lock_claimed = 1
+lock_cycles = 4390
+lsb_cycles = 3243
+lsb_ratio = 3879.9375
+lsb_ratio_exact = 3883.4951
+lsb_error_pct = -0.0916
+bbpd_trim = 6
+span_codes = 775.9844
+band = 56
+status_lock = 1
+status_failed = 0
+state = 7
+cal_failed = 0
+window_checks = 2
+searches = 1
+edges_checked = 299
+residue_spread_codes = 2.246
+carries = 100
+carries_expected = 99
+odd_periods = 0
+phase_spread_ps = 9.004
+small_edges_checked = 299
+small_residue_spread_codes = 2.192
+small_carries = 106
+small_carries_expected = 106
+small_odd_periods = 0
+small_phase_spread_ps = 10.889
+small_lock_dropped = 0
+small_band_moved = 0
+small_windows = 2
+large_drop_cycles = 2
+large_lock_cycles = 1148
+large_band = 48
+large_window_checks = 3
+large_searches = 1
+large_edges_checked = 299
+large_residue_spread_codes = 2.313
+large_carries = 265
+large_carries_expected = 265
+large_odd_periods = 0
+integer_drop_cycles = 2
+integer_lock_cycles = 1148
+integer_integer_code_errors = 0
+back_drop_cycles = 2
+back_lock_cycles = 1148
+back_searches = 1
+back_edges_checked = 299
+back_residue_spread_codes = 2.334
+back_carries = 265
+back_carries_expected = 265
+back_odd_periods = 0
+cycles_run = 9604
+CASE_END
+"""
+
+
+def test_frac_run_passes_every_judge():
+    print("fractional: a good writes run passes every check")
+    figures = logic.parse_run(FRAC_RUN)
+    for judge in (logic.judge_search, logic.judge_residue(), logic.judge_small_write,
+                  logic.judge_large_write, logic.judge_mode_switch):
+        assert judge(figures, None, 10) == []
+
+
+def test_frac_search_judge():
+    print("fractional: LSB tolerance, failure and repeated search")
+    figures = logic.parse_run(FRAC_RUN)
+    assert logic.judge_search(dict(figures, lsb_error_pct="0.16"), None, 10)
+    assert logic.judge_search(dict(figures, lsb_error_pct="-0.149"), None, 10) == []
+    assert logic.judge_search(dict(figures, cal_failed="1"), None, 10)
+    assert logic.judge_search(dict(figures, searches="2"), None, 10)
+    with pytest.raises(logic.BenchError, match="lsb_error_pct"):
+        logic.judge_search({k: v for k, v in figures.items() if k != "lsb_error_pct"}, None, 10)
+
+
+def test_frac_residue_judge():
+    print("fractional: residue spread, odd periods and carry count")
+    figures = logic.parse_run(FRAC_RUN)
+    judge = logic.judge_residue()
+    assert "spread over 540.0 codes" in judge(dict(figures, residue_spread_codes="540.0"),
+                                               None, 10)[0]
+    assert judge(dict(figures, odd_periods="1"), None, 10)
+    assert judge(dict(figures, carries="90"), None, 10)
+    assert judge(dict(figures, edges_checked="12"), None, 10)
+    with pytest.raises(logic.BenchError, match="small_carries"):
+        logic.judge_small_write({k: v for k, v in figures.items() if k != "small_carries"},
+                                None, 10)
+
+
+def test_frac_write_judges():
+    print("fractional: small write keeps lock and band, large write recalibrates")
+    figures = logic.parse_run(FRAC_RUN)
+    assert logic.judge_small_write(dict(figures, small_lock_dropped="1"), None, 10)
+    assert logic.judge_small_write(dict(figures, small_windows="3"), None, 10)
+    assert logic.judge_large_write(dict(figures, large_drop_cycles="-1"), None, 10)
+    assert logic.judge_large_write(dict(figures, large_window_checks="2"), None, 10)
+    assert logic.judge_mode_switch(dict(figures, integer_integer_code_errors="3"), None, 10)
+    assert logic.judge_mode_switch(dict(figures, back_searches="2"), None, 10)
+
+
+def test_cannot_search_judge():
+    print("fractional: a short converter flags and claims no lock")
+    good = {"lock_claimed": "0", "cal_failed": "1", "status_failed": "1", "searches": "1"}
+    assert logic.judge_cannot_search(good, None, 18) == []
+    assert logic.judge_cannot_search(dict(good, lock_claimed="1"), None, 18)
+    assert logic.judge_cannot_search(dict(good, cal_failed="0"), None, 18)
+
+
+def test_frac_cases_cover_the_findings():
+    print("fractional cases: " + ", ".join(case.name for case in logic.frac_case_list()))
+    checks = [name for case in logic.frac_case_list() for name, _ in case.checks]
+    for name in ("finding33_small_write", "finding33_large_write", "finding33_mode_switch",
+                 "frac_residue_third", "frac_residue_2e-20", "frac_range_short_m9"):
+        assert name in checks
+    fractions = {arg for case in logic.frac_case_list() for arg in case.plusargs
+                 if arg.startswith("+frac=")}
+    assert f"+frac={logic.THIRD}" in fractions and "+frac=1" in fractions
+    assert logic.THIRD == 349525 + 64
+
+
+STAGE_RUN = """\
+release_ps = 460000.0
+STAGE rise 0 460000.0 0 6
+STAGE fall 0 462000.0 32 0 7
+STAGE rise 1 464000.0 0 7
+STAGE fall 1 466000.0 196 0 7
+CASE_END
+"""
+
+
+def test_stage_lines_parse():
+    print("frac_stage: two cycles from the release")
+    import frac_stage
+    stages = frac_stage.parse_stages(STAGE_RUN, 2)
+    assert stages[1] == {"cycle": 1, "ref_ps": 4000.0, "carry": 0, "rise_m": 7, "m": 7,
+                         "code_ps": 6000.0, "code": 196, "sel": 0}
+    assert stages[0]["rise_m"] == 6 and stages[0]["m"] == 7
+    with pytest.raises(frac_stage.StageError, match="cycle 2"):
+        frac_stage.parse_stages(STAGE_RUN, 3)
+    with pytest.raises(frac_stage.StageError, match="CASE_END"):
+        frac_stage.parse_stages(STAGE_RUN.replace("CASE_END\n", ""), 2)
+    with pytest.raises(frac_stage.StageError, match="unparsed"):
+        frac_stage.parse_stages(STAGE_RUN.replace("196 0", "196 x"), 2)
+    with pytest.raises(frac_stage.StageError, match="unparsed"):
+        frac_stage.parse_stages(STAGE_RUN.replace("196 0 7", "196 0"), 2)
+    with pytest.raises(frac_stage.StageError, match="out of range"):
+        frac_stage.parse_stages(STAGE_RUN.replace("196 0", "1096 0"), 2)

@@ -154,3 +154,44 @@ def test_gate_sigma_is_kt_over_c_over_the_slew():
     sigma = noise.gate_sigma(1e-15, 10e-12, 0.7, 300.0, excess=1.0)
     expected = math.sqrt(noise.BOLTZMANN * 300 / 1e-15) / (0.56 / 10e-12)
     assert sigma == pytest.approx(expected, rel=1e-9)
+
+
+# Timing-error sequences
+
+def test_white_timing_sequence_gives_its_rms_over_the_whole_band():
+    print("sequence_jitter: 1 ps rms white, flat transfer")
+    values = np.random.default_rng(5).normal(0, 1e-12, 1 << 14)
+    flat = lambda frequency: np.ones_like(frequency)  # noqa: E731
+    assert noise.sequence_jitter(values, 250e6, flat) == pytest.approx(1e-12, rel=0.03)
+
+
+def test_a_tone_gives_its_rms_and_the_loop_takes_out_a_fast_one():
+    print("sequence_jitter: 1 ps tones at 1 MHz and 100 MHz through the nominal loop")
+    count = 1 << 14
+    times = np.arange(count) / 250e6
+    parts = loop.nominal_loop()
+    closed = lambda frequency: noise.input_transfer(loop.open_loop(frequency, **parts))  # noqa: E731
+    slow = 1e-12 * np.sin(2 * math.pi * 1e6 * times)
+    fast = 1e-12 * np.sin(2 * math.pi * 100e6 * times)
+    gain = float(np.sqrt(closed(np.array([1e6]))[0]))
+    assert noise.sequence_jitter(slow, 250e6, closed) == pytest.approx(
+        gain * 1e-12 / math.sqrt(2), rel=0.03)
+    assert noise.sequence_jitter(fast, 250e6, closed) < 0.05e-12
+
+
+def test_a_line_of_a_periodic_sequence_gives_its_level():
+    print("line_spurs: a 0.2 ps line at fref/64 on a 5 GHz carrier")
+    count = 1 << 12
+    values = 0.2e-12 * np.cos(2 * math.pi * np.arange(count) / 64)
+    flat = lambda frequency: np.ones_like(frequency)  # noqa: E731
+    frequency, level = noise.line_spurs(values, 250e6, 5e9, flat)
+    index = int(np.argmax(level))
+    assert frequency[index] == pytest.approx(250e6 / 64)
+    assert level[index] == pytest.approx(20 * math.log10(math.pi * 5e9 * 0.2e-12), abs=0.01)
+
+
+def test_a_short_or_broken_sequence_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.sequence_jitter(np.zeros(8), 250e6, lambda frequency: frequency)
+    with pytest.raises(noise.NoiseError):
+        noise.sequence_density(np.array([0.0] * 20 + [float("nan")]), 250e6)

@@ -21,7 +21,7 @@ Ndrv2_n clk clk_mid 0 0 nmos_lvt nfin=2
 Cw_clk_mid clk_mid 0 {cwire}
 Cw_clk clk 0 {cwire}
 
-* ratio bits and preset, each through 1 kohm
+* ratio bits, carry and preset, each through 1 kohm
 * The high level is 0.7 V here. The bench writes these schedules at its corner's vdd.
 Vm3 m3_src 0 pwl(0 0 1.66e-08 0 1.662e-08 0.7 4.02e-08 0.7 4.022e-08 0 4.74e-08 0 4.742e-08 0.7 5.54e-08 0.7 5.542e-08 0 5.78e-08 0 5.782e-08 0.7 6.58e-08 0.7 6.582e-08 0 7.06e-08 0 7.062e-08 0.7)
 Rm3 m3_src m3 1000
@@ -31,11 +31,13 @@ Vm1 m1_src 0 pwl(0 0 6.6e-09 0 6.62e-09 0.7 1.66e-08 0.7 1.662e-08 0 2.98e-08 0 
 Rm1 m1_src m1 1000
 Vm0 m0_src 0 pwl(0 0.7 6.6e-09 0.7 6.62e-09 0 1.12e-08 0 1.122e-08 0.7 1.66e-08 0.7 1.662e-08 0 2.28e-08 0 2.282e-08 0.7 2.98e-08 0.7 2.982e-08 0 4.02e-08 0 4.022e-08 0.7 4.74e-08 0.7 4.742e-08 0 5.54e-08 0 5.542e-08 0.7 5.78e-08 0.7 5.782e-08 0 6.58e-08 0 6.582e-08 0.7 7.06e-08 0.7 7.062e-08 0)
 Rm0 m0_src m0 1000
+Vcarry carry_src 0 0
+Rcarry carry_src carry 1000
 Vpreset preset_src 0 pwl(0 0.7 1.8e-09 0.7 1.82e-09 0 7.692e-08 0 7.694e-08 0.7 7.94e-08 0.7 7.942e-08 0)
 Rpreset preset_src preset 1000
 
 * device under test and its fb load
-Xdut clk m3 m2 m1 m0 preset fb vdd_dut 0 divn
+Xdut clk m3 m2 m1 m0 carry preset fb vdd_dut 0 divn
 Cfb fb 0 1e-15
 Cw_fb fb 0 {cwire}
 

@@ -3,9 +3,11 @@
 
 * pll_core with cal_counter cut down to its clock gate
 * The bit stages only load the gated clock, which cnt_en holds still, so they are left out to
-* save run time. This copy is the one that lock.py builds from cells/pll_core.sp and
-* cells/cal_counter.sp at every corner (python3 benches/lock.py --core-netlist prints it),
-* and the bench stops if the two differ.
+* save run time. So are the converter's code register (the code is held at the core's inputs)
+* and the detector behind its two input gates, whose output the integer mode does not read.
+* This copy is the one that lock.py builds from cells/pll_core.sp, cells/cal_counter.sp and
+* cells/bbpd.sp at every corner (python3 benches/lock.py --core-netlist prints it), and the
+* bench stops if the two differ.
 .subckt cal_counter_gate clk cnt_en clear vdd vss
 Ng1 cnt_en_b cnt_en vdd vdd pmos_lvt nfin=1
 Ng2 cnt_en_b cnt_en vss vss nmos_lvt nfin=1
@@ -24,7 +26,16 @@ Cw_gclkb gclkb vss {cwire}
 Cw_gclk gclk vss {cwire}
 .ends cal_counter_gate
 
-.subckt pll_core_lock ref en pfd_en band6 band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 m3 m2 m1 m0 preset vsel1 vsel0 cnt_en clear fb clk_adc vdd vss
+.subckt bbpd_inputs ref fb_dtc vdd vss
+Nrd1_p refb ref vdd vdd pmos_lvt nfin=1
+Nrd1_n refb ref vss vss nmos_lvt nfin=1
+Nfd1_p fbb fb_dtc vdd vdd pmos_lvt nfin=1
+Nfd1_n fbb fb_dtc vss vss nmos_lvt nfin=1
+Cw_refb refb vss {cwire}
+Cw_fbb fbb vss {cwire}
+.ends bbpd_inputs
+
+.subckt pll_core_lock ref en pfd_en band6 band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 m3 m2 m1 m0 carry preset vsel1 vsel0 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dsel btrim3 btrim2 btrim1 btrim0 early cnt_en clear fb clk_adc vdd vss
 xbias en vsel1 vsel0 nbias vset vdd vss bias
 xpfd ref fb pfd_en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 nbias preset vset vc1 vctrl vdd vss cp
@@ -34,7 +45,9 @@ xbuffer outp clk_adc vdd vss out_buffer
 xdummy outn clk_dummy vdd vss out_buffer
 xdiv2 outp outn qp qn vdd vss div2_cml
 xlevel qp qn half vdd vss cml2cmos
-xdivn half m3 m2 m1 m0 preset fb vdd vss divn
+xdivn half m3 m2 m1 m0 carry preset fbn vdd vss divn
+xdtc fbn half dsel dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 fb vdd vss dtc_core
+xbbpd ref fb vdd vss bbpd_inputs
 xcounter half cnt_en clear vdd vss cal_counter_gate
 cw1 nbias vss {cwire}
 cw2 vset vss {cwire}
@@ -51,6 +64,8 @@ cw12 qp vss {cwire}
 cw13 qn vss {cwire}
 cw14 half vss {cwire}
 cw15 fb vss {cwire}
+cw16 fbn vss {cwire}
+cw17 early vss {cwire}
 .ends pll_core_lock
 
 * supply and reference
@@ -78,6 +93,24 @@ v_m2 m2 0 0.0
 v_m1 m1 0 0.7
 v_m0 m0 0 0.0
 
+* integer mode: no carry, the converter at code 32 through sel 0, detector trim 8
+vcarry carry 0 0
+vdcode9 dcode9 0 0
+vdcode8 dcode8 0 0
+vdcode7 dcode7 0 0
+vdcode6 dcode6 0 0
+vdcode5 dcode5 0 {vdd}
+vdcode4 dcode4 0 0
+vdcode3 dcode3 0 0
+vdcode2 dcode2 0 0
+vdcode1 dcode1 0 0
+vdcode0 dcode0 0 0
+vdsel dsel 0 0
+vbtrim3 btrim3 0 {vdd}
+vbtrim2 btrim2 0 0
+vbtrim1 btrim1 0 0
+vbtrim0 btrim0 0 0
+
 * preset path, bias select and counter off
 vpreset preset 0 0
 vvsel1 vsel1 0 0
@@ -90,7 +123,10 @@ vbias_en bias_en 0 {vdd}
 vpfd_en pfd_en 0 pwl(0 0 1.93557e-08 0 1.93757e-08 {vdd})
 
 * core and loads
-xcore ref bias_en pfd_en band6 band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 m3 m2 m1 m0 preset vsel1 vsel0 cnt_en clear fb clk_adc vdd 0 pll_core_lock
+xcore ref bias_en pfd_en band6 band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 m3 m2 m1 m0 carry preset vsel1 vsel0
++ dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dsel btrim3 btrim2 btrim1 btrim0 early
++ cnt_en clear fb clk_adc vdd 0 pll_core_lock
+cearly early 0 {cwire}
 cload clk_adc 0 {20f*cscale}
 cw1 ref 0 {cwire}
 cw2 clk_adc 0 {cwire}

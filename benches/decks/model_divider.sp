@@ -16,7 +16,7 @@ vm0 m0 0 0
 vpreset preset 0 pwl(0 {vdd} 1e-09 {vdd} 1.02e-09 0)
 vref ref 0 0
 vpfden pfd_en 0 0
-xdivn half m3 m2 m1 m0 preset fb vdd 0 divn
+xdivn half m3 m2 m1 m0 0 preset fb vdd 0 divn
 xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
 
 * wire loads

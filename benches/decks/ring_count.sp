@@ -57,7 +57,7 @@ rm0 m0_src m0 1000
 * divider preset released after three ring cycles
 vpreset preset_src 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0 {tstop} 0)
 rpreset preset_src preset 1000
-xdivn half m3 m2 m1 m0 preset fb vdd_load 0 divn
+xdivn half m3 m2 m1 m0 0 preset fb vdd_load 0 divn
 cw8 fb 0 {cwire}
 
 * counter cleared until the release and gated for 8 ring cycles
