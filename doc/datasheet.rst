@@ -1117,6 +1117,240 @@ untrimmed static phase error at ff, 0.735 V, -40 C and R and C at 1.2 is 6.05 ps
 with 8 fins), within the 10 ps stretch limit. doc/crossings.rst has the
 figures and the commands that made them.
 
+Fractional-N mode
+-----------------
+
+In fractional mode the output is f = 2 (M + a) fref with a = FRAC / 2^20, so every frequency from
+2.5 to 5.0 GHz can be set within 477 Hz. A first-order modulator in the logic, an accumulator of
+FRAC with one LSB of dither, sends divn a static m = M and a one-bit carry, and divn divides by
+m + carry. Each divided edge then arrives early by the accumulator's residue r times one modulus
+step, which is one half-rate period (1 / ((M + a) fref), 400 to 800 ps). The digital-to-time
+converter (dtc) in the fb path delays fb by a pedestal plus r times the step, so the PFD sees only
+the converter's own errors. The bang-bang detector (bbpd) samples the converter's output on ref
+and serves the foreground calibration. The spread-spectrum profile, the background calibration
+of the LSB and the converter's nonlinearity table come later and are not built.
+
+.. list-table:: Blocks of the fb path
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Design
+   * - divn
+     - clk m[3:0] carry preset fb
+     - Divides by m + carry, 4 to 10. The carry is taken into a seventh flip-flop at every load, so
+       a carry that changes at any time gives m or m + 1 and never another period.
+   * - dtc
+     - in clk sel code[9:0] load out
+     - Two matched retiming flip-flops on the half-rate clock (A samples fb, B samples A), a
+       selection by sel, a start latch, a current-starved ramp into a 10-bit binary capacitor
+       bank (8.86 fF a unit) and a skewed threshold detector, with a self-timed output pulse.
+       The 11-bit register for code and sel loads on load, which pll_core ties to out. sel = 1
+       gives the same edge one half-rate period later and serves only the calibration.
+   * - bbpd
+     - ref fb_dtc trim[3:0] early
+     - A true single-phase flip-flop of divn's kind with a regenerating latch, sampling fb_dtc on
+       ref delayed by a 4-bit trim of about 2 ps a step. early is 1 when fb_dtc was already high.
+
+pll_core gains the inputs carry, dcode[9:0], dsel and btrim[3:0] and the output early, and
+pll_ctrl the outputs carry, dtc_code[9:0], dtc_sel and bbpd_trim[3:0] and the input early.
+
+.. list-table:: Registers of the fractional mode
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+   * - 8, 9, 10
+     - FRAC
+     - FRAC[7:0], FRAC[15:8] and FRAC[19:16] of the 20-bit fraction
+     - 0
+   * - 11
+     - MODE
+     - 0 fractional, 1 dither; 2 spread and 3 background calibration frozen are kept for the
+       spread-spectrum mode and have no function yet
+     - 0
+   * - 12
+     - SPREAD
+     - kept for the spread-spectrum mode, reads 0
+     - 0
+   * - 13, 14
+     - DTCLSB
+     - Q, the converter's codes a reference period, unsigned with four fractional bits (low byte
+       at 13). Reads the value in use. Writing 13 and then 14 overrides it and skips the
+       foreground search. Reset and CTRL.restart clear it.
+     - 0
+
+DIV, FRAC and MODE are shadowed and taken together when DIV, FRAC's top byte (10) or MODE is
+written, so write FRAC from its low byte up. A change of M + a by more than 0.5% drops lock and
+calibrates again, with the band search counting to 16 (M + a). A smaller change keeps band, trim
+and lock, and only K is divided again. With M = 10 the fraction is ignored.
+
+Timing
+~~~~~~
+
+The logic computes the next carry and code on the falling edge of clk_ref. The code goes straight
+to the converter's register, which loads it on the fb edge that has just passed, so it has about
+3 ns to settle before the next edge enters. Because the converter's flip-flop A moves divn's load
+one half-rate period ahead of the PFD's edge (up to 1.8 ns before ref at N = 10), the carry passes
+a rising-edge register, so it changes at least 0.3 ns after one load and 2 ns before the next.
+The code and carry computed at one falling edge belong to the fb edge two reference cycles later.
+In fractional mode the code is 512 - K/2 + r K, with K = Q / (M + a) codes a step and eight
+fractional bits, whose fractional part is noise-shaped by a first-order modulator. In integer mode
+the code is 32 and sel and carry are 0.
+
+For the same reason, m reads M - 1 while preset is high and becomes M on the falling clk_ref edge
+after release, so divn's first edge after release comes when it did before the converter was in
+the path.
+
+Calibration sequence
+~~~~~~~~~~~~~~~~~~~~
+
+Set FRAC, then MODE with bit 0 (and bit 1 for dither), then CTRL.enable. The logic then runs:
+
+1. The integer cold start at M: power-up, band search, window check, trim, release and the
+   512-cycle lock window, with the converter at code 32.
+2. The converter moves to code 512 and the logic waits 128 cycles for the loop to settle.
+3. The detector trim: a 4-bit search, 64 cycles a trial, for the code at which early averages
+   one half in lock.
+4. The LSB search: reference cycles alternate sel = 0 at code 512 + S/2 and sel = 1 at code
+   512 - S/2, so the loop sees no phase step between trials. The two edges meet when S codes make
+   one half-rate period 1 / (M fref). S is found by successive approximation from zero, ten
+   integer and eight fractional bits, each trial judged by early counted on the sel = 0 cycles
+   less early on the sel = 1 cycles, so the detector's offset cancels. A trial whose counts tie
+   runs once more, and a second tie sets the bit on odd bits and clears it on even ones. 64
+   cycles a trial for the integer bits and 128 for the fractional bits.
+5. Q = S M is stored in DTCLSB, K = Q / (M + a) is divided out in about 20 cycles, and the band
+   search runs again at 16 (M + a) if M + a is more than 0.5% from M. The loop relocks with the
+   modulator running.
+
+S beyond 1021 or below 64, Q of 4096 or more, or a slip during the search sets cal_failed, and no
+lock is claimed. The logic bench shows this with a converter whose range is short of a step.
+STATUS reads state 9 during the search and 10 while K is divided again after a small retarget.
+
+Fractional figures
+~~~~~~~~~~~~~~~~~~
+
+The figures below come from single-bench runs (``signoff sim signoff/pll.toml BENCH --corner C``)
+of the work tree that became commit ea4eb7a, not from a whole sign-off run. The CI run of that
+commit was started but had not finished when this page was written. The model figures are from
+the real-number loop with the logic in Icarus, with the converter's transfer and noise and the
+detector's offset measured on transistors at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+     - Source
+   * - Converter range, delay(1023) - delay(0)
+     - 1.670 ns
+     - 2.367 ns
+     - 1.039 ns
+     - at least 1.0 ns (own row)
+     - bench dtc, schematic
+   * - Converter LSB, end-point
+     - 1.633 ps
+     - 2.313 ps
+     - 1.016 ps
+     -
+     - bench dtc, schematic
+   * - Non-monotonic steps, DNL, INL
+     - 0, 0.27, 4.1 LSB
+     - 0, 0.15, 1.2 LSB
+     - 0, 0.32, 5.1 LSB
+     - 0 steps (own row)
+     - bench dtc, schematic
+   * - Settling after load to a quarter LSB
+     - 0.91 ns
+     - 0.93 ns
+     - 0.90 ns
+     - at most 2 ns (own row)
+     - bench dtc, schematic
+   * - sel = 1 less sel = 0 less one half-rate period
+     - 0.12 ps
+     - 0.06 ps
+     - 0.10 ps
+     -
+     - bench dtc, schematic
+   * - Converter delay noise at code 512
+     - 0.205 ps
+     - 0.398 ps
+     - 0.110 ps
+     - budget 0.2 ps
+     - bench dtc, estimate from .noise
+   * - Converter power at 250 MHz, mid code
+     - 0.26 mW
+     - 0.24 mW
+     - 0.26 mW
+     - budget 0.3 mW
+     - bench dtc, schematic
+   * - Detector trim step, least to greatest
+     - 1.83 to 2.07 ps
+     - 2.26 to 2.49 ps
+     - 1.66 to 1.77 ps
+     - in order (own row)
+     - bench bbpd, schematic
+   * - Detector offset at trim 8, settling of early
+     - -1.0 ps, 0.13 ns
+     - -1.9 ps, 0.20 ns
+     - -1.4 ps, 0.11 ns
+     - settled within 2 ns (own row)
+     - bench bbpd, schematic
+   * - divn wrong periods with the carry changed about the load, M = 4 and 9
+     - 0
+     - 0
+     - 0
+     - 0 (own row)
+     - bench divn, schematic
+   * - Fractional jitter, worst fraction and N
+     - 1.32 ps
+     - not measured
+     - 1.34 ps
+     - at most 4 ps (own row)
+     - bench model, estimate
+   * - Largest fractional spur, before nonlinearity correction
+     - -48.1 dBc
+     - not measured
+     - -41.0 dBc
+     - at most -40 dBc (own row)
+     - bench model
+   * - Mean frequency error over 4096 cycles
+     - 0.06 ppm
+     - not measured
+     - 0.08 ppm
+     - at most 1 ppm (own row)
+     - bench model
+   * - Cold fractional start to an LSB within 0.15%
+     - 13.8 us
+     - not measured
+     - 14.3 us
+     - at most 20 us (own row)
+     - bench model
+   * - Whole transistor loop at N = 14.6 from 50 ps: rms phase error about its mean over the last
+       20 cycles, mean frequency error
+     - 1.60 ps, +71.7 ppm
+     -
+     -
+     - 3 ps, 100 ppm (own rows)
+     - bench lock_frac, schematic
+
+At ss_hot the model bench prints no fractional figures, because its M = 7 run stops when a FRAC
+write retargets the loop: after the band search the logic releases with the fractional code in
+place of code 32, the first fb edge comes 0.8 ns late and vctrl leaves the model's measured band.
+signoff/pending lists the four rows with that cause. The whole-loop run at N = 14.6 took 30
+reference cycles after the preset and 926 CPU s. The converter's bow of 4 to 5 LSB sets the spur
+at ff_cold, 1 dB inside its limit, and is left to the nonlinearity table.
+
+.. figure:: img/fractional.png
+
+   Fractional jitter and spur against the fraction at tt and ff_cold (generated by doc/plots.py
+   from the model bench runs of the work tree that became commit ea4eb7a).
+
 Margins
 -------
 

@@ -581,9 +581,12 @@ Converter noise over corners
 Second converter edge in the LSB search
    At M = 5 the logic bench's search slipped and then looped through relocks: a sel = 0 edge
    shorter than one half-rate period let sel = 1 load before flip-flop B had passed the same
-   divn pulse, so B fired a second edge. Each pair now starts with the long sel = 0 edge, the
-   search starts at S = 768 for M up to 6, and a slip during the search fails the calibration
-   without an automatic relock. The converter also holds its fire latch while A or B is high.
+   divn pulse, so B fired a second edge. Each pair now starts with the long sel = 0 edge, and a
+   slip during the search fails the calibration without an automatic relock. A start of the
+   search at S = 768 for M up to 6 was tried and removed, because the successive approximation
+   can only add to its start and returned exactly that value at M = 5 with the measured LSB
+   (+4.2% in the model bench at tt). The converter cell holds its fire latch while A or B is
+   high, so the second edge cannot occur there.
 
 Logic area of the fractional mode
    The first flow run of the fractional logic gave 8703 cells, 976 um2 and 915 CPU s. Narrowing
@@ -591,3 +594,45 @@ Logic area of the fractional mode
    fractional bits of the trim brought it to 7142 cells and 811 um2. The 16 by 18 multiplier is
    still about 1700 of the 4500 generic cells added. A lower utilisation (30%) did not shorten
    the flow (849 CPU s against 845 s), because detailed routing takes its time per area.
+
+Release lag from the converter's retiming flip-flop
+   With flip-flop A in the fb path, divn's first edge after release reached the PFD one
+   half-rate period later than before, about 1 ns at N = 10. In the model bench at ff_cold the
+   pump then drove vctrl to 0.495 V, above the window, and the model's ring left its measured
+   band. The logic now presents m = M - 1 while preset is high and M from the falling clk_ref
+   edge after release, which restores the first edge's timing; the flow constrains that
+   falling-edge path to 1.2 ns.
+
+Fractional gain calibrated on other codes than it used
+   The search measures the converter's span about code 512, while fractional mode first used
+   codes 32 to 32 + K, where the converter's slope differs by about 1.2% because of its bow.
+   The model bench at tt gave -18.8 dBc and the whole-loop run a ripple of 5 ps on carry
+   cycles. Fractional mode now uses codes 512 - K/2 to 512 + K/2, and the spur at tt fell to
+   -48.1 dBc.
+
+Whole-loop fractional run started off its own preset
+   lock_frac first held code 32 in the open-loop run and applied the logic's first staged codes
+   two cycles too early, so the run began with a 300 ps phase step and took over 60 cycles to
+   settle. The logic's code for an edge is computed two falling edges before it, so the bench
+   now places the logic's cycle 2 on the first reference edge and holds the zero-residue code
+   in the open-loop run. The run then settles into the modulator's ripple within 12 cycles.
+
+Time step of the fractional whole-loop run
+   The fractional core (690 devices with the converter's register) runs at about 26 CPU s a
+   reference cycle at its 2.5 ps cap on this machine. A 3.5 ps cap stopped on a NaN at 17 ns
+   and 4.5 ps at once (``ngspice -b`` on the bench's deck, work tree over commit c88b1c5), so the
+   run is kept short instead: it stops once two successive ten-cycle means agree within 2 ps.
+
+Retarget released with the fractional code
+   At ss_hot the model bench's M = 7 run stops after a FRAC write that retargets the loop to
+   N = 14.02: after the new band search the logic releases with the fractional code (about
+   512 - K/2) in place of code 32, so the first fb edge comes delay(code) - delay(32) late,
+   0.8 ns there, and the pump drives vctrl out of the band. This is not fixed yet; holding code
+   32 through a retarget's search and release, as the cold start does, is the intended fix.
+
+Lock bench cost with the converter and detector in the core
+   The converter's core, the detector and divn's carry raised the integer lock decks from 384
+   to 565 devices, and bench lock at ff_cold printed 1794 CPU s on a day when benches/speed.py
+   gave 19.4 us a device step (972 s in the CI run of commit ad10d8f at 12.6 us). The integer
+   decks now cut the detector down to its two input gates, since nothing reads early in
+   integer mode, which leaves 525 devices.

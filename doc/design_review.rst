@@ -337,9 +337,11 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
        finds the code span of one half-rate period in integer lock at M, with every reference cycle
        alternating the converter's two retiming paths, so it does not depend on a. The background
        LMS will run only while a is at least 1/32 from an integer.
-     - Row frac_cal (model bench, every corner, cold fractional starts at N = 10.004, 10.02 and
-       the other listed fractions, LSB within 0.15%); row frac_jitter at the same cases.
-     - Cold starts yes. The cases from a calibrated state with the background LMS and the spread at
+     - Row frac_cal (model bench, every corner: a cold fractional start at a = 1/2 for M = 5, 7
+       and 9, LSB within 0.15%, then each listed fraction, N = 10.004 and 10.02 among them,
+       written in turn while locked); row frac_jitter at the same cases.
+     - One cold start for each M yes, with the other fractions written after it rather than
+       each from a cold start; at ss_hot not measured yet (signoff/pending). The cases from a calibrated state with the background LMS and the spread at
        N = 10 not yet, because both come with the next issue (listed in signoff/pending).
    * - 32
      - The converter's code was still settling when the fb edge entered it: at N = 10 with the full

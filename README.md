@@ -22,6 +22,16 @@ tail source, clocked straight from the ring oscillator, so that the stack fits t
 
 ## Results
 
+The fractional-N mode (issue 16) adds a digital-to-time converter and a bang-bang detector to the
+fb path, a carry and ratio 4 to divn, and pll_frac with its foreground calibration to the logic.
+Its figures, from single-bench runs of the work tree that became commit ea4eb7a, are in the
+datasheet's section Fractional-N mode: at tt the model gives 1.32 ps of fractional jitter,
+-48.1 dBc of spur, 0.06 ppm and 13.8 us to a calibrated LSB, and the whole transistor loop at
+N = 14.6 settles to 1.60 ps rms about its mean within 71.7 ppm of its target. At ss_hot the model
+prints no fractional figures (signoff/pending gives the cause). The integer figures below are
+from the CI run of commit ad10d8f, before the fractional mode; the CI run of commit ea4eb7a was
+started but had not finished when this was written.
+
 The figures below are from the CI run of commit ad10d8f (``bash .ci/run`` on a clean clone beside a
 copy of the shared documents, with an empty HOME). It exited 0: 477 unit tests passed, all 42 rows of
 the sign-off were met, stretch rows included, 4 of 4 faults were caught and the last line read
@@ -98,9 +108,9 @@ nothing open. It ran on a clean clone of commit ad10d8f beside a copy of the sha
 ended with SIGNOFF PASS (exit 0, 47 minutes of wall time on 8 cores that the CI run shared). Every
 row with its limit, figure and margin from that run is in doc/release_table.rst, which the
 datasheet includes. The commits after ad10d8f change only the documents, their plots and
-signoff/pending. signoff/pending still lists three budgets of the plan, one bench of the
-project's own and the fractional-N and spread-spectrum modes, which come later; none of them is a
-row of the sign-off.
+signoff/pending. After the release the fractional-N mode was added, so signoff/pending now also lists the
+fractional rows that ss_hot does not measure yet, the converter's noise budget, the
+spread-spectrum mode and the background calibration.
 
 Sweeps that take longer than CI allows are make targets whose results are recorded in doc/:
 `make wire-double` (the whole sign-off with every wire load doubled, doc/wire_double.rst),
@@ -163,7 +173,7 @@ at tt and ss_hot and 1.5 ps at ff_cold, where larger steps stop on a NaN (doc/de
 |---|---|
 | cells/ | one SPICE subcircuit a block, and cells/pll_core.sp, the analog top |
 | benches/ | the sign-off benches and their measurement code, with their ngspice decks in benches/decks/ |
-| rtl/ | the control logic, pll_ctrl, in synthesisable SystemVerilog |
+| rtl/ | the control logic, pll_ctrl with the fractional modulator and calibration pll_frac, in synthesisable SystemVerilog |
 | model/ | the real-number SystemVerilog model of each block and of the analog top, and the linear loop model |
 | tb/ | the logic's self-checking bench and reset test, and the Icarus tops of the model's phase step and cold start |
 | flow/ | the control logic's OpenROAD flow script, its settings and constraints |
