@@ -310,8 +310,8 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - Row frac_spur (model bench, every corner, at the listed fractions, from the converter's
        transfer measured on transistors and the gain that the foreground search left); row
        frac_logic (LSB from the search within 0.15% in the logic bench).
-     - Yes. The spur row is run but not met before the nonlinearity correction of the next issue;
-       signoff/pending gives its figure.
+     - Yes at tt (-48.1 dBc) and ff_cold (-41.0 dBc, before any nonlinearity correction); not
+       measured at ss_hot yet, with the cause in signoff/pending.
    * - 30
      - The detector's offset biased the gain and drove the nonlinearity table off range: the pump
        holds the PFD at its static phase error while the detector decides at its own threshold,
@@ -327,7 +327,7 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
        detector's offset at 0 and 7.7 ps at a = 1/3 + 2^-14, 0.25 and 0.5 belong to the background
        LMS and the table.
      - Trim and foreground search yes; the LMS cases not yet, because the background calibration
-       and the table are the next issue's (listed in signoff/pending).
+       and the table come later (listed in signoff/pending).
    * - 31
      - The gain could not be learned near an integer: the loop follows the slow part of the
        converter's error, the LMS correlation fell from +1.0 at a = 0.5 to -0.29 at 0.001, and from
@@ -342,7 +342,7 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
        written in turn while locked); row frac_jitter at the same cases.
      - One cold start for each M yes, with the other fractions written after it rather than
        each from a cold start; at ss_hot not measured yet (signoff/pending). The cases from a calibrated state with the background LMS and the spread at
-       N = 10 not yet, because both come with the next issue (listed in signoff/pending).
+       N = 10 not yet, because both come later (listed in signoff/pending).
    * - 32
      - The converter's code was still settling when the fb edge entered it: at N = 10 with the full
        down-spread and r near 1, fb entered 804 ps plus the pedestal before the reference edge,

@@ -22,7 +22,7 @@ tail source, clocked straight from the ring oscillator, so that the stack fits t
 
 ## Results
 
-The fractional-N mode (issue 16) adds a digital-to-time converter and a bang-bang detector to the
+The fractional-N mode adds a digital-to-time converter and a bang-bang detector to the
 fb path, a carry and ratio 4 to divn, and pll_frac with its foreground calibration to the logic.
 Its figures, from single-bench runs of the work tree that became commit ea4eb7a, are in the
 datasheet's section Fractional-N mode: at tt the model gives 1.32 ps of fractional jitter,
