@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/pll.toml
 
-.PHONY: check unit signoff lock logic model bench deck crossings presets sensitivity speed wire-double plots margins flow layout clean
+.PHONY: check unit signoff lock logic model bench deck crossings presets sensitivity supply speed wire-double plots margins flow layout clean
 
 # unit tests, the whole sign-off and the open list; what CI runs
 check:
@@ -74,6 +74,21 @@ sensitivity:
 	if [ $$status -ne 0 ]; then echo "sensitivity: a corner failed, see build/sensitivity/*.log"; fi; \
 	exit $$status
 	$(PYTHON) doc/sensitivity.py build/sensitivity/tt build/sensitivity/ss_hot build/sensitivity/ff_cold
+
+# the ring and model benches with supply pushing at three corners in parallel, outside CI
+supply:
+	@mkdir -p build/supply
+	@pids=""; for corner in tt ss_hot ff_cold; do \
+	    for bench in ring_pushing supply; do \
+	        echo "supply: $$bench at $$corner into build/supply/$${bench}_$$corner"; \
+	        $(SIGNOFF) sim signoff/characterise.toml $$bench --corner $$corner \
+	            --out build/supply/$${bench}_$$corner > build/supply/$${bench}_$$corner.log 2>&1 & \
+	        pids="$$pids $$!"; \
+	    done; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	if [ $$status -ne 0 ]; then echo "supply: a corner failed, see build/supply/*.log"; fi; \
+	exit $$status
 
 # simulator speed on inverter rings
 speed:

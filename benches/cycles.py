@@ -16,6 +16,10 @@ TREF = 1 / FREF
 RATIO = 20
 CYCLES = 10
 
+# The power run starts in lock, where every reference cycle draws the same charge, so four
+# cycles give its mean.
+POWER_CYCLES = 4
+
 # Starting error, with the sign opposite to bench lock's at the same corner, so that every
 # corner sees both signs. Large enough that five cycles or more stay above the judged error.
 ERROR = 150e-12
@@ -99,17 +103,18 @@ def supply_power(time, current, vdd, start, stop):
 
 
 def in_lock_power(loop, preset):
-    """Supply power over ten reference cycles started in lock, with no phase error."""
-    table, ref_start = lock.run_closed_loop(loop, preset, 0.0, CYCLES, "v(ref) v(fb) i(vdd)",
-                                            "power")
+    """Supply power over POWER_CYCLES reference cycles started in lock, with no phase error."""
+    table, ref_start = lock.run_closed_loop(loop, preset, 0.0, POWER_CYCLES,
+                                            "v(ref) v(fb) i(vdd)", "power")
     ref_edges, errors = lock.phase_trajectory(table, ref_start, loop.vdd)
-    if ref_edges.size < CYCLES + 1:
+    if ref_edges.size < POWER_CYCLES + 1:
         raise measure.MeasureError(f"{ref_edges.size} reference edges in the power run, "
-                                   f"{CYCLES + 1} expected")
-    worst = float(np.max(np.abs(errors[:CYCLES + 1])))
+                                   f"{POWER_CYCLES + 1} expected")
+    worst = float(np.max(np.abs(errors[:POWER_CYCLES + 1])))
     spice.progress(f"cycles: power run in lock, largest phase error {worst * 1e12:.2f} ps")
     time = table[next(iter(table))]
-    return supply_power(time, table["i(vdd)"], loop.vdd, ref_edges[0], ref_edges[CYCLES]), worst
+    power = supply_power(time, table["i(vdd)"], loop.vdd, ref_edges[0], ref_edges[POWER_CYCLES])
+    return power, worst
 
 
 def main():
@@ -163,7 +168,7 @@ def main():
     print(f"correction_sign = {sign}")
     print(f"judged_cycles = {judged}")
 
-    # Take the power at the typical corner alone, where its row is judged, over ten more cycles
+    # Take the power at the typical corner alone, where its row is judged, from a second run
     # started in lock, because the run above starts 150 ps out of lock.
     if loop.corner == POWER_CORNER:
         power, worst = in_lock_power(loop, preset)

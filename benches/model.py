@@ -143,6 +143,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--centre", nargs="+", metavar="RUN",
                         help="choose the trim constant from these runs' model.json and stop")
+    parser.add_argument("--supply", action="store_true",
+                        help="add the ring's supply pushing and the jitter of supply noise")
     args = parser.parse_args()
     if args.centre:
         records = []
@@ -212,10 +214,14 @@ def main():
                            corner)
 
     # estimate the jitter of supply noise through the ring's pushing, every N
-    spice.progress(f"model {corner}: supply pushing, and the jitter that {SUPPLY_NOISE * 1e3:g} mV "
-                   f"rms of white supply noise to {SUPPLY_BAND / 1e6:g} MHz adds, an estimate "
-                   "kept apart from jitter_ps")
-    supply_budget(bench, records, nominal, filter_parts)
+    # It has no row, so CI leaves it to make supply, which saves six ring runs a corner.
+    if args.supply:
+        spice.progress(f"model {corner}: supply pushing, and the jitter that "
+                       f"{SUPPLY_NOISE * 1e3:g} mV rms of white supply noise to "
+                       f"{SUPPLY_BAND / 1e6:g} MHz adds, an estimate kept apart from jitter_ps")
+        supply_budget(bench, records, nominal, filter_parts)
+    else:
+        spice.progress(f"model {corner}: supply pushing not run (make supply runs it)")
 
     # measure the converter and the detector into the parameter file
     started = spice.cpu_seconds()
@@ -336,12 +342,23 @@ def cold_start(folder, params, records):
     """Worst cold-start lock time over N, from the logic around the real-number model: the later
     of the lock flag and the time after which the phase error stays within 5 ps."""
     times = {"lock_time": [], "flag_time": [], "phase_time": []}
+    failures = []
     for record in records:
         run_folder = folder / f"cold_{record['ratio']}"
         run_folder.mkdir(exist_ok=True)
-        result = rnm.cold_start(run_folder, params, record["ratio"])
+
+        # A failed cold start leaves the lock figures unprinted, so their rows fail as not
+        # measured while the loop's figures above keep theirs.
+        try:
+            result = rnm.cold_start(run_folder, params, record["ratio"])
+        except ModelError as error:
+            failures.append(f"N {record['ratio']}: {error}")
+            spice.progress(f"  cold start N {record['ratio']} failed: {error}")
+            continue
         if result["cal_failed"]:
-            raise MeasureError(f"N {record['ratio']}: calibration failed in the cold start")
+            failures.append(f"N {record['ratio']}: calibration failed")
+            spice.progress(f"  cold start N {record['ratio']}: calibration failed")
+            continue
         measure.finite(lock_time=result["lock_time"], flag_time=result["flag_time"],
                        phase_time=result["phase_time"])
         spice.progress(f"  cold start N {record['ratio']}: band {result['band']}, "
@@ -356,6 +373,10 @@ def cold_start(folder, params, records):
                            f"constant {TRIM_CONSTANT} gives {', '.join(map(str, codes))}")
         for key in times:
             times[key].append(result[key])
+    if failures:
+        spice.progress(f"model: no lock-time figures, {len(failures)} of {len(records)} cold "
+                       "starts failed: " + "; ".join(failures))
+        return
     spice.report("lock_time_us", max(times["lock_time"]) * 1e6)
     spice.report("lock_flag_us", max(times["flag_time"]) * 1e6)
     spice.report("phase_settle_us", max(times["phase_time"]) * 1e6)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ring oscillator bench."""
 
+import argparse
 import math
 import os
 import sys
@@ -573,6 +574,10 @@ def run_pushing(folder):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--pushing", action="store_true",
+                        help="add the supply pushing at each N's band and lock point")
+    args = parser.parse_args()
     folder = spice.workdir()
     ring = Ring(folder)
     spice.progress(f"ring: corner {spice.corner_value('temp')} C, vdd {ring.vdd} V")
@@ -619,12 +624,6 @@ def main():
         frequency = table[code, WINDOW.index(level)]
         miscount += ring.chain(code, level, ratio, frequency, counter, periods)
 
-    # supply pushing at each N's lock point
-    spice.progress("ring: supply pushing at each N's band and lock point, vctrl held")
-    strongest, weakest = pushing_extremes(run_pushing(folder))
-    spice.progress(f"ring: most pushing at N {strongest['ratio']}, "
-                   f"{strongest['pushing_mhz']:+.1f} MHz/V")
-
     figures = {
         "overlap_min_pct": 100 * overlap, "n_inset_min_pct": 100 * inset,
         "span_min_pct": 100 * spans.min(), "span_max_pct": 100 * spans.max(),
@@ -632,10 +631,20 @@ def main():
         "f_band0_top_ghz": table[0, 1] / 1e9, "f_band127_bottom_ghz": table[127, 0] / 1e9,
         "power_mw": 1e3 * power[nearest], "leakage_na": 1e9 * leakage,
         "tau_top_ps": 1e12 * tau_top, "tau_bottom_ps": 1e12 * tau_bottom,
-        "pushing_max_mhz_per_v": abs(strongest["pushing_mhz"]),
-        "pushing_min_mhz_per_v": abs(weakest["pushing_mhz"]),
-        "pushing_ratio": abs(strongest["pushing"] / strongest["kvco"]),
     }
+
+    # supply pushing at each N's lock point
+    # It has no row and costs a band search, so CI leaves it to make supply.
+    if args.pushing:
+        spice.progress("ring: supply pushing at each N's band and lock point, vctrl held")
+        strongest, weakest = pushing_extremes(run_pushing(folder))
+        spice.progress(f"ring: most pushing at N {strongest['ratio']}, "
+                       f"{strongest['pushing_mhz']:+.1f} MHz/V")
+        figures.update({"pushing_max_mhz_per_v": abs(strongest["pushing_mhz"]),
+                        "pushing_min_mhz_per_v": abs(weakest["pushing_mhz"]),
+                        "pushing_ratio": abs(strongest["pushing"] / strongest["kvco"])})
+    else:
+        spice.progress("ring: supply pushing not run (make supply runs it)")
     measure.finite(**figures)
     for name, value in figures.items():
         spice.report(name, value)
