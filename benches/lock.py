@@ -66,6 +66,43 @@ STAGE_NET = re.compile(r"^(master|slave|count)\d+(_b|_fb)?$", re.IGNORECASE)
 CORE_DECK = "lock_core"
 BIAS_DECK = "lock_bias"
 
+# Behavioural settling run: the blocks that the ring and divider model replaces, and its deck.
+MODEL_BLOCKS = ("xring", "xbuffer", "xdummy", "xdiv2", "xlevel", "xdivn", "xdtc", "xcounter")
+MODEL_INSTANCE = "xosc"
+MODEL_CELL = "ring_divider"
+BEHAVIOURAL_DECK = "lock_behavioural"
+BEHAVIOURAL_CORE = "pll_core_behavioural"
+
+# Largest step of the behavioural deck, which it takes between the PFD's events.
+BEHAVIOURAL_STEP_CAP = {"tt": 100e-12, "ss_hot": 100e-12, "ff_cold": 100e-12}
+
+# ASAP7 stops on a NaN where a long step meets a switching edge, and the step control does
+# not see the fF charges of the PFD in time to shorten it. A source in the deck puts
+# breakpoints over windows about each reference edge and each fb edge at zero phase, each
+# window a list of (start, end, spacing) after the edge, which holds the step near 2.5 ps
+# there. In a run of this deck at ss_hot with 2.5 ps steps, nodes of the PFD and pump moved
+# faster than 0.2 V in 100 ps until 196 ps after a rising reference edge and 88 ps after a
+# falling one, where the slower edges take a 12 ps spacing. fb's edges at zero phase are
+# guarded until GUARD_PULL_IN cycles after the loop closes, by when the starting error is
+# pulled in.
+GUARD_RISE = ((-60e-12, 120e-12, 6e-12), (120e-12, 216e-12, 12e-12))
+GUARD_FALL = ((-40e-12, 40e-12, 6e-12), (40e-12, 112e-12, 12e-12))
+GUARD_MERGE = 3e-12
+GUARD_PULL_IN = 20
+
+# The model's bias and pump start at their own operating point and its vctrl carries no ring
+# gates to charge, so the start-up settles in two reference cycles. Its fb edges fall at
+# FB_ORIGIN plus whole reference periods while the phase theta is zero.
+BEHAVIOURAL_SETTLE = 8e-9
+FB_ORIGIN = 1e-9
+
+# The ring's load on vctrl is read from a step of this share of vdd either side of the lock
+# point. The ring starts from uic on the lower level and settles for twice the latch supply's
+# settling, and each level is held this many ring periods past its settling.
+LOAD_STEP = 0.004
+LOAD_START = 2 * blocks.LATCH_SETTLE
+LOAD_PERIODS = 3
+
 
 def band_bits(code):
     """Logic levels of band6..band0 for a band code."""
@@ -413,18 +450,95 @@ def reduced_core(name="pll_core_lock", keep_register=False):
     return f"{counter}\n\n{detector}\n\n{core}\n", kept, dropped
 
 
-def check_core_deck(core, deck=CORE_DECK, directory=spice.DECKS, name="pll_core_lock"):
-    """Stop unless the core deck holds exactly this reduced core."""
+def core_with_model(core_text, name=BEHAVIOURAL_CORE):
+    """pll_core as subcircuit name with the ring, its buffers, the dividers, the converter and
+    the counter replaced by one ring_divider instance (vctrl fb vdd vss), and the detector cut
+    down to its input gates. The wire loads of the nets left stay.
+
+    Returns the text and the core's ports.
+    """
+    lines = _logical_lines(core_text)
+    header = [line for line in lines if line.lower().startswith(".subckt pll_core ")]
+    if len(header) != 1:
+        raise measure.MeasureError("no single .subckt pll_core")
+    start = lines.index(header[0]) + 1
+    end = next((index for index in range(start, len(lines))
+                if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise measure.MeasureError("pll_core has no .ends")
+    body = lines[start:end]
+    instances = [line for line in body if line[0].lower() == "x"]
+    names = [line.split()[0].lower() for line in instances]
+    missing = [block for block in MODEL_BLOCKS if names.count(block) != 1]
+    if missing:
+        raise measure.MeasureError(f"pll_core holds no single {', '.join(missing)}")
+    replaced = [line for line in instances if line.split()[0].lower() in MODEL_BLOCKS]
+    kept = [line for line in instances if line not in replaced]
+
+    # the ring's control and supplies, and the converter's output
+    ring = next(line for line in replaced if line.split()[0].lower() == "xring").split()[1:-1]
+    converter = next(line for line in replaced if line.split()[0].lower() == "xdtc").split()[1:-1]
+    if len(ring) != 12 or len(converter) != 17:
+        raise measure.MeasureError("unexpected ring or converter instance in pll_core")
+    vctrl, vdd, vss, fb = ring[0], ring[10], ring[11], converter[14]
+    model = f"{MODEL_INSTANCE} {vctrl} {fb} {vdd} {vss} {MODEL_CELL}"
+
+    # the detector on its input gates
+    text = []
+    for line in kept:
+        tokens = line.split()
+        if tokens[-1].lower() == "bbpd":
+            if len(tokens) != 11:
+                raise measure.MeasureError("pll_core's bbpd instance has not nine nodes")
+            line = f"{tokens[0]} {tokens[1]} {tokens[2]} {tokens[8]} {tokens[9]} bbpd_inputs"
+        text.append(line)
+    nets = {node for line in text for node in line.split()[1:-1]}
+    ports = header[0].split()[2:]
+
+    # a net that only the model's blocks drove must be one that the model drives
+    for node in {node for line in replaced for node in line.split()[1:-1]} & nets:
+        if node not in (vctrl, fb, vdd, vss) and node not in ports:
+            raise measure.MeasureError(f"net {node} of pll_core is left undriven by the model")
+
+    # wire loads of the nets left
+    loads = []
+    for line in body:
+        if line[0].lower() == "c":
+            tokens = line.split()
+            if tokens[2] != vss:
+                raise measure.MeasureError(f"unexpected capacitor in pll_core: {line}")
+            if tokens[1] in nets | {vctrl, fb}:
+                loads.append(line)
+        elif line[0].lower() != "x":
+            raise measure.MeasureError(f"unexpected element in pll_core: {line}")
+    position = instances.index(next(line for line in replaced))
+    text.insert(position, model)
+    used = [port for port in ports if port in nets | {vctrl, fb}]
+    return "\n".join([f".subckt {name} " + " ".join(used)] + text + loads
+                     + [f".ends {name}"]), used
+
+
+def behavioural_core(name=BEHAVIOURAL_CORE):
+    """bbpd_inputs and the core with the ring and divider model from the cells."""
+    detector, _, _ = detector_inputs((spice.ROOT / "cells/bbpd.sp").read_text())
+    core, _ = core_with_model((spice.ROOT / "cells/pll_core.sp").read_text(), name)
+    return f"{detector}\n\n{core}\n"
+
+
+def check_core_deck(core, deck=CORE_DECK, directory=spice.DECKS, name="pll_core_lock",
+                    first="cal_counter_gate"):
+    """Stop unless the core deck holds exactly this reduced core, from subcircuit first to the
+    end of subcircuit name."""
     lines = _logical_lines((directory / f"{deck}.sp").read_text())
     lowered = [line.lower() for line in lines]
     starts = [index for index, line in enumerate(lowered)
-              if line.startswith(".subckt cal_counter_gate ")]
+              if line.startswith(f".subckt {first} ")]
     ends = [index for index, line in enumerate(lowered) if line == f".ends {name}"]
     if (len(starts) != 1 or len(ends) != 1
             or lines[starts[0]:ends[0] + 1] != _logical_lines(core)):
         raise spice.SimulationError(
-            f"{deck}.sp does not hold the {name} of cells/pll_core.sp and "
-            "cells/cal_counter.sp; copy in what its bench prints with --core-netlist")
+            f"{deck}.sp does not hold the {name} built from the cells; copy in what its "
+            "bench prints with --core-netlist")
 
 
 class Loop:
@@ -434,6 +548,8 @@ class Loop:
     deck = CORE_DECK
     core_name = "pll_core_lock"
     keep_register = False
+    ring = "v(xcore.outp)"
+    settle = OPEN_SETTLE
 
     def __init__(self, folder, ratio):
         self.folder = folder
@@ -446,8 +562,10 @@ class Loop:
         self.step = STEP_CAP.get(self.corner, DEFAULT_STEP)
         self.start_state = ""
         spice.write_corner(folder)
+        self.check_core()
 
-        # core with the counter's clock gate only, as the core deck holds it
+    def check_core(self):
+        """Stop unless the deck holds the core with the counter's clock gate only."""
         core, self.gate_devices, self.stage_devices = reduced_core(self.core_name,
                                                                    self.keep_register)
         check_core_deck(core, self.deck, name=self.core_name)
@@ -484,14 +602,7 @@ class Loop:
         A segmented deck loads without running, for a spice.Session.
         """
         deck = spice.Deck(self.deck)
-
-        # band, trim and ratio
-        for index, bit in enumerate(band_bits(band)):
-            deck.replace(f"v_band{6 - index}", f"v_band{6 - index} band{6 - index} 0 {bit * self.vdd}")
-        for bit in range(4, -1, -1):
-            deck.replace(f"v_trim{bit}", f"v_trim{bit} trim{bit} 0 {(trim >> bit & 1) * self.vdd}")
-        for index, bit in enumerate(self.m_bits()):
-            deck.replace(f"v_m{3 - index}", f"v_m{3 - index} m{3 - index} 0 {bit * self.vdd}")
+        self.set_controls(deck, band, trim)
 
         # reference and PFD enable, or both held off
         if ref_start is None:
@@ -505,13 +616,7 @@ class Loop:
                          f"{enable_time + 20e-12:.6g} {{vdd}})")
 
         # start state, supply and static controls at their levels, and the preset
-        levels = [f"v(vdd)={self.vdd}", f"v(bias_en)={self.vdd}"]
-        levels += [f"v(band{6 - i})={bit * self.vdd}" for i, bit in enumerate(band_bits(band))]
-        levels += [f"v(trim{bit})={(trim >> bit & 1) * self.vdd}" for bit in range(5)]
-        levels += [f"v(m{3 - i})={bit * self.vdd}" for i, bit in enumerate(self.m_bits())]
-        deck.replace(".ic", f"{self.start_state}\n.ic {' '.join(levels)}\n"
-                     f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vc1)={vctrl:.6f} "
-                     f"v(xcore.outp)=0 v(xcore.outn)={self.vdd}")
+        deck.replace(".ic", f"{self.start_state}\n{self.start_levels(band, trim, vctrl)}")
 
         deck.replace(".tran", f".tran 1p {stop:.6g} 0 {self.step:.3g} uic")
         deck.replace("save", f"save {vectors}")
@@ -523,37 +628,65 @@ class Loop:
             deck.replace("wrdata", f"wrdata {name}.dat {vectors}")
         return deck
 
+    def set_controls(self, deck, band, trim):
+        """Band, trim and ratio sources."""
+        for index, bit in enumerate(band_bits(band)):
+            deck.replace(f"v_band{6 - index}", f"v_band{6 - index} band{6 - index} 0 {bit * self.vdd}")
+        for bit in range(4, -1, -1):
+            deck.replace(f"v_trim{bit}", f"v_trim{bit} trim{bit} 0 {(trim >> bit & 1) * self.vdd}")
+        for index, bit in enumerate(self.m_bits()):
+            deck.replace(f"v_m{3 - index}", f"v_m{3 - index} m{3 - index} 0 {bit * self.vdd}")
+
+    def start_levels(self, band, trim, vctrl):
+        """.ic lines of the supply, the static controls, the preset vctrl and the ring's start."""
+        levels = [f"v(vdd)={self.vdd}", f"v(bias_en)={self.vdd}"]
+        levels += [f"v(band{6 - i})={bit * self.vdd}" for i, bit in enumerate(band_bits(band))]
+        levels += [f"v(trim{bit})={(trim >> bit & 1) * self.vdd}" for bit in range(5)]
+        levels += [f"v(m{3 - i})={bit * self.vdd}" for i, bit in enumerate(self.m_bits())]
+        return (f".ic {' '.join(levels)}\n"
+                f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vc1)={vctrl:.6f} "
+                f"v(xcore.outp)=0 v(xcore.outn)={self.vdd}")
+
     def open_loop(self, name, band, trim, vctrl):
         """The core with the PFD held off, from the preset: the first fb edge after the start-up
         has settled, the fb frequency over the next fb period, the mean vctrl over that period,
-        and how far vctrl settles from its initial value."""
-        stop = float(f"{OPEN_SETTLE + 2.2 * TREF:.6g}")
-        self.core_deck(name, band, trim, vctrl, stop,
-                       vectors="v(fb) v(xcore.outp) v(xcore.vctrl) v(xcore.vc1)").run(self.folder, name)
+        how far vctrl settles from its initial value, and the ring's mean frequency from the
+        start to that edge with the time from which the ring's phase reaches fb."""
+        stop = float(f"{self.settle + 2.2 * TREF:.6g}")
+        vectors = " ".join(filter(None, ["v(fb)", self.ring, "v(xcore.vctrl)", "v(xcore.vc1)"]))
+        self.core_deck(name, band, trim, vctrl, stop, vectors=vectors).run(self.folder, name)
         table = spice.read_table(self.folder / f"{name}.dat", stop)
         time = table[next(iter(table))]
         fb = measure.crossings(time, table["v(fb)"], self.vdd / 2, "rise")
-        fb = fb[fb > OPEN_SETTLE]
+        fb = fb[fb > self.settle]
         if fb.size < 2:
             raise measure.MeasureError(f"{name}: {fb.size} settled fb edges, two needed")
-        ring = measure.crossings(time, table["v(xcore.outp)"], self.vdd / 2, "rise")
-        counted = np.count_nonzero((ring >= fb[0]) & (ring < fb[1]))
-        if counted != self.ratio:
-            raise measure.MeasureError(f"{name}: {counted} ring cycles in an fb period, "
-                                       f"{self.ratio} expected")
         frequency = 1 / (fb[1] - fb[0])
+        if self.ring:
+            ring = measure.crossings(time, table[self.ring], self.vdd / 2, "rise")
+            counted = np.count_nonzero((ring >= fb[0]) & (ring < fb[1]))
+            if counted != self.ratio:
+                raise measure.MeasureError(f"{name}: {counted} ring cycles in an fb period, "
+                                           f"{self.ratio} expected")
+            early = ring[(ring > 1e-9) & (ring < fb[0])]
+            average = (early.size - 1) / (early[-1] - early[0])
+        else:
+            # the model's divider counts by construction, its ring at N times fb
+            average = self.ratio * frequency
         inside = (time >= fb[0]) & (time <= fb[1])
         during = float(np.mean(table["v(xcore.vctrl)"][inside]))
         parts = self.filter_parts
         settled = ((parts["c1"] * table["v(xcore.vc1)"][-1] + parts["c2"] * table["v(xcore.vctrl)"][-1])
                    / (parts["c1"] + parts["c2"]))
-        early = ring[(ring > 1e-9) & (ring < fb[0])]
-        average = (early.size - 1) / (early[-1] - early[0])
         spice.progress(f"  open loop at {vctrl * 1e3:.3f} mV: fb {frequency / 1e6:.5f} MHz at "
                        f"{during * 1e3:.3f} mV, settling {1e3 * (settled - vctrl):+.3f} mV, "
                        f"first settled fb edge {fb[0] * 1e9:.4f} ns")
         return {"first_fb": fb[0], "frequency": frequency, "during": during,
-                "shift": settled - vctrl, "average": average}
+                "shift": settled - vctrl, "average": average, "origin": self.phase_origin()}
+
+    def phase_origin(self):
+        """Time from which the ring's phase reaches fb: the ring starts at zero."""
+        return 0.0
 
     def find_preset(self, measured, offset=0.0):
         """Preset vctrl from the measured lock point and one Newton step on the core's own fb
@@ -577,9 +710,11 @@ class Loop:
             vctrl += offset
             spice.progress(f"lock: preset moved by {offset * 1e3:+.3f} mV to {vctrl * 1e3:.3f} mV")
 
-        # the first fb edge moves with the ring's frequency
+        # The first fb edge moves with the ring's frequency, counted from the time that the
+        # ring's phase starts to reach fb.
         step = gain * (vctrl - estimate)
-        first_fb = run["first_fb"] * run["average"] / (run["average"] + step)
+        origin = run["origin"]
+        first_fb = origin + (run["first_fb"] - origin) * run["average"] / (run["average"] + step)
         return {"band": band, "trim": trim, "gain": gain, "estimate": estimate,
                 "offset": offset, "vctrl": vctrl, "release": vctrl + run["shift"],
                 "first_fb": first_fb, "lock_point": lock_point,
@@ -611,6 +746,205 @@ class Loop:
             raise measure.MeasureError("the bias operating point printed no bias nodes")
         values.update({"up": 0.0, "upb": self.vdd, "dn": 0.0, "dnb": self.vdd})
         return "\n".join(f".ic v(xcore.{name})={value:.6g}" for name, value in values.items())
+
+
+# Ring and divider model
+
+def model_sharpness(rise):
+    """Gain A of fb = vdd/2 (1 + tanh(A sin(2 pi phase))) that gives a 10 to 90% rise time."""
+    if not (np.isfinite(rise) and 0 < rise < TREF / 10):
+        raise measure.MeasureError(f"fb rise time {rise!r} s is unusable")
+    return 2 * math.atanh(0.8) / (2 * math.pi * FREF * rise)
+
+
+def model_lines(fit, ratio, origin=FB_ORIGIN):
+    """Lines of the ring_divider subcircuit, by first word, for a fit of the model."""
+    missing = [key for key in ("kvco", "lock_level", "latency", "rise", "capacitance", "leak")
+               if key not in fit]
+    if missing:
+        raise measure.MeasureError(f"the ring and divider model has no {', '.join(missing)}")
+    measure.finite(**fit)
+    if not (fit["kvco"] > 0 and fit["latency"] > 0 and fit["capacitance"] >= 0):
+        raise measure.MeasureError(f"gain {fit['kvco']:g} Hz/V, latency {fit['latency']:g} s or "
+                                   f"load {fit['capacitance']:g} F is out of range")
+    phase = (f"{2 * math.pi:.12g}*({FREF:.12g}*(time-{origin:.12g})"
+             f"+v(delayed)/{int(ratio)})")
+    return {
+        "Bphase": f"Bphase vss theta i={fit['kvco']:.12g}*(v(vctrl)-{fit['lock_level']:.12g})",
+        "Tlatency": f"Tlatency sent vss delayed vss z0=1k td={fit['latency']:.12g}",
+        "Cring": f"Cring vctrl vss {fit['capacitance']:.6g}",
+        "Iring": f"Iring vctrl vss {fit['leak']:.6g}",
+        "Bfb": f"Bfb fb vss v=0.5*v(vdd,vss)*(1+tanh({model_sharpness(fit['rise']):.6g}"
+               f"*sin({phase})))",
+    }
+
+
+def converter_rise(folder, vdd):
+    """Median 10 to 90% rise time of the converter's output in the block measurement's run of
+    the integer code, which loads it as the loop does."""
+    runs = sorted(pathlib.Path(folder).glob("transfer_*.dat"))
+    if not runs:
+        raise measure.MeasureError(f"no converter run in {folder}")
+    table = spice.read_table(runs[-1])
+    return blocks.rise_time(table["time"], table["v(out)"], 0.1 * vdd, 0.9 * vdd)
+
+
+def cycle_charge(time, current, edges):
+    """Mean over each span between successive edges of the charge that current has carried
+    since the first time point."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.shape != current.shape or not np.all(np.isfinite(current)):
+        raise measure.MeasureError("the current does not pair up with time or is not finite")
+    if edges.size < 2 or edges[0] < time[0] or edges[-1] > time[-1] or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("the edges do not lie in rising order inside the data")
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate(([start], time[inside], [stop]))
+        samples = np.interp(grid, time, charge)
+        means.append(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))
+    return np.array(means)
+
+
+def ring_load(bench, band, level, target, step=LOAD_STEP):
+    """The ring's capacitance (F) on vctrl about level (a share of vdd) and the current (A) that
+    it draws from vctrl there.
+
+    vctrl starts the ring at level - step and then steps to level + step. The capacitance is
+    the change of the charge given to the ring, averaged over the last whole cycle on each
+    settled level, over the step, so the ring's kicks on vctrl drop out. The current is the ring
+    bench's operating point at the same band and level.
+    """
+    vdd = bench.vdd
+    span = LOAD_PERIODS / (0.9 * target)
+    first = 1e-12 * math.ceil(1e12 * (LOAD_START + span))
+    stop = 1e-12 * math.ceil(1e12 * (first + blocks.REFINE_SETTLE + span))
+    low, high = (level - step) * vdd, (level + step) * vdd
+    points = (f"0 {low:.6g} {first:.6g} {low:.6g} {first + blocks.LEVEL_EDGE:.6g} {high:.6g} "
+              f"{2 * stop:.6g} {high:.6g}")
+    deck = blocks.set_lines(spice.Deck("model_ring"), f"vctrl vctrl 0 pwl({points})\n"
+                            + blocks.band_sources(band, vdd))
+    deck.replace(".ic", f".ic v(outp)=0 v(outn)={vdd:.6g}")
+    time_step = min(blocks.MAX_STEP, 1 / (blocks.STEPS_PER_CYCLE * 1.15 * target))
+    table = bench.transient("ring_load", deck, stop, time_step, "v(outp) i(vctrl)")
+    time = table["time"]
+    edges = measure.crossings(time, table["v(outp)"], vdd / 2, "rise")
+    means = []
+    for begin, end, vctrl in ((LOAD_START, first, low), (first + blocks.REFINE_SETTLE, stop, high)):
+        inside = edges[(edges > begin) & (edges < end)]
+        if inside.size < 2:
+            raise measure.MeasureError(f"ring load: {inside.size} settled ring edges at "
+                                       f"{vctrl * 1e3:.1f} mV, two needed")
+        means.append(cycle_charge(time, -table["i(vctrl)"], inside[-2:])[0])
+    log = spice.Deck("ring_leak").param(level=level, band=band).run(bench.folder, "ring_leak")
+    leak = -spice.read_figures(log, ["i(vctrl)"])["i(vctrl)"]
+    capacitance = (means[1] - means[0] - leak * (stop - first)) / (high - low)
+    measure.finite(capacitance=capacitance, leak=leak)
+    if not capacitance > 0:
+        raise measure.MeasureError(f"the ring's vctrl capacitance {capacitance:g} F is not positive")
+    return capacitance, leak
+
+
+def guard_points(rises, falls, stop, rise=GUARD_RISE, fall=GUARD_FALL):
+    """PWL points that put breakpoints over the guard windows about each rising and each
+    falling edge, up to stop."""
+    times = []
+    for edges, window in ((rises, rise), (falls, fall)):
+        for early, late, spacing in window:
+            count = math.ceil((late - early) / spacing - 1e-6)
+            times += [edge + early + index * spacing for edge in edges
+                      for index in range(count + 1)]
+    kept = []
+    for time in sorted(time for time in times if 0 < time < stop):
+        if not kept or time - kept[-1] > GUARD_MERGE:
+            kept.append(time)
+    if not kept:
+        raise measure.MeasureError(f"no guarded edge before {stop:g} s")
+    return "0 0 " + " ".join(f"{time:.9g} {index % 2}" for index, time in enumerate(kept, 1))
+
+
+class BehaviouralLoop(Loop):
+    """The loop with the ring, its buffers, the dividers and the converter replaced by a ring and
+    divider model fitted to the block measurements of this corner. The bias, PFD, pump, filter
+    and the detector's input gates stay on transistors."""
+
+    deck = BEHAVIOURAL_DECK
+    core_name = BEHAVIOURAL_CORE
+    ring = None
+    settle = BEHAVIOURAL_SETTLE
+
+    def __init__(self, folder, ratio):
+        super().__init__(folder, ratio)
+        self.step = BEHAVIOURAL_STEP_CAP.get(self.corner, DEFAULT_STEP)
+        self.fit = None
+
+    def check_core(self):
+        """Stop unless the deck holds the core with the model in the ring's and dividers' place."""
+        check_core_deck(behavioural_core(self.core_name), self.deck, name=self.core_name,
+                        first="bbpd_inputs")
+
+    def measure_blocks(self):
+        """The blocks as Loop measures them, and the model's fit: the ring's gain through the
+        lock point, the latency from the ring to fb, fb's rise time and the ring's load on
+        vctrl.
+
+        The converter's retiming flip-flop takes divn's edge on the next half-rate edge, so
+        divn's delay drops out and the latency is div2's delay and the converter's.
+        """
+        measured = super().measure_blocks()
+        folder = self.folder / "blocks"
+        capacitance, leak = ring_load(blocks.Bench(folder), measured["band"],
+                                      measured["record"]["level"], self.target)
+        latency = measured["values"]["div2_delay"] + measured["converter_delay"]
+        self.fit = {"kvco": measured["kvco"], "lock_level": measured["lock_level"],
+                    "latency": latency, "rise": converter_rise(folder / "dtc_transfer", self.vdd),
+                    "capacitance": capacitance, "leak": leak}
+        spice.progress(f"lock: ring and divider model at band {measured['band']}: "
+                       f"{self.fit['kvco'] / 1e9:.4f} GHz/V through "
+                       f"{self.fit['lock_level'] * 1e3:.3f} mV, latency {latency * 1e12:.1f} ps, "
+                       f"fb rise {self.fit['rise'] * 1e12:.1f} ps, vctrl load "
+                       f"{capacitance * 1e15:.1f} fF ({capacitance / self.filter_parts['c2']:.1%} "
+                       f"of C2) and {leak * 1e9:+.3f} nA")
+        return dict(measured, fit=self.fit)
+
+    def core_deck(self, name, band, trim, vctrl, stop, ref_start=None, enable_time=None,
+                  vectors="v(fb)", segmented=False):
+        """The loop with the model, as Loop.core_deck, and the guard windows about the
+        reference edges and fb's edges at zero phase, between which fb moves as the loop
+        settles."""
+        deck = super().core_deck(name, band, trim, vctrl, stop, ref_start, enable_time, vectors,
+                                 segmented)
+        cycles = int(stop / TREF) + 1
+        rises = [FB_ORIGIN + index * TREF for index in range(cycles)]
+        if ref_start is not None:
+            rises = [edge for edge in rises if edge < ref_start + GUARD_PULL_IN * TREF]
+            rises += [ref_start + index * TREF for index in range(cycles)]
+        falls = [edge + TREF / 2 for edge in rises]
+        deck.replace("vguard", f"vguard guard 0 pwl({guard_points(rises, falls, stop)})")
+        return deck
+
+    def set_controls(self, deck, band, trim):
+        """Trim sources and the model's fit."""
+        if self.fit is None:
+            raise measure.MeasureError("the ring and divider model has not been fitted")
+        for bit in range(4, -1, -1):
+            deck.replace(f"v_trim{bit}", f"v_trim{bit} trim{bit} 0 {(trim >> bit & 1) * self.vdd}")
+        for key, line in model_lines(self.fit, self.ratio).items():
+            deck.replace(key, line)
+
+    def start_levels(self, band, trim, vctrl):
+        levels = [f"v(vdd)={self.vdd}", f"v(bias_en)={self.vdd}"]
+        levels += [f"v(trim{bit})={(trim >> bit & 1) * self.vdd}" for bit in range(5)]
+        return (f".ic {' '.join(levels)}\n"
+                f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vc1)={vctrl:.6f} "
+                f"v(xcore.{MODEL_INSTANCE}.theta)=0")
+
+    def phase_origin(self):
+        """The model's phase reaches fb after the latency."""
+        return self.fit["latency"]
 
 
 def reset_pulse(time, up, down, level, start):
@@ -701,7 +1035,13 @@ def lock_results(loop, preset, table, ref_start, cycles):
         raise measure.MeasureError(f"{ref_edges.size} reference edges, {cycles + 1} expected")
     ref_edges, errors = ref_edges[:cycles + 1], errors[:cycles + 1]
     fb_edges = measure.crossings(time, table["v(fb)"], half, "rise")
-    ring_edges = measure.crossings(time, table["v(xcore.outp)"], half, "rise")
+    # The behavioural divider counts by construction, so a loop without the ring's output has
+    # no count. Bench cycles counts the ring's cycles on transistors.
+    miscount = None
+    if loop.ring:
+        ring_edges = measure.crossings(time, table[loop.ring], half, "rise")
+        miscount = measure.count_error(ring_edges, fb_edges[fb_edges <= ref_edges[-1] + TREF / 2],
+                                       loop.ratio)
     ripple, spur = loop_spur(time, table["v(xcore.vctrl)"], ref_edges, preset["gain"])
     tail = (time >= ref_edges[-LAST_CYCLES]) & (time <= ref_edges[-1])
     start = ref_edges[-LAST_CYCLES] - TREF / 4
@@ -709,8 +1049,7 @@ def lock_results(loop, preset, table, ref_start, cycles):
         "errors": errors,
         "reset": reset_pulse(time, table["v(xcore.up)"], table["v(xcore.dn)"], half, start),
         "drift": measure.drift(errors),
-        "miscount": measure.count_error(ring_edges, fb_edges[fb_edges <= ref_edges[-1] + TREF / 2],
-                                        loop.ratio),
+        "miscount": miscount,
         "vctrl_final": float(np.mean(table["v(xcore.vctrl)"][tail])),
         "pull_in": pull_in(errors), "margin": settle_margin(errors),
         "stop": ref_edges[-1] - ref_edges[0],
@@ -801,29 +1140,39 @@ def main():
     parser.add_argument("--error", type=float, default=50e-12,
                         help="starting phase error, s; its sign follows the corner")
     add_offset_option(parser)
+    parser.add_argument("--behavioural", action="store_true",
+                        help="run the settling run with the ring and dividers replaced by a "
+                             "model fitted at this corner")
     parser.add_argument("--core-netlist", action="store_true",
-                        help=f"print the reduced core that {CORE_DECK}.sp holds, and stop")
+                        help=f"print the reduced core that {CORE_DECK}.sp holds, or with "
+                             f"--behavioural the one that {BEHAVIOURAL_DECK}.sp holds, and stop")
     args = parser.parse_args()
     if args.core_netlist:
-        print(reduced_core()[0], end="")
+        print(behavioural_core() if args.behavioural else reduced_core()[0], end="")
         return
     check_offset(args.preset_offset)
     if args.cap < FIRST_SEGMENT:
         raise measure.MeasureError(f"a cap of {args.cap} cycles is under the first segment")
 
     folder = spice.workdir()
-    loop = Loop(folder, args.ratio)
+    loop = (BehaviouralLoop if args.behavioural else Loop)(folder, args.ratio)
     error = ERROR_SIGN.get(loop.corner, 1) * abs(args.error)
     spice.progress(f"lock: corner {loop.corner or '?'}, N = {args.ratio}, "
                    f"{loop.target / 1e9:.3f} GHz, step {loop.step * 1e12:g} ps, "
                    f"starting error {error * 1e12:+.0f} ps")
-    spice.progress(f"lock: cal_counter's {loop.stage_devices} bit-stage transistors are left out "
-                   f"of the decks; its clock gate ({loop.gate_devices} transistors) stays on the "
-                   "half-rate net")
-    spice.progress("lock: the converter's code register is left out of the decks, its switches "
-                   "held at code 32 (the integer mode's fixed code) by the core's code inputs, "
-                   "and the detector, whose output the integer mode does not read, is cut down "
-                   "to its input gates on ref and fb")
+    if args.behavioural:
+        spice.progress("lock: the settling run uses a behavioural ring and dividers fitted to the "
+                       "block measurements at this corner, with the PFD, pump, bias, filter and "
+                       "the detector's input gates on transistors; bench cycles shows the ring "
+                       "cycle count and the correction's sign on transistors")
+    else:
+        spice.progress(f"lock: cal_counter's {loop.stage_devices} bit-stage transistors are left "
+                       f"out of the decks; its clock gate ({loop.gate_devices} transistors) stays "
+                       "on the half-rate net")
+        spice.progress("lock: the converter's code register is left out of the decks, its "
+                       "switches held at code 32 (the integer mode's fixed code) by the core's "
+                       "code inputs, and the detector, whose output the integer mode does not "
+                       "read, is cut down to its input gates on ref and fb")
 
     # blocks, then the preset band, trim and vctrl
     measured = loop.measure_blocks()
@@ -832,7 +1181,8 @@ def main():
     preset_cpu = spice.cpu_seconds() - blocks_cpu
 
     # closed loop until settled
-    vectors = "v(ref) v(fb) v(xcore.outp) v(xcore.vctrl) v(xcore.up) v(xcore.dn)"
+    vectors = " ".join(filter(None, ["v(ref) v(fb)", loop.ring,
+                                     "v(xcore.vctrl) v(xcore.up) v(xcore.dn)"]))
     table, ref_start, cycles = run_until_settled(loop, preset, error, vectors, cap=args.cap)
     results = lock_results(loop, preset, table, ref_start, cycles)
     errors = results["errors"]
@@ -841,7 +1191,8 @@ def main():
     comparison = compare_model(loop, preset, measured, errors)
 
     spice.report("drift_ps", results["drift"] * 1e12)
-    print(f"count_error = {results['miscount']}")
+    if results["miscount"] is not None:
+        print(f"count_error = {results['miscount']}")
     spice.report("pull_in_pct", 100 * results["pull_in"])
     print(f"settle_margin_cycles = {results['margin']}")
     print(f"cycles_run = {cycles}")
@@ -873,6 +1224,12 @@ def main():
     spice.report("loop_ripple_mv", results["ripple"] * 1e3)
     spice.report("loop_spur_dbc", results["spur"])
     print("counter_stages = 0")
+    if args.behavioural:
+        fit = measured["fit"]
+        spice.report("model_latency_ps", fit["latency"] * 1e12)
+        spice.report("model_fb_rise_ps", fit["rise"] * 1e12)
+        spice.report("ring_vctrl_load_ff", fit["capacitance"] * 1e15)
+        spice.report("ring_vctrl_leak_na", fit["leak"] * 1e9)
     spice.report("step_ps", loop.step * 1e12)
     spice.report("blocks_cpu_s", blocks_cpu)
     spice.report("preset_cpu_s", preset_cpu)
