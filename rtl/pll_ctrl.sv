@@ -105,25 +105,29 @@ module pll_ctrl (
       first_count <= !pfd_en;
   end
 
-  // A calibration that interrupts the closed loop in fractional mode raises preset one
-  // reference cycle late. The fb edge of that cycle loads the converter with the code of the
-  // release's first edge, because the converter loads its code only on its own output edge.
+  // A calibration that interrupts the closed loop in fractional mode raises preset two
+  // reference cycles late. The fb edge of the second cycle loads the converter with the code
+  // of the release's first edge, because the converter loads its code only on its own output
+  // edge, and the modulator's product for that code is ready from the second falling edge.
   logic fractional_loop;
+  logic fractional_loop_held;
   logic fractional_loop_next;
   logic first_code_loaded;
   assign fractional_loop_next = pfd_en && (stage || state_code == STATE_DTC_CAL
                                            || state_code == STATE_RETARGET);
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      fractional_loop   <= 1'b0;
-      first_code_loaded <= 1'b0;
+      fractional_loop      <= 1'b0;
+      fractional_loop_held <= 1'b0;
+      first_code_loaded    <= 1'b0;
     end else begin
-      fractional_loop <= fractional_loop_next;
+      fractional_loop      <= fractional_loop_next;
+      fractional_loop_held <= fractional_loop;
       if (pfd_en)
         first_code_loaded <= fractional_loop_next;
     end
   end
-  assign preset = sequence_preset && !fractional_loop;
+  assign preset = sequence_preset && !(fractional_loop || fractional_loop_held);
 
   // After that load a fractional release takes the modulator's cut from the first count in
   // place of the one period, as far as divn's second load still comes at least 3/4 of a

@@ -87,15 +87,22 @@ module pll_frac #(
   // The codes stay within the span about 512 that the search measured, because the
   // converter's slope elsewhere differs by about 1%. Outside the fractional stage the
   // product is a K instead, and the search's span stands in for K until the first division.
+  // The multiplier's operands follow run and FRAC as they were at the last falling edge,
+  // because both come from the rising edge and the product needs the whole period. On the
+  // first running edge the residue is still 0 or 1/2, whose offsets need no product.
   logic        centred;
+  logic        stopped;
+  logic [15:0] frac_held;
   logic [15:0] factor;
   logic [17:0] period;
   logic [17:0] offset;
+  logic [17:0] running_offset;
   logic [17:0] target;
-  assign factor = run ? residue[20:5] : frac[19:4];
-  assign period = run || !centred ? gain : {half_span, 1'b0};
+  assign factor = stopped ? frac_held : residue[20:5];
+  assign period = !stopped || !centred ? gain : {half_span, 1'b0};
   assign offset = 18'((34'(factor) * 34'(period)) >> 16);
-  assign target = {CAL_CODE, 8'd0} - {1'b0, period[17:1]} + offset;
+  assign running_offset = !stopped ? offset : residue[20] ? {1'b0, period[17:1]} : 18'd0;
+  assign target = {CAL_CODE, 8'd0} - {1'b0, period[17:1]} + running_offset;
 
   // The release's first edge takes the code the converter loaded before preset, since the
   // converter loads only on its own edges. Loading 512 - K/2 - a K there puts that edge on
@@ -145,6 +152,8 @@ module pll_frac #(
       dtc_code      <= PEDESTAL;
       dtc_sel       <= 1'b0;
       centred       <= 1'b0;
+      stopped       <= 1'b1;
+      frac_held     <= 16'd0;
       cut           <= 2'd1;
       sel_delayed   <= 1'b0;
       sel_early     <= 1'b0;
@@ -153,6 +162,8 @@ module pll_frac #(
       sel_delayed   <= dtc_sel;
       sel_early     <= sel_delayed;
       early_sampled <= early;
+      stopped       <= !run;
+      frac_held     <= frac[19:4];
 
       // The loop stays at code 512 from the search until the modulator or a calibration
       // takes over, and a start without preset then begins at residue 1/2, which is 512 again.
