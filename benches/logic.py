@@ -34,13 +34,6 @@ LSB_TOLERANCE_PCT = 0.15
 RESIDUE_TOLERANCE_CODES = 4.0
 RESIDUE_CYCLES = 300
 THIRD = (1 << FRACTION_BITS) // 3 + (1 << (FRACTION_BITS - 14))
-# The first edge's code, 512 - K/2 - a K, is computed before the calibration with the K then in
-# use, which moves with M + a, by 10% for the writes' large step, so edges 1 and 2 may part by
-# 15% of K. That code stops at 0, which leaves edge 1 later by the rest, and codes are taken
-# whole, which leaves a few codes more.
-RELEASE_MATCH = 0.15
-RELEASE_SLACK_CODES = 4.0
-CONVERTER_CENTRE = 512
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9]+(?:\.[0-9]+)?|[a-z_]+)$")
 FAILURE_MARKERS = ("RNM_FAIL", "FATAL", "ERROR", "Error", "error:", "Assertion")
@@ -399,42 +392,6 @@ def judge_residue(prefix=""):
     return judge
 
 
-def judge_release(prefix=""):
-    """The first two fb edges after a fractional release against the integer pedestal's place.
-
-    Once the converter holds the first edge's code, divn's first count is M - 1 - lead, with
-    lead from -1 up to the room that keeps its second load clear of the falling edge, and both
-    edges lie within half a modulus step of their place unless lead is at one of those ends.
-    A release whose converter holds no such code keeps the count at M - 1.
-    """
-    def judge(figures, table, ratio):
-        if integer(figures, prefix + "release_stage") != 1:
-            return ["the last release was not in the fractional stage"]
-        m = ratio // 2
-        a = integer(figures, prefix + "release_fraction") / (1 << FRACTION_BITS)
-        count = integer(figures, prefix + "release_count")
-        step = number(figures, prefix + "release_step_codes")
-        first = number(figures, prefix + "release_first_codes")
-        second = number(figures, prefix + "release_second_codes")
-        lead = m - 1 - count
-        room = (m - 5) // 2 + (1 if m % 2 == 0 and a < 0.5 else 0)
-        half = step / 2 + RELEASE_SLACK_CODES
-        if not integer(figures, prefix + "release_loaded"):
-            return [] if lead == 0 else [f"first count {count} without the first edge's code"]
-        reasons = []
-        if not -1 <= lead <= room:
-            reasons.append(f"first count {count}, lead {lead} outside -1 to {room}")
-        apart = RELEASE_MATCH * step + RELEASE_SLACK_CODES
-        stopped = max(0.0, (1 + RELEASE_MATCH) * step * (0.5 + a) - CONVERTER_CENTRE)
-        if not -apart <= first - second <= apart + stopped:
-            reasons.append(f"edges 1 and 2 {first:+.1f} and {second:+.1f} codes off their "
-                           "places, not on one line")
-        if (lead > -1 and second < -half) or (lead < room and second > half):
-            reasons.append(f"edge 2 {second:+.1f} codes off its place, K {step:.1f}")
-        return reasons
-    return judge
-
-
 def judge_search(figures, table, ratio):
     """The foreground search ends within the tolerance of the LSB, and lock follows."""
     reasons = []
@@ -537,13 +494,7 @@ def frac_case_list():
     add("frac_writes", "writes", 5, THIRD, 1.03,
         [("frac_search_m5", judge_search), ("frac_residue_third", judge_residue()),
          ("finding33_small_write", judge_small_write), ("finding33_large_write", judge_large_write),
-         ("finding33_mode_switch", judge_mode_switch),
-         ("frac_release_m5_large", judge_release("large_"))], ["+offset=-13"])
-    # a converter LSB as at ss_hot, where the pedestal's 480 codes are about two modulus steps
-    add("frac_release_m7", "writes", 7, THIRD, 2.3,
-        [("frac_release_m7_search", judge_search), ("frac_release_m7_cold", judge_release()),
-         ("frac_release_m7_large", judge_release("large_")),
-         ("frac_release_m7_back", judge_release("back_"))], ["+offset=-13", "+seed=4"])
+         ("finding33_mode_switch", judge_mode_switch)], ["+offset=-13"])
     add("frac_search_m9", "search", 9, 1, 0.985,
         [("frac_search_m9", judge_search), ("frac_residue_2e-20", judge_residue())],
         ["+offset=-25", "+seed=2"])
@@ -551,8 +502,7 @@ def frac_case_list():
         [("frac_search_m6", judge_search), ("frac_residue_half", judge_residue())],
         ["+offset=-2", "+seed=3"])
     add("frac_preset_third", "preset", 8, THIRD, 1.0,
-        [("frac_preset_third", judge_preset), ("frac_residue_preset_third", judge_residue()),
-         ("frac_release_reset", judge_release())])
+        [("frac_preset_third", judge_preset), ("frac_residue_preset_third", judge_residue())])
     add("frac_preset_high", "preset", 9, (1 << FRACTION_BITS) - 1049, 0.99,
         [("frac_preset_high", judge_preset), ("frac_residue_high", judge_residue())])
     add("frac_preset_low", "preset", 5, 1049, 1.1,

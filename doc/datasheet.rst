@@ -250,16 +250,27 @@ section repeats it.
 Loop on transistors
 ~~~~~~~~~~~~~~~~~~~
 
-The lock benches run every block on transistors. They first measure the blocks at their corner and
-N with the model bench's own code (benches/blocks.py), in a folder of their own: the band that
+Bench lock_tt runs every block on transistors at tt and N = 20. Bench lock runs the same settling
+run at N = 10 at every corner with the PFD, pump, bias, filter and the detector's input gates on
+transistors around a behavioural ring and divider fitted at that corner, because the whole
+transistor loop there took up to 1300 CPU s at ss_hot and more at ff_cold, over the 20-minute
+bench limit. Its ring is a phase integrator driven by the measured local gain about the measured
+lock point, its fb edge has the converter's measured rise time, the div2 and converter latency is
+an ideal line, and the ring's measured vctrl load (57.7 fF at tt) and leakage stay on vctrl. The
+ring's own kicks on vctrl and its count are left out. Bench cycles shows the count and a correction
+of the right sign on transistors at every corner. Both lock benches first measure the blocks at
+their corner and N with the model bench's own code (benches/blocks.py), in a folder of their own: the band that
 calibration accepts with its window, lock point and local gain, the pump at the trim code, and the
 PFD's and dividers' delays. The lock point is then measured once more on two levels 2.8 mV either
 side, settled longer. They preset the band, the pump code and vctrl (the lock point, corrected by
 one Newton step from the open-loop run's fb frequency), hold the bias on from the start, close the
 loop with pfd_en from a 50 ps phase error and run in segments of five reference cycles, from 40
 cycles on, until the error has settled within 1 ps with five cycles to spare before the last ten.
-A run that reaches 150 cycles fails. Their decks leave out cal_counter's twelve bit stages, which
-hold still while cnt_en is low, and keep its clock gate on the half-rate net as transistors.
+A run that reaches 150 cycles fails. The transistor decks leave out cal_counter's twelve bit
+stages, which hold still while cnt_en is low, and keep its clock gate on the half-rate net as
+transistors. The behavioural deck places time-step breakpoints every 6 ps in windows about each
+reference and expected fb edge and lets the step grow to 100 ps between them, because ASAP7 stops
+on a NaN when a larger step meets a time-driven edge.
 
 The real-number loop is run in Icarus with the blocks as measured, from the transistor run's initial
 state: vc1, vctrl, the starting error, and the ring's frequency at the preset as the open-loop run

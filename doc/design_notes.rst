@@ -623,12 +623,48 @@ Time step of the fractional whole-loop run
    and 4.5 ps at once (``ngspice -b`` on the bench's deck, work tree over commit c88b1c5), so the
    run is kept short instead: it stops once two successive ten-cycle means agree within 2 ps.
 
-Retarget released with the fractional code
+Retarget released with a stale converter code
    At ss_hot the model bench's M = 7 run stops after a FRAC write that retargets the loop to
-   N = 14.02: after the new band search the logic releases with the fractional code (about
-   512 - K/2) in place of code 32, so the first fb edge comes delay(code) - delay(32) late,
-   0.8 ns there, and the pump drives vctrl out of the band. This is not fixed yet; holding code
-   32 through a retarget's search and release, as the cold start does, is the intended fix.
+   N = 14.02. The converter loads its code only on its own output edge and sees none during
+   preset, so the first fb edge after the release uses the code it held before the band search
+   (528 there) and comes 1941 ps late. The pump drives vctrl to 0.449 V and the model's ring
+   leaves its band. A fix is kept on branch frac-release-fix and is not in the product. A
+   calibration that interrupts a closed fractional loop raises divn's preset two reference
+   cycles late, the fb edge of the second cycle loads 512 - K/2 - a K, and divn's first count
+   is cut by the whole number of half-rate periods nearest that edge's lateness,
+   480 - K/2 - 2 a K codes, as far as divn's second load still comes 3/4 of a period after the
+   falling edge that restores M. With it the model bench met every fractional row at tt,
+   ss_hot and ff_cold (ss_hot 1.573 ps, -53.46 dBc, 0.074 ppm, 15.92 us; runs of that branch's
+   work tree) and the logic bench passed with new cases on the first two edges after a release.
+   Its routed logic misses setup by 0.36 ns at the slow corner on the path from the cut's
+   falling-edge register to m, which must reach divn within 0.35 ns of that edge. A first
+   version also had a half-cycle path from run through the code multiplier (-0.53 ns), now
+   taken from the falling edge. Four tries failed on the way. A cut that ignores the 2 a K term
+   is off by a whole K at a = 1/2. Clearing the cut on the falling edge fails for a large cut,
+   because divn's second load can come first. Using sel for a negative first code delays the
+   edge the wrong way. Cutting the count on a release from reset moved that edge (j + a) K
+   early. The next step is to hold the cut on the rising edge and select m with a multiplexer
+   after the falling-edge flip-flop. The same analysis puts the present design's own bound on
+   that falling-edge path at 0.67 ns against the 1.2 ns that the constraints allow, which has
+   not been checked in the flow.
+
+Settling run at the corners on a behavioural ring
+   The whole transistor loop at N = 10 printed 1292 CPU s at ss_hot and more at ff_cold, where
+   its 1.5 ps step cap and 60 cycles passed the 20-minute bench limit. Bench lock now runs its
+   settling run with the PFD, pump, bias, filter and the detector's input gates on transistors
+   (148 devices) around a behavioural ring and divider fitted at the corner: a phase integrator
+   driven by the measured gain about the measured lock point, a smooth fb edge with the
+   converter's measured rise time, the div2 and converter latency as an ideal line, and the
+   ring's measured vctrl load (57.7 fF at tt) and leakage. Bench cycles keeps ten cycles on
+   transistors at every corner and bench lock_tt the whole transistor settling run at tt. A
+   time-driven fb edge met by a step of 8 ps or more stops ASAP7 on a NaN, because the step
+   control cannot see it, so the deck places breakpoints every 6 ps in windows about each
+   reference and expected fb edge and lets the step grow to 100 ps between them. Windows that
+   ended 120 ps after the edge failed at ss_hot, where the PFD and pump still switch 196 ps
+   after a rising reference edge. A lower charge tolerance also let the step see the edges, at
+   the cost of a uniform 5 ps step. The run then takes 110 to 138 CPU s a corner, 71 to 86 s of
+   them in the block measurement. The ring's vctrl load (50 to 72 fF, 8 to 18% of C2) is not in
+   the real-number model's C2, which may explain part of its gain offset.
 
 Lock bench cost with the converter and detector in the core
    The converter's core, the detector and divn's carry raised the integer lock decks from 384
@@ -636,3 +672,28 @@ Lock bench cost with the converter and detector in the core
    gave 19.4 us a device step (972 s in the CI run of commit ad10d8f at 12.6 us). The integer
    decks now cut the detector down to its two input gates, since nothing reads early in
    integer mode, which leaves 525 devices.
+
+Fault run stopped by a cold start outside the ring's range
+   In the CI run of commit 9e2a23c the fault cp_trim_bits_swapped was not caught: at ff_cold its
+   model bench stopped in the integer cold start at N = 10, where the swapped trim bits drove the
+   model's ring in band 127 out of its measured range, so bandwidth_high gave no figure instead
+   of failing. A failed cold start now leaves only the lock-time figures unprinted (their rows
+   fail as not measured), as a failed fractional run already did, and the bench goes on. On a
+   copy with the fault the model bench at ff_cold then printed bw_max_mhz = 21.07, which fails
+   bandwidth_high (15 MHz), and no lock_time_us.
+
+Supply pushing out of the CI run
+   The ring bench's pushing needs a band search of its own and took about 170 of the bench's
+   370 CPU s a corner, and the model bench's about 60 s of its 480 s, which counted seven times
+   in CI with the fault run. No row reads either figure, so both now run under ``make supply``
+   (signoff/characterise.toml, benches ring_pushing and supply), outside CI.
+
+Detailed routing time of the logic
+   The router spent about 85% of bench flow's time in three iterations, two of which reroute
+   every region, because the first pass leaves 1000 to 1300 violations spread over nearly every
+   region. They come from pin access inside cells (a full adder's CON pin alone 200 of 904 on
+   M1 and M2, most of the rest on the asynchronous-reset flip-flops and AO cells), not from
+   congestion: the global route has no overflow, and the count barely moves between 30% and
+   55% utilisation. Routing now stops at M5 (M6 and M7 held 61 of 20424 um of wire) and the
+   allocator keeps freed memory, which removed about 45 s of system time. In one matched pair
+   of runs the bench took 844 against 1104 CPU s, in another 1010 against 1140 s.

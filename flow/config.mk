@@ -32,8 +32,17 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
 
 # routing and reports
+# Stop at M5. M6 and M7 held 61 of the 20424 um of wire, and every layer the router
+# may use adds its tracks to the grid of each detailed-route worker (signoff sim runs
+# of bench flow on the work tree).
+export MAX_ROUTING_LAYER = M5
 export DETAILED_ROUTE_END_ITERATION = 30
 export SKIP_REPORT_METRICS = 1
+
+# Keep freed memory in the heap, on huge pages. Each detailed-route worker builds and
+# frees its own grids, and with glibc's defaults the router spent 41 to 48 CPU s of
+# system time in page faults against 3 s with these settings, for the same routed result.
+export GLIBC_TUNABLES = glibc.malloc.mmap_threshold=268435456:glibc.malloc.trim_threshold=1073741824:glibc.malloc.top_pad=268435456:glibc.malloc.hugetlb=1
 
 # No voltages, so the finish step skips its IR drop analysis, which no figure reads
 export PWR_NETS_VOLTAGES =

@@ -84,15 +84,13 @@ set_max_delay 1000 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks c
 # The synchroniser samples asynchronously, so no hold check holds for it.
 set_false_path -hold -from [get_clocks fb] -to [get_clocks clk_ref]
 
-# preset clears the fb counter, one reference cycle before divn's preset on a fractional
-# restart, and fb's first edge comes about a reference period after release. Bound the clear
-# to one fb period.
+# preset clears the fb counter while divn holds fb still, and fb's first edge
+# comes about a reference period after release. Bound the clear to one fb period.
 set_max_delay 1000 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fb]
 # Clear release and fb edges are a reference period apart, so no removal check holds.
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fb]
 
-# m moves from M - cut to M once, on the falling edge after release, and must reach divn
-# within 0.35 ns of that edge, before divn's second load (M = 8 with a below 1/2 is the worst
-# case). OpenSTA takes the divider ports' 2200 ps output delay off a max delay, so the budget
-# is written as 350 + 2200 ps.
-set_max_delay 2550 -fall_from [get_clocks clk_ref] -to [get_ports {m[*]}]
+# m moves from M - 1 to M once, on the falling edge after release, and must reach divn within
+# 1.2 ns of that edge, before its first terminal-count load at M = 5. OpenSTA takes the divider
+# ports' 2200 ps output delay off a max delay, so the budget is written as 1200 + 2200 ps.
+set_max_delay 3400 -fall_from [get_clocks clk_ref] -to [get_ports {m[*]}]

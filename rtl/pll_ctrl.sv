@@ -84,13 +84,6 @@ module pll_ctrl (
   logic        monitor_slip;
   logic        monitor_timeout;
 
-  logic        sequence_preset;
-  logic [1:0]  cut;
-
-  // sequencer states with the loop closed in fractional mode
-  localparam logic [3:0] STATE_DTC_CAL  = 4'd9;
-  localparam logic [3:0] STATE_RETARGET = 4'd10;
-
   // M + a with 7 fractional bits for the band search, 4 for the pump trim
   assign ratio = {m_calibrated, stage ? frac_used[19:13] : 7'd0};
 
@@ -105,43 +98,8 @@ module pll_ctrl (
       first_count <= !pfd_en;
   end
 
-  // A calibration that interrupts the closed loop in fractional mode raises preset two
-  // reference cycles late. The fb edge of the second cycle loads the converter with the code
-  // of the release's first edge, because the converter loads its code only on its own output
-  // edge, and the modulator's product for that code is ready from the second falling edge.
-  logic fractional_loop;
-  logic fractional_loop_held;
-  logic fractional_loop_next;
-  logic first_code_loaded;
-  assign fractional_loop_next = pfd_en && (stage || state_code == STATE_DTC_CAL
-                                           || state_code == STATE_RETARGET);
-  always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n) begin
-      fractional_loop      <= 1'b0;
-      fractional_loop_held <= 1'b0;
-      first_code_loaded    <= 1'b0;
-    end else begin
-      fractional_loop      <= fractional_loop_next;
-      fractional_loop_held <= fractional_loop;
-      if (pfd_en)
-        first_code_loaded <= fractional_loop_next;
-    end
-  end
-  assign preset = sequence_preset && !(fractional_loop || fractional_loop_held);
-
-  // After that load a fractional release takes the modulator's cut from the first count in
-  // place of the one period, as far as divn's second load still comes at least 3/4 of a
-  // half-rate period after the falling edge that restores M.
-  logic [3:0] m_base;
-  logic [2:0] cut_room;
-  logic [1:0] cut_used;
-  assign m_base   = stage ? m_modulator : m_calibrated;
-  assign cut_room = 3'((m_base - 4'd3) >> 1) + 3'(!m_base[0] && !frac_used[19]);
-  assign cut_used = !(stage && first_code_loaded) ? 2'd1
-                  : {1'b0, cut} < cut_room ? cut : cut_room[1:0];
-
   // in the fractional stage M changes with the carry
-  assign m = m_base - (!pfd_en || first_count ? {2'd0, cut_used} : 4'd0);
+  assign m = (stage ? m_modulator : m_calibrated) - {3'd0, !pfd_en || first_count};
   assign lsb_learned_valid = frac_cal_done && !frac_cal_failed;
 
   // last dcount for the COUNT registers
@@ -180,8 +138,7 @@ module pll_ctrl (
     .frac_cal_start, .frac_cal_abort, .frac_cal_done, .frac_cal_failed,
     .divide_start, .divide_done,
     .monitor_lock, .monitor_slip, .monitor_timeout, .monitor_run,
-    .en, .pfd_en,
-    .preset        (sequence_preset),
+    .en, .pfd_en, .preset,
     .m             (m_calibrated),
     .frac_used, .dither_used, .stage, .m_next, .frac_next,
     .band, .trim, .trim_constant_used,
@@ -219,7 +176,7 @@ module pll_ctrl (
 
   pll_lock monitor (
     .clk_ref, .rst_n, .fb,
-    .clear   (sequence_preset),
+    .clear   (preset),
     .run     (monitor_run),
     .lock    (monitor_lock),
     .slip    (monitor_slip),
@@ -228,15 +185,12 @@ module pll_ctrl (
 
   pll_frac modulator (
     .clk_ref, .rst_n,
-    .run          (stage && !sequence_preset),
-    .stage,
-    .pfd_en,
+    .run          (stage && !preset),
     .dither       (dither_used),
     .m_in         (m_calibrated),
     .frac         (frac_used),
     .carry,
     .m_out        (m_modulator),
-    .cut,
     .divide_start,
     .lsb_ratio,
     .divide_m     (m_next),

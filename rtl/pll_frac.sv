@@ -10,14 +10,11 @@ module pll_frac #(
 
   // modulator, from the rising-edge domain
   input  logic        run,
-  input  logic        stage,
-  input  logic        pfd_en,
   input  logic        dither,
   input  logic [3:0]  m_in,
   input  logic [19:0] frac,
   output logic        carry,
   output logic [3:0]  m_out,
-  output logic [1:0]  cut,
 
   // converter gain
   input  logic        divide_start,
@@ -85,44 +82,11 @@ module pll_frac #(
 
   // code = 512 - K/2 + r K with 8 fractional bits
   // The codes stay within the span about 512 that the search measured, because the
-  // converter's slope elsewhere differs by about 1%. Outside the fractional stage the
-  // product is a K instead, and the search's span stands in for K until the first division.
-  // The multiplier's operands follow run and FRAC as they were at the last falling edge,
-  // because both come from the rising edge and the product needs the whole period. On the
-  // first running edge the residue is still 0 or 1/2, whose offsets need no product.
-  logic        centred;
-  logic        stopped;
-  logic [15:0] frac_held;
-  logic [15:0] factor;
-  logic [17:0] period;
+  // converter's slope elsewhere differs by about 1%.
   logic [17:0] offset;
-  logic [17:0] running_offset;
   logic [17:0] target;
-  assign factor = stopped ? frac_held : residue[20:5];
-  assign period = !stopped || !centred ? gain : {half_span, 1'b0};
-  assign offset = 18'((34'(factor) * 34'(period)) >> 16);
-  assign running_offset = !stopped ? offset : residue[20] ? {1'b0, period[17:1]} : 18'd0;
-  assign target = {CAL_CODE, 8'd0} - {1'b0, period[17:1]} + running_offset;
-
-  // The release's first edge takes the code the converter loaded before preset, since the
-  // converter loads only on its own edges. Loading 512 - K/2 - a K there puts that edge on
-  // the line of the later ones, whose residue starts at zero one edge later. Below zero the
-  // code stays at 0, which leaves that edge late by the rest. Whole codes are close enough
-  // for these two.
-  logic [10:0] first_whole;
-  logic [9:0]  first_code;
-  assign first_whole = {1'b0, CAL_CODE} - {2'd0, period[17:9]} - {1'b0, offset[17:8]};
-  assign first_code  = first_whole[10] ? 10'd0 : first_whole[9:0];
-
-  // With a first count of M - 1 those edges come 480 - K/2 - 2 a K codes later than the
-  // integer pedestal's would. The cut from the first count is the retiming flip-flop's period
-  // and that delay in whole K, rounded, 0 to 3 periods in all: 480 - 2 a K against 0, K, 2 K.
-  logic [11:0] late;
-  logic [1:0]  cut_next;
-  assign late     = {2'd0, CAL_CODE - PEDESTAL} - {1'b0, offset[17:8], 1'b0};
-  assign cut_next = late[11] ? 2'd0
-                  : 2'd1 + 2'(late[10:0] >= {1'b0, period[17:8]})
-                    + 2'(late[10:0] >= {period[17:8], 1'b0});
+  assign offset = 18'((34'(residue[20:5]) * 34'(gain)) >> 16);
+  assign target = {CAL_CODE, 8'd0} - {1'b0, gain[17:1]} + offset;
 
   // first-order shaping of the fractional bits
   logic [7:0]  shaped;
@@ -151,10 +115,6 @@ module pll_frac #(
       pair_second   <= 1'b0;
       dtc_code      <= PEDESTAL;
       dtc_sel       <= 1'b0;
-      centred       <= 1'b0;
-      stopped       <= 1'b1;
-      frac_held     <= 16'd0;
-      cut           <= 2'd1;
       sel_delayed   <= 1'b0;
       sel_early     <= 1'b0;
       early_sampled <= 1'b0;
@@ -162,15 +122,6 @@ module pll_frac #(
       sel_delayed   <= dtc_sel;
       sel_early     <= sel_delayed;
       early_sampled <= early;
-      stopped       <= !run;
-      frac_held     <= frac[19:4];
-
-      // The loop stays at code 512 from the search until the modulator or a calibration
-      // takes over, and a start without preset then begins at residue 1/2, which is 512 again.
-      if (cal_active)
-        centred <= 1'b1;
-      else if (run || divide_done || (!pfd_en && !stage))
-        centred <= 1'b0;
 
       // The code takes the residue before this update. The carry set here reaches divn on
       // the next rising edge and lengthens the period after the fb edge that this code delays.
@@ -182,9 +133,8 @@ module pll_frac #(
         dtc_code   <= code_next;
         dtc_sel    <= 1'b0;
       end else begin
-        residue     <= centred && pfd_en ? 21'h100000 : 21'd0;
+        residue     <= 21'd0;
         carry_next  <= 1'b0;
-        cut         <= cut_next;
         dtc_sel     <= 1'b0;
         pair_second <= alternate && !pair_second;
         // Each pair starts with the sel = 0 edge. When its delay is under one half-rate
@@ -198,13 +148,8 @@ module pll_frac #(
           dtc_code <= CAL_CODE - half_held;
           dtc_sel  <= 1'b1;
         end else begin
-          shaped <= 8'd0;
-          if (cal_active || (centred && pfd_en))
-            dtc_code <= CAL_CODE;
-          else if (stage && !pfd_en)
-            dtc_code <= first_code;
-          else
-            dtc_code <= PEDESTAL;
+          shaped   <= 8'd0;
+          dtc_code <= cal_active ? CAL_CODE : PEDESTAL;
         end
       end
     end

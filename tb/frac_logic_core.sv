@@ -75,20 +75,10 @@ module frac_logic_core #(
   longint load_edge = 0;
   int   period = 0;
 
-  // divn's first count after the last release, from its last load under preset
-  longint release_load = 0;
-  int     release_count = -1;
-
   always @(posedge half) begin
     logic terminal;
     half_edges++;
     terminal = extend ? state == 0 : state == 1;
-    if (preset_retimed === 1'b1 && preset === 1'b0) begin
-      release_load = half_edges;
-      release_count = -1;
-    end else if (terminal && release_count < 0) begin
-      release_count = int'(half_edges - release_load);
-    end
     if (preset_retimed !== 1'b0 || terminal || state == 0) begin
       state = m;
       extend = carry;
@@ -124,14 +114,6 @@ module frac_logic_core #(
   bit     edge_sel [$];
   bit     recording = 1'b0;
 
-  // the first two fb edges after the last release: load edge from divn's last preset load,
-  // code and sel
-  int  release_edges = 0;
-  int  release_from [0:1];
-  int  release_code [0:1];
-  bit  release_sel [0:1];
-  always @(negedge preset) release_edges = 0;
-
   task automatic launch(input longint from_load);
     real delay;
     delay = PEDESTAL + lsb * code_loaded + jitter * $dist_normal(seed, 0, 1000) / 1000.0;
@@ -139,12 +121,6 @@ module frac_logic_core #(
       edge_load.push_back(from_load);
       edge_code.push_back(code_loaded);
       edge_sel.push_back(sel_loaded);
-    end
-    if (release_edges < 2 && from_load > release_load) begin
-      release_from[release_edges] = int'(from_load - release_load);
-      release_code[release_edges] = code_loaded;
-      release_sel[release_edges] = sel_loaded;
-      release_edges++;
     end
     fb <= #(delay) 1'b1;
     fb <= #(delay + 150.0) 1'b0;

@@ -164,39 +164,6 @@ module frac_logic_tb;
     $display("%sphase_spread_ps = %0.3f", prefix, error_high - error_low);
   endtask
 
-  // Divn's first count after the last release, and its first two fb edges against the places
-  // that code 32 and a first count of M - 1 would give them, in codes. Edge n is on time when
-  // it lies n a modulus steps past its place.
-  bit release_stage = 1'b0;
-  bit release_loaded = 1'b0;
-  int release_fraction = 0;
-  always @(negedge preset) begin
-    release_stage = dut.stage;
-    release_loaded = dut.first_code_loaded;
-    release_fraction = dut.frac_used;
-  end
-
-  task automatic report_release(input string prefix);
-    real ratio, step_codes, a, place [0:1];
-    ratio = ratio_of(release_fraction);
-    a = release_fraction / 1048576.0;
-    step_codes = REF_PERIOD / ratio / core.lsb;
-    for (int edge_index = 0; edge_index < 2; edge_index++)
-      place[edge_index] = real'(core.release_from[edge_index]) + real'(core.release_sel[edge_index])
-                          + real'(core.release_code[edge_index] - 32) / step_codes;
-    $display("%srelease_stage = %0d", prefix, release_stage);
-    $display("%srelease_loaded = %0d", prefix, release_loaded);
-    $display("%srelease_fraction = %0d", prefix, release_fraction);
-    $display("%srelease_count = %0d", prefix, core.release_count);
-    $display("%srelease_step_codes = %0.3f", prefix, step_codes);
-    if (core.release_edges == 2) begin
-      $display("%srelease_first_codes = %0.3f", prefix,
-               (place[0] - (ratio_m - 1) - a) * step_codes);
-      $display("%srelease_second_codes = %0.3f", prefix,
-               (place[1] - (2 * ratio_m - 1) - 2.0 * a) * step_codes);
-    end
-  endtask
-
   // converter codes per reference period, as read back and as modelled
   task automatic report_lsb(input string prefix);
     logic [7:0] low, high;
@@ -309,7 +276,6 @@ module frac_logic_tb;
     cold_start(preset_ratio, lock_cycles);
     report_lsb("");
     report_status("");
-    report_release("");
 
     if (lock_cycles >= 0) begin
       check_residue("", fraction, residue_cycles);
@@ -337,7 +303,6 @@ module frac_logic_tb;
         wait_lock(1'b1, limit, lock_cycles);
         $display("large_lock_cycles = %0d", lock_cycles);
         report_status("large_");
-        report_release("large_");
         if (lock_cycles >= 0) check_residue("large_", new_fraction, residue_cycles);
 
         // MODE to integer with FRAC nonzero, then back
@@ -355,7 +320,6 @@ module frac_logic_tb;
         wait_lock(1'b1, limit, lock_cycles);
         $display("back_lock_cycles = %0d", lock_cycles);
         report_status("back_");
-        report_release("back_");
         if (lock_cycles >= 0) check_residue("back_", fraction, residue_cycles);
       end
     end

@@ -2,8 +2,6 @@
 
 import math
 
-import pytest
-
 import frac_stage
 
 
@@ -25,19 +23,3 @@ def test_staged_codes_follow_the_accumulator(tmp_path):
         assert abs(stage["code"] - (512 - gain / 2 + residue * gain)) <= 1.0
         carry = math.floor(cycle * a + 1e-9) - math.floor((cycle - 1) * a + 1e-9)
         assert stage["carry"] == carry
-
-
-@pytest.mark.parametrize("m, fraction", [(7, 314573), (9, 10486), (5, 10486), (8, 629146)])
-def test_release_from_reset_keeps_the_first_count(tmp_path, m, fraction):
-    a = fraction / 2 ** 20
-    q = 27826
-    gain = q / 16 / (m + a)
-    print(f"frac_stage: M = {m}, a = {a:.4f}, LSB 2.3 ps, K {gain:.1f} codes, from reset")
-    stages = frac_stage.staged_codes(tmp_path, m, fraction, q, 12)
-    print(f"frac_stage: m is {stages[0]['rise_m']} from the release edge, then {stages[0]['m']}")
-    assert stages[0]["rise_m"] == m - 1 and stages[0]["m"] == m
-    for stage in stages[1:]:
-        cycle = stage["cycle"]
-        assert stage["rise_m"] == m and stage["sel"] == 0
-        residue = (cycle * a) % 1.0
-        assert abs(stage["code"] - (512 - gain / 2 + residue * gain)) <= 1.0
