@@ -285,6 +285,61 @@ component at the reference over the last ten cycles through the ring's measured 
 bench takes it from its own ripple. What is left of the settling counts in it, so it overstates the
 steady spur.
 
+.. list-table:: Settling runs in the CI run of commit 5f359b0 (bench lock: transistor PFD, pump, bias and filter around the behavioural ring and divider; lock_tt and lock_frac: every block on transistors)
+   :header-rows: 1
+
+   * - Figure
+     - lock_tt, tt, N = 20
+     - lock, tt, N = 10
+     - lock, ss_hot, N = 10
+     - lock, ff_cold, N = 10
+     - Limit
+   * - Peak-to-peak phase error over the last ten reference cycles
+     - 0.58 ps
+     - 0.69 ps
+     - 0.76 ps
+     - 0.12 ps
+     - at most 2 ps
+   * - Reference cycles run until settled
+     - 40
+     - 60
+     - 40
+     - 75
+     - at most 150
+   * - Mean error moved from the start, share of the start
+     - 104.3%
+     - 102.8%
+     - 108.7%
+     - 97.8%
+     - at least 50%
+   * - Preset vctrl as the loop closes against the mean vctrl in lock
+     - 0.038 mV
+     - 0.035 mV
+     - 0.037 mV
+     - 0.004 mV
+     - at most 0.3 mV
+   * - Agreement figure and loop-gain factor g of the model
+     - 8.1%, 1.081
+     - 3.8%, 1.033
+     - 6.7%, 1.067
+     - 3.3%, 1.003
+     - at most 20%, 0.9 to 1.1
+   * - Loop spur from vctrl over the last ten cycles (bench lock without the ring's kicks)
+     - -65.6 dBc
+     - -77.9 dBc
+     - -74.8 dBc
+     - -122.4 dBc
+     - at most -35 dBc (own row)
+   * - CPU time (full run)
+     - 1086 s
+     - 180 s
+     - 161 s
+     - 176 s
+     - 20 minutes (budget)
+
+The table below holds the same runs with every block on transistors, from the CI run of commit
+ad10d8f, before the converter and detector joined the core.
+
 .. list-table:: The whole loop on transistors, CI run of commit ad10d8f (schematic, and the model where stated)
    :header-rows: 1
 
@@ -483,12 +538,12 @@ cycles judged each).
      - 1 (10)
      - 1 (9)
      - 1
-   * - Power at 5.0 GHz in lock, ten more cycles started with no phase error
+   * - Power at 5.0 GHz in lock, cycles started with no phase error (ten until commit 9e2a23c, four since)
      - 2.96 mW
      -
      -
      - at most 20 mW at tt
-   * - Largest phase error in those ten cycles
+   * - Largest phase error in those cycles
      - 2.53 ps
      -
      -
@@ -504,7 +559,7 @@ cycles judged each).
      - 337 s
      - 4 minutes (budget)
 
-Power is the whole supply of the analog top at 5.0 GHz over ten reference cycles started in lock,
+Power is the whole supply of the analog top at 5.0 GHz over four reference cycles started in lock,
 the output buffer on its 20 fF load included and the counter's bit stages left out (they draw no
 dynamic power while gated). It is taken at tt, where its row is judged, in a run of its own, because
 the sign check starts 150 ps out of lock. At every corner the bench also gives the supply power over
@@ -537,7 +592,7 @@ logic's own 0.3 mW line in the plan.
 
 .. figure:: img/lock_transient.png
 
-   Phase error per reference cycle and vctrl in the lock_tt run of the CI run of commit ad10d8f,
+   Phase error per reference cycle and vctrl in the lock_tt run of the CI run of commit 5f359b0,
    made by ``make plots`` (doc/plots.py) from that run's waveform.
 
 Loop model
@@ -723,7 +778,7 @@ the same corner. The estimate moves by up to
 .. figure:: img/phase_noise.png
 
    Output phase noise by source at tt and N = 20 and at the corner and N with the most jitter, from
-   the model bench's noise budget in the CI run of commit ad10d8f, made by ``make plots``
+   the model bench's noise budget in the CI run of commit 5f359b0, made by ``make plots``
    (doc/plots.py). Model estimate from simulated sensitivities and device noise.
 
 Supply noise
@@ -738,6 +793,9 @@ delay), and it is integrated from 10 kHz to 125 MHz. It is an estimate from the 
 with a pushing measured on the schematic, it is not included in the jitter rows, and for other white
 supply noise of the same bandwidth it scales with the rms. The figure is several times the whole
 device-noise jitter, so the ring's supply must be regulated and kept far quieter than 1 mV rms.
+The pushing has no row, so it runs under ``make supply`` (benches ring_pushing and supply of
+signoff/characterise.toml), outside CI. The figures here and in the ring's table come from the CI
+run of commit ad10d8f, before that move, and ``make supply`` has not been run on later commits.
 
 Logic
 ~~~~~
@@ -885,7 +943,7 @@ to 0.8 points high. The overlap and inset margins are not affected.
 
    Band frequencies at the ends of the control window at tt, with the mid-window points of bands 0
    and 64 where the table has them, from the band table of the ring bench in the CI run of commit
-   ad10d8f (doc/plots.py), on the schematic. The grey lines are the six
+   5f359b0 (doc/plots.py), on the schematic. The grey lines are the six
    output frequencies.
 
 Dividers
@@ -1244,8 +1302,9 @@ Fractional figures
 ~~~~~~~~~~~~~~~~~~
 
 The figures below come from single-bench runs (``signoff sim signoff/pll.toml BENCH --corner C``)
-of the work tree that became commit ea4eb7a, not from a whole sign-off run. The CI run of that
-commit was started but had not finished when this page was written. The model figures are from
+of the work tree that became commit ea4eb7a. The CI run of commit 5f359b0 printed the same model
+figures to the digits given (frequency error 0.060 and 0.077 ppm), the same lock_frac figures
+(1.598 ps, +71.72 ppm, 30 cycles, 1190 CPU s), and no fractional figures at ss_hot. The model figures are from
 the real-number loop with the logic in Icarus, with the converter's transfer and noise and the
 detector's offset measured on transistors at the corner.
 
@@ -1351,16 +1410,20 @@ detector's offset measured on transistors at the corner.
      - bench lock_frac, schematic
 
 At ss_hot the model bench prints no fractional figures, because its M = 7 run stops when a FRAC
-write retargets the loop: after the band search the logic releases with the fractional code in
-place of code 32, the first fb edge comes 0.8 ns late and vctrl leaves the model's measured band.
-signoff/pending lists the four rows with that cause. The whole-loop run at N = 14.6 took 30
+write retargets the loop. The converter loads its code only on its own output edge and sees none
+during preset, so the first fb edge after the new band search uses the code held before it and
+comes 1941 ps late, and vctrl leaves the model's measured band. signoff/pending lists the four rows
+with that cause. A fix that loads the release's first code before preset and cuts divn's first
+count met all four rows at ss_hot in the model bench (1.573 ps, -53.46 dBc, 0.074 ppm, 15.92 us)
+but missed setup by 0.36 ns in the flow, so it stays on branch frac-release-fix
+(doc/design_notes.rst). The whole-loop run at N = 14.6 took 30
 reference cycles after the preset and 926 CPU s. The converter's bow of 4 to 5 LSB sets the spur
 at ff_cold, 1 dB inside its limit, and is left to the nonlinearity table.
 
 .. figure:: img/fractional.png
 
    Fractional jitter and spur against the fraction at tt and ff_cold (generated by doc/plots.py
-   from the model bench runs of the work tree that became commit ea4eb7a).
+   from the model bench runs of the CI run of commit 5f359b0; ss_hot printed no fractional figures).
 
 Margins
 -------

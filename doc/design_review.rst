@@ -142,11 +142,18 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - The whole transistor loop is run to lock at tt alone; the other corners get the substitute pair,
        which cannot show a settling failure due to real ring, divider or vctrl loading.
      - serious
-     - The lock bench takes the corner from the sign-off and runs every block on transistors; it is to
-       run at ss_hot and ff_cold as well, with the behavioural substitute only where a measured run
-       exceeds 30 minutes.
-     - Bench lock at every corner (row lock_corners).
-     - Yes.
+     - The lock bench takes the corner from the sign-off. It ran every block on transistors at every
+       corner until commit 9e2a23c, when the converter and detector in the core brought it to
+       1067 CPU s at tt and 1292 s at ss_hot in CI, and 1794 s at ff_cold on a slower day. Those
+       runs pass 30 minutes on a day twice as slow and the 20-minute bench budget already, so
+       bench lock now runs the substitute pair: its settling run with a behavioural ring and
+       divider fitted at the corner, with the PFD, pump, bias, filter and the detector's inputs on
+       transistors, and bench cycles on transistors. Bench lock_tt keeps the whole transistor loop
+       at tt.
+     - Bench lock at every corner (row lock_corners), bench cycles at every corner (rows lock_count
+       and lock_sign), bench lock_tt at tt.
+     - Partly: a settling failure that only the real ring's loading would cause is shown at tt
+       alone again; the ring's measured vctrl load and leakage are in the behavioural ring.
    * - R3
      - The stated loop-gain window (0.70 to 1.20) is wrong: 0.70 gives 7.2 MHz, below 8 MHz.
      - moderate

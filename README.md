@@ -24,15 +24,18 @@ tail source, clocked straight from the ring oscillator, so that the stack fits t
 
 The fractional-N mode adds a digital-to-time converter and a bang-bang detector to the
 fb path, a carry and ratio 4 to divn, and pll_frac with its foreground calibration to the logic.
-Its figures, from single-bench runs of the work tree that became commit ea4eb7a, are in the
-datasheet's section Fractional-N mode: at tt the model gives 1.32 ps of fractional jitter,
--48.1 dBc of spur, 0.06 ppm and 13.8 us to a calibrated LSB, and the whole transistor loop at
-N = 14.6 settles to 1.60 ps rms about its mean within 71.7 ppm of its target. At ss_hot the model
-prints no fractional figures (signoff/pending gives the cause). The integer figures below are
-from the CI run of commit ad10d8f, before the fractional mode; the CI run of commit ea4eb7a was
-started but had not finished when this was written.
+Its figures are in the datasheet's section Fractional-N mode. In the CI run of commit 5f359b0 the
+model gives 1.32 ps of fractional jitter at tt (1.34 ps at ff_cold), -48.1 dBc of spur (-41.0 dBc
+at ff_cold), 0.06 ppm and 13.8 us to a calibrated LSB, and the whole transistor loop at N = 14.6
+settles to 1.60 ps rms about its mean within 71.7 ppm of its target. At ss_hot the model prints no
+fractional figures (signoff/pending gives the cause and the fix kept on branch frac-release-fix).
+That run ended SIGNOFF OPEN, with those four rows on the open list and every other row met, and
+printed 236 CPU minutes against the 200-minute budget (CI schedule below). Since commit 5d41f18
+bench lock runs its settling run at N = 10 with a behavioural ring and divider fitted at each
+corner around the transistor PFD, pump, bias and filter; bench lock_tt keeps the whole transistor
+loop at tt and bench cycles ten transistor cycles at every corner.
 
-The figures below are from the CI run of commit ad10d8f (``bash .ci/run`` on a clean clone beside a
+The table below is from the CI run of commit ad10d8f, the integer release (``bash .ci/run`` on a clean clone beside a
 copy of the shared documents, with an empty HOME). It exited 0: 477 unit tests passed, all 42 rows of
 the sign-off were met, stretch rows included, 4 of 4 faults were caught and the last line read
 SIGNOFF PASS, in 47 minutes of wall time on 8 cores that a release run shared. doc/datasheet.rst
@@ -115,57 +118,60 @@ spread-spectrum mode and the background calibration.
 Sweeps that take longer than CI allows are make targets whose results are recorded in doc/:
 `make wire-double` (the whole sign-off with every wire load doubled, doc/wire_double.rst),
 `make crossings` (doc/crossings.rst), `make presets` (the lock runs with deliberate preset
-offsets) and `make sensitivity` (the divide-by-2's input sensitivity curve at the three corners,
-doc/img/div2_sensitivity.png). `make margins` redraws the datasheet's margin tables from those
+offsets), `make sensitivity` (the divide-by-2's input sensitivity curve at the three corners,
+doc/img/div2_sensitivity.png) and `make supply` (the ring's supply pushing and the jitter of
+supply noise at the three corners, taken out of CI because no row reads them). `make margins` redraws the datasheet's margin tables from those
 runs. `make plots` redraws the lock transient, the tuning curves and the phase noise from the
 folders of a whole sign-off (`make check` or `make signoff` first), and `make layout` the routed
 logic from `make flow`.
 
 ## CI schedule
 
-The CI run of commit ad10d8f took 47 minutes of wall time on 8 cores, with a release run of the
-same commit beside it, 2205 s of it for the rows and 587 s for the faults. The table is printed by
-``python3 doc/schedule.py build/signoff/pll`` from the CPU time that each bench printed in that
-run, with the benches running in parallel:
+The CI run of commit 5f359b0 (``bash .ci/run`` on a clean clone beside a copy of the shared
+documents, with an empty HOME) exited 0 after 54 minutes of wall time on 8 cores: 580 unit tests
+passed, 51 of 55 rows were met, the other four on the open list, 5 of 5 faults were caught, and the
+last line read SIGNOFF OPEN. The table is printed by ``python3 doc/schedule.py build/signoff/pll``
+from the CPU time that each bench printed in that run, with the benches running in parallel:
 
 | Bench | tt | ss_hot | ff_cold | Other settings | All runs |
 |---|---|---|---|---|---|
-| cycles | 389 s | 229 s | 337 s |  | 955 s |
-| div2 | 4 runs, 175 s | 4 runs, 171 s | 4 runs, 197 s |  | 543 s |
-| div2_mc | 85 s | 86 s | 94 s |  | 265 s |
-| divn | 184 s | 168 s | 159 s |  | 512 s |
-| flow | 333 s |  |  |  | 333 s |
-| lock | 568 s | 610 s | 972 s |  | 2150 s |
-| lock_tt | 617 s |  |  |  | 617 s |
-| logic | 22 s |  |  |  | 22 s |
-| model | 280 s | 2 runs, 551 s | 291 s |  | 1122 s |
-| pfd_cp | 48 s | 2 runs, 161 s | 61 s |  | 269 s |
-| ring | 311 s | 315 s | 343 s |  | 969 s |
+| bbpd | 80 s | 89 s | 99 s |  | 268 s |
+| cycles | 677 s | 446 s | 685 s |  | 1808 s |
+| div2 | 4 runs, 209 s | 4 runs, 199 s | 4 runs, 212 s |  | 620 s |
+| div2_mc | 86 s | 94 s | 101 s |  | 281 s |
+| divn | 337 s | 318 s | 304 s |  | 959 s |
+| dtc | 185 s | 204 s | 195 s |  | 584 s |
+| flow | 999 s |  |  |  | 999 s |
+| lock | 180 s | 161 s | 176 s |  | 517 s |
+| lock_frac | 1190 s |  |  |  | 1190 s |
+| lock_tt | 1086 s |  |  |  | 1086 s |
+| logic | 41 s |  |  |  | 41 s |
+| model | 454 s | 2 runs, 894 s | 483 s |  | 1831 s |
+| pfd_cp | 52 s | 2 runs, 212 s | 73 s |  | 337 s |
+| ring | 182 s | 206 s | 215 s |  | 603 s |
 
 | Fault | CPU of its bench runs |
 |---|---|
-| cp_trim_bits_swapped | 842 s |
-| div2_feedback_polarity | 180 s |
-| flow_clock_ports_swapped | 419 s |
-| logic_band_compare | 19 s |
+| cp_trim_bits_swapped | 1342 s |
+| div2_feedback_polarity | 322 s |
+| flow_clock_ports_swapped | 1289 s |
+| frac_carry_late | 50 s |
+| logic_band_compare | 43 s |
 
-Benches 7757 s, faults 1460 s, in all 9218 s (154 minutes); on 2 cores at least 77 minutes of wall time.
+Benches 11123 s, faults 3046 s, in all 14169 s (236 minutes); on 2 cores at least 118 minutes of wall time.
 
-That is within the 200-minute budget, and the largest bench at one corner, lock at ff_cold, printed
-972 s against 20 minutes. The second runs at ss_hot are the model bench and the pump bench at ss
-and -40 C. The ring bench grew by about 130 s a corner against the CI run of commit d0c0faf, for
-the supply pushing at every N, and the model bench by about 60 s. The same benches print very
-different CPU times from day to day, so each CI run first measures the simulator's speed
-(benches/speed.py, in build/speed.md). In this run a 302-device inverter ring took 12.6 us a device
-a time step at a 1 ps step, against 14.2 us in the CI run of commit d0c0faf and 19.7 us in a run
-of benches/speed.py alone on another day. On a day 1.5 times slower than this run the sum would
-reach about 231 minutes and lock at ff_cold about 24 minutes, over both budgets, so the budget holds
-only on days near this one's speed.
+That misses the 200-minute budget, which is listed in signoff/pending with what has been tried.
+No bench passed 20 minutes at one corner; lock_frac came closest at 1190 s. The CI run of commit
+9e2a23c had printed about 300 minutes. Since then the settling run of bench lock uses a behavioural
+ring and divider (517 s for three corners against about 3800 s on transistors), the ring and model
+benches leave the supply pushing to ``make supply`` (the ring bench fell from about 390 s to 200 s a
+corner), the power run of bench cycles is four cycles long, and the logic routes to M5. In this run
+a 302-device inverter ring took 12.5 us a device a time step at a 1 ps step (build/speed.md); the
+same benches print very different CPU times from day to day.
 
-The lock benches are the largest share. They run until the phase error has settled (50 to 60
-reference cycles in this run), and their presets come from the model bench's own block
-measurement. Their cost is set by the time step, which sits at its cap on 99% of the points: 2.5 ps
-at tt and ss_hot and 1.5 ps at ff_cold, where larger steps stop on a NaN (doc/design_notes.rst).
+The largest shares left are the model bench, seven runs with its fault, the whole transistor
+loops of lock_tt, lock_frac and cycles, whose time step sits at its cap (2.5 ps, 1.5 ps at
+ff_cold) because larger steps stop on a NaN, and the flow, which runs twice with its fault.
 
 ## Files
 
