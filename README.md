@@ -35,30 +35,31 @@ bench lock runs its settling run at N = 10 with a behavioural ring and divider f
 corner around the transistor PFD, pump, bias and filter; bench lock_tt keeps the whole transistor
 loop at tt and bench cycles ten transistor cycles at every corner.
 
-The table below is from the CI run of commit ad10d8f, the integer release (``bash .ci/run`` on a clean clone beside a
-copy of the shared documents, with an empty HOME). It exited 0: 477 unit tests passed, all 42 rows of
-the sign-off were met, stretch rows included, 4 of 4 faults were caught and the last line read
-SIGNOFF PASS, in 47 minutes of wall time on 8 cores that a release run shared. doc/datasheet.rst
+The table below is from the CI run of commit 5f359b0 (CI schedule below), except the supply-noise
+line, which comes from the CI run of commit ad10d8f, the integer release. That run exited 0: 477
+unit tests passed, all 42 rows of the sign-off were met, stretch rows included, 4 of 4 faults were
+caught and the last line read SIGNOFF PASS, in 47 minutes of wall time on 8 cores that a release
+run shared. doc/datasheet.rst
 has the figures of every bench at every corner and every row with its margin, and
 doc/wire_double.rst the same sign-off with every wire load doubled (run of commit c1df1f7, with
 the first ring and the lock benches as they stood then, not run again since).
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
-| Lock from a 50 ps phase error, N = 20, tt: peak-to-peak phase error over the last ten cycles | 0.42 ps | at most 2 ps | lock_tt | schematic, every block on transistors |
-| The same at N = 10, worst corner | 0.73 ps (ss_hot) | at most 2 ps | lock, every corner | schematic |
-| Reference cycles run until settled with five cycles to spare | 50 to 60 | at most 150 (the cap) | lock_tt, lock | schematic |
-| Ring cycles counted wrong, lock runs and ten-cycle runs | 0 | 0 | lock_tt, lock, cycles | schematic |
-| Model against transistors on the phase step, worst | 8.8% (ss_hot) | at most 20% | lock_tt, lock | model and schematic |
-| Loop-gain factor that fits the model to the transistors | 1.014 (ff_cold) to 1.069 (ss_hot) | 0.9 to 1.1 (own row) | lock_tt, lock | model and schematic |
+| Lock from a 50 ps phase error, N = 20, tt: peak-to-peak phase error over the last ten cycles | 0.58 ps | at most 2 ps | lock_tt | schematic, every block on transistors |
+| The same at N = 10, worst corner | 0.76 ps (ss_hot) | at most 2 ps | lock, every corner | schematic PFD, pump, bias and filter around a behavioural ring and divider fitted at the corner |
+| Reference cycles run until settled with five cycles to spare | 40 to 75 | at most 150 (the cap) | lock_tt, lock | schematic; lock with the behavioural ring |
+| Ring cycles counted wrong, transistor lock run and ten-cycle runs | 0 | 0 | lock_tt, cycles | schematic |
+| Model against the settling runs on the phase step, worst | 8.1% (lock_tt, tt) | at most 20% | lock_tt, lock | model and schematic |
+| Loop-gain factor that fits the model to the settling runs | 1.003 (ff_cold) to 1.081 (lock_tt, tt) | 0.9 to 1.1 (own row) | lock_tt, lock | model and schematic |
 | Pump charge of the right sign, ten cycles at N = 20 | 1 at every corner | 1 | cycles | schematic |
-| Power at 5.0 GHz in lock, tt | 2.96 mW (ring 2.50 mW), and 0.55 mW for the routed logic | at most 20 mW | cycles, ring, flow | schematic; routed logic at the fast corner |
+| Power at 5.0 GHz in lock, tt | 3.03 mW (ring 2.50 mW), and 1.30 mW for the routed logic | at most 20 mW | cycles, ring, flow | schematic; routed logic at the fast corner |
 | Bandwidth over N and one-count trim errors | 9.62 to 11.34 MHz | 8 to 15 MHz | model, every corner | model from block benches |
 | The same at ss and -40 C | 12.45 to 12.75 MHz | 8 to 13.5 MHz (own rows) | model at that crossing | model from block benches |
 | Least phase margin | 61.8 deg (ff_cold) | at least 55 deg | model | model |
-| Cold-start lock, worst over N: lock flag, and phase within 5 ps | 4.57 us and 3.26 us (ss_hot) | at most 10 us | model | model with the logic |
+| Cold-start lock, worst over N: lock flag, and phase within 5 ps | 4.58 us and 3.28 us (ss_hot) | at most 10 us | model | model with the logic |
 | Integrated jitter, 10 kHz to 125 MHz, worst over N | 1.56 ps (ss_hot, N = 10), 1.26 ps at tt; the ring's share 1.37 ps | at most 4 ps (stretch 3 ps) | model | model, an estimate from simulated sensitivities and device noise |
-| Jitter that 1 mV rms of supply noise, white to 125 MHz, adds | 6.4 ps at tt, 9.8 ps at ss_hot | (own figure) | model | model with the pushing from the schematic |
+| Jitter that 1 mV rms of supply noise, white to 125 MHz, adds | 6.4 ps at tt, 9.8 ps at ss_hot | (own figure) | model, CI run of commit ad10d8f (now make supply, not rerun) | model with the pushing from the schematic |
 | Output buffer's timing noise on every edge, beside the integrated figure | 0.25 ps at tt, 0.31 ps at ss_hot | | model | estimate of thermal noise alone |
 | Logic bench failures and unknown outputs after reset | 0 and 0 | 0 | logic | RTL in Icarus |
 | Least overlap of adjacent bands | 51.4% (ss_hot) | at least 10% | ring | schematic |
@@ -66,11 +67,11 @@ the first ring and the lock benches as they stood then, not run again since).
 | First divide-by-2 toggle range, worst of twelve runs | 0.5 GHz (search floor) to 45.7 GHz | 2.0 to 5.5 GHz | div2 | schematic, ring-shaped clock |
 | Divide-by-2 duty cycle under mismatch, 20 seeds | 49.91 to 50.06% | 48 to 52% | div2_mc | schematic |
 | divn right at every ratio up to | 9.92 GHz (ss_hot) | at least 2.5 GHz | divn | schematic |
-| Reference spur, worst code | -68.9 dBc (tt) | at most -35 dBc | pfd_cp | schematic, with the ring's measured gain |
-| Reference spur in the closed loop, from vctrl over the last ten cycles | -69.2 dBc (lock_tt, tt) | at most -35 dBc (own row) | lock_tt, lock | schematic |
+| Reference spur, worst code | -68.9 dBc (ff_cold) | at most -35 dBc | pfd_cp | schematic, with the ring's measured gain |
+| Reference spur in the closed loop, from vctrl over the last ten cycles | -65.6 dBc (lock_tt, tt) | at most -35 dBc (own row) | lock_tt, lock | schematic; lock without the ring's kicks |
 | vctrl movement after preset is released | 0.44 mV (ss at -40 C) | at most 1 mV | pfd_cp | schematic |
 | Static phase error, untrimmed | 4.1 ps (ss_hot) | at most 10 ps (stretch) | pfd_cp | schematic |
-| Control logic through the stock OpenROAD flow: worst setup and hold slack over the slow and fast corners, route violations | 0.395 ns, 0.0118 ns, 0 | at least 0, at least 0, 0 | flow | routed logic |
+| Control logic through the stock OpenROAD flow: worst setup and hold slack over the slow and fast corners, route violations | 0.122 ns, 0.0128 ns, 0 | at least 0, at least 0, 0 | flow | routed logic |
 
 ## Running it
 
