@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had only the requireme
 who worked concrete cases by hand. A second reading of the plan added cases R1 to R3, a review of the
 first loop on transistors added rows 16 to 20, a review of the changed plan rows 21 to 25, and a review
 of the integer release candidate rows 26 to 28 and the moderate rows M1 to M3, and a review of the
-fractional-N and spread-spectrum plan rows 29 to 33. Each row gives
+fractional-N and spread-spectrum plan rows 29 to 33, a review of the landed fractional-N mode
+rows 34 to 38, and a review of the plan for the background calibration and the spread rows 39 to
+43. Each row gives
 the failing case, its severity, the fix, and the test or run that covers it. The last column says
 whether that test or run exists in this tree now. Rows marked "not yet" are listed in signoff/pending.
 
@@ -376,3 +378,103 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - Row frac_logic (logic bench: FRAC written by 0.4% and by 10% while locked, MODE switched with
        a nonzero FRAC).
      - Yes.
+   * - 34
+     - The calibrated LSB held for about 2 C or 0.7 mV: the ramp's current source had its gates on
+       vdd, so the LSB moved by -0.084% per C and -0.23% per mV at tt, the 0.15% gain budget was
+       gone after 1.8 C, and nothing calibrated again.
+     - serious
+     - The ramp's current is derived from a replica of the converter's own threshold detector,
+       so the swing and the current track over supply and temperature (cells/dtc.sp). The
+       search is to run again at every relock, and the background calibration tracks what is
+       left.
+     - Rows dtc_lsb_temp and dtc_lsb_supply (bench dtc at every corner: the LSB's change over
+       20 C and 10 mV inside the specified range, at most 0.005% per C and 0.01% per mV); a model
+       case in which the LSB drifts after the search.
+     - Converter rows yes. The search at every relock and the drift case not yet, because they
+       belong to the logic's next change and to the background calibration (signoff/pending).
+   * - 35
+     - Lock was asserted while the fb phase stepped by 0.6 to 1.3 ns: after the search the code
+       dropped from the pair about 512 to the pedestal and later returned to 512 - K/2 + r K,
+       and a MODE write to integer at a = 2^-20 stepped it by -560 ps.
+     - serious
+     - One mean code, 512, in integer mode, during the search and in fractional mode, so that no
+       change of state moves fb; lock drops across any change of the mean code that is left.
+     - Logic and model cases with a cold start within 0.5% of an integer and a MODE switch at
+       a = 2^-20, judged by the largest phase error at the PFD while lock is asserted.
+     - Not yet (signoff/pending).
+   * - 36
+     - The search failed on fast, hot parts: at ff, 0.735 V, passives at 0.8 and 125 C the LSB was
+       0.878 ps and the range 0.898 ns, so Q passed 4096 and cal_failed was set.
+     - serious
+     - With the ramp's current referenced to a resistor and the detector's threshold, the LSB
+       follows R times C and no longer the transistors' speed or temperature; the bank is sized so
+       that the LSB stays above 0.98 ps (Q under 4096) over the whole supply and temperature range.
+     - Row dtc_range_hot (bench dtc at ff_cold runs the same point at 125 C, range at least
+       1.0 ns); the converter bench at ff, 125 C and 0.665 V among the crossings (make crossings,
+       doc/crossings.rst).
+     - Yes.
+   * - 37
+     - The converter's code register was dynamic and had no reset: a stored 1 leaked away in
+       about 50 ns at ss_hot while load stopped during preset, and the power-up code was kept
+       until the first release, while the models held the code forever.
+     - serious
+     - A static register that takes code 32 and sel 0 (the logic's value at reset and outside its
+       modulator's run) while preset is high, and keeps any code until the next load; the model
+       holds the same.
+     - Row dtc_hold (bench dtc at every corner: a code held 10 us without a load, after reset and
+       under preset, no bit may change); the logic bench around the model with the defined code.
+     - Yes.
+   * - 38
+     - The LSB was referenced to the skew between the converter's two retiming flip-flops, which
+       mismatch sets: over eight seeds at tt the skew ranged from -1.16 to +1.19 ps, 0.27% of gain
+       at M = 9 for the worst seed.
+     - serious
+     - A search whose result does not depend on that skew (the roles of the two flip-flops
+       swapped between two searches, which cancels it at one ratio).
+     - Row dtc_mismatch_gain (bench dtc_mc at every corner, 16 fixed seeds: the gain error that
+       the skew leaves at M = 10, at most 0.05%).
+     - The mismatch run yes. The skew-free search not yet, so the row stays open
+       (signoff/pending).
+   * - 39
+     - The background loops are off where the fractional spur is worst: near an integer the bow
+       gives -38.9 to -40.2 dBc at M = 5, and the drift allowed then took the whole 0.15% gain
+       budget.
+     - serious
+     - The eight-point table is measured in the foreground at every cold start. The drift budget
+       is shared: at most 0.005% per C and 0.01% per mV, so that 10 C, 5 mV and the search's skew
+       fit 0.15%.
+     - Rows dtc_lsb_temp and dtc_lsb_supply; the corrected-spur row at the near-integer cases at
+       every corner.
+     - Drift rows yes. The table and its spur cases not yet (signoff/pending).
+   * - 40
+     - Leaving fractional mode or the spread stepped the phase by up to half a modulus step,
+       because the code was forced to 512 while the residue stood elsewhere.
+     - serious
+     - The accumulator keeps its residue on leaving either mode, and the code holds
+       512 + K (r - 1/2); the residue starts at 1/2 only under preset.
+     - Logic and model cases that switch modes with the residue forced near 0.05 and 0.95.
+     - Not yet (signoff/pending).
+   * - 41
+     - A kept retarget under 0.5% stepped the phase at the PFD by 28 to 120 ps with lock high.
+     - serious
+     - A kept retarget is slewed at the spread's slope, or lock drops for a step.
+     - The model bench's in-lock writes, judged by the phase error while lock is asserted.
+     - Not yet (signoff/pending).
+   * - 42
+     - Where the residue takes few values, the LSB and the nonlinearity table cannot be told apart,
+       so the LSB converged to the chord between two codes.
+     - serious
+     - The LSB and the table are updated only after the residue has visited every table segment
+       within the averaging window, and the foreground table removes the chord's bias.
+     - Calibrated cases at a = 1/2 and 1/4 in which neither loop may walk; the gain row at a = 0.3
+       and 1/3 + 2^-14.
+     - Not yet: they come with the background calibration (signoff/pending).
+   * - 43
+     - The case lists of the background calibration and the spread did not fit the CPU budget:
+       84 cases a corner and about 4.6 ms of simulated spread a corner.
+     - serious
+     - The detector's offset runs at two fractions only, calibrated starts at the few-valued
+       fractions and the drift case only, and the spread at N = 10 and 20 at every corner.
+     - The CI schedule in the README.
+     - Not yet: the cases come with the background calibration and the spread. The converter's
+       new cases of this table (rows 34 to 38) are short, and their CPU is in the CI schedule.
