@@ -298,6 +298,7 @@ def sweep_deck(schedule, vdd, step, output):
     for bit in range(BITS):
         levels = schedule.level_pwl(vdd, lambda entry, bit=bit: (entry[1] >> bit) & 1)
         deck.replace(f"Vcode{bit}", f"Vcode{bit} code{bit} 0 pwl({levels})")
+    deck.replace("Vpreset", "Vpreset preset 0 0")
     return deck.replace("wrdata", f"wrdata {output} v(clk) v(out) i(Vdut) "
                                   "v(xdut.xcore.ramp) v(xdut.xcore.sharp)")
 

@@ -375,16 +375,18 @@ def detector_inputs(text):
 
 
 def converter_without_register(line):
-    """A dtc instance line as a dtc_core instance: the code register is left out, and the core's
-    code and sel inputs drive the converter's switches directly."""
+    """A dtc instance line as a dtc_core instance: the code register and its preset are left out,
+    and the core's code and sel inputs drive the converter's switches directly."""
     tokens = line.split()
     nodes = tokens[1:-1]
-    if tokens[-1].lower() != "dtc" or len(nodes) != 17:
-        raise measure.MeasureError(f"dtc instance with {len(nodes)} nodes, 17 expected")
-    load, out = nodes[13], nodes[14]
+    if tokens[-1].lower() != "dtc" or len(nodes) != 18:
+        raise measure.MeasureError(f"dtc instance with {len(nodes)} nodes, 18 expected")
+    load, preset, out = nodes[13], nodes[14], nodes[15]
     if load != out:
         raise measure.MeasureError("the converter's register is not loaded by its own output")
-    return f"{tokens[0]} {' '.join(nodes[:13] + nodes[14:])} dtc_core"
+    if preset == out:
+        raise measure.MeasureError("the converter's preset is tied to its output")
+    return f"{tokens[0]} {' '.join(nodes[:13] + nodes[15:])} dtc_core"
 
 
 def core_without_stages(core_text, name="pll_core_lock", keep_register=False):
@@ -478,9 +480,9 @@ def core_with_model(core_text, name=BEHAVIOURAL_CORE):
     # the ring's control and supplies, and the converter's output
     ring = next(line for line in replaced if line.split()[0].lower() == "xring").split()[1:-1]
     converter = next(line for line in replaced if line.split()[0].lower() == "xdtc").split()[1:-1]
-    if len(ring) != 12 or len(converter) != 17:
+    if len(ring) != 12 or len(converter) != 18:
         raise measure.MeasureError("unexpected ring or converter instance in pll_core")
-    vctrl, vdd, vss, fb = ring[0], ring[10], ring[11], converter[14]
+    vctrl, vdd, vss, fb = ring[0], ring[10], ring[11], converter[15]
     model = f"{MODEL_INSTANCE} {vctrl} {fb} {vdd} {vss} {MODEL_CELL}"
 
     # the detector on its input gates

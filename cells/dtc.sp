@@ -251,16 +251,30 @@ Cw_sharp sharp vss {cwire}
 .ends dtc_core
 
 * converter with its code register
-.subckt dtc in clk sel code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 load out vdd vss
+.subckt dtc in clk sel code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 load preset out vdd vss
 
 * load buffer
 Nlckb_p lckb load vdd vdd pmos_lvt nfin=1
 Nlckb_n lckb load vss vss nmos_lvt nfin=1
-* 4 fins: drives the clock gates of eleven flip-flops
+* 4 fins: drives the clock gates of eleven flip-flops and their keepers
 Nlck_p lck lckb vdd vdd pmos_lvt nfin=4
 Nlck_n lck lckb vss vss nmos_lvt nfin=4
 
-* code register, divn's flip-flops with static outputs, loaded on load's rising edge
+* preset buffer and the keepers' shared foot
+Npsb_p presetb preset vdd vdd pmos_lvt nfin=1
+Npsb_n presetb preset vss vss nmos_lvt nfin=1
+* The foot opens under preset, so that the preset devices never meet a keeper.
+* 1 fin: carries the keepers' leakage only
+Nfoot foot presetb vss vss nmos_lvt nfin=1
+
+* code register, divn's flip-flops loaded on load's rising edge
+* Each flip-flop's last node f floats while lck is low, and load stops for microseconds under
+* preset, so a keeper holds f from the bit's output. Its pull-up (j, k) is clocked by lck, and
+* its pull-down (l) reaches f through the stage's h device, which conducts only while y is
+* precharged, so the keeper never fights the stage as it loads. Under preset, m pulls f high
+* (sel and code bits at 0). In bit 5, m pulls f low through h and n opens the keeper's
+* pull-up, so the register holds code 32 with sel 0 until the first load after preset.
+* Keeper and preset devices are 1 fin: they hold against leakage or meet no opposing device.
 Nrsa ars sel vdd vdd pmos_lvt nfin=1
 Nrsb xrs lck ars vdd pmos_lvt nfin=1
 Nrsc xrs sel vss vss nmos_lvt nfin=1
@@ -270,6 +284,10 @@ Nrsf brs lck vss vss nmos_lvt nfin=2
 Nrsg fs yrs vdd vdd pmos_lvt nfin=1
 Nrsh fs yrs crs vss nmos_lvt nfin=1
 Nrsi crs lck vss vss nmos_lvt nfin=1
+Nrsj krs sel_q vdd vdd pmos_lvt nfin=1
+Nrsk fs lck krs vdd pmos_lvt nfin=1
+Nrsl crs sel_q foot vss nmos_lvt nfin=1
+Nrsm fs presetb vdd vdd pmos_lvt nfin=1
 Nqs_p sel_q fs vdd vdd pmos_lvt nfin=1
 Nqs_n sel_q fs vss vss nmos_lvt nfin=1
 Nr9a ar9 code9 vdd vdd pmos_lvt nfin=1
@@ -281,6 +299,10 @@ Nr9f br9 lck vss vss nmos_lvt nfin=2
 Nr9g f9 yr9 vdd vdd pmos_lvt nfin=1
 Nr9h f9 yr9 cr9 vss nmos_lvt nfin=1
 Nr9i cr9 lck vss vss nmos_lvt nfin=1
+Nr9j kr9 q9 vdd vdd pmos_lvt nfin=1
+Nr9k f9 lck kr9 vdd pmos_lvt nfin=1
+Nr9l cr9 q9 foot vss nmos_lvt nfin=1
+Nr9m f9 presetb vdd vdd pmos_lvt nfin=1
 * output inverters scale with the bit's switch gates, 1 fin per 16 units
 Nq9_p q9 f9 vdd vdd pmos_lvt nfin=32
 Nq9_n q9 f9 vss vss nmos_lvt nfin=32
@@ -293,6 +315,10 @@ Nr8f br8 lck vss vss nmos_lvt nfin=2
 Nr8g f8 yr8 vdd vdd pmos_lvt nfin=1
 Nr8h f8 yr8 cr8 vss nmos_lvt nfin=1
 Nr8i cr8 lck vss vss nmos_lvt nfin=1
+Nr8j kr8 q8 vdd vdd pmos_lvt nfin=1
+Nr8k f8 lck kr8 vdd pmos_lvt nfin=1
+Nr8l cr8 q8 foot vss nmos_lvt nfin=1
+Nr8m f8 presetb vdd vdd pmos_lvt nfin=1
 Nq8_p q8 f8 vdd vdd pmos_lvt nfin=16
 Nq8_n q8 f8 vss vss nmos_lvt nfin=16
 Nr7a ar7 code7 vdd vdd pmos_lvt nfin=1
@@ -304,6 +330,10 @@ Nr7f br7 lck vss vss nmos_lvt nfin=2
 Nr7g f7 yr7 vdd vdd pmos_lvt nfin=1
 Nr7h f7 yr7 cr7 vss nmos_lvt nfin=1
 Nr7i cr7 lck vss vss nmos_lvt nfin=1
+Nr7j kr7 q7 vdd vdd pmos_lvt nfin=1
+Nr7k f7 lck kr7 vdd pmos_lvt nfin=1
+Nr7l cr7 q7 foot vss nmos_lvt nfin=1
+Nr7m f7 presetb vdd vdd pmos_lvt nfin=1
 Nq7_p q7 f7 vdd vdd pmos_lvt nfin=8
 Nq7_n q7 f7 vss vss nmos_lvt nfin=8
 Nr6a ar6 code6 vdd vdd pmos_lvt nfin=1
@@ -315,6 +345,10 @@ Nr6f br6 lck vss vss nmos_lvt nfin=2
 Nr6g f6 yr6 vdd vdd pmos_lvt nfin=1
 Nr6h f6 yr6 cr6 vss nmos_lvt nfin=1
 Nr6i cr6 lck vss vss nmos_lvt nfin=1
+Nr6j kr6 q6 vdd vdd pmos_lvt nfin=1
+Nr6k f6 lck kr6 vdd pmos_lvt nfin=1
+Nr6l cr6 q6 foot vss nmos_lvt nfin=1
+Nr6m f6 presetb vdd vdd pmos_lvt nfin=1
 Nq6_p q6 f6 vdd vdd pmos_lvt nfin=4
 Nq6_n q6 f6 vss vss nmos_lvt nfin=4
 Nr5a ar5 code5 vdd vdd pmos_lvt nfin=1
@@ -326,6 +360,11 @@ Nr5f br5 lck vss vss nmos_lvt nfin=2
 Nr5g f5 yr5 vdd vdd pmos_lvt nfin=1
 Nr5h f5 yr5 cr5 vss nmos_lvt nfin=1
 Nr5i cr5 lck vss vss nmos_lvt nfin=1
+Nr5j kr5 q5 vdd vdd pmos_lvt nfin=1
+Nr5n nr5 preset kr5 vdd pmos_lvt nfin=1
+Nr5k f5 lck nr5 vdd pmos_lvt nfin=1
+Nr5l cr5 q5 foot vss nmos_lvt nfin=1
+Nr5m cr5 preset vss vss nmos_lvt nfin=1
 Nq5_p q5 f5 vdd vdd pmos_lvt nfin=2
 Nq5_n q5 f5 vss vss nmos_lvt nfin=2
 Nr4a ar4 code4 vdd vdd pmos_lvt nfin=1
@@ -337,6 +376,10 @@ Nr4f br4 lck vss vss nmos_lvt nfin=2
 Nr4g f4 yr4 vdd vdd pmos_lvt nfin=1
 Nr4h f4 yr4 cr4 vss nmos_lvt nfin=1
 Nr4i cr4 lck vss vss nmos_lvt nfin=1
+Nr4j kr4 q4 vdd vdd pmos_lvt nfin=1
+Nr4k f4 lck kr4 vdd pmos_lvt nfin=1
+Nr4l cr4 q4 foot vss nmos_lvt nfin=1
+Nr4m f4 presetb vdd vdd pmos_lvt nfin=1
 Nq4_p q4 f4 vdd vdd pmos_lvt nfin=1
 Nq4_n q4 f4 vss vss nmos_lvt nfin=1
 Nr3a ar3 code3 vdd vdd pmos_lvt nfin=1
@@ -348,6 +391,10 @@ Nr3f br3 lck vss vss nmos_lvt nfin=2
 Nr3g f3 yr3 vdd vdd pmos_lvt nfin=1
 Nr3h f3 yr3 cr3 vss nmos_lvt nfin=1
 Nr3i cr3 lck vss vss nmos_lvt nfin=1
+Nr3j kr3 q3 vdd vdd pmos_lvt nfin=1
+Nr3k f3 lck kr3 vdd pmos_lvt nfin=1
+Nr3l cr3 q3 foot vss nmos_lvt nfin=1
+Nr3m f3 presetb vdd vdd pmos_lvt nfin=1
 Nq3_p q3 f3 vdd vdd pmos_lvt nfin=1
 Nq3_n q3 f3 vss vss nmos_lvt nfin=1
 Nr2a ar2 code2 vdd vdd pmos_lvt nfin=1
@@ -359,6 +406,10 @@ Nr2f br2 lck vss vss nmos_lvt nfin=2
 Nr2g f2 yr2 vdd vdd pmos_lvt nfin=1
 Nr2h f2 yr2 cr2 vss nmos_lvt nfin=1
 Nr2i cr2 lck vss vss nmos_lvt nfin=1
+Nr2j kr2 q2 vdd vdd pmos_lvt nfin=1
+Nr2k f2 lck kr2 vdd pmos_lvt nfin=1
+Nr2l cr2 q2 foot vss nmos_lvt nfin=1
+Nr2m f2 presetb vdd vdd pmos_lvt nfin=1
 Nq2_p q2 f2 vdd vdd pmos_lvt nfin=1
 Nq2_n q2 f2 vss vss nmos_lvt nfin=1
 Nr1a ar1 code1 vdd vdd pmos_lvt nfin=1
@@ -370,6 +421,10 @@ Nr1f br1 lck vss vss nmos_lvt nfin=2
 Nr1g f1 yr1 vdd vdd pmos_lvt nfin=1
 Nr1h f1 yr1 cr1 vss nmos_lvt nfin=1
 Nr1i cr1 lck vss vss nmos_lvt nfin=1
+Nr1j kr1 q1 vdd vdd pmos_lvt nfin=1
+Nr1k f1 lck kr1 vdd pmos_lvt nfin=1
+Nr1l cr1 q1 foot vss nmos_lvt nfin=1
+Nr1m f1 presetb vdd vdd pmos_lvt nfin=1
 Nq1_p q1 f1 vdd vdd pmos_lvt nfin=1
 Nq1_n q1 f1 vss vss nmos_lvt nfin=1
 Nr0a ar0 code0 vdd vdd pmos_lvt nfin=1
@@ -381,6 +436,10 @@ Nr0f br0 lck vss vss nmos_lvt nfin=2
 Nr0g f0 yr0 vdd vdd pmos_lvt nfin=1
 Nr0h f0 yr0 cr0 vss nmos_lvt nfin=1
 Nr0i cr0 lck vss vss nmos_lvt nfin=1
+Nr0j kr0 q0 vdd vdd pmos_lvt nfin=1
+Nr0k f0 lck kr0 vdd pmos_lvt nfin=1
+Nr0l cr0 q0 foot vss nmos_lvt nfin=1
+Nr0m f0 presetb vdd vdd pmos_lvt nfin=1
 Nq0_p q0 f0 vdd vdd pmos_lvt nfin=1
 Nq0_n q0 f0 vss vss nmos_lvt nfin=1
 
@@ -389,12 +448,15 @@ Xcore in clk sel_q q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 out vdd vss dtc_core
 * wire load
 Cw_lckb lckb vss {cwire}
 Cw_lck lck vss {cwire}
+Cw_presetb presetb vss {cwire}
+Cw_foot foot vss {cwire}
 Cw_ars ars vss {cwire}
 Cw_xrs xrs vss {cwire}
 Cw_yrs yrs vss {cwire}
 Cw_brs brs vss {cwire}
 Cw_crs crs vss {cwire}
 Cw_fs fs vss {cwire}
+Cw_krs krs vss {cwire}
 Cw_sel_q sel_q vss {cwire}
 Cw_ar9 ar9 vss {cwire}
 Cw_xr9 xr9 vss {cwire}
@@ -402,6 +464,7 @@ Cw_yr9 yr9 vss {cwire}
 Cw_br9 br9 vss {cwire}
 Cw_cr9 cr9 vss {cwire}
 Cw_f9 f9 vss {cwire}
+Cw_kr9 kr9 vss {cwire}
 Cw_q9 q9 vss {cwire}
 Cw_ar8 ar8 vss {cwire}
 Cw_xr8 xr8 vss {cwire}
@@ -409,6 +472,7 @@ Cw_yr8 yr8 vss {cwire}
 Cw_br8 br8 vss {cwire}
 Cw_cr8 cr8 vss {cwire}
 Cw_f8 f8 vss {cwire}
+Cw_kr8 kr8 vss {cwire}
 Cw_q8 q8 vss {cwire}
 Cw_ar7 ar7 vss {cwire}
 Cw_xr7 xr7 vss {cwire}
@@ -416,6 +480,7 @@ Cw_yr7 yr7 vss {cwire}
 Cw_br7 br7 vss {cwire}
 Cw_cr7 cr7 vss {cwire}
 Cw_f7 f7 vss {cwire}
+Cw_kr7 kr7 vss {cwire}
 Cw_q7 q7 vss {cwire}
 Cw_ar6 ar6 vss {cwire}
 Cw_xr6 xr6 vss {cwire}
@@ -423,6 +488,7 @@ Cw_yr6 yr6 vss {cwire}
 Cw_br6 br6 vss {cwire}
 Cw_cr6 cr6 vss {cwire}
 Cw_f6 f6 vss {cwire}
+Cw_kr6 kr6 vss {cwire}
 Cw_q6 q6 vss {cwire}
 Cw_ar5 ar5 vss {cwire}
 Cw_xr5 xr5 vss {cwire}
@@ -430,6 +496,8 @@ Cw_yr5 yr5 vss {cwire}
 Cw_br5 br5 vss {cwire}
 Cw_cr5 cr5 vss {cwire}
 Cw_f5 f5 vss {cwire}
+Cw_kr5 kr5 vss {cwire}
+Cw_nr5 nr5 vss {cwire}
 Cw_q5 q5 vss {cwire}
 Cw_ar4 ar4 vss {cwire}
 Cw_xr4 xr4 vss {cwire}
@@ -437,6 +505,7 @@ Cw_yr4 yr4 vss {cwire}
 Cw_br4 br4 vss {cwire}
 Cw_cr4 cr4 vss {cwire}
 Cw_f4 f4 vss {cwire}
+Cw_kr4 kr4 vss {cwire}
 Cw_q4 q4 vss {cwire}
 Cw_ar3 ar3 vss {cwire}
 Cw_xr3 xr3 vss {cwire}
@@ -444,6 +513,7 @@ Cw_yr3 yr3 vss {cwire}
 Cw_br3 br3 vss {cwire}
 Cw_cr3 cr3 vss {cwire}
 Cw_f3 f3 vss {cwire}
+Cw_kr3 kr3 vss {cwire}
 Cw_q3 q3 vss {cwire}
 Cw_ar2 ar2 vss {cwire}
 Cw_xr2 xr2 vss {cwire}
@@ -451,6 +521,7 @@ Cw_yr2 yr2 vss {cwire}
 Cw_br2 br2 vss {cwire}
 Cw_cr2 cr2 vss {cwire}
 Cw_f2 f2 vss {cwire}
+Cw_kr2 kr2 vss {cwire}
 Cw_q2 q2 vss {cwire}
 Cw_ar1 ar1 vss {cwire}
 Cw_xr1 xr1 vss {cwire}
@@ -458,6 +529,7 @@ Cw_yr1 yr1 vss {cwire}
 Cw_br1 br1 vss {cwire}
 Cw_cr1 cr1 vss {cwire}
 Cw_f1 f1 vss {cwire}
+Cw_kr1 kr1 vss {cwire}
 Cw_q1 q1 vss {cwire}
 Cw_ar0 ar0 vss {cwire}
 Cw_xr0 xr0 vss {cwire}
@@ -465,5 +537,6 @@ Cw_yr0 yr0 vss {cwire}
 Cw_br0 br0 vss {cwire}
 Cw_cr0 cr0 vss {cwire}
 Cw_f0 f0 vss {cwire}
+Cw_kr0 kr0 vss {cwire}
 Cw_q0 q0 vss {cwire}
 .ends dtc

@@ -22,7 +22,7 @@ xdiv2 outp outn qp qn vdd vss div2_cml
 xlevel qp qn half vdd vss cml2cmos
 xdivn half m3 m2 m1 m0 carry preset fbn vdd vss divn
 xdtc fbn half dsel dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
-+ fb fb vdd vss dtc
++ fb preset fb vdd vss dtc
 xbbpd ref fb btrim3 btrim2 btrim1 btrim0 early vdd vss bbpd
 xcounter half cnt_en clear count11 count10 count9 count8 count7 count6 count5 count4
 + count3 count2 count1 count0 vdd vss cal_counter

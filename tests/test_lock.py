@@ -158,15 +158,39 @@ def test_core_without_stages_holds_the_converter_code_at_the_inputs():
                                                                   range(9, -1, -1)] + ["fb"]
     assert {"dsel", "carry", "early"} <= set(ports)
     kept, _ = lock.core_without_stages(text, "pll_core_frac", keep_register=True)
-    assert any(line.startswith("xdtc ") and line.endswith(" fb fb vdd vss dtc")
+    assert any(line.startswith("xdtc ") and line.endswith(" fb preset fb vdd vss dtc")
                for line in kept.splitlines())
     assert kept.splitlines()[-1] == ".ends pll_core_frac"
+
+
+CODE_NODES = " ".join(f"c{bit}" for bit in range(9, -1, -1))
+
+
+def test_converter_without_register_leaves_out_load_and_preset():
+    line = f"xdtc fbn half dsel {CODE_NODES} fb preset fb vdd vss dtc"
+    core = f"xdtc fbn half dsel {CODE_NODES} fb vdd vss dtc_core"
+    assert lock.converter_without_register(line) == core
 
 
 def test_converter_without_register_refuses_a_split_load():
     with pytest.raises(measure.MeasureError, match="own output"):
         lock.converter_without_register(
-            "xdtc fbn half dsel " + " ".join(f"c{bit}" for bit in range(10)) + " load fb vdd vss dtc")
+            f"xdtc fbn half dsel {CODE_NODES} load preset fb vdd vss dtc")
+
+
+def test_converter_without_register_refuses_a_preset_on_the_output():
+    with pytest.raises(measure.MeasureError, match="preset"):
+        lock.converter_without_register(f"xdtc fbn half dsel {CODE_NODES} fb fb fb vdd vss dtc")
+
+
+def test_converter_without_register_refuses_other_node_counts():
+    for line in (f"xdtc fbn half dsel {CODE_NODES} fb fb vdd vss dtc",
+                 f"xdtc fbn half dsel {CODE_NODES} fb preset fb vdd vss extra dtc"):
+        with pytest.raises(measure.MeasureError, match="18 expected"):
+            lock.converter_without_register(line)
+    with pytest.raises(measure.MeasureError):
+        lock.converter_without_register(
+            f"xdtc fbn half dsel {CODE_NODES} fb preset fb vdd vss dtc_core")
 
 
 # block timings

@@ -40,8 +40,11 @@ Vcode2 code2 0 pwl(0 0 1e-08 0)
 Vcode1 code1 0 pwl(0 0 1e-08 0)
 Vcode0 code0 0 pwl(0 0 1e-08 0)
 
+* preset, held low by the bench
+Vpreset preset 0 0
+
 * converter, its register loaded by its own output as in the loop
-Xdut in clk sel code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out out vdd_dut 0 dtc
+Xdut in clk sel code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out preset out vdd_dut 0 dtc
 
 * loads on out: the detector's data input, and the PFD's fb input stage (a 1-fin inverter)
 Xbbpd 0 out 0 0 0 0 early vdd 0 bbpd

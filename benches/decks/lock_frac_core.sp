@@ -35,7 +35,7 @@ xdummy outn clk_dummy vdd vss out_buffer
 xdiv2 outp outn qp qn vdd vss div2_cml
 xlevel qp qn half vdd vss cml2cmos
 xdivn half m3 m2 m1 m0 carry preset fbn vdd vss divn
-xdtc fbn half dsel dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 fb fb vdd vss dtc
+xdtc fbn half dsel dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 fb preset fb vdd vss dtc
 xbbpd ref fb btrim3 btrim2 btrim1 btrim0 early vdd vss bbpd
 xcounter half cnt_en clear vdd vss cal_counter_gate
 cw1 nbias vss {cwire}
