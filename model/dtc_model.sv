@@ -7,20 +7,24 @@ module dtc_model (
   input  logic       sel,
   input  logic [9:0] code,
   input  logic       code_clk,  // the register's clock, out in the core
+  input  logic       preset,
   output logic       out);
 
   import rnm_pkg::*;
 
   logic       retimed_a = 1'b0, retimed_b = 1'b0, selected = 1'b0;
+  // the code and sel that preset puts in the register
+  localparam logic [9:0] PRESET_CODE = 10'd32;
+
   logic       sel_held = 1'b0;
-  logic [9:0] code_held = 10'd32;
+  logic [9:0] code_held = PRESET_CODE;
   logic       pulse = 1'b0;
   bit         busy = 1'b0, crossed = 1'b0;
   realtime    loaded_at = -1.0e12;
   int         seed;
   // The code and sel of the last edge, and the count of edges that entered sooner after a
   // load than the converter settles, for the testbenches. Such an edge takes the settled delay.
-  logic [9:0] code_used = 10'd32;
+  logic [9:0] code_used = PRESET_CODE;
   logic       sel_used = 1'b0;
   int         unsettled = 0;
 
@@ -72,14 +76,24 @@ module dtc_model (
     if (busy && crossed && pulse !== 1'b1 && retimed_a !== 1'b1 && retimed_b !== 1'b1)
       busy = 1'b0;
 
-  // Load code and sel on the output's rising edge, for the next edge.
+  // Load code and sel on the output's rising edge, for the next edge. Preset holds code 32 and
+  // sel 0, which the register keeps after preset falls until the next load.
   always @(posedge code_clk) if (frac_given) begin
-    if ($isunknown(code) || $isunknown(sel))
-      fail($sformatf("dtc: code %b or sel %b unknown at its load at %.3f ns", code, sel,
-                     $realtime * 1.0e-3));
-    code_held = code;
-    sel_held = sel;
-    loaded_at = $realtime;
+    if ($isunknown(preset))
+      fail($sformatf("dtc: preset unknown at a load at %.3f ns", $realtime * 1.0e-3));
+    if (!preset) begin
+      if ($isunknown(code) || $isunknown(sel))
+        fail($sformatf("dtc: code %b or sel %b unknown at its load at %.3f ns", code, sel,
+                       $realtime * 1.0e-3));
+      code_held = code;
+      sel_held = sel;
+      loaded_at = $realtime;
+    end
+  end
+
+  always @(preset) if (preset === 1'b1) begin
+    code_held = PRESET_CODE;
+    sel_held = 1'b0;
   end
 
 endmodule

@@ -39,7 +39,8 @@ module pll_core_model (
   // feedback divider, converter and detector, and the counter
   div2_model div2 (.clk(outp), .clk_frequency(ring_frequency), .half);
   divn_model divn (.clk(half), .m, .carry, .preset, .fb(fbn));
-  dtc_model converter (.in(fbn), .clk(half), .sel(dtc_sel), .code(dtc_code), .code_clk(fb), .out(fb));
+  dtc_model converter (.in(fbn), .clk(half), .sel(dtc_sel), .code(dtc_code), .code_clk(fb),
+                       .preset, .out(fb));
   bbpd_model detector (.ref_clk, .fb_dtc(fb), .trim(bbpd_trim), .early);
   cal_counter_model counter (.clk(half), .cnt_en, .cnt_clear, .count);
 

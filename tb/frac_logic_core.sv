@@ -145,9 +145,14 @@ module frac_logic_core #(
   always @(negedge fb) pulse_over = 1'b1;
   always @(negedge fb, negedge retimed_a, negedge retimed_b)
     if (busy && pulse_over && !retimed_a && !retimed_b) busy = 1'b0;
-  always @(posedge fb) begin
+  // Preset holds code 32 and sel 0, which stay until the first load after its release.
+  always @(posedge fb) if (preset !== 1'b1) begin
     code_loaded <= dtc_code;
     sel_loaded  <= dtc_sel;
+  end
+  always @(preset) if (preset === 1'b1) begin
+    code_loaded <= 10'd32;
+    sel_loaded  <= 1'b0;
   end
 
   // PFD with saturation, and a proportional-integral loop on the ring's frequency

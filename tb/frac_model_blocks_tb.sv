@@ -10,7 +10,7 @@ module frac_model_blocks_tb;
   localparam real INPUT_LAG = 50.0;
   localparam int  TRIALS = 8;
 
-  logic       clk = 1'b0, in = 1'b0, sel = 1'b0, out;
+  logic       clk = 1'b0, in = 1'b0, sel = 1'b0, preset = 1'b0, out;
   logic [9:0] code = 10'd32;
   logic       ref_clk = 1'b0, fb_dtc = 1'b0, early;
   logic [3:0] trim = 4'd0;
@@ -21,7 +21,7 @@ module frac_model_blocks_tb;
   int  trims [0:TRIALS - 1] = '{0, 0, 15, 15, 8, 8, 3, 3};
   real leads [0:TRIALS - 1] = '{-10.0, 10.0, -30.0, -20.0, -14.0, -8.0, -4.0, 4.0};
 
-  dtc_model converter (.in, .clk, .sel, .code, .code_clk(out), .out);
+  dtc_model converter (.in, .clk, .sel, .code, .code_clk(out), .preset, .out);
   bbpd_model detector (.ref_clk, .fb_dtc, .trim, .early);
 
   always #(CLOCK_PERIOD / 2.0) clk = ~clk;
@@ -51,6 +51,20 @@ module frac_model_blocks_tb;
       code = 10'(codes[loaded]);
       sel = sels[loaded];
       loaded++;
+    end
+  end
+
+  // Raise preset after the sixth conversion's load, and again across the eighth conversion's
+  // load, so that the seventh and ninth conversions take code 32 and sel 0.
+  int pulses = 0;
+  always @(posedge in) begin
+    pulses++;
+    if (pulses == 6) begin
+      #2000 preset = 1'b1;
+      #1000 preset = 1'b0;
+    end else if (pulses == 8) begin
+      #1000 preset = 1'b1;
+      #2000 preset = 1'b0;
     end
   end
 

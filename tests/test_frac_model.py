@@ -274,8 +274,10 @@ def test_the_converter_and_detector_models_follow_their_tables(tmp_path):
         assert (float(time) - start) * 1e-12 == pytest.approx(expected, abs=1e-16)
         codes.append(code)
         sels.append(sel)
-    # a code given after one output edge is loaded on the next and used on the one after
-    assert codes == [32, 32, 32, 1023, 0, 511, 512, 700, 100]
+    # A code given after one output edge is loaded on the next and used on the one after.
+    # Preset gives code 32 and sel 0 (conversion 6), and a load under preset takes nothing
+    # (conversion 8).
+    assert codes == [32, 32, 32, 1023, 0, 511, 32, 700, 32]
     assert sels == [0, 0, 0, 0, 0, 1, 0, 1, 0]
 
     # early when fb leads ref by more than minus the trim's offset
