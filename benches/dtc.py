@@ -48,6 +48,31 @@ TRANSFER_TAIL = 0.5e-9
 BOUND_PEDESTAL = 0.30e-9
 BOUND_LSB = 2.9e-12
 
+# Register hold: every case holds this long without a load, and is checked at these shares
+# of the hold. An output holds its level while it sits within a tenth of vdd of its rail.
+HOLD = 10e-6
+HOLD_CHECKS = (0.01, 0.1, 0.3, 1.0)
+HOLD_GAP = 20e-9
+HOLD_MARGIN = 0.1
+# the code that preset gives, and a loaded pattern that sets every other bit
+PRESET_CODE = 32
+PATTERN = 0b1010101010
+REGISTER_OUTPUTS = tuple(f"v(xdut.q{bit})" for bit in range(BITS - 1, -1, -1)) + ("v(xdut.sel_q)",)
+# clock rises at the start of the hold run, the last one held, and the load pulse's width
+HOLD_CLOCKS = 3
+LOAD_WIDTH = 0.2e-9
+# Breakpoints hold the step to GUARD_SPACING from GUARD_LEAD before each edge until the register
+# and the bank have settled, and the step grows up to HOLD_STEP between them.
+GUARD_SPACING = 4e-12
+GUARD_LEAD = 20e-12
+GUARD_SETTLE = 0.3e-9
+GUARD_INPUT = 0.1e-9
+HOLD_STEP = 50e-9
+# PWL times of the hold run, which must resolve a picosecond at 50 us
+TIME_DIGITS = 12
+# the sweep deck's breakpoints at half its step over the first clock edge, from its source's rise
+START_GUARD = 0.2e-9
+
 # noise estimate
 NOISE_CODES = (0, MID_CODE, FULL_SCALE)
 BIAS_SHARES = (0.1, 0.5, 0.9)
@@ -121,8 +146,8 @@ class Schedule:
         return pwl(points + [(self.stop(), points[-1][1])])
 
 
-def pwl(points):
-    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+def pwl(points, digits=6):
+    return " ".join(f"{time:.{digits}g} {volts:.6g}" for time, volts in points)
 
 
 def sweep_schedule(codes, sels=None):
@@ -150,6 +175,77 @@ def settle_chain(delays, period=1 / CLOCK_HZ):
         chain += [(0, least(top) + extra), (top, least(0) + extra)]
     chain += [(low, REFERENCE_CLOCKS), (high, least(low)), (low, least(high))]
     return chain
+
+
+def hold_schedule(hold=HOLD, gap=HOLD_GAP, period=1 / CLOCK_HZ):
+    """Clock, preset, load and input changes of the hold run, and the checks made in it.
+
+    Preset is high from the start, while the clock runs a few cycles and stops high, and is
+    held. Two loads then set the pattern and its complement, each held with the inputs turned
+    over after the load. A last load of the preset code's complement is followed by preset,
+    held, and by its release, held again, with the inputs left at that complement.
+
+    Returns a dict: clock (rise times, the last one held), preset (times at which it turns,
+    high from 0), loads (rise times), inputs [(time, code, sel)] from 0, checks
+    [(time, code, sel, case)] and stop.
+    """
+    inverse = FULL_SCALE ^ PRESET_CODE
+    inputs = [(0.0, inverse, 1)]
+    checks = []
+
+    def hold_checks(start, code, sel, case):
+        checks.extend((start + share * hold, code, sel, case) for share in HOLD_CHECKS)
+
+    # reset
+    clock = [period * (cycle + 1) for cycle in range(HOLD_CLOCKS)]
+    hold_checks(0.0, PRESET_CODE, 0, "reset")
+    preset = [0.0, hold + gap]
+    time = hold + gap
+
+    # pattern and complement, each loaded once
+    loads = []
+    for code, sel in ((PATTERN, 1), (FULL_SCALE ^ PATTERN, 0)):
+        load = time + 2 * gap
+        inputs += [(time + gap, code, sel),
+                   (load + LOAD_WIDTH + gap / 2, FULL_SCALE ^ code, 1 - sel)]
+        loads.append(load)
+        hold_checks(load, code, sel, "load")
+        time = load + hold
+
+    # preset over a loaded code, then its release
+    load = time + 2 * gap
+    inputs.append((time + gap, inverse, 1))
+    loads.append(load)
+    checks.append((load + gap / 2, inverse, 1, "load"))
+    rise = load + gap
+    fall = rise + hold + gap
+    preset += [rise, fall]
+    hold_checks(rise, PRESET_CODE, 0, "preset")
+    hold_checks(fall, PRESET_CODE, 0, "release")
+    return {"clock": clock, "preset": preset, "loads": loads, "inputs": inputs,
+            "checks": checks, "stop": fall + hold + gap}
+
+
+def guard_pwl(windows, stop, spacing=GUARD_SPACING):
+    """PWL points of a source that toggles at every spacing inside each window (start, end),
+    which puts a breakpoint there."""
+    times = []
+    for start, end in windows:
+        count = math.ceil((end - start) / spacing)
+        times += [start + index * spacing for index in range(count + 1)]
+    kept = []
+    for time in sorted(time for time in times if 0 < time < stop):
+        if not kept or time - kept[-1] > spacing / 2:
+            kept.append(time)
+    if not kept:
+        raise MeasureError("no guard window before the end of the run")
+    return pwl([(0.0, 0.0)] + [(time, index % 2) for index, time in enumerate(kept, 1)],
+               TIME_DIGITS)
+
+
+def register_levels(code, sel):
+    """The levels, 0 or 1, that the register's outputs hold, in the order of REGISTER_OUTPUTS."""
+    return [(code >> bit) & 1 for bit in range(BITS - 1, -1, -1)] + [sel]
 
 
 # Measurements
@@ -251,6 +347,37 @@ def settle_gap(gaps, errors, tolerance=SETTLE_TOLERANCE_LSB):
     return float(gaps[failing[-1] + 1])
 
 
+def register_errors(table, checks, vdd, margin=HOLD_MARGIN):
+    """Register outputs away from the level that they must hold, counted over the checks.
+
+    An output holds its level while it is within margin times vdd of that level's rail.
+    Returns the total and a count for each case.
+    """
+    missing = [name for name in ("time",) + REGISTER_OUTPUTS if name not in table]
+    if missing:
+        raise MeasureError(f"the hold run wrote no {', '.join(missing)}")
+    time = np.asarray(table["time"], dtype=float)
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("the hold run's time is not rising")
+    if not checks:
+        raise MeasureError("no hold checks")
+    outputs = {name: np.asarray(table[name], dtype=float) for name in REGISTER_OUTPUTS}
+    for name, values in outputs.items():
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise MeasureError(f"{name} is not finite over the hold run")
+    counts = {}
+    for instant, code, sel, case in checks:
+        if not time[0] <= instant <= time[-1]:
+            raise MeasureError(f"check at {instant:g} s lies outside the hold run")
+        wrong = 0
+        for name, level in zip(REGISTER_OUTPUTS, register_levels(code, sel)):
+            value = float(np.interp(instant, time, outputs[name]))
+            if abs(value - level * vdd) > margin * vdd:
+                wrong += 1
+        counts[case] = counts.get(case, 0) + wrong
+    return sum(counts.values()), counts
+
+
 def window_charge(frequency, density, duration, low=BAND_LOW, high=BAND_HIGH):
     """rms charge that a current noise density (A/rtHz) delivers over duration.
 
@@ -299,8 +426,70 @@ def sweep_deck(schedule, vdd, step, output):
         levels = schedule.level_pwl(vdd, lambda entry, bit=bit: (entry[1] >> bit) & 1)
         deck.replace(f"Vcode{bit}", f"Vcode{bit} code{bit} 0 pwl({levels})")
     deck.replace("Vpreset", "Vpreset preset 0 0")
+    start = schedule.period
+    guard = guard_pwl([(start, start + START_GUARD)], schedule.stop(), step / 2)
+    deck.replace("Vguard", f"Vguard guard 0 pwl({guard})")
     return deck.replace("wrdata", f"wrdata {output} v(clk) v(out) i(Vdut) "
                                   "v(xdut.xcore.ramp) v(xdut.xcore.sharp)")
+
+
+def hold_deck(schedule, vdd, share, output):
+    """The hold deck with its breakpoints and longest step scaled by share."""
+    deck = spice.Deck("dtc_hold")
+    stop = schedule["stop"]
+    spacing = share * GUARD_SPACING
+    deck.param(tstep=f"{spacing:.6g}", tmax=f"{share * HOLD_STEP:.6g}", tstop=f"{stop:.6g}")
+    period = 1 / CLOCK_HZ
+    edge = EDGE_SHARE * period
+
+    # clock cycles, then the clock held high from its last rise
+    clock = [(0.0, 0.0)]
+    for rise in schedule["clock"][:-1]:
+        fall = rise + period / 2
+        clock += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+    last = schedule["clock"][-1]
+    clock += [(last, 0.0), (last + edge, vdd), (stop, vdd)]
+    deck.replace("Vclk", f"Vclk clk_src 0 pwl({pwl(clock, TIME_DIGITS)})")
+
+    # load pulses and preset
+    load = [(0.0, 0.0)]
+    for rise in schedule["loads"]:
+        load += [(rise, 0.0), (rise + LOGIC_EDGE, vdd), (rise + LOAD_WIDTH, vdd),
+                 (rise + LOAD_WIDTH + LOGIC_EDGE, 0.0)]
+    deck.replace("Vload", f"Vload load_src 0 pwl({pwl(load + [(stop, 0.0)], TIME_DIGITS)})")
+    level = vdd
+    preset = [(0.0, vdd)]
+    for turn in schedule["preset"][1:]:
+        preset += [(turn, level), (turn + LOGIC_EDGE, vdd - level)]
+        level = vdd - level
+    preset.append((stop, level))
+    deck.replace("Vpreset", f"Vpreset preset_src 0 pwl({pwl(preset, TIME_DIGITS)})")
+
+    # code and sel inputs
+    def levels(value):
+        points = [(0.0, vdd * value(schedule["inputs"][0]))]
+        for entry in schedule["inputs"][1:]:
+            new = vdd * value(entry)
+            if new != points[-1][1]:
+                points += [(entry[0], points[-1][1]), (entry[0] + LOGIC_EDGE, new)]
+        return pwl(points + [(stop, points[-1][1])], TIME_DIGITS)
+
+    deck.replace("Vsel", f"Vsel sel 0 pwl({levels(lambda entry: entry[2])})")
+    for bit in range(BITS):
+        deck.replace(f"Vcode{bit}", f"Vcode{bit} code{bit} 0 "
+                     f"pwl({levels(lambda entry, bit=bit: (entry[1] >> bit) & 1)})")
+
+    # short steps about every edge
+    windows = [(0.0, schedule["clock"][-1] + GUARD_SETTLE)]
+    windows += [(time - GUARD_LEAD, time + GUARD_SETTLE)
+                for time in schedule["loads"] + schedule["preset"][1:]]
+    windows += [(entry[0] - GUARD_LEAD, entry[0] + GUARD_INPUT)
+                for entry in schedule["inputs"][1:]]
+    deck.replace("Vguard", f"Vguard guard 0 pwl({guard_pwl(windows, stop, spacing)})")
+
+    vectors = "v(load) v(preset) v(out) " + " ".join(REGISTER_OUTPUTS)
+    deck.replace("save", f"save {vectors}")
+    return deck.replace("wrdata", f"wrdata {output} {vectors}")
 
 
 def noise_deck(vdd, code, go, hold, ohms, node, output):
@@ -372,6 +561,45 @@ class Converter:
                 "delay": edges[:, 1] - edges[:, 0], "width": edges[:, 2] - edges[:, 1],
                 "duration": shapes[:, 0], "trip": shapes[:, 1], "level": shapes[:, 2],
                 "slope": shapes[:, 3], "table": table}
+
+    def hold(self):
+        """The hold run: register outputs off their held level, in total and by case.
+
+        A run that stops with 'Timestep too small' is repeated with closer breakpoints and a
+        shorter longest step.
+        """
+        schedule = hold_schedule()
+        self.runs += 1
+        spice.progress(f"dtc hold: {len(schedule['checks'])} checks of {len(REGISTER_OUTPUTS)} "
+                       f"outputs over {schedule['stop'] * 1e6:.2f} us")
+        for retry, share in enumerate(STEP_RETRIES):
+            name = f"hold_{self.runs:02d}" + (f"_retry{retry}" if retry else "")
+            try:
+                hold_deck(schedule, self.vdd, share, f"{name}.dat").run(
+                    self.folder, name)
+            except spice.SimulationError:
+                log = self.folder / f"{name}.log"
+                if retry + 1 < len(STEP_RETRIES) and log.is_file() \
+                        and "Timestep too small" in log.read_text():
+                    spice.progress(f"{name}: timestep too small, repeating with shorter steps")
+                    continue
+                raise
+            break
+        table = spice.read_table(self.folder / f"{name}.dat", schedule["stop"])
+
+        # confirm that the loads and preset's turns took place, past preset's rise from 0 V at
+        # the start
+        time = table["time"]
+        loads = crossings(time, table["v(load)"], self.vdd / 2, "rise")
+        turns = crossings(time, table["v(preset)"], self.vdd / 2, "both")
+        turns = turns[turns > schedule["clock"][0]]
+        if loads.size != len(schedule["loads"]) or turns.size != len(schedule["preset"]) - 1:
+            raise MeasureError(f"{name}: {loads.size} loads and {turns.size} preset turns, "
+                               f"{len(schedule['loads'])} and {len(schedule['preset']) - 1} set")
+        starts = crossings(time, table["v(out)"], self.vdd / 2, "rise").size
+        if starts:
+            spice.progress(f"  the converter's output rose {starts} times with the clock held")
+        return register_errors(table, schedule["checks"], self.vdd)
 
     def noise_run(self, code, go, hold, ohms, node):
         self.runs += 1
@@ -559,6 +787,14 @@ def main():
         spice.progress(f"  code {code:4d} {gap * 1e9:5.2f} ns after load: {error:+.3f} LSB")
     figures["settle_ns"] = settle_gap(gaps, errors) * 1e9
 
+    # hold loaded and preset codes with the half-rate clock held still
+    started = spice.cpu_seconds()
+    errors, cases = converter.hold()
+    for case, count in cases.items():
+        spice.progress(f"  hold {case}: {count} outputs off their level")
+    spice.progress(f"  hold run: {spice.cpu_seconds() - started:.1f} CPU s")
+    figures["hold_errors"] = errors
+
     # delay noise estimate at the mid code
     index = WARMUP + codes.index(MID_CODE)
     total, ramp, precharge = converter.noise(
@@ -571,7 +807,7 @@ def main():
 
     finite(**figures)
     for name in ("range_ns", "lsb_ps", "monotonic_errors", "dnl_lsb", "inl_lsb", "settle_ns",
-                 "sel_step_error_ps", "noise_ps", "power_mw"):
+                 "hold_errors", "sel_step_error_ps", "noise_ps", "power_mw"):
         spice.report(name, figures[name])
     spice.report("cpu_s", spice.cpu_seconds())
 

@@ -203,6 +203,98 @@ def test_settle_gap_after_the_last_failure():
         dtc.settle_gap(gaps, [0.0, 0.0, 0.0, 0.3])
 
 
+# Register hold
+
+def held_table(schedule, vdd=VDD):
+    """Register outputs exactly at the levels that each check asks for, one row a check."""
+    checks = sorted(schedule["checks"])
+    table = {"time": np.array([check[0] for check in checks])}
+    levels = np.array([dtc.register_levels(code, sel) for _, code, sel, _ in checks])
+    for index, name in enumerate(dtc.REGISTER_OUTPUTS):
+        table[name] = vdd * levels[:, index].astype(float)
+    return table
+
+
+def test_hold_schedule_covers_every_case_and_bit():
+    print("hold schedule")
+    schedule = dtc.hold_schedule()
+    cases = [case for _, _, _, case in schedule["checks"]]
+    for case in ("reset", "load", "preset", "release"):
+        assert case in cases
+    assert schedule["preset"][0] == 0.0 and len(schedule["preset"]) == 4
+    assert len(schedule["loads"]) == 3
+    assert schedule["clock"][-1] < schedule["checks"][0][0]
+
+    # every output held at 1 and at 0 after a load, and turned over by preset
+    loaded = [dtc.register_levels(code, sel) for _, code, sel, case in schedule["checks"]
+              if case == "load"]
+    assert all({row[index] for row in loaded} == {0, 1} for index in range(dtc.BITS + 1))
+    before = dtc.register_levels(schedule["checks"][-9][1], schedule["checks"][-9][2])
+    assert before == [1 - level for level in dtc.register_levels(dtc.PRESET_CODE, 0)]
+
+    # each hold's last check comes a full hold after its start and before the next event
+    events = sorted(schedule["loads"] + schedule["preset"][1:]) + [schedule["stop"]]
+    for instant, _, _, _ in schedule["checks"]:
+        assert min(event for event in events if event > instant) - instant > 0.49 * dtc.HOLD_GAP
+    held = [instant for instant, _, _, case in schedule["checks"] if case == "release"]
+    assert held[-1] - held[0] == pytest.approx(0.99 * dtc.HOLD)
+
+
+def test_register_errors_of_held_levels():
+    print("register held at every check")
+    schedule = dtc.hold_schedule()
+    table = held_table(schedule)
+    total, cases = dtc.register_errors(table, schedule["checks"], VDD)
+    assert total == 0 and set(cases) == {"reset", "load", "preset", "release"}
+
+
+def test_register_errors_count_a_lost_one_and_a_gained_one():
+    print("register bits flipped both ways")
+    schedule = dtc.hold_schedule()
+    table = held_table(schedule)
+    times = table["time"]
+
+    # bit 5 under preset reads 0, and sel after the pattern's load reads 1 at its last check
+    preset = [instant for instant, _, _, case in schedule["checks"] if case == "preset"][-1]
+    table["v(xdut.q5)"][times == preset] = 0.0
+    loaded = schedule["loads"][1] + dtc.HOLD
+    table["v(xdut.sel_q)"][times == loaded] = VDD
+    total, cases = dtc.register_errors(table, schedule["checks"], VDD)
+    assert total == 2 and cases["preset"] == 1 and cases["load"] == 1
+
+
+def test_register_errors_take_a_drifted_output_as_lost():
+    print("register output drifting from its rail")
+    schedule = dtc.hold_schedule()
+    table = held_table(schedule)
+    instant = [check for check in schedule["checks"] if check[3] == "reset"][-1][0]
+    row = table["time"] == instant
+    table["v(xdut.q9)"][row] = 0.05 * VDD
+    assert dtc.register_errors(table, schedule["checks"], VDD)[0] == 0
+    table["v(xdut.q9)"][row] = 0.15 * VDD
+    assert dtc.register_errors(table, schedule["checks"], VDD)[0] == 1
+    table["v(xdut.q5)"][row] = 0.8 * VDD
+    assert dtc.register_errors(table, schedule["checks"], VDD)[0] == 2
+
+
+def test_register_errors_refuse_a_missing_or_garbled_run():
+    print("hold run missing an output, cut short or garbled")
+    schedule = dtc.hold_schedule()
+    table = held_table(schedule)
+    del table["v(xdut.sel_q)"]
+    with pytest.raises(MeasureError, match="sel_q"):
+        dtc.register_errors(table, schedule["checks"], VDD)
+    table = held_table(schedule)
+    short = {name: values[:-4] for name, values in table.items()}
+    with pytest.raises(MeasureError, match="outside"):
+        dtc.register_errors(short, schedule["checks"], VDD)
+    table["v(xdut.q0)"][3] = math.nan
+    with pytest.raises(MeasureError, match="finite"):
+        dtc.register_errors(table, schedule["checks"], VDD)
+    with pytest.raises(MeasureError):
+        dtc.register_errors(held_table(schedule), [], VDD)
+
+
 # Noise
 
 def test_window_charge_of_white_noise():
@@ -242,6 +334,59 @@ def test_sweep_deck_sets_sources_and_length():
     for bit in range(dtc.BITS):
         assert f"Vcode{bit} code{bit} 0 pwl(" in text
     assert "wrdata run.dat v(clk) v(out) i(Vdut) v(xdut.xcore.ramp) v(xdut.xcore.sharp)" in text
+
+
+def test_sweep_deck_holds_preset_low_and_guards_the_first_edge():
+    print("sweep deck preset and start guard")
+    schedule = dtc.sweep_schedule([0, 1023])
+    text = dtc.sweep_deck(schedule, VDD, 5e-12, "run.dat").text()
+    assert "Vpreset preset 0 0\n" in text
+    assert " out preset out vdd_dut 0 dtc" in text
+    guard = next(line for line in text.splitlines() if line.startswith("Vguard "))
+    times = [float(value) for value in guard.split("pwl(")[1].rstrip(")").split()[::2]][1:]
+    assert times[0] == pytest.approx(schedule.period)
+    assert times[-1] == pytest.approx(schedule.period + dtc.START_GUARD)
+    assert np.allclose(np.diff(times), 2.5e-12)
+
+
+def test_hold_deck_sets_sources_and_breakpoints():
+    print("hold deck")
+    schedule = dtc.hold_schedule()
+    text = dtc.hold_deck(schedule, VDD, 1.0, "hold.dat").text()
+    assert f".param tstop={schedule['stop']:.6g}" in text
+    assert f".param tmax={dtc.HOLD_STEP:.6g}" in text
+    lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
+    for source in ["Vclk", "Vload", "Vpreset", "Vsel", "Vguard"] + [f"Vcode{bit}"
+                                                                    for bit in range(dtc.BITS)]:
+        assert " pwl(" in lines[source]
+
+    # the clock ends high, preset starts high, and the guard toggles through each load
+    clock = lines["Vclk"].split("pwl(")[1].rstrip(")").split()
+    assert float(clock[-1]) == pytest.approx(VDD) and float(clock[-2]) == pytest.approx(
+        schedule["stop"])
+    assert lines["Vpreset"].split("pwl(")[1].split()[:2] == ["0", "0.7"]
+    guard = [float(value) for value in lines["Vguard"].split("pwl(")[1].rstrip(")").split()[::2]]
+    for load in schedule["loads"]:
+        inside = [time for time in guard
+                  if load - dtc.GUARD_LEAD <= time <= load + dtc.GUARD_SETTLE]
+        assert len(inside) > dtc.GUARD_SETTLE / dtc.GUARD_SPACING
+    assert "wrdata hold.dat v(load) v(preset) v(out) v(xdut.q9)" in text
+    assert text.count("v(xdut.sel_q)") == 2
+
+    # a retry halves the breakpoints' spacing and the longest step
+    text = dtc.hold_deck(schedule, VDD, 0.5, "hold.dat").text()
+    assert f".param tmax={dtc.HOLD_STEP / 2:.6g}" in text
+    assert f".param tstep={dtc.GUARD_SPACING / 2:.6g}" in text
+
+
+def test_guard_pwl_merges_windows_and_needs_one():
+    print("guard breakpoints")
+    times = [float(value) for value in dtc.guard_pwl([(1e-9, 1.02e-9), (1.01e-9, 1.03e-9)],
+                                                     1e-6, 4e-12).split()[::2]]
+    assert times[0] == 0.0 and np.all(np.diff(times) > 2e-12)
+    assert times[1] == pytest.approx(1e-9) and times[-1] == pytest.approx(1.03e-9)
+    with pytest.raises(MeasureError):
+        dtc.guard_pwl([(2e-6, 3e-6)], 1e-6, 4e-12)
 
 
 def test_noise_deck_sets_code_and_hold():

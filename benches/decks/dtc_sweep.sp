@@ -43,6 +43,13 @@ Vcode0 code0 0 pwl(0 0 1e-08 0)
 * preset, held low by the bench
 Vpreset preset 0 0
 
+* start guard
+* dtc.py writes breakpoints over the first clock edge. At ff_cold ASAP7 stopped on a NaN there at
+* the 5 ps step, where the converter still carries the start's arbitrary levels and the register
+* holds a small code.
+Vguard guard 0 0
+Rguard guard 0 1k
+
 * converter, its register loaded by its own output as in the loop
 Xdut in clk sel code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out preset out vdd_dut 0 dtc
 
