@@ -1210,11 +1210,13 @@ of the LSB and the converter's nonlinearity table come later and are not built.
      - Divides by m + carry, 4 to 10. The carry is taken into a seventh flip-flop at every load, so
        a carry that changes at any time gives m or m + 1 and never another period.
    * - dtc
-     - in clk sel code[9:0] load out
+     - in clk sel code[9:0] load preset out
      - Two matched retiming flip-flops on the half-rate clock (A samples fb, B samples A), a
        selection by sel, a start latch, a current-starved ramp into a 10-bit binary capacitor
        bank (8.86 fF a unit) and a skewed threshold detector, with a self-timed output pulse.
-       The 11-bit register for code and sel loads on load, which pll_core ties to out. sel = 1
+       The 11-bit register for code and sel loads on load, which pll_core ties to out, and is
+       static, so it keeps its code while load stops. While preset is high it holds code 32
+       with sel 0, and it keeps that code after preset falls until the next load. sel = 1
        gives the same edge one half-rate period later and serves only the calibration.
    * - bbpd
      - ref fb_dtc trim[3:0] early
@@ -1222,7 +1224,8 @@ of the LSB and the converter's nonlinearity table come later and are not built.
        ref delayed by a 4-bit trim of about 2 ps a step. early is 1 when fb_dtc was already high.
 
 pll_core gains the inputs carry, dcode[9:0], dsel and btrim[3:0] and the output early, and
-pll_ctrl the outputs carry, dtc_code[9:0], dtc_sel and bbpd_trim[3:0] and the input early.
+pll_ctrl the outputs carry, dtc_code[9:0], dtc_sel and bbpd_trim[3:0] and the input early. The
+converter's preset is pll_core's preset, which reset holds high.
 
 .. list-table:: Registers of the fractional mode
    :header-rows: 1
@@ -1272,6 +1275,13 @@ the code is 32 and sel and carry are 0.
 For the same reason, m reads M - 1 while preset is high and becomes M on the falling clk_ref edge
 after release, so divn's first edge after release comes when it did before the converter was in
 the path.
+
+No fb edge, and so no load, reaches the register while preset is high, which can last
+microseconds. The register therefore keeps its code statically, and preset puts code 32 with
+sel 0 in it, the logic's own code at reset and whenever the modulator is stopped. The first fb
+edge after any release is then delayed by the integer mode's code, whatever was loaded before
+preset. The converter bench holds loaded and preset codes for 10 us each without a load (row
+dtc_hold).
 
 Calibration sequence
 ~~~~~~~~~~~~~~~~~~~~
@@ -1413,7 +1423,9 @@ At ss_hot the model bench prints no fractional figures, because its M = 7 run st
 write retargets the loop. The converter loads its code only on its own output edge and sees none
 during preset, so the first fb edge after the new band search uses the code held before it and
 comes 1941 ps late, and vctrl leaves the model's measured band. signoff/pending lists the four rows
-with that cause. A fix that loads the release's first code before preset and cuts divn's first
+with that cause. With the static register, which holds code 32 under preset, a single model bench
+run at ss_hot still stopped at the same retarget (vctrl 0.4496 V in band 14), so the held code was
+not the whole cause. A fix that loads the release's first code before preset and cuts divn's first
 count met all four rows at ss_hot in the model bench (1.573 ps, -53.46 dBc, 0.074 ppm, 15.92 us)
 but missed setup by 0.36 ns in the flow, so it stays on branch frac-release-fix
 (doc/design_notes.rst). The whole-loop run at N = 14.6 took 30

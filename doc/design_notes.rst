@@ -697,3 +697,40 @@ Detailed routing time of the logic
    55% utilisation. Routing now stops at M5 (M6 and M7 held 61 of 20424 um of wire) and the
    allocator keeps freed memory, which removed about 45 s of system time. In one matched pair
    of runs the bench took 844 against 1104 CPU s, in another 1010 against 1140 s.
+
+Dynamic code register without a preset
+   The converter's register first reused divn's true single-phase flip-flop, whose last node f
+   floats while its clock is low. Its clock is the converter's own output, which stops under
+   preset for microseconds, and nothing set the register at reset. The converter bench's hold
+   run, on the old register with a preset pin added and left unused, showed a stored 1 on the
+   one-fin bits falling from 0.70 to 0.61 V in 3 us and to 0.014 V in 10 us at tt, with 96 of
+   231 output checks wrong. At ff_cold every loaded code held, but the power-up code stayed
+   through reset and preset (129 wrong), and at ss_hot the run stopped on a NaN within its first
+   10 ns. Each flip-flop now has a keeper on f, driven from its own output. The pull-up is two
+   PMOS, one of them clocked by the register's clock. The pull-down reaches f through the
+   stage's own NMOS gated by y, which conducts only while y is precharged, so the keeper never
+   fights a load. A new pin, preset, pulls f high in sel and nine code bits and low in bit 5,
+   so the register holds code 32 with sel 0 (the logic's code at reset and while the modulator
+   is stopped) until the next load. Under preset a shared foot opens the keepers' pull-downs
+   and one more PMOS opens bit 5's pull-up, so no preset device fights a keeper. The register
+   gains 48 devices (173 in all). The settling after load stayed at 0.90 to 0.93 ns over the
+   three corners, and the hold run found no output off its level at any of them. The model
+   bench's M = 7 run at ss_hot, whose retarget failure was put down to the held code, still
+   stopped at the same retarget with code 32 under preset (vctrl 0.4496 V in band 14).
+
+Register start-up in the converter's sweep
+   The new register powers up near code 0 in a run from zero initial conditions, where the old
+   one came up at 1023. At ff_cold ngspice then stopped on a NaN at the first clock edge at the
+   5 ps step, while the converter still carried the start's arbitrary levels, and the sweep and
+   settling runs were repeated at 2.5 ps (296 CPU s for the bench). The sweep deck now puts
+   breakpoints 2.5 ps apart over the first 0.2 ns of the clock's first edge, and the bench
+   then ran at the 5 ps step in 194 CPU s.
+
+Hold run with the clock held still
+   The hold run holds the half-rate clock high after two cycles. With the clock low, the
+   retiming flip-flops' own f nodes share charge with the stage below and drift (0.50 V at once
+   at ff_cold, and their outputs past 0.3 V after 24 us), and ngspice stopped. The run places
+   breakpoints 4 ps apart about each edge, because ASAP7 stops on a NaN where a long step meets
+   a switching edge, and between them lets the step grow to 50 ns. PWL times are written with
+   twelve digits, because six merged the breakpoints near 10 us. The run takes 19 to 21 CPU s a
+   corner.
