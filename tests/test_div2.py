@@ -6,7 +6,6 @@ import numpy as np
 import pytest
 
 import div2
-import div2_mc
 import spice
 from measure import MeasureError
 
@@ -394,67 +393,6 @@ def test_duty_figures_refuse_a_flat_output():
         div2.duty_figures(result, 0.7)
 
 
-# mismatch
-
-NETLIST = """* cells
-.subckt div2_cml clkp clkn qp qn vdd vss
-R1 vdd mp {6k*rscale}
-Nms1 mn qn ms vss nmos_lvt nfin=4
-Nmh1 mn mp mh vss nmos_lvt nfin=16
-.ends div2_cml
-.subckt other a b
-Nx a b b b nmos_lvt nfin=1
-.ends other
-.subckt cml2cmos inp inn out vdd vss
-Np1 ap gp vdd vdd pmos_lvt nfin=1
-.ends cml2cmos
-"""
-
-
-def shifts(text):
-    return {line.split()[0]: float(line.split("delvtrand=")[1])
-            for line in text.splitlines() if "delvtrand=" in line}
-
-
-def test_mismatch_reaches_every_transistor_of_the_named_cells_only():
-    text = div2_mc.with_mismatch(NETLIST, ("div2_cml", "cml2cmos"), 0.015, 1)
-    assert set(shifts(text)) == {"Nms1", "Nmh1", "Np1"}
-    assert "R1 vdd mp {6k*rscale}\n" in text
-
-
-def test_mismatch_sigma_falls_with_the_root_of_fin_count():
-    wide, narrow = [], []
-    for seed in range(400):
-        values = shifts(div2_mc.with_mismatch(NETLIST, ("div2_cml", "cml2cmos"), 0.015, seed))
-        wide.append(values["Nmh1"])
-        narrow.append(values["Np1"])
-    assert np.std(narrow) == pytest.approx(0.015, rel=0.1)
-    assert np.std(wide) == pytest.approx(0.015 / 4, rel=0.1)
-
-
-def test_mismatch_is_fixed_by_the_seed():
-    first = div2_mc.with_mismatch(NETLIST, ("div2_cml",), 0.015, 7)
-    assert first == div2_mc.with_mismatch(NETLIST, ("div2_cml",), 0.015, 7)
-    assert first != div2_mc.with_mismatch(NETLIST, ("div2_cml",), 0.015, 8)
-
-
-def test_mismatch_refuses_a_missing_cell_or_fin_count():
-    with pytest.raises(MeasureError):
-        div2_mc.with_mismatch(NETLIST, ("div2_cml", "ring_vco"), 0.015, 1)
-    garbled = NETLIST.replace("nfin=4", "")
-    with pytest.raises(MeasureError):
-        div2_mc.with_mismatch(garbled, ("div2_cml",), 0.015, 1)
-
-
-def test_extremes_in_either_order():
-    assert div2_mc.extremes([49.2, 50.9, 50.1]) == (49.2, 50.9)
-    assert div2_mc.extremes([50.9, 49.2]) == (49.2, 50.9)
-    with pytest.raises(MeasureError):
-        div2_mc.extremes([])
-    with pytest.raises(MeasureError):
-        div2_mc.extremes([50.0, math.inf])
-
-
 # decks
 
 def test_every_div2_deck_opens_with_its_corner_and_runs_to_the_marker():
@@ -493,13 +431,3 @@ def test_ring_cells_adds_the_ring_only_when_missing(tmp_path):
     assert div2.ring_cells(without) == ("cells/ring_vco.sp",)
     with pytest.raises(spice.SimulationError):
         div2.ring_cells(tmp_path / "missing.spice")
-
-
-def test_seed_folder_holds_its_own_corner_and_settings(tmp_path):
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    folder = div2_mc.seed_folder(tmp_path, "/kit/header.spice", tmp_path / "cells_seed03.spice", 3)
-    assert folder.name == "seed03"
-    assert (folder / ".spiceinit").read_text() == "set num_threads=1\n"
-    corner = (folder / spice.CORNER_FILE).read_text()
-    assert ".include /kit/header.spice\n" in corner
-    assert f".include {tmp_path / 'cells_seed03.spice'}\n" in corner
