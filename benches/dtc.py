@@ -48,6 +48,24 @@ TRANSFER_TAIL = 0.5e-9
 BOUND_PEDESTAL = 0.30e-9
 BOUND_LSB = 2.9e-12
 
+# drift of the LSB that the logic's search measures, over the specification's range
+SEARCH_CODES = (256, 768)
+TEMP_RANGE = (-40.0, 125.0)
+VDD_RANGE = (0.665, 0.735)
+TEMP_SPAN = 20.0
+VDD_SPAN = 0.010
+# Half the bench's step moves the sensitivities by under 0.0001 %/C at tt, against 0.0005 %/C
+# at the full step.
+SEARCH_STEP = 2.5e-12
+
+# range at the fast and hot point, which no corner of the sign-off reaches
+HOT_CORNER = "ff_cold"
+HOT_TEMP = 125.0
+
+# a bench pulse on the register's load before the first conversion
+PRELOAD_START = 0.2e-9
+PRELOAD_WIDTH = 0.2e-9
+
 # noise estimate
 NOISE_CODES = (0, MID_CODE, FULL_SCALE)
 BIAS_SHARES = (0.1, 0.5, 0.9)
@@ -74,12 +92,15 @@ class Schedule:
 
     The divider's pulse rises just after the edge before the start edge, because
     flip-flop A takes it one clock later. The register loads on the converter's own
-    output, so each entry's code and sel are set up before the previous start.
+    output, so each entry's code and sel are set up before the previous start. With
+    preload, a bench pulse loads the first entry's code and sel before the first
+    conversion, which then needs no power-up conversion ahead of it.
     """
 
-    def __init__(self, period=1 / CLOCK_HZ, tail=REFERENCE_CLOCKS):
+    def __init__(self, period=1 / CLOCK_HZ, tail=REFERENCE_CLOCKS, preload=False):
         self.period = period
         self.tail = tail
+        self.preload = preload
         self.entries = []
 
     def add(self, clocks, code, sel=0):
@@ -126,9 +147,10 @@ def pwl(points):
 
 
 def sweep_schedule(codes, sels=None):
-    """One conversion a reference period, after warm-up conversions at the first code."""
+    """One conversion a reference period, after warm-up conversions at the first code, to the
+    end of the last output pulse."""
     sels = list(sels) if sels is not None else [0] * len(codes)
-    schedule = Schedule()
+    schedule = Schedule(tail=tail_clocks(codes[-1], sels[-1]))
     for code, sel in [(codes[0], sels[0])] * WARMUP + list(zip(codes, sels)):
         schedule.add(REFERENCE_CLOCKS, code, sel)
     return schedule
@@ -298,8 +320,41 @@ def sweep_deck(schedule, vdd, step, output):
     for bit in range(BITS):
         levels = schedule.level_pwl(vdd, lambda entry, bit=bit: (entry[1] >> bit) & 1)
         deck.replace(f"Vcode{bit}", f"Vcode{bit} code{bit} 0 pwl({levels})")
+    if schedule.preload:
+        with_preload(deck, vdd)
     return deck.replace("wrdata", f"wrdata {output} v(clk) v(out) i(Vdut) "
                                   "v(xdut.xcore.ramp) v(xdut.xcore.sharp)")
+
+
+def with_preload(deck, vdd):
+    """Drive the register's load from out or a bench pulse, through a 1-fin NOR and inverter.
+
+    The converter's instance must have its load on out. The pulse loads the code and sel that
+    the sources hold from the start of the run.
+    """
+    lines = [line for line in deck.lines if line.split() and line.split()[0].lower() == "xdut"]
+    if len(lines) != 1:
+        raise spice.SimulationError(f"deck {deck.name}: {len(lines)} converter instances, one expected")
+    tokens = lines[0].split()
+    # in clk sel code9 .. code0 load, then the ports that follow it
+    if len(tokens) < 16 or tokens[14] != "out":
+        raise spice.SimulationError(f"deck {deck.name}: the converter's load is not on out")
+    tokens[14] = "load"
+    rise = PRELOAD_START + PRELOAD_WIDTH
+    gate = [" ".join(tokens),
+            f"Vpreload preload 0 pwl(0 0 {PRELOAD_START:.6g} 0 "
+            f"{PRELOAD_START + LOGIC_EDGE:.6g} {vdd:.6g} {rise:.6g} {vdd:.6g} "
+            f"{rise + LOGIC_EDGE:.6g} 0)",
+            "Npre1_p pre_or1 preload vdd vdd pmos_lvt nfin=1",
+            "Npre2_p load_b out pre_or1 vdd pmos_lvt nfin=1",
+            "Npre1_n load_b preload 0 0 nmos_lvt nfin=1",
+            "Npre2_n load_b out 0 0 nmos_lvt nfin=1",
+            "Nload_p load load_b vdd vdd pmos_lvt nfin=1",
+            "Nload_n load load_b 0 0 nmos_lvt nfin=1",
+            "Cw_pre_or1 pre_or1 0 {cwire}",
+            "Cw_load_b load_b 0 {cwire}",
+            "Cw_load load 0 {cwire}"]
+    return deck.replace("Xdut", "\n".join(gate))
 
 
 def noise_deck(vdd, code, go, hold, ohms, node, output):
@@ -315,24 +370,49 @@ def noise_deck(vdd, code, go, hold, ohms, node, output):
 
 # Runs
 
-class Converter:
-    """Runs of the converter at the corner of one run folder."""
+def write_conditions(folder, netlist, temp=None, vdd=None):
+    """Write corner.sp into folder: the corner header, the cells of netlist and, where given, a
+    temperature or supply in place of the corner's.
 
-    def __init__(self, folder):
+    The conditions follow the header, and ngspice keeps the last .temp and the last value of a
+    .param.
+    """
+    header = pathlib.Path(os.environ.get("SIGNOFF_HEADER", ""))
+    if not header.is_file():
+        raise spice.SimulationError("SIGNOFF_HEADER does not name a file")
+    lines = ["* corner and cells of this run", f".include {header}", f".include {netlist}"]
+    if temp is not None:
+        lines.append(f".temp {temp:.6g}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:.6g}")
+    path = pathlib.Path(folder) / spice.CORNER_FILE
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+class Converter:
+    """Runs of the converter at the corner of one run folder, or at another temperature or
+    supply with the corner's process and passives.
+
+    netlist names the cells to include, the run's own ($SIGNOFF_NETLIST) unless given.
+    """
+
+    def __init__(self, folder, temp=None, vdd=None, netlist=None):
         self.folder = pathlib.Path(folder)
         spice.prepare(self.folder)
-        netlist = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", ""))
+        netlist = pathlib.Path(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
         if not netlist.is_file():
-            raise spice.SimulationError("SIGNOFF_NETLIST does not name a file")
+            raise spice.SimulationError(f"no netlist file {netlist}")
         for cell in ("dtc", "bbpd"):
             if not re.search(rf"^\.subckt\s+{cell}\s", netlist.read_text(), re.MULTILINE):
                 raise spice.SimulationError(f"the run's netlist has no cell {cell}")
-        spice.write_corner(self.folder)
-        self.vdd = spice.corner_value("vdd")
+        write_conditions(self.folder, netlist.resolve(), temp, vdd)
+        self.vdd = spice.corner_value("vdd") if vdd is None else vdd
+        self.temp = spice.corner_value("temp") if temp is None else temp
         self.runs = 0
 
-    def simulate(self, schedule, name):
-        """Run a schedule through the sweep deck; returns the waveforms.
+    def simulate(self, schedule, name, step=LONGEST_STEP):
+        """Run a schedule through the sweep deck with a longest time step; returns the waveforms.
 
         With steps over 5 ps the transistor model can meet a NaN and stop with
         'Timestep too small'; such a run is repeated with a shorter step.
@@ -341,7 +421,7 @@ class Converter:
         for retry, share in enumerate(STEP_RETRIES):
             run_name = f"{name}_{self.runs:02d}" + (f"_retry{retry}" if retry else "")
             try:
-                sweep_deck(schedule, self.vdd, share * LONGEST_STEP,
+                sweep_deck(schedule, self.vdd, share * step,
                            f"{run_name}.dat").run(self.folder, run_name)
             except spice.SimulationError:
                 log = self.folder / f"{run_name}.log"
@@ -353,11 +433,11 @@ class Converter:
             return spice.read_table(self.folder / f"{run_name}.dat", schedule.stop())
         raise spice.SimulationError(f"{name}: no run completed")
 
-    def convert(self, schedule, name, strict=True):
-        """Per conversion: start, output rise and fall, and with strict the ramp's shape;
-        plus the waveforms."""
+    def convert(self, schedule, name, strict=True, step=LONGEST_STEP, warmup=WARMUP):
+        """Per conversion: start, output rise and fall, and with strict the ramp's shape after
+        the warm-up conversions; plus the waveforms."""
         spice.progress(f"dtc {name}: {len(schedule.entries)} conversions")
-        table = self.simulate(schedule, name)
+        table = self.simulate(schedule, name, step)
         time = table["time"]
         edges = conversion_edges(time, table["v(clk)"], table["v(out)"], schedule, self.vdd,
                                  strict)
@@ -365,8 +445,8 @@ class Converter:
         if strict:
             shapes = np.array([ramp_shape(time, table["v(xdut.xcore.ramp)"],
                                           table["v(xdut.xcore.sharp)"], start, self.vdd)
-                               for start in edges[WARMUP:, 0]])
-            shapes = np.vstack((np.full((WARMUP, 4), math.nan), shapes))
+                               for start in edges[warmup:, 0]]).reshape(-1, 4)
+            shapes = np.vstack((np.full((warmup, 4), math.nan), shapes))
         return {"start": edges[:, 0], "rise": edges[:, 1], "fall": edges[:, 2],
                 "delay": edges[:, 1] - edges[:, 0], "width": edges[:, 2] - edges[:, 1],
                 "duration": shapes[:, 0], "trip": shapes[:, 1], "level": shapes[:, 2],
@@ -409,21 +489,29 @@ def delay_bound(code, sel=0, period=1 / CLOCK_HZ):
     return BOUND_PEDESTAL + BOUND_LSB * code + sel * period
 
 
-def packed_schedule(conversions, period=1 / CLOCK_HZ):
+def tail_clocks(code, sel=0, period=1 / CLOCK_HZ):
+    """Clocks from the start of a run's last conversion to its end, past the output pulse."""
+    return math.ceil((delay_bound(code, sel, period) + TRANSFER_TAIL) / period)
+
+
+def packed_schedule(conversions, period=1 / CLOCK_HZ, warmup=WARMUP, preload=False):
     """Conversions (code, sel) after warm-up conversions at the first one, each started as soon
     as the previous one's load has settled by the delay bound.
 
-    The first warm-up runs at the register's power-up code, so full scale is allowed for it.
+    Without preload the first warm-up runs at the register's power-up code, so full scale is
+    allowed for it.
     """
     def clocks_after(code, sel):
         return max(LEAST_CLOCKS, math.ceil((delay_bound(code, sel, period) + TRANSFER_SETTLE)
                                            / period))
 
-    last = conversions[-1]
-    schedule = Schedule(period, math.ceil((delay_bound(*last, period) + TRANSFER_TAIL) / period))
-    entries = [conversions[0]] * WARMUP + list(conversions)
+    if warmup < 1:
+        raise MeasureError("a packed schedule needs a warm-up conversion")
+    schedule = Schedule(period, tail_clocks(*conversions[-1], period), preload)
+    entries = [conversions[0]] * warmup + list(conversions)
     schedule.add(REFERENCE_CLOCKS, *entries[0])
-    schedule.add(clocks_after(FULL_SCALE, 0), *entries[1])
+    schedule.add(clocks_after(*entries[0]) if preload else clocks_after(FULL_SCALE, 0),
+                 *entries[1])
     for previous, entry in zip(entries[1:-1], entries[2:]):
         schedule.add(clocks_after(*previous), *entry)
     return schedule
@@ -493,8 +581,68 @@ def transfer(bench_folder, codes, noise_codes=NOISE_CODES, select=False):
     return found
 
 
+def span_inside(centre, span, low, high):
+    """Ends of a span centred on centre, moved inward where it would leave low to high."""
+    if not low <= centre <= high:
+        raise MeasureError(f"{centre:g} lies outside {low:g} to {high:g}")
+    if not 0 < span <= high - low:
+        raise MeasureError(f"a span of {span:g} does not fit {low:g} to {high:g}")
+    start = min(max(centre - span / 2, low), high - span)
+    return round(start, 9), round(start + span, 9)
+
+
+def search_lsb(delays):
+    """The LSB that the logic's search measures: the delay step from the lower to the upper
+    search code over their distance, from sel 0 conversions. delays maps a code to its delay."""
+    low, high = SEARCH_CODES
+    missing = [code for code in SEARCH_CODES if code not in delays]
+    if missing:
+        raise MeasureError(f"no delay at code {missing[0]}")
+    lsb = (delays[high] - delays[low]) / (high - low)
+    if not (math.isfinite(lsb) and lsb > 0):
+        raise MeasureError(f"the delay does not rise from code {low} to {high}")
+    return lsb
+
+
+def drift_pct(lsbs, span):
+    """Change of the LSB from the low end of a span to the high end, in percent of their mean
+    per unit of the span."""
+    if len(lsbs) != 2:
+        raise MeasureError(f"{len(lsbs)} LSBs, one at each end of the span expected")
+    first, second = (float(lsb) for lsb in lsbs)
+    if not (math.isfinite(first) and math.isfinite(second) and first > 0 and second > 0):
+        raise MeasureError(f"LSBs {first:g} and {second:g} are not both positive")
+    if not span > 0:
+        raise MeasureError("the span must be positive")
+    return 100 * (second - first) / ((first + second) / 2) / span
+
+
+def search_slope(folder, temp=None, vdd=None):
+    """Search LSB at the run's corner, or at another temperature or supply, from a short run."""
+    converter = Converter(folder, temp, vdd)
+    schedule = packed_schedule([(code, 0) for code in SEARCH_CODES], warmup=1, preload=True)
+    result = converter.convert(schedule, "search", step=SEARCH_STEP, warmup=1)
+    check_settled(result)
+    return search_lsb(dict(zip(SEARCH_CODES, result["delay"][1:])))
+
+
+def hot_range(folder):
+    """Range and end-point LSB at HOT_TEMP with the run's supply and passives."""
+    converter = Converter(folder, temp=HOT_TEMP)
+    codes = [0, FULL_SCALE]
+    schedule = packed_schedule([(code, 0) for code in codes], warmup=1, preload=True)
+    result = converter.convert(schedule, "hot", warmup=1)
+    check_settled(result)
+    shape = linearity(codes, result["delay"][1:])
+    return shape["range"], shape["lsb"]
+
+
 def main():
-    converter = Converter(spice.workdir())
+    folder = spice.workdir()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise spice.SimulationError("SIGNOFF_CORNER is not set, so the hot point cannot be placed")
+    converter = Converter(folder)
     period = 1 / CLOCK_HZ
 
     # sweep the codes, then compare sel = 1 with sel = 0 and hold a mid code for power
@@ -540,7 +688,7 @@ def main():
     # load a new code and convert it after growing gaps
     settled = dict(zip(codes, delays))
     chain = settle_chain(settled, period)
-    schedule = Schedule(period)
+    schedule = Schedule(period, tail_clocks(chain[-1][0]))
     for code, clocks in chain:
         schedule.add(clocks, code)
     trials = converter.convert(schedule, "settle", strict=False)
@@ -568,9 +716,36 @@ def main():
                    f"ramp {sweep['duration'][index] * 1e12:.0f} ps long")
     figures["noise_ps"] = total * 1e12
 
+    # drift of the search LSB, each span moved inward at the ends of the range
+    temps = span_inside(converter.temp, TEMP_SPAN, *TEMP_RANGE)
+    supplies = span_inside(converter.vdd, VDD_SPAN, *VDD_RANGE)
+    conditions = {(temp, converter.vdd) for temp in temps}
+    conditions |= {(converter.temp, vdd) for vdd in supplies}
+    slopes = {}
+    for temp, vdd in sorted(conditions):
+        slope = search_slope(folder / f"search_{temp:g}C_{vdd * 1e3:g}mV", temp, vdd)
+        slopes[(temp, vdd)] = slope
+        spice.progress(f"dtc search LSB at {temp:g} C and {vdd * 1e3:g} mV: "
+                       f"{slope * 1e12:.5f} ps")
+    figures["lsb_temp_pct_per_c"] = drift_pct(
+        [slopes[(temp, converter.vdd)] for temp in temps], TEMP_SPAN)
+    figures["lsb_supply_pct_per_mv"] = drift_pct(
+        [slopes[(converter.temp, vdd)] for vdd in supplies], VDD_SPAN * 1e3)
+    names = ["range_ns", "lsb_ps", "monotonic_errors", "dnl_lsb", "inl_lsb", "settle_ns",
+             "sel_step_error_ps", "noise_ps", "power_mw", "lsb_temp_pct_per_c",
+             "lsb_supply_pct_per_mv"]
+
+    # range at the hot point, beside the fast corner
+    if corner == HOT_CORNER:
+        span, lsb = hot_range(folder / "hot")
+        figures["range_hot_ns"] = span * 1e9
+        figures["lsb_hot_ps"] = lsb * 1e12
+        names += ["range_hot_ns", "lsb_hot_ps"]
+        spice.progress(f"dtc at {HOT_TEMP:g} C and {converter.vdd * 1e3:g} mV: range "
+                       f"{span * 1e9:.4f} ns, LSB {lsb * 1e12:.4f} ps")
+
     finite(**figures)
-    for name in ("range_ns", "lsb_ps", "monotonic_errors", "dnl_lsb", "inl_lsb", "settle_ns",
-                 "sel_step_error_ps", "noise_ps", "power_mw"):
+    for name in names:
         spice.report(name, figures[name])
     spice.report("cpu_s", spice.cpu_seconds())
 

@@ -260,3 +260,168 @@ def test_transfer_refuses_a_netlist_without_the_converter(tmp_path, monkeypatch)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(spice.SimulationError):
         dtc.transfer(tmp_path, [0, 512])
+
+
+# Drift of the search LSB
+
+def test_spans_are_centred_and_moved_inward_at_the_range_ends():
+    print("condition spans")
+    assert dtc.span_inside(25.0, 20.0, -40.0, 125.0) == (15.0, 35.0)
+    assert dtc.span_inside(125.0, 20.0, -40.0, 125.0) == (105.0, 125.0)
+    assert dtc.span_inside(-40.0, 20.0, -40.0, 125.0) == (-40.0, -20.0)
+    assert dtc.span_inside(0.7, 0.01, 0.665, 0.735) == (0.695, 0.705)
+    assert dtc.span_inside(0.665, 0.01, 0.665, 0.735) == (0.665, 0.675)
+    assert dtc.span_inside(0.735, 0.01, 0.665, 0.735) == (0.725, 0.735)
+    with pytest.raises(MeasureError):
+        dtc.span_inside(130.0, 20.0, -40.0, 125.0)
+    with pytest.raises(MeasureError):
+        dtc.span_inside(25.0, 200.0, -40.0, 125.0)
+
+
+def test_search_lsb_is_the_slope_between_the_search_codes():
+    print("search LSB")
+    low, high = dtc.SEARCH_CODES
+    delays = {low: 0.2e-9 + low * 1.6e-12, high: 0.2e-9 + high * 1.6e-12}
+    assert dtc.search_lsb(delays) == pytest.approx(1.6e-12, rel=1e-9)
+    # the end codes alone would give another slope, so the pick must be the search codes
+    delays.update({0: 0.0, dtc.FULL_SCALE: 3.2e-9})
+    assert dtc.search_lsb(delays) == pytest.approx(1.6e-12, rel=1e-9)
+
+
+def test_search_lsb_refuses_a_falling_or_missing_slope():
+    print("search LSB from bad delays")
+    low, high = dtc.SEARCH_CODES
+    with pytest.raises(MeasureError):
+        dtc.search_lsb({low: 1.2e-9, high: 0.8e-9})
+    with pytest.raises(MeasureError):
+        dtc.search_lsb({low: 0.8e-9})
+    with pytest.raises(MeasureError):
+        dtc.search_lsb({low: 0.8e-9, high: math.nan})
+
+
+def test_drift_is_the_change_over_the_mean_per_unit():
+    print("drift arithmetic")
+    # 1.01 to 0.99 ps over 20 C is -2% of the 1.00 ps mean, -0.1 %/C
+    assert dtc.drift_pct([1.01e-12, 0.99e-12], 20.0) == pytest.approx(-0.1, rel=1e-9)
+    assert dtc.drift_pct([0.99e-12, 1.01e-12], 20.0) == pytest.approx(0.1, rel=1e-9)
+    # 1.6 to 1.6016 ps over 10 mV is 0.1% of 1.6008 ps, 0.009995 %/mV
+    assert dtc.drift_pct([1.6e-12, 1.6016e-12], 10.0) == pytest.approx(
+        100 * 0.0016 / 1.6008 / 10, rel=1e-9)
+
+
+def test_drift_refuses_garbled_lsbs():
+    print("drift from bad LSBs")
+    for lsbs in ([1e-12, math.nan], [1e-12, -1e-12], [1e-12], [1e-12, 1e-12, 1e-12]):
+        with pytest.raises(MeasureError):
+            dtc.drift_pct(lsbs, 20.0)
+    with pytest.raises(MeasureError):
+        dtc.drift_pct([1e-12, 1.1e-12], 0.0)
+
+
+def test_hot_range_is_full_scale_less_code_zero():
+    print("hot range")
+    shape = dtc.linearity([0, dtc.FULL_SCALE], [0.25e-9, 1.15e-9])
+    assert shape["range"] == pytest.approx(0.9e-9)
+    assert shape["lsb"] == pytest.approx(0.9e-9 / dtc.FULL_SCALE)
+    with pytest.raises(MeasureError):
+        dtc.linearity([0, dtc.FULL_SCALE], [1.15e-9, 0.25e-9])
+
+
+def fake_netlist(path):
+    path.write_text(".subckt dtc in out vdd vss\n.ends dtc\n"
+                    ".subckt bbpd ref fb_dtc vdd vss\n.ends bbpd\n")
+    return path
+
+
+def test_conditions_follow_the_corner_header(tmp_path, monkeypatch):
+    print("temperature and supply in place of the corner's")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    netlist = fake_netlist(tmp_path / "cells.spice")
+    converter = dtc.Converter(tmp_path / "run", temp=105.0, vdd=0.675, netlist=netlist)
+    assert (converter.temp, converter.vdd) == (105.0, 0.675)
+    lines = (tmp_path / "run" / spice.CORNER_FILE).read_text().splitlines()
+    assert lines.index(f".include {header}") < lines.index(".temp 105")
+    assert lines.index(f".include {header}") < lines.index(".param vdd=0.675")
+    plain = dtc.Converter(tmp_path / "plain", netlist=netlist)
+    assert (plain.temp, plain.vdd) == (25.0, 0.7)
+    assert ".temp" not in (tmp_path / "plain" / spice.CORNER_FILE).read_text()
+
+
+def test_conditions_reach_the_simulation(tmp_path, monkeypatch):
+    print("ngspice runs at the replaced temperature and supply")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    dtc.Converter(tmp_path, temp=105.0, vdd=0.675, netlist=fake_netlist(tmp_path / "cells.spice"))
+    # 1 kOhm at 27 C with 1% per C reads 1.78 kOhm at 105 C
+    deck = ("* conditions\n.include corner.sp\nv1 a 0 {vdd}\nr1 a 0 1k tc1=0.01\n"
+            ".control\nop\nlet supply = v(a)\nlet ohms = v(a) / (-i(v1))\nprint supply ohms\n"
+            "echo RUN_COMPLETE\n.endc\n.end\n")
+    log = spice.run(deck, tmp_path, "conditions")
+    figures = spice.read_figures(log, ["supply", "ohms"])
+    assert figures["supply"] == pytest.approx(0.675, rel=1e-6)
+    assert figures["ohms"] == pytest.approx(1780, rel=1e-6)
+
+
+def test_converter_needs_the_corner_header(tmp_path, monkeypatch):
+    print("no corner header")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError):
+        dtc.Converter(tmp_path, netlist=fake_netlist(tmp_path / "cells.spice"))
+
+
+def test_bench_without_its_corner_name_fails(tmp_path, monkeypatch):
+    print("bench that cannot tell its corner")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_CORNER"):
+        dtc.main()
+
+
+# Preloaded short runs
+
+def test_preloaded_schedule_skips_the_power_up_allowance():
+    print("preloaded schedule")
+    conversions = [(256, 0), (768, 0)]
+    schedule = dtc.packed_schedule(conversions, warmup=1, preload=True)
+    assert schedule.preload
+    assert [entry[1:] for entry in schedule.entries] == [(256, 0), (256, 0), (768, 0)]
+    gap = (schedule.entries[1][0] - schedule.entries[0][0]) * PERIOD
+    assert gap >= dtc.delay_bound(256) + dtc.TRANSFER_SETTLE
+    assert gap < dtc.delay_bound(dtc.FULL_SCALE) + dtc.TRANSFER_SETTLE
+    plain = dtc.packed_schedule(conversions, warmup=1)
+    assert not plain.preload
+    first = (plain.entries[1][0] - plain.entries[0][0]) * PERIOD
+    assert first >= dtc.delay_bound(dtc.FULL_SCALE) + dtc.TRANSFER_SETTLE
+    with pytest.raises(MeasureError):
+        dtc.packed_schedule(conversions, warmup=0)
+
+
+def test_preload_moves_the_register_load_onto_the_gate():
+    print("preload gate")
+    schedule = dtc.packed_schedule([(512, 0), (512, 1)], warmup=1, preload=True)
+    text = dtc.sweep_deck(schedule, VDD, 2.5e-12, "run.dat").text()
+    instance = [line for line in text.splitlines() if line.lower().startswith("xdut ")]
+    assert len(instance) == 1
+    nodes = instance[0].split()[1:-1]
+    assert nodes[13] == "load" and "out" in nodes[14:]
+    assert "Vpreload preload 0 pwl(" in text
+    assert "Npre2_n load_b out 0 0 nmos_lvt nfin=1" in text
+    assert "Nload_p load load_b vdd vdd pmos_lvt nfin=1" in text
+    plain = dtc.sweep_deck(dtc.sweep_schedule([0, 512]), VDD, 5e-12, "run.dat").text()
+    assert "preload" not in plain
+
+
+def test_preload_needs_the_load_on_out():
+    print("preload on a converter loaded elsewhere")
+    deck = spice.Deck("dtc_sweep")
+    line = [line for line in deck.lines if line.startswith("Xdut ")][0]
+    tokens = line.split()
+    tokens[14] = "strobe"
+    deck.replace("Xdut", " ".join(tokens))
+    with pytest.raises(spice.SimulationError):
+        dtc.with_preload(deck, VDD)
