@@ -40,15 +40,17 @@ deck:
 	$(PYTHON) benches/deck.py $(DECK)
 
 # each block's shortest bench at the crossings outside the three corners; see doc/crossings.rst
+# the converter runs at crossings ss_cold and ff_hot_low only
 CROSSINGS = ss_cold:"--corner ss_hot --at temp=-40" \
             ff_hot_low:"--corner ff_cold --at temp=125 --at vdd=0.665" \
             ss_rc_low:"--corner ss_hot --at rscale=0.8 --at cscale=0.8" \
             ff_rc_high:"--corner ff_cold --at rscale=1.2 --at cscale=1.2"
 crossings:
 	@mkdir -p build/crossings
-	@for bench in pfd_cp ring div2 divn; do \
+	@for bench in pfd_cp ring div2 divn dtc; do \
 	    for crossing in $(CROSSINGS); do \
 	        name=$${crossing%%:*}; settings=$${crossing#*:}; \
+	        case $$bench:$$name in dtc:ss_rc_low|dtc:ff_rc_high) continue;; esac; \
 	        echo "crossings: $$bench at $$name"; \
 	        eval $(SIGNOFF) sim $(CONFIG) $$bench $$settings --out build/crossings/$${bench}_$${name} \
 	            > build/crossings/$${bench}_$${name}.log 2>&1 || echo "crossings: $$bench at $$name failed"; \

@@ -57,7 +57,7 @@ options of its crossing::
 
     signoff sim signoff/pll.toml BENCH --corner ... --at ... --out FOLDER
 
-``make crossings`` runs every bench at every crossing in turn, into build/crossings. The figures
+``make crossings`` runs every bench at its crossings in turn, into build/crossings. The figures
 below are from runs of ``signoff sim`` on the work tree over commit 794482c, with the ring at five
 times its first size (every device and capacitor), the 11-fin Ndndump of the pump and K = 152. The
 pfd_cp runs added ``-j 1`` and the div2 runs no ``-j`` at all, an option that only sets how many
@@ -319,6 +319,55 @@ lock point of each N. No row or budget reads it. It follows N, greatest at N = 2
 crossing. At 125 C (crossings 2 and 3) it is 2.3 to 2.5 times the gain on vctrl at every N, against
 1.1 to 1.2 times at crossing 1 and about half at crossing 4.
 
+Converter (bench dtc)
+~~~~~~~~~~~~~~~~~~~~~
+
+The converter's testbench belongs at crossings 1 and 2, where its LSB and range meet the cold and
+hot ends of the temperature range with the other process. Its drift runs keep their 20 C and 10 mV
+spans inside the specification's range, so at crossing 1 they run at -40 and -20 C and at 0.665 and
+0.675 V, and at crossing 2 at 105 and 125 C and at 0.665 and 0.675 V. Note that signoff still names
+the corner ff_cold at crossing 2, so the bench adds its hot run there too, at 125 C and the
+crossing's 0.665 V, which repeats the crossing's own point. Run them with::
+
+    signoff sim signoff/pll.toml dtc --corner ss_hot --at temp=-40 --out build/crossings/dtc_ss_cold
+    signoff sim signoff/pll.toml dtc --corner ff_cold --at temp=125 --at vdd=0.665 --out build/crossings/dtc_ff_hot_low
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 1
+     - 2
+     - Limit
+   * - dtc_range
+     - not run yet
+     - not run yet
+     - at least 1.0 ns
+   * - dtc_monotonic
+     - not run yet
+     - not run yet
+     - 0
+   * - dtc_settle
+     - not run yet
+     - not run yet
+     - at most 2 ns
+   * - dtc_lsb_temp
+     - not run yet
+     - not run yet
+     - -0.005 to 0.005 %/C (this design's own row)
+   * - dtc_lsb_supply
+     - not run yet
+     - not run yet
+     - -0.01 to 0.01 %/mV (this design's own row)
+   * - dtc_range_hot
+     -
+     - not run yet
+     - at least 1.0 ns (this design's own row)
+   * - CPU time
+     - not run yet
+     - not run yet
+     -
+
 Simulator mends
 ---------------
 
@@ -388,7 +437,8 @@ the crossing:
 What was not run
 ----------------
 
-Only each block's shortest testbench was run. The mismatch run of the divide-by-2 (div2_mc) and the
+Only each block's shortest testbench was run, and the converter's testbench (dtc) not yet at
+either of its crossings. The mismatch run of the divide-by-2 (div2_mc) and the
 whole transistor loop (lock_tt, lock, cycles) have not been run at any crossing. The model bench
 runs at crossing 1 only and has not been run at crossings 2 to 4. No crossing was run with the
 doubled wire loads.
