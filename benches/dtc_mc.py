@@ -16,9 +16,9 @@ from mismatch import with_mismatch
 SEEDS = tuple(range(1, 17))
 MISMATCH_CELLS = ("dtc", "dtc_core")
 PERIOD = 1 / dtc.CLOCK_HZ
-# At the bench's 5 ps step the skew of the matched converter reads 0.1 ps high at tt; at
-# 2.5 ps it is within 0.01 ps of a run at 1.25 ps.
-STEP = dtc.SEARCH_STEP
+# At the converter bench's 5 ps step the matched converter's skew reads 0.1 ps high at tt. At
+# 2.5 ps it is within 0.01 ps of a run at 1.25 ps at every corner.
+STEP = 2.5e-12
 
 
 def skew(delays, period=PERIOD):
