@@ -54,8 +54,8 @@ TEMP_RANGE = (-40.0, 125.0)
 VDD_RANGE = (0.665, 0.735)
 TEMP_SPAN = 20.0
 VDD_SPAN = 0.010
-# A quarter of the bench's step. Against runs at half of it the drifts moved by at most
-# 0.0002 %/C and 0.0002 %/mV at tt and ff_cold, where 2.5 ps gave up to 0.0005 %/C and 0.0011 %/mV.
+# A quarter of the bench's step. Runs at half of it moved the drifts by at most 0.0002 %/C and
+# 0.0002 %/mV at tt and ff_cold, where 2.5 ps moved them by up to 0.0005 %/C and 0.0011 %/mV.
 SEARCH_STEP = 1.25e-12
 
 # range at the fast and hot point, which no corner of the sign-off reaches

@@ -697,3 +697,30 @@ Detailed routing time of the logic
    55% utilisation. Routing now stops at M5 (M6 and M7 held 61 of 20424 um of wire) and the
    allocator keeps freed memory, which removed about 45 s of system time. In one matched pair
    of runs the bench took 844 against 1104 CPU s, in another 1010 against 1140 s.
+
+Converter drift, hot range and select skew
+   Bench dtc gives a search LSB that moves by -0.085 %/C and -0.228 %/mV at tt, -0.166 %/C and
+   -0.217 %/mV at ss_hot and -0.032 %/C and -0.219 %/mV at ff_cold, against the 0.005 %/C and
+   0.01 %/mV that the gain budget leaves near an integer fraction, because the ramp's current
+   source has its gates on vdd. With fast transistors, the ff_cold supply and passives and 125 C
+   the range is 0.898 ns (LSB 0.878 ps), under 1.0 ns, because the bank was sized at ff_cold's
+   -40 C. Over 16 seeds, mismatch gives the sel = 1 path a skew of 0.45 to 0.96 ps sigma
+   (bench dtc_mc), and the worst seed leaves 0.22 to 0.53% of gain error at M = 10 against
+   0.05%. The fixes (a ramp current that holds the LSB over supply and temperature, a bank sized
+   for the smallest LSB and a search that cancels the skew) are not in the product yet, and the
+   four rows stand in signoff/pending.
+
+Time step of the converter's short runs
+   The drift rows look for 0.05% of the LSB, about 0.4 ps over the 512 codes of the search. At
+   the sweep's 5 ps cap the drift at tt read 0.0005 %/C off a run at 1 ps, and at 2.5 ps a run at
+   half the step moved the drifts at ff_cold by 0.0005 %/C and 0.0011 %/mV, a tenth of the rows.
+   The drift runs therefore use 1.25 ps, where half the step moved the three pairs tried (supply
+   at tt, temperature and supply at ff_cold) by at most 0.0002 %/C and 0.0002 %/mV, and a run at
+   ff_cold with the two codes in the other order gave the same LSB within 0.00001 ps. The skew of the mismatch runs at 2.5 ps is within 0.01 ps of a
+   run at 1.25 ps at every corner, while 5 ps read 0.1 ps high at tt. The first conversion after
+   start-up read up to 0.07 ps off the next one, so every short run preloads the register with a
+   bench pulse on its load, converts once to warm up and only then measures. The preload replaces
+   the power-up conversion, whose unknown code needs 4.4 ns of allowance. The same preload in the
+   sweep and settling runs moved dnl_lsb, inl_lsb, sel_step_error_ps and power_mw in their fourth
+   digit, so those runs keep their power-up conversion and only stop sooner after their last
+   output pulse.
