@@ -334,7 +334,8 @@ def with_preload(deck, vdd):
     """
     lines = [line for line in deck.lines if line.split() and line.split()[0].lower() == "xdut"]
     if len(lines) != 1:
-        raise spice.SimulationError(f"deck {deck.name}: {len(lines)} converter instances, one expected")
+        raise spice.SimulationError(f"deck {deck.name}: {len(lines)} converter instances, "
+                                    "one expected")
     tokens = lines[0].split()
     # in clk sel code9 .. code0 load, then the ports that follow it
     if len(tokens) < 16 or tokens[14] != "out":
