@@ -93,7 +93,7 @@ def main():
         skews.append(value)
         spice.progress(f"  seed {seed}: skew {value * 1e12:+.3f} ps")
 
-    # worst seed and spread
+    # worst seed, its sign kept, and the spread
     index, largest = worst(skews)
     figures = {"sel_skew_max_ps": largest * 1e12, "sel_skew_sigma_ps": spread(skews) * 1e12,
                "gain_error_pct": gain_error_pct(largest)}
