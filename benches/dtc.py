@@ -967,7 +967,7 @@ def main():
     figures["lsb_supply_pct_per_mv"] = drift_pct(
         [slopes[(converter.temp, vdd)] for vdd in supplies], VDD_SPAN * 1e3)
     names = ["range_ns", "lsb_ps", "monotonic_errors", "dnl_lsb", "inl_lsb", "settle_ns",
-             "sel_step_error_ps", "noise_ps", "power_mw", "lsb_temp_pct_per_c",
+             "hold_errors", "sel_step_error_ps", "noise_ps", "power_mw", "lsb_temp_pct_per_c",
              "lsb_supply_pct_per_mv"]
 
     # range at the hot point, beside the fast corner
@@ -980,8 +980,6 @@ def main():
                        f"{span * 1e9:.4f} ns, LSB {lsb * 1e12:.4f} ps")
 
     finite(**figures)
-    for name in ("range_ns", "lsb_ps", "monotonic_errors", "dnl_lsb", "inl_lsb", "settle_ns",
-                 "hold_errors", "sel_step_error_ps", "noise_ps", "power_mw"):
     for name in names:
         spice.report(name, figures[name])
     spice.report("cpu_s", spice.cpu_seconds())
