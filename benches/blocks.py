@@ -672,7 +672,9 @@ def measure_blocks(bench, filter_parts, ratios, delay_ratio=None):
 
     # find each N's band, window and local gain
     spice.progress(f"model {corner}: ring bands")
+    clock = spice.Stopwatch()
     records, ring_fit = measure_bands(bench, ratios)
+    spice.progress(f"  ring bands in {clock.lap():.0f} CPU s")
 
     # measure each lock point and its local gain again, close by
     for record in records:
@@ -683,6 +685,7 @@ def measure_blocks(bench, filter_parts, ratios, delay_ratio=None):
                        f" {record['kvco'] / 1e9:.4f} GHz/V (sweep "
                        f"{record['level_sweep'] * bench.vdd * 1e3:.3f} mV, "
                        f"{record['kvco_sweep'] / 1e9:.4f} GHz/V)")
+    spice.progress(f"  lock points in {clock.lap():.0f} CPU s")
 
     # list the trim codes that calibration and its one-count errors give
     points = set()
@@ -702,6 +705,7 @@ def measure_blocks(bench, filter_parts, ratios, delay_ratio=None):
     currents = bench.pump(sorted(points))
     lsb_up = (currents[(31, 0.5)][0] - currents[(1, 0.5)][0]) / 30
     lsb_down = (currents[(31, 0.5)][1] - currents[(1, 0.5)][1]) / 30
+    spice.progress(f"  pump currents in {clock.lap():.0f} CPU s")
 
     # give each record its pump currents, filter and nominal code
     nominal_codes = {}
@@ -718,11 +722,13 @@ def measure_blocks(bench, filter_parts, ratios, delay_ratio=None):
     fastest = next(record for record in records if record["ratio"] == delay_ratio)
     div2_delay = fastest["div2_delay"]
     divn_delay = bench.divider(delay_ratio, fastest["half_edge"] / 0.8)
+    spice.progress(f"  divn delay in {clock.lap():.0f} CPU s")
     spice.progress(f"model {corner}: PFD delay and reset pulse")
     pfd_delay, pfd_reset = bench.pfd(nominal_codes[delay_ratio], fastest["level"])
     spice.progress(f"model {corner}: preset path and bias start")
     vset_r = bench.preset_resistance()
     bias_settle = bench.bias_settle()
+    spice.progress(f"  PFD, preset path and bias in {clock.lap():.0f} CPU s")
     leak = vctrl_leak(currents, records, nominal_codes)
 
     # write the parameter file

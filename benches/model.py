@@ -163,7 +163,9 @@ def main():
     spice.progress(f"model {corner}: vdd {bench.vdd} V, trim constant {TRIM_CONSTANT}")
 
     # measure the blocks and write the parameter file, every N
+    clock = spice.Stopwatch()
     blocks = measure_blocks(bench, filter_parts, RATIOS)
+    spice.progress(f"model {corner}: block measurements {clock.lap():.0f} CPU s")
     records = blocks["records"]
     currents = blocks["currents"]
 
@@ -212,6 +214,7 @@ def main():
                    "and device noise")
     budgets = noise_budget(bench, records, nominal, filter_parts, blocks["values"]["pfd_reset"],
                            corner)
+    spice.progress(f"model {corner}: noise budget {clock.lap():.0f} CPU s")
 
     # estimate the jitter of supply noise through the ring's pushing, every N
     # It has no row, so CI leaves it to make supply, which saves six ring runs a corner.
@@ -229,7 +232,9 @@ def main():
     fractional_cpu = spice.cpu_seconds() - started
 
     # run the cold start with the logic, every N
+    clock.lap()
     cold_start(folder, blocks["params"], records)
+    spice.progress(f"model {corner}: cold starts {clock.lap():.0f} CPU s")
 
     # run the fractional cases from a cold start, and their jitter and spur estimates
     spice.progress(f"model {corner}: fractional cases, {MEASURE_CYCLES} reference cycles each "
@@ -239,6 +244,8 @@ def main():
                corner)
     fractional_cpu += spice.cpu_seconds() - started
     spice.progress(f"model {corner}: fractional section {fractional_cpu:.0f} CPU s")
+    spice.progress(f"model {corner}: {spice.script_seconds():.0f} of {spice.cpu_seconds():.0f} "
+                   "CPU s in the script itself, the rest in ngspice and Icarus")
     spice.report("cpu_s", spice.cpu_seconds())
 
 

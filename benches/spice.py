@@ -271,6 +271,24 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def script_seconds():
+    """CPU time of this script alone, without its simulators."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime
+
+
+class Stopwatch:
+    """CPU seconds spent since the last lap, simulators included."""
+
+    def __init__(self):
+        self.last = cpu_seconds()
+
+    def lap(self):
+        now = cpu_seconds()
+        spent, self.last = now - self.last, now
+        return spent
+
+
 def report(name, value, digits=4):
     """Print one figure in the form that signoff reads."""
     print(f"{name} = {value:.{digits}g}", flush=True)
