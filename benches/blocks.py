@@ -450,7 +450,9 @@ class Bench:
         edge time and loaded by the PFD."""
         period = 2 / (ratio * FREF)
         release = 1e-9
-        stop = float(f"{release + (ratio + 3) * period:.6g}")
+        # Stop a period after the first fb edge that follows preset's release, M + 1 half-rate
+        # periods on, because the next edge gives the same delay to within a femtosecond.
+        stop = float(f"{release + (ratio // 2 + 2) * period:.6g}")
         high = period / 2 - edge
         clock = (f"vhalfsrc halfsrc 0 pulse(0 {{vdd}} {0.5 * period:.6g} {edge:.4g} {edge:.4g} "
                  f"{high:.6g} {period:.6g})")
@@ -462,8 +464,8 @@ class Bench:
         half_edges = measure.crossings(time, table["v(half)"], middle, "rise")
         fb_edges = measure.crossings(time, table["v(fb)"], middle, "rise")
         fb_edges = fb_edges[fb_edges > release + period]
-        if fb_edges.size < 2:
-            raise MeasureError(f"{fb_edges.size} fb edges after preset's release, two needed")
+        if fb_edges.size != 1:
+            raise MeasureError(f"{fb_edges.size} fb edges after preset's release, one expected")
         return edge_delay(half_edges, fb_edges)
 
     # Pump, bias and PFD

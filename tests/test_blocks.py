@@ -284,6 +284,39 @@ def test_ring_without_supplies_keeps_the_deck_supply(tmp_path):
     assert "vband0 band0 0 0.7" in lines
 
 
+def divider_run(tmp_path, fb_rises, delay_ratio=20):
+    """Bench.divider on a written table: half rising every period from half a period, fb
+    rising at the given times."""
+    bench = object.__new__(blocks.Bench)
+    bench.folder, bench.vdd = tmp_path, 0.7
+    runs = []
+
+    def transient(name, deck, stop, step, vectors, start=""):
+        runs.append(stop)
+        period = 2 / (delay_ratio * blocks.FREF)
+        time = np.arange(0.0, stop, 0.5e-12)
+        half = np.where((time % period) >= 0.5 * period, 0.7, 0.0)
+        fb = np.zeros_like(time)
+        for rise in fb_rises:
+            fb[(time >= rise) & (time < rise + 0.5 * period)] = 0.7
+        return {"time": time, "v(half)": half, "v(fb)": fb}
+
+    bench.transient = transient
+    return bench.divider(delay_ratio, 4e-12), runs
+
+
+def test_divider_times_the_first_fb_edge_after_release(tmp_path):
+    # half rises at 0.2 ns and every 0.4 ns on; the first count after release ends at 5.4 ns
+    delay, runs = divider_run(tmp_path, [0.3e-9, 5.4e-9 + 25e-12])
+    assert delay == pytest.approx(25e-12, abs=1e-12)
+    assert runs == [pytest.approx(5.8e-9)]
+    with pytest.raises(MeasureError):
+        divider_run(tmp_path, [0.3e-9])
+    # an fb edge every five half-rate cycles is a wrong count
+    with pytest.raises(MeasureError):
+        divider_run(tmp_path, [3.4e-9 + 25e-12, 5.4e-9 + 25e-12])
+
+
 def test_every_model_deck_runs_by_hand():
     for name in ("ring", "divider", "pump", "vset", "bias", "pfd"):
         lines = (spice.DECKS / f"model_{name}.sp").read_text().splitlines()

@@ -27,7 +27,7 @@ cw2 fb 0 {cwire}
 set wr_singlescale
 set wr_vecnames
 * start from zero, because divn's dynamic flip-flops have no DC point
-tran 1p 1.02e-08 0 1.5e-12 uic
+tran 1p 5.8e-09 0 1.5e-12 uic
 wrdata model_divider.dat v(half) v(fb)
 echo RUN_COMPLETE
 .endc
