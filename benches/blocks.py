@@ -359,6 +359,13 @@ class Bench:
                 log = self.folder / f"{name}.log"
                 text = log.read_text() if log.is_file() else ""
                 if trial == step and not skip_newton and "Timestep too small" in text:
+                    # A failed operating point also ends on this line, and fails again at any
+                    # step, so the half-step rerun goes straight to noopiter.
+                    if OP_FAILED in text and not start:
+                        spice.progress(f"model: {name} found no operating point, rerunning it "
+                                       "at half the step with noopiter")
+                        trials = [(0.5 * step, True)]
+                        continue
                     spice.progress(f"model: {name} stopped on a NaN at {trial * 1e12:.3g} ps, "
                                    "halving the step")
                     continue

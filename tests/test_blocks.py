@@ -533,11 +533,12 @@ def test_measure_pushing_fails_on_a_failed_ring_run():
 
 
 class OperatingPointDeck:
-    """Deck stand-in whose first run finds no operating point."""
+    """Deck stand-in whose first runs find no operating point."""
 
-    def __init__(self, folder, failures):
+    def __init__(self, folder, failures, log=f"Error: {blocks.OP_FAILED}\n"):
         self.folder = folder
         self.failures = failures
+        self.log = log
         self.lines = [".options method=trap vntol=1e-8", "tran 1p 1n 0 1p", "wrdata x.dat v(a)"]
         self.texts = []
 
@@ -548,7 +549,7 @@ class OperatingPointDeck:
     def run(self, folder, name):
         self.texts.append("\n".join(self.lines))
         if len(self.texts) <= self.failures:
-            (folder / f"{name}.log").write_text(f"Error: {blocks.OP_FAILED}\n")
+            (folder / f"{name}.log").write_text(self.log)
             raise blocks.SimulationError("no operating point")
         return ""
 
@@ -570,4 +571,33 @@ def test_transient_fails_when_noopiter_fails_too(tmp_path, monkeypatch):
     deck = OperatingPointDeck(tmp_path, failures=2)
     with pytest.raises(blocks.SimulationError):
         bench.transient("pfd", deck, 1e-9, 1e-12, "v(a)")
+    assert len(deck.texts) == 2
+
+
+def test_transient_takes_a_failed_operating_point_to_noopiter_at_half_the_step(tmp_path,
+                                                                              monkeypatch):
+    # ngspice ends a failed operating point with the same line as a NaN in the transient
+    monkeypatch.setattr(blocks.spice, "read_table", lambda path, stop: {"time": [0.0]})
+    bench = object.__new__(blocks.Bench)
+    bench.folder = tmp_path
+    log = (f"Error: {blocks.OP_FAILED}\n"
+           "doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+    deck = OperatingPointDeck(tmp_path, failures=1, log=log)
+    assert bench.transient("pfd", deck, 1e-9, 2e-12, "v(a)") == {"time": [0.0]}
+    assert len(deck.texts) == 2
+    assert "tran 1p 1e-09 0 2e-12" in deck.texts[0] and "noopiter" not in deck.texts[0]
+    assert "tran 1p 1e-09 0 1e-12" in deck.texts[1] and "noopiter" in deck.texts[1]
+
+
+def test_transient_halves_the_step_after_a_nan(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks.spice, "read_table", lambda path, stop: {"time": [0.0]})
+    bench = object.__new__(blocks.Bench)
+    bench.folder = tmp_path
+    log = "doAnalyses: TRAN:  Timestep too small; trouble with node \"xring.a1\"\n"
+    deck = OperatingPointDeck(tmp_path, failures=1, log=log)
+    assert bench.transient("ring", deck, 1e-9, 2e-12, "v(a)") == {"time": [0.0]}
+    assert "tran 1p 1e-09 0 1e-12" in deck.texts[1] and "noopiter" not in deck.texts[1]
+    deck = OperatingPointDeck(tmp_path, failures=2, log=log)
+    with pytest.raises(blocks.SimulationError):
+        bench.transient("ring", deck, 1e-9, 2e-12, "v(a)")
     assert len(deck.texts) == 2
