@@ -697,3 +697,26 @@ Detailed routing time of the logic
    55% utilisation. Routing now stops at M5 (M6 and M7 held 61 of 20424 um of wire) and the
    allocator keeps freed memory, which removed about 45 s of system time. In one matched pair
    of runs the bench took 844 against 1104 CPU s, in another 1010 against 1140 s.
+
+Model bench cost
+   One run of the model bench at tt took 321 CPU s, of which 124 s went to the ring's band
+   search and lock points, 75 s to the noise budget, 50 s to the converter and detector, 49 s to
+   the fractional runs in Icarus and their estimates, 18 s to the pump, divn, PFD, preset path
+   and bias and 4 s to the cold starts. The script itself used 5 s of the total. The bench now
+   prints these shares in its log. The ring runs already sit at their 1.5 ps step cap (they
+   stopped on a NaN at 2 ps), and every level settles for the four to six time constants of the
+   latch supply that its lock point and gain need. The fractional runs measure the 4096 cycles
+   that the frequency row asks for. Neither was shortened. The divn delay run now stops a period
+   after the first fb edge past preset's release (5.8 ns in place of 10.2 ns at N = 20, 8.6
+   against 15.2 CPU s at tt), because that edge and the next gave the same delay to 1e-16 s at
+   the three corners and at ss and -40 C. At ss and -40 C the PFD deck's first run fails its
+   operating point, which ngspice ends with the same line as a NaN, so the bench used to rerun
+   it at half the step before it tried noopiter. It now goes to noopiter at half the step at
+   once. No figure of the bench moved at tt, ss_hot, ss and -40 C or ff_cold, and in two runs at
+   tt made one after the other the bench took 321 against 330 CPU s.
+
+   The fault cp_trim_bits_swapped now fails row bandwidth_cold_high, which is judged at ss and
+   -40 C alone, so the fault reruns the model bench once where bandwidth_high reran it at every
+   corner (1342 CPU s in the CI run of commit 5f359b0). On a copy with the fault the bench took
+   261 CPU s there and printed bw_max_mhz = 24.08, against the row's 13.5 MHz and 12.75 MHz
+   without the fault.
