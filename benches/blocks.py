@@ -359,6 +359,13 @@ class Bench:
                 log = self.folder / f"{name}.log"
                 text = log.read_text() if log.is_file() else ""
                 if trial == step and not skip_newton and "Timestep too small" in text:
+                    # A failed operating point also ends on this line, and fails again at any
+                    # step, so the half-step rerun goes straight to noopiter.
+                    if OP_FAILED in text and not start:
+                        spice.progress(f"model: {name} found no operating point, rerunning it "
+                                       "at half the step with noopiter")
+                        trials = [(0.5 * step, True)]
+                        continue
                     spice.progress(f"model: {name} stopped on a NaN at {trial * 1e12:.3g} ps, "
                                    "halving the step")
                     continue
@@ -450,7 +457,9 @@ class Bench:
         edge time and loaded by the PFD."""
         period = 2 / (ratio * FREF)
         release = 1e-9
-        stop = float(f"{release + (ratio + 3) * period:.6g}")
+        # Stop a period after the first fb edge that follows preset's release, M + 1 half-rate
+        # periods on, because the next edge gives the same delay to within a femtosecond.
+        stop = float(f"{release + (ratio // 2 + 2) * period:.6g}")
         high = period / 2 - edge
         clock = (f"vhalfsrc halfsrc 0 pulse(0 {{vdd}} {0.5 * period:.6g} {edge:.4g} {edge:.4g} "
                  f"{high:.6g} {period:.6g})")
@@ -462,8 +471,8 @@ class Bench:
         half_edges = measure.crossings(time, table["v(half)"], middle, "rise")
         fb_edges = measure.crossings(time, table["v(fb)"], middle, "rise")
         fb_edges = fb_edges[fb_edges > release + period]
-        if fb_edges.size < 2:
-            raise MeasureError(f"{fb_edges.size} fb edges after preset's release, two needed")
+        if fb_edges.size != 1:
+            raise MeasureError(f"{fb_edges.size} fb edges after preset's release, one expected")
         return edge_delay(half_edges, fb_edges)
 
     # Pump, bias and PFD
@@ -672,7 +681,9 @@ def measure_blocks(bench, filter_parts, ratios, delay_ratio=None):
 
     # find each N's band, window and local gain
     spice.progress(f"model {corner}: ring bands")
+    clock = spice.Stopwatch()
     records, ring_fit = measure_bands(bench, ratios)
+    spice.progress(f"  ring bands in {clock.lap():.0f} CPU s")
 
     # measure each lock point and its local gain again, close by
     for record in records:
@@ -683,6 +694,7 @@ def measure_blocks(bench, filter_parts, ratios, delay_ratio=None):
                        f" {record['kvco'] / 1e9:.4f} GHz/V (sweep "
                        f"{record['level_sweep'] * bench.vdd * 1e3:.3f} mV, "
                        f"{record['kvco_sweep'] / 1e9:.4f} GHz/V)")
+    spice.progress(f"  lock points in {clock.lap():.0f} CPU s")
 
     # list the trim codes that calibration and its one-count errors give
     points = set()
@@ -702,6 +714,7 @@ def measure_blocks(bench, filter_parts, ratios, delay_ratio=None):
     currents = bench.pump(sorted(points))
     lsb_up = (currents[(31, 0.5)][0] - currents[(1, 0.5)][0]) / 30
     lsb_down = (currents[(31, 0.5)][1] - currents[(1, 0.5)][1]) / 30
+    spice.progress(f"  pump currents in {clock.lap():.0f} CPU s")
 
     # give each record its pump currents, filter and nominal code
     nominal_codes = {}
@@ -718,11 +731,13 @@ def measure_blocks(bench, filter_parts, ratios, delay_ratio=None):
     fastest = next(record for record in records if record["ratio"] == delay_ratio)
     div2_delay = fastest["div2_delay"]
     divn_delay = bench.divider(delay_ratio, fastest["half_edge"] / 0.8)
+    spice.progress(f"  divn delay in {clock.lap():.0f} CPU s")
     spice.progress(f"model {corner}: PFD delay and reset pulse")
     pfd_delay, pfd_reset = bench.pfd(nominal_codes[delay_ratio], fastest["level"])
     spice.progress(f"model {corner}: preset path and bias start")
     vset_r = bench.preset_resistance()
     bias_settle = bench.bias_settle()
+    spice.progress(f"  PFD, preset path and bias in {clock.lap():.0f} CPU s")
     leak = vctrl_leak(currents, records, nominal_codes)
 
     # write the parameter file

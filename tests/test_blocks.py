@@ -284,6 +284,39 @@ def test_ring_without_supplies_keeps_the_deck_supply(tmp_path):
     assert "vband0 band0 0 0.7" in lines
 
 
+def divider_run(tmp_path, fb_rises, delay_ratio=20):
+    """Bench.divider on a written table: half rising every period from half a period, fb
+    rising at the given times."""
+    bench = object.__new__(blocks.Bench)
+    bench.folder, bench.vdd = tmp_path, 0.7
+    runs = []
+
+    def transient(name, deck, stop, step, vectors, start=""):
+        runs.append(stop)
+        period = 2 / (delay_ratio * blocks.FREF)
+        time = np.arange(0.0, stop, 0.5e-12)
+        half = np.where((time % period) >= 0.5 * period, 0.7, 0.0)
+        fb = np.zeros_like(time)
+        for rise in fb_rises:
+            fb[(time >= rise) & (time < rise + 0.5 * period)] = 0.7
+        return {"time": time, "v(half)": half, "v(fb)": fb}
+
+    bench.transient = transient
+    return bench.divider(delay_ratio, 4e-12), runs
+
+
+def test_divider_times_the_first_fb_edge_after_release(tmp_path):
+    # half rises at 0.2 ns and every 0.4 ns on; the first count after release ends at 5.4 ns
+    delay, runs = divider_run(tmp_path, [0.3e-9, 5.4e-9 + 25e-12])
+    assert delay == pytest.approx(25e-12, abs=1e-12)
+    assert runs == [pytest.approx(5.8e-9)]
+    with pytest.raises(MeasureError):
+        divider_run(tmp_path, [0.3e-9])
+    # an fb edge every five half-rate cycles is a wrong count
+    with pytest.raises(MeasureError):
+        divider_run(tmp_path, [3.4e-9 + 25e-12, 5.4e-9 + 25e-12])
+
+
 def test_every_model_deck_runs_by_hand():
     for name in ("ring", "divider", "pump", "vset", "bias", "pfd"):
         lines = (spice.DECKS / f"model_{name}.sp").read_text().splitlines()
@@ -500,11 +533,12 @@ def test_measure_pushing_fails_on_a_failed_ring_run():
 
 
 class OperatingPointDeck:
-    """Deck stand-in whose first run finds no operating point."""
+    """Deck stand-in whose first runs find no operating point."""
 
-    def __init__(self, folder, failures):
+    def __init__(self, folder, failures, log=f"Error: {blocks.OP_FAILED}\n"):
         self.folder = folder
         self.failures = failures
+        self.log = log
         self.lines = [".options method=trap vntol=1e-8", "tran 1p 1n 0 1p", "wrdata x.dat v(a)"]
         self.texts = []
 
@@ -515,7 +549,7 @@ class OperatingPointDeck:
     def run(self, folder, name):
         self.texts.append("\n".join(self.lines))
         if len(self.texts) <= self.failures:
-            (folder / f"{name}.log").write_text(f"Error: {blocks.OP_FAILED}\n")
+            (folder / f"{name}.log").write_text(self.log)
             raise blocks.SimulationError("no operating point")
         return ""
 
@@ -537,4 +571,33 @@ def test_transient_fails_when_noopiter_fails_too(tmp_path, monkeypatch):
     deck = OperatingPointDeck(tmp_path, failures=2)
     with pytest.raises(blocks.SimulationError):
         bench.transient("pfd", deck, 1e-9, 1e-12, "v(a)")
+    assert len(deck.texts) == 2
+
+
+def test_transient_takes_a_failed_operating_point_to_noopiter_at_half_the_step(tmp_path,
+                                                                              monkeypatch):
+    # ngspice ends a failed operating point with the same line as a NaN in the transient
+    monkeypatch.setattr(blocks.spice, "read_table", lambda path, stop: {"time": [0.0]})
+    bench = object.__new__(blocks.Bench)
+    bench.folder = tmp_path
+    log = (f"Error: {blocks.OP_FAILED}\n"
+           "doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+    deck = OperatingPointDeck(tmp_path, failures=1, log=log)
+    assert bench.transient("pfd", deck, 1e-9, 2e-12, "v(a)") == {"time": [0.0]}
+    assert len(deck.texts) == 2
+    assert "tran 1p 1e-09 0 2e-12" in deck.texts[0] and "noopiter" not in deck.texts[0]
+    assert "tran 1p 1e-09 0 1e-12" in deck.texts[1] and "noopiter" in deck.texts[1]
+
+
+def test_transient_halves_the_step_after_a_nan(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks.spice, "read_table", lambda path, stop: {"time": [0.0]})
+    bench = object.__new__(blocks.Bench)
+    bench.folder = tmp_path
+    log = "doAnalyses: TRAN:  Timestep too small; trouble with node \"xring.a1\"\n"
+    deck = OperatingPointDeck(tmp_path, failures=1, log=log)
+    assert bench.transient("ring", deck, 1e-9, 2e-12, "v(a)") == {"time": [0.0]}
+    assert "tran 1p 1e-09 0 1e-12" in deck.texts[1] and "noopiter" not in deck.texts[1]
+    deck = OperatingPointDeck(tmp_path, failures=2, log=log)
+    with pytest.raises(blocks.SimulationError):
+        bench.transient("ring", deck, 1e-9, 2e-12, "v(a)")
     assert len(deck.texts) == 2
