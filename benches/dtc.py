@@ -59,6 +59,12 @@ FREE_OHMS = 1e12
 RAMP_START_SHARE = 0.02
 SLOPE_SPAN = 20e-12
 
+# The ramp source's servo and its gate filter settle over milliseconds, and every transient
+# starts from uic, so these nodes of dtc_ramp_source start at its own operating point.
+SOURCE_INSTANCE = "xsource"
+SOURCE_NODES = ("gate", "servo", "trip", "trip_b", "rtail", "rsteer", "rp1", "rp2", "rd1", "rd2",
+                "am1", "am2")
+
 
 def sweep_codes(step=SWEEP_STEP):
     """Dense sweep, every major transition and each bit alone, in rising order."""
@@ -287,8 +293,9 @@ def sampled_rms(frequency, density, low=BAND_LOW, high=BAND_HIGH):
 
 # Decks
 
-def sweep_deck(schedule, vdd, step, output):
+def sweep_deck(schedule, vdd, step, output, start):
     deck = spice.Deck("dtc_sweep")
+    deck.replace(".ic", start)
     deck.param(clk_period=f"{schedule.period:.6g}",
                clk_edge=f"{EDGE_SHARE * schedule.period:.6g}",
                clk_width=f"{(0.5 - EDGE_SHARE) * schedule.period:.6g}",
@@ -302,8 +309,9 @@ def sweep_deck(schedule, vdd, step, output):
                                   "v(xdut.xcore.ramp) v(xdut.xcore.sharp)")
 
 
-def noise_deck(vdd, code, go, hold, ohms, node, output):
+def noise_deck(vdd, code, go, hold, ohms, node, output, guess):
     deck = spice.Deck("dtc_noise")
+    deck.replace(".nodeset", guess)
     for bit in range(BITS):
         deck.replace(f"Vq{bit}", f"Vq{bit} q{bit} 0 {vdd * ((code >> bit) & 1):.6g}")
     deck.replace("Vgo", f"Vgo xcore.go 0 {vdd * go:.6g}")
@@ -314,6 +322,20 @@ def noise_deck(vdd, code, go, hold, ohms, node, output):
 
 
 # Runs
+
+def reference_ic(folder, prefix, card=".ic"):
+    """.ic line that starts the ramp source of the dtc_core instance prefix (for example
+    xcore.xdtc) at its operating point at the corner of folder, which must hold corner.sp.
+    With card=".nodeset" the same levels only guide an operating point."""
+    deck = spice.Deck("dtc_reference_op")
+    vectors = [f"v({SOURCE_INSTANCE}.{node})" for node in SOURCE_NODES]
+    deck.replace("print", "print " + " ".join(vectors))
+    log = deck.run(folder, "dtc_reference_op")
+    values = spice.read_figures(log, vectors)
+    finite(**{node: values[vector] for node, vector in zip(SOURCE_NODES, vectors)})
+    return f"{card} " + " ".join(f"v({prefix}.{SOURCE_INSTANCE}.{node})={values[vector]:.7g}"
+                                 for node, vector in zip(SOURCE_NODES, vectors))
+
 
 class Converter:
     """Runs of the converter at the corner of one run folder."""
@@ -329,6 +351,8 @@ class Converter:
                 raise spice.SimulationError(f"the run's netlist has no cell {cell}")
         spice.write_corner(self.folder)
         self.vdd = spice.corner_value("vdd")
+        self.start = reference_ic(self.folder, "xdut.xcore")
+        self.guess = reference_ic(self.folder, "xcore", ".nodeset")
         self.runs = 0
 
     def simulate(self, schedule, name):
@@ -341,8 +365,8 @@ class Converter:
         for retry, share in enumerate(STEP_RETRIES):
             run_name = f"{name}_{self.runs:02d}" + (f"_retry{retry}" if retry else "")
             try:
-                sweep_deck(schedule, self.vdd, share * LONGEST_STEP,
-                           f"{run_name}.dat").run(self.folder, run_name)
+                sweep_deck(schedule, self.vdd, share * LONGEST_STEP, f"{run_name}.dat",
+                           self.start).run(self.folder, run_name)
             except spice.SimulationError:
                 log = self.folder / f"{run_name}.log"
                 if retry + 1 < len(STEP_RETRIES) and log.is_file() \
@@ -375,7 +399,7 @@ class Converter:
     def noise_run(self, code, go, hold, ohms, node):
         self.runs += 1
         name = f"noise_{self.runs:02d}"
-        log = noise_deck(self.vdd, code, go, hold, ohms, node, f"{name}.dat").run(
+        log = noise_deck(self.vdd, code, go, hold, ohms, node, f"{name}.dat", self.guess).run(
             self.folder, name)
         found = re.findall(r"^i\(vhold\)\s*=\s*(\S+)", log, re.MULTILINE)
         if len(found) != 1:

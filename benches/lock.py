@@ -638,14 +638,17 @@ class Loop:
             deck.replace(f"v_m{3 - index}", f"v_m{3 - index} m{3 - index} 0 {bit * self.vdd}")
 
     def start_levels(self, band, trim, vctrl):
-        """.ic lines of the supply, the static controls, the preset vctrl and the ring's start."""
+        """.ic lines of the supply, the static controls, the preset vctrl, the ring's start and the
+        converter's ramp source."""
         levels = [f"v(vdd)={self.vdd}", f"v(bias_en)={self.vdd}"]
         levels += [f"v(band{6 - i})={bit * self.vdd}" for i, bit in enumerate(band_bits(band))]
         levels += [f"v(trim{bit})={(trim >> bit & 1) * self.vdd}" for bit in range(5)]
         levels += [f"v(m{3 - i})={bit * self.vdd}" for i, bit in enumerate(self.m_bits())]
         return (f".ic {' '.join(levels)}\n"
                 f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vc1)={vctrl:.6f} "
-                f"v(xcore.outp)=0 v(xcore.outn)={self.vdd}")
+                f"v(xcore.outp)=0 v(xcore.outn)={self.vdd}\n"
+                + dtc.reference_ic(self.folder, "xcore.xdtc.xcore" if self.keep_register
+                                   else "xcore.xdtc"))
 
     def open_loop(self, name, band, trim, vctrl):
         """The core with the PFD held off, from the preset: the first fb edge after the start-up

@@ -1,5 +1,69 @@
 * Digital-to-time converter
 
+* ramp current source
+.subckt dtc_ramp_source tail vdd vss
+
+* fixed branch
+* 525 Ohm: about half the ramp's current with the least noise, 4kT/R at the 0.35 V that the
+* switch leaves on tail. The replica's fixed branch is 444 Ohm scaled; the ramp's is 18% weaker
+* because the LSB otherwise fell by 0.012% per mV at ff_cold (dtc bench, schematic).
+Rfix tail vss {525*rscale}
+
+* steered branch, its gate set by the servo
+* 1080 fins with 300 Ohm: 0.2 V of degeneration cuts the device's noise at ff_cold and tt, and the
+* gate still sits 0.11 V under vdd at ss and -40 C, where this branch carries the most
+Nsteer tail gate steer vss nmos_lvt nfin=1080
+Rsteer steer vss {300*rscale}
+
+* servo
+* The servo holds trip at the replica detector's threshold, so the replica carries
+* (vdd - trip) / Rtrip and the ramp about 180 times that. The ramp's swing and its current then
+* move together, and the LSB follows Rtrip x Cunit / 180.
+* 30.7 kOhm: LSB 1.005 ps at ff with 0.735 V and 125 C, the smallest in the range, and delay
+* noise at ss_hot just under the earlier design's
+Rtrip vdd trip {30.7k*rscale}
+* replica of the ramp's switch and both branches at 1/180
+Nrsw trip vdd rtail vss nmos_lvt nfin=2
+Rrfix rtail vss {80k*rscale}
+Nrsteer rtail servo rsteer vss nmos_lvt nfin=6
+Rrsteer rsteer vss {54k*rscale}
+* replica detector: the detector's 8-fin PMOS less about two thirds of a fin (a three-fin stack),
+* which sets the LSB's temperature coefficient within 0.003% per C at all three corners
+Nrd_p trip_b trip vdd vdd pmos_lvt nfin=7
+Nrd_q trip_b trip rp1 vdd pmos_lvt nfin=1
+Nrd_r rp1 trip rp2 vdd pmos_lvt nfin=1
+Nrd_s rp2 trip vdd vdd pmos_lvt nfin=1
+Nrd_n1 trip_b trip rd1 vss nmos_lvt nfin=1
+Nrd_n2 rd1 trip rd2 vss nmos_lvt nfin=1
+Nrd_n3 rd2 trip vss vss nmos_lvt nfin=1
+* second stage, the detector's inverter, so that its input sits near the first stage's threshold
+Nam_p servo trip_b vdd vdd pmos_lvt nfin=8
+Nam_n1 servo trip_b am1 vss nmos_lvt nfin=1
+Nam_n2 am1 trip_b am2 vss nmos_lvt nfin=1
+Nam_n3 am2 trip_b vss vss nmos_lvt nfin=1
+* 20 pF: dominant pole, loop crossover 7 to 38 MHz with 88 degrees of phase margin
+Cservo servo vss {20p*cscale}
+* 2 MOhm and 100 pF: 800 Hz, far under the 10 kHz edge of the jitter band, so the replica's
+* noise does not reach the ramp
+Rgate servo gate {2meg*rscale}
+Cgate gate vss {100p*cscale}
+
+* wire load
+Cw_steer steer vss {cwire}
+Cw_trip trip vss {cwire}
+Cw_rtail rtail vss {cwire}
+Cw_rsteer rsteer vss {cwire}
+Cw_trip_b trip_b vss {cwire}
+Cw_rp1 rp1 vss {cwire}
+Cw_rp2 rp2 vss {cwire}
+Cw_rd1 rd1 vss {cwire}
+Cw_rd2 rd2 vss {cwire}
+Cw_am1 am1 vss {cwire}
+Cw_am2 am2 vss {cwire}
+Cw_servo servo vss {cwire}
+Cw_gate gate vss {cwire}
+.ends dtc_ramp_source
+
 * converter without its code register
 .subckt dtc_core in clk sel_q q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 out vdd vss
 
@@ -125,14 +189,11 @@ Nout_p2 out e3 o1 vdd pmos_lvt nfin=4
 Nout_n1 out fire_b vss vss nmos_lvt nfin=2
 Nout_n2 out e3 vss vss nmos_lvt nfin=2
 
-* ramp: current-starved discharge, the current set inside the cell
-* 180 fins: twice the stack's width, so the switch takes little of the ramp's headroom
-Nsw ramp go tail vss nmos_lvt nfin=180
-* three 90-fin devices in series stand for one longer channel with less flicker noise
-* 1.4 mA at tt (schematic operating point), set by the noise budget against the power budget
-Nst0 tail vdd st0 vss nmos_lvt nfin=90
-Nst1 st0 vdd st1 vss nmos_lvt nfin=90
-Nst2 st1 vdd vss vss nmos_lvt nfin=90
+* ramp: current-starved discharge through the switch into the ramp source
+* 360 fins: the switch leaves tail 0.3 V up at ss and -40 C, so the steered branch stays out of
+* triode there
+Nsw ramp go tail vss nmos_lvt nfin=360
+Xsource tail vdd vss dtc_ramp_source
 
 * binary capacitor bank
 * unit 8.86 fF: the dtc bench on the schematic gives an LSB of 1.02 ps at ff_cold,
@@ -231,8 +292,6 @@ Cw_e2b e2b vss {cwire}
 Cw_hold hold vss {cwire}
 Cw_e3 e3 vss {cwire}
 Cw_o1 o1 vss {cwire}
-Cw_st0 st0 vss {cwire}
-Cw_st1 st1 vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_ramp ramp vss {cwire}
 Cw_bank0 bank0 vss {cwire}

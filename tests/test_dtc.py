@@ -1,6 +1,7 @@
 """Converter bench measurements."""
 
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -9,6 +10,7 @@ import dtc
 import spice
 from measure import MeasureError
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDD = 0.7
 PERIOD = 1 / dtc.CLOCK_HZ
 
@@ -237,20 +239,109 @@ def test_sampled_rms_of_a_single_pole_over_a_floor():
 def test_sweep_deck_sets_sources_and_length():
     print("sweep deck")
     schedule = dtc.sweep_schedule([0, 1023])
-    text = dtc.sweep_deck(schedule, VDD, 5e-12, "run.dat").text()
+    start = ".ic v(xdut.xcore.xsource.gate)=0.44"
+    text = dtc.sweep_deck(schedule, VDD, 5e-12, "run.dat", start).text()
     assert f".param tstop={schedule.stop():.6g}" in text
     for bit in range(dtc.BITS):
         assert f"Vcode{bit} code{bit} 0 pwl(" in text
     assert "wrdata run.dat v(clk) v(out) i(Vdut) v(xdut.xcore.ramp) v(xdut.xcore.sharp)" in text
+    assert text.count("\n.ic ") == 1 and start + "\n" in text
 
 
 def test_noise_deck_sets_code_and_hold():
     print("noise deck")
-    text = dtc.noise_deck(VDD, 512, 1, 0.55, dtc.HOLD_OHMS, "v(sense)", "n.dat").text()
+    guess = ".nodeset v(xcore.xsource.gate)=0.44"
+    text = dtc.noise_deck(VDD, 512, 1, 0.55, dtc.HOLD_OHMS, "v(sense)", "n.dat", guess).text()
     assert "Vq9 q9 0 0.7" in text and "Vq0 q0 0 0\n" in text
     assert "Vhold xcore.ramp hold dc 0.55 ac 1" in text
     assert "Vgo xcore.go 0 0.7" in text
     assert "noise v(sense) vhold dec 20 1k 100g" in text
+    assert text.count("\n.nodeset ") == 1 and guess + "\n" in text
+
+
+# Ramp source start
+
+def source_log(values):
+    return "".join(f"v({dtc.SOURCE_INSTANCE}.{node}) = {value}\n" for node, value in values.items())
+
+
+def test_reference_ic_names_each_node_under_the_prefix(tmp_path, monkeypatch):
+    print("ramp source start levels")
+    values = {node: 0.1 + 0.01 * index for index, node in enumerate(dtc.SOURCE_NODES)}
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return source_log(values)
+    monkeypatch.setattr(spice, "run", run)
+    (tmp_path / spice.CORNER_FILE).write_text("* corner\n")
+    line = dtc.reference_ic(tmp_path, "xcore.xdtc")
+    words = line.split()
+    assert words[0] == ".ic" and len(words) == len(dtc.SOURCE_NODES) + 1
+    assert "v(xcore.xdtc.xsource.gate)=0.1" in words
+    assert f"v(xcore.xdtc.xsource.{dtc.SOURCE_NODES[-1]})={values[dtc.SOURCE_NODES[-1]]:.7g}" in words
+    assert "print " + " ".join(f"v(xsource.{node})" for node in dtc.SOURCE_NODES) in decks[0]
+    assert dtc.reference_ic(tmp_path, "xcore", ".nodeset").startswith(".nodeset v(xcore.xsource.")
+
+
+def test_reference_ic_refuses_a_missing_or_garbled_level(tmp_path, monkeypatch):
+    print("ramp source start levels, missing and garbled")
+    (tmp_path / spice.CORNER_FILE).write_text("* corner\n")
+    values = {node: 0.3 for node in dtc.SOURCE_NODES}
+    missing = dict(values)
+    del missing["gate"]
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: source_log(missing))
+    with pytest.raises(MeasureError):
+        dtc.reference_ic(tmp_path, "xcore.xdtc")
+    garbled = dict(values, servo="nan")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: source_log(garbled))
+    with pytest.raises(MeasureError):
+        dtc.reference_ic(tmp_path, "xcore.xdtc")
+
+
+def joined_lines(text):
+    """Lines of a netlist with continuation lines joined and comments left out."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def subcircuit_instances(text, name):
+    """Instances (name, cell) inside subcircuit name."""
+    lines = joined_lines(text)
+    start = next(index for index, line in enumerate(lines)
+                 if line.lower().startswith(f".subckt {name.lower()} "))
+    found = []
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        if line[0].lower() == "x":
+            found.append((line.split()[0].lower(), line.split()[-1].lower()))
+    return found
+
+
+def test_start_prefixes_name_the_ramp_source():
+    print("ramp source paths in the converter and lock decks")
+    cells = (ROOT / "cells" / "dtc.sp").read_text()
+    assert (dtc.SOURCE_INSTANCE, "dtc_ramp_source") in subcircuit_instances(cells, "dtc_core")
+    assert ("xcore", "dtc_core") in subcircuit_instances(cells, "dtc")
+    source = cells[cells.lower().index(".subckt dtc_ramp_source"):]
+    source = source[:source.lower().index(".ends")]
+    for node in dtc.SOURCE_NODES:
+        assert f" {node} " in source.replace("\n", " ")
+    # the sweep deck's converter, and the lock decks' cores with and without the register
+    sweep = joined_lines(spice.Deck("dtc_sweep").text())
+    assert any(line.split()[0] == "Xdut" and line.split()[-1] == "dtc" for line in sweep)
+    for deck, core, cell in (("lock_core", "pll_core_lock", "dtc_core"),
+                             ("lock_frac_core", "pll_core_frac", "dtc")):
+        text = spice.Deck(deck).text()
+        assert any(line.split()[0] == "xcore" and line.split()[-1] == core
+                   for line in joined_lines(text))
+        assert ("xdtc", cell) in subcircuit_instances(text, core)
 
 
 def test_transfer_refuses_a_netlist_without_the_converter(tmp_path, monkeypatch):

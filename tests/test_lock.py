@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import dtc
 import lock
 import measure
 import rnm
@@ -282,9 +283,15 @@ def test_bias_state_reads_the_operating_point(tmp_path, monkeypatch):
         loop.bias_state(10, 0.344814)
 
 
-def test_core_deck_writes_preset_and_timing(tmp_path):
+def test_core_deck_writes_preset_and_timing(tmp_path, monkeypatch):
     loop = deck_loop(tmp_path, ratio=10)
     loop.start_state = ".ic v(xcore.nbias)=0.380371"
+    prefixes = []
+
+    def reference(folder, prefix):
+        prefixes.append(prefix)
+        return f".ic v({prefix}.xsource.gate)=0.44"
+    monkeypatch.setattr(dtc, "reference_ic", reference)
     text = loop.core_deck("lock", 63, 9, 0.3483631, 3.22e-07, 1.97751e-08, 1.92751e-08,
                           "v(ref) v(fb)").text()
     for line in ("v_band6 band6 0 0.0", "v_band5 band5 0 0.7", "v_band0 band0 0 0.7",
@@ -293,10 +300,15 @@ def test_core_deck_writes_preset_and_timing(tmp_path):
                  "vpfd_en pfd_en 0 pwl(0 0 1.92751e-08 0 1.92951e-08 {vdd})",
                  ".ic v(xcore.nbias)=0.380371",
                  ".ic v(xcore.vctrl)=0.348363 v(xcore.vc1)=0.348363 v(xcore.outp)=0 v(xcore.outn)=0.7",
+                 ".ic v(xcore.xdtc.xsource.gate)=0.44",
                  ".tran 1p 3.22e-07 0 2.5e-12 uic", "save v(ref) v(fb)",
                  "wrdata lock.dat v(ref) v(fb)"):
         assert line + "\n" in text
-    assert text.count("\n.ic ") == 3
+    assert text.count("\n.ic ") == 4
+    # with the register kept, the converter's core sits one level deeper
+    loop.keep_register = True
+    loop.start_levels(63, 9, 0.3483631)
+    assert prefixes[-1] == "xcore.xdtc.xcore"
     # the open-loop run holds the reference and the PFD off
     text = loop.core_deck("open", 63, 9, 0.348363, 2.48e-08).text()
     assert "vref_source ref_source 0 0\n" in text and "vpfd_en pfd_en 0 0\n" in text
@@ -316,8 +328,9 @@ def test_bias_deck_takes_trim_and_vctrl(tmp_path, monkeypatch):
     assert "v_vctrl vctrl 0 0.344814\n" in decks[0]
 
 
-def test_segmented_core_deck_loads_without_running(tmp_path):
+def test_segmented_core_deck_loads_without_running(tmp_path, monkeypatch):
     loop = deck_loop(tmp_path, ratio=10)
+    monkeypatch.setattr(dtc, "reference_ic", lambda folder, prefix: ".ic v(x)=0")
     text = loop.core_deck("lock", 63, 9, 0.3483631, 6.2e-07, 1.97751e-08, 1.92751e-08,
                           "v(ref) v(fb)", segmented=True).text()
     lines = text.splitlines()

@@ -27,6 +27,10 @@ Vq0 q0 0 0
 Xcore in clk sel_q q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 out vdd 0 dtc_core
 Cw_out out 0 {cwire}
 
+* The operating point stops at some corners unless it starts from the ramp source's own
+* operating point, which the bench writes here.
+.nodeset v(xcore.xsource.gate)=0.4 v(xcore.xsource.servo)=0.4
+
 * Go held high starts the ramp's current and turns the precharge off. The ramp node is held
 * at a bias point through the noise input, whose current is then the ramp's noise. With go
 * low and the hold resistance raised, the precharged node is free and its voltage noise is read.

@@ -57,6 +57,9 @@ Cw_out out 0 {cwire}
 Cw_early early 0 {cwire}
 Cw_pfd_fbb pfd_fbb 0 {cwire}
 
+* start state: the ramp source's servo and gate filter at their operating point
+.ic v(xdut.xcore.xsource.gate)=0.54 v(xdut.xcore.xsource.servo)=0.54
+
 * analysis
 .options method=trap
 .tran {tstep} {tstop} 0 {tstep} uic
