@@ -101,6 +101,12 @@ FREE_OHMS = 1e12
 RAMP_START_SHARE = 0.02
 SLOPE_SPAN = 20e-12
 
+# The ramp source's servo and its gate filter settle over milliseconds, and every transient
+# starts from uic, so these nodes of dtc_ramp_source start at its own operating point.
+SOURCE_INSTANCE = "xsource"
+SOURCE_NODES = ("gate", "servo", "trip", "trip_b", "rtail", "rsteer", "rp1", "rp2", "rd1", "rd2",
+                "am1", "am2")
+
 
 def sweep_codes(step=SWEEP_STEP):
     """Dense sweep, every major transition and each bit alone, in rising order."""
@@ -435,8 +441,9 @@ def sampled_rms(frequency, density, low=BAND_LOW, high=BAND_HIGH):
 
 # Decks
 
-def sweep_deck(schedule, vdd, step, output):
+def sweep_deck(schedule, vdd, step, output, start):
     deck = spice.Deck("dtc_sweep")
+    deck.replace(".ic", start)
     deck.param(clk_period=f"{schedule.period:.6g}",
                clk_edge=f"{EDGE_SHARE * schedule.period:.6g}",
                clk_width=f"{(0.5 - EDGE_SHARE) * schedule.period:.6g}",
@@ -545,8 +552,9 @@ def with_preload(deck, vdd):
     return deck.replace("Xdut", "\n".join(gate))
 
 
-def noise_deck(vdd, code, go, hold, ohms, node, output):
+def noise_deck(vdd, code, go, hold, ohms, node, output, guess):
     deck = spice.Deck("dtc_noise")
+    deck.replace(".nodeset", guess)
     for bit in range(BITS):
         deck.replace(f"Vq{bit}", f"Vq{bit} q{bit} 0 {vdd * ((code >> bit) & 1):.6g}")
     deck.replace("Vgo", f"Vgo xcore.go 0 {vdd * go:.6g}")
@@ -557,6 +565,21 @@ def noise_deck(vdd, code, go, hold, ohms, node, output):
 
 
 # Runs
+
+def reference_ic(folder, prefix, card=".ic"):
+    """.ic line that starts the ramp source of the dtc_core instance prefix (for example
+    xcore.xdtc) at its operating point at the corner of folder, which must hold corner.sp.
+    With card=".nodeset" the same levels only guide an operating point."""
+    deck = spice.Deck("dtc_reference_op")
+    vectors = [f"v({SOURCE_INSTANCE}.{node})" for node in SOURCE_NODES]
+    deck.replace("print", "print " + " ".join(vectors))
+    log = deck.run(folder, "dtc_reference_op")
+    values = spice.read_figures(log, vectors)
+    finite(**{node: values[vector] for node, vector in zip(SOURCE_NODES, vectors)})
+    return f"{card} " + " ".join(f"v({prefix}.{SOURCE_INSTANCE}.{node})={values[vector]:.7g}"
+                                 for node, vector in zip(SOURCE_NODES, vectors))
+
+
 
 def write_conditions(folder, netlist, temp=None, vdd=None):
     """Write corner.sp into folder: the corner header, the cells of netlist and, where given, a
@@ -597,7 +620,16 @@ class Converter:
         write_conditions(self.folder, netlist.resolve(), temp, vdd)
         self.vdd = spice.corner_value("vdd") if vdd is None else vdd
         self.temp = spice.corner_value("temp") if temp is None else temp
+        self._source = None
         self.runs = 0
+
+    def source_levels(self):
+        """.ic of the sweep deck and .nodeset of the noise deck for the ramp source, from its
+        operating point in this folder, found at the first run that needs them."""
+        if self._source is None:
+            self._source = (reference_ic(self.folder, "xdut.xcore"),
+                            reference_ic(self.folder, "xcore", ".nodeset"))
+        return self._source
 
     def simulate(self, schedule, name, step=LONGEST_STEP):
         """Run a schedule through the sweep deck with a longest time step; returns the waveforms.
@@ -609,8 +641,8 @@ class Converter:
         for retry, share in enumerate(STEP_RETRIES):
             run_name = f"{name}_{self.runs:02d}" + (f"_retry{retry}" if retry else "")
             try:
-                sweep_deck(schedule, self.vdd, share * step,
-                           f"{run_name}.dat").run(self.folder, run_name)
+                sweep_deck(schedule, self.vdd, share * step, f"{run_name}.dat",
+                           self.source_levels()[0]).run(self.folder, run_name)
             except spice.SimulationError:
                 log = self.folder / f"{run_name}.log"
                 if retry + 1 < len(STEP_RETRIES) and log.is_file() \
@@ -682,7 +714,8 @@ class Converter:
     def noise_run(self, code, go, hold, ohms, node):
         self.runs += 1
         name = f"noise_{self.runs:02d}"
-        log = noise_deck(self.vdd, code, go, hold, ohms, node, f"{name}.dat").run(
+        log = noise_deck(self.vdd, code, go, hold, ohms, node, f"{name}.dat",
+                              self.source_levels()[1]).run(
             self.folder, name)
         found = re.findall(r"^i\(vhold\)\s*=\s*(\S+)", log, re.MULTILINE)
         if len(found) != 1:
