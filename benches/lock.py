@@ -53,9 +53,24 @@ GAIN_RESOLUTION = 1e-3
 INTEGER_CODE = 32
 FIRST_EDGE_TOLERANCE = 0.05e-12
 
-# The core's start-up from uic (vctrl into C1 and the divide-by-2 chain's delay) settles
-# within this, so the loop is closed on the first fb edge after it.
-OPEN_SETTLE = 16e-9
+# The core starts from uic, which kicks vctrl by about 12 mV at tt: the ring's 340-fin latch
+# supply device turns on as vdl and the devices' internal nodes, which no .ic can reach, come up.
+# The level converter's coupling capacitors also charge for about 16 ns, which moves the ring-to-fb
+# delay by 6 ps. So every core run starts vdl, vgnd and the chain's qp, qn, gp and gn at their
+# running means from a run of the ring and its loads alone, and offsets vctrl's and vc1's initial
+# values by the kick that short core runs show. The start-up is then over within 0.3 ns, and
+# the loop is closed on the first fb edge after OPEN_SETTLE.
+OPEN_SETTLE = 1e-9
+
+# start state from the ring and its loads, averaged over the last half-rate periods
+CHAIN_RUN = 16e-9
+CHAIN_PERIODS = 4
+CHAIN_NODES = ("xring.vdl", "xring.vgnd", "qp", "qn", "xlevel.gp", "xlevel.gn")
+
+# kick cancellation by short core runs
+KICK_RUN = 0.3e-9
+KICK_TOLERANCE = 20e-6
+KICK_PASSES = 6
 
 # the counter's bit stages, named as in cells/cal_counter.sp
 STAGE_NET = re.compile(r"^(master|slave|count)\d+(_b|_fb)?$", re.IGNORECASE)
@@ -266,6 +281,20 @@ def loop_spur(time, vctrl, ref_edges, gain, last=LAST_CYCLES):
     start = ref_edges[-1] - last * TREF
     ripple = pfd_cp.fourier_amplitude(time, vctrl, FREF, start, last)
     return ripple, pfd_cp.spur_dbc(gain, ripple, FREF)
+
+
+def interval_mean(time, value, start, stop):
+    """Mean of value from start to stop by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise measure.MeasureError("the samples do not pair up with time or are not finite")
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError(f"span {start:g} to {stop:g} s lies outside the data")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))
 
 
 def model_band(frequency, level, kvco, vdd):
@@ -550,6 +579,7 @@ class Loop:
     keep_register = False
     ring = "v(xcore.outp)"
     settle = OPEN_SETTLE
+    kick = (0.0, 0.0)
 
     def __init__(self, folder, ratio):
         self.folder = folder
@@ -644,7 +674,8 @@ class Loop:
         levels += [f"v(trim{bit})={(trim >> bit & 1) * self.vdd}" for bit in range(5)]
         levels += [f"v(m{3 - i})={bit * self.vdd}" for i, bit in enumerate(self.m_bits())]
         return (f".ic {' '.join(levels)}\n"
-                f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vc1)={vctrl:.6f} "
+                f".ic v(xcore.vctrl)={vctrl + self.kick[0]:.6f} "
+                f"v(xcore.vc1)={vctrl + self.kick[1]:.6f} "
                 f"v(xcore.outp)=0 v(xcore.outn)={self.vdd}")
 
     def open_loop(self, name, band, trim, vctrl):
@@ -701,6 +732,7 @@ class Loop:
         # Take one Newton step on the core's own fb frequency. The start-up moves vctrl a little
         # (uic), so the step aims at the settled value.
         self.start_state = self.bias_state(trim, estimate)
+        self.start_up(band, trim, estimate)
         run = self.open_loop("open", band, trim, estimate)
         lock_point = run["during"] + (self.target - self.ratio * run["frequency"]) / gain
         vctrl = lock_point - run["shift"]
@@ -746,6 +778,58 @@ class Loop:
             raise measure.MeasureError("the bias operating point printed no bias nodes")
         values.update({"up": 0.0, "upb": self.vdd, "dn": 0.0, "dnb": self.vdd})
         return "\n".join(f".ic v(xcore.{name})={value:.6g}" for name, value in values.items())
+
+    # Start-up
+
+    def start_up(self, band, trim, vctrl):
+        """Add the ring's and the chain's running levels to the start state, then find the
+        offsets of vctrl and vc1 that cancel the kick."""
+        self.start_state += "\n" + self.chain_state(band, vctrl)
+        self.kick = self.find_kick(band, trim, vctrl)
+
+    def chain_state(self, band, vctrl):
+        """.ic line of the ring's vdl and vgnd and the divide-by-2 chain's outputs and level
+        converter inputs, each at its mean over the last half-rate periods of a run of the ring
+        and its loads alone, from the core's own start and with vctrl held."""
+        bench = blocks.Bench(spice.prepare(self.folder / "start"))
+        deck = blocks.set_lines(spice.Deck("model_ring"), f"vctrl vctrl 0 {vctrl:.6f}\n"
+                                + blocks.band_sources(band, self.vdd))
+        deck.replace(".ic", f".ic v(outp)=0 v(outn)={self.vdd}")
+        vectors = " ".join(["v(half)"] + [f"v({node})" for node in CHAIN_NODES])
+        table = bench.transient("chain", deck, CHAIN_RUN, self.step, vectors, " uic")
+        time = table["time"]
+        edges = measure.crossings(time, table["v(half)"], self.vdd / 2, "rise")
+        if edges.size < CHAIN_PERIODS + 1:
+            raise measure.MeasureError(f"chain run: {edges.size} half-rate edges, "
+                                       f"{CHAIN_PERIODS + 1} needed")
+        levels = {node: interval_mean(time, table[f"v({node})"], edges[-CHAIN_PERIODS - 1],
+                                      edges[-1]) for node in CHAIN_NODES}
+        spice.progress("lock: start state from the ring and its loads, "
+                       + ", ".join(f"{node} {value * 1e3:.2f} mV" for node, value in levels.items()))
+        return ".ic " + " ".join(f"v(xcore.{node})={value:.6g}" for node, value in levels.items())
+
+    def find_kick(self, band, trim, vctrl):
+        """Offsets of vctrl's and vc1's initial values that bring both back to vctrl after
+        KICK_RUN of the core from the start state, each run correcting the last one's offsets
+        by what it missed."""
+        self.kick = (0.0, 0.0)
+        for index in range(KICK_PASSES):
+            name = f"kick{index}"
+            self.core_deck(name, band, trim, vctrl, KICK_RUN,
+                           vectors="v(xcore.vctrl) v(xcore.vc1)").run(self.folder, name)
+            table = spice.read_table(self.folder / f"{name}.dat", KICK_RUN)
+            time = table[next(iter(table))]
+            missed = [float(np.interp(KICK_RUN, time, table[node])) - vctrl
+                      for node in ("v(xcore.vctrl)", "v(xcore.vc1)")]
+            measure.finite(vctrl=missed[0], vc1=missed[1])
+            spice.progress(f"  kick run {index}: offsets {self.kick[0] * 1e3:+.4f} and "
+                           f"{self.kick[1] * 1e3:+.4f} mV leave vctrl {missed[0] * 1e3:+.4f} and "
+                           f"vc1 {missed[1] * 1e3:+.4f} mV off after {KICK_RUN * 1e9:g} ns")
+            if max(abs(value) for value in missed) < KICK_TOLERANCE:
+                return self.kick
+            self.kick = (self.kick[0] - missed[0], self.kick[1] - missed[1])
+        raise measure.MeasureError(f"the kick on vctrl is not cancelled within "
+                                   f"{KICK_TOLERANCE * 1e6:g} uV after {KICK_PASSES} runs")
 
 
 # Ring and divider model
@@ -945,6 +1029,10 @@ class BehaviouralLoop(Loop):
     def phase_origin(self):
         """The model's phase reaches fb after the latency."""
         return self.fit["latency"]
+
+    def start_up(self, band, trim, vctrl):
+        """The model has no ring or chain nodes, and its start-up settles within
+        BEHAVIOURAL_SETTLE, so the start state stays the bias's alone."""
 
 
 def reset_pulse(time, up, down, level, start):
@@ -1196,9 +1284,8 @@ def main():
     spice.report("pull_in_pct", 100 * results["pull_in"])
     print(f"settle_margin_cycles = {results['margin']}")
     print(f"cycles_run = {cycles}")
-    # The preset is judged where it stands as the loop closes. The core's start-up from uic moves
-    # vctrl off its initial value (0.3 to 0.5 mV with the five-times ring's vctrl devices), by
-    # the same amount in the open-loop run and here, so the initial value is printed apart.
+    # The preset is judged where it stands as the loop closes, the initial value plus what the
+    # open-loop run saw vctrl settle by after the start-up, so the initial value is printed apart.
     spice.report("preset_offset_mv", abs(results["vctrl_final"] - preset["release"]) * 1e3)
     spice.report("initial_vctrl_offset_mv", abs(results["vctrl_final"] - preset["vctrl"]) * 1e3)
     spice.report("model_error_pct", comparison["error_pct"])

@@ -146,14 +146,14 @@ class FracLoop(lock.Loop):
     def open_loop(self, name, band, trim, vctrl):
         """The core with the PFD held off and the converter at its held code: the ring's mean
         frequency after the start-up, the first settled fb edge and the mean vctrl."""
-        stop = float(f"{lock.OPEN_SETTLE + 2.2 * TREF:.6g}")
+        stop = float(f"{self.settle + 2.2 * TREF:.6g}")
         self.core_deck(name, band, trim, vctrl, stop,
                        vectors="v(fb) v(xcore.outp) v(xcore.vctrl) v(xcore.vc1)").run(self.folder,
                                                                                      name)
         table = spice.read_table(self.folder / f"{name}.dat", stop)
         time = table[next(iter(table))]
         fb = measure.crossings(time, table["v(fb)"], self.vdd / 2, "rise")
-        fb = fb[fb > lock.OPEN_SETTLE]
+        fb = fb[fb > self.settle]
         if fb.size < 2:
             raise measure.MeasureError(f"{name}: {fb.size} settled fb edges, two needed")
         ring = measure.crossings(time, table["v(xcore.outp)"], self.vdd / 2, "rise")
@@ -180,6 +180,7 @@ class FracLoop(lock.Loop):
         band, trim, gain = measured["band"], measured["trim"], measured["kvco"]
         estimate = measured["lock_level"]
         self.start_state = self.bias_state(trim, estimate)
+        self.start_up(band, trim, estimate)
         run = self.open_loop("open", band, trim, estimate)
         lock_point = run["during"] + (self.target - run["frequency"]) / gain
         vctrl = lock_point - run["shift"]
@@ -263,6 +264,8 @@ def main():
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     loop.filter_parts = blocks.filter_values(netlist, loop.rscale, loop.cscale)
     error = abs(args.error)
+    # Close the loop late enough that the logic's lead cycles are launched after the start.
+    loop.settle = max(lock.OPEN_SETTLE, STAGE_LEAD * TREF + error)
     spice.progress(f"lock_frac: corner {loop.corner or '?'}, N = {loop.ratio:.6f} (M {M}, FRAC "
                    f"{FRAC}), {loop.target / 1e9:.6f} GHz, step {loop.step * 1e12:g} ps, "
                    f"starting error {error * 1e12:+.0f} ps")

@@ -297,6 +297,12 @@ def test_core_deck_writes_preset_and_timing(tmp_path):
                  "wrdata lock.dat v(ref) v(fb)"):
         assert line + "\n" in text
     assert text.count("\n.ic ") == 3
+    # the kick's offsets move vctrl's and vc1's initial values alone
+    loop.kick = (-12.1e-3, 0.06e-3)
+    text = loop.core_deck("lock", 63, 9, 0.3483631, 3.22e-07, 1.97751e-08, 1.92751e-08,
+                          "v(ref) v(fb)").text()
+    assert (".ic v(xcore.vctrl)=0.336263 v(xcore.vc1)=0.348423 v(xcore.outp)=0 "
+            "v(xcore.outn)=0.7\n") in text
     # the open-loop run holds the reference and the PFD off
     text = loop.core_deck("open", 63, 9, 0.348363, 2.48e-08).text()
     assert "vref_source ref_source 0 0\n" in text and "vpfd_en pfd_en 0 0\n" in text
@@ -324,6 +330,117 @@ def test_segmented_core_deck_loads_without_running(tmp_path):
     assert "run" not in lines and "echo DECK_LOADED" in lines
     assert not any(line.startswith("wrdata") for line in lines)
     assert ".tran 1p 6.2e-07 0 2.5e-12 uic" in lines and "save v(ref) v(fb)" in lines
+
+
+# start-up
+
+def test_interval_mean_of_whole_periods_and_a_ramp():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = 0.33 + 0.2 * np.sin(2 * np.pi * 2.5e9 * time)
+    assert lock.interval_mean(time, wave, 0.4e-9, 2.0e-9) == pytest.approx(0.33, abs=1e-6)
+    ramp = 0.1 + 1e8 * time
+    assert lock.interval_mean(time, ramp, 1e-9, 3e-9) == pytest.approx(0.3)
+    with pytest.raises(measure.MeasureError):
+        lock.interval_mean(time, ramp, 3e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        lock.interval_mean(time, ramp[:-1], 1e-9, 3e-9)
+    ramp[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        lock.interval_mean(time, ramp, 1e-9, 3e-9)
+
+
+def chain_table(stop, settled_after):
+    """A chain run: half at 2.5 GHz, gp at 0.5 V until settled_after and 0.33 V after, the
+    other nodes on a ripple about their level."""
+    time = np.arange(0, stop + 0.5e-12, 1e-12)
+    half = np.where(np.sin(2 * np.pi * 2.5e9 * time - 0.3) > 0, 0.7, 0.0)
+    ripple = 0.05 * np.sin(2 * np.pi * 5e9 * time)
+    table = {"time": time, "v(half)": half}
+    for node, level in zip(lock.CHAIN_NODES, (0.66, 0.024, 0.48, 0.481, 0.33, 0.331)):
+        table[f"v({node})"] = level + ripple
+    table["v(xlevel.gp)"] = np.where(time < settled_after, 0.5, 0.33) + ripple
+    return table
+
+
+class ChainBench:
+    """blocks.Bench with a chain run that returns a table in place of ngspice."""
+
+    table = None
+    runs = []
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def transient(self, name, deck, stop, step, vectors, start=""):
+        ChainBench.runs.append((deck.text(), stop, step, vectors, start))
+        return ChainBench.table
+
+
+def test_chain_state_takes_each_mean_over_the_last_half_rate_periods(tmp_path, monkeypatch):
+    loop = deck_loop(tmp_path)
+    monkeypatch.setattr(lock.blocks, "Bench", ChainBench)
+    ChainBench.runs = []
+    ChainBench.table = chain_table(lock.CHAIN_RUN, 12e-9)
+    line = loop.chain_state(18, 0.3115)
+    assert line.startswith(".ic ")
+    levels = dict(item.split("=") for item in line[4:].split())
+    assert float(levels["v(xcore.xlevel.gp)"]) == pytest.approx(0.33, abs=2e-4)
+    assert float(levels["v(xcore.xring.vdl)"]) == pytest.approx(0.66, abs=2e-4)
+    assert float(levels["v(xcore.qn)"]) == pytest.approx(0.481, abs=2e-4)
+    assert len(levels) == len(lock.CHAIN_NODES)
+    # the ring runs at the preset band and vctrl from the core's own start
+    text, stop, step, vectors, start = ChainBench.runs[0]
+    assert "vctrl vctrl 0 0.311500\n" in text and "vband4 band4 0 0.7\n" in text
+    assert ".ic v(outp)=0 v(outn)=0.7\n" in text
+    assert start == " uic" and stop == lock.CHAIN_RUN and step == loop.step
+    assert vectors.split()[0] == "v(half)"
+    # a level that settles inside the averaged periods moves the mean
+    ChainBench.table = chain_table(lock.CHAIN_RUN, lock.CHAIN_RUN - 0.8e-9)
+    levels = dict(item.split("=") for item in loop.chain_state(18, 0.3115)[4:].split())
+    assert float(levels["v(xcore.xlevel.gp)"]) > 0.36
+    # a run too short for the periods fails
+    ChainBench.table = chain_table(1.0e-9, 0.5e-9)
+    with pytest.raises(measure.MeasureError, match="half-rate edges"):
+        loop.chain_state(18, 0.3115)
+
+
+def kick_run(kick, leak, decks):
+    """spice.run in place of ngspice: vctrl jumps by kick and vc1 by a fortieth of it, then
+    vctrl loses the share leak of its distance from vc1."""
+    def run(deck, folder, name):
+        decks.append(deck)
+        line = next(line for line in deck.splitlines() if line.startswith(".ic v(xcore.vctrl)="))
+        values = dict(item.split("=") for item in line[4:].split())
+        vctrl = float(values["v(xcore.vctrl)"]) + kick
+        vc1 = float(values["v(xcore.vc1)"]) - kick / 40
+        vctrl -= leak * (vctrl - vc1)
+        (folder / f"{name}.dat").write_text(
+            f"time v(xcore.vctrl) v(xcore.vc1)\n0 {vctrl} {vc1}\n{lock.KICK_RUN} {vctrl} {vc1}\n")
+        return "RUN_COMPLETE"
+    return run
+
+
+def test_find_kick_cancels_a_kick_on_vctrl_and_vc1(tmp_path, monkeypatch):
+    loop = deck_loop(tmp_path)
+    decks = []
+    monkeypatch.setattr(spice, "run", kick_run(12e-3, 0.07, decks))
+    vctrl = 0.311475
+    first, second = loop.find_kick(18, 10, vctrl)
+    assert first == pytest.approx(-12e-3, abs=3e-5) and second == pytest.approx(0.3e-3, abs=3e-5)
+    assert (first, second) == loop.kick
+    assert 2 < len(decks) <= lock.KICK_PASSES
+    # every run is the core held open from the start state for the kick run's length
+    assert all(f".tran 1p {lock.KICK_RUN:.6g} 0 2.5e-12 uic" in deck for deck in decks)
+    assert all("vpfd_en pfd_en 0 0\n" in deck for deck in decks)
+    assert ".ic v(xcore.vctrl)=0.311475 v(xcore.vc1)=0.311475" in decks[0]
+
+
+def test_find_kick_fails_when_the_offsets_do_not_converge(tmp_path, monkeypatch):
+    loop = deck_loop(tmp_path)
+    # a leak above one makes each correction overshoot further
+    monkeypatch.setattr(spice, "run", kick_run(12e-3, 2.2, []))
+    with pytest.raises(measure.MeasureError, match="not cancelled"):
+        loop.find_kick(18, 10, 0.311475)
 
 
 # segments
