@@ -661,8 +661,12 @@ def vctrl_leak(currents, records, codes):
     return max(leaks, key=abs)
 
 
-def measure_blocks(bench, filter_parts, ratios, delay_ratio=None):
-    """Blocks measured for each ratio, written to params.txt in the bench's folder."""
+def measure_blocks(bench, filter_parts, ratios, delay_ratio=None, timing=True):
+    """Blocks measured for each ratio, written to params.txt in the bench's folder.
+
+    Without timing, the measurement ends at each N's band, lock point, gain and nominal trim
+    code, and no parameter file is written.
+    """
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     delay_ratio = RATIO_DELAYS if delay_ratio is None else delay_ratio
     if not ratios:
@@ -712,6 +716,8 @@ def measure_blocks(bench, filter_parts, ratios, delay_ratio=None):
         record["lsb"] = 0.5 * (lsb_up + lsb_down)
         record.update(filter_parts)
         nominal_codes[record["ratio"]] = nominal_code(record)
+    if not timing:
+        return {"records": records, "currents": currents, "nominal_codes": nominal_codes}
 
     # measure divn, the PFD, the preset path and the bias
     spice.progress(f"model {corner}: divn delay")

@@ -132,8 +132,8 @@ def main():
                    f"of the decks; its clock gate ({loop.gate_devices} transistors) stays on the "
                    "half-rate net")
 
-    # blocks, then the preset band, trim and vctrl
-    measured = loop.measure_blocks()
+    # blocks up to the trim code, then the preset band, trim and vctrl
+    measured = loop.measure_blocks(timing=False)
     preset = loop.find_preset(measured, args.preset_offset)
 
     # ten cycles from lock with a phase error

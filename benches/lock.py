@@ -605,19 +605,27 @@ class Loop:
 
     # Blocks
 
-    def measure_blocks(self):
+    def measure_blocks(self, timing=True):
         """The blocks at this ratio, measured by the model bench's code in a folder of their
-        own."""
+        own.
+
+        Without timing, only what the preset needs is measured: the band, lock point, gain and
+        trim code, with no delays and no converter.
+        """
         folder = spice.prepare(self.folder / "blocks")
         bench = blocks.Bench(folder)
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         self.filter_parts = blocks.filter_values(netlist, bench.rscale, bench.cscale)
-        spice.progress(f"lock: blocks at N = {self.ratio}, measured as the model bench does")
+        spice.progress(f"lock: blocks at N = {self.ratio}, measured as the model bench does"
+                       + ("" if timing else " up to the trim code"))
         measured = blocks.measure_blocks(bench, self.filter_parts, [self.ratio],
-                                         delay_ratio=self.ratio)
+                                         delay_ratio=self.ratio, timing=timing)
         record = measured["records"][0]
-        converter = dtc.transfer(folder, [INTEGER_CODE], noise_codes=())["delay_s"][0]
-        spice.progress(f"lock: converter delay at code {INTEGER_CODE} {converter * 1e12:.1f} ps")
+        converter = None
+        if timing:
+            converter = dtc.transfer(folder, [INTEGER_CODE], noise_codes=())["delay_s"][0]
+            spice.progress(f"lock: converter delay at code {INTEGER_CODE} "
+                           f"{converter * 1e12:.1f} ps")
         return dict(measured, record=record, band=record["band"], converter_delay=converter,
                     trim=measured["nominal_codes"][self.ratio],
                     lock_level=record["level"] * self.vdd,

@@ -405,6 +405,18 @@ def test_measure_blocks_for_one_ratio_takes_its_own_delays(tmp_path):
     assert calls[1][1] == result["nominal_codes"][14]
 
 
+def test_measure_blocks_without_timing_stops_at_the_trim_code(tmp_path):
+    (tmp_path / "full").mkdir()
+    full = blocks.measure_blocks(FakeBench(tmp_path / "full"), PARTS, [20], delay_ratio=20)
+    bench = FakeBench(tmp_path)
+    result = blocks.measure_blocks(bench, PARTS, [20], delay_ratio=20, timing=False)
+    assert sorted(result) == ["currents", "nominal_codes", "records"]
+    assert result["nominal_codes"] == full["nominal_codes"]
+    assert result["records"][0]["level"] == full["records"][0]["level"]
+    assert all(call[0] == "ring" for call in bench.calls)
+    assert not (tmp_path / "params.txt").exists()
+
+
 def test_measure_blocks_refuses_a_delay_ratio_it_does_not_measure(tmp_path):
     bench = FakeBench(tmp_path)
     with pytest.raises(MeasureError):
