@@ -266,7 +266,13 @@ side, settled longer. They preset the band, the pump code and vctrl (the lock po
 one Newton step from the open-loop run's fb frequency), hold the bias on from the start, close the
 loop with pfd_en from a 50 ps phase error and run in segments of five reference cycles, from 40
 cycles on, until the error has settled within 1 ps with five cycles to spare before the last ten.
-A run that reaches 150 cycles fails. The transistor decks leave out cal_counter's twelve bit
+A run that reaches 150 cycles fails. Bench cycles finds its preset the same way, with the blocks
+measured only up to the trim code. Every run of the whole transistor core starts from uic with the
+bias and pump at their own operating point, the ring's vdl and vgnd and the divide-by-2 chain's
+outputs and level-converter inputs at their means from a 16 ns run of the ring and its loads alone,
+and vctrl and vc1 offset by the start-up kick that 0.3 ns core runs measure. Nothing is then left
+settling, and the loop closes on the first fb edge after 1 ns (after the logic's two lead cycles in
+fractional mode). The transistor decks leave out cal_counter's twelve bit
 stages, which hold still while cnt_en is low, and keep its clock gate on the half-rate net as
 transistors. The behavioural deck places time-step breakpoints every 6 ps in windows about each
 reference and expected fb edge and lets the step grow to 100 ps between them, because ASAP7 stops
@@ -467,10 +473,10 @@ ad10d8f, before the converter and detector joined the core.
 The transistor loop settles to its own static phase error, which the fit takes apart from g. The
 block lock point sits above the transistors' mostly because the block decks run at a 1.5 ps step and
 the core at 2.5 ps at tt and ss_hot, which moves the ring's simulated frequency by about 0.02%. At
-ff_cold both run at 1.5 ps. The core's start-up from its initial conditions moves vctrl by 0.3 to
-0.5 mV with the present ring, so the preset is judged as the loop closes (the initial value plus the
-open-loop run's settling), and the offset from the initial value is given in its own line. The
-settling residue counts in the loop spur, so it reads higher than a steady spur would.
+ff_cold both run at 1.5 ps. In those runs the core's start-up moved vctrl by 0.3 to 0.5 mV from its
+initial value, which the benches now cancel. The preset is judged as the loop closes (the initial
+value plus the open-loop run's settling), and the offset from the initial value is given in its own
+line. The settling residue counts in the loop spur, so it reads higher than a steady spur would.
 
 Deliberate preset offsets
 ^^^^^^^^^^^^^^^^^^^^^^^^^

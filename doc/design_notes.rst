@@ -697,3 +697,23 @@ Detailed routing time of the logic
    55% utilisation. Routing now stops at M5 (M6 and M7 held 61 of 20424 um of wire) and the
    allocator keeps freed memory, which removed about 45 s of system time. In one matched pair
    of runs the bench took 844 against 1104 CPU s, in another 1010 against 1140 s.
+
+Start-up kick on vctrl
+   Every core run starts from uic, and at tt that put vctrl 12 mV above its initial value within
+   0.2 ns, which the filter took about 16 ns to share into C1. The kick comes from the ring's
+   340-fin latch supply device on vctrl. BSIM-CMG gives each device internal nodes, which start at
+   0 V under uic and jump on the first time point, and vdl then rises from 0 V over 0.2 ns. The level
+   converter's coupling capacitors also started empty and charged for about 16 ns, which moved the
+   ring-to-fb delay by 6 ps. So the loop closed on the first fb edge after 16 ns. Starting vdl and
+   vgnd at their running levels alone puts the whole 12.7 mV on the first time point, and ngspice
+   refuses an .ic on a device's internal node, so the kick cannot be removed at its source.
+   Every core run now starts vdl, vgnd, qp, qn, gp and gn at their means over the last four
+   half-rate periods of a 16 ns run of the ring and its loads alone (deck model_ring from the same
+   start, vctrl held at the estimate), and offsets vctrl's and vc1's initial values by what 0.3 ns
+   core runs from that state leave them off, corrected run by run until both are within 20 uV.
+   This takes four runs at tt and ss_hot and five at ff_cold, with vctrl offsets of -13.2, -10.1
+   and -17.1 mV. Taking the offset from the first time point alone left vctrl 0.45 mV high after
+   0.1 ns, because the ring's start still moves it then. In the open-loop runs vctrl now stays
+   within 0.04 mV of its initial value from 0.3 ns on and the ring-to-fb delay within 0.2 ps from
+   the first fb edge on, so the loop closes on the first fb edge after 1 ns (4.6 ns at N = 20).
+   The fractional run closes after its two lead cycles instead (8.3 ns at N = 14.6).
