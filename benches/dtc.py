@@ -463,9 +463,11 @@ def sweep_deck(schedule, vdd, step, output, start):
                                   "v(xdut.xcore.ramp) v(xdut.xcore.sharp)")
 
 
-def hold_deck(schedule, vdd, share, output):
-    """The hold deck with its breakpoints and longest step scaled by share."""
+def hold_deck(schedule, vdd, share, output, start):
+    """The hold deck with its breakpoints and longest step scaled by share, and start as the
+    ramp source's .ic."""
     deck = spice.Deck("dtc_hold")
+    deck.replace(".ic", start)
     stop = schedule["stop"]
     spacing = share * GUARD_SPACING
     deck.param(tstep=f"{spacing:.6g}", tmax=f"{share * HOLD_STEP:.6g}", tstop=f"{stop:.6g}")
@@ -685,8 +687,8 @@ class Converter:
         for retry, share in enumerate(STEP_RETRIES):
             name = f"hold_{self.runs:02d}" + (f"_retry{retry}" if retry else "")
             try:
-                hold_deck(schedule, self.vdd, share, f"{name}.dat").run(
-                    self.folder, name)
+                hold_deck(schedule, self.vdd, share, f"{name}.dat",
+                          self.source_levels()[0]).run(self.folder, name)
             except spice.SimulationError:
                 log = self.folder / f"{name}.log"
                 if retry + 1 < len(STEP_RETRIES) and log.is_file() \

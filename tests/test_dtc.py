@@ -358,7 +358,7 @@ def test_sweep_deck_holds_preset_low_and_guards_the_first_edge():
 def test_hold_deck_sets_sources_and_breakpoints():
     print("hold deck")
     schedule = dtc.hold_schedule()
-    text = dtc.hold_deck(schedule, VDD, 1.0, "hold.dat").text()
+    text = dtc.hold_deck(schedule, VDD, 1.0, "hold.dat", START).text()
     assert f".param tstop={schedule['stop']:.6g}" in text
     assert f".param tmax={dtc.HOLD_STEP:.6g}" in text
     lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
@@ -380,7 +380,7 @@ def test_hold_deck_sets_sources_and_breakpoints():
     assert text.count("v(xdut.sel_q)") == 2
 
     # a retry halves the breakpoints' spacing and the longest step
-    text = dtc.hold_deck(schedule, VDD, 0.5, "hold.dat").text()
+    text = dtc.hold_deck(schedule, VDD, 0.5, "hold.dat", START).text()
     assert f".param tmax={dtc.HOLD_STEP / 2:.6g}" in text
     assert f".param tstep={dtc.GUARD_SPACING / 2:.6g}" in text
 

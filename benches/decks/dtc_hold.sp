@@ -78,6 +78,9 @@ Cw_out out 0 {cwire}
 Cw_early early 0 {cwire}
 Cw_pfd_fbb pfd_fbb 0 {cwire}
 
+* start state: the ramp source at its operating point, which the bench writes here
+.ic v(xdut.xcore.xsource.gate)=0.54 v(xdut.xcore.xsource.servo)=0.54
+
 * analysis
 .options method=trap
 .tran {tstep} {tstop} 0 {tmax} uic
