@@ -1220,6 +1220,11 @@ of the LSB and the converter's nonlinearity table come later and are not built.
      - Two matched retiming flip-flops on the half-rate clock (A samples fb, B samples A), a
        selection by sel, a start latch, a current-starved ramp into a 10-bit binary capacitor
        bank (8.86 fF a unit) and a skewed threshold detector, with a self-timed output pulse.
+       The ramp's current comes from a servo that holds a replica of the detector at its own
+       threshold across a 30.7 kOhm resistor, so the ramp's swing and its current move
+       together over supply and temperature and the LSB follows the resistor times the unit
+       capacitor. Its output reaches the ramp's stack through a 2 MOhm and 100 pF filter
+       (800 Hz), so the replica's noise stays below the 10 kHz edge of the jitter band.
        The 11-bit register for code and sel loads on load, which pll_core ties to out, and is
        static, so it keeps its code while load stops. While preset is high it holds code 32
        with sel 0, and it keeps that code after preset falls until the next load. sel = 1
@@ -1433,7 +1438,7 @@ with that cause. With the static register, which holds code 32 under preset, a s
 run at ss_hot still stopped at the same retarget (vctrl 0.4496 V in band 14), so the held code was
 not the whole cause. A fix that loads the release's first code before preset and cuts divn's first
 count met all four rows at ss_hot in the model bench (1.573 ps, -53.46 dBc, 0.074 ppm, 15.92 us)
-but missed setup by 0.36 ns in the flow, so it stays on branch frac-release-fix
+but missed setup by 0.36 ns in the flow, so it was taken out again in commit 5f359b0 (its parent, 8dc7d7f, holds it)
 (doc/design_notes.rst). The whole-loop run at N = 14.6 took 30
 reference cycles after the preset and 926 CPU s. The converter's bow of 4 to 5 LSB sets the spur
 at ff_cold, 1 dB inside its limit, and is left to the nonlinearity table.

@@ -628,7 +628,7 @@ Retarget released with a stale converter code
    N = 14.02. The converter loads its code only on its own output edge and sees none during
    preset, so the first fb edge after the release uses the code it held before the band search
    (528 there) and comes 1941 ps late. The pump drives vctrl to 0.449 V and the model's ring
-   leaves its band. A fix is kept on branch frac-release-fix and is not in the product. A
+   leaves its band. A fix was taken out again in commit 5f359b0 (its parent, 8dc7d7f, holds it) and is not in the product. A
    calibration that interrupts a closed fractional loop raises divn's preset two reference
    cycles late, the fb edge of the second cycle loads 512 - K/2 - a K, and divn's first count
    is cut by the whole number of half-rate periods nearest that edge's lateness,
