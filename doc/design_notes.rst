@@ -716,4 +716,13 @@ Start-up kick on vctrl
    0.1 ns, because the ring's start still moves it then. In the open-loop runs vctrl now stays
    within 0.04 mV of its initial value from 0.3 ns on and the ring-to-fb delay within 0.2 ps from
    the first fb edge on, so the loop closes on the first fb edge after 1 ns (4.6 ns at N = 20).
-   The fractional run closes after its two lead cycles instead (8.3 ns at N = 14.6).
+   The fractional run closes after its two lead cycles instead (8.9 ns at N = 14.6).
+
+   The Newton step reads the fb frequency over one fb period, and at a 2.5 ps step that reading
+   scatters by about 0.2 MHz of ring frequency (0.07 mV) from one period to the next. In an 80 ns
+   open-loop run from the new start at tt, eighteen periods in a row read from 5002.32 to
+   5002.80 MHz with no drift. The first period after the start read near the top, so lock_tt's
+   preset landed 0.063 mV below lock, where it had landed 0.038 mV above it, and its figures
+   moved with it (model_gain 1.024 against 1.081, drift 0.65 against 0.58 ps). The same start
+   with the loop closed at 16.6 ns read a period 0.11 mV lower and gave the old figures again
+   (0.031 mV, 1.058, 0.58 ps), so the move comes from the reading and not from the earlier close.

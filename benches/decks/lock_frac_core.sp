@@ -60,27 +60,27 @@ cw17 early vss {cwire}
 * supply and reference
 * lock_frac.py holds vref_source and vpfd_en at 0 for the open-loop run
 vdd vdd 0 {vdd}
-vref_source ref_source 0 pulse(0 {vdd} 1.98457e-08 20p 20p 1.98e-09 4e-09)
+vref_source ref_source 0 pulse(0 {vdd} 8.86662e-09 20p 20p 1.98e-09 4e-09)
 * reference through a 100 ohm source
 rref ref_source ref 100
 
 * band, trim and M: lock_frac.py writes its own
 v_band6 band6 0 0.0
-v_band5 band5 0 0.0
-v_band4 band4 0 0.7
+v_band5 band5 0 0.7
+v_band4 band4 0 0.0
 v_band3 band3 0 0.0
 v_band2 band2 0 0.0
 v_band1 band1 0 0.7
-v_band0 band0 0 0.0
+v_band0 band0 0 0.7
 v_trim4 trim4 0 0.0
 v_trim3 trim3 0 0.7
 v_trim2 trim2 0 0.0
 v_trim1 trim1 0 0.7
 v_trim0 trim0 0 0.0
-v_m3 m3 0 0.7
-v_m2 m2 0 0.0
+v_m3 m3 0 0.0
+v_m2 m2 0 0.7
 v_m1 m1 0 0.7
-v_m0 m0 0 0.0
+v_m0 m0 0 0.7
 
 * carry and converter code: lock_frac.py writes the logic's staged values here, detector trim 8
 vcarry carry 0 0
@@ -109,7 +109,7 @@ vclear clear 0 0
 
 * bias on from the start, the loop closed by pfd_en
 vbias_en bias_en 0 {vdd}
-vpfd_en pfd_en 0 pwl(0 0 1.93557e-08 0 1.93757e-08 {vdd})
+vpfd_en pfd_en 0 pwl(0 0 8.37662e-09 0 8.39662e-09 {vdd})
 
 * core and loads
 xcore ref bias_en pfd_en band6 band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 m3 m2 m1 m0 carry preset vsel1 vsel0
@@ -123,14 +123,16 @@ cw2 clk_adc 0 {cwire}
 * start state
 * The whole core's operating point fails at ss_hot and ff_cold, so the run starts from uic.
 * The bias and pump start at their own operating point (lock_bias.sp at this trim and vctrl),
-* the PFD idle, the supply and static controls at their levels and vctrl on C1 and C2.
-.ic v(xcore.nbias)=0.380371 v(xcore.vset)=0.35 v(xcore.xbias.ampdiode)=0.397423 v(xcore.xbias.amptail)=0.185832 v(xcore.xbias.cpx)=0.652697 v(xcore.xbias.diox)=0.0665884 v(xcore.xbias.dioy)=0.0178378 v(xcore.xbias.lowx)=0.252 v(xcore.xbias.midx)=0.699999 v(xcore.xbias.ntail)=0.329799 v(xcore.xbias.pgate)=0.359147 v(xcore.xbias.selmid)=0.699998 v(xcore.xbias.selmidb)=9.48867e-07 v(xcore.xbias.sense)=0.446118 v(xcore.xbias.tailx)=0.00987329 v(xcore.xbias.tap36)=0.252 v(xcore.xbias.tap50)=0.35 v(xcore.xbias.tap64)=0.448 v(xcore.xbias.vix)=0.65408 v(xcore.xbias.vsel1b)=0.699999 v(xcore.xcp.adiode)=0.235001 v(xcore.xcp.atail)=0.537411 v(xcore.xcp.atailx)=0.667856 v(xcore.xcp.dac0)=0.35249 v(xcore.xcp.dac0x)=0.368123 v(xcore.xcp.dac1)=0.0179263 v(xcore.xcp.dac1x)=0.0670398 v(xcore.xcp.dac2)=0.35251 v(xcore.xcp.dac2x)=0.36814 v(xcore.xcp.dac3)=0.0179264 v(xcore.xcp.dac3x)=0.0670398 v(xcore.xcp.dac4)=0.352502 v(xcore.xcp.dac4x)=0.36813 v(xcore.xcp.dnsrc)=0.300027 v(xcore.xcp.dnx)=0.0283767 v(xcore.xcp.dump)=0.346663 v(xcore.xcp.ndn)=0.274428 v(xcore.xcp.pbias)=0.412643 v(xcore.xcp.pdx)=0.665382 v(xcore.xcp.presetb)=0.699999 v(xcore.xcp.rep)=0.346663 v(xcore.xcp.repns)=0.300027 v(xcore.xcp.repnx)=0.0283766 v(xcore.xcp.repps)=0.419806 v(xcore.xcp.reppx)=0.665499 v(xcore.xcp.upsrc)=0.419806 v(xcore.xcp.upx)=0.665499 v(xcore.up)=0 v(xcore.upb)=0.7 v(xcore.dn)=0 v(xcore.dnb)=0.7 v(vdd)=0.7 v(bias_en)=0.7 v(band6)=0.0 v(band5)=0.0 v(band4)=0.7 v(band3)=0.0 v(band2)=0.0 v(band1)=0.7 v(band0)=0.0 v(trim0)=0.0 v(trim1)=0.7 v(trim2)=0.0 v(trim3)=0.7 v(trim4)=0.0 v(m3)=0.7 v(m2)=0.0 v(m1)=0.7 v(m0)=0.0 v(xcore.vctrl)=0.344810 v(xcore.vc1)=0.344810 v(xcore.outp)=0 v(xcore.outn)=0.7
+* the PFD idle, the supply and static controls at their levels, the ring's vdl and vgnd and the
+* chain's qp, qn, gp and gn at their running means from model_ring, and vctrl and vc1 offset by
+* the start-up kick, so that both stand at the preset 0.3 ns into the run.
+.ic v(xcore.nbias)=0.380371 v(xcore.vset)=0.35 v(xcore.xbias.ampdiode)=0.397423 v(xcore.xbias.amptail)=0.185832 v(xcore.xbias.cpx)=0.652697 v(xcore.xbias.diox)=0.0665884 v(xcore.xbias.dioy)=0.0178378 v(xcore.xbias.lowx)=0.252 v(xcore.xbias.midx)=0.699999 v(xcore.xbias.ntail)=0.329799 v(xcore.xbias.pgate)=0.359147 v(xcore.xbias.selmid)=0.699998 v(xcore.xbias.selmidb)=9.48868e-07 v(xcore.xbias.sense)=0.446118 v(xcore.xbias.tailx)=0.00987329 v(xcore.xbias.tap36)=0.252 v(xcore.xbias.tap50)=0.35 v(xcore.xbias.tap64)=0.448 v(xcore.xbias.vix)=0.65408 v(xcore.xbias.vsel1b)=0.699999 v(xcore.xcp.adiode)=0.235121 v(xcore.xcp.atail)=0.531609 v(xcore.xcp.atailx)=0.667695 v(xcore.xcp.dac0)=0.352493 v(xcore.xcp.dac0x)=0.368122 v(xcore.xcp.dac1)=0.0179263 v(xcore.xcp.dac1x)=0.0670398 v(xcore.xcp.dac2)=0.352506 v(xcore.xcp.dac2x)=0.368132 v(xcore.xcp.dac3)=0.0179264 v(xcore.xcp.dac3x)=0.0670398 v(xcore.xcp.dac4)=0.352503 v(xcore.xcp.dac4x)=0.368131 v(xcore.xcp.dnsrc)=0.300912 v(xcore.xcp.dnx)=0.0284026 v(xcore.xcp.dump)=0.333477 v(xcore.xcp.ndn)=0.274532 v(xcore.xcp.pbias)=0.412643 v(xcore.xcp.pdx)=0.665382 v(xcore.xcp.presetb)=0.699999 v(xcore.xcp.rep)=0.340577 v(xcore.xcp.repns)=0.295329 v(xcore.xcp.repnx)=0.0283459 v(xcore.xcp.repps)=0.41607 v(xcore.xcp.reppx)=0.665438 v(xcore.xcp.upsrc)=0.411868 v(xcore.xcp.upx)=0.665369 v(xcore.up)=0 v(xcore.upb)=0.7 v(xcore.dn)=0 v(xcore.dnb)=0.7 v(xcore.xring.vdl)=0.659965 v(xcore.xring.vgnd)=0.0215764 v(xcore.qp)=0.478737 v(xcore.qn)=0.478786 v(xcore.xlevel.gp)=0.333707 v(xcore.xlevel.gn)=0.333631 v(vdd)=0.7 v(bias_en)=0.7 v(band6)=0.0 v(band5)=0.7 v(band4)=0.0 v(band3)=0.0 v(band2)=0.0 v(band1)=0.7 v(band0)=0.7 v(trim0)=0.0 v(trim1)=0.7 v(trim2)=0.0 v(trim3)=0.7 v(trim4)=0.0 v(m3)=0.0 v(m2)=0.7 v(m1)=0.7 v(m0)=0.7 v(xcore.vctrl)=0.325810 v(xcore.vc1)=0.338285 v(xcore.outp)=0 v(xcore.outn)=0.7
 
 * analysis
 * Three reference cycles after the first edge, where the lock bench runs until settled. The step is
 * capped by corner, because ASAP7 stops on a NaN above it.
 .options method=trap
-.tran 1p 3.2e-08 0 2.5e-12 uic
+.tran 1p 2.1e-08 0 2.5e-12 uic
 .control
 set wr_singlescale
 set wr_vecnames
