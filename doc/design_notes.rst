@@ -726,3 +726,31 @@ Start-up kick on vctrl
    moved with it (model_gain 1.024 against 1.081, drift 0.65 against 0.58 ps). The same start
    with the loop closed at 16.6 ns read a period 0.11 mV lower and gave the old figures again
    (0.031 mV, 1.058, 0.58 ps), so the move comes from the reading and not from the earlier close.
+
+   Single-bench ``signoff sim`` runs on the schematic, before on commit 6fdc3e1 and after on the
+   work tree with these changes and bench cycles' shorter block measurement, printed:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench and corner
+        - CPU s before
+        - CPU s after
+      * - cycles, tt
+        - 594
+        - 309
+      * - cycles, ss_hot
+        - 285
+        - 212
+      * - cycles, ff_cold
+        - 454
+        - 340
+      * - lock_tt, tt
+        - 790
+        - 626
+      * - lock_frac, tt
+        - 725
+        - 677
+
+   lock_frac gains least, because its loop can only close on the second fb edge, whose
+   conversion is the first to use the held code.
