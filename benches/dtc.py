@@ -62,8 +62,7 @@ SLOPE_SPAN = 20e-12
 # The ramp source's servo and its gate filter settle over milliseconds, and every transient
 # starts from uic, so these nodes of dtc_ramp_source start at its own operating point.
 SOURCE_INSTANCE = "xsource"
-SOURCE_NODES = ("gate", "servo", "trip", "trip_b", "rtail", "rsteer", "rp1", "rp2", "rd1", "rd2",
-                "am1", "am2")
+SOURCE_NODES = ("gate", "servo", "trip", "trip_b", "rtail", "rsteer", "rd1", "rd2", "am1", "am2")
 
 
 def sweep_codes(step=SWEEP_STEP):

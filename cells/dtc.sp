@@ -4,14 +4,14 @@
 .subckt dtc_ramp_source tail vdd vss
 
 * fixed branch
-* 525 Ohm: about half the ramp's current with the least noise, 4kT/R at the 0.35 V that the
-* switch leaves on tail. The replica's fixed branch is 444 Ohm scaled; the ramp's is 18% weaker
-* because the LSB otherwise fell by 0.012% per mV at ff_cold (dtc bench, schematic).
-Rfix tail vss {525*rscale}
+* 540 Ohm: nearly half the ramp's current with the least noise, 4kT/R at the 0.35 V that the
+* switch leaves on tail. It is 22% weaker than the replica's fixed branch scaled up (444 Ohm),
+* because with the two equal the LSB fell by about 0.02% per mV at tt and ff_cold.
+Rfix tail vss {540*rscale}
 
 * steered branch, its gate set by the servo
-* 1080 fins with 300 Ohm: 0.2 V of degeneration cuts the device's noise at ff_cold and tt, and the
-* gate still sits 0.11 V under vdd at ss and -40 C, where this branch carries the most
+* 1080 fins with 300 Ohm: 0.2 V of degeneration cuts the device's noise at tt and ff_cold, and
+* the gate still sits 0.08 V under vdd at ss and -40 C, where this branch carries the most
 Nsteer tail gate steer vss nmos_lvt nfin=1080
 Rsteer steer vss {300*rscale}
 
@@ -19,20 +19,17 @@ Rsteer steer vss {300*rscale}
 * The servo holds trip at the replica detector's threshold, so the replica carries
 * (vdd - trip) / Rtrip and the ramp about 180 times that. The ramp's swing and its current then
 * move together, and the LSB follows Rtrip x Cunit / 180.
-* 30.7 kOhm: LSB 1.005 ps at ff with 0.735 V and 125 C, the smallest in the range, and delay
-* noise at ss_hot just under the earlier design's
-Rtrip vdd trip {30.7k*rscale}
+* 30.5 kOhm: LSB 1.004 ps at ff with 0.735 V and 125 C, the smallest in the range, and the
+* delay noise at ss_hot just under that of the ramp current with its gates on vdd
+Rtrip vdd trip {30.5k*rscale}
 * replica of the ramp's switch and both branches at 1/180
 Nrsw trip vdd rtail vss nmos_lvt nfin=2
 Rrfix rtail vss {80k*rscale}
 Nrsteer rtail servo rsteer vss nmos_lvt nfin=6
 Rrsteer rsteer vss {54k*rscale}
-* replica detector: the detector's 8-fin PMOS less about two thirds of a fin (a three-fin stack),
-* which sets the LSB's temperature coefficient within 0.003% per C at all three corners
+* replica detector, the detector with one PMOS fin less: its threshold sits a few mV lower, which
+* centres the LSB's temperature coefficient between ss_hot (-0.005% per C) and ff_cold (+0.003)
 Nrd_p trip_b trip vdd vdd pmos_lvt nfin=7
-Nrd_q trip_b trip rp1 vdd pmos_lvt nfin=1
-Nrd_r rp1 trip rp2 vdd pmos_lvt nfin=1
-Nrd_s rp2 trip vdd vdd pmos_lvt nfin=1
 Nrd_n1 trip_b trip rd1 vss nmos_lvt nfin=1
 Nrd_n2 rd1 trip rd2 vss nmos_lvt nfin=1
 Nrd_n3 rd2 trip vss vss nmos_lvt nfin=1
@@ -41,10 +38,10 @@ Nam_p servo trip_b vdd vdd pmos_lvt nfin=8
 Nam_n1 servo trip_b am1 vss nmos_lvt nfin=1
 Nam_n2 am1 trip_b am2 vss nmos_lvt nfin=1
 Nam_n3 am2 trip_b vss vss nmos_lvt nfin=1
-* 20 pF: dominant pole, loop crossover 7 to 38 MHz with 88 degrees of phase margin
+* 20 pF: dominant pole, loop crossover 5 to 36 MHz with 88 degrees of phase margin
 Cservo servo vss {20p*cscale}
 * 2 MOhm and 100 pF: 800 Hz, far under the 10 kHz edge of the jitter band, so the replica's
-* noise does not reach the ramp
+* noise, 13 times the ramp's own, does not reach the ramp
 Rgate servo gate {2meg*rscale}
 Cgate gate vss {100p*cscale}
 
@@ -54,8 +51,6 @@ Cw_trip trip vss {cwire}
 Cw_rtail rtail vss {cwire}
 Cw_rsteer rsteer vss {cwire}
 Cw_trip_b trip_b vss {cwire}
-Cw_rp1 rp1 vss {cwire}
-Cw_rp2 rp2 vss {cwire}
 Cw_rd1 rd1 vss {cwire}
 Cw_rd2 rd2 vss {cwire}
 Cw_am1 am1 vss {cwire}

@@ -1214,8 +1214,12 @@ of the LSB and the converter's nonlinearity table come later and are not built.
      - Two matched retiming flip-flops on the half-rate clock (A samples fb, B samples A), a
        selection by sel, a start latch, a current-starved ramp into a 10-bit binary capacitor
        bank (8.86 fF a unit) and a skewed threshold detector, with a self-timed output pulse.
-       The 11-bit register for code and sel loads on load, which pll_core ties to out. sel = 1
-       gives the same edge one half-rate period later and serves only the calibration.
+       The ramp's current is set by a servo on a replica of the detector's threshold, so it
+       follows the ramp's swing and the LSB follows Rtrip times the unit capacitance rather than
+       supply and temperature. The current flows through a fixed resistor and a degenerated
+       device whose gate the servo sets through an 800 Hz filter. The 11-bit register for code
+       and sel loads on load, which pll_core ties to out. sel = 1 gives the same edge one
+       half-rate period later and serves only the calibration.
    * - bbpd
      - ref fb_dtc trim[3:0] early
      - A true single-phase flip-flop of divn's kind with a regenerating latch, sampling fb_dtc on

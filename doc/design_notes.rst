@@ -578,6 +578,47 @@ Converter noise over corners
    (near 1 mW) at ss_hot, where the estimate is 0.40 ps. The current was kept, and the noise
    is carried into the fractional jitter estimate.
 
+Converter ramp current on a servo at reduced overdrive
+   The first servo drove a three-device stack (150 fins each) from a replica of the detector's
+   threshold. The LSB then held within 0.006% per C and 0.007% per mV, but the delay noise at
+   code 512 rose to 0.223, 0.430 and 0.126 ps at tt, ss_hot and ff_cold (dtc bench, schematic),
+   8 to 15% above the stack with its gates on vdd. The servo's gate must stay under vdd at ss
+   and -40 C, so the stack runs at less overdrive and its channel noise per unit of current
+   rises. The ramp source now takes about half its current through a plain resistor, whose
+   noise is 4kT/R at the 0.35 V left on tail, and the rest through a degenerated device on the
+   servo's gate.
+
+Converter ramp source that left regulation when cold
+   A single 900-fin device with 200 Ohm of degeneration met the noise, but at ss and -40 C the
+   switch left only 0.27 V on tail, the steered device went into triode and the servo's gate
+   reached vdd, so the LSB was no longer regulated there. The same 20 nm device moved its
+   current with its drain voltage, which differs between the ramp and the replica, and the LSB
+   drifted by 0.06% per C. The switch is now 360 fins (tail 0.30 V at ss and -40 C), a fixed
+   resistor takes 35 to 65% of the current, and the servo's gate keeps 0.08 V under vdd there.
+
+Converter LSB that fell with supply
+   With the ramp's fixed branch an exact 1/180 copy of the replica's, the LSB fell by about 0.02%
+   per mV at tt and ff_cold, although the replica's current followed the ramp's within 0.03% per
+   mV in a DC check. The replica's switch works at the ramp's end point, near triode, while the
+   ramp's switch is saturated over most of the ramp, so the two fixed branches follow vdd
+   differently. The ramp's fixed resistor is 22% above the scaled replica's (540 against
+   444 Ohm), which brings the LSB within 0.005% per mV, and the replica detector has one PMOS fin
+   less than the detector, which centres the temperature coefficient between ss_hot and ff_cold.
+
+Converter start state and noise operating point
+   The whole converter's operating point does not converge (its flip-flops leave nodes that only
+   off devices touch), and a 1 Gohm shunt on every node pulled the 2 MOhm gate filter 1% low, so
+   the ramp source's start state comes from an operating point of the source alone
+   (dtc_reference_op.sp) and is written as .ic into every transient deck that holds the
+   converter. The noise deck's operating point stopped at ff with 125 C until it was given the
+   same levels as a .nodeset.
+
+Converter LSB sensitivities at a 5 ps step
+   At the bench's 5 ps step the LSB's supply sensitivity at ff_cold read -0.010% per mV, and
+   -0.0048 and -0.0046% per mV at 2.5 and 1.25 ps, because a step of 5 ps moves the ff_cold delays
+   by a few tenths of a picosecond from one supply to the next. Sensitivities are taken at a
+   step of 2.5 ps or less.
+
 Second converter edge in the LSB search
    At M = 5 the logic bench's search slipped and then looped through relocks: a sel = 0 edge
    shorter than one half-rate period let sel = 1 load before flip-flop B had passed the same

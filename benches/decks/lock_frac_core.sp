@@ -123,7 +123,9 @@ cw2 clk_adc 0 {cwire}
 * start state
 * The whole core's operating point fails at ss_hot and ff_cold, so the run starts from uic.
 * The bias and pump start at their own operating point (lock_bias.sp at this trim and vctrl),
-* the PFD idle, the supply and static controls at their levels and vctrl on C1 and C2.
+* the PFD idle, the supply and static controls at their levels and vctrl on C1 and C2. The
+* converter's ramp source starts at its own operating point (dtc_reference_op.sp), because its
+* gate filter would take milliseconds.
 .ic v(xcore.nbias)=0.380371 v(xcore.vset)=0.35 v(xcore.xbias.ampdiode)=0.397423 v(xcore.xbias.amptail)=0.185832 v(xcore.xbias.cpx)=0.652697 v(xcore.xbias.diox)=0.0665884 v(xcore.xbias.dioy)=0.0178378 v(xcore.xbias.lowx)=0.252 v(xcore.xbias.midx)=0.699999 v(xcore.xbias.ntail)=0.329799 v(xcore.xbias.pgate)=0.359147 v(xcore.xbias.selmid)=0.699998 v(xcore.xbias.selmidb)=9.48867e-07 v(xcore.xbias.sense)=0.446118 v(xcore.xbias.tailx)=0.00987329 v(xcore.xbias.tap36)=0.252 v(xcore.xbias.tap50)=0.35 v(xcore.xbias.tap64)=0.448 v(xcore.xbias.vix)=0.65408 v(xcore.xbias.vsel1b)=0.699999 v(xcore.xcp.adiode)=0.235001 v(xcore.xcp.atail)=0.537411 v(xcore.xcp.atailx)=0.667856 v(xcore.xcp.dac0)=0.35249 v(xcore.xcp.dac0x)=0.368123 v(xcore.xcp.dac1)=0.0179263 v(xcore.xcp.dac1x)=0.0670398 v(xcore.xcp.dac2)=0.35251 v(xcore.xcp.dac2x)=0.36814 v(xcore.xcp.dac3)=0.0179264 v(xcore.xcp.dac3x)=0.0670398 v(xcore.xcp.dac4)=0.352502 v(xcore.xcp.dac4x)=0.36813 v(xcore.xcp.dnsrc)=0.300027 v(xcore.xcp.dnx)=0.0283767 v(xcore.xcp.dump)=0.346663 v(xcore.xcp.ndn)=0.274428 v(xcore.xcp.pbias)=0.412643 v(xcore.xcp.pdx)=0.665382 v(xcore.xcp.presetb)=0.699999 v(xcore.xcp.rep)=0.346663 v(xcore.xcp.repns)=0.300027 v(xcore.xcp.repnx)=0.0283766 v(xcore.xcp.repps)=0.419806 v(xcore.xcp.reppx)=0.665499 v(xcore.xcp.upsrc)=0.419806 v(xcore.xcp.upx)=0.665499 v(xcore.up)=0 v(xcore.upb)=0.7 v(xcore.dn)=0 v(xcore.dnb)=0.7 v(vdd)=0.7 v(bias_en)=0.7 v(band6)=0.0 v(band5)=0.0 v(band4)=0.7 v(band3)=0.0 v(band2)=0.0 v(band1)=0.7 v(band0)=0.0 v(trim0)=0.0 v(trim1)=0.7 v(trim2)=0.0 v(trim3)=0.7 v(trim4)=0.0 v(m3)=0.7 v(m2)=0.0 v(m1)=0.7 v(m0)=0.0 v(xcore.vctrl)=0.344810 v(xcore.vc1)=0.344810 v(xcore.outp)=0 v(xcore.outn)=0.7
 
 * analysis
