@@ -126,7 +126,9 @@ cw2 clk_adc 0 {cwire}
 * the PFD idle, the supply and static controls at their levels, the ring's vdl and vgnd and the
 * chain's qp, qn, gp and gn at their running means from model_ring, and vctrl and vc1 offset by
 * the start-up kick, so that both stand at the preset 0.3 ns into the run.
-.ic v(xcore.nbias)=0.380371 v(xcore.vset)=0.35 v(xcore.xbias.ampdiode)=0.397423 v(xcore.xbias.amptail)=0.185832 v(xcore.xbias.cpx)=0.652697 v(xcore.xbias.diox)=0.0665884 v(xcore.xbias.dioy)=0.0178378 v(xcore.xbias.lowx)=0.252 v(xcore.xbias.midx)=0.699999 v(xcore.xbias.ntail)=0.329799 v(xcore.xbias.pgate)=0.359147 v(xcore.xbias.selmid)=0.699998 v(xcore.xbias.selmidb)=9.48868e-07 v(xcore.xbias.sense)=0.446118 v(xcore.xbias.tailx)=0.00987329 v(xcore.xbias.tap36)=0.252 v(xcore.xbias.tap50)=0.35 v(xcore.xbias.tap64)=0.448 v(xcore.xbias.vix)=0.65408 v(xcore.xbias.vsel1b)=0.699999 v(xcore.xcp.adiode)=0.235121 v(xcore.xcp.atail)=0.531609 v(xcore.xcp.atailx)=0.667695 v(xcore.xcp.dac0)=0.352493 v(xcore.xcp.dac0x)=0.368122 v(xcore.xcp.dac1)=0.0179263 v(xcore.xcp.dac1x)=0.0670398 v(xcore.xcp.dac2)=0.352506 v(xcore.xcp.dac2x)=0.368132 v(xcore.xcp.dac3)=0.0179264 v(xcore.xcp.dac3x)=0.0670398 v(xcore.xcp.dac4)=0.352503 v(xcore.xcp.dac4x)=0.368131 v(xcore.xcp.dnsrc)=0.300912 v(xcore.xcp.dnx)=0.0284026 v(xcore.xcp.dump)=0.333477 v(xcore.xcp.ndn)=0.274532 v(xcore.xcp.pbias)=0.412643 v(xcore.xcp.pdx)=0.665382 v(xcore.xcp.presetb)=0.699999 v(xcore.xcp.rep)=0.340577 v(xcore.xcp.repns)=0.295329 v(xcore.xcp.repnx)=0.0283459 v(xcore.xcp.repps)=0.41607 v(xcore.xcp.reppx)=0.665438 v(xcore.xcp.upsrc)=0.411868 v(xcore.xcp.upx)=0.665369 v(xcore.up)=0 v(xcore.upb)=0.7 v(xcore.dn)=0 v(xcore.dnb)=0.7 v(xcore.xring.vdl)=0.659965 v(xcore.xring.vgnd)=0.0215764 v(xcore.qp)=0.478737 v(xcore.qn)=0.478786 v(xcore.xlevel.gp)=0.333707 v(xcore.xlevel.gn)=0.333631 v(vdd)=0.7 v(bias_en)=0.7 v(band6)=0.0 v(band5)=0.7 v(band4)=0.0 v(band3)=0.0 v(band2)=0.0 v(band1)=0.7 v(band0)=0.7 v(trim0)=0.0 v(trim1)=0.7 v(trim2)=0.0 v(trim3)=0.7 v(trim4)=0.0 v(m3)=0.0 v(m2)=0.7 v(m1)=0.7 v(m0)=0.7 v(xcore.vctrl)=0.325810 v(xcore.vc1)=0.338285 v(xcore.outp)=0 v(xcore.outn)=0.7
+* The converter's ramp source starts at its own operating point (dtc_reference_op.sp),
+* because its gate filter would take milliseconds.
+.ic v(xcore.nbias)=0.380371 v(xcore.vset)=0.35 v(xcore.xbias.ampdiode)=0.397423 v(xcore.xbias.amptail)=0.185832 v(xcore.xbias.cpx)=0.652697 v(xcore.xbias.diox)=0.0665884 v(xcore.xbias.dioy)=0.0178378 v(xcore.xbias.lowx)=0.252 v(xcore.xbias.midx)=0.699999 v(xcore.xbias.ntail)=0.329799 v(xcore.xbias.pgate)=0.359147 v(xcore.xbias.selmid)=0.699998 v(xcore.xbias.selmidb)=9.48868e-07 v(xcore.xbias.sense)=0.446118 v(xcore.xbias.tailx)=0.00987329 v(xcore.xbias.tap36)=0.252 v(xcore.xbias.tap50)=0.35 v(xcore.xbias.tap64)=0.448 v(xcore.xbias.vix)=0.65408 v(xcore.xbias.vsel1b)=0.699999 v(xcore.xcp.adiode)=0.235121 v(xcore.xcp.atail)=0.531609 v(xcore.xcp.atailx)=0.667695 v(xcore.xcp.dac0)=0.352493 v(xcore.xcp.dac0x)=0.368122 v(xcore.xcp.dac1)=0.0179263 v(xcore.xcp.dac1x)=0.0670398 v(xcore.xcp.dac2)=0.352506 v(xcore.xcp.dac2x)=0.368132 v(xcore.xcp.dac3)=0.0179264 v(xcore.xcp.dac3x)=0.0670398 v(xcore.xcp.dac4)=0.352503 v(xcore.xcp.dac4x)=0.368131 v(xcore.xcp.dnsrc)=0.300912 v(xcore.xcp.dnx)=0.0284026 v(xcore.xcp.dump)=0.333477 v(xcore.xcp.ndn)=0.274532 v(xcore.xcp.pbias)=0.412643 v(xcore.xcp.pdx)=0.665382 v(xcore.xcp.presetb)=0.699999 v(xcore.xcp.rep)=0.340577 v(xcore.xcp.repns)=0.295329 v(xcore.xcp.repnx)=0.0283459 v(xcore.xcp.repps)=0.41607 v(xcore.xcp.reppx)=0.665438 v(xcore.xcp.upsrc)=0.411868 v(xcore.xcp.upx)=0.665369 v(xcore.up)=0 v(xcore.upb)=0.7 v(xcore.dn)=0 v(xcore.dnb)=0.7 v(xcore.xring.vdl)=0.659965 v(xcore.xring.vgnd)=0.0215764 v(xcore.qp)=0.478737 v(xcore.qn)=0.478786 v(xcore.xlevel.gp)=0.333707 v(xcore.xlevel.gn)=0.333631 v(vdd)=0.7 v(bias_en)=0.7 v(band6)=0.0 v(band5)=0.7 v(band4)=0.0 v(band3)=0.0 v(band2)=0.0 v(band1)=0.7 v(band0)=0.7 v(trim0)=0.0 v(trim1)=0.7 v(trim2)=0.0 v(trim3)=0.7 v(trim4)=0.0 v(m3)=0.0 v(m2)=0.7 v(m1)=0.7 v(m0)=0.7 v(xcore.vctrl)=0.325810 v(xcore.vc1)=0.338285 v(xcore.outp)=0 v(xcore.outn)=0.7 v(xcore.xdtc.xcore.xsource.gate)=0.451272 v(xcore.xdtc.xcore.xsource.servo)=0.451547 v(xcore.xdtc.xcore.xsource.trip)=0.446841 v(xcore.xdtc.xcore.xsource.trip_b)=0.449623 v(xcore.xdtc.xcore.xsource.rtail)=0.354883 v(xcore.xdtc.xcore.xsource.rsteer)=0.205749 v(xcore.xdtc.xcore.xsource.rp1)=0.658269 v(xcore.xdtc.xcore.xsource.rp2)=0.683678 v(xcore.xdtc.xcore.xsource.rd1)=0.105787 v(xcore.xdtc.xcore.xsource.rd2)=0.0457712 v(xcore.xdtc.xcore.xsource.am1)=0.107014 v(xcore.xdtc.xcore.xsource.am2)=0.0463402
 
 * analysis
 * Three reference cycles after the first edge, where the lock bench runs until settled. The step is
