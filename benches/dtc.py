@@ -106,6 +106,8 @@ SLOPE_SPAN = 20e-12
 SOURCE_INSTANCE = "xsource"
 SOURCE_NODES = ("gate", "servo", "trip", "trip_b", "rtail", "rsteer", "rp1", "rp2", "rd1", "rd2",
                 "am1", "am2")
+# the sweep deck's dtc_core instance
+SWEEP_CORE = "xdut.xcore"
 
 
 def sweep_codes(step=SWEEP_STEP):
@@ -441,26 +443,33 @@ def sampled_rms(frequency, density, low=BAND_LOW, high=BAND_HIGH):
 
 # Decks
 
-def sweep_deck(schedule, vdd, step, output, start):
-    deck = spice.Deck("dtc_sweep")
+def conversion_deck(name, schedule, vdd, step, output, start, core=SWEEP_CORE):
+    """Deck name with the clock, input, start guard, ramp source start and written vectors of a
+    schedule, its dtc_core instance at the path core. The caller sets the code and sel."""
+    deck = spice.Deck(name)
     deck.replace(".ic", start)
     deck.param(clk_period=f"{schedule.period:.6g}",
                clk_edge=f"{EDGE_SHARE * schedule.period:.6g}",
                clk_width=f"{(0.5 - EDGE_SHARE) * schedule.period:.6g}",
                tstep=f"{step:.6g}", tstop=f"{schedule.stop():.6g}")
     deck.replace("Vin", f"Vin in_src 0 pwl({schedule.input_pwl(vdd)})")
+    first = schedule.period
+    guard = guard_pwl([(first, first + START_GUARD)], schedule.stop(), step / 2)
+    deck.replace("Vguard", f"Vguard guard 0 pwl({guard})")
+    return deck.replace("wrdata", f"wrdata {output} v(clk) v(out) i(Vdut) "
+                                  f"v({core}.ramp) v({core}.sharp)")
+
+
+def sweep_deck(schedule, vdd, step, output, start):
+    deck = conversion_deck("dtc_sweep", schedule, vdd, step, output, start)
     deck.replace("Vsel", f"Vsel sel 0 pwl({schedule.level_pwl(vdd, lambda entry: entry[2])})")
     for bit in range(BITS):
         levels = schedule.level_pwl(vdd, lambda entry, bit=bit: (entry[1] >> bit) & 1)
         deck.replace(f"Vcode{bit}", f"Vcode{bit} code{bit} 0 pwl({levels})")
     deck.replace("Vpreset", "Vpreset preset 0 0")
-    start = schedule.period
-    guard = guard_pwl([(start, start + START_GUARD)], schedule.stop(), step / 2)
-    deck.replace("Vguard", f"Vguard guard 0 pwl({guard})")
     if schedule.preload:
         with_preload(deck, vdd)
-    return deck.replace("wrdata", f"wrdata {output} v(clk) v(out) i(Vdut) "
-                                  "v(xdut.xcore.ramp) v(xdut.xcore.sharp)")
+    return deck
 
 
 def hold_deck(schedule, vdd, share, output):
@@ -605,10 +614,11 @@ class Converter:
     """Runs of the converter at the corner of one run folder, or at another temperature or
     supply with the corner's process and passives.
 
-    netlist names the cells to include, the run's own ($SIGNOFF_NETLIST) unless given.
+    netlist names the cells to include, the run's own ($SIGNOFF_NETLIST) unless given. The
+    transients run through deck, called as sweep_deck is, whose dtc_core instance is at core.
     """
 
-    def __init__(self, folder, temp=None, vdd=None, netlist=None):
+    def __init__(self, folder, temp=None, vdd=None, netlist=None, deck=None, core=SWEEP_CORE):
         self.folder = pathlib.Path(folder)
         spice.prepare(self.folder)
         netlist = pathlib.Path(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
@@ -620,14 +630,16 @@ class Converter:
         write_conditions(self.folder, netlist.resolve(), temp, vdd)
         self.vdd = spice.corner_value("vdd") if vdd is None else vdd
         self.temp = spice.corner_value("temp") if temp is None else temp
+        self.deck = deck or sweep_deck
+        self.core = core
         self._source = None
         self.runs = 0
 
     def source_levels(self):
-        """.ic of the sweep deck and .nodeset of the noise deck for the ramp source, from its
+        """.ic of the transient deck and .nodeset of the noise deck for the ramp source, from its
         operating point in this folder, found at the first run that needs them."""
         if self._source is None:
-            self._source = (reference_ic(self.folder, "xdut.xcore"),
+            self._source = (reference_ic(self.folder, self.core),
                             reference_ic(self.folder, "xcore", ".nodeset"))
         return self._source
 
@@ -641,8 +653,8 @@ class Converter:
         for retry, share in enumerate(STEP_RETRIES):
             run_name = f"{name}_{self.runs:02d}" + (f"_retry{retry}" if retry else "")
             try:
-                sweep_deck(schedule, self.vdd, share * step, f"{run_name}.dat",
-                           self.source_levels()[0]).run(self.folder, run_name)
+                self.deck(schedule, self.vdd, share * step, f"{run_name}.dat",
+                          self.source_levels()[0]).run(self.folder, run_name)
             except spice.SimulationError:
                 log = self.folder / f"{run_name}.log"
                 if retry + 1 < len(STEP_RETRIES) and log.is_file() \
@@ -663,8 +675,8 @@ class Converter:
                                  strict)
         shapes = np.full((len(edges), 4), math.nan)
         if strict:
-            shapes = np.array([ramp_shape(time, table["v(xdut.xcore.ramp)"],
-                                          table["v(xdut.xcore.sharp)"], start, self.vdd)
+            shapes = np.array([ramp_shape(time, table[f"v({self.core}.ramp)"],
+                                          table[f"v({self.core}.sharp)"], start, self.vdd)
                                for start in edges[warmup:, 0]]).reshape(-1, 4)
             shapes = np.vstack((np.full((warmup, 4), math.nan), shapes))
         return {"start": edges[:, 0], "rise": edges[:, 1], "fall": edges[:, 2],
