@@ -14,7 +14,12 @@ from measure import MeasureError
 from mismatch import with_mismatch
 
 SEEDS = tuple(range(1, 17))
-MISMATCH_CELLS = ("dtc", "dtc_core")
+# The seeds draw in netlist order, the ramp source's devices ahead of dtc_core's. Seeded skews
+# therefore differ seed by seed from runs that seeded the converter with its register, and only
+# their spread compares.
+MISMATCH_CELLS = ("dtc_core", "dtc_ramp_source")
+# dtc_core's instance in the skew deck
+CORE = "xdut"
 PERIOD = 1 / dtc.CLOCK_HZ
 # At the converter bench's 5 ps step the matched converter's skew reads 0.1 ps high at tt. At
 # 2.5 ps it is within 0.01 ps of a run at 1.25 ps at every corner.
@@ -63,12 +68,47 @@ def gain_error_pct(largest, step=PERIOD):
     return 100 * abs(largest) / step
 
 
+def select_pwl(schedule, vdd):
+    """PWL of the select source, which turns halfway from the previous conversion's delay bound
+    to the next input pulse's rise, where neither flip-flop is high."""
+    entries = schedule.entries
+    points = [(0.0, vdd * entries[0][2])]
+    for previous, entry in zip(entries[:-1], entries[1:]):
+        if entry[2] == previous[2]:
+            continue
+        done = schedule.edge_time(previous[0]) + dtc.delay_bound(previous[1], previous[2],
+                                                                 schedule.period)
+        rise = schedule.edge_time(entry[0] - 1) + dtc.INPUT_LAG
+        if rise - done < 2 * dtc.LOGIC_EDGE:
+            raise MeasureError(f"no room to turn sel between the conversions at clocks "
+                               f"{previous[0]} and {entry[0]}")
+        change = (done + rise) / 2
+        points += [(change, vdd * previous[2]), (change + dtc.LOGIC_EDGE, vdd * entry[2])]
+    return dtc.pwl(points + [(schedule.stop(), points[-1][1])])
+
+
+def skew_deck(schedule, vdd, step, output, start):
+    """The skew deck for a schedule at one code, which the bits hold from the start."""
+    codes = {code for _, code, _ in schedule.entries}
+    if len(codes) != 1:
+        raise MeasureError(f"{len(codes)} codes in the schedule, the skew deck holds one")
+    code = codes.pop()
+    deck = dtc.conversion_deck("dtc_skew", schedule, vdd, step, output, start, CORE)
+    deck.replace("Vsel", f"Vsel sel_src 0 pwl({select_pwl(schedule, vdd)})")
+    for bit in range(dtc.BITS):
+        deck.replace(f"Vq{bit}", f"Vq{bit} q{bit} 0 {vdd * ((code >> bit) & 1):.6g}")
+    return deck
+
+
 def seed_skew(folder, netlist, sigma, seed):
     """Skew of one seed: a warm-up conversion at the mid code, then the mid code at sel 0 and
     at sel 1, in a run of its own."""
     cells = (folder / f"cells_seed{seed:02d}.spice").resolve()
     cells.write_text(with_mismatch(netlist, MISMATCH_CELLS, sigma, seed))
-    converter = dtc.Converter(folder / f"seed{seed:02d}", netlist=cells)
+    converter = dtc.Converter(folder / f"seed{seed:02d}", netlist=cells, deck=skew_deck,
+                              core=CORE)
+    # The code is held from the start, as a preload gives it, so the warm-up conversion needs
+    # no allowance for a power-up code.
     schedule = dtc.packed_schedule([(dtc.MID_CODE, 0), (dtc.MID_CODE, 1)], warmup=1,
                                    preload=True)
     result = converter.convert(schedule, "skew", step=STEP, warmup=1)
