@@ -740,8 +740,8 @@ Converter drift, hot range and select skew
    0.01 %/mV that the gain budget leaves near an integer fraction, because the ramp's current
    source has its gates on vdd. With fast transistors, the ff_cold supply and passives and 125 C
    the range is 0.898 ns (LSB 0.878 ps), under 1.0 ns, because the bank was sized at ff_cold's
-   -40 C. Over 16 seeds, mismatch gives the sel = 1 path a skew of 0.45 to 0.96 ps sigma
-   (bench dtc_mc), and the worst seed leaves 0.22 to 0.53% of gain error at M = 10 against
+   -40 C. Over 16 seeds, mismatch gives the sel = 1 path a skew of 0.89 to 1.87 ps sigma
+   (bench dtc_mc), and the worst seed leaves 0.51 to 1.05% of gain error at M = 10 against
    0.05%. The fixes (a ramp current that holds the LSB over supply and temperature, a bank sized
    for the smallest LSB and a search that cancels the skew) are not in the product yet, and the
    four rows stand in signoff/pending.
@@ -760,6 +760,9 @@ Time step of the converter's short runs
    sweep and settling runs moved dnl_lsb, inl_lsb, sel_step_error_ps and power_mw in their fourth
    digit, so those runs keep their power-up conversion and only stop sooner after their last
    output pulse.
+   Bench dtc's sel_step_error_ps (0.138 ps at tt) is read at its 5 ps step, where a matched
+   converter's skew reads 0.139 ps with its register and 0.152 ps in the mismatch bench's core
+   deck, against 0.022 and 0.025 ps at 2.5 ps, so the two benches' skews compare at one step only.
 Model bench cost
    One run of the model bench at tt took 321 CPU s, of which 124 s went to the ring's band
    search and lock points, 75 s to the noise budget, 50 s to the converter and detector, 49 s to
