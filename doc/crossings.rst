@@ -340,6 +340,249 @@ crossing's 0.665 V, which repeats the crossing's own point. Run them with::
      - 2
      - Limit
    * - dtc_range
+     - 2.334 ns
+     - 1.032 ns
+     - at least 1.0 ns
+   * - dtc_monotonic
+     - 0
+     - 0
+     - 0
+   * - dtc_settle
+     - 0.964 ns
+     - 0.869 ns
+     - at most 2 ns
+   * - dtc_hold
+     - 0
+     - 0
+     - 0 (this design's own row)
+   * - dtc_lsb_temp
+     - +0.0265 %/C, missed
+     - -0.0042 %/C
+     - -0.005 to 0.005 %/C (this design's own row)
+   * - dtc_lsb_supply
+     - +0.0264 %/mV, missed
+     - -0.0044 %/mV
+     - -0.01 to 0.01 %/mV (this design's own row)
+   * - dtc_range_hot
+     -
+     - 1.032 ns
+     - at least 1.0 ns (this design's own row)
+   * - CPU time
+     - 293 s
+     - 289 s
+     -
+
+These are single-bench runs of the work tree that became commit 8f78198, with the converter's
+ramp source on its servo (schematic). At crossing 2 every row is met, with the LSB at 1.009 ps.
+At crossing 1 the converter works (LSB 2.282 ps, delay noise 0.217 ps at code 512), but its LSB
+drifts five times faster than the drift rows allow at the corners, where it holds within
+0.0051 %/C and %/mV. Its cause has not been traced yet. Note that ss and -40 C is where the
+servo's gate has the least headroom (0.08 V under vdd). The case is listed in signoff/pending.
+
+Simulator mends below), which adds to those runs' CPU times.
+
+Divide-by-2 and converter (bench div2)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 1
+     - 2
+     - 3
+     - 4
+     - Limit
+   * - div2_fmax, worst run
+     - 53.3 GHz (rscale 1.2), met
+     - 45.0 GHz (rscale 1.2), met
+     - 58.8 GHz (125 C), met
+     - 45.7 GHz (125 C), met
+     - at least 5.5 GHz
+   * - div2_fmin, worst run
+     - 0.5 GHz, met
+     - 0.5 GHz, met
+     - 0.5 GHz, met
+     - 0.5 GHz, met
+     - at most 2.0 GHz
+   * - Latch gain, least
+     - 2.98 (rscale 0.8)
+     - 2.57 (rscale 0.8)
+     - 2.15 (125 C)
+     - 2.43 (125 C)
+     - at least 1.3 (budget)
+   * - Differential swing, least
+     - 841 mV (rscale 0.8)
+     - 859 mV (rscale 0.8)
+     - 727 mV (125 C)
+     - 1091 mV (125 C)
+     - at least 250 mV (budget)
+   * - CPU time of each run
+     - 44 and 44 s
+     - 41 and 41 s
+     - 43 and 42 s
+     - 47 and 45 s
+     - 1.5 min a run in CI
+
+Every run toggled at every clock period of its sweep (sweep_errors 0). The fmin of 0.5 GHz is the
+lowest frequency that the bench searches, where the divider still toggles, so the true lower end
+lies below it.
+
+Programmable divider and counter (bench divn)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 1
+     - 2
+     - 3
+     - 4
+     - Limit
+   * - divn_fmax
+     - 11.1 GHz, met
+     - 12 GHz or more, met
+     - 9.92 GHz, met
+     - 12 GHz or more, met
+     - at least 2.5 GHz
+   * - divn_ratios
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0
+   * - divn_release
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0
+   * - cal_counter errors, and its highest clock
+     - 0, 8 GHz or more
+     - 0, 8 GHz or more
+     - 0, 8 GHz or more
+     - 0, 8 GHz or more
+     -
+   * - CPU time
+     - 168 s
+     - 191 s
+     - 164 s
+     - 154 s
+     - 3 min a corner in CI
+
+The searches stop at 12 GHz for divn and 8 GHz for the counter, so "or more" marks a block that
+still counted right at the top of its search.
+
+Ring, output buffer and divider chain (bench ring)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 1
+     - 2
+     - 3
+     - 4
+     - Limit
+   * - band_overlap
+     - 65.7%, met
+     - 64.7%, met
+     - 58.7%, met
+     - 73.4%, met
+     - at least 10%
+   * - n_coverage
+     - 44.0%, met
+     - 46.4%, met
+     - 41.1%, met
+     - 42.9%, met
+     - at least 25%
+   * - chain_follows_ring
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0
+   * - Band 127 bottom to band 0 top
+     - 0.93 to 7.06 GHz
+     - 1.92 to 10.39 GHz
+     - 1.18 to 7.16 GHz
+     - 1.61 to 11.15 GHz
+     -
+   * - Relative span of a band over the window
+     - 11.6 to 13.3%
+     - 8.3 to 9.9%
+     - 8.1 to 9.5%
+     - 13.2 to 15.6%
+     - 8 to 16% (budget)
+   * - Local gain against the chord, middle half of the window
+     - 28.5%
+     - 7.0%
+     - 6.8%
+     - 4.4%
+     - at most 8% (budget)
+   * - Leakage into vctrl
+     - 0.11 nA
+     - 0.39 nA
+     - 0.35 nA
+     - 0.12 nA
+     - at most 5 nA (budget)
+   * - Supply pushing at the lock points of N = 10 to 20
+     - 2.69 to 5.10 GHz/V
+     - 2.96 to 5.67 GHz/V
+     - 2.94 to 5.53 GHz/V
+     - 0.97 to 1.83 GHz/V
+     -
+   * - Pushing over the gain on vctrl, at the N of most pushing
+     - 1.14
+     - 2.29
+     - 2.50
+     - 0.49
+     -
+   * - CPU time
+     - 352 s
+     - 362 s
+     - 293 s
+     - 382 s
+     - 8 min a corner in CI
+
+The divider chain and the calibration counter counted right at the ring's highest frequency at
+every crossing, 11.15 GHz at crossing 4 included. Every band span lies within its budget, 15.6% at
+crossing 4 the largest.
+
+One budget of the ring is missed. At crossing 1 the tuning curve bends. In bands 0 and 64 the gain
+in the middle of the window is 1.28 to 1.29 times the chord and 0.68 to 0.90 times it near the
+ends, so the loop gain moves with vctrl by that much. The ring at five times its first size bends
+as much as the ring it replaced, so the loop at this crossing is held by rows of the model bench
+instead (see Loop model at crossing 1).
+
+The pushing is the ring's frequency change for a change of supply, with vctrl held at the band and
+lock point of each N. No row or budget reads it. It follows N, greatest at N = 20 at every
+crossing. At 125 C (crossings 2 and 3) it is 2.3 to 2.5 times the gain on vctrl at every N, against
+1.1 to 1.2 times at crossing 1 and about half at crossing 4.
+
+Converter (bench dtc)
+~~~~~~~~~~~~~~~~~~~~~
+
+The converter's testbench belongs at crossings 1 and 2, where its LSB and range meet the cold and
+hot ends of the temperature range with the other process. Its drift runs keep their 20 C and 10 mV
+spans inside the specification's range, so at crossing 1 they run at -40 and -20 C and at 0.665 and
+0.675 V, and at crossing 2 at 105 and 125 C and at 0.665 and 0.675 V. Note that signoff still names
+the corner ff_cold at crossing 2, so the bench adds its hot run there too, at 125 C and the
+crossing's 0.665 V, which repeats the crossing's own point. Run them with::
+
+    signoff sim signoff/pll.toml dtc --corner ss_hot --at temp=-40 --out build/crossings/dtc_ss_cold
+    signoff sim signoff/pll.toml dtc --corner ff_cold --at temp=125 --at vdd=0.665 --out build/crossings/dtc_ff_hot_low
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 1
+     - 2
+     - Limit
+   * - dtc_range
      - not run yet
      - not run yet
      - at least 1.0 ns
