@@ -28,6 +28,10 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # timing repair
 export HOLD_SLACK_MARGIN      = 5
 export SKIP_LAST_GASP         = 1
+# Repair setup on the worst endpoint alone. The block needs no setup repair once the
+# tree is built, and a block that misses on every clk_ref path took about 235 CPU s of
+# repair over floorplan, tree and global route (fault flow_clock_ports_swapped).
+export TNS_END_PERCENT        = 0
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
 
