@@ -46,7 +46,31 @@ The sign-off's fault flow_clock_ports_swapped (tests/faults/flow_clock_ports_swa
 clk_ref on port fb and fb on port clk_ref. Every register is still clocked, so the flow routes the
 block, but the clk_ref registers are timed at 1 GHz and row flow_setup fails. In the CI run of
 commit d0c0faf the fault's flow run printed a setup slack of -2.364 ns at the slow corner and
--1.668 ns at the fast one, in 384 CPU s.
+-1.668 ns at the fast one, in 384 CPU s. The fault's synthesis maps the clk_ref logic for 1 GHz,
+which gives about 8600 cells against 7285. The table comes from ``signoff sim`` runs of bench flow
+on a patched copy of the work tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Setup slack, slow and fast corner
+     - Floorplan, tree and global route steps, which repair timing
+     - Detailed route
+     - Bench (``cpu_s``)
+   * - 6fdc3e1 (TNS_END_PERCENT 100)
+     - -2.512 ns, -1.730 ns
+     - 279 s
+     - 622 s
+     - 1035 s
+   * - 724c4d9 (TNS_END_PERCENT 0)
+     - -2.507 ns, -1.729 ns
+     - 46 s
+     - 722 s
+     - 881 s
+
+The second run's detailed routing spent 117 s in its last iteration, which cleared a single
+violation.
 
 A first version of the fault created clk_ref on a port named clk, as the kit's example constraints
 do. clk_ref was then a virtual clock, at_mean_arrival refused it when synthesis first read the SDC,
@@ -95,6 +119,14 @@ flow/config.mk holds the design's settings for the stock flow.
    * - SKIP_LAST_GASP
      - 1
      - no last-gasp repair iterations
+   * - TNS_END_PERCENT
+     - 0
+     - setup repair works on the worst endpoint alone. The block needs no setup repair once its
+       tree is built, and a block that misses on every clk_ref path is left to fail flow_setup
+       rather than repaired endpoint by endpoint
+   * - MAX_ROUTING_LAYER
+     - M5
+     - M6 and M7 carried almost no wire, and every layer adds tracks to each detailed-route worker
    * - DETAILED_ROUTE_END_ITERATION
      - 30
      - iterations are bounded by count
@@ -104,6 +136,105 @@ flow/config.mk holds the design's settings for the stock flow.
    * - PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES
      - empty
      - the finish step skips its IR drop analysis, which no figure reads
+   * - GLIBC_TUNABLES
+     - large mmap and trim thresholds, huge pages
+     - the detailed router keeps freed memory instead of faulting it in again for every worker
+
+CPU time
+--------
+
+Detailed routing takes four fifths of the bench's CPU time. The table gives each stage's CPU time
+(user and system, from the flow's logs) in two ``signoff sim`` runs of bench flow on the work tree,
+at commit 6fdc3e1 and at commit 724c4d9. They differ only in TNS_END_PERCENT, which changes nothing
+in this block, and print the same slack, power and cell figures. The 187 s between them come from
+the load that other jobs put on the machine, and a third run of commit 6fdc3e1 printed 706 s, so
+you should compare CPU times only over several runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Commit 6fdc3e1
+     - Commit 724c4d9
+   * - Synthesis
+     - 15 s
+     - 12 s
+   * - Floorplan
+     - 17 s
+     - 14 s
+   * - Placement
+     - 49 s
+     - 36 s
+   * - Clock tree
+     - 16 s
+     - 12 s
+   * - Global route
+     - 34 s
+     - 27 s
+   * - Detailed route
+     - 736 s
+     - 591 s
+   * - Fill and finish
+     - 25 s
+     - 18 s
+   * - Timing sessions, make and the script
+     - 28 s
+     - 22 s
+   * - Bench (``cpu_s``)
+     - 919.9 s
+     - 732.9 s
+
+The detailed router cuts the die into 144 workers about 4 um square. Its first iteration leaves
+about 1200 violations, half of them on the workers' edges, in 121 of the 144 workers, so the
+second iteration routes nearly every worker again. The run of commit 724c4d9 went as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - CPU time
+     - Violations after it
+   * - Pin access
+     - 12 s
+     -
+   * - Iteration 0
+     - 220 s
+     - 1179
+   * - Iteration 1
+     - 245 s
+     - 129
+   * - Iteration 2
+     - 84 s
+     - 46
+   * - Iteration 3
+     - 15 s
+     - 0
+
+Each worker spends about half of its time building its grid and design-rule data and half routing.
+Both grow with the cells, pins and wires in the worker rather than with its area or its layers, so
+neither a smaller die nor fewer layers shortened the flow. These trials ran the whole flow once on a
+scratch copy of the work tree (the first three through flow/flow.py, the last two as iteration 0
+of detailed routing alone, from the global route of the run of commit 6fdc3e1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Result
+   * - CORE_UTILIZATION 60%, PLACE_DENSITY 0.65 (a 39 um die)
+     - 1334 violations after iteration 0 and a longer iteration 2, 871 CPU s
+   * - MAX_ROUTING_LAYER M4, with the pins on M3 and the clocks on M3 and M4
+     - iteration 0 took 217 s as with M5, 742 CPU s, no gain beyond the load's spread
+   * - MAX_ROUTING_LAYER M3, with the pins on M2 and M3
+     - one M2 spacing violation was left from iteration 6 to 20, and the run was stopped
+   * - Detailed routing with ``-no_pin_access`` (access points from global routing)
+     - the same 229 s, iteration 0 took longer by what pin access saved
+   * - jemalloc in place of glibc's allocator
+     - iteration 0 took about 6% less (219 s against 229 to 239 s), not used because the library
+       is not part of the kit
+
+An earlier trial at 30% utilisation did not shorten the flow either (Design notes, Logic area of the
+fractional mode).
 
 Constraints
 -----------
