@@ -701,8 +701,9 @@ Detailed routing time of the logic
 Timing repair of the clock-swap fault
    With clk_ref's registers timed at 1 GHz, the fault flow_clock_ports_swapped made the flow's
    setup repair work through about a thousand failing endpoints at floorplan, after the tree and
-   after global routing, 279 of the fault run's 1035 CPU s, to end 2.5 ns short anyway. Setup
-   repair now works on the worst endpoint alone (TNS_END_PERCENT = 0). The good block needs no
-   setup repair after its tree and routes to the same slack, power and cell count, and the fault
-   run spent 46 s on repair and 881 s in all (``signoff sim`` runs of bench flow on the work tree
-   and on a patched copy, commits 6fdc3e1 and 724c4d9).
+   after global routing. Those three steps took 279 of the fault run's 1035 CPU s, and the block
+   still ended 2.5 ns short. Setup repair now works on the worst endpoint alone
+   (TNS_END_PERCENT = 0). The good block needs no setup repair after its tree and routes to the
+   same slack, power and cell count, and the fault run spent 46 s in those steps and 881 s in
+   all (``signoff sim`` runs of bench flow on the work tree and on a patched copy, commits
+   6fdc3e1 and 724c4d9).
