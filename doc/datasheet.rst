@@ -1322,12 +1322,16 @@ STATUS reads state 9 during the search and 10 while K is divided again after a s
 Fractional figures
 ~~~~~~~~~~~~~~~~~~
 
-The figures below come from single-bench runs (``signoff sim signoff/pll.toml BENCH --corner C``)
-of the work tree that became commit ea4eb7a. The CI run of commit 5f359b0 printed the same model
-figures to the digits given (frequency error 0.060 and 0.077 ppm), the same lock_frac figures
-(1.598 ps, +71.72 ppm, 30 cycles, 1190 CPU s), and no fractional figures at ss_hot. The model figures are from
-the real-number loop with the logic in Icarus, with the converter's transfer and noise and the
-detector's offset measured on transistors at the corner.
+The converter's figures in the first rows come from single-bench runs
+(``signoff sim signoff/pll.toml dtc --corner C``) of the work tree that became commit 9e14d10,
+with the ramp source on its servo and the static register; its DNL, INL and sel figures and every
+other figure below come from single-bench runs of the work tree that became commit ea4eb7a,
+before the ramp source and the register changed. The CI run of commit 5f359b0 printed the same
+model figures to the digits given (frequency error 0.060 and 0.077 ppm), the same lock_frac
+figures (1.598 ps, +71.72 ppm, 30 cycles, 1190 CPU s), and no fractional figures at ss_hot. The
+model figures are from the real-number loop with the logic in Icarus, with the converter's
+transfer and noise and the detector's offset measured on transistors at the corner. Rows marked
+specification are the specification's; the others are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -1339,95 +1343,125 @@ detector's offset measured on transistors at the corner.
      - Limit
      - Source
    * - Converter range, delay(1023) - delay(0)
-     - 1.670 ns
-     - 2.367 ns
-     - 1.039 ns
-     - at least 1.0 ns (own row)
+     - 1.624 ns
+     - 2.344 ns
+     - 1.031 ns
+     - at least 1.0 ns (specification)
      - bench dtc, schematic
+   * - Converter range at 125 C, ff and 0.735 V
+     -
+     -
+     - 1.028 ns (LSB 1.005 ps)
+     - at least 1.0 ns (own row)
+     - bench dtc at ff_cold, schematic
    * - Converter LSB, end-point
-     - 1.633 ps
-     - 2.313 ps
-     - 1.016 ps
+     - 1.587 ps
+     - 2.292 ps
+     - 1.008 ps
      -
      - bench dtc, schematic
-   * - Non-monotonic steps, DNL, INL
+   * - LSB drift with temperature, 10 C either side
+     - -0.0006 %/C
+     - -0.0023 %/C
+     - +0.0030 %/C
+     - at most 0.005 %/C (own row)
+     - bench dtc, schematic
+   * - LSB drift with supply, 5 mV either side
+     - -0.0042 %/mV
+     - -0.0026 %/mV
+     - -0.0051 %/mV
+     - at most 0.01 %/mV (own row)
+     - bench dtc, schematic
+   * - Bits changed in a code held 10 us without a load, loaded, after reset and under preset
+     - 0
+     - 0
+     - 0
+     - 0 (own row)
+     - bench dtc, schematic
+   * - Non-monotonic steps, DNL, INL (commit ea4eb7a)
      - 0, 0.27, 4.1 LSB
      - 0, 0.15, 1.2 LSB
      - 0, 0.32, 5.1 LSB
-     - 0 steps (own row)
+     - 0 steps (specification)
      - bench dtc, schematic
    * - Settling after load to a quarter LSB
-     - 0.91 ns
+     - 0.95 ns
      - 0.93 ns
      - 0.90 ns
-     - at most 2 ns (own row)
+     - at most 2 ns (specification)
      - bench dtc, schematic
-   * - sel = 1 less sel = 0 less one half-rate period
+   * - sel = 1 less sel = 0 less one half-rate period (commit ea4eb7a)
      - 0.12 ps
      - 0.06 ps
      - 0.10 ps
      -
      - bench dtc, schematic
+   * - Gain error that the search's retiming skew leaves under mismatch, 16 seeds
+     - 0.689 %
+     - 1.053 %
+     - 0.510 %
+     - at most 0.05 % (own row, open)
+     - bench dtc_mc, schematic, runs of commit bbcb3ef
    * - Converter delay noise at code 512
-     - 0.205 ps
-     - 0.398 ps
-     - 0.110 ps
+     - 0.197 ps
+     - 0.397 ps
+     - 0.107 ps
      - budget 0.2 ps
      - bench dtc, estimate from .noise
    * - Converter power at 250 MHz, mid code
-     - 0.26 mW
+     - 0.27 mW
      - 0.24 mW
-     - 0.26 mW
+     - 0.28 mW
      - budget 0.3 mW
      - bench dtc, schematic
    * - Detector trim step, least to greatest
      - 1.83 to 2.07 ps
      - 2.26 to 2.49 ps
      - 1.66 to 1.77 ps
-     - in order (own row)
+     - in order (specification)
      - bench bbpd, schematic
    * - Detector offset at trim 8, settling of early
      - -1.0 ps, 0.13 ns
      - -1.9 ps, 0.20 ns
      - -1.4 ps, 0.11 ns
-     - settled within 2 ns (own row)
+     - settled within 2 ns (specification)
      - bench bbpd, schematic
    * - divn wrong periods with the carry changed about the load, M = 4 and 9
      - 0
      - 0
      - 0
-     - 0 (own row)
+     - 0 (specification)
      - bench divn, schematic
    * - Fractional jitter, worst fraction and N
      - 1.32 ps
      - not measured
      - 1.34 ps
-     - at most 4 ps (own row)
+     - at most 4 ps (specification)
      - bench model, estimate
    * - Largest fractional spur, before nonlinearity correction
      - -48.1 dBc
      - not measured
      - -41.0 dBc
-     - at most -40 dBc (own row)
+     - at most -40 dBc (specification)
      - bench model
    * - Mean frequency error over 4096 cycles
      - 0.06 ppm
      - not measured
      - 0.08 ppm
-     - at most 1 ppm (own row)
+     - at most 1 ppm (specification)
      - bench model
    * - Cold fractional start to an LSB within 0.15%
      - 13.8 us
      - not measured
      - 14.3 us
-     - at most 20 us (own row)
+     - at most 20 us (specification)
      - bench model
    * - Whole transistor loop at N = 14.6 from 50 ps: rms phase error about its mean over the last
        20 cycles, mean frequency error
      - 1.60 ps, +71.7 ppm
      -
      -
-     - 3 ps, 100 ppm (own rows)
+     - 3 ps, 100 ppm (specification)
      - bench lock_frac, schematic
 
 At ss_hot the model bench prints no fractional figures, because its M = 7 run stops when a FRAC

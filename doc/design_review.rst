@@ -401,7 +401,7 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
        change of state moves fb; lock drops across any change of the mean code that is left.
      - Logic and model cases with a cold start within 0.5% of an integer and a MODE switch at
        a = 2^-20, judged by the largest phase error at the PFD while lock is asserted.
-     - Not yet (signoff/pending).
+     - Not yet: not built, and no row judges it yet.
    * - 36
      - The search failed on fast, hot parts: at ff, 0.735 V, passives at 0.8 and 125 C the LSB was
        0.878 ps and the range 0.898 ns, so Q passed 4096 and cal_failed was set.
@@ -453,13 +453,13 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - The accumulator keeps its residue on leaving either mode, and the code holds
        512 + K (r - 1/2); the residue starts at 1/2 only under preset.
      - Logic and model cases that switch modes with the residue forced near 0.05 and 0.95.
-     - Not yet (signoff/pending).
+     - Not yet: not built, and no row judges it yet.
    * - 41
      - A kept retarget under 0.5% stepped the phase at the PFD by 28 to 120 ps with lock high.
      - serious
      - A kept retarget is slewed at the spread's slope, or lock drops for a step.
      - The model bench's in-lock writes, judged by the phase error while lock is asserted.
-     - Not yet (signoff/pending).
+     - Not yet: not built, and no row judges it yet.
    * - 42
      - Where the residue takes few values, the LSB and the nonlinearity table cannot be told apart,
        so the LSB converged to the chord between two codes.

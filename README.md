@@ -28,14 +28,25 @@ Its figures are in the datasheet's section Fractional-N mode. In the CI run of c
 model gives 1.32 ps of fractional jitter at tt (1.34 ps at ff_cold), -48.1 dBc of spur (-41.0 dBc
 at ff_cold), 0.06 ppm and 13.8 us to a calibrated LSB, and the whole transistor loop at N = 14.6
 settles to 1.60 ps rms about its mean within 71.7 ppm of its target. At ss_hot the model prints no
-fractional figures (signoff/pending gives the cause and the fix kept on branch frac-release-fix).
-That run ended SIGNOFF OPEN, with those four rows on the open list and every other row met, and
-printed 236 CPU minutes against the 200-minute budget (CI schedule below). Since commit 5d41f18
+fractional figures: signoff/pending gives the cause, and a fix that met the four rows there but
+missed setup in the flow (commits 5862525 and 8dc7d7f, taken out again in commit 5f359b0).
+
+The converter then gained a static code register with a preset code and a ramp current servoed on
+a replica of its detector's threshold, so that its LSB holds over temperature and supply. The CI
+run of commit 54426a1 (``bash .ci/run`` on a clean clone beside a copy of the shared documents,
+with an empty HOME) exited 0 after 41 minutes of wall time on 8 cores: 627 unit tests passed, 55
+of 60 rows were met, 5 of 5 faults were caught, the last line read SIGNOFF OPEN, and the benches
+and faults printed 190 CPU minutes within the 200-minute budget (CI schedule below). The five open
+rows are on the open list: the four fractional rows at ss_hot, and the converter's gain error
+under mismatch (dtc_mismatch_gain), which the foreground search leaves because its result carries
+the skew between the converter's two retiming flip-flops. The commits after 54426a1 change only the
+documents and signoff/pending. Since commit 5d41f18
 bench lock runs its settling run at N = 10 with a behavioural ring and divider fitted at each
 corner around the transistor PFD, pump, bias and filter; bench lock_tt keeps the whole transistor
 loop at tt and bench cycles ten transistor cycles at every corner.
 
-The table below is from the CI run of commit 5f359b0 (CI schedule below), except the supply-noise
+The table below is from the CI run of commit 5f359b0, which ended SIGNOFF OPEN with the four
+fractional rows at ss_hot open and printed 236 CPU minutes, except the supply-noise
 line, which comes from the CI run of commit ad10d8f, the integer release. That run exited 0: 477
 unit tests passed, all 42 rows of the sign-off were met, stretch rows included, 4 of 4 faults were
 caught and the last line read SIGNOFF PASS, in 47 minutes of wall time on 8 cores that a release
@@ -113,8 +124,8 @@ ended with SIGNOFF PASS (exit 0, 47 minutes of wall time on 8 cores that the CI 
 row with its limit, figure and margin from that run is in doc/release_table.rst, which the
 datasheet includes. The commits after ad10d8f change only the documents, their plots and
 signoff/pending. After the release the fractional-N mode was added, so signoff/pending now also lists the
-fractional rows that ss_hot does not measure yet, the converter's noise budget, the
-spread-spectrum mode and the background calibration.
+fractional rows that ss_hot does not measure yet, the converter's gain error under mismatch, its
+noise budget and its drift at ss and -40 C, the spread-spectrum mode and the background calibration.
 
 Sweeps that take longer than CI allows are make targets whose results are recorded in doc/:
 `make wire-double` (the whole sign-off with every wire load doubled, doc/wire_double.rst),
@@ -128,51 +139,53 @@ logic from `make flow`.
 
 ## CI schedule
 
-The CI run of commit 5f359b0 (``bash .ci/run`` on a clean clone beside a copy of the shared
-documents, with an empty HOME) exited 0 after 54 minutes of wall time on 8 cores: 580 unit tests
-passed, 51 of 55 rows were met, the other four on the open list, 5 of 5 faults were caught, and the
+The CI run of commit 54426a1 (``bash .ci/run`` on a clean clone beside a copy of the shared
+documents, with an empty HOME) exited 0 after 41 minutes of wall time on 8 cores: 627 unit tests
+passed, 55 of 60 rows were met, the other five on the open list, 5 of 5 faults were caught, and the
 last line read SIGNOFF OPEN. The table is printed by ``python3 doc/schedule.py build/signoff/pll``
-from the CPU time that each bench printed in that run, with the benches running in parallel:
+from the CPU time that each bench printed in that run, with the benches running in parallel; where
+a bench runs at more than one corner, the corners are given as tt / ss_hot / ff_cold when they
+were kept from the printout, and only the sum where they were not:
 
-| Bench | tt | ss_hot | ff_cold | Other settings | All runs |
-|---|---|---|---|---|---|
-| bbpd | 80 s | 89 s | 99 s |  | 268 s |
-| cycles | 677 s | 446 s | 685 s |  | 1808 s |
-| div2 | 4 runs, 209 s | 4 runs, 199 s | 4 runs, 212 s |  | 620 s |
-| div2_mc | 86 s | 94 s | 101 s |  | 281 s |
-| divn | 337 s | 318 s | 304 s |  | 959 s |
-| dtc | 185 s | 204 s | 195 s |  | 584 s |
-| flow | 999 s |  |  |  | 999 s |
-| lock | 180 s | 161 s | 176 s |  | 517 s |
-| lock_frac | 1190 s |  |  |  | 1190 s |
-| lock_tt | 1086 s |  |  |  | 1086 s |
-| logic | 41 s |  |  |  | 41 s |
-| model | 454 s | 2 runs, 894 s | 483 s |  | 1831 s |
-| pfd_cp | 52 s | 2 runs, 212 s | 73 s |  | 337 s |
-| ring | 182 s | 206 s | 215 s |  | 603 s |
+| Bench | Corners | All runs |
+|---|---|---|
+| bbpd | tt, ss_hot, ff_cold | 247 s |
+| cycles | 326 / 238 / 386 s | 950 s |
+| div2 | tt, ss_hot, ff_cold, 4 runs each | 593 s |
+| div2_mc | tt, ss_hot, ff_cold | 308 s |
+| divn | tt, ss_hot, ff_cold | 848 s |
+| dtc | 356 / 352 / 350 s | 1058 s |
+| dtc_mc | 178 / 184 / 161 s | 523 s |
+| flow | tt | 818 s |
+| lock | tt, ss_hot, ff_cold | 309 s |
+| lock_frac | tt | 880 s |
+| lock_tt | tt | 924 s |
+| logic | tt | 27 s |
+| model | 346 / 698 (2 runs) / 368 s | 1412 s |
+| pfd_cp | tt, ss_hot (2 runs), ff_cold | 321 s |
+| ring | tt, ss_hot, ff_cold | 622 s |
 
 | Fault | CPU of its bench runs |
 |---|---|
-| cp_trim_bits_swapped | 1342 s |
-| div2_feedback_polarity | 322 s |
-| flow_clock_ports_swapped | 1289 s |
-| frac_carry_late | 50 s |
-| logic_band_compare | 43 s |
+| cp_trim_bits_swapped | 320 s |
+| div2_feedback_polarity | 201 s |
+| flow_clock_ports_swapped | 951 s |
+| frac_carry_late | 34 s |
+| logic_band_compare | 30 s |
 
-Benches 11123 s, faults 3046 s, in all 14169 s (236 minutes); on 2 cores at least 118 minutes of wall time.
+Benches 9839 s, faults 1537 s, in all 11376 s (190 minutes); on 2 cores at least 95 minutes of wall
+time. No bench passed 20 minutes at one corner; lock_tt came closest at 924 s. In this run a
+302-device inverter ring took 13.3 us a device a time step at a 1 ps step (build/speed.md); the
+same benches print very different CPU times from day to day (the CI run of commit 5f359b0 printed
+236 minutes).
 
-That misses the 200-minute budget, which is listed in signoff/pending with what has been tried.
-No bench passed 20 minutes at one corner; lock_frac came closest at 1190 s. The CI run of commit
-9e2a23c had printed about 300 minutes. Since then the settling run of bench lock uses a behavioural
-ring and divider (517 s for three corners against about 3800 s on transistors), the ring and model
-benches leave the supply pushing to ``make supply`` (the ring bench fell from about 390 s to 200 s a
-corner), the power run of bench cycles is four cycles long, and the logic routes to M5. In this run
-a 302-device inverter ring took 12.5 us a device a time step at a 1 ps step (build/speed.md); the
-same benches print very different CPU times from day to day.
-
-The largest shares left are the model bench, seven runs with its fault, the whole transistor
-loops of lock_tt, lock_frac and cycles, whose time step sits at its cap (2.5 ps, 1.5 ps at
-ff_cold) because larger steps stop on a NaN, and the flow, which runs twice with its fault.
+Against that run of commit 5f359b0 the fault cp_trim_bits_swapped now fails its row in one model
+run at ss and -40 C instead of three; bench lock_tt and lock_frac start from initial conditions
+that cancel the core's start-up kick on vctrl; bench cycles measures the blocks alone until the
+trim is found; and the flow repairs setup on its worst endpoint alone. The largest shares left are
+the model bench, the whole transistor loops of lock_tt, lock_frac and cycles, whose time step sits
+at its cap (2.5 ps, 1.5 ps at ff_cold) because larger steps stop on a NaN, the converter's benches
+and the flow, which runs twice with its fault.
 
 ## Files
 
