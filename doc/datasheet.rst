@@ -1,11 +1,13 @@
 Sampling-clock PLL datasheet
 ============================
 
-The PLL multiplies a 250 MHz reference by N = 10 to 20 in steps of 2 and delivers 2.5 to 5.0 GHz to
-the sampling clock of a 6-bit time-interleaved ADC. It is built on the ASAP7 low-threshold FinFETs at
-0.7 V. This is a pre-layout design on predictive device models. Every figure here is from schematic
-simulation in ngspice with estimated wire loads (0.15 fF a net) or from a model, as each table says,
-and none is from silicon or an extracted layout.
+The PLL multiplies a 250 MHz reference and delivers 2.5 to 5.0 GHz to the sampling clock of a 6-bit
+time-interleaved ADC. In integer mode it multiplies by N = 10 to 20 in steps of 2. In fractional-N
+mode it multiplies by 2 (M + a), with a = FRAC / 2^20, so every frequency of the range can be set
+within 477 Hz. It is built on the ASAP7 low-threshold FinFETs at 0.7 V. This is a pre-layout design
+on predictive device models. Every figure here is from schematic simulation in ngspice with
+estimated wire loads (0.15 fF a net) or from a model, as each table says, and none is from silicon
+or an extracted layout.
 
 Operation
 ---------
@@ -15,11 +17,20 @@ voltage vctrl tunes a three-stage pseudo-differential ring oscillator inside one
 a switched-capacitor bank on each node selects. The ring clocks the ADC through a tapered inverter
 chain and clocks the first divide-by-2 directly. That stage is a tailless series-gated CML flip-flop
 with resistor loads, so its stack fits the 0.7 V supply. A converter brings its output to CMOS levels
-for the programmable divide-by-5 to 10 and for the calibration counter.
+for the calibration counter and for divn, which divides by m + carry (4 to 10).
+
+divn's output passes through a digital-to-time converter (dtc) before it reaches the PFD as fb. The
+converter retimes the edge on the half-rate clock and delays it by its code. In integer mode the
+code stays at 512, the middle of its range, and the carry is 0. In fractional mode a first-order
+modulator in the logic sends divn the carry, and the converter's code follows the modulator's
+residue, so the PFD sees an edge without the modulator's quantization. A bang-bang detector (bbpd)
+samples fb on ref, and its output early serves the converter's foreground calibration.
 
 Before the loop closes, the logic presets the filter's C1 node (vc1) to vset through the pump, picks
 the band and the pump trim from counts of the ring, and then releases the preset. The pump's current
-is trimmed so that the loop gain, and with it the bandwidth, holds across N and band.
+is trimmed so that the loop gain, and with it the bandwidth, holds across N and band. In
+fractional mode the logic then measures the converter's LSB and the detector's trim with the loop
+locked, and relocks with the modulator running.
 
 Analog top ports
 ----------------
@@ -50,10 +61,33 @@ The analog top is the subcircuit ``pll_core`` in cells/pll_core.sp.
      - pump current in steps of 3.3 uA, codes 1 to 31, nominal 11
    * - m3 to m0
      - in
-     - divn ratio M = 5 to 10, so N = 2M; loaded at terminal count
+     - divn ratio, 5 to 10 (4 to 10 in fractional mode), so N = 2M in integer mode; loaded at
+       terminal count
+   * - carry
+     - in
+     - the modulator's carry, which lengthens divn's next period by one half-rate period
+   * - dcode9 to dcode0
+     - in
+     - converter code, taken into its static register on fb's edge for the next edge; 512 in
+       integer mode and under preset
+   * - dsel
+     - in
+     - selects the converter's second retiming flip-flop, which gives the same edge one half-rate
+       period later (calibration only)
+   * - dswap
+     - in
+     - swaps the order of the converter's two retiming flip-flops, so that the calibration can
+       cancel their skew (calibration only)
+   * - btrim3 to btrim0
+     - in
+     - detector trim, about 2 ps a step of delay on its ref input
+   * - early
+     - out
+     - the detector's decision, high when fb's edge came before ref's
    * - preset
      - in
-     - switches vset onto vc1 and holds divn; its fall is retimed inside divn by one flip-flop
+     - switches vset onto vc1, holds divn and puts code 512 into the converter; its fall is
+       retimed inside divn by one flip-flop
    * - vsel1, vsel0
      - in
      - vset at 0.50, 0.36 or 0.64 vdd for codes 0, 1 and 2
@@ -65,7 +99,8 @@ The analog top is the subcircuit ``pll_core`` in cells/pll_core.sp.
      - calibration count of half-rate ring cycles
    * - fb
      - out
-     - divided clock, also read by the logic's lock monitor
+     - the converter's output, the divided clock that the PFD and the detector compare with ref;
+       also read by the logic's lock monitor
    * - clk_adc
      - out
      - sampling clock into the 20 fF ADC clock load
@@ -1200,8 +1235,8 @@ In fractional mode the output is f = 2 (M + a) fref with a = FRAC / 2^20, so eve
 FRAC with one LSB of dither, sends divn a static m = M and a one-bit carry, and divn divides by
 m + carry. Each divided edge then arrives early by the accumulator's residue r times one modulus
 step, which is one half-rate period (1 / ((M + a) fref), 400 to 800 ps). The digital-to-time
-converter (dtc) in the fb path delays fb by a pedestal plus r times the step, so the PFD sees only
-the converter's own errors. The bang-bang detector (bbpd) samples the converter's output on ref
+converter (dtc) in the fb path delays fb by its mid code plus (r - 1/2) times the step, so the
+PFD sees only the converter's own errors. The bang-bang detector (bbpd) samples the converter's output on ref
 and serves the foreground calibration. The spread-spectrum profile, the background calibration
 of the LSB and the converter's nonlinearity table come later and are not built.
 
@@ -1216,26 +1251,28 @@ of the LSB and the converter's nonlinearity table come later and are not built.
      - Divides by m + carry, 4 to 10. The carry is taken into a seventh flip-flop at every load, so
        a carry that changes at any time gives m or m + 1 and never another period.
    * - dtc
-     - in clk sel code[9:0] load preset out
-     - Two matched retiming flip-flops on the half-rate clock (A samples fb, B samples A), a
-       selection by sel, a start latch, a current-starved ramp into a 10-bit binary capacitor
+     - in clk sel swap code[9:0] load preset out
+     - Two matched retiming flip-flops on the half-rate clock (A samples fb and B samples A, or
+       with swap the other way round, each through a matched multiplexer), a selection by sel, a start latch, a current-starved ramp into a 10-bit binary capacitor
        bank (8.86 fF a unit) and a skewed threshold detector, with a self-timed output pulse.
        The ramp's current comes from a servo that holds a replica of the detector at its own
        threshold across a 30.7 kOhm resistor, so the ramp's swing and its current move
        together over supply and temperature and the LSB follows the resistor times the unit
        capacitor. Its output reaches the ramp's stack through a 2 MOhm and 100 pF filter
        (800 Hz), so the replica's noise stays below the 10 kHz edge of the jitter band.
-       The 11-bit register for code and sel loads on load, which pll_core ties to out, and is
-       static, so it keeps its code while load stops. While preset is high it holds code 32
-       with sel 0, and it keeps that code after preset falls until the next load. sel = 1
-       gives the same edge one half-rate period later and serves only the calibration.
+       The 12-bit register for code, sel and swap loads on load, which pll_core ties to out,
+       and is static, so it keeps its code while load stops. While preset is high it holds
+       code 512 with sel and swap 0, and it keeps that code after preset falls until the next
+       load. sel = 1 gives the same edge one half-rate period later, and swap exchanges the
+       roles of the two flip-flops; both serve only the calibration.
    * - bbpd
      - ref fb_dtc trim[3:0] early
      - A true single-phase flip-flop of divn's kind with a regenerating latch, sampling fb_dtc on
        ref delayed by a 4-bit trim of about 2 ps a step. early is 1 when fb_dtc was already high.
 
-pll_core gains the inputs carry, dcode[9:0], dsel and btrim[3:0] and the output early, and
-pll_ctrl the outputs carry, dtc_code[9:0], dtc_sel and bbpd_trim[3:0] and the input early. The
+pll_core has the inputs carry, dcode[9:0], dsel, dswap and btrim[3:0] and the output early for
+the fractional mode, and pll_ctrl the outputs carry, dtc_code[9:0], dtc_sel, dtc_swap and
+bbpd_trim[3:0] and the input early. The
 converter's preset is pll_core's preset, which reset holds high.
 
 .. list-table:: Registers of the fractional mode

@@ -1,23 +1,29 @@
 # Sampling-clock PLL
 
-This is an integer-N charge-pump PLL that clocks a 6-bit time-interleaved ADC in a multi-gigabit
-wireline receiver. It multiplies a 250 MHz reference by N = 10 to 20 in steps of 2, so it delivers 2.5
-to 5.0 GHz in 0.5 GHz steps, from a 0.7 V supply on the ASAP7 low-threshold FinFETs (nmos_lvt,
-pmos_lvt). It is a pre-layout design on predictive device models: every figure below comes from
-schematic simulation or from a model, never from silicon or an extracted layout.
+This is a charge-pump PLL that clocks a 6-bit time-interleaved ADC in a multi-gigabit wireline
+receiver. It multiplies a 250 MHz reference by N = 10 to 20 in steps of 2 in its integer mode, and by
+any 2 (M + a) from 10 to 20 in its fractional-N mode (a = FRAC / 2^20, 477 Hz steps), so it delivers
+2.5 to 5.0 GHz from a 0.7 V supply on the ASAP7 low-threshold FinFETs (nmos_lvt, pmos_lvt). It is a
+pre-layout design on predictive device models: every figure below comes from schematic simulation
+or from a model, never from silicon or an extracted layout.
 
 The divider's first stage is a series-gated master-slave CML divide-by-2 with resistor loads and no
-tail source, clocked straight from the ring oscillator, so that the stack fits the low supply.
+tail source, clocked straight from the ring oscillator, so that the stack fits the low supply. In the
+fb path divn divides by m + carry, and a digital-to-time converter (dtc) delays its edge by the
+modulator's residue, so that the PFD sees a clean edge in fractional mode. A bang-bang detector
+(bbpd) beside the PFD serves the converter's calibration. In integer mode the converter stays at
+its mid code.
 
 ```
- ref 250 MHz -> pfd -> cp -> loop_filter -> vctrl -> ring_vco --> out_buffer -> clk_adc (20 fF)
-                ^  ^    ^  ^   (vc1 preset node)       | outp/outn
-                |  |    |  +- bias (nbias, vset)       v
-                |  |    +- trim[4:0], preset           div2_cml -> cml2cmos -+-> divn (/M) -> fb
-                |  |                                                         +-> cal_counter -> count[11:0]
-                |  +-------------------------------------------------------------------------+
-                +- pfd_en      pll_ctrl (logic on clk_ref): band[6:0], trim[4:0], m[3:0], preset, vsel[1:0],
-                               en, pfd_en, cnt_en, cnt_clear; reads count[11:0] and fb
+ ref 250 MHz --+--> pfd --> cp --> loop_filter --> vctrl --> ring_vco --+--> out_buffer --> clk_adc (20 fF)
+               |     ^       ^  (vc1 preset node)  bias (nbias, vset)   | outp/outn
+               +--> bbpd --> early                                      v
+                     ^                                               div2_cml --> cml2cmos --+--> cal_counter --> count[11:0]
+                     |                                                                      |
+                     +------ fb <-- dtc <-- divn (/ m + carry) <----------------------------+
+                                    ^        ^
+ pll_ctrl (logic on clk_ref): band[6:0], trim[4:0], preset, vsel[1:0], en, pfd_en, cnt_en, cnt_clear,
+   m[3:0] and carry to divn, dcode[9:0], dsel and dswap to dtc, btrim[3:0] to bbpd; reads count[11:0], early and fb
 ```
 
 ## Results
