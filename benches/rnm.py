@@ -260,9 +260,12 @@ def cold_start_times(lines, cycles_limit, phase_limit=PHASE_LIMIT, hold_cycles=H
         "UNLOCK": rf"UNLOCK {NUMBER}",
         "TIMEOUT": r"TIMEOUT \d+ \d+ \d+ [01]",
         "CAL_FAILED": rf"CAL_FAILED {NUMBER}",
-        "LOCK_LOST": rf"LOCK_LOST {NUMBER}"}, "cold_start")
+        "LOCK_LOST": rf"LOCK_LOST {NUMBER}",
+        "LOCKED": rf"LOCKED \d+ \d+ {NUMBER} {NUMBER} -?\d+"}, "cold_start")
     if len(records["LOCK"]) > 1 or len(records["SETTLED"]) > 1:
         raise ModelError("cold_start: more than one LOCK or SETTLED line")
+    if len(records["LOCKED"]) != 1:
+        raise ModelError(f"cold_start: {len(records['LOCKED'])} LOCKED lines, one needed")
     if records["TIMEOUT"]:
         _, band, trim, failed = records["TIMEOUT"][0]
         if records["LOCK"]:
@@ -287,14 +290,16 @@ def cold_start_times(lines, cycles_limit, phase_limit=PHASE_LIMIT, hold_cycles=H
     return {"lock_time": max(flag_time, phase_time) * 1e-12, "flag_time": flag_time * 1e-12,
             "phase_time": phase_time * 1e-12, "band": int(band), "trim": int(trim),
             "cal_failed": bool(failed), "lock_lost": bool(lost),
-            "failures": len(records["CAL_FAILED"]), "losses": len(records["LOCK_LOST"])}
+            "failures": len(records["CAL_FAILED"]), "losses": len(records["LOCK_LOST"]),
+            **locked_phase(records["LOCKED"][0])}
 
 
 def cold_start(folder, params_path, ratio, cycles_limit=5000):
     """Cold start of pll_ctrl around the model core: reset, DIV = M, CTRL = enable and
     auto_relock, then lock. Times run from the CTRL write. flag_time is the rise of lock,
     phase_time the reference edge after which every fb edge lies within PHASE_LIMIT of its
-    reference edge, and lock_time the later of the two."""
+    reference edge, and lock_time the later of the two. The largest phase error while lock was
+    asserted (locked_phase()) covers the run to its end."""
     folder = pathlib.Path(folder)
     if ratio not in range(10, 21, 2):
         raise ModelError(f"ratio {ratio} is not 10 to 20 in steps of 2")
@@ -308,6 +313,17 @@ def cold_start(folder, params_path, ratio, cycles_limit=5000):
         "cycles_limit": int(cycles_limit), "phase_limit": f"{PHASE_LIMIT:.6g}",
         "hold_cycles": HOLD_CYCLES})
     return cold_start_times(lines, cycles_limit)
+
+
+def locked_phase(fields):
+    """Phase errors while lock was asserted, from a LOCKED line's last five fields: fb edges
+    with lock asserted, reference cycles with lock asserted and no fb edge, the most negative
+    and the most positive error (ps, 0 when there is none) and the reference cycle of the
+    larger. locked_worst is the larger of the two, with its sign."""
+    edges, missed, low, high, cycle = fields
+    worst = low if -low > high else high
+    return {"locked_edges": int(edges), "locked_missed": int(missed), "locked_low": low * 1e-12,
+            "locked_high": high * 1e-12, "locked_worst": worst * 1e-12, "locked_cycle": int(cycle)}
 
 
 def frac_lines(lines, fractions):

@@ -83,16 +83,27 @@ module cold_start_tb;
 
   // Phase error of each fb edge against the nearest reference edge. The run goes on past the
   // lock flag until the error has stayed within phase_limit for hold_cycles fb edges, and the
-  // settled time is the reference edge that starts that stretch.
+  // settled time is the reference edge that starts that stretch. It also goes on until lock has
+  // been asserted for hold_cycles fb edges, so that the largest error while locked covers a
+  // stretch of lock even where the phase settled first.
   realtime last_reference = 0.0, last_fb = 0.0, settled_from = -1.0, flag_rise = -1.0;
   int      settled_edges = 0;
   real     worst_within = 0.0;
+  int      locked_edges = 0, locked_missed = 0, locked_cycle = -1;
+  real     locked_low = 0.0, locked_high = 0.0;
 
   always @(posedge fb) if (counting && preset === 1'b0) begin
     real error;
     error = $realtime - last_reference;
     if (error > REFERENCE_PERIOD / 2.0) error -= REFERENCE_PERIOD;
     last_fb = $realtime;
+    if (lock === 1'b1) begin
+      locked_edges++;
+      if ((error < 0.0 ? -error : error) > (locked_high > -locked_low ? locked_high : -locked_low))
+        locked_cycle = cycles;
+      if (error > locked_high) locked_high = error;
+      if (error < locked_low) locked_low = error;
+    end
     if (error > phase_limit * 1.0e12 || error < -phase_limit * 1.0e12) begin
       settled_edges = 0;
       settled_from = -1.0;
@@ -114,21 +125,28 @@ module cold_start_tb;
   always @(negedge lock) if (counting && flag_rise >= 0)
     $display("UNLOCK %.3f", $realtime - started);
 
-  // A stretch ends under preset and whenever fb misses a reference cycle.
+  // A stretch ends under preset and whenever fb misses a reference cycle. A missed cycle
+  // with lock asserted is counted apart, because the error wraps at half a period.
   always @(posedge clk_ref) begin
     last_reference = $realtime;
     if (preset !== 1'b0 || $realtime - last_fb > 1.5 * REFERENCE_PERIOD) begin
       settled_edges = 0;
       settled_from = -1.0;
       worst_within = 0.0;
+      if (counting && lock === 1'b1) locked_missed++;
     end
     if (counting) cycles++;
-    if (counting && flag_rise >= 0 && lock === 1'b1 && settled_edges >= hold_cycles) begin
+    if (counting && flag_rise >= 0 && lock === 1'b1 && settled_edges >= hold_cycles
+        && locked_edges >= hold_cycles) begin
       $display("SETTLED %.3f %0d %.3f", settled_from - started, settled_edges, worst_within);
+      $display("LOCKED %0d %0d %.4f %.4f %0d", locked_edges, locked_missed, locked_low,
+               locked_high, locked_cycle);
       $display("DONE");
       $finish(0);
     end else if (cycles > cycles_limit) begin
       $display("TIMEOUT %0d %0d %0d %0d", cycles_limit, band, trim, cal_failed);
+      $display("LOCKED %0d %0d %.4f %.4f %0d", locked_edges, locked_missed, locked_low,
+               locked_high, locked_cycle);
       $display("DONE");
       $finish(0);
     end

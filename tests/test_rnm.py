@@ -221,7 +221,8 @@ def test_cold_start_with_a_static_phase_error_fails(tmp_path):
         rnm.cold_start(tmp_path, params, 20, cycles_limit=2000)
 
 
-COLD_LINES = ["LOCK 4568000.000 16 10 0 0", "SETTLED 3000000.000 394 4.813", "DONE"]
+COLD_LINES = ["LOCK 4568000.000 16 10 0 0", "SETTLED 3000000.000 394 4.813",
+              "LOCKED 400 0 -6.2500 2.1000 1143", "DONE"]
 
 
 def test_cold_start_times_known_answer():
@@ -231,9 +232,13 @@ def test_cold_start_times_known_answer():
     assert result["phase_time"] == pytest.approx(3.0e-6)
     assert result["lock_time"] == pytest.approx(4.568e-6)
     assert (result["band"], result["trim"], result["cal_failed"]) == (16, 10, False)
+    assert result["locked_worst"] == pytest.approx(-6.25e-12)
+    assert result["locked_high"] == pytest.approx(2.1e-12)
+    assert (result["locked_edges"], result["locked_missed"], result["locked_cycle"]) == (400, 0, 1143)
 
     # the later of the two, whichever it is
-    late = ["LOCK 4568000.000 16 10 0 0", "SETTLED 6200000.000 300 1.5", "DONE"]
+    late = ["LOCK 4568000.000 16 10 0 0", "SETTLED 6200000.000 300 1.5", "LOCKED 260 0 -1.5 1.2 1550",
+            "DONE"]
     result = rnm.cold_start_times(late, 5000)
     assert result["lock_time"] == pytest.approx(6.2e-6)
     assert result["flag_time"] == pytest.approx(4.568e-6)
@@ -241,16 +246,19 @@ def test_cold_start_times_known_answer():
 
 @pytest.mark.parametrize("lines, message", [
     (COLD_LINES[1:], "no lock line"),
-    (COLD_LINES[:1] + ["DONE"], "no phase settling line"),
-    (COLD_LINES[:1] + ["TIMEOUT 5000 16 10 0", "DONE"], "did not stay within 5 ps"),
-    (["TIMEOUT 5000 16 10 1", "DONE"], "no lock within 5000"),
+    (COLD_LINES[:1] + COLD_LINES[2:], "no phase settling line"),
+    (COLD_LINES[:1] + ["TIMEOUT 5000 16 10 0"] + COLD_LINES[2:], "did not stay within 5 ps"),
+    (["TIMEOUT 5000 16 10 1", "LOCKED 0 0 0.0000 0.0000 -1", "DONE"], "no lock within 5000"),
+    (COLD_LINES[:2] + ["DONE"], "0 LOCKED lines"),
+    (COLD_LINES[:3] + COLD_LINES[2:], "2 LOCKED lines"),
+    (COLD_LINES[:2] + ["LOCKED 400 0 6.25 1143", "DONE"], "garbled"),
     (COLD_LINES[:1] + ["UNLOCK 4800000.000"] + COLD_LINES[1:], "fell at 4.800 us"),
     (COLD_LINES[:1] + COLD_LINES, "more than one"),
     (["LOCK 4568000.000 16 x 0 0"] + COLD_LINES[1:], "garbled"),
     (COLD_LINES[:1] + ["SETTLED 3000000.000 394"], "garbled"),
-    (COLD_LINES[:1] + ["SETTLED 3000000.000 394 4.813 1", "DONE"], "garbled"),
-    (COLD_LINES[:1] + ["SETTLED 3000000.000 100 4.813", "DONE"], "does not show 256"),
-    (COLD_LINES[:1] + ["SETTLED 3000000.000 394 5.2", "DONE"], "does not show 256"),
+    (COLD_LINES[:1] + ["SETTLED 3000000.000 394 4.813 1"] + COLD_LINES[2:], "garbled"),
+    (COLD_LINES[:1] + ["SETTLED 3000000.000 100 4.813"] + COLD_LINES[2:], "does not show 256"),
+    (COLD_LINES[:1] + ["SETTLED 3000000.000 394 5.2"] + COLD_LINES[2:], "does not show 256"),
 ])
 def test_cold_start_times_missing_or_garbled(lines, message):
     print(f"cold_start lines {lines!r}")
@@ -260,7 +268,7 @@ def test_cold_start_times_missing_or_garbled(lines, message):
 
 def test_cold_start_run_without_a_settling_line_fails(tmp_path, params, monkeypatch):
     print("cold_start with the SETTLED line left out of the run's output")
-    fake_vvp(monkeypatch, "LOCK 4568000.000 16 10 0 0\nDONE\n")
+    fake_vvp(monkeypatch, "LOCK 4568000.000 16 10 0 0\nLOCKED 400 0 -6.25 2.1 1143\nDONE\n")
     with pytest.raises(rnm.ModelError, match="no phase settling line"):
         rnm.cold_start(tmp_path, params, 20)
 
