@@ -47,13 +47,15 @@ BANDWIDTH_LIMITS = (8e6, 15e6)
 SUPPLY_NOISE = 1e-3
 SUPPLY_BAND = 125e6
 
-# Fractional cases, N = 2 (M + a) near 10, 15 and 20. In each M's run the first fraction
-# starts cold and each further one is written in lock; a = 0.01 at M = 5 is also N = 10.02.
+# Fractional runs, N = 2 (M + a) near 10, 15 and 20. Each run starts cold with its first
+# fraction and writes each further one in lock; a = 0.01 at M = 5 is also N = 10.02.
 FRACTIONS = (("1/2", 1 << 19), ("1/3 + 2^-14", round((1 / 3 + 2 ** -14) * 2 ** 20)),
              ("0.3", round(0.3 * 2 ** 20)), ("0.01", round(0.01 * 2 ** 20)),
              ("0.001", round(0.001 * 2 ** 20)), ("2^-20", 1))
-FRACTION_RUNS = {5: FRACTIONS + (("0.002", round(0.002 * 2 ** 20)),), 7: FRACTIONS,
-                 9: FRACTIONS}
+# The cold starts within 0.5% of an integer (N = 10.004 and 18.000002) take the place of those
+# fractions' writes in lock.
+FRACTION_RUNS = ((5, FRACTIONS), (5, (("0.002", round(0.002 * 2 ** 20)),)), (7, FRACTIONS),
+                 (9, FRACTIONS[:-1]), (9, FRACTIONS[-1:]))
 FRACTION_SCALE = 2 ** 20
 SETTLE_CYCLES = 256
 # the frequency row is a mean over 4096 reference cycles
@@ -233,17 +235,20 @@ def main():
 
     # run the cold start with the logic, every N
     clock.lap()
-    cold_start(folder, blocks["params"], records)
+    integer_locked = cold_start(folder, blocks["params"], records)
     spice.progress(f"model {corner}: cold starts {clock.lap():.0f} CPU s")
 
     # run the fractional cases from a cold start, and their jitter and spur estimates
     spice.progress(f"model {corner}: fractional cases, {MEASURE_CYCLES} reference cycles each "
                    "in lock")
     started = spice.cpu_seconds()
-    fractional(folder, blocks["params"], converter, records, nominal, filter_parts, budgets,
-               corner)
+    fractional_locked = fractional(folder, blocks["params"], converter, records, nominal,
+                                   filter_parts, budgets, corner)
     fractional_cpu += spice.cpu_seconds() - started
     spice.progress(f"model {corner}: fractional section {fractional_cpu:.0f} CPU s")
+
+    # judge the phase while locked over every case
+    locked_phase(integer_locked, fractional_locked, corner)
     spice.progress(f"model {corner}: {spice.script_seconds():.0f} of {spice.cpu_seconds():.0f} "
                    "CPU s in the script itself, the rest in ngspice and Icarus")
     spice.report("cpu_s", spice.cpu_seconds())
@@ -347,9 +352,11 @@ def noise_budget(bench, records, nominal, filter_parts, pfd_reset, corner):
 
 def cold_start(folder, params, records):
     """Worst cold-start lock time over N, from the logic around the real-number model: the later
-    of the lock flag and the time after which the phase error stays within 5 ps."""
+    of the lock flag and the time after which the phase error stays within 5 ps. Returns each
+    run's largest phase error while lock was asserted, or None when a run failed."""
     times = {"lock_time": [], "flag_time": [], "phase_time": []}
     failures = []
+    locked = []
     for record in records:
         run_folder = folder / f"cold_{record['ratio']}"
         run_folder.mkdir(exist_ok=True)
@@ -380,13 +387,46 @@ def cold_start(folder, params, records):
                            f"constant {TRIM_CONSTANT} gives {', '.join(map(str, codes))}")
         for key in times:
             times[key].append(result[key])
+        locked.append(dict(result, name=f"N {record['ratio']} (integer cold start)"))
     if failures:
         spice.progress(f"model: no lock-time figures, {len(failures)} of {len(records)} cold "
                        "starts failed: " + "; ".join(failures))
-        return
+        return None
     spice.report("lock_time_us", max(times["lock_time"]) * 1e6)
     spice.report("lock_flag_us", max(times["flag_time"]) * 1e6)
     spice.report("phase_settle_us", max(times["phase_time"]) * 1e6)
+    return locked
+
+
+def locked_phase(integer, fractional, corner):
+    """Largest phase error at the PFD while lock was asserted, over the integer and fractional
+    cases; not printed when a run of either failed."""
+    if integer is None or fractional is None:
+        spice.progress(f"model {corner}: no phase_locked_ps figure, because a cold start or a "
+                       "fractional run failed")
+        return
+    spice.progress(f"model {corner}: largest phase error at the PFD while lock was asserted")
+    worst = None
+    for case in integer + fractional:
+        if case["locked_edges"] == 0:
+            spice.progress(f"  {case['name']}: lock was never asserted, so the case adds no "
+                           "error")
+            continue
+        error = abs(case["locked_worst"])
+        spice.progress(f"  {case['name']}: {case['locked_low'] * 1e12:+.3f} to "
+                       f"{case['locked_high'] * 1e12:+.3f} ps over {case['locked_edges']} fb "
+                       f"edges, the larger at reference cycle {case['locked_cycle']}")
+        # A missed fb edge lies beyond the error's wrap at half a reference period.
+        if case["locked_missed"]:
+            error = max(error, 0.5 / FREF)
+            spice.progress(f"  {case['name']}: fb missed {case['locked_missed']} reference "
+                           "cycles with lock asserted, taken as half a reference period")
+        if worst is None or error > worst[0]:
+            worst = (error, case["name"])
+    if worst is None:
+        raise MeasureError("lock was never asserted in any case")
+    spice.progress(f"model: largest phase error while locked at {worst[1]}")
+    spice.report("phase_locked_ps", worst[0] * 1e12)
 
 
 # Fractional mode
@@ -528,7 +568,8 @@ def static_spur(table, slope, ratio_m, fraction, transfer):
 
 
 def fractional(folder, params, converter, records, nominal, filter_parts, budgets, corner):
-    """Fractional cold starts at M = 5, 7 and 9 and the rows' figures over their cases."""
+    """Fractional cold starts at M = 5, 7 and 9 and the rows' figures over their cases; the
+    cases' largest phase errors while lock was asserted, or None when a run failed."""
     table = np.asarray(converter["delays"])
     started = spice.cpu_seconds()
     unsettled = 0
@@ -536,17 +577,19 @@ def fractional(folder, params, converter, records, nominal, filter_parts, budget
     cal_times = []
     lsb_errors = []
     failures = []
-    for ratio_m, cases in FRACTION_RUNS.items():
+    locked = []
+    for ratio_m, cases in FRACTION_RUNS:
         labels = dict((code, label) for label, code in cases)
+        name = f"M {ratio_m} from a = {cases[0][0]}"
         # A failed run leaves the fractional figures unprinted, so their rows fail as not
         # measured while the integer rows above keep their figures.
         try:
-            run = rnm.frac_cold(folder / f"frac_{ratio_m}", params, ratio_m,
+            run = rnm.frac_cold(folder / f"frac_{ratio_m}_{cases[0][1]}", params, ratio_m,
                                 [code for _, code in cases], SETTLE_CYCLES, MEASURE_CYCLES,
                                 FRACTION_CYCLES_LIMIT, seed=FRACTION_SEED)
         except ModelError as error:
-            failures.append(f"M {ratio_m}: {error}")
-            spice.progress(f"  M {ratio_m}: fractional run failed: {error}")
+            failures.append(f"{name}: {error}")
+            spice.progress(f"  {name}: fractional run failed: {error}")
             continue
 
         # Judge the learned LSB against the converter's codes in one half-rate period about the
@@ -560,16 +603,16 @@ def fractional(folder, params, converter, records, nominal, filter_parts, budget
             cal_times.append(lsb_time)
         else:
             cal_times.append(FRACTION_CYCLES_LIMIT / FREF)
-            spice.progress(f"  M {ratio_m}: the LSB is {lsb_error * 100:+.3f}% off, outside "
+            spice.progress(f"  {name}: the LSB is {lsb_error * 100:+.3f}% off, outside "
                            f"{LSB_TOLERANCE * 100:g}%, so the calibration time given is the "
                            f"run's limit of {FRACTION_CYCLES_LIMIT / FREF * 1e6:g} us")
         unsettled += run["unsettled"]
         if run["unsettled"]:
-            spice.progress(f"  M {ratio_m}: {run['unsettled']} converter edges entered sooner "
+            spice.progress(f"  {name}: {run['unsettled']} converter edges entered sooner "
                            f"than {CONVERTER_SETTLE * 1e9:g} ns after a load, "
                            f"{sum(case['unsettled'] for case in run['cases'])} of them in the "
                            "measured cycles")
-        spice.progress(f"  M {ratio_m}: cold start with a = {labels[cases[0][1]]}, DTCLSB "
+        spice.progress(f"  {name}: cold start, DTCLSB "
                        f"{run['lsb_code'] / 16:.4f} codes a reference period at "
                        f"{lsb_time * 1e6:.3f} us against {ratio_m * span:.4f} (LSB error "
                        f"{lsb_error * 100:+.4f}%) and the search's own aim with the second "
@@ -588,15 +631,17 @@ def fractional(folder, params, converter, records, nominal, filter_parts, budget
                 noise.FREQUENCY, noise.timing_phase(spread, FREF, 2 * ratio_m * FREF,
                                                     transfer(noise.FREQUENCY)),
                 2 * ratio_m * FREF)
-            rows.append(frac_case(result, table, ratio_m, labels[result["fraction"]], transfer,
-                                  integer, converter_noise, run["lsb_code"], lsb_time,
-                                  lsb_error))
+            row = frac_case(result, table, ratio_m, labels[result["fraction"]], transfer,
+                            integer, converter_noise, run["lsb_code"], lsb_time, lsb_error)
+            rows.append(row)
+            start = "cold start" if result["take"] == 0 else "written in lock"
+            locked.append(dict(result, name=f"N {row['ratio']:.6f} (a = {row['label']}, {start})"))
 
     spice.progress(f"  fractional runs and estimates: {spice.cpu_seconds() - started:.0f} CPU s")
     if failures:
         spice.progress(f"model {corner}: no fractional figures, {len(failures)} of "
                        f"{len(FRACTION_RUNS)} runs failed: " + "; ".join(failures))
-        return
+        return None
 
     # keep jitter and spur against the fraction for the datasheet's plot
     (folder / "frac.json").write_text(json.dumps({
@@ -619,6 +664,7 @@ def fractional(folder, params, converter, records, nominal, filter_parts, budget
     spice.report("frac_cal_us", max(cal_times) * 1e6)
     spice.report("frac_lsb_error_pct", max(lsb_errors) * 100)
     spice.report("frac_unsettled_edges", unsettled)
+    return locked
 
 
 def frac_case(result, table, ratio_m, label, transfer, integer, converter_noise, lsb_code,

@@ -337,20 +337,26 @@ def frac_lines(lines, fractions):
         "UNSETTLED": r"UNSETTLED \d+",
         "LOCK": r"LOCK \d+",
         "UNLOCK": r"UNLOCK \d+",
+        "LOCKED": rf"LOCKED \d+ \d+ \d+ {NUMBER} {NUMBER} -?\d+",
         "CAL_FAILED": r"CAL_FAILED \d+",
         "TIMEOUT": r"TIMEOUT \d+"}, "frac_cold")
     if records["CAL_FAILED"]:
         raise ModelError(f"frac_cold: calibration failed at reference cycle "
                          f"{int(records['CAL_FAILED'][0][0])}")
     if records["TIMEOUT"]:
+        stopped = (f"; lock was never asserted in case {int(records['LOCKED'][-1][0])}"
+                   if records["LOCKED"] and records["LOCKED"][-1][1] == 0 else "")
         raise ModelError(f"frac_cold: {len(records['FREQ'])} of {len(fractions)} cases measured "
-                         f"within {int(records['TIMEOUT'][0][0])} reference cycles")
+                         f"within {int(records['TIMEOUT'][0][0])} reference cycles{stopped}")
     if len(records["LSB"]) != 1 or len(records["UNSETTLED"]) != 1:
         raise ModelError(f"frac_cold: {len(records['LSB'])} LSB and {len(records['UNSETTLED'])} "
                          "UNSETTLED lines, one of each needed")
     if len(records["CASE"]) != len(fractions) or len(records["FREQ"]) != len(fractions):
         raise ModelError(f"frac_cold: {len(records['CASE'])} cases begun and "
                          f"{len(records['FREQ'])} measured, {len(fractions)} expected")
+    if [int(row[0]) for row in records["LOCKED"]] != list(range(len(fractions))):
+        raise ModelError(f"frac_cold: {len(records['LOCKED'])} LOCKED lines, one for each of the "
+                         f"{len(fractions)} cases in order needed")
 
     # split the edges between the cases in order
     edges = np.array(records["EDGE"]).reshape(-1, 4)
@@ -359,8 +365,8 @@ def frac_lines(lines, fractions):
     takes.update({int(index): int(cycle) for index, cycle in records["TAKE"]})
     cases = []
     begun = 0
-    for (index, fraction, start, band, trim), (_, phase, span, unsettled) in zip(
-            records["CASE"], records["FREQ"]):
+    for (index, fraction, start, band, trim), (_, phase, span, unsettled), locked in zip(
+            records["CASE"], records["FREQ"], records["LOCKED"]):
         index = int(index)
         if index != len(cases) or int(fraction) != fractions[index]:
             raise ModelError(f"frac_cold: case line {index} does not follow the order asked")
@@ -375,7 +381,7 @@ def frac_lines(lines, fractions):
                       "periods": part[:, 0].astype(int), "codes": part[:, 1].astype(int),
                       "sels": part[:, 2].astype(int), "errors": part[:, 3] * 1e-12,
                       "ring_cycles": phase, "seconds": span * 1e-12,
-                      "unsettled": int(unsettled)})
+                      "unsettled": int(unsettled), **locked_phase(locked[1:])})
     if begun != edges.shape[0]:
         raise ModelError(f"frac_cold: {edges.shape[0] - begun} fb edges outside the cases")
     return {"lsb_cycle": int(lsb_cycle), "lsb_code": int(lsb_value),
@@ -394,7 +400,9 @@ def frac_cold(folder, params_path, ratio_m, fractions, settle_cycles, measure_cy
     cycle from the CTRL write at which it was read, the count of converter edges that entered
     sooner after a load than it settles (unsettled), and for each case its fb edges (divn's
     period in half-rate cycles, the converter's code and sel, the phase error), the ring's
-    cycles over the measurement, interpolated between its edges, and its own unsettled count.
+    cycles over the measurement, interpolated between its edges, its own unsettled count and
+    its largest phase error while lock was asserted (locked_phase()), from its cold start or its
+    write to the end of its measurement.
     """
     folder = pathlib.Path(folder)
     if ratio_m not in range(5, 10):

@@ -24,7 +24,7 @@ module frac_model_cold_tb;
 
   int  ratio_m, mode, cases, settle_cycles, measure_cycles, cycles_limit;
   int  fraction [0:MOST_CASES - 1];
-  int  cycles = 0;
+  int  cycles = 0, case_index = 0;
   bit  counting = 1'b0;
   bit  polling = 1'b0;
 
@@ -102,14 +102,15 @@ module frac_model_cold_tb;
     #1;
     sel = 1'b0;
     we = 1'b0;
-    for (int index = 0; index < cases; index++) begin
-      if (index > 0) begin
+    for (case_index = 0; case_index < cases; case_index++) begin
+      if (case_index > 0) begin
         wait (!polling);
-        write_fraction(fraction[index]);
-        $display("TAKE %0d %0d", index, cycles);
+        write_fraction(fraction[case_index]);
+        $display("TAKE %0d %0d", case_index, cycles);
       end
       settle();
-      measure(index);
+      measure(case_index);
+      report_locked(case_index);
     end
     $display("UNSETTLED %0d", dut.converter.unsettled);
     $display("DONE");
@@ -161,19 +162,51 @@ module frac_model_cold_tb;
     half_at_fbn = half_edges;
   end
 
-  // Print each fb edge of a measurement: divn's period, the converter's code and sel, and
-  // the phase error against the nearest reference edge.
-  realtime last_reference = 0.0;
+  // Phase error of every fb edge against the nearest reference edge. Each edge of a
+  // measurement is printed with divn's period and the converter's code and sel.
+  realtime last_reference = 0.0, last_fb = 0.0;
   int      edges_left = 0;
-  always @(posedge clk_ref) last_reference = $realtime;
-  always @(posedge fb) if (edges_left > 0) begin
+  int      locked_edges = 0, locked_missed = 0, locked_cycle = -1;
+  real     locked_low = 0.0, locked_high = 0.0;
+  always @(posedge fb) begin
     real error;
-    edges_left--;
     error = $realtime - last_reference;
     if (error > REFERENCE_PERIOD / 2.0) error -= REFERENCE_PERIOD;
-    $display("EDGE %0d %0d %0d %.4f", fbn_period, dut.converter.code_used,
-             dut.converter.sel_used, error);
+    last_fb = $realtime;
+    if (counting && lock === 1'b1) begin
+      locked_edges++;
+      if ((error < 0.0 ? -error : error) > (locked_high > -locked_low ? locked_high : -locked_low))
+        locked_cycle = cycles;
+      if (error > locked_high) locked_high = error;
+      if (error < locked_low) locked_low = error;
+    end
+    if (edges_left > 0) begin
+      edges_left--;
+      $display("EDGE %0d %0d %0d %.4f", fbn_period, dut.converter.code_used,
+               dut.converter.sel_used, error);
+    end
   end
+
+  // A reference cycle with lock asserted and no fb edge is counted apart, because the error
+  // above wraps at half a reference period and cannot show it.
+  always @(posedge clk_ref) begin
+    last_reference = $realtime;
+    if (counting && lock === 1'b1 && $realtime - last_fb > 1.5 * REFERENCE_PERIOD)
+      locked_missed++;
+  end
+
+  // Print the extreme phase errors while lock was asserted since the case began (its cold
+  // start or its write), with the locked edges and the cycle of the larger, and start
+  // again.
+  task automatic report_locked(input int index);
+    $display("LOCKED %0d %0d %0d %.4f %.4f %0d", index, locked_edges, locked_missed, locked_low,
+             locked_high, locked_cycle);
+    locked_edges = 0;
+    locked_missed = 0;
+    locked_low = 0.0;
+    locked_high = 0.0;
+    locked_cycle = -1;
+  endtask
 
   // Ring phase at two instants, interpolated between its rising edges.
   int      ring_edges = 0;
@@ -217,6 +250,7 @@ module frac_model_cold_tb;
   always @(posedge clk_ref) if (counting) begin
     cycles++;
     if (cycles > cycles_limit) begin
+      report_locked(case_index);
       $display("TIMEOUT %0d", cycles_limit);
       $display("DONE");
       $finish(0);

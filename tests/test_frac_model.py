@@ -222,7 +222,8 @@ def frac_output(count=4, fraction=524288):
     lines = ["LSB 3313 64057", "LOCK 4459", f"CASE 0 {fraction} 4715 32 10"]
     lines += [f"EDGE {7 + (index % 2)} {32 + 267 * (index % 2)} 0 {0.1 * index:.4f}"
               for index in range(count)]
-    lines += [f"FREQ 0 {count * 15.0:.9f} {count * 4000.0:.6f} 0", "UNSETTLED 2", "DONE"]
+    lines += [f"FREQ 0 {count * 15.0:.9f} {count * 4000.0:.6f} 0", "LOCKED 0 900 0 -1.0000 3.2500 4711",
+              "UNSETTLED 2", "DONE"]
     return lines
 
 
@@ -233,6 +234,8 @@ def test_frac_lines_reads_a_case():
     assert list(case["periods"]) == [7, 8, 7, 8]
     assert list(case["codes"]) == [32, 299, 32, 299]
     assert case["ring_cycles"] / case["seconds"] == pytest.approx(3.75e9)
+    assert case["locked_worst"] == pytest.approx(3.25e-12)
+    assert (case["locked_edges"], case["locked_missed"], case["locked_cycle"]) == (900, 0, 4711)
 
 
 def test_frac_lines_refuses_a_short_or_failed_run():
@@ -246,6 +249,16 @@ def test_frac_lines_refuses_a_short_or_failed_run():
     with pytest.raises(rnm.ModelError, match="UNSETTLED"):
         rnm.frac_lines(lines[:-2] + ["DONE"], [524288])
     with pytest.raises(rnm.ModelError, match="cases"):
+        rnm.frac_lines(lines, [524288, 1])
+    with pytest.raises(rnm.ModelError, match="0 LOCKED lines"):
+        rnm.frac_lines([line for line in lines if not line.startswith("LOCKED")], [524288])
+
+
+def test_frac_lines_names_a_case_that_never_locked():
+    print("frac_lines: a run that timed out in its second case with lock never asserted")
+    lines = frac_output()[:-2] + ["TAKE 1 5400", "LOCKED 1 0 0 0.0000 0.0000 -1", "TIMEOUT 60000",
+                                   "DONE"]
+    with pytest.raises(rnm.ModelError, match="lock was never asserted in case 1"):
         rnm.frac_lines(lines, [524288, 1])
 
 
@@ -304,3 +317,5 @@ def test_a_fractional_cold_start_learns_the_lsb_and_cancels_the_residue(tmp_path
     assert case["ring_cycles"] / case["seconds"] == pytest.approx(3.75e9, rel=1e-6)
     parts = model.timing_parts(case, table, 7, run["lsb_code"] / 16 / 7.5)
     assert np.std(parts["sum"]) < 1e-12
+    assert case["locked_edges"] > 512 and case["locked_missed"] == 0
+    assert case["locked_low"] <= np.min(case["errors"]) and case["locked_high"] >= np.max(case["errors"])

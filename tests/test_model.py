@@ -90,3 +90,37 @@ def test_the_loop_takes_most_supply_noise_out_below_its_bandwidth():
     free = model.supply_jitter(noise.FREQUENCY, 3.6e9, dict(parts, icp=1e-15), density)
     assert closed < 0.1 * free
     assert np.isfinite(closed) and closed > 0
+
+
+# phase error while locked
+
+def locked_case(name, worst, edges=600, missed=0):
+    return {"name": name, "locked_worst": worst, "locked_low": min(worst, 0.0),
+            "locked_high": max(worst, 0.0), "locked_edges": edges, "locked_missed": missed,
+            "locked_cycle": 1200}
+
+
+def test_locked_phase_reports_the_largest_magnitude_over_every_case(capsys):
+    print("locked_phase: integer and fractional cases, the worst one negative")
+    model.locked_phase([locked_case("N 10", 3e-12)],
+                       [locked_case("N 18.000002", -1007e-12), locked_case("N 14.6", 721e-12)],
+                       "tt")
+    captured = capsys.readouterr()
+    assert "phase_locked_ps = 1007\n" in captured.out
+    assert "N 18.000002" in captured.err
+
+
+def test_locked_phase_says_which_case_never_locked_and_counts_missed_edges(capsys):
+    print("locked_phase: one case never locked, one missed an fb edge while locked")
+    model.locked_phase([locked_case("N 10", 3e-12), locked_case("N 12", 0.0, edges=0)],
+                       [locked_case("N 10.004", 4e-12, missed=1)], "tt")
+    captured = capsys.readouterr()
+    assert "N 12: lock was never asserted" in captured.err
+    assert "phase_locked_ps = 2000\n" in captured.out
+
+
+def test_locked_phase_prints_nothing_when_a_run_failed(capsys):
+    model.locked_phase(None, [locked_case("N 10.004", 4e-12)], "tt")
+    assert "phase_locked_ps" not in capsys.readouterr().out
+    with pytest.raises(MeasureError, match="never asserted"):
+        model.locked_phase([locked_case("N 10", 0.0, edges=0)], [], "tt")
