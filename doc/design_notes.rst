@@ -894,3 +894,16 @@ Timing repair of the clock-swap fault
    same slack, power and cell count, and the fault run spent 46 s in those steps and 881 s in
    all (``signoff sim`` runs of bench flow on the work tree and on a patched copy, commits
    6fdc3e1 and 724c4d9).
+
+Phase steps with lock asserted
+   Figure phase_locked_ps of the model bench, the largest phase error at the PFD while lock is
+   asserted, read 1165 ps at tt with the logic that drops the converter's code from the search's
+   pair about 512 to the pedestal 32 (single model bench run of the work tree of commit
+   167eb43). In the cold start at N = 10.004, lock was asserted as the search ended, and the
+   pedestal moved fb by -1165 ps. The fractional codes 512 - K/2 + r K then moved it back by
+   +519 ps. At N = 18.000002 the steps were -988 and +674 ps. Writes in lock of 0.18 to 0.23%
+   (a = 0.3 after 1/3 + 2^-14, and 0.001 after 0.01) kept lock and stepped the phase by 21 to
+   93 ps. Every other case stayed within 5 ps.
+   The integer cold start used to stop at the first reference edge with lock asserted, because
+   its phase had settled before the lock flag at every N, so it gave the figure one fb edge. It
+   now runs until lock has held for 256 fb edges, which adds about 3 CPU s at tt.
