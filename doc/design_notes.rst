@@ -903,7 +903,10 @@ Phase steps with lock asserted
    pedestal moved fb by -1165 ps. The fractional codes 512 - K/2 + r K then moved it back by
    +519 ps. At N = 18.000002 the steps were -988 and +674 ps. Writes in lock of 0.18 to 0.23%
    (a = 0.3 after 1/3 + 2^-14, and 0.001 after 0.01) kept lock and stepped the phase by 21 to
-   93 ps. Every other case stayed within 5 ps.
+   93 ps. Every other case stayed within 5 ps. At ss_hot both new cold starts stopped when the
+   step drove vctrl to about 0.21 V and the model's ring left its measured band, so the bench
+   printed no fractional figures there. At ss and -40 C every run finished and the figure read
+   1502 ps (single model bench run at ss_hot, both settings, of the same work tree).
    The integer cold start used to stop at the first reference edge with lock asserted, because
    its phase had settled before the lock flag at every N, so it gave the figure one fb edge. It
    now runs until lock has held for 256 fb edges, which adds about 3 CPU s at tt.
