@@ -260,9 +260,12 @@ def cold_start_times(lines, cycles_limit, phase_limit=PHASE_LIMIT, hold_cycles=H
         "UNLOCK": rf"UNLOCK {NUMBER}",
         "TIMEOUT": r"TIMEOUT \d+ \d+ \d+ [01]",
         "CAL_FAILED": rf"CAL_FAILED {NUMBER}",
-        "LOCK_LOST": rf"LOCK_LOST {NUMBER}"}, "cold_start")
+        "LOCK_LOST": rf"LOCK_LOST {NUMBER}",
+        "LOCKED": rf"LOCKED \d+ \d+ {NUMBER} {NUMBER} -?\d+"}, "cold_start")
     if len(records["LOCK"]) > 1 or len(records["SETTLED"]) > 1:
         raise ModelError("cold_start: more than one LOCK or SETTLED line")
+    if len(records["LOCKED"]) != 1:
+        raise ModelError(f"cold_start: {len(records['LOCKED'])} LOCKED lines, one needed")
     if records["TIMEOUT"]:
         _, band, trim, failed = records["TIMEOUT"][0]
         if records["LOCK"]:
@@ -287,14 +290,16 @@ def cold_start_times(lines, cycles_limit, phase_limit=PHASE_LIMIT, hold_cycles=H
     return {"lock_time": max(flag_time, phase_time) * 1e-12, "flag_time": flag_time * 1e-12,
             "phase_time": phase_time * 1e-12, "band": int(band), "trim": int(trim),
             "cal_failed": bool(failed), "lock_lost": bool(lost),
-            "failures": len(records["CAL_FAILED"]), "losses": len(records["LOCK_LOST"])}
+            "failures": len(records["CAL_FAILED"]), "losses": len(records["LOCK_LOST"]),
+            **locked_phase(records["LOCKED"][0])}
 
 
 def cold_start(folder, params_path, ratio, cycles_limit=5000):
     """Cold start of pll_ctrl around the model core: reset, DIV = M, CTRL = enable and
     auto_relock, then lock. Times run from the CTRL write. flag_time is the rise of lock,
     phase_time the reference edge after which every fb edge lies within PHASE_LIMIT of its
-    reference edge, and lock_time the later of the two."""
+    reference edge, and lock_time the later of the two. The largest phase error while lock was
+    asserted (locked_phase()) covers the run to its end."""
     folder = pathlib.Path(folder)
     if ratio not in range(10, 21, 2):
         raise ModelError(f"ratio {ratio} is not 10 to 20 in steps of 2")
@@ -310,6 +315,17 @@ def cold_start(folder, params_path, ratio, cycles_limit=5000):
     return cold_start_times(lines, cycles_limit)
 
 
+def locked_phase(fields):
+    """Phase errors while lock was asserted, from a LOCKED line's last five fields: fb edges
+    with lock asserted, reference cycles with lock asserted and no fb edge, the most negative
+    and the most positive error (ps, 0 when there is none) and the reference cycle of the
+    larger. locked_worst is the larger of the two, with its sign."""
+    edges, missed, low, high, cycle = fields
+    worst = low if -low > high else high
+    return {"locked_edges": int(edges), "locked_missed": int(missed), "locked_low": low * 1e-12,
+            "locked_high": high * 1e-12, "locked_worst": worst * 1e-12, "locked_cycle": int(cycle)}
+
+
 def frac_lines(lines, fractions):
     """Cases of a fractional run from the output of frac_model_cold_tb."""
     records = _parse(lines, {
@@ -321,20 +337,26 @@ def frac_lines(lines, fractions):
         "UNSETTLED": r"UNSETTLED \d+",
         "LOCK": r"LOCK \d+",
         "UNLOCK": r"UNLOCK \d+",
+        "LOCKED": rf"LOCKED \d+ \d+ \d+ {NUMBER} {NUMBER} -?\d+",
         "CAL_FAILED": r"CAL_FAILED \d+",
         "TIMEOUT": r"TIMEOUT \d+"}, "frac_cold")
     if records["CAL_FAILED"]:
         raise ModelError(f"frac_cold: calibration failed at reference cycle "
                          f"{int(records['CAL_FAILED'][0][0])}")
     if records["TIMEOUT"]:
+        stopped = (f"; lock was never asserted in case {int(records['LOCKED'][-1][0])}"
+                   if records["LOCKED"] and records["LOCKED"][-1][1] == 0 else "")
         raise ModelError(f"frac_cold: {len(records['FREQ'])} of {len(fractions)} cases measured "
-                         f"within {int(records['TIMEOUT'][0][0])} reference cycles")
+                         f"within {int(records['TIMEOUT'][0][0])} reference cycles{stopped}")
     if len(records["LSB"]) != 1 or len(records["UNSETTLED"]) != 1:
         raise ModelError(f"frac_cold: {len(records['LSB'])} LSB and {len(records['UNSETTLED'])} "
                          "UNSETTLED lines, one of each needed")
     if len(records["CASE"]) != len(fractions) or len(records["FREQ"]) != len(fractions):
         raise ModelError(f"frac_cold: {len(records['CASE'])} cases begun and "
                          f"{len(records['FREQ'])} measured, {len(fractions)} expected")
+    if [int(row[0]) for row in records["LOCKED"]] != list(range(len(fractions))):
+        raise ModelError(f"frac_cold: {len(records['LOCKED'])} LOCKED lines, one for each of the "
+                         f"{len(fractions)} cases in order needed")
 
     # split the edges between the cases in order
     edges = np.array(records["EDGE"]).reshape(-1, 4)
@@ -343,8 +365,8 @@ def frac_lines(lines, fractions):
     takes.update({int(index): int(cycle) for index, cycle in records["TAKE"]})
     cases = []
     begun = 0
-    for (index, fraction, start, band, trim), (_, phase, span, unsettled) in zip(
-            records["CASE"], records["FREQ"]):
+    for (index, fraction, start, band, trim), (_, phase, span, unsettled), locked in zip(
+            records["CASE"], records["FREQ"], records["LOCKED"]):
         index = int(index)
         if index != len(cases) or int(fraction) != fractions[index]:
             raise ModelError(f"frac_cold: case line {index} does not follow the order asked")
@@ -359,7 +381,7 @@ def frac_lines(lines, fractions):
                       "periods": part[:, 0].astype(int), "codes": part[:, 1].astype(int),
                       "sels": part[:, 2].astype(int), "errors": part[:, 3] * 1e-12,
                       "ring_cycles": phase, "seconds": span * 1e-12,
-                      "unsettled": int(unsettled)})
+                      "unsettled": int(unsettled), **locked_phase(locked[1:])})
     if begun != edges.shape[0]:
         raise ModelError(f"frac_cold: {edges.shape[0] - begun} fb edges outside the cases")
     return {"lsb_cycle": int(lsb_cycle), "lsb_code": int(lsb_value),
@@ -378,7 +400,9 @@ def frac_cold(folder, params_path, ratio_m, fractions, settle_cycles, measure_cy
     cycle from the CTRL write at which it was read, the count of converter edges that entered
     sooner after a load than it settles (unsettled), and for each case its fb edges (divn's
     period in half-rate cycles, the converter's code and sel, the phase error), the ring's
-    cycles over the measurement, interpolated between its edges, and its own unsettled count.
+    cycles over the measurement, interpolated between its edges, its own unsettled count and
+    its largest phase error while lock was asserted (locked_phase()), from its cold start or its
+    write to the end of its measurement.
     """
     folder = pathlib.Path(folder)
     if ratio_m not in range(5, 10):
