@@ -50,6 +50,18 @@ if {$::env(PLL_FLOW_SPEF) ne ""} {
   }
   puts "cells $cells"
   report_design_area
+
+  # falling-edge path to m
+  # The delay counts from the falling edge at the registers' mean clock arrival, as the port
+  # delays do. Without a path no figure is printed, and the bench fails.
+  set paths [find_timing_paths -fall_from [get_clocks clk_ref] -to [get_ports {m[*]}] \
+               -path_delay max -sort_by_slack]
+  if {[llength $paths]} {
+    set arrival [get_property [lindex [get_property [lindex $paths 0] points] end] arrival]
+    set edge [sta::time_sta_ui [[sta::find_clock clk_ref] time fall]]
+    set delay [expr {$arrival - $edge - [mean_clock_arrival clk_ref]}]
+    puts [format "falling edge to m %.3f" $delay]
+  }
 }
 
 puts "pll_flow end $section"
