@@ -101,8 +101,9 @@ set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fb]
 # m moves from M - 1 to M once, on the falling edge after release, and must reach divn before
 # its first load, M - 1 half-rate periods after the release edge. That is 667 ps after the
 # falling edge at M = 5 with a near 1, the earliest at any DIV value. OpenSTA takes the divider
-# ports' output delay off a max delay, so the budget is written with it added. timing.tcl
-# prints this path as its own figure.
+# ports' output delay off a max delay, so the budget is written with it added. The check also
+# charges the launching register's tree latency, which the release edge shares at divn, so it
+# errs on the safe side by about 0.15 ns. timing.tcl prints this path as its own figure.
 set m_after_fall 667
 set_max_delay [expr {$m_after_fall + $divider_delay}] -fall_from [get_clocks clk_ref] \
   -to [get_ports {m[*]}]
