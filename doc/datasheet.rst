@@ -21,7 +21,7 @@ for the calibration counter and for divn, which divides by m + carry (4 to 10).
 
 divn's output passes through a digital-to-time converter (dtc) before it reaches the PFD as fb. The
 converter retimes the edge on the half-rate clock and delays it by its code. In integer mode the
-code stays at 512, the middle of its range, and the carry is 0. In fractional mode a first-order
+code stays at 32 and the carry is 0. In fractional mode a first-order
 modulator in the logic sends divn the carry, and the converter's code follows the modulator's
 residue, so the PFD sees an edge without the modulator's quantization. A bang-bang detector (bbpd)
 samples fb on ref, and its output early serves the converter's foreground calibration.
@@ -68,16 +68,12 @@ The analog top is the subcircuit ``pll_core`` in cells/pll_core.sp.
      - the modulator's carry, which lengthens divn's next period by one half-rate period
    * - dcode9 to dcode0
      - in
-     - converter code, taken into its static register on fb's edge for the next edge; 512 in
+     - converter code, taken into its static register on fb's edge for the next edge; 32 in
        integer mode and under preset
    * - dsel
      - in
      - selects the converter's second retiming flip-flop, which gives the same edge one half-rate
        period later (calibration only)
-   * - dswap
-     - in
-     - swaps the order of the converter's two retiming flip-flops, so that the calibration can
-       cancel their skew (calibration only)
    * - btrim3 to btrim0
      - in
      - detector trim, about 2 ps a step of delay on its ref input
@@ -86,7 +82,7 @@ The analog top is the subcircuit ``pll_core`` in cells/pll_core.sp.
      - the detector's decision, high when fb's edge came before ref's
    * - preset
      - in
-     - switches vset onto vc1, holds divn and puts code 512 into the converter; its fall is
+     - switches vset onto vc1, holds divn and puts code 32 into the converter; its fall is
        retimed inside divn by one flip-flop
    * - vsel1, vsel0
      - in
@@ -1235,8 +1231,8 @@ In fractional mode the output is f = 2 (M + a) fref with a = FRAC / 2^20, so eve
 FRAC with one LSB of dither, sends divn a static m = M and a one-bit carry, and divn divides by
 m + carry. Each divided edge then arrives early by the accumulator's residue r times one modulus
 step, which is one half-rate period (1 / ((M + a) fref), 400 to 800 ps). The digital-to-time
-converter (dtc) in the fb path delays fb by its mid code plus (r - 1/2) times the step, so the
-PFD sees only the converter's own errors. The bang-bang detector (bbpd) samples the converter's output on ref
+converter (dtc) in the fb path delays fb by a pedestal plus r times the step, so the PFD sees only
+the converter's own errors. The bang-bang detector (bbpd) samples the converter's output on ref
 and serves the foreground calibration. The spread-spectrum profile, the background calibration
 of the LSB and the converter's nonlinearity table come later and are not built.
 
@@ -1251,28 +1247,27 @@ of the LSB and the converter's nonlinearity table come later and are not built.
      - Divides by m + carry, 4 to 10. The carry is taken into a seventh flip-flop at every load, so
        a carry that changes at any time gives m or m + 1 and never another period.
    * - dtc
-     - in clk sel swap code[9:0] load preset out
-     - Two matched retiming flip-flops on the half-rate clock (A samples fb and B samples A, or
-       with swap the other way round, each through a matched multiplexer), a selection by sel, a start latch, a current-starved ramp into a 10-bit binary capacitor
+     - in clk sel code[9:0] load preset out
+     - Two matched retiming flip-flops on the half-rate clock (A samples fb, B samples A), a
+       selection by sel, a start latch, a current-starved ramp into a 10-bit binary capacitor
        bank (8.86 fF a unit) and a skewed threshold detector, with a self-timed output pulse.
        The ramp's current comes from a servo that holds a replica of the detector at its own
        threshold across a 30.7 kOhm resistor, so the ramp's swing and its current move
        together over supply and temperature and the LSB follows the resistor times the unit
        capacitor. Its output reaches the ramp's stack through a 2 MOhm and 100 pF filter
        (800 Hz), so the replica's noise stays below the 10 kHz edge of the jitter band.
-       The 12-bit register for code, sel and swap loads on load, which pll_core ties to out,
-       and is static, so it keeps its code while load stops. While preset is high it holds
-       code 512 with sel and swap 0, and it keeps that code after preset falls until the next
-       load. sel = 1 gives the same edge one half-rate period later, and swap exchanges the
-       roles of the two flip-flops; both serve only the calibration.
+       The 11-bit register for code and sel loads on load, which pll_core ties to out, and is
+       static, so it keeps its code while load stops. While preset is high it holds code 32
+       with sel 0, and it keeps that code after preset falls until the next load. sel = 1
+       gives the same edge one half-rate period later and serves only the calibration.
    * - bbpd
      - ref fb_dtc trim[3:0] early
      - A true single-phase flip-flop of divn's kind with a regenerating latch, sampling fb_dtc on
        ref delayed by a 4-bit trim of about 2 ps a step. early is 1 when fb_dtc was already high.
 
-pll_core has the inputs carry, dcode[9:0], dsel, dswap and btrim[3:0] and the output early for
-the fractional mode, and pll_ctrl the outputs carry, dtc_code[9:0], dtc_sel, dtc_swap and
-bbpd_trim[3:0] and the input early. The
+pll_core has the inputs carry, dcode[9:0], dsel and btrim[3:0] and the output early for the
+fractional mode, and pll_ctrl the outputs carry, dtc_code[9:0], dtc_sel and bbpd_trim[3:0] and
+the input early. The
 converter's preset is pll_core's preset, which reset holds high.
 
 .. list-table:: Registers of the fractional mode

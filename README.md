@@ -12,7 +12,7 @@ tail source, clocked straight from the ring oscillator, so that the stack fits t
 fb path divn divides by m + carry, and a digital-to-time converter (dtc) delays its edge by the
 modulator's residue, so that the PFD sees a clean edge in fractional mode. A bang-bang detector
 (bbpd) beside the PFD serves the converter's calibration. In integer mode the converter stays at
-its mid code.
+code 32.
 
 ```
  ref 250 MHz --+--> pfd --> cp --> loop_filter --> vctrl --> ring_vco --+--> out_buffer --> clk_adc (20 fF)
@@ -23,7 +23,7 @@ its mid code.
                      +------ fb <-- dtc <-- divn (/ m + carry) <----------------------------+
                                     ^        ^
  pll_ctrl (logic on clk_ref): band[6:0], trim[4:0], preset, vsel[1:0], en, pfd_en, cnt_en, cnt_clear,
-   m[3:0] and carry to divn, dcode[9:0], dsel and dswap to dtc, btrim[3:0] to bbpd; reads count[11:0], early and fb
+   m[3:0] and carry to divn, dcode[9:0] and dsel to dtc, btrim[3:0] to bbpd; reads count[11:0], early and fb
 ```
 
 ## Results
