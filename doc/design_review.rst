@@ -401,7 +401,8 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
        change of state moves fb; lock drops across any change of the mean code that is left.
      - Logic and model cases with a cold start within 0.5% of an integer and a MODE switch at
        a = 2^-20, judged by the largest phase error at the PFD while lock is asserted.
-     - Not yet: not built, and no row judges it yet.
+     - The model bench's cases and row locked_phase yes, unmet (1165 ps at tt, signoff/pending).
+       The logic's fix and the logic bench's cases not yet.
    * - 36
      - The search failed on fast, hot parts: at ff, 0.735 V, passives at 0.8 and 125 C the LSB was
        0.878 ps and the range 0.898 ns, so Q passed 4096 and cal_failed was set.
@@ -459,7 +460,8 @@ whether that test or run exists in this tree now. Rows marked "not yet" are list
      - serious
      - A kept retarget is slewed at the spread's slope, or lock drops for a step.
      - The model bench's in-lock writes, judged by the phase error while lock is asserted.
-     - Not yet: not built, and no row judges it yet.
+     - The model bench's cases and row locked_phase yes, unmet (1165 ps at tt, signoff/pending).
+       The logic's fix and the logic bench's cases not yet.
    * - 42
      - Where the residue takes few values, the LSB and the nonlinearity table cannot be told apart,
        so the LSB converged to the chord between two codes.
