@@ -36,10 +36,9 @@ the flow's elapsed-time summary. The GDS is still written in every run, because 
 draws from it.
 
 The script prints ``setup_slack_ns`` and ``hold_slack_ns`` (the worst over both corners),
-``m_fall_path_ns`` (the longer falling-edge path to m, see Exceptions), ``route_violations`` (the
-detailed router's count after its last iteration), ``power_uw`` and ``leakage_uw`` (the largest
-over both corners) and ``cpu_s`` (the CPU time of the script and every tool it ran), then the
-slack, the path to m and the power at each corner, the cell count, the cell area and the
+``route_violations`` (the detailed router's count after its last iteration), ``power_uw`` and
+``leakage_uw`` (the largest over both corners) and ``cpu_s`` (the CPU time of the script and every
+tool it ran), then the slack and power at each corner, the cell count, the cell area and the
 utilisation. A missing report section, a line it can't read, a step without output or an untimed
 register endpoint fails the bench with no figures.
 
@@ -281,48 +280,9 @@ the same clk_ref tree.
    * - rdata, lock, lock_lost, cal_failed
      - output 1600 ps, 0 ps
      - sampled by the host's clk_ref flops
-   * - early
-     - input 1600 ps, 20 ps
-     - the detector's flip-flop samples fb_dtc on the rising ref edge and settles before the
-       falling edge, on which early is sampled
-   * - en, pfd_en, preset, vsel, band, trim, cnt_en, cnt_clear
+   * - en, pfd_en, preset, vsel, band, trim, m, cnt_en, cnt_clear
      - output 2000 ps, 0 ps
      - level shifters and switches in the analog blocks, which settle over many reference cycles
-   * - carry, m
-     - output 2874 ps, 0 ps
-     - taken by divn at its load (see below)
-   * - dtc_code, dtc_sel
-     - output 300 ps, 0 ps
-     - loaded by the converter on its output edge, close to the rising edge after the falling
-       edge that launches them
-   * - bbpd_trim
-     - output 1000 ps, 0 ps
-     - launched on the falling edge and held for several cycles
-
-divn takes carry and m when it loads its count, on the half-rate clock edge that raises fb. The
-converter's flip-flop A passes that edge on one half-rate period later, the converter adds its
-delay, and in lock the converter's output lies on the rising clk_ref edge. The load therefore leads
-that edge by a half-rate period, T_ref / (M + a), plus the converter's delay at the cycle's code.
-The next load comes one reference period less this lead after the rising edge that launches carry
-and m, and the output delay is the longest lead plus 200 ps for the wires and divn's setup.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Term
-     - Value
-   * - Half-rate period at M + a = 4.975, the lowest ratio that divn counts
-     - 804 ps
-   * - Converter delay at code 686 at ss_hot, the slowest in use (512 + K/2 at N near 10)
-     - 1870 ps
-   * - Wires and divn's setup
-     - 200 ps
-   * - Output delay on carry and m
-     - 2874 ps
-
-Carry and m thus have 1126 ps from the rising edge, less the 40 ps of uncertainty. The shortest lead
-is still a half-rate period (0.4 ns at N = 20), so carry and m change after the load they follow
-and have no hold requirement.
 
 Exceptions
 ~~~~~~~~~~
@@ -344,24 +304,6 @@ join it to clk_ref, and each is bounded rather than cut:
      - set_max_delay 1000 ps -ignore_clock_latency, set_false_path -hold
      - divn holds fb still while preset is high, and fb's first edge comes about a reference
        period after preset falls, so the clear is released far from any fb edge
-
-One path is bounded more tightly than its clocks would bound it. m reads M - 1 while preset is high
-and M from the falling clk_ref edge after the release, and that change must reach divn before its
-first load, M - 1 half-rate periods after the release edge. At M = 5 with a near 1 the half-rate
-period is 667 ps, so the first load comes 2667 ps after the release edge and 667 ps after the
-falling edge. That is the earliest at any DIV value (Design notes, Retarget released with a stale
-converter code). The SDC bounds the path from the falling edge to m with ``set_max_delay
--fall_from``. OpenSTA takes the port's output delay off a max delay, so the value is written as
-667 + 2874 ps. The check charges the launching register's tree latency and the 40 ps of uncertainty
-as well, although the register that releases preset shares that latency, so it is stricter than
-the bound by about 0.2 ns. The path's slack is part of the worst setup slack that row flow_setup
-judges.
-
-Each corner's timing session also prints the delay of this path as ``m_fall_path_slow_ns`` and
-``m_fall_path_fast_ns``, and the larger of the two as ``m_fall_path_ns``. The delay counts from the
-falling edge at the clk_ref port, tree latency included, as the check does, so the path is met
-while the figure stays under 0.627 ns. A session that finds no such path prints no figure, and the
-bench fails.
 
 Power
 -----
@@ -439,34 +381,6 @@ made for the run of commit 40d4077 (the lock monitor of 128 cycles, 2240 cells) 
 The rows print the worst of the two corners: setup_slack_ns = 0.3962, hold_slack_ns = 0.0085 and
 route_violations = 0. The flow's own DRC (``make drc``) and LVS (``make lvs``) were not run, so the
 violation count is the detailed router's own.
-
-With the divider ports' output delay of 2874 ps and the 667 ps bound on the falling-edge path to m,
-a single ``signoff sim`` run of bench flow on the work tree of commit ad21dc9 gave the figures
-below. The falling-edge path is the worst setup path at the slow corner, from the first_count
-register through the subtraction of m to port m[3]. The path figures come from the timing sessions
-run again on that run's routed block with the present flow/timing.tcl, which counts the path from
-the clk_ref port.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Slow corner
-     - Fast corner
-   * - Worst setup slack
-     - 70.9 ps
-     - 248.9 ps
-   * - Worst hold slack
-     - 39.2 ps
-     - 14.8 ps
-   * - Falling edge to m (``m_fall_path_ns``)
-     - 556.1 ps
-     - 270.5 ps
-   * - Power (total, leakage)
-     - 786 uW, 9.33 uW
-     - 1308 uW, 0.47 uW
-
-The run printed 7284 cells, 825 um² at 44% utilisation, no route violations and 965.5 CPU s.
 
 .. figure:: img/layout.png
 

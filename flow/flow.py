@@ -38,7 +38,6 @@ REPORT_LINES = {
     "cells": re.compile(r"cells (\d+)$"),
     "area_um2": re.compile(rf"Design area ({NUMBER}) um\^2 {NUMBER}% utilization\.$"),
     "utilisation_pct": re.compile(rf"Design area {NUMBER} um\^2 ({NUMBER})% utilization\.$"),
-    "m_fall_ps": re.compile(rf"falling edge to m ({NUMBER})$"),
 }
 UNCONSTRAINED_LINE = re.compile(r"unconstrained pin (\S+)$")
 POWER_HEADER = re.compile(r"Group\s+Internal\s+Switching\s+Leakage\s+Total$")
@@ -79,8 +78,7 @@ def section_lines(text, section):
 
 
 def parse_report(text, section, full=True):
-    """Read the endpoint count and, once routed, the slack, cells, area and the delay of the
-    falling-edge path to m of one section."""
+    """Read the endpoint count and, once routed, the slack, cells and area of one section."""
     figures = {}
     unconstrained_pins = []
     for line in section_lines(text, section):
@@ -103,8 +101,7 @@ def parse_report(text, section, full=True):
 
     wanted = ["unconstrained", "registers"]
     if full:
-        wanted += ["setup_slack_ps", "hold_slack_ps", "cells", "area_um2", "utilisation_pct",
-                   "m_fall_ps"]
+        wanted += ["setup_slack_ps", "hold_slack_ps", "cells", "area_um2", "utilisation_pct"]
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise FlowError(f"report section {section} lacks {', '.join(missing)}")
@@ -273,8 +270,7 @@ def run(folder):
         check_constrained(figures, "routing")
         corners[corner] = figures
         progress(f"flow: {corner}: setup {figures['setup_slack_ps']:.1f} ps, "
-                 f"hold {figures['hold_slack_ps']:.1f} ps, falling edge to m "
-                 f"{figures['m_fall_ps']:.1f} ps, power {figures['power_uw']:.1f} uW")
+                 f"hold {figures['hold_slack_ps']:.1f} ps, power {figures['power_uw']:.1f} uW")
     return corners, violations
 
 
@@ -309,14 +305,12 @@ def main():
              f"largest leakage {leakage:.3f} uW at the {leakage_corner} corner")
     print(f"setup_slack_ns = {min(c['setup_slack_ps'] for c in corners.values()) / 1000:.4f}")
     print(f"hold_slack_ns = {min(c['hold_slack_ps'] for c in corners.values()) / 1000:.4f}")
-    print(f"m_fall_path_ns = {max(c['m_fall_ps'] for c in corners.values()) / 1000:.4f}")
     print(f"route_violations = {violations}")
     print(f"power_uw = {power:.2f}")
     print(f"leakage_uw = {leakage:.4f}")
     for corner, figures in corners.items():
         print(f"setup_slack_{corner}_ns = {figures['setup_slack_ps'] / 1000:.4f}")
         print(f"hold_slack_{corner}_ns = {figures['hold_slack_ps'] / 1000:.4f}")
-        print(f"m_fall_path_{corner}_ns = {figures['m_fall_ps'] / 1000:.4f}")
         print(f"power_{corner}_uw = {figures['power_uw']:.2f}")
         print(f"leakage_{corner}_uw = {figures['leakage_uw']:.4f}")
     print(f"cells = {slow['cells']:.0f}")

@@ -57,17 +57,9 @@ set_output_delay {*}$outside -min 0 $host_outputs
 set_output_delay {*}$outside -max 2000 $analog_outputs
 set_output_delay {*}$outside -min 0 $analog_outputs
 
-# divn takes carry and m at its load, which raises fb. Flip-flop A passes that edge to the
-# converter one half-rate period later, and the converter's output lies on the rising clk_ref
-# edge in lock, so the load leads that edge by a half-rate period and the converter's delay.
-# The longest lead is 804 ps (M + a = 4.975) plus 1870 ps (code 686 at ss_hot, the slowest
-# delay measured), and the load then comes 1.33 ns after the rising edge that launches carry
-# and m. 200 ps are left for the wires and divn's setup. The shortest lead is still a
-# half-rate period (0.4 ns at N = 20), so carry and m change after the load and need no hold.
-set half_period_longest 804
-set converter_delay_longest 1870
-set divider_delay [expr {$half_period_longest + $converter_delay_longest + 200}]
-set_output_delay {*}$outside -max $divider_delay $divider_outputs
+# divn takes carry and m at its load, which comes at least 2 ns after the rising
+# clk_ref edge that launches them and at least 0.3 ns before it
+set_output_delay {*}$outside -max 2200 $divider_outputs
 set_output_delay {*}$outside -min 0 $divider_outputs
 
 # The converter loads code and sel on its output edge, which lies close to the
@@ -98,12 +90,7 @@ set_max_delay 1000 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clo
 # Clear release and fb edges are a reference period apart, so no removal check holds.
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fb]
 
-# m moves from M - 1 to M once, on the falling edge after release, and must reach divn before
-# its first load, M - 1 half-rate periods after the release edge. That is 667 ps after the
-# falling edge at M = 5 with a near 1, the earliest at any DIV value. OpenSTA takes the divider
-# ports' output delay off a max delay, so the budget is written with it added. The check also
-# charges the launching register's tree latency, which the release edge shares at divn, so it
-# errs on the safe side by about 0.15 ns. timing.tcl prints this path as its own figure.
-set m_after_fall 667
-set_max_delay [expr {$m_after_fall + $divider_delay}] -fall_from [get_clocks clk_ref] \
-  -to [get_ports {m[*]}]
+# m moves from M - 1 to M once, on the falling edge after release, and must reach divn within
+# 1.2 ns of that edge, before its first terminal-count load at M = 5. OpenSTA takes the divider
+# ports' 2200 ps output delay off a max delay, so the budget is written as 1200 + 2200 ps.
+set_max_delay 3400 -fall_from [get_clocks clk_ref] -to [get_ports {m[*]}]

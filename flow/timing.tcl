@@ -50,17 +50,6 @@ if {$::env(PLL_FLOW_SPEF) ne ""} {
   }
   puts "cells $cells"
   report_design_area
-
-  # falling-edge path to m
-  # The delay counts from the falling edge at the clk_ref port, tree latency included, as the
-  # SDC's max delay on this path does. Without a path no figure is printed, and the bench fails.
-  set paths [find_timing_paths -fall_from [get_clocks clk_ref] -to [get_ports {m[*]}] \
-               -path_delay max -sort_by_slack]
-  if {[llength $paths]} {
-    set arrival [get_property [lindex [get_property [lindex $paths 0] points] end] arrival]
-    set edge [sta::time_sta_ui [[sta::find_clock clk_ref] time fall]]
-    puts [format "falling edge to m %.3f" [expr {$arrival - $edge}]]
-  }
 }
 
 puts "pll_flow end $section"

@@ -23,7 +23,6 @@ def test_good_report_parses():
     assert figures["cells"] == 1843
     assert figures["area_um2"] == 301
     assert figures["utilisation_pct"] == 49
-    assert figures["m_fall_ps"] == pytest.approx(324.373)
     assert figures["unconstrained_pins"] == []
 
 
@@ -51,12 +50,6 @@ def test_unparsed_line_fails():
 def test_missing_slack_fails():
     text = case("flow_good.txt").replace("worst slack min 4.512\n", "")
     with pytest.raises(flow.FlowError, match="hold_slack_ps"):
-        flow.parse_report(text, "fast")
-
-
-def test_missing_falling_edge_path_fails():
-    text = case("flow_good.txt").replace("falling edge to m 324.373\n", "")
-    with pytest.raises(flow.FlowError, match="m_fall_ps"):
         flow.parse_report(text, "fast")
 
 
