@@ -688,10 +688,10 @@ Retarget released with a stale converter code
    edge the wrong way. Cutting the count on a release from reset moved that edge (j + a) K
    early. The next step is to hold the cut on the rising edge and select m with a multiplexer
    after the falling-edge flip-flop. The same analysis puts the present design's own bound on
-   that falling-edge path at 0.67 ns against the 1.2 ns that the constraints allowed. The flow
-   now bounds it at 0.667 ns and prints it as figure m_fall_path_ns: 556 ps at the slow corner
-   and 271 ps at the fast corner (single run of bench flow on the work tree of commit ad21dc9,
-   timing sessions repeated with the timing script of commit 43d4e72).
+   that falling-edge path at 0.67 ns against the 1.2 ns that the constraints allowed. A flow that
+   bounds it at 0.667 ns (commits ad21dc9 and 43d4e72) measured 556 ps at the slow corner and
+   271 ps at the fast corner, but it was taken out again, because it stops when the path is
+   missing, so the fault flow_clock_ports_swapped ended without a setup figure in CI.
 
 Settling run at the corners on a behavioural ring
    The whole transistor loop at N = 10 printed 1292 CPU s at ss_hot and more at ff_cold, where
