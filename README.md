@@ -45,8 +45,10 @@ of 60 rows were met, 5 of 5 faults were caught, the last line read SIGNOFF OPEN,
 and faults printed 190 CPU minutes within the 200-minute budget (CI schedule below). The five open
 rows are on the open list: the four fractional rows at ss_hot, and the converter's gain error
 under mismatch (dtc_mismatch_gain), which the foreground search leaves because its result carries
-the skew between the converter's two retiming flip-flops. The commits after 54426a1 change only the
-documents and signoff/pending. Since commit 5d41f18
+the skew between the converter's two retiming flip-flops. The commits after 54426a1 add the model bench's cold starts near an
+integer and its row locked_phase (unmet, on the open list), and change the documents; the CI run
+of commit a1a40f0 that holds them met 55 of 61 rows but failed on a flow change that was then
+taken out again, and no CI run of the final commit was made. Since commit 5d41f18
 bench lock runs its settling run at N = 10 with a behavioural ring and divider fitted at each
 corner around the transistor PFD, pump, bias and filter; bench lock_tt keeps the whole transistor
 loop at tt and bench cycles ten transistor cycles at every corner.
