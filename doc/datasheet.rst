@@ -238,6 +238,13 @@ on its own:
    loss-of-lock flag and, with auto_relock, restarts calibration. If no lock comes within 1024 cycles
    of release, loss of lock is flagged in the same way.
 
+The band and trim are held after calibration, and only vctrl follows temperature. A band chosen at
+one end of the temperature range does not reach its frequency at the other (chosen at ss and 125 C,
+it fails at -40 C: single schematic runs of the loaded ring with its band held, outside the
+benches), so lock is lost. Set CTRL.auto_relock, or restart calibration with CTRL.restart, after a
+large temperature change. The temperature change that lock holds through after calibration is not
+measured.
+
 M, BAND, TRIM and TRIMK are latched when calibration starts, so a register write in the middle of a
 calibration never mixes two settings.
 
